@@ -1,0 +1,54 @@
+CORNER ?= tt
+PYTHON ?= python3
+export CORNER
+
+.PHONY: all loop-model test check signoff pending bench-dco bench-tdc bench-tdc-mismatch \
+        bench-tdc-mismatch-30 bench-clocking bench-loop logic-reset plots clean
+
+all: loop-model
+
+# BEHAVIOURAL LOOP
+loop-model:
+	bash tb/run_loop.sh
+
+logic-reset:
+	bash tb/run_reset.sh
+
+# BLOCK BENCHES
+bench-dco:
+	$(PYTHON) benches/dco.py
+
+bench-tdc:
+	$(PYTHON) benches/tdc.py
+
+bench-tdc-mismatch:
+	$(PYTHON) benches/tdc_mismatch.py
+
+bench-tdc-mismatch-30:
+	$(PYTHON) benches/tdc_mismatch.py --seeds 30
+
+bench-clocking:
+	$(PYTHON) benches/clocking.py
+
+bench-loop:
+	$(PYTHON) benches/loop.py
+
+# TESTS AND SIGN-OFF
+test:
+	@failed=0; for t in tests/test_*.py; do \
+	  echo "== $$t"; $(PYTHON) $$t || failed=$$((failed + 1)); \
+	done; echo "test files failed: $$failed"; test $$failed -eq 0
+
+signoff:
+	signoff run signoff/notoru.toml
+
+pending:
+	@echo "Open items (signoff/pending):"; cat signoff/pending
+
+check: test signoff pending
+
+plots:
+	$(PYTHON) doc/plots.py
+
+clean:
+	rm -rf build
