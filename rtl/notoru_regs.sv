@@ -1,0 +1,124 @@
+// Register block on FREF, written and read over a simple synchronous bus.
+module notoru_regs (
+    input  logic        fref,
+    input  logic        rst_n,
+    input  logic        write,
+    input  logic [4:0]  address,
+    input  logic [15:0] write_data,
+    output logic [15:0] read_data,
+
+    // SETTINGS
+    output logic        run,
+    output logic        preset_start,
+    output logic        monitor_enable,
+    output logic        sleep,
+    output logic [14:0] fcw,
+    output logic [5:0]  preset_coarse,
+    output logic [6:0]  preset_medium,
+    output logic [6:0]  preset_fine,
+    output logic [14:0] preset_integrator,
+    output logic [10:0] preset_tv,
+    output logic [15:0] preset_fine_gain,
+    output logic [11:0] preset_phase,
+    output logic [15:0] coarse_gain,
+    output logic [15:0] medium_gain,
+    output logic [15:0] monitor_window,
+    output logic [11:0] monitor_bound,
+
+    // STATUS, ALREADY ON FREF
+    input  logic [9:0]  status,
+    input  logic [15:0] fine_gain,
+    input  logic [10:0] tv,
+    input  logic [12:0] words,
+    input  logic [15:0] monitor_count
+);
+
+    localparam logic [4:0] ADDRESS_CONTROL           = 5'h00;
+    localparam logic [4:0] ADDRESS_FCW               = 5'h01;
+    localparam logic [4:0] ADDRESS_PRESET_COARSE     = 5'h02;
+    localparam logic [4:0] ADDRESS_PRESET_MEDIUM     = 5'h03;
+    localparam logic [4:0] ADDRESS_PRESET_FINE       = 5'h04;
+    localparam logic [4:0] ADDRESS_PRESET_INTEGRATOR = 5'h05;
+    localparam logic [4:0] ADDRESS_PRESET_TV         = 5'h06;
+    localparam logic [4:0] ADDRESS_PRESET_FINE_GAIN  = 5'h07;
+    localparam logic [4:0] ADDRESS_PRESET_PHASE      = 5'h08;
+    localparam logic [4:0] ADDRESS_COARSE_GAIN       = 5'h09;
+    localparam logic [4:0] ADDRESS_MEDIUM_GAIN       = 5'h0a;
+    localparam logic [4:0] ADDRESS_MONITOR_WINDOW    = 5'h0b;
+    localparam logic [4:0] ADDRESS_MONITOR_BOUND     = 5'h0c;
+    localparam logic [4:0] ADDRESS_STATUS            = 5'h10;
+    localparam logic [4:0] ADDRESS_FINE_GAIN         = 5'h11;
+    localparam logic [4:0] ADDRESS_TV                = 5'h12;
+    localparam logic [4:0] ADDRESS_WORDS             = 5'h13;
+    localparam logic [4:0] ADDRESS_MONITOR_COUNT     = 5'h14;
+
+    // WRITE
+    always_ff @(posedge fref or negedge rst_n) begin
+        if (!rst_n) begin
+            run               <= 1'b0;
+            preset_start      <= 1'b0;
+            monitor_enable    <= 1'b1;
+            sleep             <= 1'b0;
+            fcw               <= 15'd2560;      // 20.0
+            preset_coarse     <= 6'd32;
+            preset_medium     <= 7'd64;
+            preset_fine       <= 7'd64;
+            preset_integrator <= 15'd16384;     // 64.0
+            preset_tv         <= 11'd333;       // 20.8 taps
+            preset_fine_gain  <= 16'd12582;     // 786.4
+            preset_phase      <= '0;
+            coarse_gain       <= 16'd31;        // 1.94
+            medium_gain       <= 16'd1573;      // 98.3
+            monitor_window    <= 16'd256;
+            monitor_bound     <= 12'd64;        // 0.5 UI
+        end else if (write) begin
+            case (address)
+                ADDRESS_CONTROL: begin
+                    run            <= write_data[0];
+                    preset_start   <= write_data[1];
+                    monitor_enable <= write_data[2];
+                    sleep          <= write_data[3];
+                end
+                ADDRESS_FCW:               fcw               <= write_data[14:0];
+                ADDRESS_PRESET_COARSE:     preset_coarse     <= write_data[5:0];
+                ADDRESS_PRESET_MEDIUM:     preset_medium     <= write_data[6:0];
+                ADDRESS_PRESET_FINE:       preset_fine       <= write_data[6:0];
+                ADDRESS_PRESET_INTEGRATOR: preset_integrator <= write_data[14:0];
+                ADDRESS_PRESET_TV:         preset_tv         <= write_data[10:0];
+                ADDRESS_PRESET_FINE_GAIN:  preset_fine_gain  <= write_data;
+                ADDRESS_PRESET_PHASE:      preset_phase      <= write_data[11:0];
+                ADDRESS_COARSE_GAIN:       coarse_gain       <= write_data;
+                ADDRESS_MEDIUM_GAIN:       medium_gain       <= write_data;
+                ADDRESS_MONITOR_WINDOW:    monitor_window    <= write_data;
+                ADDRESS_MONITOR_BOUND:     monitor_bound     <= write_data[11:0];
+                default: ;
+            endcase
+        end
+    end
+
+    // READ
+    always_comb begin
+        case (address)
+            ADDRESS_CONTROL:           read_data = {12'd0, sleep, monitor_enable, preset_start, run};
+            ADDRESS_FCW:               read_data = {1'b0, fcw};
+            ADDRESS_PRESET_COARSE:     read_data = {10'd0, preset_coarse};
+            ADDRESS_PRESET_MEDIUM:     read_data = {9'd0, preset_medium};
+            ADDRESS_PRESET_FINE:       read_data = {9'd0, preset_fine};
+            ADDRESS_PRESET_INTEGRATOR: read_data = {1'b0, preset_integrator};
+            ADDRESS_PRESET_TV:         read_data = {5'd0, preset_tv};
+            ADDRESS_PRESET_FINE_GAIN:  read_data = preset_fine_gain;
+            ADDRESS_PRESET_PHASE:      read_data = {4'd0, preset_phase};
+            ADDRESS_COARSE_GAIN:       read_data = coarse_gain;
+            ADDRESS_MEDIUM_GAIN:       read_data = medium_gain;
+            ADDRESS_MONITOR_WINDOW:    read_data = monitor_window;
+            ADDRESS_MONITOR_BOUND:     read_data = {4'd0, monitor_bound};
+            ADDRESS_STATUS:            read_data = {6'd0, status};
+            ADDRESS_FINE_GAIN:         read_data = fine_gain;
+            ADDRESS_TV:                read_data = {5'd0, tv};
+            ADDRESS_WORDS:             read_data = {3'd0, words};
+            ADDRESS_MONITOR_COUNT:     read_data = monitor_count;
+            default:                   read_data = '0;
+        endcase
+    end
+
+endmodule

@@ -1,0 +1,124 @@
+//   Input {i_high, i_low}             Output {o_high, o_low}
+//   bit     signal                    bit     signal
+//   63      rst_n                     33:22   phase_error[11:0], UI, SQ4.7
+//   62      fref (unused)             21      locked
+//   61      ckr                       20      dco_en
+//   60      q2                        19:14   coarse[5:0]
+//   59      mon                       13:7    medium[6:0]
+//   58:56   s[2:0]                    6:0     fine[6:0]
+//   55:0    t[55:0]
+//
+// The d_cosim shim shifts a 32-bit int to reach a port bit, so no port may be
+// wider than 32 bits. The inputs are split into i_high and i_low and the outputs
+// into o_high and o_low, which vlnggen lists in that order. The deck lists the 64
+// inputs as [rst_n fref ckr q2 mon s2 s1 s0 t55 ... t0] and the 34 outputs as
+// [phase11 ... fine0], most significant bit first, as if each were one vector.
+`timescale 1ps/1ps
+
+module notoru_cosim (
+    input  logic [31:0] i_high,
+    input  logic [31:0] i_low,
+    output logic [16:0] o_high,
+    output logic [16:0] o_low
+);
+
+    `include "notoru_preset.svh"
+
+    localparam logic [14:0] FCW_CODE         = 15'($rtoi(FCW * 128.0 + 0.5));
+    localparam logic [14:0] INTEGRATOR_CODE  = 15'($rtoi(PRESET_INTEGRATOR * 256.0 + 0.5));
+    localparam logic [10:0] TV_CODE          = 11'($rtoi(PRESET_TV * 16.0 + 0.5));
+    localparam logic [15:0] FINE_GAIN_CODE   = 16'($rtoi(PRESET_FINE_GAIN * 16.0 + 0.5));
+    localparam int          PHASE_CODE_INT   = (PRESET_PHASE < 0.0) ? -$rtoi(-PRESET_PHASE * 128.0 + 0.5)
+                                                                    :  $rtoi(PRESET_PHASE * 128.0 + 0.5);
+    localparam logic [11:0] PHASE_CODE       = 12'(PHASE_CODE_INT);
+
+    logic [63:0] i;
+    logic [33:0] o;
+    logic        rst_n;
+    logic        ckr;
+    logic        q2;
+    logic        mon;
+    logic [2:0]  s;
+    logic [55:0] t;
+
+    assign i      = {i_high, i_low};
+    assign o_high = o[33:17];
+    assign o_low  = o[16:0];
+
+    assign rst_n = i[63];
+    assign ckr   = i[61];
+    assign q2    = i[60];
+    assign mon   = i[59];
+    assign s     = i[58:56];
+    assign t     = i[55:0];
+
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic        fref_unused;
+    logic        loss_of_lock;
+    logic        cal_done;
+    logic        cal_fail;
+    logic        monitor_done;
+    logic        monitor_fail;
+    logic        monitor_phase;
+    logic [1:0]  gear;
+    logic [15:0] fine_gain;
+    logic [10:0] tv;
+    logic [15:0] monitor_count;
+    /* verilator lint_on UNUSEDSIGNAL */
+
+    assign fref_unused = i[62];
+
+    logic               dco_en;
+    logic [5:0]         coarse_code;
+    logic [6:0]         medium_code;
+    logic [6:0]         fine_code;
+    logic               locked;
+    logic signed [11:0] phase_error;
+
+    notoru_loop #(.TAPS(56)) loop (
+        .ckr              (ckr),
+        .rst_n            (rst_n),
+        .q2               (q2),
+        .mon              (mon),
+        .s                (s),
+        .t                (t),
+        .fcw              (FCW_CODE),
+        .preset_start     (1'b1),
+        .monitor_enable   (1'b0),
+        .sleep            (1'b0),
+        .preset_coarse    (6'(PRESET_COARSE)),
+        .preset_medium    (7'(PRESET_MEDIUM)),
+        .preset_fine      (7'(PRESET_FINE)),
+        .preset_integrator(INTEGRATOR_CODE),
+        .preset_tv        (TV_CODE),
+        .preset_fine_gain (FINE_GAIN_CODE),
+        .preset_phase     (PHASE_CODE),
+        .coarse_gain      (16'd31),
+        .medium_gain      (16'd1573),
+        .monitor_window   (16'd256),
+        .monitor_bound    (12'd64),
+        .dco_en           (dco_en),
+        .coarse_code      (coarse_code),
+        .medium_code      (medium_code),
+        .fine_code        (fine_code),
+        .locked           (locked),
+        .loss_of_lock     (loss_of_lock),
+        .cal_done         (cal_done),
+        .cal_fail         (cal_fail),
+        .monitor_done     (monitor_done),
+        .monitor_fail     (monitor_fail),
+        .monitor_phase    (monitor_phase),
+        .gear             (gear),
+        .phase_error      (phase_error),
+        .fine_gain        (fine_gain),
+        .tv               (tv),
+        .monitor_count    (monitor_count)
+    );
+
+    // RESET VALUES WITHOUT AN EDGE
+    // At time 0 no falling edge of rst_n is seen when it starts low, so the
+    // DCO controls are forced to their reset values here while rst_n is low.
+    assign o = rst_n ? {phase_error, locked, dco_en, coarse_code, medium_code, fine_code}
+                     : {12'd0, 1'b0, 1'b1, 6'h3f, 7'h7f, 7'h7f};
+
+endmodule

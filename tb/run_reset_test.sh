@@ -1,0 +1,21 @@
+#!/usr/bin/env bash
+set -euo pipefail
+
+here="$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)"
+root="$(cd "$here/.." && pwd)"
+build="$root/build/tb/reset"
+
+rtl=(notoru_ctrl notoru_regs notoru_sync notoru_reset_sync notoru_loop notoru_upper_counter
+     notoru_divider notoru_tdc_decode notoru_tdc_period notoru_monitor)
+models=(notoru_dco_model notoru_tdc_model notoru_retimer_model notoru_counter_model notoru_outdiv_model)
+
+sources=()
+for name in "${models[@]}"; do sources+=("$root/model/$name.sv"); done
+for name in "${rtl[@]}"; do sources+=("$root/rtl/$name.sv"); done
+sources+=("$here/reset_test.sv")
+
+mkdir -p "$build"
+iverilog -g2012 -o "$build/reset_test.vvp" -s reset_test "${sources[@]}" > "$build/iverilog.log" 2>&1 \
+    || { cat "$build/iverilog.log"; exit 1; }
+vvp -n "$build/reset_test.vvp" | tee "$build/reset_test.log"
+grep -q "^unknown_outputs = 0$" "$build/reset_test.log"

@@ -1,0 +1,137 @@
+`timescale 1ps/1fs
+module unit_test;
+
+    localparam int TAPS = 56;
+
+    int failures = 0;
+
+    // TDC DECODER
+    logic [TAPS-1:0] taps;
+    logic [TAPS-1:0] level;
+    logic            rise_found;
+    logic [6:0]      rise_half;
+    logic            fall_found;
+    logic [6:0]      fall_half;
+    logic            period_valid;
+    logic [6:0]      period;
+
+    notoru_tdc_decode #(.TAPS(TAPS)) decode (
+        .taps      (taps),
+        .level     (level),
+        .rise_found(rise_found),
+        .rise_half (rise_half),
+        .fall_found(fall_found),
+        .fall_half (fall_half)
+    );
+
+    notoru_tdc_period #(.TAPS(TAPS)) period_sample (.level(level), .valid(period_valid), .period(period));
+
+    // CKV high for the first half of each period after a rise; tap i is i taps before FREF
+    function automatic logic [TAPS-1:0] chain(input real rise_ago, input real period_taps, input int bubble);
+        logic [TAPS-1:0] value;
+        real             phase;
+        for (int i = 0; i < TAPS; i++) begin
+            phase = (rise_ago - real'(i)) / period_taps;
+            phase = phase - $floor(phase);
+            value[i] = (phase < 0.5) ^ i[0];
+        end
+        if (bubble >= 0) value[bubble] = ~value[bubble];
+        return value;
+    endfunction
+
+    task automatic check_decode(input real rise_ago, input real period_taps, input int bubble,
+                                input int expected_half, input int expected_period);
+        taps = chain(rise_ago, period_taps, bubble);
+        #1;
+        if (!rise_found || rise_half != 7'(expected_half) || !period_valid || period != 7'(expected_period)) begin
+            $display("FAIL decode rise %0.1f period %0.1f bubble %0d: rise %0d/%0d period %0d/%0d",
+                     rise_ago, period_taps, bubble, rise_found, rise_half, period_valid, period);
+            failures++;
+        end else begin
+            $display("PASS decode rise %0.1f period %0.1f bubble %0d: rise_half %0d period %0d",
+                     rise_ago, period_taps, bubble, rise_half, period);
+        end
+    endtask
+
+    // UPPER COUNTER
+    logic       q2   = 1'b0;
+    logic       ckr  = 1'b0;
+    logic       rst_n = 1'b1;
+    logic [2:0] s_captured = '0;
+    logic [4:0] upper;
+
+    notoru_upper_counter upper_counter (.q2(q2), .ckr(ckr), .rst_n(rst_n), .s(s_captured), .upper(upper));
+
+    task automatic check_upper(input int start);
+        int  count;
+        int  reference;
+        int  offset;
+        int  bad;
+        bit  first;
+        bad   = 0;
+        first = 1'b1;
+        count = start;
+        q2    = start[2];
+        #10;
+        rst_n = 1'b0;
+        #10;
+        rst_n = 1'b1;
+        // 21 CKV edges a reference cycle at 170 ps, sampled at each simulated CKR rise
+        for (int cycle = 0; cycle < 40; cycle++) begin
+            for (int k = 0; k < 21 + (cycle % 3 == 0); k++) begin
+                #85;
+                count = count + 1;
+                #20;
+                q2 = count[2];
+                #65;
+            end
+            // CKR rises half a period after the caught edge, s is captured on its fall
+            #(-65 + 85);
+            ckr = 1'b1;
+            #30;
+            s_captured = 3'(count);
+            #1;
+            reference = count / 8;
+            if (cycle >= 1) begin
+                if (first) begin
+                    offset = (reference - int'(upper)) & 31;
+                    first  = 1'b0;
+                end else if (((reference - int'(upper)) & 31) != offset) begin
+                    bad++;
+                end
+            end
+            #1000;
+            ckr = 1'b0;
+            #1000;
+        end
+        if (bad != 0) begin
+            $display("FAIL upper counter from ripple state %0d: %0d cycles off", start, bad);
+            failures++;
+        end else begin
+            $display("PASS upper counter from ripple state %0d", start);
+        end
+    endtask
+
+    initial begin
+        // rise 10.3 taps ago, 21-tap period: rise between taps 10 and 11, so 21 half taps
+        check_decode(10.3, 21.0, -1, 21, 21);
+        check_decode(10.3, 21.0, 4, 21, 21);
+        // A bubble next to an edge (tap 30, edge at 31.3) cannot be told from the edge one tap
+        // earlier with the bubble on the other side, and the vote takes the middle, so the
+        // period sample comes out one tap short.
+        check_decode(10.3, 21.0, 30, 21, 20);
+        check_decode(10.3, 21.0, 27, 21, 21);
+        check_decode(0.6, 21.0, -1, 1, 21);
+        check_decode(0.6, 21.0, 12, 1, 21);
+        check_decode(25.5, 42.0, -1, 51, 42);
+        check_decode(25.5, 42.0, 40, 51, 42);
+        // a period longer than the chain leaves only the half period
+        check_decode(3.2, 70.0, -1, 7, 70);
+
+        for (int start = 0; start < 8; start++) check_upper(start);
+
+        $display("unit.failures = %0d", failures);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,55 @@
+module measure_test;
+    import notoru_measure_pkg::*;
+
+    int failures = 0;
+
+    task automatic check(input string name, input real seen, input real expected, input real tolerance);
+        bit pass;
+        pass = (seen - expected <= tolerance) && (expected - seen <= tolerance);
+        $display("%s %s: %g (expected %g)", pass ? "PASS" : "FAIL", name, seen, expected);
+        if (!pass) failures++;
+    endtask
+
+    real errors [8];
+    real values [8];
+
+    initial begin
+        // phase between two rises
+        check("phase a quarter into the cycle", phase_at(10, 100.0, 200.0, 125.0), 10.25, 1e-12);
+        check("phase with the rises swapped", phase_at(10, 200.0, 100.0, 125.0), -1.0, 0.0);
+        check("phase outside the rises", phase_at(10, 100.0, 200.0, 250.0), -1.0, 0.0);
+
+        // frequency over a window
+        check("frequency 50 ppm high", frequency_error(1000.05, 0.0, 50, 20.0), 50.0e-6, 1e-12);
+        check("frequency 50 ppm low", frequency_error(999.95, 0.0, 50, 20.0), -50.0e-6, 1e-12);
+        check("frequency with no window", frequency_error(1000.0, 0.0, 0, 20.0), 1.0, 0.0);
+
+        // settling index
+        errors = '{1.0, 1.0e-4, 2.0e-5, -3.0e-5, 1.0e-5, 0.0, 0.0, 0.0};
+        check("settles at the third", real'(settle_index(errors, 8, 50.0e-6)), 2.0, 0.0);
+        errors = '{1.0, -1.0e-4, 2.0e-5, 1.0e-4, -1.0e-5, 0.0, 0.0, 0.0};
+        check("settles after a late excursion", real'(settle_index(errors, 8, 50.0e-6)), 4.0, 0.0);
+        errors = '{0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, -6.0e-5};
+        check("never settles", real'(settle_index(errors, 8, 50.0e-6)), -1.0, 0.0);
+        check("settles from the start", real'(settle_index(errors, 7, 50.0e-6)), 0.0, 0.0);
+        check("no samples", real'(settle_index(errors, 0, 50.0e-6)), -1.0, 0.0);
+        check("more samples than stored", real'(settle_index(errors, 9, 50.0e-6)), -1.0, 0.0);
+
+        // peak deviation from the mean, largest value in both orders
+        values = '{1.0, 2.0, 3.0, 10.0, 0.0, 0.0, 0.0, 0.0};
+        check("peak with the outlier last", peak_deviation(values, 0, 4), 6.0, 1e-12);
+        values = '{10.0, 3.0, 2.0, 1.0, 0.0, 0.0, 0.0, 0.0};
+        check("peak with the outlier first", peak_deviation(values, 0, 4), 6.0, 1e-12);
+        values = '{0.0, 5.0, 7.0, 100.0, 0.0, 0.0, 0.0, 0.0};
+        check("peak over a sub-range", peak_deviation(values, 1, 2), 1.0, 1e-12);
+        values = '{0.0, -5.0, -9.0, 0.0, 0.0, 0.0, 0.0, 0.0};
+        check("peak above the mean", peak_deviation(values, 0, 3), 14.0 / 3.0, 1e-12);
+        check("peak of an empty range", peak_deviation(values, 0, 0), -1.0, 0.0);
+        check("peak past the end", peak_deviation(values, 6, 4), -1.0, 0.0);
+
+        $display("measure.failures = %0d", failures);
+        if (failures != 0) $fatal(1, "measurement tests failed");
+        $finish;
+    end
+
+endmodule
