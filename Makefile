@@ -12,7 +12,7 @@ loop-model:
 	bash tb/run_loop.sh
 
 logic-reset:
-	bash tb/run_reset.sh
+	bash tb/run_reset_test.sh
 
 # BLOCK BENCHES
 bench-dco:
@@ -35,9 +35,13 @@ bench-loop:
 
 # TESTS AND SIGN-OFF
 test:
-	@failed=0; for t in tests/test_*.py; do \
-	  echo "== $$t"; $(PYTHON) $$t || failed=$$((failed + 1)); \
-	done; echo "test files failed: $$failed"; test $$failed -eq 0
+	@failed=0; \
+	for t in tests/test_*.py; do echo "== $$t"; $(PYTHON) $$t || failed=$$((failed + 1)); done; \
+	for t in tb/run_unit_test.sh tests/loop_measure/run.sh tb/run_reset_test.sh; do \
+	  echo "== $$t"; bash $$t || failed=$$((failed + 1)); done; \
+	echo "== tb/cosim/check_cosim.py"; \
+	{ bash tb/cosim/build_cosim.sh && $(PYTHON) tb/cosim/check_cosim.py; } || failed=$$((failed + 1)); \
+	echo "test groups failed: $$failed"; test $$failed -eq 0
 
 signoff:
 	signoff run signoff/notoru.toml
@@ -45,7 +49,7 @@ signoff:
 pending:
 	@echo "Open items (signoff/pending):"; cat signoff/pending
 
-check: test signoff pending
+check: loop-model test signoff pending
 
 plots:
 	$(PYTHON) doc/plots.py

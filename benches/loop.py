@@ -11,36 +11,62 @@ import dco  # noqa: E402
 import phase  # noqa: E402
 import spicerun  # noqa: E402
 import tdc  # noqa: E402
+import tdcmeas  # noqa: E402
 
 F_REF = 250e6
 FCW = 23 + 93 / 128
-TAPS = 56
+TAPS = 48
 START_PHASE_UI = 0.3
-LOOP_CYCLES = 32
+LOOP_CYCLES = int(os.environ.get("LOOP_CYCLES", "32"))
 SETTLED_CYCLES = 8
 MAX_DEVICES = 900
 MAX_STEP = "2p"
+PRESET_SETTLE = 0.2e-9
 
 
 def build_cosim(ctx, preset):
     """Compile the logic with this run's preset into a d_cosim library."""
-    source = spicerun.ROOT / "tb" / "cosim"
     work = ctx.dir / "cosim"
     if work.exists():
         shutil.rmtree(work)
     work.mkdir()
-    (work / "notoru_preset.svh").write_text(
-        "".join(f"localparam {kind} {name} = {value};\n" for name, (kind, value) in preset.items()))
-    (work / ".spiceinit").write_text("set num_threads=1\n")
-    rtl = sorted(str(p) for p in (spicerun.ROOT / "rtl").glob("*.sv"))
-    command = ["ngspice", "vlnggen", f"-I{work}", f"-I{source}",
-               str(source / "notoru_cosim.sv"), *rtl]
-    proc = subprocess.run(command, cwd=work, capture_output=True, text=True, timeout=600)
-    (work / "vlnggen.log").write_text(proc.stdout + proc.stderr)
+    lines = [f"localparam {kind} {name} = {value};\n" for name, (kind, value) in preset.items()]
+    (work / "preset.svh").write_text("".join(lines))
+    script = spicerun.ROOT / "tb" / "cosim" / "build_cosim.sh"
+    proc = subprocess.run(["bash", str(script), str(work / "preset.svh"), str(work)],
+                          capture_output=True, text=True, timeout=900)
     library = work / "notoru_cosim.so"
     if proc.returncode != 0 or not library.exists():
-        raise spicerun.SimError(f"vlnggen failed, see {work / 'vlnggen.log'}")
+        raise spicerun.SimError(f"cosim build failed: {proc.stdout[-400:]} {proc.stderr[-400:]}")
     return library
+
+
+def tap_delay(ctx):
+    """Mean TDC tap delay at the corner, from one short run of the TDC bench's deck."""
+    data = ctx.dir / "tdc_waves.txt"
+    if data.exists():
+        data.unlink()
+    ctx.run("tdc", tdc.deck(ctx, data), end_time=tdc.END)
+    columns = list(zip(*spicerun.read_wrdata(data)))
+    times, ckv = list(columns[0]), list(columns[1])
+    taps = [list(c) for c in columns[3:3 + tdc.TAPS]]
+    edges = tdcmeas.edge_table(times, ckv, taps, ctx.vdd / 2)
+    return tdcmeas.step_stats(edges)["step"]
+
+
+def preset_values(point, tap_seconds, start_phase):
+    """The logic's preset in natural units: codes, integrator, T_V, fine gain, start phase."""
+    period = 1 / point["frequency_hz"]
+    return {
+        "FCW": ("real", f"{FCW!r}"),
+        "PRESET_COARSE": ("int", point["coarse"]),
+        "PRESET_MEDIUM": ("int", point["medium"]),
+        "PRESET_FINE": ("int", point["fine"]),
+        "PRESET_INTEGRATOR": ("real", f"{float(point['fine'])!r}"),
+        "PRESET_TV": ("real", f"{period / tap_seconds:.6f}"),
+        "PRESET_FINE_GAIN": ("real", f"{F_REF / point['fine_lsb_hz']:.6f}"),
+        "PRESET_PHASE": ("real", f"{start_phase!r}"),
+    }
 
 
 def deck(ctx, library, stop):
@@ -48,6 +74,7 @@ def deck(ctx, library, stop):
     digital_taps = " ".join(f"dt{i}" for i in reversed(range(TAPS)))
     banks = ("c5 c4 c3 c2 c1 c0 m6 m5 m4 m3 m2 m1 m0 f6 f5 f4 f3 f2 f1 f0")
     digital_banks = " ".join("d" + b for b in banks.split())
+    phase_bits = " ".join(f"dphase{i}" for i in reversed(range(12)))
     top_banks = " ".join(f"{k}{i}" for k, n in (("c", 6), ("m", 7), ("f", 7)) for i in range(n))
     top_taps = " ".join(f"t{i}" for i in range(TAPS))
     return f"""Notoru whole-transistor loop at {ctx.corner}
@@ -61,7 +88,7 @@ Rref ref_source ref_in 200
 Cref ref_in 0 {{0.15f*wire_scale}}
 
 * RESET
-Vreset reset_n 0 pwl(0 0 0.2n 0 0.22n {{vdd}})
+Vreset reset_n 0 pwl(0 {{vdd}} 20p {{vdd}} 40p 0 1n 0 1.02n {{vdd}})
 
 * ANALOG
 Xtop vdd 0 ref_in dco_en dco_en dco_en {top_banks}
@@ -74,49 +101,62 @@ Ain [reset_n fref ckr q2 mon s2 s1 s0 {taps}]
 + [dreset_n dfref dckr dq2 dmon ds2 ds1 ds0 {digital_taps}] to_logic
 .model to_logic adc_bridge(in_low={{0.4*vdd}} in_high={{0.6*vdd}} rise_delay=1p fall_delay=1p)
 Alogic [dreset_n dfref dckr dq2 dmon ds2 ds1 ds0 {digital_taps}]
-+ [ddco_en {digital_banks} dlocked] logic
++ [{phase_bits} dlocked ddco_en {digital_banks}] logic
 .model logic d_cosim(simulation="{library}")
-Aout [ddco_en {digital_banks} dlocked] [dco_en {banks} locked] from_logic
+Aout [dlocked ddco_en {digital_banks}] [locked dco_en {banks}] from_logic
 .model from_logic dac_bridge(out_low=0 out_high={{vdd}} t_rise=10p t_fall=10p)
 
-.tran 1p {stop} 0 {MAX_STEP}
+.tran 1p {stop} 0 {MAX_STEP} uic
 .control
 run
 let tend = time[length(time)-1]
 print tend
-wrdata loop_edges v(fref) v(ckv)
+wrdata loop_edges v(fref) v(ckv) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5)
 .endc
 .end
 """
 
 
 def edges_from(ctx, threshold):
+    """FREF and CKV rises, and the time at which the preset coarse word reached the DCO."""
     rows = spicerun.read_wrdata(ctx.dir / "loop_edges.data")
     times = [r[0] for r in rows]
     fref = phase.rising_edges(times, [r[1] for r in rows], threshold)
     ckv = phase.rising_edges(times, [r[3] for r in rows], threshold)
-    return fref, ckv
+    preset_at = None
+    for r in rows:
+        coarse = [r[5 + 2 * bit] > threshold for bit in range(6)]
+        if not all(coarse):
+            preset_at = r[0]
+            break
+    if preset_at is None:
+        raise spicerun.SimError("the coarse word never left its reset value")
+    return fref, ckv, preset_at
 
 
 def main():
     ctx = spicerun.Context("loop")
+    if ctx.corner != "tt":
+        # The whole-transistor settle is fitted at the typical corner only so far.
+        raise spicerun.SimError(f"the transistor loop is not yet fitted at {ctx.corner}; "
+                                "only tt is built")
     start = time.time()
     print(f"loop bench at {ctx.corner}, FCW = {FCW:.6f}")
 
     # LOCK POINT FIT
     target = FCW * F_REF
     point = dco.lock_point(ctx, target)
-    step = tdc.tap_delay(ctx)
+    step = tap_delay(ctx)
     print(f"fit: codes {point['coarse']}/{point['medium']}/{point['fine']} at "
-          f"{point['f_hz'] / 1e9:.6f} GHz, fine LSB {point['fine_lsb_hz'] / 1e6:.3f} MHz, "
+          f"{point['frequency_hz'] / 1e9:.6f} GHz, fine LSB {point['fine_lsb_hz'] / 1e6:.3f} MHz, "
           f"tap {step * 1e12:.2f} ps")
 
     # LOGIC WITH THE PRESET
-    preset = preset_values(point, step)
+    preset = preset_values(point, step, START_PHASE_UI)
     library = build_cosim(ctx, preset)
 
     # WHOLE-TRANSISTOR RUN
-    stop = (LOOP_CYCLES + 4) * 4e-9
+    stop = (LOOP_CYCLES + 6) * 4e-9
     text = deck(ctx, library, f"{stop * 1e9:.1f}n")
     devices = spicerun.flat_devices(ctx.netlist.read_text() + (spicerun.ROOT / "spice" /
                                     "notoru_top.sp").read_text(), "notoru_top")
@@ -127,17 +167,22 @@ def main():
     run_seconds = time.time() - run_start
 
     # PHASE FROM EDGES
-    fref, ckv = edges_from(ctx, ctx.vdd / 2)
-    errors = phase.phase_errors(fref, ckv, FCW, SETTLED_CYCLES)
-    first = first_loop_cycle(fref)
-    figures = phase.lock_figures(errors[first:], 0, SETTLED_CYCLES)
+    # The loop starts at the first FREF rise after the preset word reaches the DCO,
+    # and it is judged over the first LOOP_CYCLES reference cycles from there.
+    fref, ckv, preset_at = edges_from(ctx, ctx.vdd / 2)
+    loop_edges = [t for t in fref if t > preset_at + PRESET_SETTLE][:LOOP_CYCLES + 1]
+    if len(loop_edges) < LOOP_CYCLES + 1:
+        raise spicerun.SimError(f"only {len(loop_edges) - 1} reference cycles after the preset")
+    errors = phase.phase_errors(loop_edges, ckv, FCW, SETTLED_CYCLES)
+    figures = phase.lock_figures(errors, 0, SETTLED_CYCLES)
+    print(f"preset reached the DCO at {preset_at * 1e9:.3f} ns")
     for k, value in enumerate(errors):
-        print(f"cycle {k:2d} at {fref[k] * 1e9:7.3f} ns: phase error {value:+.4f} UI")
+        print(f"cycle {k:2d} at {loop_edges[k] * 1e9:7.3f} ns: phase error {value:+.4f} UI")
 
     spicerun.figure("loop", "transistor_phase_error_ui", figures["transistor_phase_error_ui"])
     spicerun.figure("loop", "phase_error_ui", figures["transistor_phase_error_ui"])
     spicerun.figure("loop", "start_phase_error_ui", abs(figures["start_phase_error_ui"]))
-    spicerun.figure("loop", "loop_cycles", len(errors) - first)
+    spicerun.figure("loop", "loop_cycles", len(errors) - 1)
     spicerun.figure("loop", "devices", devices)
     spicerun.figure("loop", "transistor_run_seconds", run_seconds)
     spicerun.figure("loop", "sim_seconds", time.time() - start)

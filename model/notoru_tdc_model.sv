@@ -1,7 +1,7 @@
 `timescale 1ps/1fs
 // Flash TDC model: FREF samples CKV delayed by each tap, odd taps inverted.
 module notoru_tdc_model #(
-    parameter int  TAPS        = 56,
+    parameter int  TAPS        = 48,
     parameter real TAP_PS      = 8.0,
     parameter real CLK_TO_Q_PS = 15.0,
     parameter real APERTURE_PS = 0.0,     // a tap this close to a CKV edge resolves at random

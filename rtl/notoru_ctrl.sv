@@ -1,6 +1,6 @@
 // Notoru loop logic: register block on FREF and loop core on CKR.
 module notoru_ctrl #(
-    parameter int TAPS = 56
+    parameter int TAPS = 48
 ) (
     input  logic               rst_n,
     input  logic               fref,

@@ -1,6 +1,6 @@
 // Loop core on CKR: phase detector, three-gear filter, calibration, lock and monitor.
 module notoru_loop #(
-    parameter int TAPS = 56
+    parameter int TAPS = 48
 ) (
     input  logic               ckr,
     input  logic               rst_n,              // asynchronous, held low while the loop is held

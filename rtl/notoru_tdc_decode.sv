@@ -1,6 +1,6 @@
 // TDC decoder: CKV level history from alternating taps, last rise and edge spacing.
 module notoru_tdc_decode #(
-    parameter int TAPS = 56
+    parameter int TAPS = 48
 ) (
     input  logic [TAPS-1:0] taps,
     output logic [TAPS-1:0] level,        // CKV level, bubbles removed

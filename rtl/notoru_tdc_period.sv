@@ -1,6 +1,6 @@
 // One CKV period sample from the decoded TDC level history, in taps.
 module notoru_tdc_period #(
-    parameter int TAPS = 56
+    parameter int TAPS = 48
 ) (
     input  logic [TAPS-1:0] level,
     output logic            valid,

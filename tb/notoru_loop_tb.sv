@@ -4,7 +4,7 @@ module notoru_loop_tb;
 
     localparam real REF_PERIOD_PS    = 4000.0;
     localparam real F_REF_MHZ        = 250.0;
-    localparam int  TAPS             = 56;
+    localparam int  TAPS             = 48;
     localparam int  MAX_CYCLES       = 8192;
     localparam int  FREQUENCY_WINDOW = 128;      // reference cycles
     localparam int  PHASE_WINDOW     = 64;

@@ -1,7 +1,7 @@
 `timescale 1ps/1fs
 module reset_test;
 
-    localparam int TAPS = 56;
+    localparam int TAPS = 48;
 
     logic              rst_n      = 1'b1;
     logic              fref       = 1'b0;

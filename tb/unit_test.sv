@@ -1,7 +1,7 @@
 `timescale 1ps/1fs
 module unit_test;
 
-    localparam int TAPS = 56;
+    localparam int TAPS = 48;
 
     int failures = 0;
 

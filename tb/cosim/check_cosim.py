@@ -11,7 +11,14 @@ RTL = [os.path.join(ROOT, "rtl", name) for name in (
     "notoru_tdc_decode.sv", "notoru_tdc_period.sv", "notoru_monitor.sv")]
 WRAPPER = os.path.join(HERE, "notoru_cosim.sv")
 
-TAPS = 56
+TAPS = 48
+INPUTS = TAPS + 8
+BIT_RESET = TAPS + 7
+BIT_FREF = TAPS + 6
+BIT_CKR = TAPS + 5
+BIT_Q2 = TAPS + 4
+BIT_MON = TAPS + 3
+BIT_S0 = TAPS
 T_REF = 4000.0          # ps
 TAP_DELAY = 8.0         # ps
 RESET_RELEASE = 10500.0  # ps
@@ -31,7 +38,7 @@ def read_preset(path):
 
 
 def stimulus(fcw):
-    """Return a list of (time_ps, bit_index, value) events for i[63:0]."""
+    """Return a list of (time_ps, bit_index, value) events for the input vector."""
     period = T_REF / (fcw * (1 + 300e-6))
     start = 137.0
     events = []
@@ -43,13 +50,13 @@ def stimulus(fcw):
         return 1 if ((time - start) / period) % 1.0 < 0.5 else 0
 
     # rst_n
-    events.append((0.0, 63, 0))
-    events.append((RESET_RELEASE, 63, 1))
+    events.append((0.0, BIT_RESET, 0))
+    events.append((RESET_RELEASE, BIT_RESET, 1))
 
     # ripple counter from state 5, q2 and mon
     count = 5
-    events.append((0.0, 60, (count >> 2) & 1))
-    events.append((0.0, 59, 0))
+    events.append((0.0, BIT_Q2, (count >> 2) & 1))
+    events.append((0.0, BIT_MON, 0))
     rises = []
     k = 0
     while True:
@@ -58,9 +65,9 @@ def stimulus(fcw):
             break
         rises.append(rise)
         count = (count + 1) % 8
-        events.append((rise + 30.0, 60, (count >> 2) & 1))
+        events.append((rise + 30.0, BIT_Q2, (count >> 2) & 1))
         if k % 8 == 0:
-            events.append((rise + 20.0, 59, (k // 8) % 2))
+            events.append((rise + 20.0, BIT_MON, (k // 8) % 2))
         k += 1
 
     # FREF, TDC, retimer and sampled ripple bits
@@ -71,24 +78,24 @@ def stimulus(fcw):
         counts[index] = count
     for n in range(1, CYCLES + 3):
         fref = n * T_REF + 11.0
-        events.append((fref, 62, 1))
-        events.append((fref + T_REF / 2, 62, 0))
+        events.append((fref, BIT_FREF, 1))
+        events.append((fref + T_REF / 2, BIT_FREF, 0))
         for tap in range(TAPS):
             value = level(fref - tap * TAP_DELAY) ^ (tap & 1)
             events.append((fref + 15.0, tap, value))
         caught = math.ceil((fref - start) / period)
         ckr_rise = start + caught * period + period / 2 + 20.0
-        events.append((ckr_rise, 61, 1))
-        events.append((ckr_rise + T_REF / 2, 61, 0))
+        events.append((ckr_rise, BIT_CKR, 1))
+        events.append((ckr_rise + T_REF / 2, BIT_CKR, 0))
         s = counts[caught]
         for bit in range(3):
-            events.append((ckr_rise + 15.0, 56 + bit, (s >> bit) & 1))
+            events.append((ckr_rise + 15.0, BIT_S0 + bit, (s >> bit) & 1))
     events.sort()
     return events
 
 
 def ckr_rises(events):
-    return [time for time, bit, value in events if bit == 61 and value == 1]
+    return [time for time, bit, value in events if bit == BIT_CKR and value == 1]
 
 
 def run_icarus(events, build, include):
@@ -104,9 +111,9 @@ def run_icarus(events, build, include):
     with open(bench, "w") as handle:
         handle.write("""`timescale 1ps/1fs
 module cosim_reference;
-    logic [63:0] i = '0;
+    logic [INPUT_MSB:0] i = '0;
     wire  [33:0] o;
-    notoru_cosim dut (.i_high(i[63:32]), .i_low(i[31:0]), .o_high(o[33:17]), .o_low(o[16:0]));
+    notoru_cosim dut (.i_high(i[INPUT_MSB:32]), .i_low(i[31:0]), .o_high(o[33:17]), .o_low(o[16:0]));
     integer stimulus, samples, status, bit_index, value;
     longint time_fs, sample_fs;
     initial begin
@@ -125,7 +132,7 @@ module cosim_reference;
         $finish;
     end
 endmodule
-""")
+""".replace("INPUT_MSB", str(INPUTS - 1)))
     binary = os.path.join(build, "cosim_reference.vvp")
     subprocess.run(["iverilog", "-g2012", "-I", include, "-o", binary, bench, WRAPPER] + RTL,
                    check=True, capture_output=True)
@@ -139,13 +146,13 @@ endmodule
 
 
 def run_ngspice(events, build, library):
-    waves = {bit: [(0.0, 0)] for bit in range(64)}
+    waves = {bit: [(0.0, 0)] for bit in range(INPUTS)}
     for time, bit, value in events:
         if waves[bit][-1][1] != value:
             waves[bit].append((time, value))
     end = max(time for time, _, _ in events) + 1000.0
     lines = ["* d_cosim bit order and clock edge check", ".option noinit"]
-    for bit in range(64):
+    for bit in range(INPUTS):
         points = []
         last = 0
         for time, value in waves[bit]:
@@ -157,8 +164,8 @@ def run_ngspice(events, build, library):
             last = value
         body = " ".join(points)
         lines.append(f"vin{bit} in{bit} 0 pwl({body})")
-    inputs = " ".join(f"in{bit}" for bit in range(63, -1, -1))
-    digital = " ".join(f"d{bit}" for bit in range(63, -1, -1))
+    inputs = " ".join(f"in{bit}" for bit in range(INPUTS - 1, -1, -1))
+    digital = " ".join(f"d{bit}" for bit in range(INPUTS - 1, -1, -1))
     outputs = " ".join(f"q{bit}" for bit in range(33, -1, -1))
     analog = " ".join(f"out{bit}" for bit in range(33, -1, -1))
     lines += [

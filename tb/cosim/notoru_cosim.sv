@@ -1,22 +1,22 @@
 //   Input {i_high, i_low}             Output {o_high, o_low}
 //   bit     signal                    bit     signal
-//   63      rst_n                     33:22   phase_error[11:0], UI, SQ4.7
-//   62      fref (unused)             21      locked
-//   61      ckr                       20      dco_en
-//   60      q2                        19:14   coarse[5:0]
-//   59      mon                       13:7    medium[6:0]
-//   58:56   s[2:0]                    6:0     fine[6:0]
-//   55:0    t[55:0]
+//   55      rst_n                     33:22   phase_error[11:0], UI, SQ4.7
+//   54      fref (unused)             21      locked
+//   53      ckr                       20      dco_en
+//   52      q2                        19:14   coarse[5:0]
+//   51      mon                       13:7    medium[6:0]
+//   50:48   s[2:0]                    6:0     fine[6:0]
+//   47:0    t[47:0]
 //
 // The d_cosim shim shifts a 32-bit int to reach a port bit, so no port may be
 // wider than 32 bits. The inputs are split into i_high and i_low and the outputs
-// into o_high and o_low, which vlnggen lists in that order. The deck lists the 64
-// inputs as [rst_n fref ckr q2 mon s2 s1 s0 t55 ... t0] and the 34 outputs as
+// into o_high and o_low, which vlnggen lists in that order. The deck lists the 56
+// inputs as [rst_n fref ckr q2 mon s2 s1 s0 t47 ... t0] and the 34 outputs as
 // [phase11 ... fine0], most significant bit first, as if each were one vector.
 `timescale 1ps/1ps
 
 module notoru_cosim (
-    input  logic [31:0] i_high,
+    input  logic [23:0] i_high,
     input  logic [31:0] i_low,
     output logic [16:0] o_high,
     output logic [16:0] o_low
@@ -32,25 +32,25 @@ module notoru_cosim (
                                                                     :  $rtoi(PRESET_PHASE * 128.0 + 0.5);
     localparam logic [11:0] PHASE_CODE       = 12'(PHASE_CODE_INT);
 
-    logic [63:0] i;
+    logic [55:0] i;
     logic [33:0] o;
     logic        rst_n;
     logic        ckr;
     logic        q2;
     logic        mon;
     logic [2:0]  s;
-    logic [55:0] t;
+    logic [47:0] t;
 
     assign i      = {i_high, i_low};
     assign o_high = o[33:17];
     assign o_low  = o[16:0];
 
-    assign rst_n = i[63];
-    assign ckr   = i[61];
-    assign q2    = i[60];
-    assign mon   = i[59];
-    assign s     = i[58:56];
-    assign t     = i[55:0];
+    assign rst_n = i[55];
+    assign ckr   = i[53];
+    assign q2    = i[52];
+    assign mon   = i[51];
+    assign s     = i[50:48];
+    assign t     = i[47:0];
 
     /* verilator lint_off UNUSEDSIGNAL */
     logic        fref_unused;
@@ -66,7 +66,7 @@ module notoru_cosim (
     logic [15:0] monitor_count;
     /* verilator lint_on UNUSEDSIGNAL */
 
-    assign fref_unused = i[62];
+    assign fref_unused = i[54];
 
     logic               dco_en;
     logic [5:0]         coarse_code;
@@ -75,7 +75,7 @@ module notoru_cosim (
     logic               locked;
     logic signed [11:0] phase_error;
 
-    notoru_loop #(.TAPS(56)) loop (
+    notoru_loop #(.TAPS(48)) loop (
         .ckr              (ckr),
         .rst_n            (rst_n),
         .q2               (q2),

@@ -1,0 +1,196 @@
+#!/usr/bin/env python3
+"""TDC bench: tap step, chain span, input delays and output hold at one corner."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spicerun  # noqa: E402
+import tdcmeas  # noqa: E402
+
+TAPS = 48
+CKV_PERIOD = 1 / 5.93e9
+CKV_DELAY = 50e-12
+REF_RISE = 0.7e-9          # ref_in edge start; fref follows through refbuf
+REF_HIGH = 2.0e-9
+HOLD_EARLY = 0.3e-9        # after the fref rise, where the outputs must be settled
+HOLD_LATE = 2.5e-9         # the latest read by the logic
+END = REF_RISE + HOLD_LATE + 0.15e-9
+MAX_STEP = 2e-12
+
+
+def source_blocks(ctx):
+    """Bench drivers for ckv and fref, and the loads on the outputs."""
+    refbuf = "refbuf" in ctx.netlist.read_text().lower()
+    lines = [
+        "* SUPPLIES",
+        "Vdd vdd 0 {vdd}",
+        "Vss vss 0 0",
+        "",
+        "* CKV DRIVER",
+        f"Vckv ckv_src 0 PULSE(0 {{vdd}} {CKV_DELAY:.4g} 15p 15p "
+        f"{CKV_PERIOD / 2 - 15e-12:.5g} {CKV_PERIOD:.5g})",
+        "Nck1 ckv_a ckv_src vss vss nmos_lvt l=20n nfin=3",
+        "Nck2 ckv_a ckv_src vdd vdd pmos_lvt l=20n nfin=3",
+        "Nck3 ckv ckv_a vss vss nmos_lvt l=20n nfin=6",
+        "Nck4 ckv ckv_a vdd vdd pmos_lvt l=20n nfin=6",
+        "Cckv_a ckv_a vss {0.15f*wire_scale}",
+        "Cckv ckv vss {0.15f*wire_scale}",
+        "",
+        "* FREF DRIVER",
+        f"Vref ref_src 0 PULSE(0 {{vdd}} {REF_RISE:.4g} 30p 30p {REF_HIGH - 30e-12:.4g} 4n)",
+        "Rref ref_src ref_in 100",
+        "Cref ref_in vss {0.15f*wire_scale}",
+    ]
+    if refbuf:
+        lines.append("Xrefbuf vdd vss ref_in fref refbuf")
+    else:
+        lines += [
+            "Nrf1 ref_a ref_in vss vss nmos_lvt l=20n nfin=2",
+            "Nrf2 ref_a ref_in vdd vdd pmos_lvt l=20n nfin=2",
+            "Nrf3 ref_b ref_a vss vss nmos_lvt l=20n nfin=6",
+            "Nrf4 ref_b ref_a vdd vdd pmos_lvt l=20n nfin=6",
+            "Nrf5 fref ref_b vss vss nmos_lvt l=20n nfin=24",
+            "Nrf6 fref ref_b vdd vdd pmos_lvt l=20n nfin=32",
+            "Cref_a ref_a vss {0.15f*wire_scale}",
+            "Cref_b ref_b vss {0.15f*wire_scale}",
+            "Cfref fref vss {0.15f*wire_scale}",
+        ]
+    # A one-fin inverter on each output stands for the input pin of the logic
+    lines += ["", "* OUTPUT LOADS"]
+    for i in range(TAPS):
+        lines += [f"Nl{i}n tl{i} t{i} vss vss nmos_lvt l=20n nfin=1",
+                  f"Nl{i}p tl{i} t{i} vdd vdd pmos_lvt l=20n nfin=1",
+                  f"Cl{i} tl{i} vss {{0.15f*wire_scale}}"]
+    return "\n".join(lines)
+
+
+def initial_state(prefix, vdd, ckv_low=True):
+    """Node voltages of the chain at rest with ckv low and fref low.
+
+    The flop outputs float while fref is low, so the DC operating point is set
+    by leakage alone and often fails to converge. The benches start from this
+    state instead (uic), which settles in a few picoseconds.
+    """
+    values = {"ckvb": vdd if ckv_low else 0.0}
+    values["d_in"] = vdd - values["ckvb"]
+    level = values["d_in"]
+    for i in range(TAPS):
+        level = vdd - level
+        values[f"d{i}"] = level
+        values[f"xtap{i}.x"] = vdd - level
+        values[f"xtap{i}.s1"] = vdd
+        values[f"xtap{i}.z"] = vdd
+        values[f"xtap{i}.s2"] = 0.0
+        values[f"xtap{i}.s3"] = 0.0
+    values["d_end"] = vdd - level
+    return {f"{prefix}.{name}": v for name, v in values.items()}
+
+
+def ic_lines(values):
+    names = sorted(values)
+    return "\n".join(".ic " + " ".join(f"v({n})={values[n]:.4g}" for n in names[k:k + 8])
+                      for k in range(0, len(names), 8))
+
+
+def deck(ctx, data):
+    outputs = " ".join(f"t{i}" for i in range(TAPS))
+    chain = " ".join(f"v(xtdc.d{i})" for i in range(TAPS))
+    probes = " ".join(f"v(t{i})" for i in range(TAPS))
+    start = initial_state("xtdc", ctx.vdd)
+    for i in range(TAPS):
+        start[f"t{i}"] = ctx.vdd - start[f"xtdc.d{i}"]
+        start[f"tl{i}"] = start[f"xtdc.d{i}"]
+    return f"""TDC tap step and hold
+{ctx.includes()}
+{source_blocks(ctx)}
+
+* DEVICE UNDER TEST
+Xtdc vdd vss ckv fref {outputs} tdc
+
+{ic_lines(start)}
+.ic v(ckv_a)={ctx.vdd:g} v(ckv)=0
+.options method=trap reltol=1e-3
+.tran 0.5p {END:.4g} 0 {MAX_STEP:.3g} uic
+.control
+set wr_singlescale
+run
+let tend = time[length(time)-1]
+print tend
+wrdata {data} v(ckv) v(fref) {chain} {probes}
+.endc
+.end
+"""
+
+
+def main():
+    ctx = spicerun.Context("tdc")
+    data = ctx.dir / "tdc_waves.txt"
+    if data.exists():
+        data.unlink()
+    text = deck(ctx, data)
+    ctx.run("tdc", text, end_time=END)
+
+    rows = spicerun.read_wrdata(data)
+    columns = list(zip(*rows))
+    if len(columns) != 3 + 2 * TAPS:
+        raise tdcmeas.MeasureError(f"{data}: {len(columns)} columns")
+    times = list(columns[0])
+    ckv, fref = list(columns[1]), list(columns[2])
+    taps = [list(c) for c in columns[3:3 + TAPS]]
+    outs = [list(c) for c in columns[3 + TAPS:]]
+    half = ctx.vdd / 2
+
+    # TAP STEP
+    edges = tdcmeas.edge_table(times, ckv, taps, half)
+    stats = tdcmeas.step_stats(edges)
+    rising = tdcmeas.step_stats([e for e in edges if e[1] > 0])
+    falling = tdcmeas.step_stats([e for e in edges if e[1] < 0])
+
+    # SAMPLING AND HOLD
+    fref_edges = [t for t, d in tdcmeas.crossings(times, fref, half) if d > 0]
+    if not fref_edges:
+        raise tdcmeas.MeasureError("fref never rose")
+    fref_rise = fref_edges[0]
+
+    def sampled(delay):
+        k = next(k for k, t in enumerate(times) if t >= fref_rise + delay)
+        return [wave[k] for wave in outs]
+
+    # A flop sampled within its aperture holds a mid-rail level until fref falls,
+    # because TSPC does not regenerate. Such taps are counted and left out.
+    early_values = sampled(HOLD_EARLY)
+    late_values = sampled(min(HOLD_LATE, times[-1] - fref_rise))
+    clean = [i for i in range(TAPS)
+             if all(abs(v[i] - half) > 0.3 * half for v in (early_values, late_values))]
+    if len(clean) < TAPS - 2:
+        raise tdcmeas.MeasureError(f"{TAPS - len(clean)} outputs at mid-rail")
+    early = tdcmeas.logic_bits([early_values[i] for i in clean], half)
+    late = tdcmeas.logic_bits([late_values[i] for i in clean], half)
+    hold_errors = sum(a != b for a, b in zip(early, late))
+    first, last, wrong = tdcmeas.sample_window(times, [taps[i] for i in clean], early, half,
+                                               fref_rise - 60e-12, fref_rise + 60e-12, 0.1e-12)
+
+    spicerun.figure("tdc", "step_ps", stats["step"] * 1e12)
+    spicerun.figure("tdc", "step_rise_ps", rising["step"] * 1e12)
+    spicerun.figure("tdc", "step_fall_ps", falling["step"] * 1e12)
+    spicerun.figure("tdc", "step_min_ps", stats["step_min"] * 1e12)
+    spicerun.figure("tdc", "step_max_ps", stats["step_max"] * 1e12)
+    spicerun.figure("tdc", "chain_ps", stats["chain"] * 1e12)
+    spicerun.figure("tdc", "taps", TAPS)
+    spicerun.figure("tdc", "ckv_to_tap0_ps", stats["head"] * 1e12)
+    spicerun.figure("tdc", "fref_to_sample_ps", (first + last) / 2 * 1e12 - fref_rise * 1e12)
+    spicerun.figure("tdc", "sample_mismatch", wrong)
+    spicerun.figure("tdc", "hold_errors", hold_errors)
+    spicerun.figure("tdc", "mid_rail_taps", TAPS - len(clean))
+    spicerun.figure("tdc", "devices", tdcmeas.count_devices(ctx.netlist.read_text(), text))
+    spicerun.figure("tdc", "sim_seconds", ctx.sim_seconds)
+    return 1 if hold_errors or wrong else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spicerun.SimError, tdcmeas.MeasureError, StopIteration) as error:
+        print(f"tdc: {error}", file=sys.stderr)
+        sys.exit(1)

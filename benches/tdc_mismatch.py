@@ -1,0 +1,371 @@
+#!/usr/bin/env python3
+"""TDC DNL under threshold mismatch, worst over fixed seeds."""
+
+import argparse
+import math
+import random
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spicerun  # noqa: E402
+import tdcmeas  # noqa: E402
+from tdc import TAPS, initial_state, ic_lines  # noqa: E402
+
+SIGMA_VT = 0.020           # at one fin and minimum length
+L_MIN = 20e-9
+SEEDS = [11, 23, 37, 41, 53, 67, 79, 97, 101, 131, 149, 163, 179, 191, 211,
+         223, 239, 251, 263, 277, 293, 307, 331, 347, 359, 373, 389, 401, 419, 431]
+POINTS = 16
+SPAN = 7e-12               # half-width of the fine sweep around the nominal flip
+CYCLE = 300e-12            # one sweep point: an edge each way, each sampled by fref
+REF_HIGH = 80e-12
+MAX_STEP = 2e-12
+READ_DELAY = 40e-12        # output read this long after the fref crossing
+COARSE_SPAN = 30e-12
+
+
+# NETLIST
+
+def parse_subckts(text):
+    """Body lines of each subcircuit, comments and continuations resolved."""
+    cells, name, ports, body = {}, None, None, []
+    for line in tdcmeas._join(text):
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            name, ports, body = words[1].lower(), words[2:], []
+        elif words[0].lower() == ".ends":
+            cells[name] = (ports, body)
+            name = None
+        elif name is not None:
+            body.append(words)
+    return cells
+
+
+def tap_devices(cells):
+    """Devices of one tap as (name, drain, gate, source, bulk, model, params)."""
+    ports, body = cells["tdc_tap"]
+    devices = []
+    for words in body:
+        if words[0][0].lower() == "n":
+            devices.append(words)
+    if len(devices) > 11:
+        raise tdcmeas.MeasureError(f"{len(devices)} devices a tap, more than 11")
+    return ports, devices
+
+
+def offsets(devices, seed):
+    """DELVTRAND of every device of every tap, from one seed."""
+    draw = random.Random(seed)
+    table = {}
+    for i in range(TAPS):
+        for words in devices:
+            params = dict(w.lower().split("=", 1) for w in words[6:] if "=" in w)
+            fins = float(params.get("nfin", "1"))
+            length = spice_number(params.get("l", "20n"))
+            sigma = SIGMA_VT / math.sqrt(fins * length / L_MIN)
+            table[(i, words[0].lower())] = draw.gauss(0.0, sigma) if seed else 0.0
+    return table
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", text)
+    if not match:
+        raise tdcmeas.MeasureError(f"bad number {text}")
+    scale = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    return float(match.group(1)) * scale[match.group(2).lower()[:1]]
+
+
+def flat_tap(i, ports, devices, body, table, nets):
+    """One tap written out flat, with its own offsets, nets mapped by nets."""
+    lines = []
+    local = lambda node: nets.get(node, f"tap{i}_{node}")
+    for words in devices:
+        name = words[0]
+        nodes = " ".join(local(n.lower()) for n in words[1:5])
+        rest = " ".join(words[5:])
+        lines.append(f"{name}_{i} {nodes} {rest} delvtrand={table[(i, name.lower())]:.5f}")
+    for words in body:
+        if words[0][0].lower() == "c":
+            lines.append(f"{words[0]}_{i} {local(words[1].lower())} {local(words[2].lower())} "
+                         + " ".join(words[3:]))
+    return lines
+
+
+def chain_cell(cells, table):
+    """The whole TDC, flat, as subcircuit tdc_seed with the ports of tdc."""
+    ports, body = cells["tdc"]
+    tap_ports, devices = tap_devices(cells)
+    _, tap_body = cells["tdc_tap"]
+    lines = [".subckt tdc_seed " + " ".join(ports)]
+    for words in body:
+        kind = words[0][0].lower()
+        if kind == "x":
+            i = int(re.fullmatch(r"xtap(\d+)", words[0].lower()).group(1))
+            nets = dict(zip([p.lower() for p in tap_ports], [w.lower() for w in words[1:7]]))
+            lines += flat_tap(i, tap_ports, devices, tap_body, table, nets)
+        else:
+            lines.append(" ".join(words))
+    lines.append(".ends tdc_seed")
+    return "\n".join(lines)
+
+
+def sweep_cell(cells, table):
+    """Taps driven side by side: even taps from pa, odd taps from pb.
+
+    Each chain node keeps its next-stage load as a nominal dummy gate.
+    """
+    tap_ports, devices = tap_devices(cells)
+    _, tap_body = cells["tdc_tap"]
+    load = [w for w in cells["tdc"][1] if w[0][0].lower() == "n" and w[2].lower() == f"d{TAPS - 1}"]
+    if len(load) != 2:
+        raise tdcmeas.MeasureError("end-of-chain dummy load not found in tdc")
+    lines = [".subckt tdc_sweep vdd vss pa pb fref " + " ".join(f"t{i}" for i in range(TAPS))]
+    for i in range(TAPS):
+        nets = {"vdd": "vdd", "vss": "vss", "a": "pa" if i % 2 == 0 else "pb",
+                "y": f"d{i}", "fref": "fref", "t": f"t{i}"}
+        lines += flat_tap(i, tap_ports, devices, tap_body, table, nets)
+        for words in load:
+            lines.append(f"{words[0]}_{i} dummy{i} d{i} " + " ".join(words[3:]))
+        lines.append(f"Cw_dummy{i} dummy{i} vss {{0.15f*wire_scale}}")
+    lines.append(".ends tdc_sweep")
+    return "\n".join(lines)
+
+
+# DECKS
+
+def sweep_state(prefix, vdd):
+    """Rest state of the side-by-side taps with pa low and pb high."""
+    values = {}
+    for i in range(TAPS):
+        level = vdd if i % 2 == 0 else 0.0
+        values.update({f"d{i}": level, f"tap{i}_x": vdd - level, f"tap{i}_s1": vdd,
+                       f"tap{i}_z": vdd, f"tap{i}_s2": 0.0, f"tap{i}_s3": 0.0,
+                       f"dummy{i}": vdd - level})
+    return {f"{prefix}.{name}": v for name, v in values.items()}
+
+
+def supplies():
+    return "Vdd vdd 0 {vdd}\nVss vss 0 0\n"
+
+
+def ref_driver(ctx, pwl):
+    """ref_in through a source resistance into refbuf, as in the tdc bench."""
+    return (f"Vref ref_src 0 PWL({pwl})\nRref ref_src ref_in 100\n"
+            "Cref ref_in vss {0.15f*wire_scale}\nXrefbuf vdd vss ref_in fref refbuf\n")
+
+
+def chain_deck(ctx, cell, data):
+    """One ckv rise and fall through the chain, fref held low."""
+    travel = 1.4e-9 if ctx.corner == "ss" else 1.0e-9
+    end = 2 * travel + 0.1e-9
+    chain = " ".join(f"v(xtdc.d{i})" for i in range(TAPS))
+    start = {re.sub(r"\.xtap(\d+)\.", r".tap\1_", k): v
+             for k, v in initial_state("xtdc", ctx.vdd).items()}
+    return end, f"""TDC chain under mismatch
+{ctx.includes()}
+{cell}
+{supplies()}
+Vckv ckv_src 0 PWL(0 0 50p 0 65p {{vdd}} {travel + 50e-12:.4g} {{vdd}} {travel + 65e-12:.4g} 0)
+Nck1 ckv_a ckv_src vss vss nmos_lvt l=20n nfin=3
+Nck2 ckv_a ckv_src vdd vdd pmos_lvt l=20n nfin=3
+Nck3 ckv ckv_a vss vss nmos_lvt l=20n nfin=6
+Nck4 ckv ckv_a vdd vdd pmos_lvt l=20n nfin=6
+Cckv_a ckv_a vss {{0.15f*wire_scale}}
+Cckv ckv vss {{0.15f*wire_scale}}
+Vfref fref_src 0 0
+Rfref fref_src fref 100
+Xtdc vdd vss ckv fref {" ".join(f"t{i}" for i in range(TAPS))} tdc_seed
+{ic_lines(start)}
+.ic v(ckv_a)={ctx.vdd:g} v(ckv)=0
+.options method=trap reltol=1e-3
+.tran 0.5p {end:.4g} 0 {MAX_STEP:.3g} uic
+.control
+set wr_singlescale
+run
+let tend = time[length(time)-1]
+print tend
+wrdata {data} v(ckv) {chain}
+.endc
+.end
+"""
+
+
+def sweep_deck(ctx, cell, data, lead, centres, span):
+    """POINTS cycles, each an edge on pa then back, each sampled by fref at a swept delay."""
+    source, ref = [(0.0, 0)], [(0.0, 0)]
+    for k in range(POINTS):
+        for half, centre in enumerate(centres):
+            edge = k * CYCLE + 50e-12 + half * CYCLE / 2
+            source += [(edge, half), (edge + 15e-12, 1 - half)]
+            rise = edge + lead + centre - span + 2 * span * k / (POINTS - 1)
+            ref += [(rise, 0), (rise + 20e-12, 1), (rise + REF_HIGH, 1), (rise + REF_HIGH + 20e-12, 0)]
+    for points in (source, ref):
+        if any(b[0] <= a[0] for a, b in zip(points, points[1:])):
+            raise tdcmeas.MeasureError("sweep timing overlaps; widen CYCLE")
+    end = POINTS * CYCLE + 100e-12
+    pwl = lambda points, flip: " ".join(
+        f"{t:.6g} {'{vdd}' if v != flip else '0'}" for t, v in points)
+    taps = " ".join(f"v(xs.d{i})" for i in range(TAPS))
+    outs = " ".join(f"v(t{i})" for i in range(TAPS))
+    start = sweep_state("xs", ctx.vdd)
+    return end, f"""TDC flop offsets under mismatch
+{ctx.includes()}
+{cell}
+{supplies()}
+Vpa pa_src 0 PWL({pwl(source, 0)})
+Npa1 pa_b pa_src vss vss nmos_lvt l=20n nfin=4
+Npa2 pa_b pa_src vdd vdd pmos_lvt l=20n nfin=4
+Npa3 pa pa_b vss vss nmos_lvt l=44n nfin=56
+Npa4 pa pa_b vdd vdd pmos_lvt l=44n nfin=56
+Vpb pb_src 0 PWL({pwl(source, 1)})
+Npb1 pb_b pb_src vss vss nmos_lvt l=20n nfin=4
+Npb2 pb_b pb_src vdd vdd pmos_lvt l=20n nfin=4
+Npb3 pb pb_b vss vss nmos_lvt l=44n nfin=56
+Npb4 pb pb_b vdd vdd pmos_lvt l=44n nfin=56
+Cpa_b pa_b vss {{0.15f*wire_scale}}
+Cpb_b pb_b vss {{0.15f*wire_scale}}
+Cpa pa vss {{0.15f*wire_scale}}
+Cpb pb vss {{0.15f*wire_scale}}
+{ref_driver(ctx, pwl(ref, 0))}
+Xs vdd vss pa pb fref {" ".join(f"t{i}" for i in range(TAPS))} tdc_sweep
+{ic_lines(start)}
+.ic v(pa_b)={ctx.vdd:g} v(pa)=0 v(pb_b)=0 v(pb)={ctx.vdd:g}
+.options method=trap reltol=1e-3
+.tran 0.5p {end:.4g} 0 {MAX_STEP:.3g} uic
+.control
+set wr_singlescale
+run
+let tend = time[length(time)-1]
+print tend
+wrdata {data} v(fref) {taps} {outs}
+.endc
+.end
+"""
+
+
+# ANALYSIS
+
+def columns(path, expected):
+    rows = spicerun.read_wrdata(path)
+    cols = [list(c) for c in zip(*rows)]
+    if len(cols) != expected:
+        raise tdcmeas.MeasureError(f"{path}: {len(cols)} columns, expected {expected}")
+    return cols
+
+
+def chain_times(ctx, cells, table, name):
+    """Tap crossing times for one ckv rise (+1) and one fall (-1), from ckv's crossing."""
+    data = ctx.dir / f"{name}.txt"
+    data.unlink(missing_ok=True)
+    end, text = chain_deck(ctx, chain_cell(cells, table), data)
+    ctx.run(name, text, end_time=end)
+    cols = columns(data, 2 + TAPS)
+    edges = tdcmeas.edge_table(cols[0], cols[1], cols[2:], ctx.vdd / 2)
+    result = {}
+    for start, direction, row in edges:
+        result.setdefault(direction, [t - start for t in row])
+    if set(result) != {1, -1}:
+        raise tdcmeas.MeasureError("chain run lacks a ckv rise or fall")
+    return result, text
+
+
+def sweep_flips(ctx, cells, table, name, lead, centres, span):
+    """Flip offset of every flop, fref crossing minus tap crossing, for each pa direction."""
+    data = ctx.dir / f"{name}.txt"
+    data.unlink(missing_ok=True)
+    end, text = sweep_deck(ctx, sweep_cell(cells, table), data, lead, centres, span)
+    ctx.run(name, text, end_time=end)
+    cols = columns(data, 2 + 2 * TAPS)
+    times, fref = cols[0], cols[1]
+    taps, outs = cols[2:2 + TAPS], cols[2 + TAPS:]
+    half = ctx.vdd / 2
+    rises = [t for t, d in tdcmeas.crossings(times, fref, half) if d > 0]
+    if len(rises) != 2 * POINTS:
+        raise tdcmeas.MeasureError(f"{len(rises)} fref rises, expected {2 * POINTS}")
+    flips = {1: [], -1: []}
+    skew = []
+    for i in range(TAPS):
+        cross = tdcmeas.crossings(times, taps[i], half)
+        if len(cross) < 2 * POINTS:
+            raise tdcmeas.MeasureError(f"tap {i} crossed {len(cross)} times")
+        for half_cycle, direction in ((0, 1), (1, -1)):
+            offsets, values = [], []
+            for k in range(POINTS):
+                rise = rises[2 * k + half_cycle]
+                tap_time = cross[2 * k + half_cycle][0]
+                read = rise + READ_DELAY
+                j = next(j for j, t in enumerate(times) if t >= read)
+                offsets.append(rise - tap_time)
+                values.append(outs[i][j])
+                skew.append(offsets[-1] - lead - centres[half_cycle]
+                            - (2 * k / (POINTS - 1) - 1) * span)
+            order = sorted(range(POINTS), key=lambda k: offsets[k])
+            flips[direction].append(tdcmeas.flip_point([offsets[k] for k in order],
+                                                       [values[k] for k in order], half))
+    return flips, sum(skew) / len(skew), text
+
+
+def thresholds(chain, flips):
+    """FREF instants, from the ckv edge, at which each flop changes, for ckv rise and fall."""
+    return {d: [chain[d][i] + flips[d][i] for i in range(TAPS)] for d in (1, -1)}
+
+
+def polarity_offsets(flips):
+    """Mean flip offset of flops whose tap falls, and of those whose tap rises."""
+    falling = [flips[1][i] for i in range(0, TAPS, 2)] + [flips[-1][i] for i in range(1, TAPS, 2)]
+    rising = [flips[1][i] for i in range(1, TAPS, 2)] + [flips[-1][i] for i in range(0, TAPS, 2)]
+    return sum(falling) / len(falling), sum(rising) / len(rising)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--seeds", type=int, default=8, help="number of fixed seeds, at most 30")
+    args = parser.parse_args(argv)
+    if not 1 <= args.seeds <= len(SEEDS):
+        raise SystemExit(f"--seeds must be 1 to {len(SEEDS)}")
+    ctx = spicerun.Context("tdc_mismatch")
+    cells = parse_subckts(ctx.netlist.read_text())
+    if "tdc" not in cells or "tdc_tap" not in cells:
+        raise tdcmeas.MeasureError("tdc or tdc_tap missing from the netlist")
+    _, devices = tap_devices(cells)
+
+    # NOMINAL FLIPS
+    nominal = offsets(devices, 0)
+    coarse, skew, _ = sweep_flips(ctx, cells, nominal, "nominal", 0.0, (0.0, 0.0), COARSE_SPAN)
+    falling, rising = polarity_offsets(coarse)
+    centre = (falling + rising) / 2
+    span = SPAN + abs(falling - rising) / 2
+    spicerun.figure("tdc_mismatch", "flip_tap_fall_ps", falling * 1e12)
+    spicerun.figure("tdc_mismatch", "flip_tap_rise_ps", rising * 1e12)
+
+    # SEEDS
+    worst, count = 0.0, 0
+    for seed in SEEDS[:args.seeds]:
+        table = offsets(devices, seed)
+        chain, chain_text = chain_times(ctx, cells, table, f"chain_{seed}")
+        flips, _, sweep_text = sweep_flips(ctx, cells, table, f"sweep_{seed}",
+                                           -skew, (centre, centre), span)
+        edges = thresholds(chain, flips)
+        seed_worst = max(tdcmeas.worst(tdcmeas.dnl(edges[d])) for d in (1, -1))
+        print(f"seed {seed}: dnl {seed_worst:.3f} LSB", file=sys.stderr)
+        worst = max(worst, seed_worst)
+        count = max(count, tdcmeas.count_devices(ctx.netlist.read_text() + "\n" + chain_text, chain_text)
+                    + tdcmeas.count_devices(ctx.netlist.read_text() + "\n" + sweep_text, sweep_text))
+
+    spicerun.figure("tdc_mismatch", "dnl_lsb", worst)
+    spicerun.figure("tdc_mismatch", "seeds", args.seeds)
+    spicerun.figure("tdc_mismatch", "devices", count)
+    spicerun.figure("tdc_mismatch", "sim_seconds", ctx.sim_seconds)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spicerun.SimError, tdcmeas.MeasureError, StopIteration) as error:
+        print(f"tdc_mismatch: {error}", file=sys.stderr)
+        sys.exit(1)

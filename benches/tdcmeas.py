@@ -1,0 +1,234 @@
+"""Waveform measurements for the TDC benches."""
+
+import math
+import re
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# CROSSINGS
+
+def crossings(times, values, level):
+    """Times at which a waveform crosses level, each with +1 (rising) or -1 (falling)."""
+    if len(times) != len(values) or len(times) < 2:
+        raise MeasureError("waveform too short or ragged")
+    found = []
+    for k in range(1, len(times)):
+        a, b = values[k - 1] - level, values[k] - level
+        if a < 0 <= b or a >= 0 > b:
+            if b == a:
+                continue
+            frac = a / (a - b)
+            found.append((times[k - 1] + frac * (times[k] - times[k - 1]), 1 if b > a else -1))
+    return found
+
+
+def edge_table(times, ckv, taps, level):
+    """Crossing times of every tap for each ckv edge that reached the last tap.
+
+    Each tap inverts, so tap i moves opposite to ckv when i is even. The n-th
+    crossing of a tap belongs to the n-th crossing of ckv, which holds while the
+    chain swallows no pulse, and that is checked by the directions. Crossings
+    before the first ckv edge are start-up settling and are dropped.
+    """
+    source = crossings(times, ckv, level)
+    if not source:
+        raise MeasureError("ckv never crossed")
+    per_tap = [[c for c in crossings(times, wave, level) if c[0] > source[0][0]] for wave in taps]
+    complete = min(len(c) for c in per_tap)
+    if complete == 0 or not source:
+        raise MeasureError("no edge reached the end of the chain")
+    rows = []
+    for n in range(min(complete, len(source))):
+        start, direction = source[n]
+        row = []
+        for i, tap in enumerate(per_tap):
+            when, sense = tap[n]
+            expected = -direction if i % 2 == 0 else direction
+            if sense != expected or when <= start:
+                raise MeasureError(f"tap {i} edge {n} out of order")
+            row.append(when)
+        rows.append((start, direction, row))
+    return rows
+
+
+def step_stats(rows):
+    """Mean tap step, chain span and ckv-to-tap-0 delay over the edges in rows."""
+    if not rows:
+        raise MeasureError("no edges")
+    steps, spans, heads = [], [], []
+    for start, _, row in rows:
+        if len(row) < 2:
+            raise MeasureError("fewer than two taps")
+        steps += [b - a for a, b in zip(row, row[1:])]
+        spans.append(row[-1] - row[0])
+        heads.append(row[0] - start)
+    if min(steps) <= 0:
+        raise MeasureError("tap times not increasing")
+    mean = sum(steps) / len(steps)
+    return dict(step=mean, chain=sum(spans) / len(spans), head=sum(heads) / len(heads),
+                step_min=min(steps), step_max=max(steps))
+
+
+# SAMPLING INSTANT
+
+def sample_window(times, taps, bits, level, start, stop, resolution):
+    """Instants in [start, stop] at which the chain state explains the captured bits.
+
+    bits[i] is the flop output, the inverse of tap i. Returns the first and last
+    instant with the fewest mismatching taps, and that count.
+    """
+    if len(bits) != len(taps) or not bits:
+        raise MeasureError("bits and taps differ in number")
+    if stop <= start or resolution <= 0:
+        raise MeasureError("empty search range")
+    best, first, last = None, None, None
+    count = int(round((stop - start) / resolution)) + 1
+    cursor = [0] * len(taps)
+    for k in range(count):
+        instant = start + k * resolution
+        wrong = 0
+        for i, wave in enumerate(taps):
+            j = cursor[i]
+            while j + 1 < len(times) and times[j + 1] <= instant:
+                j += 1
+            cursor[i] = j
+            if j + 1 < len(times):
+                frac = (instant - times[j]) / (times[j + 1] - times[j])
+                value = wave[j] + frac * (wave[j + 1] - wave[j])
+            else:
+                value = wave[j]
+            predicted = 1 if value < level else 0
+            wrong += predicted != bits[i]
+        if best is None or wrong < best:
+            best, first, last = wrong, instant, instant
+        elif wrong == best and last is not None and abs(instant - last - resolution) < resolution / 2:
+            last = instant
+    return first, last, best
+
+
+def logic_bits(values, level):
+    """Logic levels of sampled outputs; a value near mid-rail is an error."""
+    bits = []
+    for v in values:
+        if abs(v - level) < 0.3 * level:
+            raise MeasureError(f"output at {v:.3f} V is not a logic level")
+        bits.append(1 if v > level else 0)
+    return bits
+
+
+# FLIP POINTS AND DNL
+
+def flip_point(offsets, outputs, level):
+    """FREF offset at which a flop's output crosses level, from a monotonic sweep.
+
+    The crossing is interpolated between the two sweep points that straddle it.
+    A sweep that never crosses, or crosses more than once, is an error.
+    """
+    if len(offsets) != len(outputs) or len(offsets) < 2:
+        raise MeasureError("sweep too short or ragged")
+    if any(b <= a for a, b in zip(offsets, offsets[1:])):
+        raise MeasureError("sweep offsets not increasing")
+    sides = [v > level for v in outputs]
+    changes = [k for k in range(1, len(sides)) if sides[k] != sides[k - 1]]
+    if len(changes) != 1:
+        raise MeasureError(f"output changes side {len(changes)} times in the sweep")
+    k = changes[0]
+    a, b = outputs[k - 1] - level, outputs[k] - level
+    return offsets[k - 1] + a / (a - b) * (offsets[k] - offsets[k - 1])
+
+
+def dnl(thresholds):
+    """DNL in LSB of each step between successive thresholds, LSB the mean step."""
+    if len(thresholds) < 3 or any(not math.isfinite(x) for x in thresholds):
+        raise MeasureError("need at least three finite thresholds")
+    steps = [b - a for a, b in zip(thresholds, thresholds[1:])]
+    lsb = sum(steps) / len(steps)
+    if lsb <= 0:
+        raise MeasureError("thresholds not increasing on average")
+    return [s / lsb - 1 for s in steps]
+
+
+def worst(values):
+    """Largest magnitude in values."""
+    if not values:
+        raise MeasureError("nothing to take the worst of")
+    return max(abs(v) for v in values)
+
+
+# DEVICE COUNT
+
+def count_devices(library, top):
+    """BSIM-CMG devices simulated by the deck top, expanding subcircuits of library."""
+    subckts, body, name = {}, [], None
+    for line in _join(library + "\n" + top):
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            name, body = words[1].lower(), []
+        elif head == ".ends":
+            if name is None:
+                raise MeasureError(".ends without .subckt")
+            subckts[name] = body
+            name = None
+        elif name is not None:
+            body.append(words)
+    if name is not None:
+        raise MeasureError(f"subcircuit {name} not closed")
+    memo = {}
+
+    def size(lines, stack):
+        total = 0
+        for words in lines:
+            kind = words[0][0].lower()
+            if kind == "n":
+                total += 1
+            elif kind == "x":
+                cell = [w for w in words[1:] if "=" not in w][-1].lower()
+                if cell not in subckts:
+                    raise MeasureError(f"unknown subcircuit {cell}")
+                if cell in stack:
+                    raise MeasureError(f"recursive subcircuit {cell}")
+                if cell not in memo:
+                    memo[cell] = size(subckts[cell], stack | {cell})
+                total += memo[cell]
+        return total
+
+    top_lines = []
+    depth = 0
+    for line in _join(top):
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            depth += 1
+        elif words[0].lower() == ".ends":
+            depth -= 1
+        elif depth == 0:
+            top_lines.append(words)
+    return size(top_lines, frozenset())
+
+
+def _join(text):
+    """Lines with continuations joined and comments removed."""
+    out = []
+    control = False
+    for raw in text.split("\n"):
+        line = re.split(r"\s\$|;", raw, maxsplit=1)[0].rstrip()
+        lead = line.strip().lower()
+        if lead == ".control":
+            control = True
+        if control:
+            control = lead != ".endc"
+            continue
+        if lead.startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and out:
+            out[-1] += " " + line.lstrip()[1:]
+        else:
+            out.append(line)
+    return out
