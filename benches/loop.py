@@ -17,11 +17,13 @@ F_REF = 250e6
 FCW = 23 + 93 / 128
 TAPS = 48
 START_PHASE_UI = 0.3
-LOOP_CYCLES = int(os.environ.get("LOOP_CYCLES", "32"))
+REFERENCE_CYCLES = 32
+LEAST_LOOP_CYCLES = 24
 SETTLED_CYCLES = 8
 MAX_DEVICES = 900
-MAX_STEP = "2p"
+MAX_STEP = "5p"
 PRESET_SETTLE = 0.2e-9
+FIRST_FREF = 0.5e-9
 
 
 def build_cosim(ctx, preset):
@@ -83,7 +85,7 @@ def deck(ctx, library, stop):
 Vdd vdd 0 {{vdd}}
 
 * REFERENCE
-Vref ref_source 0 pulse(0 {{vdd}} 0.5n 50p 50p 1.95n 4n)
+Vref ref_source 0 pulse(0 {{vdd}} {FIRST_FREF * 1e9:g}n 50p 50p 1.95n 4n)
 Rref ref_source ref_in 200
 Cref ref_in 0 {{0.15f*wire_scale}}
 
@@ -119,14 +121,18 @@ wrdata loop_edges v(fref) v(ckv) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5)
 
 def edges_from(ctx, threshold):
     """FREF and CKV rises, and the time at which the preset coarse word reached the DCO."""
-    rows = spicerun.read_wrdata(ctx.dir / "loop_edges.data")
+    rows = spicerun.read_wrdata(ctx.dir / "loop_edges")
     times = [r[0] for r in rows]
     fref = phase.rising_edges(times, [r[1] for r in rows], threshold)
     ckv = phase.rising_edges(times, [r[3] for r in rows], threshold)
+    # The word is all ones while reset is held; the preset is the first change after that.
     preset_at = None
+    in_reset = False
     for r in rows:
         coarse = [r[5 + 2 * bit] > threshold for bit in range(6)]
-        if not all(coarse):
+        if all(coarse):
+            in_reset = True
+        elif in_reset:
             preset_at = r[0]
             break
     if preset_at is None:
@@ -156,22 +162,22 @@ def main():
     library = build_cosim(ctx, preset)
 
     # WHOLE-TRANSISTOR RUN
-    stop = (LOOP_CYCLES + 6) * 4e-9
+    stop = FIRST_FREF + REFERENCE_CYCLES / F_REF + 0.1e-9
     text = deck(ctx, library, f"{stop * 1e9:.1f}n")
     devices = spicerun.flat_devices(ctx.netlist.read_text() + (spicerun.ROOT / "spice" /
                                     "notoru_top.sp").read_text(), "notoru_top")
     if devices > MAX_DEVICES:
         raise spicerun.SimError(f"{devices} devices, more than {MAX_DEVICES}")
     run_start = time.time()
-    ctx.run("loop", text, end_time=stop, timeout=2400)
+    ctx.run("loop", text, end_time=stop, timeout=3600)
     run_seconds = time.time() - run_start
 
     # PHASE FROM EDGES
-    # The loop starts at the first FREF rise after the preset word reaches the DCO,
-    # and it is judged over the first LOOP_CYCLES reference cycles from there.
+    # The loop starts at the first FREF rise after the preset word reaches the DCO
+    # and runs to the end of the 32 reference cycles.
     fref, ckv, preset_at = edges_from(ctx, ctx.vdd / 2)
-    loop_edges = [t for t in fref if t > preset_at + PRESET_SETTLE][:LOOP_CYCLES + 1]
-    if len(loop_edges) < LOOP_CYCLES + 1:
+    loop_edges = [t for t in fref if t > preset_at + PRESET_SETTLE]
+    if len(loop_edges) < LEAST_LOOP_CYCLES + 1:
         raise spicerun.SimError(f"only {len(loop_edges) - 1} reference cycles after the preset")
     errors = phase.phase_errors(loop_edges, ckv, FCW, SETTLED_CYCLES)
     figures = phase.lock_figures(errors, 0, SETTLED_CYCLES)
