@@ -107,3 +107,75 @@ First review
      - T_V measured during Large, Small budgeted from its slow pole.
      - Behavioural loop prints the settle time at each control word. The
        settle and lock_fast model rows are not built yet.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 22 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At a whole control word (FCW 24.0) Small drives the phase error to 0,
+       so FREF rises on the CKV rise that samples it in every cycle. The first
+       TSPC flop of the retimer does not regenerate and can hold a middle
+       level, so CKR can come late or as a runt.
+     - high
+     - The second retimer flop is a static master-slave that regenerates
+       after the CKV fall. The clocking bench sweeps FREF across the CKV rise
+       in 0.1 ps steps and found the residual: up to 46 ps late at tt and
+       73 ps at ss, against the 83 ps half period, within about 0.1 fs of the
+       boundary. Giving the master a whole CKV cycle, and offsetting the
+       phase target by half a UI at whole words, are not built.
+     - ``make bench-clocking`` prints the worst CKR delay and swing over the
+       sweep. The case stays open in ``signoff/pending``.
+   * - C2
+     - With an upper counter on each q2 edge, the order in which they step
+       after reset depends on the q2 level at release, and the wrong order
+       puts 8 UI jumps into R_v.
+     - high
+     - One counter on the q2 fall, copied into a register on the q2 rise.
+       The sampled count chooses the value that has been stable for two CKV
+       periods before and three after the caught edge.
+     - Unit test of the upper counter from all eight ripple states, and the
+       behavioural loop's preset starts from all eight states
+       (``make test``, ``make loop-model``).
+   * - C3
+     - A stopped DCO stops CKR, which freezes lock, loss of lock and the
+       monitor, so lock reads 1 with no clock. A DCO that never starts, or
+       never reaches its target, raises no flag in time.
+     - high
+     - A DCO enable in the FREF domain and a watchdog there that clears lock
+       and flags the monitor when CKR stops or lock is late.
+     - Not built. The rule is part of the sequencer's description, and the
+       case stands in ``signoff/pending``. The behavioural loop covers only
+       the unreachable target, which calibration flags.
+   * - C4
+     - At ss, 6 GHz, a calibration step of 3.5 medium LSBs that crosses the
+       63-to-64 carry with a 1 % weight error reads K_M 22 % high, and with the
+       other budgeted errors the bandwidth falls below 3 MHz while the row
+       passes on a model with one medium LSB size.
+     - high
+     - Fit the model with each medium bit's measured weight, include
+       calibrations across carries in the bandwidth row, and hold each
+       medium carry within 0.25 LSB.
+     - The DCO bench prints the medium carry (2.2 to 3.4 LSB at the corners,
+       so the 0.25 LSB target is missed by the present bank). The per-bit fit
+       and the carry cases of the model are not built and stand in
+       ``signoff/pending``.
+   * - C5
+     - The counter launches s at the CKR pin and the logic's clock tree
+       delays CKR by about 100 ps, so the logic can capture the new s with
+       upper bits from another cycle.
+     - medium
+     - s and t are captured on the CKR fall, ahead of the rising-edge
+       pipeline, and the upper counter is sampled on the CKR rise with three
+       CKV periods of margin.
+     - Logic built so, and the cosim check and transistor loop run with it.
+       Arrival-time constraints for s and t in the flow are not built, since
+       the flow is not built.

@@ -27,3 +27,98 @@ of FREF timing.
   and 31 ps at ff, and runts of at most 14 % of vdd remain within about 0.1 fs
   of the boundary. The ss margin to the half period is 10 ps. This case stays
   open in ``signoff/pending`` until the master is given a whole CKV cycle.
+
+DCO: frequency creep after a coarse step
+----------------------------------------
+
+An open plain-cell node started at vdd, and the PMOS switch clamped it at
+every peak of the ring node, so the frequency crept by 0.2 to 0.3 % (11 to
+20 MHz) for about 10 ns at tt after each coarse step. A long-channel keeper to
+vss only shortened this to about 3 ns. An NMOS keeper across each plain-cell
+capacitor, gated by the inverted bit, now holds the open node at the ring
+node's mean level, and the frequency settles within about 1.5 ns at tt and ss.
+
+DCO: coarse bank too small at ff
+--------------------------------
+
+With a 6.4 fF coarse LSB, f_low at ff was 4.67 GHz. The kit spreads wider than
+the plan assumed: against tt the low end runs 0.61 times at ss and 1.67 times
+at ff. The coarse LSB is now 16 fF, and f_low at ff is 3.83 GHz.
+
+DCO bench: fine ratio read from unsettled nodes
+-----------------------------------------------
+
+fine_ratio first read 14 % off at tt and 28 % off at ss, because the first span
+point was taken 0.3 ns after a large code jump. Every run now gives its first
+segment 1.5 ns to settle, and the error reads 1 to 4 %.
+
+DCO and clocking benches: operating point
+-----------------------------------------
+
+With floating switch nodes and dynamic flop nodes, the DC solution is set by
+leakage alone and printed singular-matrix warnings during gmin stepping. The
+benches start from a known state (uic), with every bank on and the enable low.
+
+TDC: chain too fast for the fast corner
+---------------------------------------
+
+With 20 nm inverters the step was 4.3 ps at tt, so the chain could not cover
+275 ps at ff. The chain inverters are now 32 nm long, giving 8.3 ps at tt,
+11.2 ps at ss and 6.4 ps at ff. A 44 nm length gave 14.5 ps at ss, too close
+to the 15 ps limit.
+
+TDC: rising and falling data sampled at different times
+-------------------------------------------------------
+
+With minimum-size TSPC flops a falling tap was sampled 10.9 ps after FREF and a
+rising one 5.1 ps before it, more than one step apart, so the code was not
+monotonic. The first-stage PMOS pair was widened to 6 fins and the evaluate
+stack to 3 and 2 fins.
+
+TDC: a tap held at mid-rail
+---------------------------
+
+At ss one tap sampled inside its aperture sat at 0.25 to 0.34 V until FREF
+fell, because the TSPC flop does not regenerate. The decoder tolerates one
+bubble at the edge position, and the TDC bench reports such taps as
+mid_rail_taps.
+
+Logic: medium and fine words moved the wrong way
+------------------------------------------------
+
+The filter added the gain times the phase error to the code, but a higher code
+is a lower frequency, so Middle swung between rails at FCW 16. The filter now
+subtracts.
+
+Logic: preset start step of 0.41 to 0.46 UI
+-------------------------------------------
+
+The alignment sample straddled the change of DCO words, so a 0.3 UI start
+phase became a larger step. Alignment now happens one sample later, after a
+preset and at the Middle-to-Small handover.
+
+Logic: unreachable target not flagged, and a false lock after it
+----------------------------------------------------------------
+
+With a DCO that cannot reach FCW 24, the wrapped raw phase left the medium
+average at mid-range, and Small's unwrapped phase settled on a whole-cycle
+alias (21 times F_ref) and declared lock. A coarse word on its rail during
+Large, or a medium word on its rail during the averages, now flags a
+calibration failure, the monitor starts on it, and lock is never declared
+while calibration has failed.
+
+Logic: Large stopped far off on the ff model
+--------------------------------------------
+
+At FCW 16, 20.5 and 24 on the ff scaling of the model, Large stopped on a zero
+step up to 1.6 bands off, because the design band is larger than the true one,
+and Middle then railed. Large now steps at least one band while the scaled
+error is a quarter band or more.
+
+Logic: d_cosim ports wider than 32 bits
+---------------------------------------
+
+The d_cosim shim reaches each port bit through a 32-bit shift, so a 64-bit
+input port was garbled. The wrapper splits its inputs and outputs into ports
+of at most 32 bits, and the cosim check compares every sampled output with an
+Icarus run of the same wrapper.

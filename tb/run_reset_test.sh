@@ -3,7 +3,7 @@ set -euo pipefail
 
 here="$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)"
 root="$(cd "$here/.." && pwd)"
-build="$root/build/tb/reset"
+build="${SIGNOFF_DIR:-$root/build/tb/reset}"
 
 rtl=(notoru_ctrl notoru_regs notoru_sync notoru_reset_sync notoru_loop notoru_upper_counter
      notoru_divider notoru_tdc_decode notoru_tdc_period notoru_monitor)
