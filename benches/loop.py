@@ -21,7 +21,7 @@ REFERENCE_CYCLES = 32
 LEAST_LOOP_CYCLES = 24
 SETTLED_CYCLES = 8
 MAX_DEVICES = 900
-MAX_STEP = "5p"
+MAX_STEP = "3p"
 PRESET_SETTLE = 0.2e-9
 FIRST_FREF = 0.5e-9
 
@@ -179,15 +179,16 @@ def main():
     loop_edges = [t for t in fref if t > preset_at + PRESET_SETTLE]
     if len(loop_edges) < LEAST_LOOP_CYCLES + 1:
         raise spicerun.SimError(f"only {len(loop_edges) - 1} reference cycles after the preset")
-    errors = phase.phase_errors(loop_edges, ckv, FCW, SETTLED_CYCLES)
-    figures = phase.lock_figures(errors, 0, SETTLED_CYCLES)
+    errors = phase.phase_errors(loop_edges, ckv, FCW, START_PHASE_UI)
+    figures = phase.lock_figures(errors, FCW, SETTLED_CYCLES)
     print(f"preset reached the DCO at {preset_at * 1e9:.3f} ns")
     for k, value in enumerate(errors):
         print(f"cycle {k:2d} at {loop_edges[k] * 1e9:7.3f} ns: phase error {value:+.4f} UI")
 
     spicerun.figure("loop", "transistor_phase_error_ui", figures["transistor_phase_error_ui"])
     spicerun.figure("loop", "phase_error_ui", figures["transistor_phase_error_ui"])
-    spicerun.figure("loop", "start_phase_error_ui", abs(figures["start_phase_error_ui"]))
+    spicerun.figure("loop", "start_phase_error_ui", figures["start_phase_error_ui"])
+    spicerun.figure("loop", "settled_frequency_error_ppm", figures["settled_frequency_error_ppm"])
     spicerun.figure("loop", "loop_cycles", len(errors) - 1)
     spicerun.figure("loop", "devices", devices)
     spicerun.figure("loop", "transistor_run_seconds", run_seconds)

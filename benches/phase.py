@@ -37,12 +37,15 @@ def dco_phase(ckv_edges, when):
     return low + (when - ckv_edges[low]) / (ckv_edges[low + 1] - ckv_edges[low])
 
 
-def phase_errors(fref_edges, ckv_edges, fcw, settled_cycles=8):
+def phase_errors(fref_edges, ckv_edges, fcw, start_phase):
     """Phase error phi(k) = R_r - R_v in UI at every FREF rise k, sign as the logic's phi_E
-    (positive when the DCO lags). The reference accumulates fcw a cycle. The origin is the
-    settled phase: the mean over the last settled_cycles FREF edges is taken as zero."""
+    (positive when the DCO lags). The reference accumulates fcw a cycle from the first
+    edge, where the loop is started with the phase error start_phase. A frequency error
+    therefore shows as a ramp, and a loop that never corrects stays at start_phase."""
     if not fcw or not math.isfinite(fcw) or fcw <= 0:
         raise PhaseError(f"control word {fcw} is not a positive number")
+    if not math.isfinite(start_phase):
+        raise PhaseError("start phase is not a number")
     for name, edges in (("FREF", fref_edges), ("CKV", ckv_edges)):
         if len(edges) < 2:
             raise PhaseError(f"too few {name} edges ({len(edges)})")
@@ -50,8 +53,6 @@ def phase_errors(fref_edges, ckv_edges, fcw, settled_cycles=8):
             raise PhaseError(f"non-finite {name} edge")
         if any(b <= a for a, b in zip(edges, edges[1:])):
             raise PhaseError(f"{name} edges do not increase")
-    if len(fref_edges) < settled_cycles + 1:
-        raise PhaseError(f"{len(fref_edges)} FREF edges, need more than {settled_cycles}")
 
     reference_period = (fref_edges[-1] - fref_edges[0]) / (len(fref_edges) - 1)
     ckv_period = (ckv_edges[-1] - ckv_edges[0]) / (len(ckv_edges) - 1)
@@ -59,18 +60,25 @@ def phase_errors(fref_edges, ckv_edges, fcw, settled_cycles=8):
     if abs(ratio / fcw - 1) > 0.05:
         raise PhaseError(f"CKV runs at {ratio:.3f} times FREF, not near the control word {fcw}")
 
-    origin = fref_edges[0]
-    raw = [fcw * k - (dco_phase(ckv_edges, t) - dco_phase(ckv_edges, origin))
-           for k, t in enumerate(fref_edges)]
-    settled = sum(raw[-settled_cycles:]) / settled_cycles
-    return [value - settled for value in raw]
+    origin = dco_phase(ckv_edges, fref_edges[0])
+    return [start_phase + fcw * k - (dco_phase(ckv_edges, t) - origin)
+            for k, t in enumerate(fref_edges)]
 
 
-def lock_figures(errors, start_index=0, settled_cycles=8):
-    """Start phase error (signed) and the largest |phase error| over the last cycles."""
-    if len(errors) < settled_cycles + 1 or start_index >= len(errors) - settled_cycles:
-        raise PhaseError("too few cycles after the start for a settled window")
+def lock_figures(errors, fcw, settled_cycles=8):
+    """Largest |phase error| over the last cycles, the phase that the loop moved from its
+    start to the mean of those cycles (signed), and their frequency error in ppm."""
+    if not fcw or fcw <= 0:
+        raise PhaseError(f"control word {fcw} is not a positive number")
+    if settled_cycles < 2 or len(errors) < settled_cycles + 1:
+        raise PhaseError("too few cycles for a settled window")
+    window = errors[-settled_cycles:]
+    mean = sum(window) / settled_cycles
+    centre = (settled_cycles - 1) / 2
+    slope = (sum((k - centre) * e for k, e in enumerate(window))
+             / sum((k - centre) ** 2 for k in range(settled_cycles)))
     return {
-        "start_phase_error_ui": errors[start_index],
-        "transistor_phase_error_ui": max(abs(e) for e in errors[-settled_cycles:]),
+        "transistor_phase_error_ui": max(abs(e) for e in window),
+        "start_phase_error_ui": errors[0] - mean,
+        "settled_frequency_error_ppm": -slope / fcw * 1e6,
     }

@@ -38,26 +38,51 @@ def decaying(k):
 
 def test_known_decay():
     fref, ckv = edge_train(decaying)
-    errors = phase.phase_errors(fref, ckv, FCW)
-    settled = sum(decaying(k) for k in range(25, 33)) / 8
+    errors = phase.phase_errors(fref, ckv, FCW, 0.3)
     for k, value in enumerate(errors):
-        assert abs(value - (decaying(k) - settled)) < 2e-3, (k, value)
-    figures = phase.lock_figures(errors)
+        assert abs(value - decaying(k)) < 2e-3, (k, value)
+    figures = phase.lock_figures(errors, FCW)
+    settled = sum(decaying(k) for k in range(25, 33)) / 8
     assert abs(figures["start_phase_error_ui"] - (0.3 - settled)) < 2e-3
-    assert figures["transistor_phase_error_ui"] < 0.01
+    assert abs(figures["transistor_phase_error_ui"] - decaying(25)) < 2e-3
 
 
 def test_sign_dco_lags():
     # a DCO that runs slow falls behind, so R_r - R_v grows positive
     fref, ckv = edge_train(lambda k: 0.02 * k)
-    errors = phase.phase_errors(fref, ckv, FCW)
+    errors = phase.phase_errors(fref, ckv, FCW, 0.0)
     assert errors[-1] > errors[0] + 0.6
+    figures = phase.lock_figures(errors, FCW)
+    # 0.02 UI a cycle slow is -0.02 / FCW of the frequency
+    assert abs(figures["settled_frequency_error_ppm"] + 0.02 / FCW * 1e6) < 20
+
+
+def test_free_running_dco():
+    # An open loop with a steady error ramps away from the start phase. At 1 and 8.5 MHz the
+    # phase row fails. At 2.6 MHz the ramp happens to cross zero in the last cycles, so the
+    # phase alone would pass, and the settled frequency error is what shows it.
+    for offset_hz in (1e6, 8.5e6, -2.6e6):
+        error_ui = offset_hz / F_REF
+        fref, ckv = edge_train(lambda k: 0.3 - error_ui * k)
+        figures = phase.lock_figures(phase.phase_errors(fref, ckv, FCW, 0.3), FCW)
+        assert figures["transistor_phase_error_ui"] > 0.125, offset_hz
+    fref, ckv = edge_train(lambda k: 0.3 - 2.6e6 / F_REF * k)
+    figures = phase.lock_figures(phase.phase_errors(fref, ckv, FCW, 0.3), FCW)
+    assert figures["transistor_phase_error_ui"] < 0.125
+    assert abs(figures["settled_frequency_error_ppm"] - 2.6e6 / (FCW * F_REF) * 1e6) < 20
+
+
+def test_loop_that_never_corrects_fails():
+    fref, ckv = edge_train(lambda k: 0.3)
+    figures = phase.lock_figures(phase.phase_errors(fref, ckv, FCW, 0.3), FCW)
+    assert abs(figures["transistor_phase_error_ui"] - 0.3) < 2e-3
+    assert abs(figures["start_phase_error_ui"]) < 2e-3
 
 
 def test_factor_of_two():
-    # 0.3 UI start must read 0.3, not 0.15 or 0.6
+    # a 0.3 UI start pulled to zero reads 0.3 moved, not 0.15 or 0.6
     fref, ckv = edge_train(lambda k: 0.3 if k == 0 else 0.0)
-    start = phase.lock_figures(phase.phase_errors(fref, ckv, FCW))["start_phase_error_ui"]
+    start = phase.lock_figures(phase.phase_errors(fref, ckv, FCW, 0.3), FCW)["start_phase_error_ui"]
     assert abs(start - 0.3) < 2e-3, start
 
 
@@ -65,9 +90,12 @@ def test_worst_in_both_orders():
     # the largest magnitude is found whether the worst sample is early or late in the window
     for worst_at in (25, 32):
         fref, ckv = edge_train(lambda k: 0.1 if k == worst_at else 0.0)
-        errors = phase.phase_errors(fref, ckv, FCW)
-        worst = phase.lock_figures(errors)["transistor_phase_error_ui"]
-        assert abs(worst - (0.1 - 0.1 / 8)) < 2e-3, (worst_at, worst)
+        errors = phase.phase_errors(fref, ckv, FCW, 0.0)
+        worst = phase.lock_figures(errors, FCW)["transistor_phase_error_ui"]
+        assert abs(worst - 0.1) < 5e-3, (worst_at, worst)
+    fref, ckv = edge_train(lambda k: -0.1 if k == 26 else (0.05 if k == 30 else 0.0))
+    worst = phase.lock_figures(phase.phase_errors(fref, ckv, FCW, 0.0), FCW)
+    assert abs(worst["transistor_phase_error_ui"] - 0.1) < 5e-3
 
 
 def test_rising_edges_not_falling():
@@ -93,16 +121,18 @@ def expect_error(call):
 
 def test_bad_inputs():
     fref, ckv = edge_train(decaying)
-    expect_error(lambda: phase.phase_errors([], ckv, FCW))
-    expect_error(lambda: phase.phase_errors(fref, [], FCW))
-    expect_error(lambda: phase.phase_errors(fref[:5], ckv, FCW))
-    expect_error(lambda: phase.phase_errors(fref, ckv, 0))
-    expect_error(lambda: phase.phase_errors(fref, ckv, float("nan")))
-    expect_error(lambda: phase.phase_errors(fref, ckv, FCW / 2))
-    expect_error(lambda: phase.phase_errors(fref, ckv[::2], FCW))
-    expect_error(lambda: phase.phase_errors(fref, list(reversed(ckv)), FCW))
-    expect_error(lambda: phase.phase_errors(fref + [float("nan")], ckv, FCW))
-    expect_error(lambda: phase.phase_errors([t + 1e-6 for t in fref], ckv, FCW))
+    expect_error(lambda: phase.phase_errors([], ckv, FCW, 0.3))
+    expect_error(lambda: phase.phase_errors(fref, [], FCW, 0.3))
+    expect_error(lambda: phase.phase_errors(fref, ckv, 0, 0.3))
+    expect_error(lambda: phase.phase_errors(fref, ckv, float("nan"), 0.3))
+    expect_error(lambda: phase.phase_errors(fref, ckv, FCW, float("nan")))
+    expect_error(lambda: phase.phase_errors(fref, ckv, FCW / 2, 0.3))
+    expect_error(lambda: phase.phase_errors(fref, ckv[::2], FCW, 0.3))
+    expect_error(lambda: phase.phase_errors(fref, list(reversed(ckv)), FCW, 0.3))
+    expect_error(lambda: phase.phase_errors(fref + [float("nan")], ckv, FCW, 0.3))
+    expect_error(lambda: phase.phase_errors([t + 1e-6 for t in fref], ckv, FCW, 0.3))
+    expect_error(lambda: phase.lock_figures(phase.phase_errors(fref[:5], ckv, FCW, 0.3), FCW))
+    expect_error(lambda: phase.lock_figures([0.1] * 20, 0))
     expect_error(lambda: phase.rising_edges([0.0], [0.0], 0.35))
     expect_error(lambda: phase.rising_edges([0.0, 1.0, 0.5], [0.0, 1.0, 0.0], 0.35))
     expect_error(lambda: phase.rising_edges([0.0, 1.0], [0.0, float("nan")], 0.35))
