@@ -3,7 +3,7 @@ PYTHON ?= python3
 export CORNER
 
 .PHONY: all loop-model test check signoff pending bench-dco bench-tdc bench-tdc-mismatch \
-        bench-tdc-mismatch-30 bench-clocking bench-loop logic-reset plots clean
+        bench-tdc-mismatch-30 bench-clocking bench-monitor bench-loop logic-reset plots clean
 
 all: loop-model
 
@@ -29,6 +29,9 @@ bench-tdc-mismatch-30:
 
 bench-clocking:
 	$(PYTHON) benches/clocking.py
+
+bench-monitor:
+	$(PYTHON) benches/monitor.py
 
 bench-loop:
 	$(PYTHON) benches/loop.py

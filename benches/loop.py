@@ -104,7 +104,7 @@ Ain [reset_n fref ckr q2 mon s2 s1 s0 {taps}]
 .model to_logic adc_bridge(in_low={{0.4*vdd}} in_high={{0.6*vdd}} rise_delay=1p fall_delay=1p)
 Alogic [dreset_n dfref dckr dq2 dmon ds2 ds1 ds0 {digital_taps}]
 + [{phase_bits} dlocked ddco_en {digital_banks}] logic
-.model logic d_cosim(simulation="{library}")
+.model logic d_cosim(simulation="{library}" delay=100p)
 Aout [dlocked ddco_en {digital_banks}] [locked dco_en {banks}] from_logic
 .model from_logic dac_bridge(out_low=0 out_high={{vdd}} t_rise=10p t_fall=10p)
 

@@ -179,3 +179,75 @@ Second review
      - Logic built so, and the cosim check and transistor loop run with it.
        Arrival-time constraints for s and t in the flow are not built, since
        the flow is not built.
+
+Review of the design changes
+----------------------------
+
+The design departed from the plan in the TDC length, the retimer's second
+flop, the upper counter and its capture, the DCO's banks, and the transistor
+loop's phase measurement. A reviewer who had no part in these changes worked
+cases through them by hand, in short Python models and in three short ngspice
+runs at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 22 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The medium 63-to-64 carry is 2.2 to 3.4 LSB, and calibration moves
+       the word toward code 64, so it often crosses the carry. At ss, 6 GHz a
+       first average of 63.0 moves 0.87 codes and fails calibration, and one
+       of 64.5 reads K_M 88 % high, so the Small gain falls to 0.53 of design.
+     - high
+     - Hold the carry near 1 LSB, or step away from mid-code when the first
+       average lies within the step of 64, and put each medium bit's measured
+       weight into the model with a logic-bench case at medium 62 to 65.
+     - Not built. Open in ``signoff/pending`` with C4.
+   * - D2
+     - The first phase measurement took its origin at the mean of the last
+       eight cycles, so a free-running DCO with a steady 2.3 to 8.9 MHz error
+       passed both lock rows.
+     - high
+     - The phase error is now anchored at the loop's known start phase, so a
+       loop that never corrects reads 0.3 UI and a frequency error ramps. The
+       bench also prints the settled frequency error, which shows the narrow
+       case where a ramp crosses zero in the last cycles.
+     - tests/test_phase.py (a free-running DCO at 1, 2.6 and 8.5 MHz, a loop
+       that never corrects, sign, factor of 2, bad input).
+   * - D3
+     - The retimer catches FREF within -2 to +4 ps of the CKV rise at the
+       ckv net, but the TDC's boundary lies 16 to 22 ps later, so R_v and
+       epsilon disagree by exactly 1 UI whenever FREF falls 4 to 16 ps after
+       a rise. Near whole control words this lasts 6 to 12 cycles, and Middle's
+       one-cycle filter passes all but the first.
+     - medium
+     - Delay FREF into the retimer by the TDC's ckv-to-tap-0 time, or add the
+       offset in the decoder, and put it into the models at each corner.
+     - Not built. Open in ``signoff/pending``.
+   * - D4
+     - The counter bench's four cycles never hit a three-bit ripple, so its
+       setup margin at ss, 6 GHz reads 90 ps where the waveforms give 58 ps.
+     - low
+     - Force the counts 3 and 7 at the caught edge, or take the worst ripple
+       over every CKV cycle.
+     - Not built. Open in ``signoff/pending``.
+   * - D5
+     - At 6.4 GHz, which Large and the overspeed guard allow, the half period
+       is 78 ps, so the retimer's worst 73 ps at ss leaves 5 ps.
+     - low
+     - Give the retimer's master a whole CKV cycle.
+     - Open with C1.
+   * - D6
+     - In Middle at a whole control word the phase is stationary, and at ff
+       below 4.9 GHz a period spans more than 31 taps, so most T_V samples use
+       the half-period fallback. The 51.8 % duty cycle at ff, 3.8 GHz puts
+       T_V off by 3.6 %.
+     - low
+     - Refine T_V only on three-edge samples, or average the high and low
+       halves separately.
+     - Not built. Open in ``signoff/pending``.

@@ -45,10 +45,10 @@ make loop-model
 The tests and the sign-off run:
 
 ```
-bash .ci/run
+make check
 ```
 
-This runs the project's short tests, then `signoff run signoff/notoru.toml` over every bench at every corner, then prints `signoff/pending`. Single benches run at one corner with `make bench-dco CORNER=ss` (also bench-tdc, bench-tdc-mismatch, bench-clocking and bench-loop).
+This builds the logic and the behavioural loop from source, runs the project's short tests, then `signoff run signoff/notoru.toml` over every bench at every corner, and prints `signoff/pending`. CI runs `bash .ci/run`, which checks that the tools are present and calls `make check`. Single benches run at one corner with `make bench-dco CORNER=ss` (also bench-tdc, bench-tdc-mismatch, bench-clocking and bench-loop).
 
 ## Tools
 
