@@ -17,6 +17,9 @@ FIRST_SETTLE = 1.5e-9
 FAST_STEP = 1.5e-12    # bands above about 15 GHz; 2.5 ps stalls there at ff
 BAND_LOW, BAND_HIGH = 4.0e9, 6.0e9
 FINE_OVER_MEDIUM = 1 / 8   # designed C_F / C_M
+# Medium 127 puts a band near 3 GHz at ss, where 0.5 ns can hold a single rising
+# edge, so every all-on medium window is longer.
+BOTTOM_WINDOW = 0.8e-9
 MID = 64
 
 
@@ -300,7 +303,7 @@ def measure_bands(ctx, name, bands, max_step=MAX_STEP):
     """Top (medium 0) and bottom (medium 127) of each band, fine at mid-code."""
     segments = [((k, 0, MID), FIRST_SETTLE if i == 0 else 0.15e-9, 0.5e-9)
                 for i, k in enumerate(bands)]
-    segments += [((k, 127, MID), 0.15e-9, 0.5e-9) for k in bands]
+    segments += [((k, 127, MID), 0.15e-9, BOTTOM_WINDOW) for k in bands]
     freqs, powers = run_segments(ctx, name, segments, least=2, max_step=max_step)
     band_power.extend(zip(freqs, powers))
     n = len(bands)
@@ -315,7 +318,8 @@ def main():
     # ends of the range and a coarse scan, the fast codes at the short step
     fast_codes = [0, 9, 18]
     segments = [((0, 0, 0), 0.3e-9, 0.6e-9)]
-    segments += [((c, m, MID), 0.2e-9, 0.5e-9) for c in fast_codes for m in (0, 127)]
+    segments += [((c, m, MID), 0.2e-9, BOTTOM_WINDOW if m == 127 else 0.5e-9)
+                 for c in fast_codes for m in (0, 127)]
     fast, _ = run_segments(ctx, "top", segments, least=2, max_step=FAST_STEP)
     figures["f_high_ghz"] = fast[0] / 1e9
 

@@ -24,6 +24,7 @@ REF_HIGH = 80e-12
 MAX_STEP = 2e-12
 READ_DELAY = 40e-12        # output read this long after the fref crossing
 COARSE_SPAN = 30e-12
+FIRST_EDGE = 50e-12       # first pa edge of the sweep
 
 
 # NETLIST
@@ -199,7 +200,7 @@ def sweep_deck(ctx, cell, data, lead, centres, span):
     source, ref = [(0.0, 0)], [(0.0, 0)]
     for k in range(POINTS):
         for half, centre in enumerate(centres):
-            edge = k * CYCLE + 50e-12 + half * CYCLE / 2
+            edge = k * CYCLE + FIRST_EDGE + half * CYCLE / 2
             source += [(edge, half), (edge + 15e-12, 1 - half)]
             rise = edge + lead + centre - span + 2 * span * k / (POINTS - 1)
             ref += [(rise, 0), (rise + 20e-12, 1), (rise + REF_HIGH, 1), (rise + REF_HIGH + 20e-12, 0)]
@@ -289,7 +290,9 @@ def sweep_flips(ctx, cells, table, name, lead, centres, span):
     flips = {1: [], -1: []}
     skew = []
     for i in range(TAPS):
-        cross = tdcmeas.crossings(times, taps[i], half)
+        # Drop crossings before the first pa edge. The taps start near mid-rail,
+        # so a tap can cross once while settling and shift every later index.
+        cross = [c for c in tdcmeas.crossings(times, taps[i], half) if c[0] > FIRST_EDGE]
         if len(cross) < 2 * POINTS:
             raise tdcmeas.MeasureError(f"tap {i} crossed {len(cross)} times")
         for half_cycle, direction in ((0, 1), (1, -1)):

@@ -276,6 +276,30 @@ Schematic, ``make bench-clocking`` at each corner.
      - 88
      - 40
 
+Monitor
+-------
+
+Schematic dividers, ``make bench-monitor`` at each corner. outdiv and mondiv
+are transistors, fed by a 4.0 or 6.0 GHz source behind two kit-sized
+inverters in place of the DCO, and MON is counted by the logic's monitor over
+a window of 32 reference cycles in cosim.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Count at 4.0 GHz (expected 32)
+     - Count at 6.0 GHz (expected 48)
+   * - tt
+     - 32
+     - 48
+   * - ss
+     - 32
+     - 48
+   * - ff
+     - 32
+     - 48
+
 Loop
 ----
 

@@ -30,25 +30,29 @@ in any band.
    * - medium
      - 7
      - 0.4 fF (range 3.2 coarse LSBs)
-     - bits 0 to 2 divider cells, bits 3 to 6 plain cells with keeper
+     - divider cells, bits 4 to 6 built from one, two and four 6.4 fF cells
    * - fine
      - 7
      - 0.05 fF (1/8 of the medium LSB)
      - divider cells
 
-A plain cell is a capacitor from the ring node to a node that a PMOS switch
-ties to vdd. The switch has 2.5 fins a fF, so its R*C is about 3 ps. A small
-NMOS across the capacitor (the keeper) is on while the bit is 0 and holds the
+A coarse bit is a plain cell, a capacitor from the ring node to a node that a
+PMOS switch ties to vdd. The switch has 2.5 fins a fF, so its R*C is about
+3 ps. A small NMOS across the capacitor (the keeper) is on while the bit is 0 and holds the
 open node at the ring node's mean level.
 
-A divider cell is C1 from the ring node into a node held by a grounded C2, with
-a switch from that node to vdd. Its step is C1^2 / (C1 + C2). Every divider
-cell has C1 + C2 = 16 fF and the same 24-fin switch, so the wire and drain load
-shift every divider step by the same fraction and the fine-to-medium ratio
-holds.
+Every medium and fine bit is made of divider cells. A divider cell is C1 from
+the ring node into a node held by a grounded C2, with a switch from that node
+to vdd. Its step is C1^2 / (C1 + C2). Every divider cell has C1 + C2 = 16 fF
+and the same 24-fin switch, so the wire and drain load shift every divider step
+by the same fraction. This holds the fine-to-medium ratio and the medium
+63-to-64 carry at any wire load. One cell cannot step more than 16 fF, so
+medium bits 4, 5 and 6 are one, two and four cells of 6.4 fF (C1 10.12 fF).
+With plain cells for bits 3 to 6 the fixed wire and keeper load of each cell
+put the medium carry at 2.2 to 3.4 LSB (doc/attempts/medium_carry.rst).
 
-The device count is 146 (42 in the input buffers, 10 in the ring and buffer,
-60 switches, 30 keepers).
+The device count is 146 (44 in the input buffers, 12 in the ring and buffer,
+72 switches, 18 keepers).
 
 Testbench
 ---------
@@ -63,8 +67,10 @@ vdd/2 over each window.
 
 - f_high and f_low are all banks off and all banks on.
 - Each band that reaches into 4 to 6 GHz is measured at medium 0 and 127, with
-  fine at 64. The overlap is the medium range of band k less the step to band
-  k + 1, as a share of that step, and the least over the bands is printed.
+  fine at 64. Every medium-127 window lasts 0.8 ns, because a band bottom near
+  3 GHz at ss can hold a single rising edge in 0.5 ns. The overlap is the
+  medium range of band k less the step to band k + 1, as a share of that step,
+  and the least over the bands is printed.
 - The fine ratio compares fine 0 to 127 (127 fine LSBs) with medium 48 to 63
   (15 medium LSBs, the four lowest bits, all divider cells). The two spans are
   about the same size at the same frequency, about 55 MHz at tt near 5 GHz,
@@ -81,7 +87,9 @@ magnitudes.
 Results
 -------
 
-Schematic, benches/dco.py, one run per row.
+Schematic, benches/dco.py, one run per row. The tt run at wire_scale 1 used
+0.5 ns windows for the band bottoms, and the ss and ff runs at wire_scale 1
+used 0.5 ns for the medium-127 windows of the first run of codes.
 
 .. list-table::
    :header-rows: 1
@@ -92,80 +100,102 @@ Schematic, benches/dco.py, one run per row.
      - f_high (GHz)
      - Overlap (%)
      - Medium range (coarse steps)
+     - Medium carry (LSB)
+     - Fine carry (LSB)
      - Fine ratio error (%)
      - Fine LSB (MHz)
      - Medium LSB (MHz)
      - Power near 6 GHz (mW)
    * - tt
      - 1
-     - 2.30
-     - 20.4
-     - 180
-     - 2.80
-     - 1.2
-     - 0.454
-     - 3.59
-     - 3.90
+     - 2.24
+     - 16.6
+     - 69
+     - 1.69
+     - 0.90
+     - 1.04
+     - 1.02
+     - 0.456
+     - 3.61
+     - 3.89
    * - tt
      - 2
-     - 2.30
-     - 20.1
-     - 158
-     - 2.58
-     - 2.7
-     - 0.447
-     - 3.48
-     - 3.90
+     - 2.24
+     - 16.5
+     - 98
+     - 1.98
+     - 0.88
+     - 0.80
+     - 0.66
+     - 0.450
+     - 3.58
+     - 3.89
    * - ss
      - 1
-     - 1.40
-     - 14.8
-     - 151
-     - 2.51
-     - 2.0
-     - 0.654
-     - 5.33
-     - 2.38
+     - 1.37
+     - 11.7
+     - 112
+     - 2.12
+     - 0.90
+     - 1.05
+     - 0.08
+     - 0.652
+     - 5.21
+     - 2.37
    * - ss
      - 2
-     - 1.40
-     - 14.6
-     - 121
-     - 2.21
-     - 0.02
-     - 0.645
-     - 5.16
-     - 2.39
+     - 1.37
+     - 11.6
+     - 101
+     - 2.01
+     - 0.81
+     - 0.93
+     - 0.52
+     - 0.644
+     - 5.13
+     - 2.37
    * - ff
      - 1
-     - 3.83
-     - 27.6
-     - 188
-     - 2.88
-     - 1.9
-     - 0.268
-     - 2.10
+     - 3.74
+     - 23.4
+     - 191
+     - 2.91
+     - 1.00
+     - 1.13
+     - 0.37
+     - 0.270
+     - 2.15
      - 6.52
    * - ff
      - 2
-     - 3.83
-     - 27.3
-     - 183
-     - 2.83
-     - 4.0
-     - 0.275
-     - 2.11
-     - 6.52
+     - 3.74
+     - 23.2
+     - 180
+     - 2.80
+     - 0.88
+     - 2.19
+     - 0.29
+     - 0.265
+     - 2.13
+     - 6.51
+
 
 The LSB steps are taken near 5.2 GHz. Against the tt ring, the low end runs
-0.61 times as fast at ss and 1.67 times at ff, and the high end 0.73 and 1.35
-times. The major carries (63 to 64) measured 2.2 to 3.4 medium LSBs and 0.8 to
-1.0 fine LSBs. Doubling the wire loads moves the range ends by under 1.5 % and
-the fine ratio by under 4 %.
+0.61 times as fast at ss and 1.67 times at ff, and the high end 0.70 and 1.41
+times. The medium carries (63 to 64) measured 0.81 to 1.00 medium LSBs, and
+doubling the wire loads moved them by 0.02 to 0.12 LSB. The fine carries
+measured 0.80 to 1.13 fine LSBs except at ff with wire_scale 2, where the run
+read 2.19 (see Limitations). Doubling the wire loads moves the range ends by
+under 1.5 % and the fine ratio by under 1 %.
 
-At tt, lock_point placed 5.9316 GHz (FCW 23 + 93/128) at coarse 20, medium 57,
-fine 72, measured 186 kHz high, in 4 runs and 98 s. The fine LSB there is
-0.615 MHz and the medium LSB 4.90 MHz.
+The least overlap at tt and ss falls on the band just past a coarse major
+carry, where the coarse step reads low and the next one high. Every other band
+spans 2.3 to 3.1 coarse steps at wire_scale 1.
+
+At tt, with the earlier medium bank (bits 3 to 6 plain cells), lock_point
+placed 5.9316 GHz (FCW 23 + 93/128) at coarse 20, medium 57, fine 72, measured
+186 kHz high, in 4 runs and 98 s. The fine LSB there was 0.615 MHz and the
+medium LSB 4.90 MHz. It has not been rerun on the present bank.
 
 Limitations
 -----------
@@ -173,6 +203,11 @@ Limitations
 - A plain cell that opens needs about 1.3 ns at ss (under 1 ns at tt) before
   its node settles, so the benches wait 1.5 ns in the first segment of each
   run.
-- The ff run takes about 3.5 minutes of simulation, because 28 bands reach into
-  4 to 6 GHz there.
+- The ff run takes 3.7 to 5.6 minutes of simulation, because 28 bands reach
+  into 4 to 6 GHz there and the runs at wire_scale 1 stall at the longer step
+  and are rerun at 1.5 ps. This is over the 3-minute budget.
+- The fine carry read 2.19 fine LSBs (0.32 MHz) at ff with wire_scale 2, where
+  the bench ran at a 2.37 ps step. The same span codes run at 1.5 ps read
+  1.19 (medium carry 0.99), and the earlier medium bank read 0.92 there, so
+  the fine carry at ff needs a shorter step than the bench takes.
 - Power rises to 6.5 mW at ff, where the ring draws more current.

@@ -124,11 +124,14 @@ Cs1c5 n1 s1c5 {512f*cap_scale}
 Ns1c5 s1c5 c5b vdd vdd pmos_lvt l=20n nfin=1280  ; c5 switch, R*C near 3 ps
 Ns1c5k s1c5 c5b n1 vss nmos_lvt l=20n nfin=32  ; c5 keeper, open-node bias
 Cws1c5 s1c5 vss {0.15f*wire_scale}
-* Medium LSB 0.4 fF, so the medium range (51 fF) is 3.2 coarse LSBs. Bits 0 to 2
-* and every fine bit are divider cells: C1 to the ring and C2 to vss, both
-* summing to 16 fF, with one 24-fin switch size. The step is C1^2/16 fF, and the
-* wire and drain load shift every divider step by the same fraction, which
-* keeps the fine-to-medium ratio at 1/8.
+* Medium LSB 0.4 fF, so the medium range (51 fF) is 3.2 coarse LSBs. Every
+* medium and fine bit is built from divider cells: C1 to the ring and C2 to vss,
+* both summing to 16 fF, with one 24-fin switch size. The step is C1^2/16 fF, and
+* the wire and drain load shift every divider step by the same fraction, which
+* holds the medium 63-to-64 carry and the fine-to-medium ratio at any wire load.
+* Medium bits 4, 5 and 6 are one, two and four 6.4 fF cells. Plain cells there
+* put a fixed wire and keeper load on each bit, which made the carry 2.2 to 3.4
+* LSB. Fewer, larger cells (12.8 fF) held the carry less well across corners.
 Cs1m0a n1 s1m0 {2.53f*cap_scale}
 Cs1m0b s1m0 vss {13.47f*cap_scale}
 Ns1m0 s1m0 m0b vdd vdd pmos_lvt l=20n nfin=24  ; m0 divider switch, one size
@@ -141,22 +144,38 @@ Cs1m2a n1 s1m2 {5.06f*cap_scale}
 Cs1m2b s1m2 vss {10.94f*cap_scale}
 Ns1m2 s1m2 m2b vdd vdd pmos_lvt l=20n nfin=24  ; m2 divider switch, one size
 Cws1m2 s1m2 vss {0.15f*wire_scale}
-Cs1m3 n1 s1m3 {3.2f*cap_scale}
-Ns1m3 s1m3 m3b vdd vdd pmos_lvt l=20n nfin=8  ; m3 switch, R*C near 3 ps
-Ns1m3k s1m3 m3b n1 vss nmos_lvt l=20n nfin=1  ; m3 keeper, open-node bias
+Cs1m3a n1 s1m3 {7.155f*cap_scale}
+Cs1m3b s1m3 vss {8.845f*cap_scale}
+Ns1m3 s1m3 m3b vdd vdd pmos_lvt l=20n nfin=24  ; m3 divider switch, one size
 Cws1m3 s1m3 vss {0.15f*wire_scale}
-Cs1m4 n1 s1m4 {6.4f*cap_scale}
-Ns1m4 s1m4 m4b vdd vdd pmos_lvt l=20n nfin=16  ; m4 switch, R*C near 3 ps
-Ns1m4k s1m4 m4b n1 vss nmos_lvt l=20n nfin=1  ; m4 keeper, open-node bias
+Cs1m4a n1 s1m4 {10.12f*cap_scale}
+Cs1m4b s1m4 vss {5.881f*cap_scale}
+Ns1m4 s1m4 m4b vdd vdd pmos_lvt l=20n nfin=24  ; m4 divider switch, one size
 Cws1m4 s1m4 vss {0.15f*wire_scale}
-Cs1m5 n1 s1m5 {12.8f*cap_scale}
-Ns1m5 s1m5 m5b vdd vdd pmos_lvt l=20n nfin=32  ; m5 switch, R*C near 3 ps
-Ns1m5k s1m5 m5b n1 vss nmos_lvt l=20n nfin=1  ; m5 keeper, open-node bias
-Cws1m5 s1m5 vss {0.15f*wire_scale}
-Cs1m6 n1 s1m6 {25.6f*cap_scale}
-Ns1m6 s1m6 m6b vdd vdd pmos_lvt l=20n nfin=64  ; m6 switch, R*C near 3 ps
-Ns1m6k s1m6 m6b n1 vss nmos_lvt l=20n nfin=2  ; m6 keeper, open-node bias
-Cws1m6 s1m6 vss {0.15f*wire_scale}
+Cs1m5_0a n1 s1m5_0 {10.12f*cap_scale}
+Cs1m5_0b s1m5_0 vss {5.881f*cap_scale}
+Ns1m5_0 s1m5_0 m5b vdd vdd pmos_lvt l=20n nfin=24  ; m5 divider switch, cell 1 of 2
+Cws1m5_0 s1m5_0 vss {0.15f*wire_scale}
+Cs1m5_1a n1 s1m5_1 {10.12f*cap_scale}
+Cs1m5_1b s1m5_1 vss {5.881f*cap_scale}
+Ns1m5_1 s1m5_1 m5b vdd vdd pmos_lvt l=20n nfin=24  ; m5 divider switch, cell 2 of 2
+Cws1m5_1 s1m5_1 vss {0.15f*wire_scale}
+Cs1m6_0a n1 s1m6_0 {10.12f*cap_scale}
+Cs1m6_0b s1m6_0 vss {5.881f*cap_scale}
+Ns1m6_0 s1m6_0 m6b vdd vdd pmos_lvt l=20n nfin=24  ; m6 divider switch, cell 1 of 4
+Cws1m6_0 s1m6_0 vss {0.15f*wire_scale}
+Cs1m6_1a n1 s1m6_1 {10.12f*cap_scale}
+Cs1m6_1b s1m6_1 vss {5.881f*cap_scale}
+Ns1m6_1 s1m6_1 m6b vdd vdd pmos_lvt l=20n nfin=24  ; m6 divider switch, cell 2 of 4
+Cws1m6_1 s1m6_1 vss {0.15f*wire_scale}
+Cs1m6_2a n1 s1m6_2 {10.12f*cap_scale}
+Cs1m6_2b s1m6_2 vss {5.881f*cap_scale}
+Ns1m6_2 s1m6_2 m6b vdd vdd pmos_lvt l=20n nfin=24  ; m6 divider switch, cell 3 of 4
+Cws1m6_2 s1m6_2 vss {0.15f*wire_scale}
+Cs1m6_3a n1 s1m6_3 {10.12f*cap_scale}
+Cs1m6_3b s1m6_3 vss {5.881f*cap_scale}
+Ns1m6_3 s1m6_3 m6b vdd vdd pmos_lvt l=20n nfin=24  ; m6 divider switch, cell 4 of 4
+Cws1m6_3 s1m6_3 vss {0.15f*wire_scale}
 Cs1f0a n1 s1f0 {0.8944f*cap_scale}
 Cs1f0b s1f0 vss {15.11f*cap_scale}
 Ns1f0 s1f0 f0b vdd vdd pmos_lvt l=20n nfin=24  ; f0 divider switch, one size
@@ -223,22 +242,38 @@ Cs2m2a n2 s2m2 {5.06f*cap_scale}
 Cs2m2b s2m2 vss {10.94f*cap_scale}
 Ns2m2 s2m2 m2b vdd vdd pmos_lvt l=20n nfin=24  ; m2 divider switch, one size
 Cws2m2 s2m2 vss {0.15f*wire_scale}
-Cs2m3 n2 s2m3 {3.2f*cap_scale}
-Ns2m3 s2m3 m3b vdd vdd pmos_lvt l=20n nfin=8  ; m3 switch, R*C near 3 ps
-Ns2m3k s2m3 m3b n2 vss nmos_lvt l=20n nfin=1  ; m3 keeper, open-node bias
+Cs2m3a n2 s2m3 {7.155f*cap_scale}
+Cs2m3b s2m3 vss {8.845f*cap_scale}
+Ns2m3 s2m3 m3b vdd vdd pmos_lvt l=20n nfin=24  ; m3 divider switch, one size
 Cws2m3 s2m3 vss {0.15f*wire_scale}
-Cs2m4 n2 s2m4 {6.4f*cap_scale}
-Ns2m4 s2m4 m4b vdd vdd pmos_lvt l=20n nfin=16  ; m4 switch, R*C near 3 ps
-Ns2m4k s2m4 m4b n2 vss nmos_lvt l=20n nfin=1  ; m4 keeper, open-node bias
+Cs2m4a n2 s2m4 {10.12f*cap_scale}
+Cs2m4b s2m4 vss {5.881f*cap_scale}
+Ns2m4 s2m4 m4b vdd vdd pmos_lvt l=20n nfin=24  ; m4 divider switch, one size
 Cws2m4 s2m4 vss {0.15f*wire_scale}
-Cs2m5 n2 s2m5 {12.8f*cap_scale}
-Ns2m5 s2m5 m5b vdd vdd pmos_lvt l=20n nfin=32  ; m5 switch, R*C near 3 ps
-Ns2m5k s2m5 m5b n2 vss nmos_lvt l=20n nfin=1  ; m5 keeper, open-node bias
-Cws2m5 s2m5 vss {0.15f*wire_scale}
-Cs2m6 n2 s2m6 {25.6f*cap_scale}
-Ns2m6 s2m6 m6b vdd vdd pmos_lvt l=20n nfin=64  ; m6 switch, R*C near 3 ps
-Ns2m6k s2m6 m6b n2 vss nmos_lvt l=20n nfin=2  ; m6 keeper, open-node bias
-Cws2m6 s2m6 vss {0.15f*wire_scale}
+Cs2m5_0a n2 s2m5_0 {10.12f*cap_scale}
+Cs2m5_0b s2m5_0 vss {5.881f*cap_scale}
+Ns2m5_0 s2m5_0 m5b vdd vdd pmos_lvt l=20n nfin=24  ; m5 divider switch, cell 1 of 2
+Cws2m5_0 s2m5_0 vss {0.15f*wire_scale}
+Cs2m5_1a n2 s2m5_1 {10.12f*cap_scale}
+Cs2m5_1b s2m5_1 vss {5.881f*cap_scale}
+Ns2m5_1 s2m5_1 m5b vdd vdd pmos_lvt l=20n nfin=24  ; m5 divider switch, cell 2 of 2
+Cws2m5_1 s2m5_1 vss {0.15f*wire_scale}
+Cs2m6_0a n2 s2m6_0 {10.12f*cap_scale}
+Cs2m6_0b s2m6_0 vss {5.881f*cap_scale}
+Ns2m6_0 s2m6_0 m6b vdd vdd pmos_lvt l=20n nfin=24  ; m6 divider switch, cell 1 of 4
+Cws2m6_0 s2m6_0 vss {0.15f*wire_scale}
+Cs2m6_1a n2 s2m6_1 {10.12f*cap_scale}
+Cs2m6_1b s2m6_1 vss {5.881f*cap_scale}
+Ns2m6_1 s2m6_1 m6b vdd vdd pmos_lvt l=20n nfin=24  ; m6 divider switch, cell 2 of 4
+Cws2m6_1 s2m6_1 vss {0.15f*wire_scale}
+Cs2m6_2a n2 s2m6_2 {10.12f*cap_scale}
+Cs2m6_2b s2m6_2 vss {5.881f*cap_scale}
+Ns2m6_2 s2m6_2 m6b vdd vdd pmos_lvt l=20n nfin=24  ; m6 divider switch, cell 3 of 4
+Cws2m6_2 s2m6_2 vss {0.15f*wire_scale}
+Cs2m6_3a n2 s2m6_3 {10.12f*cap_scale}
+Cs2m6_3b s2m6_3 vss {5.881f*cap_scale}
+Ns2m6_3 s2m6_3 m6b vdd vdd pmos_lvt l=20n nfin=24  ; m6 divider switch, cell 4 of 4
+Cws2m6_3 s2m6_3 vss {0.15f*wire_scale}
 Cs2f0a n2 s2f0 {0.8944f*cap_scale}
 Cs2f0b s2f0 vss {15.11f*cap_scale}
 Ns2f0 s2f0 f0b vdd vdd pmos_lvt l=20n nfin=24  ; f0 divider switch, one size
@@ -305,22 +340,38 @@ Cs3m2a n3 s3m2 {5.06f*cap_scale}
 Cs3m2b s3m2 vss {10.94f*cap_scale}
 Ns3m2 s3m2 m2b vdd vdd pmos_lvt l=20n nfin=24  ; m2 divider switch, one size
 Cws3m2 s3m2 vss {0.15f*wire_scale}
-Cs3m3 n3 s3m3 {3.2f*cap_scale}
-Ns3m3 s3m3 m3b vdd vdd pmos_lvt l=20n nfin=8  ; m3 switch, R*C near 3 ps
-Ns3m3k s3m3 m3b n3 vss nmos_lvt l=20n nfin=1  ; m3 keeper, open-node bias
+Cs3m3a n3 s3m3 {7.155f*cap_scale}
+Cs3m3b s3m3 vss {8.845f*cap_scale}
+Ns3m3 s3m3 m3b vdd vdd pmos_lvt l=20n nfin=24  ; m3 divider switch, one size
 Cws3m3 s3m3 vss {0.15f*wire_scale}
-Cs3m4 n3 s3m4 {6.4f*cap_scale}
-Ns3m4 s3m4 m4b vdd vdd pmos_lvt l=20n nfin=16  ; m4 switch, R*C near 3 ps
-Ns3m4k s3m4 m4b n3 vss nmos_lvt l=20n nfin=1  ; m4 keeper, open-node bias
+Cs3m4a n3 s3m4 {10.12f*cap_scale}
+Cs3m4b s3m4 vss {5.881f*cap_scale}
+Ns3m4 s3m4 m4b vdd vdd pmos_lvt l=20n nfin=24  ; m4 divider switch, one size
 Cws3m4 s3m4 vss {0.15f*wire_scale}
-Cs3m5 n3 s3m5 {12.8f*cap_scale}
-Ns3m5 s3m5 m5b vdd vdd pmos_lvt l=20n nfin=32  ; m5 switch, R*C near 3 ps
-Ns3m5k s3m5 m5b n3 vss nmos_lvt l=20n nfin=1  ; m5 keeper, open-node bias
-Cws3m5 s3m5 vss {0.15f*wire_scale}
-Cs3m6 n3 s3m6 {25.6f*cap_scale}
-Ns3m6 s3m6 m6b vdd vdd pmos_lvt l=20n nfin=64  ; m6 switch, R*C near 3 ps
-Ns3m6k s3m6 m6b n3 vss nmos_lvt l=20n nfin=2  ; m6 keeper, open-node bias
-Cws3m6 s3m6 vss {0.15f*wire_scale}
+Cs3m5_0a n3 s3m5_0 {10.12f*cap_scale}
+Cs3m5_0b s3m5_0 vss {5.881f*cap_scale}
+Ns3m5_0 s3m5_0 m5b vdd vdd pmos_lvt l=20n nfin=24  ; m5 divider switch, cell 1 of 2
+Cws3m5_0 s3m5_0 vss {0.15f*wire_scale}
+Cs3m5_1a n3 s3m5_1 {10.12f*cap_scale}
+Cs3m5_1b s3m5_1 vss {5.881f*cap_scale}
+Ns3m5_1 s3m5_1 m5b vdd vdd pmos_lvt l=20n nfin=24  ; m5 divider switch, cell 2 of 2
+Cws3m5_1 s3m5_1 vss {0.15f*wire_scale}
+Cs3m6_0a n3 s3m6_0 {10.12f*cap_scale}
+Cs3m6_0b s3m6_0 vss {5.881f*cap_scale}
+Ns3m6_0 s3m6_0 m6b vdd vdd pmos_lvt l=20n nfin=24  ; m6 divider switch, cell 1 of 4
+Cws3m6_0 s3m6_0 vss {0.15f*wire_scale}
+Cs3m6_1a n3 s3m6_1 {10.12f*cap_scale}
+Cs3m6_1b s3m6_1 vss {5.881f*cap_scale}
+Ns3m6_1 s3m6_1 m6b vdd vdd pmos_lvt l=20n nfin=24  ; m6 divider switch, cell 2 of 4
+Cws3m6_1 s3m6_1 vss {0.15f*wire_scale}
+Cs3m6_2a n3 s3m6_2 {10.12f*cap_scale}
+Cs3m6_2b s3m6_2 vss {5.881f*cap_scale}
+Ns3m6_2 s3m6_2 m6b vdd vdd pmos_lvt l=20n nfin=24  ; m6 divider switch, cell 3 of 4
+Cws3m6_2 s3m6_2 vss {0.15f*wire_scale}
+Cs3m6_3a n3 s3m6_3 {10.12f*cap_scale}
+Cs3m6_3b s3m6_3 vss {5.881f*cap_scale}
+Ns3m6_3 s3m6_3 m6b vdd vdd pmos_lvt l=20n nfin=24  ; m6 divider switch, cell 4 of 4
+Cws3m6_3 s3m6_3 vss {0.15f*wire_scale}
 Cs3f0a n3 s3f0 {0.8944f*cap_scale}
 Cs3f0b s3f0 vss {15.11f*cap_scale}
 Ns3f0 s3f0 f0b vdd vdd pmos_lvt l=20n nfin=24  ; f0 divider switch, one size

@@ -63,8 +63,8 @@ Xtap46 vdd vss d45 d46 fref t46 tdc_tap
 Xtap47 vdd vss d46 d47 fref t47 tdc_tap
 
 * END LOAD
-N5 d_end d47 vss vss nmos_lvt l=20n nfin=2 $ dummy gate, same load on the last tap
-N6 d_end d47 vdd vdd pmos_lvt l=20n nfin=2 $ dummy gate, same load on the last tap
+N5 d_end d47 vss vss nmos_lvt l=40n nfin=2 $ dummy gate, same load on the last tap
+N6 d_end d47 vdd vdd pmos_lvt l=40n nfin=4 $ dummy gate, same load on the last tap
 
 * WIRE LOAD
 Cw_ckvb ckvb vss {0.15f*wire_scale}
@@ -80,16 +80,16 @@ Cw_d_end d_end vss {0.15f*wire_scale}
 .subckt tdc_tap vdd vss a y fref t
 
 * DELAY STAGE
-Ninv_n y a vss vss nmos_lvt l=32n nfin=2 $ tap delay, fall
-Ninv_p y a vdd vdd pmos_lvt l=32n nfin=2 $ tap delay, rise
+Ninv_n y a vss vss nmos_lvt l=40n nfin=2 $ tap delay, fall, long for matching
+Ninv_p y a vdd vdd pmos_lvt l=40n nfin=4 $ tap delay, rise, twice the fins so rise matches fall
 
 * TSPC FLOP
 Nd_p s1 y vdd vdd pmos_lvt l=20n nfin=6 $ first stage, wide so that rising and falling data sample alike
 Nck1_p x fref s1 vdd pmos_lvt l=20n nfin=6 $ first stage, opens on fref low
-Nd_n x y vss vss nmos_lvt l=20n nfin=1 $ first stage, data
+Nd_n x y vss vss nmos_lvt l=28n nfin=1 $ first stage, data, length sets the rising-data offset
 Nck2_p z fref vdd vdd pmos_lvt l=20n nfin=1 $ precharge
 Nx_n z x s2 vss nmos_lvt l=20n nfin=3 $ evaluate
-Nck2_n s2 fref vss vss nmos_lvt l=20n nfin=2 $ evaluate on fref high
+Nck2_n s2 fref vss vss nmos_lvt l=20n nfin=3 $ evaluate on fref high, wide for matching
 Nz_p t z vdd vdd pmos_lvt l=20n nfin=1 $ output pull-up
 Nck3_n t fref s3 vss nmos_lvt l=20n nfin=1 $ output, fref high
 Nz_n s3 z vss vss nmos_lvt l=20n nfin=1 $ output pull-down
