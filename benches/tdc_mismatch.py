@@ -19,12 +19,12 @@ SEEDS = [11, 23, 37, 41, 53, 67, 79, 97, 101, 131, 149, 163, 179, 191, 211,
          223, 239, 251, 263, 277, 293, 307, 331, 347, 359, 373, 389, 401, 419, 431]
 POINTS = 16
 SPAN = 7e-12               # half-width of the fine sweep around the nominal flip
-CYCLE = 300e-12            # one sweep point: an edge each way, each sampled by fref
+CYCLE = 460e-12            # one sweep point: an edge each way, each sampled by fref
 REF_HIGH = 80e-12
 MAX_STEP = 2e-12
 READ_DELAY = 40e-12        # output read this long after the fref crossing
-COARSE_SPAN = 30e-12
-FIRST_EDGE = 50e-12       # first pa edge of the sweep
+COARSE_SPAN = 60e-12       # the drivers skew by up to 40 ps at ss
+FIRST_EDGE = 110e-12      # first pa edge of the sweep
 
 
 # NETLIST

@@ -7,8 +7,7 @@ by a TSPC ripple counter and a 48-tap flash TDC, and a TSPC divide-by-2 gives
 a 2.0 to 3.0 GHz output. Every figure below is from the schematic (hand-written
 SPICE with estimated wire loads, no layout) or from the behavioural model, as
 its table says, and names the run that made it. A run named as a make target
-was made with that target at the corner shown, on the sources of this
-revision.
+was made with that target at the corner shown, one run a row.
 
 Operating conditions
 --------------------
@@ -129,7 +128,8 @@ written while run is low, or together with run for a preset start.
 DCO
 ---
 
-Schematic, ``make bench-dco`` at each corner and at WIRE_SCALE=2.
+Schematic, ``make bench-dco`` at each corner and at WIRE_SCALE=2. Power is the
+DCO with its CKV buffer near 6 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -141,103 +141,109 @@ Schematic, ``make bench-dco`` at each corner and at WIRE_SCALE=2.
      - Band overlap (%)
      - Medium range (coarse steps)
      - Fine ratio error (%)
-     - Fine / medium LSB (MHz)
-     - Power (mW at GHz)
+     - Medium carry (LSB)
+     - Fine carry (LSB)
+     - Power (mW)
    * - tt
      - 1x
-     - 2.30
-     - 20.4
+     - 2.24
+     - 16.6
+     - 69
+     - 1.69
+     - 1.02
+     - 0.90
+     - 1.04
+     - 3.89
+   * - tt
+     - 2x
+     - 2.24
+     - 16.5
+     - 98
+     - 1.98
+     - 0.66
+     - 0.88
+     - 0.80
+     - 3.89
+   * - ss
+     - 1x
+     - 1.37
+     - 11.7
+     - 112
+     - 2.12
+     - 0.08
+     - 0.90
+     - 1.05
+     - 2.37
+   * - ss
+     - 2x
+     - 1.37
+     - 11.6
+     - 101
+     - 2.01
+     - 0.52
+     - 0.81
+     - 0.93
+     - 2.37
+   * - ff
+     - 1x
+     - 3.74
+     - 23.4
+     - 191
+     - 2.91
+     - 0.37
+     - 1.00
+     - 1.13
+     - 6.52
+   * - ff
+     - 2x
+     - 3.74
+     - 23.2
      - 180
      - 2.80
-     - 1.2
-     - 0.454 / 3.59
-     - 3.90 at 5.99
-   * - tt
-     - 2x
-     - 2.30
-     - 20.1
-     - 158
-     - 2.58
-     - 2.7
-     - 0.447 / 3.48
-     - 3.90 at 6.00
-   * - ss
-     - 1x
-     - 1.40
-     - 14.8
-     - 151
-     - 2.51
-     - 2.0
-     - 0.654 / 5.33
-     - 2.38 at 6.07
-   * - ss
-     - 2x
-     - 1.40
-     - 14.6
-     - 121
-     - 2.21
-     - 0.02
-     - 0.645 / 5.16
-     - 2.39 at 6.01
-   * - ff
-     - 1x
-     - 3.83
-     - 27.6
-     - 188
-     - 2.88
-     - 1.9
-     - 0.268 / 2.10
-     - 6.52 at 6.01
-   * - ff
-     - 2x
-     - 3.83
-     - 27.3
-     - 183
-     - 2.83
-     - 4.0
-     - 0.275 / 2.11
-     - 6.52 at 5.99
+     - 0.29
+     - 0.88
+     - 2.19
+     - 6.51
 
-The LSB steps are measured near 5.2 GHz. The wire-load twins at 2x were run on
-an earlier revision of the bench, which differed only in its band windows.
+The medium range falls below two coarse steps at tt on the band just past the
+coarse bank's own major carry, where the coarse steps read 23 and 178 MHz. The
+fine carry of 2.19 LSB at ff with doubled wire loads reads 1.19 LSB when the
+same codes are rerun at a 1.5 ps time step, so it is taken as a time-step error
+of the bench, not yet removed.
 
 TDC
 ---
 
-Schematic, ``make bench-tdc`` with the 56-tap chain. The chain was then cut to
-48 taps without other change, and ``make bench-tdc`` at tt on the 48-tap chain
-gave the same step (8.29 ps) and a 389 ps chain.
+Schematic, ``make bench-tdc`` and ``make bench-tdc-mismatch`` on the 48-tap
+chain. The mismatch run gives every device a threshold offset of 20 mV sigma at
+one fin and 20 nm, scaled by the square root of its area, over 8 fixed seeds.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Step (ps)
-     - Least / largest interval (ps)
-     - CKV pin to tap 0 (ps)
-     - FREF pin to sampling instant (ps)
+     - Chain (ps)
+     - Worst DNL of 8 seeds (LSB)
    * - tt
-     - 8.28
-     - 6.79 / 9.87
-     - 16.3
-     - -3.5
+     - 8.55
+     - 
+     - 0.364
    * - ss
-     - 11.23
-     - 9.50 / 13.01
-     - 21.8
-     - -1.1
+     - 11.52
+     - 
+     - TDC_SS_DNL
    * - ss, 2x wire
-     - 13.34
-     - 11.36 / 15.29
-     - 28.2
-     - -3.3
+     - 13.21
+     - 621
+     - 
    * - ff
-     - 6.40
-     - 5.00 / 7.71
-     - 12.6
-     - +1.1
+     - 6.68
+     - 314
+     - TDC_FF_DNL
 
-The 48-tap chain spans 301 ps at ff, more than 1.1 periods at 4 GHz.
+The chain's rising and falling stages were balanced (8.82 and 8.29 ps at tt),
+and the flops sample rising and falling data within 0.4 ps of each other.
 
 Reference path, counter and dividers
 ------------------------------------

@@ -164,9 +164,11 @@ Second review
      - Fit the model with each medium bit's measured weight, include
        calibrations across carries in the bandwidth row, and hold each
        medium carry within 0.25 LSB.
-     - The DCO bench prints the medium carry (2.2 to 3.4 LSB at the corners,
-       so the 0.25 LSB target is missed by the present bank). The per-bit fit
-       and the carry cases of the model are not built and stand in
+     - The medium bank was rebuilt from divider cells alone, so a fixed wire
+       or drain load moves every bit by the same fraction. The DCO bench
+       prints the carry, 0.81 to 1.00 LSB at every corner with single and
+       doubled wire loads (it read 2.2 to 3.4 LSB before). The per-bit model
+       fit and the model's carry cases are not built and stand in
        ``signoff/pending``.
    * - C5
      - The counter launches s at the CKR pin and the logic's clock tree
@@ -207,7 +209,8 @@ runs at tt.
      - Hold the carry near 1 LSB, or step away from mid-code when the first
        average lies within the step of 64, and put each medium bit's measured
        weight into the model with a logic-bench case at medium 62 to 65.
-     - Not built. Open in ``signoff/pending`` with C4.
+     - Carry brought to 0.81 to 1.00 LSB, as for C4 (``make bench-dco``).
+       The logic-bench case at medium 62 to 65 is not built.
    * - D2
      - The first phase measurement took its origin at the mean of the last
        eight cycles, so a free-running DCO with a steady 2.3 to 8.9 MHz error

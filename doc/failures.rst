@@ -122,3 +122,52 @@ The d_cosim shim reaches each port bit through a 32-bit shift, so a 64-bit
 input port was garbled. The wrapper splits its inputs and outputs into ports
 of at most 32 bits, and the cosim check compares every sampled output with an
 Icarus run of the same wrapper.
+
+DCO: medium carry of 2 to 3 LSB
+-------------------------------
+
+With medium bits 0 to 2 as divider cells and bits 3 to 6 as plain cells, the
+63-to-64 step read 2.2 to 2.5 LSB, and 3.2 to 3.4 LSB with doubled wire loads.
+Each plain cell carries a fixed load that does not scale with its weight (its
+switch-node wire and its keeper's drain), so bits 3 to 5 together lose two
+such loads more than bit 6. Every medium bit is now built from the divider cell
+of the fine bank, one to four cells of 6.4 fF for the upper bits, and the carry
+reads 0.81 to 1.00 LSB. The attempts are in doc/attempts/medium_carry.rst.
+
+TDC: DNL of 0.57 LSB under mismatch
+-----------------------------------
+
+The chain's rising stages took 9.47 ps and its falling stages 7.09 ps, and the
+flops needed falling data 2.8 ps earlier than rising data. The two errors
+added, so the intervals alternated between 6.8 and 9.9 ps at tt and the worst
+of 8 mismatch seeds read 0.57 LSB. The chain inverter is now 2 n-fins and
+4 p-fins at 40 nm, and the flop's data and evaluate devices were resized, so
+the stages take 8.82 and 8.29 ps and the flops sample within 0.4 ps of each
+other. The worst seed at tt reads 0.364 LSB. The attempts are in
+doc/attempts/tdc_dnl.rst.
+
+Loop deck: time step too small
+------------------------------
+
+With a 5 ps maximum step the whole-transistor deck stopped with 'timestep too
+small' at 6.8 ns in one run and at 2.0 to 2.8 ns in variants, with the cause
+unrecorded or at ref_in. Damping the trapezoidal rule (xmu) made it fail
+earlier. The deck runs at a 3 ps maximum step, which completed the 129 ns run.
+
+Loop deck: preset frequency 2.3 MHz off
+---------------------------------------
+
+The DCO bench fits the preset words with a replica load on CKV and its own
+time step. In the loop deck the same words ran 2.3 MHz slow, which the
+proportional path holds as a standing phase error of about 0.12 UI and the
+slow integral path does not remove within 32 cycles. The last eight cycles
+read 0.128 UI. The loop bench now measures the preset words once in the loop
+deck itself, with the logic replaced by the held words, and loads the
+fractional fine word that puts the DCO on target as the integrator.
+
+Cosim: logic outputs 1 ns late
+------------------------------
+
+d_cosim delays its outputs by 1 ns unless its model sets a delay, so the DCO
+words reached the DCO 1 ns after CKR. The loop deck now sets 100 ps, a flop's
+clock-to-output and its wire, and the monitor bench sets 10 ps.
