@@ -38,13 +38,15 @@ bench-loop:
 
 # TESTS AND SIGN-OFF
 test:
-	@failed=0; \
-	for t in tests/test_*.py; do echo "== $$t"; $(PYTHON) $$t || failed=$$((failed + 1)); done; \
-	for t in tb/run_unit_test.sh tests/loop_measure/run.sh tb/run_reset_test.sh; do \
-	  echo "== $$t"; bash $$t || failed=$$((failed + 1)); done; \
+	@failed=0; passed=0; \
+	for t in tests/test_*.py; do echo "== $$t"; \
+	  if $(PYTHON) $$t; then passed=$$((passed + 1)); else failed=$$((failed + 1)); fi; done; \
+	for t in tb/run_unit_test.sh tests/loop_measure/run.sh tb/run_reset_test.sh; do echo "== $$t"; \
+	  if bash $$t; then passed=$$((passed + 1)); else failed=$$((failed + 1)); fi; done; \
 	echo "== tb/cosim/check_cosim.py"; \
-	{ bash tb/cosim/build_cosim.sh && $(PYTHON) tb/cosim/check_cosim.py; } || failed=$$((failed + 1)); \
-	echo "test groups failed: $$failed"; test $$failed -eq 0
+	if bash tb/cosim/build_cosim.sh && $(PYTHON) tb/cosim/check_cosim.py; then \
+	  passed=$$((passed + 1)); else failed=$$((failed + 1)); fi; \
+	echo "tests: $$passed passed, $$failed failed"; test $$failed -eq 0
 
 signoff:
 	signoff run signoff/notoru.toml
