@@ -128,6 +128,8 @@ written while run is low, or together with run for a preset start.
 DCO
 ---
 
+.. image:: tuning_tt.png
+
 Schematic, ``make bench-dco`` at each corner and at WIRE_SCALE=2. Power is the
 DCO with its CKV buffer near 6 GHz.
 
@@ -232,7 +234,7 @@ one fin and 20 nm, scaled by the square root of its area, over 8 fixed seeds.
    * - ss
      - 11.52
      - 
-     - TDC_SS_DNL
+     - 0.461
    * - ss, 2x wire
      - 13.21
      - 621
@@ -240,7 +242,7 @@ one fin and 20 nm, scaled by the square root of its area, over 8 fixed seeds.
    * - ff
      - 6.68
      - 314
-     - TDC_FF_DNL
+     - 0.411
 
 The chain's rising and falling stages were balanced (8.82 and 8.29 ps at tt),
 and the flops sample rising and falling data within 0.4 ps of each other.
@@ -309,7 +311,32 @@ a window of 32 reference cycles in cosim.
 Loop
 ----
 
-LOOP_TABLE
+Whole loop on transistors at tt, with the logic in cosim, ``make bench-loop``
+(FCW 23 + 93/128, preset from the lock-point fit with a 0.3 UI start phase,
+32 reference cycles):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Largest phase error over the last 8 cycles
+     - 0.049 UI
+   * - Phase moved from the start to the settled mean
+     - 0.262 UI
+   * - Settled frequency error over the last 8 cycles
+     - 103 ppm
+   * - Devices in the deck
+     - 843
+   * - Simulation time at one thread
+     - 38 min (44 min with the fit)
+
+.. image:: lock_tt.png
+
+The preset words are fitted on the DCO alone and then measured once in the
+loop deck with the logic replaced by the held words, and the fractional fine
+word that puts the DCO on target is loaded as the integrator.
+
 
 Behavioural loop, ``make loop-model`` (typical first-cut model, not yet fitted
 to the transistor benches):

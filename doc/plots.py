@@ -51,15 +51,16 @@ def lock():
     fref, ckv, preset_at = loop.edges_from(ctx, ctx.vdd / 2)
     edges = [t for t in fref if t > preset_at + loop.PRESET_SETTLE]
     errors = phase.phase_errors(edges, ckv, loop.FCW, loop.START_PHASE_UI)
+    target = loop.FCW * loop.F_REF
     frequency = []
-    for start, stop in zip(fref, fref[1:]):
+    for start, stop in zip(edges, edges[1:]):
         inside = [t for t in ckv if start <= t < stop]
-        frequency.append((len(inside) - 1) / (inside[-1] - inside[0]) / 1e9)
+        frequency.append(((len(inside) - 1) / (inside[-1] - inside[0]) - target) / 1e6)
 
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(5.5, 4.6), dpi=110, sharex=True)
-    upper.plot([t * 1e9 for t in fref[:-1]], frequency, marker=".", lw=1)
-    upper.axhline(loop.FCW * loop.F_REF / 1e9, color="grey", lw=0.8)
-    upper.set_ylabel("CKV (GHz)")
+    upper.plot([t * 1e9 for t in edges[:-1]], frequency, marker=".", lw=1)
+    upper.axhline(0, color="grey", lw=0.8)
+    upper.set_ylabel("CKV - FCW F_ref (MHz)")
     upper.set_title("Transistor loop at tt, FCW 23 + 93/128 (benches/loop.py)", fontsize=9)
     lower.plot([t * 1e9 for t in edges], errors, marker=".", lw=1)
     lower.axhspan(-0.125, 0.125, color="grey", alpha=0.15)

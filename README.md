@@ -27,15 +27,15 @@ Every figure below is from the schematic (hand-written SPICE with estimated wire
 | Fine-to-medium step against design (%) | at most 10 | 1.0 | 0.1 | 0.4 | schematic, `make bench-dco` |
 | TDC step (ps) | at most 15 | 8.55 | 11.52 | 6.68 | schematic, `make bench-tdc` |
 | TDC step, wire loads doubled (ps) | at most 15 | | 13.21 | | schematic, `make bench-tdc WIRE_SCALE=2` |
-| TDC DNL, worst of 8 mismatch seeds (LSB) | below 0.5 | 0.364 | TDC_SS | TDC_FF | schematic, `make bench-tdc-mismatch` |
+| TDC DNL, worst of 8 mismatch seeds (LSB) | below 0.5 | 0.364 | 0.461 | 0.411 | schematic, `make bench-tdc-mismatch` |
 | Monitor count error at 4.0 and 6.0 GHz (counts) | at most 1 | 0 | 0 | 0 | schematic dividers, logic monitor, `make bench-monitor` |
-| Loop phase error, last 8 of 32 reference cycles (UI) | at most 0.125 | LOOP_PE | not built | not built | schematic, whole loop on transistors with the logic in cosim, `make bench-loop` |
-| Loop start phase error (UI) | at least 0.25 | LOOP_START | not built | not built | same run |
+| Loop phase error, last 8 of 32 reference cycles (UI) | at most 0.125 | 0.049 | not built | not built | schematic, whole loop on transistors with the logic in cosim, `make bench-loop` |
+| Loop start phase error (UI) | at least 0.25 | 0.262 | not built | not built | same run |
 | Settle from reset release, FCW 16 to 24 (us) | at most 12 | 5.05 to 5.48 | not fitted | not fitted | behavioural model, typical first cut, `make loop-model` |
 | K_M calibration error, FCW 16 to 24 (%) | within 6.5 | -0.31 to -0.13 | not fitted | not fitted | behavioural model, `make loop-model` |
 | DCO power near 6 GHz (mW) | | 3.89 | 2.37 | 6.52 | schematic, `make bench-dco` |
 
-The transistor loop deck holds LOOP_DEVICES devices and took LOOP_MINUTES minutes at tt on one core (LOOP_RUN). Bandwidth, peaking, jitter, total power, the figure of merit, the model's agreement with transistors, the logic's flow and the loop at ss and ff are not built yet.
+The transistor loop deck holds 843 devices. Its 129 ns took 38 minutes of simulation at tt on one core, and the whole bench, with the lock-point fit, 44 minutes (`make bench-loop`). The phase error is measured from the FREF and CKV edges against the reference trajectory anchored at the known 0.3 UI start phase, and the start figure is the phase that the loop moved from its start to the mean of the last eight cycles. Bandwidth, peaking, jitter, total power, the figure of merit, the model's agreement with transistors, the logic's flow and the loop at ss and ff are not built yet.
 
 ## Blocks
 
