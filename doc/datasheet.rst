@@ -130,8 +130,9 @@ DCO
 
 .. image:: tuning_tt.png
 
-Schematic, ``make bench-dco`` at each corner and at WIRE_SCALE=2. Power is the
-DCO with its CKV buffer near 6 GHz.
+Schematic, bench dco of the sign-off run (``make bench-dco`` at each corner
+and WIRE_SCALE=2 runs it alone). The LSB steps are measured near 5.2 GHz, and
+power is the DCO with its CKV buffer near 6 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -145,16 +146,18 @@ DCO with its CKV buffer near 6 GHz.
      - Fine ratio error (%)
      - Medium carry (LSB)
      - Fine carry (LSB)
+     - Medium / fine LSB (MHz)
      - Power (mW)
    * - tt
      - 1x
      - 2.24
      - 16.6
-     - 69
-     - 1.69
-     - 1.02
+     - 102
+     - 2.02
+     - 1.0
      - 0.90
      - 1.04
+     - 3.61 / 0.456
      - 3.89
    * - tt
      - 2x
@@ -162,19 +165,21 @@ DCO with its CKV buffer near 6 GHz.
      - 16.5
      - 98
      - 1.98
-     - 0.66
+     - 0.7
      - 0.88
      - 0.80
+     - 3.58 / 0.450
      - 3.89
    * - ss
      - 1x
      - 1.37
      - 11.7
-     - 112
-     - 2.12
-     - 0.08
+     - 99
+     - 1.99
+     - 0.1
      - 0.90
      - 1.05
+     - 5.21 / 0.652
      - 2.37
    * - ss
      - 2x
@@ -182,9 +187,10 @@ DCO with its CKV buffer near 6 GHz.
      - 11.6
      - 101
      - 2.01
-     - 0.52
+     - 0.5
      - 0.81
      - 0.93
+     - 5.13 / 0.644
      - 2.37
    * - ff
      - 1x
@@ -192,9 +198,10 @@ DCO with its CKV buffer near 6 GHz.
      - 23.4
      - 191
      - 2.91
-     - 0.37
+     - 0.4
      - 1.00
      - 1.13
+     - 2.15 / 0.270
      - 6.52
    * - ff
      - 2x
@@ -202,23 +209,23 @@ DCO with its CKV buffer near 6 GHz.
      - 23.2
      - 180
      - 2.80
-     - 0.29
+     - 0.3
      - 0.88
      - 2.19
+     - 2.13 / 0.265
      - 6.51
 
-The medium range falls below two coarse steps at tt on the band just past the
-coarse bank's own major carry, where the coarse steps read 23 and 178 MHz. The
-fine carry of 2.19 LSB at ff with doubled wire loads reads 1.19 LSB when the
-same codes are rerun at a 1.5 ps time step, so it is taken as a time-step error
-of the bench, not yet removed.
+The fine carry of 2.19 LSB at ff with doubled wire loads reads 1.19 LSB when
+the same codes are rerun at a 1.5 ps time step, so it is taken as a time-step
+error of the bench, not yet removed.
 
 TDC
 ---
 
-Schematic, ``make bench-tdc`` and ``make bench-tdc-mismatch`` on the 48-tap
-chain. The mismatch run gives every device a threshold offset of 20 mV sigma at
-one fin and 20 nm, scaled by the square root of its area, over 8 fixed seeds.
+Schematic, benches tdc and tdc_mismatch of the sign-off run on the 48-tap
+chain (``make bench-tdc``, ``make bench-tdc-mismatch``). The mismatch run
+gives every device a threshold offset of 20 mV sigma at one fin and 20 nm,
+scaled by the square root of its area, over 8 fixed seeds.
 
 .. list-table::
    :header-rows: 1
@@ -229,23 +236,33 @@ one fin and 20 nm, scaled by the square root of its area, over 8 fixed seeds.
      - Worst DNL of 8 seeds (LSB)
    * - tt
      - 8.55
-     - 
-     - 0.364
+     - 402
+     - 0.411
    * - ss
      - 11.52
-     - 
+     - 542
      - 0.461
+   * - tt, 2x wire
+     - 9.69
+     - 456
+     - 
    * - ss, 2x wire
      - 13.21
      - 621
      - 
+   * - ff, 2x wire
+     - 7.44
+     - 350
+     - 
    * - ff
      - 6.68
      - 314
-     - 0.411
+     - 0.468
 
-The chain's rising and falling stages were balanced (8.82 and 8.29 ps at tt),
-and the flops sample rising and falling data within 0.4 ps of each other.
+The chain's rising and falling stages were balanced (8.82 and 8.29 ps at tt).
+At tt the flops sample rising and falling data within 0.3 ps of each other,
+but at ss and ff the two differ by 4.9 and 6.6 ps in the nominal sweep, which
+takes a large part of the DNL margin there.
 
 Reference path, counter and dividers
 ------------------------------------

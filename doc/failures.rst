@@ -171,3 +171,11 @@ Cosim: logic outputs 1 ns late
 d_cosim delays its outputs by 1 ns unless its model sets a delay, so the DCO
 words reached the DCO 1 ns after CKR. The loop deck now sets 100 ps, a flop's
 clock-to-output and its wire, and the monitor bench sets 10 ps.
+
+TDC mismatch bench: no flip found at ss
+---------------------------------------
+
+At ss the bench's own data drivers lag its FREF driver by about 37 ps, so the
+nominal sweep of +-30 ps around the data edge never crossed the flops' flip
+point and the bench stopped. The sweep now spans +-60 ps, with a longer cycle
+so that the points do not overlap.

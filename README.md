@@ -17,23 +17,23 @@ The analog blocks are hand-written SPICE on nmos_lvt and pmos_lvt at 0.7 V, simu
 
 ## Results
 
-Every figure below is from the schematic (hand-written SPICE with estimated wire loads, no layout) or from the behavioural model, and names the run that made it. Rows of the specification that are not yet built or not yet met are listed, with their reasons, in `signoff/pending`, which CI prints.
+Every figure below is from the schematic (hand-written SPICE with estimated wire loads, no layout) or from the behavioural model, and names the run that made it. A bench name is a bench of `signoff run signoff/notoru.toml`, as run by `make check` on a clean clone of this revision, and each bench also runs alone with `make bench-NAME CORNER=...`. Rows of the specification that are not yet built or not yet met are listed, with their reasons, in `signoff/pending`, which CI prints.
 
 | Figure | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
-| DCO lowest frequency, all banks on (GHz) | at most 4.0 | 2.24 | 1.37 | 3.74 | schematic, `make bench-dco` |
-| DCO highest frequency, all banks off (GHz) | at least 6.0 | 16.6 | 11.7 | 23.4 | schematic, `make bench-dco` |
-| Coarse band overlap (% of a band step) | at least 25 | 69 | 112 | 191 | schematic, `make bench-dco` |
-| Fine-to-medium step against design (%) | at most 10 | 1.0 | 0.1 | 0.4 | schematic, `make bench-dco` |
-| TDC step (ps) | at most 15 | 8.55 | 11.52 | 6.68 | schematic, `make bench-tdc` |
-| TDC step, wire loads doubled (ps) | at most 15 | | 13.21 | | schematic, `make bench-tdc WIRE_SCALE=2` |
-| TDC DNL, worst of 8 mismatch seeds (LSB) | below 0.5 | 0.364 | 0.461 | 0.411 | schematic, `make bench-tdc-mismatch` |
-| Monitor count error at 4.0 and 6.0 GHz (counts) | at most 1 | 0 | 0 | 0 | schematic dividers, logic monitor, `make bench-monitor` |
-| Loop phase error, last 8 of 32 reference cycles (UI) | at most 0.125 | 0.049 | not built | not built | schematic, whole loop on transistors with the logic in cosim, `make bench-loop` |
+| DCO lowest frequency, all banks on (GHz) | at most 4.0 | 2.24 | 1.37 | 3.74 | schematic, bench dco |
+| DCO highest frequency, all banks off (GHz) | at least 6.0 | 16.6 | 11.7 | 23.4 | schematic, bench dco |
+| Coarse band overlap (% of a band step) | at least 25 | 102 | 99 | 191 | schematic, bench dco |
+| Fine-to-medium step against design (%) | at most 10 | 1.0 | 0.1 | 0.4 | schematic, bench dco |
+| TDC step (ps) | at most 15 | 8.55 | 11.52 | 6.68 | schematic, bench tdc |
+| TDC step, wire loads doubled (ps) | at most 15 | 9.69 | 13.21 | 7.44 | schematic, bench tdc |
+| TDC DNL, worst of 8 mismatch seeds (LSB) | below 0.5 | 0.411 | 0.461 | 0.468 | schematic, bench tdc_mismatch |
+| Monitor count error at 4.0 and 6.0 GHz (counts) | at most 1 | 0 | 0 | 0 | schematic dividers, logic monitor, bench monitor |
+| Loop phase error, last 8 of 32 reference cycles (UI) | at most 0.125 | 0.049 | not built | not built | schematic, whole loop on transistors with the logic in cosim, bench loop |
 | Loop start phase error (UI) | at least 0.25 | 0.262 | not built | not built | same run |
 | Settle from reset release, FCW 16 to 24 (us) | at most 12 | 5.05 to 5.48 | not fitted | not fitted | behavioural model, typical first cut, `make loop-model` |
-| K_M calibration error, FCW 16 to 24 (%) | within 6.5 | -0.31 to -0.13 | not fitted | not fitted | behavioural model, `make loop-model` |
-| DCO power near 6 GHz (mW) | | 3.89 | 2.37 | 6.52 | schematic, `make bench-dco` |
+| K_M calibration error, FCW 16 to 24 (%) | budget 6.5 | -0.31 to -0.13 | not fitted | not fitted | behavioural model, `make loop-model` |
+| DCO power near 6 GHz (mW) | | 3.89 | 2.37 | 6.52 | schematic, bench dco |
 
 The transistor loop deck holds 843 devices. Its 129 ns took 38 minutes of simulation at tt on one core, and the whole bench, with the lock-point fit, 44 minutes (`make bench-loop`). The phase error is measured from the FREF and CKV edges against the reference trajectory anchored at the known 0.3 UI start phase, and the start figure is the phase that the loop moved from its start to the mean of the last eight cycles. Bandwidth, peaking, jitter, total power, the figure of merit, the model's agreement with transistors, the logic's flow and the loop at ss and ff are not built yet.
 
