@@ -6,7 +6,7 @@ The analog blocks are hand-written SPICE on nmos_lvt and pmos_lvt at 0.7 V, simu
 
 ```
  REF_IN -> refbuf --FREF--+-------------------> tdc <-------------+
-                          +-> retimer <-CKV-+     | t[55:0]        |
+                          +-> retimer <-CKV-+     | t[47:0]        |
                                  | CKR      |     v                |
    regs <-> notoru_ctrl (CKR) <--+----------+-- counter <----------+
              | coarse[5:0] medium[6:0] fine[6:0]   s[2:0], q2      |
@@ -45,7 +45,7 @@ The transistor loop deck holds 843 devices. Its 129 ns took 38 minutes of simula
 | retimer | spice/retimer.sp | FREF sampled on the CKV rise, then by a static master-slave on the CKV fall, giving CKR |
 | dco | spice/dco.sp | Three-stage ring with 6-bit coarse, 7-bit medium and 7-bit fine banks, and a CKV buffer |
 | counter | spice/counter.sp | Three-bit TSPC ripple counter on CKV, sampled at CKR, and q2 for the upper counter |
-| tdc | spice/tdc.sp | 56-tap inverter chain on CKV, sampled by FREF |
+| tdc | spice/tdc.sp | 48-tap inverter chain on CKV, sampled by FREF |
 | outdiv | spice/outdiv.sp | TSPC divide-by-2 with an inverter driver |
 | mondiv | spice/mondiv.sp | TSPC divide-by-8 of CLKOUT for the monitor |
 | notoru_ctrl | rtl/ | Phase detector, three-gear filter, gain calibration, sequencer, lock detection, monitor, registers |
@@ -66,7 +66,7 @@ The tests and the sign-off run:
 make check
 ```
 
-This builds the logic and the behavioural loop from source, runs the project's short tests, then `signoff run signoff/notoru.toml` over every bench at every corner, and prints `signoff/pending`. CI runs `bash .ci/run`, which checks that the tools are present and calls `make check`. Single benches run at one corner with `make bench-dco CORNER=ss` (also bench-tdc, bench-tdc-mismatch, bench-clocking and bench-loop).
+This builds the logic and the behavioural loop from source, runs the project's short tests, then `signoff run signoff/notoru.toml` over every bench at every corner, and prints `signoff/pending`. CI runs `bash .ci/run`, which checks that the tools are present and calls `make check`. Single benches run at one corner with `make bench-dco CORNER=ss` (also bench-tdc, bench-tdc-mismatch, bench-clocking, bench-monitor and bench-loop).
 
 ## Tools
 
@@ -75,6 +75,7 @@ The project needs ngspice 45 with the BSIM-CMG OSDI model of the kit, Verilator 
 ## Documents
 
 - doc/datasheet.rst: ports, registers and measured figures
+- doc/dco.rst: the DCO's banks and its testbench
 - doc/design_review.rst: the plan's review findings and what covers each
 - doc/failures.rst: design failures met on the way, with cause and fix
 - doc/attempts/: recorded attempts at rows that stay unmet
