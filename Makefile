@@ -3,7 +3,8 @@ PYTHON ?= python3
 export CORNER
 
 .PHONY: all loop-model test check signoff pending bench-dco bench-tdc bench-tdc-mismatch \
-        bench-tdc-mismatch-30 bench-clocking bench-monitor bench-loop logic-reset plots clean
+        bench-tdc-mismatch-30 bench-clocking bench-monitor bench-loop bench-model tables logic-reset \
+        plots clean
 
 all: loop-model
 
@@ -35,6 +36,13 @@ bench-monitor:
 
 bench-loop:
 	$(PYTHON) benches/loop.py
+
+bench-model:
+	$(PYTHON) benches/model.py
+
+# MODEL TABLES
+tables:
+	$(PYTHON) benches/model.py --tables
 
 # TESTS AND SIGN-OFF
 test:

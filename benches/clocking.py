@@ -122,7 +122,8 @@ Cl5 ckr 0 {{0.5f*wire_scale}}
 
 def retimer_sweep(ctx):
     period = 1 / (SWEEP_GHZ * 1e9)
-    grid = [i * period / 6 for i in range(6)]
+    # one point past a whole period, so a boundary near the wrap is still bracketed
+    grid = [i * period / 6 for i in range(7)]
     with ThreadPoolExecutor(PARALLEL) as pool:
         coarse = list(pool.map(lambda p: retimer_run(ctx, period, p[1], f"c{p[0]}"),
                                 enumerate(grid)))

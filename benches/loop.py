@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import shutil
@@ -7,7 +8,10 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import blockfit  # noqa: E402
 import dco  # noqa: E402
+import loopmeas  # noqa: E402
+import model  # noqa: E402
 import phase  # noqa: E402
 import spicerun  # noqa: E402
 import tdc  # noqa: E402
@@ -18,6 +22,8 @@ FCW = 23 + 93 / 128
 TAPS = 48
 START_PHASE_UI = 0.3
 REFERENCE_CYCLES = 32
+SHORT_CYCLES = 10
+SHORT_EXTRA = 5
 LEAST_LOOP_CYCLES = 24
 SETTLED_CYCLES = 8
 MAX_DEVICES = 900
@@ -139,12 +145,16 @@ def refine_point(ctx, point, target):
     return frequency, integrator
 
 
+LOGIC_OUTPUTS = ([f"rv{i}" for i in reversed(range(8))] + [f"phase{i}" for i in reversed(range(12))]
+                 + ["locked", "dco_en"] + "c5 c4 c3 c2 c1 c0 m6 m5 m4 m3 m2 m1 m0 f6 f5 f4 f3 f2 f1 f0".split())
+
+
 def deck(ctx, library, stop):
     taps = " ".join(f"t{i}" for i in reversed(range(TAPS)))
     digital_taps = " ".join(f"dt{i}" for i in reversed(range(TAPS)))
-    banks = ("c5 c4 c3 c2 c1 c0 m6 m5 m4 m3 m2 m1 m0 f6 f5 f4 f3 f2 f1 f0")
-    digital_banks = " ".join("d" + b for b in banks.split())
-    phase_bits = " ".join(f"dphase{i}" for i in reversed(range(12)))
+    banks = " ".join(LOGIC_OUTPUTS[22:])
+    digital_outputs = " ".join("d" + name for name in LOGIC_OUTPUTS)
+    digital_drive = " ".join("d" + name for name in LOGIC_OUTPUTS[20:])
     return f"""Notoru whole-transistor loop at {ctx.corner}
 {analog_part(ctx)}
 * RESET
@@ -155,53 +165,26 @@ Ain [reset_n fref ckr q2 mon s2 s1 s0 {taps}]
 + [dreset_n dfref dckr dq2 dmon ds2 ds1 ds0 {digital_taps}] to_logic
 .model to_logic adc_bridge(in_low={{0.4*vdd}} in_high={{0.6*vdd}} rise_delay=1p fall_delay=1p)
 Alogic [dreset_n dfref dckr dq2 dmon ds2 ds1 ds0 {digital_taps}]
-+ [{phase_bits} dlocked ddco_en {digital_banks}] logic
++ [{digital_outputs}] logic
 .model logic d_cosim(simulation="{library}" delay=100p)
-Aout [dlocked ddco_en {digital_banks}] [locked dco_en {banks}] from_logic
+Aout [{digital_drive}] [locked dco_en {banks}] from_logic
 .model from_logic dac_bridge(out_low=0 out_high={{vdd}} t_rise=10p t_fall=10p)
 
-.tran 1p {stop} 0 {MAX_STEP} uic
+.tran 1p {stop * 1e9:.3f}n 0 {MAX_STEP} uic
 .control
 run
 let tend = time[length(time)-1]
 print tend
-wrdata loop_edges v(fref) v(ckv) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5)
+wrdata loop_edges v(fref) v(ckv) v(ckr)
+eprvcd {digital_outputs} > loop_logic.vcd
 .endc
 .end
 """
 
 
-def edges_from(ctx, threshold):
-    """FREF and CKV rises, and the time at which the preset coarse word reached the DCO."""
-    rows = spicerun.read_wrdata(ctx.dir / "loop_edges")
-    times = [r[0] for r in rows]
-    fref = phase.rising_edges(times, [r[1] for r in rows], threshold)
-    ckv = phase.rising_edges(times, [r[3] for r in rows], threshold)
-    # The word is all ones while reset is held; the preset is the first change after that.
-    preset_at = None
-    in_reset = False
-    for r in rows:
-        coarse = [r[5 + 2 * bit] > threshold for bit in range(6)]
-        if all(coarse):
-            in_reset = True
-        elif in_reset:
-            preset_at = r[0]
-            break
-    if preset_at is None:
-        raise spicerun.SimError("the coarse word never left its reset value")
-    return fref, ckv, preset_at
-
-
-def main():
-    ctx = spicerun.Context("loop")
-    if ctx.corner != "tt":
-        # The whole-transistor settle is fitted at the typical corner only so far.
-        raise spicerun.SimError(f"the transistor loop is not yet fitted at {ctx.corner}; "
-                                "only tt is built")
-    start = time.time()
-    print(f"loop bench at {ctx.corner}, FCW = {FCW:.6f}")
-
-    # LOCK POINT FIT
+def prepare(ctx, start_phase):
+    """Lock point, tap delay and refined integrator at the corner, and the logic built
+    with that preset."""
     target = FCW * F_REF
     point = dco.lock_point(ctx, target)
     step = tap_delay(ctx)
@@ -215,47 +198,225 @@ def main():
     loaded, integrator = refine_point(ctx, point, target)
     print(f"loaded deck: {loaded / 1e9:.6f} GHz at those words, integrator {integrator:.3f}")
 
-    # LOGIC WITH THE PRESET
-    preset = preset_values(point, integrator, step, START_PHASE_UI)
+    preset = preset_values(point, integrator, step, start_phase)
     library = build_cosim(ctx, preset)
+    return dict(point=point, tap_seconds=step, loaded_hz=loaded, integrator=integrator,
+                start_phase=start_phase, library=str(library))
 
-    # WHOLE-TRANSISTOR RUN
-    stop = FIRST_FREF + REFERENCE_CYCLES / F_REF + 0.4e-9
-    text = deck(ctx, library, f"{stop * 1e9:.1f}n")
+
+def transistor_run(ctx, setup, cycles, name):
+    """The whole loop on transistors for a number of reference cycles from the first FREF
+    rise. Returns the run's record, and the measurements read the files that it names."""
+    stop = FIRST_FREF + cycles / F_REF + 0.4e-9
     devices = spicerun.flat_devices(ctx.netlist.read_text() + (spicerun.ROOT / "spice" /
                                     "notoru_top.sp").read_text(), "notoru_top")
     if devices > MAX_DEVICES:
         raise spicerun.SimError(f"{devices} devices, more than {MAX_DEVICES}")
-    run_start = time.time()
-    ctx.run("loop", text, end_time=stop, timeout=4500)
-    run_seconds = time.time() - run_start
+    for produced in ("loop_edges", "loop_logic.vcd"):
+        if (ctx.dir / produced).exists():
+            (ctx.dir / produced).unlink()
+    began = time.time()
+    ctx.run(name, deck(ctx, setup["library"], stop), end_time=stop, timeout=4500)
+    record = dict(setup, run=name, cycles=cycles, stop=stop, devices=devices,
+                  seconds=time.time() - began, corner=ctx.corner, vdd=ctx.vdd, fcw=FCW)
+    for produced, key in (("loop_edges", "edges"), ("loop_logic.vcd", "logic")):
+        source = ctx.dir / produced
+        if not source.exists():
+            raise spicerun.SimError(f"{name}: no {produced} written")
+        kept = ctx.dir / f"{name}_{produced.replace('loop_', '')}"
+        source.replace(kept)
+        record[key] = str(kept)
+    (ctx.dir / f"{name}.json").write_text(json.dumps(record, indent=1))
+    print(f"run {name}: {cycles} reference cycles, {devices} devices, {record['seconds']:.0f} s")
+    return record
 
-    # PHASE FROM EDGES
-    # The loop starts at the first FREF rise after the preset word reaches the DCO
-    # and runs to the end of the 32 reference cycles.
-    fref, ckv, preset_at = edges_from(ctx, ctx.vdd / 2)
-    loop_edges = [t for t in fref if preset_at + PRESET_SETTLE < t < ckv[-1]]
-    if len(loop_edges) < LEAST_LOOP_CYCLES + 1:
-        raise spicerun.SimError(f"only {len(loop_edges) - 1} reference cycles after the preset")
-    errors = phase.phase_errors(loop_edges, ckv, FCW, START_PHASE_UI)
-    figures = phase.lock_figures(errors, FCW, SETTLED_CYCLES)
-    print(f"preset reached the DCO at {preset_at * 1e9:.3f} ns")
-    for k, value in enumerate(errors):
-        print(f"cycle {k:2d} at {loop_edges[k] * 1e9:7.3f} ns: phase error {value:+.4f} UI")
 
-    spicerun.figure("loop", "transistor_phase_error_ui", figures["transistor_phase_error_ui"])
-    spicerun.figure("loop", "phase_error_ui", figures["transistor_phase_error_ui"])
-    spicerun.figure("loop", "start_phase_error_ui", figures["start_phase_error_ui"])
-    spicerun.figure("loop", "settled_frequency_error_ppm", figures["settled_frequency_error_ppm"])
-    spicerun.figure("loop", "loop_cycles", len(errors) - 1)
-    spicerun.figure("loop", "devices", devices)
-    spicerun.figure("loop", "transistor_run_seconds", run_seconds)
-    spicerun.figure("loop", "sim_seconds", time.time() - start)
+def transistor_figures(record, judged):
+    """Start phase, count and sign errors and the gain fit of one transistor run, over at
+    most judged cycles from the logic's alignment sample."""
+    start_code = round(record["start_phase"] * 128)
+    samples, anchor = loopmeas.loop_cycles(record, record["vdd"] / 2, FCW, start_code)
+    if len(samples) < judged:
+        raise loopmeas.LoopMeasureError(f"only {len(samples)} of {judged} cycles after the "
+                                        "alignment")
+    if not record["run"] == "whole":
+        samples = samples[:judged]
+    phases = [s["phase"] for s in samples]
+    neutral = round(record["integrator"])
+    dead_band = record["tap_seconds"] * FCW * F_REF
+    fit = loopmeas.gain_fit(phases, [s["word"] for s in samples[:-1]])
+    print(f"run {record['run']}: detector gain {anchor['gain']:.3f}, zero at "
+          f"{anchor['zero']:+.4f} UI of the edge phase; sign dead band {dead_band:.3f} UI")
+    print(f"run {record['run']}: gain {fit['gain'] * 1e3:.4f} mUI per code per cycle, "
+          f"still at word {fit['neutral']:.2f}, worst residual {fit['residual'] * 1e3:.2f} mUI")
+    for k, s in enumerate(samples):
+        print(f"  cycle {k:2d} at {s['fref'] * 1e9:7.3f} ns: phase {s['phase']:+.4f} UI, "
+              f"logic {s['logic_phase'] / 128:+.4f} UI, count {s['count']}, caught edge "
+              f"{s['caught']}, word {s['word']:6.2f} ({s['word_mid']})")
+    return dict(
+        samples=samples, phases=phases, anchor=anchor, fit=fit, all_phases=anchor["phases"],
+        start=phases[0],
+        count_errors=loopmeas.count_errors([s["caught"] for s in samples],
+                                           [s["count"] for s in samples]),
+        sign_errors=loopmeas.sign_errors(phases, [s["word_mid"] - neutral for s in samples],
+                                         dead_band=dead_band))
+
+
+# MODEL
+
+SETTLING_CYCLES = 96
+
+
+def model_neutral_fine(table, coarse, medium, target_hz):
+    """Fractional fine word that puts the fitted DCO model on target at the given band."""
+    periods = [blockfit.code_period(table, coarse, medium, f) for f in range(128)]
+    wanted = 1e12 / target_hz
+    for f in range(127):
+        low, high = periods[f], periods[f + 1]
+        if min(low, high) <= wanted <= max(low, high) and high != low:
+            return f + (wanted - low) / (high - low)
+    raise spicerun.SimError(f"the fitted DCO misses {target_hz / 1e9:.6f} GHz at band "
+                            f"{coarse}/{medium}")
+
+
+def model_preset_run(table_path, binary, work, preset, cycles):
+    return model.run_preset(table_path, FCW, preset["coarse"], preset["medium"], preset["fine"],
+                            preset["integrator"], preset["tv_taps"], preset["fine_gain"],
+                            preset["start_phase"], cycles=cycles, work=work, binary=binary)
+
+
+def model_alignment(fine_words):
+    """Index of the logic's alignment sample in a model run: the first correction reaches
+    the DCO at the third FREF rise after it."""
+    changed = [k for k, w in enumerate(fine_words) if w != fine_words[0]]
+    if not changed or changed[0] < 3:
+        raise spicerun.SimError("the model run never corrected its fine word after the preset")
+    return changed[0] - 3
+
+
+def trajectory_and_gain(errors, fine_words, start, count, start_phase):
+    """Phase trajectory from the alignment sample, re-anchored there to the start phase,
+    and the gain fit against the word at the DCO at the FREF rise that ends each cycle."""
+    if len(errors) != len(fine_words):
+        raise spicerun.SimError("phase errors and fine words differ in length")
+    if len(errors) < start + count + 1:
+        raise spicerun.SimError(f"only {len(errors) - start} cycles after the alignment")
+    phases = [e - errors[start] + start_phase for e in errors[start:start + count]]
+    words = fine_words[start + 1:start + count]
+    return phases, loopmeas.gain_fit(phases, words)
+
+
+def model_figures(ctx, setup, result, judged, label, whole):
+    """Model against transistors on the same preset and step, and at ss and ff the
+    settling run on the fitted models. Returns the time spent."""
+    samples = result["samples"]
+
+    # FIT AND BENCH
+    model_started = time.time()
+    work = ctx.dir / "model"
+    work.mkdir(exist_ok=True)
+    table_path = ctx.dir / "table.txt"
+    model.fit_tables(ctx, table_path, log=lambda text: print(text, file=sys.stderr))
+    table = blockfit.read_table(table_path)
+    binary = model.build_bench(work)
+    point = setup["point"]
+    preset = dict(coarse=point["coarse"], medium=point["medium"], fine=round(setup["integrator"]),
+                  integrator=setup["integrator"],
+                  tv_taps=1 / (FCW * F_REF) / setup["tap_seconds"],
+                  fine_gain=F_REF / point["fine_lsb_hz"], start_phase=START_PHASE_UI)
+
+    # MODEL AGAINST TRANSISTORS
+    # Both runs start from the same preset and phase step, and both trajectories are
+    # anchored at the logic's alignment sample.
+    compare = model_preset_run(table_path, binary, work / "compare", preset, judged + 8)
+    model_start = model_alignment(compare["fine_words"])
+    model_phases, model_fit = trajectory_and_gain(compare["errors"], compare["fine_words"],
+                                                  model_start, judged, START_PHASE_UI)
+    transistor_words = [s["word_at_fref"] for s in samples]
+    if model_alignment(transistor_words) != 0:
+        raise spicerun.SimError("the transistor run's first correction is not three cycles "
+                                "after its alignment")
+    transistor_phases, transistor_fit = trajectory_and_gain(
+        [s["phase"] for s in samples], transistor_words, 0, judged, START_PHASE_UI)
+    for k, (m, t) in enumerate(zip(model_phases, transistor_phases)):
+        print(f"  cycle {k:2d}: model {m:+.4f} UI, transistors {t:+.4f} UI")
+    print(f"gain: model {model_fit['gain'] * 1e3:.4f}, transistors "
+          f"{transistor_fit['gain'] * 1e3:.4f} mUI per code per cycle")
+    comparison = f"model and {label}, {judged} cycles"
+    report("step_response_error_pct",
+           loopmeas.gain_error_pct(model_fit["gain"], transistor_fit["gain"]), comparison)
+    report("trajectory_error_pct",
+           loopmeas.trajectory_error_pct(model_phases, transistor_phases, START_PHASE_UI),
+           comparison)
+
+    # SETTLING
+    if whole:
+        tail = result["all_phases"]
+        if len(tail) < LEAST_LOOP_CYCLES + 1:
+            raise spicerun.SimError(f"only {len(tail) - 1} reference cycles after the alignment")
+        settled = max(abs(p) for p in tail[-SETTLED_CYCLES:])
+        report("transistor_phase_error_ui", settled, label)
+        report("phase_error_ui", settled, label)
+    elif ctx.wire_scale == 1:
+        # The settling run starts at the fitted model's own lock point, so that a fit
+        # offset does not read as a settling error.
+        neutral = model_neutral_fine(table, point["coarse"], point["medium"], FCW * F_REF)
+        settle_preset = dict(preset, fine=round(neutral), integrator=neutral)
+        settle = model_preset_run(table_path, binary, work / "settle", settle_preset,
+                                  SETTLING_CYCLES)
+        settle_start = model_alignment(settle["fine_words"])
+        phases = [e - settle["errors"][settle_start] + START_PHASE_UI
+                  for e in settle["errors"][settle_start:]]
+        print(f"model settling run: integrator {neutral:.3f}, {len(phases)} cycles after "
+              f"the alignment, status {settle['status']}")
+        if len(phases) < SETTLING_CYCLES // 2:
+            raise spicerun.SimError(f"only {len(phases)} cycles in the model settling run")
+        report("phase_error_ui", max(abs(p) for p in phases[-SETTLED_CYCLES:]),
+               f"{len(phases)}-cycle settling run on the models fitted at {ctx.corner}")
+    return time.time() - model_started
+
+
+
+def report(name, value, run):
+    print(f"loop.{name} from the {run}")
+    spicerun.figure("loop", name, value)
+
+
+def main():
+    ctx = spicerun.Context("loop")
+    started = time.time()
+    whole = ctx.corner == "tt" and ctx.wire_scale == 1
+    print(f"loop bench at {ctx.corner}, wire scale {ctx.wire_scale:g}, FCW = {FCW:.6f}")
+
+    # TRANSISTOR RUN
+    setup = prepare(ctx, START_PHASE_UI)
+    if whole:
+        record = transistor_run(ctx, setup, REFERENCE_CYCLES, "whole")
+        label = f"{REFERENCE_CYCLES}-cycle whole-transistor run"
+        judged = LEAST_LOOP_CYCLES
+    else:
+        record = transistor_run(ctx, setup, SHORT_CYCLES + SHORT_EXTRA, "short")
+        label = f"{SHORT_CYCLES}-cycle transistor run"
+        judged = SHORT_CYCLES
+    result = transistor_figures(record, judged)
+
+    model_seconds = model_figures(ctx, setup, result, judged, label, whole)
+
+    # TRANSISTOR FIGURES
+    report("start_phase_error_ui", result["start"], label)
+    report("count_errors", result["count_errors"], label)
+    report("sign_errors", result["sign_errors"], label)
+    spicerun.figure("loop", "detector_gain", result["anchor"]["gain"])
+    spicerun.figure("loop", "devices", record["devices"])
+    spicerun.figure("loop", "transistor_run_seconds", record["seconds"])
+    spicerun.figure("loop", "model_seconds", model_seconds)
+    spicerun.figure("loop", "sim_seconds", time.time() - started)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spicerun.SimError, phase.PhaseError, subprocess.TimeoutExpired) as error:
+    except (spicerun.SimError, phase.PhaseError, loopmeas.LoopMeasureError,
+            subprocess.TimeoutExpired) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""TDC bench: tap step, chain span, input delays and output hold at one corner."""
+"""TDC bench: tap step, chain span, input delays, output hold and the retimer boundary."""
 
 import sys
 from pathlib import Path
@@ -18,10 +18,23 @@ HOLD_LATE = 2.5e-9         # the latest read by the logic
 END = REF_RISE + HOLD_LATE + 0.15e-9
 MAX_STEP = 2e-12
 
+# Boundary sweep: fref rises SWEEP_SPACING ckv periods apart, each high for half
+# that, so the retimer sees every rise and ckr falls again before the next one
+SWEEP_SPACING = 3
+SWEEP_POINTS = 8           # fref rises a run
+SWEEP_RUNS = 3             # at most; the sweep stops once both brackets are narrow
+SWEEP_FIRST = 4            # ckv rises before the first point, for the retimer to settle
+SWEEP_HALF_SPAN = 12e-12   # first run, around the boundary that the hold run predicts
+BRACKET_LIMIT = 1e-12
+READ_DELAY = 150e-12       # after the fref crossing, while fref is still high
 
-def source_blocks(ctx):
+
+def source_blocks(ctx, ref_source=None):
     """Bench drivers for ckv and fref, and the loads on the outputs."""
     refbuf = "refbuf" in ctx.netlist.read_text().lower()
+    if ref_source is None:
+        ref_source = (f"Vref ref_src 0 PULSE(0 {{vdd}} {REF_RISE:.4g} 30p 30p "
+                      f"{REF_HIGH - 30e-12:.4g} 4n)")
     lines = [
         "* SUPPLIES",
         "Vdd vdd 0 {vdd}",
@@ -38,7 +51,7 @@ def source_blocks(ctx):
         "Cckv ckv vss {0.15f*wire_scale}",
         "",
         "* FREF DRIVER",
-        f"Vref ref_src 0 PULSE(0 {{vdd}} {REF_RISE:.4g} 30p 30p {REF_HIGH - 30e-12:.4g} 4n)",
+        ref_source,
         "Rref ref_src ref_in 100",
         "Cref ref_in vss {0.15f*wire_scale}",
     ]
@@ -123,6 +136,137 @@ wrdata {data} v(ckv) v(fref) {chain} {probes}
 """
 
 
+# BOUNDARY SWEEP
+
+def sweep_deck(ctx, data, starts, end):
+    """The tdc and the retimer on one fref, with ref_in rising at each of starts."""
+    high = SWEEP_SPACING * CKV_PERIOD / 2
+    points = ["0 0"]
+    for t in starts:
+        points += [f"{t:.6e} 0", f"{t + 30e-12:.6e} {{vdd}}",
+                   f"{t + high:.6e} {{vdd}}", f"{t + high + 30e-12:.6e} 0"]
+    ref_source = "Vref ref_src 0 PWL(" + " ".join(points) + ")"
+    outputs = " ".join(f"t{i}" for i in range(TAPS))
+    probes = " ".join(f"v(t{i})" for i in range(TAPS))
+    start = initial_state("xtdc", ctx.vdd)
+    for i in range(TAPS):
+        start[f"t{i}"] = ctx.vdd - start[f"xtdc.d{i}"]
+        start[f"tl{i}"] = start[f"xtdc.d{i}"]
+    return f"""TDC and retimer boundaries
+{ctx.includes()}
+{source_blocks(ctx, ref_source)}
+
+* DEVICES UNDER TEST
+Xtdc vdd vss ckv fref {outputs} tdc
+Xretimer vdd vss fref ckv ckr retimer
+
+* CKR LOADS
+Nr1n ckr1 ckr vss vss nmos_lvt l=20n nfin=1
+Nr1p ckr1 ckr vdd vdd pmos_lvt l=20n nfin=1
+Nr2n ckr2 ckr vss vss nmos_lvt l=20n nfin=1
+Nr2p ckr2 ckr vdd vdd pmos_lvt l=20n nfin=1
+Cr1 ckr1 vss {{0.15f*wire_scale}}
+Cr2 ckr2 vss {{0.15f*wire_scale}}
+Cr3 ckr vss {{0.5f*wire_scale}}
+
+{ic_lines(start)}
+.ic v(ckv_a)={ctx.vdd:g} v(ckv)=0
+.options method=trap reltol=1e-3
+.tran 0.5p {end:.4g} 0 {MAX_STEP:.3g} uic
+.control
+set wr_singlescale
+run
+let tend = time[length(time)-1]
+print tend
+wrdata {data} v(ckv) v(fref) v(ckr) {probes}
+.endc
+.end
+"""
+
+
+def sweep_run(ctx, name, phases, timing):
+    """One run with a fref rise at each phase after a ckv rise; the samples of both blocks."""
+    first_rise, fref_delay = timing
+    starts = [first_rise + (SWEEP_FIRST + k * SWEEP_SPACING) * CKV_PERIOD + phase - fref_delay
+              for k, phase in enumerate(phases)]
+    end = starts[-1] + fref_delay + (SWEEP_SPACING - 0.5) * CKV_PERIOD
+    data = ctx.dir / f"{name}.txt"
+    if data.exists():
+        data.unlink()
+    text = sweep_deck(ctx, data, starts, end)
+    ctx.run(name, text, end_time=end)
+
+    rows = spicerun.read_wrdata(data)
+    columns = list(zip(*rows))
+    if len(columns) != 4 + TAPS:
+        raise tdcmeas.MeasureError(f"{data}: {len(columns)} columns")
+    times, ckv, fref, ckr = (list(c) for c in columns[:4])
+    outs = [list(c) for c in columns[4:]]
+    half = ctx.vdd / 2
+    rises = [t for t, d in tdcmeas.crossings(times, ckv, half) if d > 0]
+    falls = [t for t, d in tdcmeas.crossings(times, ckv, half) if d < 0]
+    fref_rises = [t for t, d in tdcmeas.crossings(times, fref, half) if d > 0]
+    ckr_edges = tdcmeas.crossings(times, ckr, half)
+    if len(fref_rises) != len(phases):
+        raise tdcmeas.MeasureError(f"{name}: {len(fref_rises)} fref rises, expected {len(phases)}")
+    return dict(times=times, rises=rises, falls=falls, fref=fref_rises, ckr=ckr_edges,
+                outs=outs, text=text)
+
+
+def sweep_samples(run, period, head, step, vdd):
+    """For each fref rise, (fref, first rise not passed) for the tdc and for the retimer."""
+    times, outs = run["times"], run["outs"]
+    tdc_samples, retimer_samples = [], []
+    for n, fref in enumerate(run["fref"]):
+        stop = run["fref"][n + 1] if n + 1 < len(run["fref"]) else times[-1]
+        read = fref + READ_DELAY
+        k = next(k for k, t in enumerate(times) if t >= read)
+        bits = [1 if wave[k] > vdd / 2 else 0 for wave in outs]
+        last = tdcmeas.decoded_rise(run["rises"], period, head, step, fref,
+                                    tdcmeas.last_rise(bits))
+        tdc_samples.append((fref, last + 1))
+
+        # ckr must be low at the fref rise and rise exactly once before the next one
+        before = [d for t, d in run["ckr"] if t < fref]
+        if before and before[-1] > 0:
+            raise tdcmeas.MeasureError(f"ckr high at the fref rise at {fref:g} s")
+        ckr_rises = [t for t, d in run["ckr"] if fref < t < stop and d > 0]
+        if len(ckr_rises) != 1:
+            raise tdcmeas.MeasureError(f"{len(ckr_rises)} ckr rises after the fref rise at {fref:g} s")
+        retimer_samples.append((fref, tdcmeas.retimer_catch(run["rises"], run["falls"], ckr_rises[0])))
+    return tdc_samples, retimer_samples
+
+
+def boundaries(ctx, stats, fref_to_sample, timing):
+    """Both boundaries, each bracketed by runs of SWEEP_POINTS fref rises."""
+    centre = stats["head"] - fref_to_sample
+    phases = [centre - SWEEP_HALF_SPAN + 2 * SWEEP_HALF_SPAN * k / (SWEEP_POINTS - 1)
+              for k in range(SWEEP_POINTS)]
+    tdc_range = retimer_range = (-CKV_PERIOD, CKV_PERIOD)
+    texts = []
+    for run_index in range(SWEEP_RUNS):
+        run = sweep_run(ctx, f"boundary_{run_index}", phases, timing)
+        texts.append(run["text"])
+        tdc_samples, retimer_samples = sweep_samples(run, CKV_PERIOD, stats["head"],
+                                                     stats["step"], ctx.vdd)
+        tdc_range = overlap(tdc_range, tdcmeas.boundary_bracket(run["rises"], tdc_samples))
+        retimer_range = overlap(retimer_range,
+                                tdcmeas.boundary_bracket(run["rises"], retimer_samples))
+        widest = max(tdc_range[1] - tdc_range[0], retimer_range[1] - retimer_range[0])
+        if widest <= BRACKET_LIMIT:
+            break
+        phases = tdcmeas.bracket_points([tdc_range, retimer_range], SWEEP_POINTS)
+    return dict(tdc=tdc_range, retimer=retimer_range, points=len(texts) * SWEEP_POINTS,
+                runs=len(texts), texts=texts)
+
+
+def overlap(first, second):
+    low, high = max(first[0], second[0]), min(first[1], second[1])
+    if low >= high:
+        raise tdcmeas.MeasureError("sweep runs bracket a boundary in different places")
+    return low, high
+
+
 def main():
     ctx = spicerun.Context("tdc")
     data = ctx.dir / "tdc_waves.txt"
@@ -183,7 +327,23 @@ def main():
     spicerun.figure("tdc", "sample_mismatch", wrong)
     spicerun.figure("tdc", "hold_errors", hold_errors)
     spicerun.figure("tdc", "mid_rail_taps", TAPS - len(clean))
-    spicerun.figure("tdc", "devices", tdcmeas.count_devices(ctx.netlist.read_text(), text))
+
+    # BOUNDARIES
+    ckv_rises = [t for t, d in tdcmeas.crossings(times, ckv, half) if d > 0]
+    sample_offset = (first + last) / 2 - fref_rise
+    found = boundaries(ctx, stats, sample_offset, (ckv_rises[0], fref_rise - REF_RISE))
+    tdc_boundary = sum(found["tdc"]) / 2
+    retimer_boundary = sum(found["retimer"]) / 2
+    spicerun.figure("tdc", "boundary_tdc_ps", tdc_boundary * 1e12)
+    spicerun.figure("tdc", "boundary_retimer_ps", retimer_boundary * 1e12)
+    spicerun.figure("tdc", "boundary_difference_taps", (retimer_boundary - tdc_boundary) / stats["step"])
+    spicerun.figure("tdc", "boundary_resolution_ps",
+                    max(hi - lo for lo, hi in (found["tdc"], found["retimer"])) * 1e12)
+    spicerun.figure("tdc", "boundary_points", found["points"])
+
+    library = ctx.netlist.read_text()
+    devices = [tdcmeas.count_devices(library, deck_text) for deck_text in [text] + found["texts"]]
+    spicerun.figure("tdc", "devices", max(devices))
     spicerun.figure("tdc", "sim_seconds", ctx.sim_seconds)
     return 1 if hold_errors or wrong else 0
 

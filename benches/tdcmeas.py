@@ -158,6 +158,108 @@ def worst(values):
     return max(abs(v) for v in values)
 
 
+# BOUNDARIES
+
+def last_rise(bits):
+    """Tap reached by the most recent CKV rise, decoded as the logic decodes it.
+
+    Odd taps read CKV inverted, a single-tap bubble is voted out by its two
+    neighbours, and a higher tap shows an older CKV, so the rise lies where the
+    level drops from 1 at tap i to 0 at tap i + 1.
+    """
+    if len(bits) < 3 or any(b not in (0, 1) for b in bits):
+        raise MeasureError("captured code missing or not logic levels")
+    raw = [b ^ (i % 2) for i, b in enumerate(bits)]
+    level = ([raw[0]]
+             + [1 if raw[i - 1] + raw[i] + raw[i + 1] >= 2 else 0 for i in range(1, len(raw) - 1)]
+             + [raw[-1]])
+    for i in range(len(level) - 1):
+        if level[i] == 1 and level[i + 1] == 0:
+            return i
+    raise MeasureError("no CKV rise in the captured code")
+
+
+def nearest_rise(rises, when, period):
+    """Index of the CKV rise nearest to when, which must lie within a quarter period."""
+    if not rises or period <= 0:
+        raise MeasureError("no CKV rises or no period")
+    index = min(range(len(rises)), key=lambda k: abs(rises[k] - when))
+    if abs(rises[index] - when) > period / 4:
+        raise MeasureError(f"no CKV rise within a quarter period of {when:g} s")
+    return index
+
+
+def decoded_rise(rises, period, head, step, fref, tap):
+    """Index of the CKV rise that the TDC reports at tap for a sample at fref.
+
+    That rise reached tap 0 head after it left the ckv net and tap i i steps
+    later, so it left about head + (tap + 0.5) steps before fref.
+    """
+    if head <= 0 or step <= 0:
+        raise MeasureError("chain delays must be positive")
+    return nearest_rise(rises, fref - head - (tap + 0.5) * step, period)
+
+
+def retimer_catch(rises, falls, ckr_rise):
+    """Index of the CKV rise caught by the retimer, from the CKR rise it gave.
+
+    CKR rises a fixed delay after a CKV fall, and that fall follows the caught rise.
+    """
+    launch = [t for t in falls if t < ckr_rise]
+    if not launch:
+        raise MeasureError("no CKV fall before the CKR rise")
+    caught = [k for k, t in enumerate(rises) if t < launch[-1]]
+    if not caught:
+        raise MeasureError("no CKV rise before the launching fall")
+    return caught[-1]
+
+
+def boundary_bracket(rises, samples):
+    """FREF phases, from a CKV rise, between which a boundary must lie.
+
+    Each sample is (fref, first), with first the index of the first CKV rise
+    whose boundary the FREF edge had not yet passed: the rise after the TDC's
+    last rise, or the rise that the retimer caught. The boundary then lies after
+    fref - rises[first] and before fref - rises[first - 1].
+    """
+    if not samples:
+        raise MeasureError("no samples")
+    if len(rises) < 2 or any(b <= a for a, b in zip(rises, rises[1:])):
+        raise MeasureError("CKV rises missing or not increasing")
+    lower, upper = -math.inf, math.inf
+    for fref, first in samples:
+        if not math.isfinite(fref) or not 1 <= first < len(rises):
+            raise MeasureError(f"sample at {fref:g} s names rise {first}, outside the record")
+        lower = max(lower, fref - rises[first])
+        upper = min(upper, fref - rises[first - 1])
+    if lower >= upper:
+        raise MeasureError("samples contradict each other: no single boundary explains them")
+    return lower, upper
+
+
+def bracket_points(brackets, count):
+    """count FREF phases spread inside the brackets, for the next sweep run.
+
+    Brackets that overlap share their points. Otherwise each gets its share, and
+    the points sit evenly inside, off the ends that are already known.
+    """
+    if count < 1 or not brackets or any(not hi > lo for lo, hi in brackets):
+        raise MeasureError("no points or an empty bracket")
+    spans = []
+    for lo, hi in sorted(brackets):
+        if spans and lo <= spans[-1][1]:
+            spans[-1] = (spans[-1][0], max(spans[-1][1], hi))
+        else:
+            spans.append((lo, hi))
+    if count < len(spans):
+        raise MeasureError("fewer points than brackets")
+    points = []
+    for n, (lo, hi) in enumerate(spans):
+        share = count // len(spans) + (1 if n < count % len(spans) else 0)
+        points += [lo + (hi - lo) * (k + 1) / (share + 1) for k in range(share)]
+    return points
+
+
 # DEVICE COUNT
 
 def count_devices(library, top):

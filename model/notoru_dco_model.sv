@@ -1,5 +1,5 @@
 `timescale 1ps/1fs
-// Ring DCO model: each half period follows T = T0 + k * C of the banks switched in.
+// Ring DCO model: each bank bit has its own period weight on a fitted period law.
 module notoru_dco_model #(
     parameter real T0_PS          = 100.0,     // period with every bank off
     parameter real K_PS_PER_FF    = 1.0,       // period per fF switched in
@@ -16,24 +16,76 @@ module notoru_dco_model #(
     output logic       ckv
 );
 
-    real    t0_ps       = T0_PS;
-    real    k_ps_per_ff = K_PS_PER_FF;
-    real    c_coarse_ff = C_COARSE_FF;
-    real    c_medium_ff = C_MEDIUM_FF;
-    real    c_fine_ff   = C_FINE_FF;
-    real    period_ps;
-    longint rises       = 0;
+    localparam real OVERSPEED_PS = 1.0e6 / 6400.0;
 
-    // Bits at 1 switch capacitance in, so a larger code is a lower frequency.
-    function automatic real capacitance_ff(input logic [5:0] c, input logic [6:0] m, input logic [6:0] f);
-        return c_coarse_ff * real'(c) + c_medium_ff * real'(m) + c_fine_ff * real'(f);
+    // FITTED PARAMETERS
+    real t0_ps       = T0_PS;
+    real k_ps_per_ff = K_PS_PER_FF;
+    real c_coarse_ff = C_COARSE_FF;
+    real c_medium_ff = C_MEDIUM_FF;
+    real c_fine_ff   = C_FINE_FF;
+    real law         = 0.0;            // curvature of the period law, 0 for linear
+    real duty        = DUTY;
+    real start_ps    = START_DELAY_PS;
+    real coarse_ps [6];                // period added by each bit alone
+    real medium_ps [7];
+    real fine_ps [7];
+    real coarse_load [6];              // the same bits on the law's linear axis
+    real medium_load [7];
+    real fine_load [7];
+
+    // TEST HOOKS
+    bit       stopped          = 1'b0;    // holds CKV low
+    real      drift            = 1.0;     // period multiplier
+    bit [5:0] dead_coarse      = '0;      // bits that switch nothing in
+    bit [6:0] dead_medium      = '0;
+    bit       overspeed_fatal  = 1'b0;
+    int       overspeed_cycles = 0;
+    int       unknown_words    = 0;
+    real      period_ps        = T0_PS;
+    longint   rises            = 0;
+
+    // PERIOD LAW
+    // A bank capacitor sits behind its switch, so it loads the ring less when the
+    // edges are fast: T = t0 + X (1 - law t0 / T), X the linear load of the bits
+    // switched in. A table gives each bit's period alone, so its load is the inverse.
+    function automatic real law_period(input real load);
+        real total;
+        real root;
+        total = t0_ps + load;
+        root  = total * total - 4.0 * load * law * t0_ps;
+        if (root < 0.0) $fatal(1, "DCO model: load %0.4f ps lies beyond the law %0.4f", load, law);
+        return (total + root ** 0.5) / 2.0;
     endfunction
 
+    function automatic real law_load(input real added_ps);
+        real period;
+        period = t0_ps + added_ps;
+        if (period - law * t0_ps <= 0.0) $fatal(1, "DCO model: weight %0.4f ps lies beyond the law %0.4f", added_ps, law);
+        return period * added_ps / (period - law * t0_ps);
+    endfunction
+
+    function automatic void refresh_loads();
+        for (int i = 0; i < 6; i++) coarse_load[i] = law_load(coarse_ps[i]);
+        for (int i = 0; i < 7; i++) begin
+            medium_load[i] = law_load(medium_ps[i]);
+            fine_load[i]   = law_load(fine_ps[i]);
+        end
+    endfunction
+
+    // Bits at 1 switch capacitance in, so a larger code is a lower frequency.
     function automatic real period_at(input logic [5:0] c, input logic [6:0] m, input logic [6:0] f);
-        return t0_ps + k_ps_per_ff * capacitance_ff(c, m, f);
+        real load = 0.0;
+        for (int i = 0; i < 6; i++) if (c[i] && !dead_coarse[i]) load += coarse_load[i];
+        for (int i = 0; i < 7; i++) begin
+            if (m[i] && !dead_medium[i]) load += medium_load[i];
+            if (f[i]) load += fine_load[i];
+        end
+        return drift * law_period(load);
     endfunction
 
     // CORNER AND FIT
+    // Binary weights on a linear law, as the first-cut model had.
     task automatic set_bank(input real t0, input real k, input real c_coarse, input real c_medium,
                             input real c_fine);
         t0_ps       = t0;
@@ -41,7 +93,116 @@ module notoru_dco_model #(
         c_coarse_ff = c_coarse;
         c_medium_ff = c_medium;
         c_fine_ff   = c_fine;
+        law         = 0.0;
+        for (int i = 0; i < 6; i++) coarse_ps[i] = k * c_coarse * real'(1 << i);
+        for (int i = 0; i < 7; i++) begin
+            medium_ps[i] = k * c_medium * real'(1 << i);
+            fine_ps[i]   = k * c_fine * real'(1 << i);
+        end
+        refresh_loads();
     endtask
+
+    // TABLE WORDS
+    // Whitespace-separated words of a table line, and a strict number check, since
+    // $sscanf counts differ between simulators.
+    function automatic string table_word(input string line, input int index);
+        int  start;
+        int  found;
+        byte c;
+        start = -1;
+        found = 0;
+        for (int i = 0; i <= line.len(); i++) begin
+            c = (i < line.len()) ? line[i] : 8'd32;
+            if (c == "#" && start < 0) return "";
+            if (c != 8'd32 && c != 8'd9 && c != 8'd10 && c != 8'd13 && i < line.len()) begin
+                if (start < 0) start = i;
+            end else if (start >= 0) begin
+                if (found == index) return line.substr(start, i - 1);
+                found = found + 1;
+                start = -1;
+            end
+        end
+        return "";
+    endfunction
+
+    function automatic bit table_number(input string word);
+        byte c;
+        real value;
+        if (word.len() == 0) return 1'b0;
+        for (int i = 0; i < word.len(); i++) begin
+            c = word[i];
+            if (!(c >= "0" && c <= "9" || c == "+" || c == "-" || c == "." || c == "e" || c == "E")) return 1'b0;
+        end
+        return $sscanf(word, "%f", value) == 1;
+    endfunction
+
+    function automatic real table_value(input string line, input int index);
+        real value;
+        value = 0.0;
+        void'($sscanf(table_word(line, index), "%f", value));
+        return value;
+    endfunction
+
+    function automatic bit table_numbers(input string line, input int count);
+        for (int k = 1; k <= count; k++) if (!table_number(table_word(line, k))) return 1'b0;
+        return 1'b1;
+    endfunction
+
+    task automatic load_table(input string path);
+        int    fd;
+        string line;
+        string key;
+        bit    have_t0, have_coarse, have_medium, have_fine, have_law, have_duty, have_start;
+
+        {have_t0, have_coarse, have_medium, have_fine, have_law, have_duty, have_start} = '0;
+        fd = $fopen(path, "r");
+        if (fd == 0) $fatal(1, "DCO model: cannot read table %s", path);
+        while ($fgets(line, fd) > 0) begin
+            key = table_word(line, 0);
+            if (key == "t0_ps") begin
+                if (!table_numbers(line, 1)) $fatal(1, "DCO model: %s: garbled %s", path, key);
+                t0_ps   = table_value(line, 1);
+                have_t0 = 1'b1;
+            end else if (key == "coarse_ps") begin
+                if (!table_numbers(line, 6)) $fatal(1, "DCO model: %s: %s needs 6 numbers", path, key);
+                for (int i = 0; i < 6; i++) coarse_ps[i] = table_value(line, i + 1);
+                have_coarse = 1'b1;
+            end else if (key == "medium_ps") begin
+                if (!table_numbers(line, 7)) $fatal(1, "DCO model: %s: %s needs 7 numbers", path, key);
+                for (int i = 0; i < 7; i++) medium_ps[i] = table_value(line, i + 1);
+                have_medium = 1'b1;
+            end else if (key == "fine_ps") begin
+                if (!table_numbers(line, 7)) $fatal(1, "DCO model: %s: %s needs 7 numbers", path, key);
+                for (int i = 0; i < 7; i++) fine_ps[i] = table_value(line, i + 1);
+                have_fine = 1'b1;
+            end else if (key == "law") begin
+                if (!table_numbers(line, 1)) $fatal(1, "DCO model: %s: garbled %s", path, key);
+                law      = table_value(line, 1);
+                have_law = 1'b1;
+            end else if (key == "duty") begin
+                duty = table_value(line, 1);
+                if (!table_numbers(line, 1) || duty <= 0.0 || duty >= 1.0)
+                    $fatal(1, "DCO model: %s: garbled %s", path, key);
+                have_duty = 1'b1;
+            end else if (key == "start_ps") begin
+                start_ps = table_value(line, 1);
+                if (!table_numbers(line, 1) || start_ps < 0.0) $fatal(1, "DCO model: %s: garbled %s", path, key);
+                have_start = 1'b1;
+            end
+        end
+        $fclose(fd);
+        if (!have_t0)     $fatal(1, "DCO model: %s has no t0_ps", path);
+        if (!have_coarse) $fatal(1, "DCO model: %s has no coarse_ps", path);
+        if (!have_medium) $fatal(1, "DCO model: %s has no medium_ps", path);
+        if (!have_fine)   $fatal(1, "DCO model: %s has no fine_ps", path);
+        if (!have_law)    $fatal(1, "DCO model: %s has no law", path);
+        if (!have_duty)   $fatal(1, "DCO model: %s has no duty", path);
+        if (!have_start)  $fatal(1, "DCO model: %s has no start_ps", path);
+        if (t0_ps <= 0.0) $fatal(1, "DCO model: %s: t0_ps %0.3f is not positive", path, t0_ps);
+        refresh_loads();
+    endtask
+
+    initial set_bank(T0_PS, K_PS_PER_FF, C_COARSE_FF, C_MEDIUM_FF, C_FINE_FF);
 
     // OSCILLATION
     // The words are read once a period, at the rise, as the bank switches settle
@@ -49,21 +210,31 @@ module notoru_dco_model #(
     initial begin
         ckv = 1'b0;
         forever begin
-            wait (en === 1'b1);
-            #(START_DELAY_PS);
-            while (en === 1'b1) begin
+            wait (en === 1'b1 && !stopped);
+            #(start_ps);
+            while (en === 1'b1 && !stopped) begin
                 if ((^{coarse_code, medium_code, fine_code}) === 1'bx) begin
-                    $display("DCO model: unknown bank word at %0t", $time);
+                    unknown_words = unknown_words + 1;
+                    $error("DCO model: unknown bank word %b/%b/%b at %0t", coarse_code, medium_code,
+                           fine_code, $time);
                     wait ((^{coarse_code, medium_code, fine_code}) !== 1'bx);
                 end
                 period_ps = period_at(coarse_code, medium_code, fine_code);
-                ckv       = 1'b1;
-                rises     = rises + 1;
-                #(period_ps * DUTY);
+                if (period_ps < OVERSPEED_PS) begin
+                    if (overspeed_cycles == 0)
+                        $display("DCO model: period %0.2f ps is above 6.4 GHz at %0t", period_ps, $time);
+                    overspeed_cycles = overspeed_cycles + 1;
+                    if (overspeed_fatal) $error("DCO model: overspeed, period %0.2f ps", period_ps);
+                end
+                ckv   = 1'b1;
+                rises = rises + 1;
+                #(period_ps * duty);
                 ckv = 1'b0;
-                #(period_ps * (1.0 - DUTY));
+                #(period_ps * (1.0 - duty));
             end
         end
     end
+
+    final if (overspeed_cycles > 0) $display("DCO model: %0d cycles above 6.4 GHz", overspeed_cycles);
 
 endmodule

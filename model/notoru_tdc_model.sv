@@ -1,5 +1,5 @@
 `timescale 1ps/1fs
-// Flash TDC model: FREF samples CKV delayed by each tap, odd taps inverted.
+// Flash TDC model: FREF samples CKV delayed by tap 0 and each further tap, odd taps inverted.
 module notoru_tdc_model #(
     parameter int  TAPS        = 48,
     parameter real TAP_PS      = 8.0,
@@ -14,9 +14,11 @@ module notoru_tdc_model #(
 
     localparam int HISTORY = 32;
 
-    real  tap_ps      = TAP_PS;
-    real  aperture_ps = APERTURE_PS;
-    int   seed        = SEED;
+    real  tap_ps        = TAP_PS;
+    real  tap0_ps       = 0.0;        // CKV to tap 0
+    real  aperture_ps   = APERTURE_PS;
+    int   seed          = SEED;
+    int   bubble_errors = 0;          // codes with more than one wrong tap
     real  edge_time [HISTORY];
     logic edge_level [HISTORY];
     int   newest = 0;
@@ -48,12 +50,115 @@ module notoru_tdc_model #(
         end
     endfunction
 
+    // THERMOMETER CHECK
+    // Runs of one or two taps inside the chain are bubbles, since a CKV half period
+    // spans several taps. One wrong tap is allowed, as the decoder's majority removes it.
+    function automatic int bubbles(input logic [TAPS-1:0] code);
+        logic [TAPS-1:0] level;
+        int              run;
+        int              wrong;
+        for (int i = 0; i < TAPS; i++) level[i] = code[i] ^ i[0];
+        wrong = 0;
+        run   = 1;
+        for (int i = 1; i < TAPS; i++) begin
+            if (level[i] == level[i-1]) begin
+                run = run + 1;
+            end else begin
+                if (run <= 2 && i - run > 0) wrong = wrong + run;
+                run = 1;
+            end
+        end
+        return wrong;
+    endfunction
+
+    // TABLE WORDS
+    // Whitespace-separated words of a table line, and a strict number check, since
+    // $sscanf counts differ between simulators.
+    function automatic string table_word(input string line, input int index);
+        int  start;
+        int  found;
+        byte c;
+        start = -1;
+        found = 0;
+        for (int i = 0; i <= line.len(); i++) begin
+            c = (i < line.len()) ? line[i] : 8'd32;
+            if (c == "#" && start < 0) return "";
+            if (c != 8'd32 && c != 8'd9 && c != 8'd10 && c != 8'd13 && i < line.len()) begin
+                if (start < 0) start = i;
+            end else if (start >= 0) begin
+                if (found == index) return line.substr(start, i - 1);
+                found = found + 1;
+                start = -1;
+            end
+        end
+        return "";
+    endfunction
+
+    function automatic bit table_number(input string word);
+        byte c;
+        real value;
+        if (word.len() == 0) return 1'b0;
+        for (int i = 0; i < word.len(); i++) begin
+            c = word[i];
+            if (!(c >= "0" && c <= "9" || c == "+" || c == "-" || c == "." || c == "e" || c == "E")) return 1'b0;
+        end
+        return $sscanf(word, "%f", value) == 1;
+    endfunction
+
+    function automatic real table_value(input string line, input int index);
+        real value;
+        value = 0.0;
+        void'($sscanf(table_word(line, index), "%f", value));
+        return value;
+    endfunction
+
+    function automatic bit table_numbers(input string line, input int count);
+        for (int k = 1; k <= count; k++) if (!table_number(table_word(line, k))) return 1'b0;
+        return 1'b1;
+    endfunction
+
+    task automatic load_table(input string path);
+        int    fd;
+        string line;
+        string key;
+        real   taps_read;
+        bit    have_tap, have_tap0, have_taps;
+
+        {have_tap, have_tap0, have_taps} = '0;
+        fd = $fopen(path, "r");
+        if (fd == 0) $fatal(1, "TDC model: cannot read table %s", path);
+        while ($fgets(line, fd) > 0) begin
+            key = table_word(line, 0);
+            if (key == "tap_ps") begin
+                tap_ps = table_value(line, 1);
+                if (!table_numbers(line, 1) || tap_ps <= 0.0) $fatal(1, "TDC model: %s: garbled %s", path, key);
+                have_tap = 1'b1;
+            end else if (key == "tap0_ps") begin
+                tap0_ps = table_value(line, 1);
+                if (!table_numbers(line, 1) || tap0_ps < 0.0) $fatal(1, "TDC model: %s: garbled %s", path, key);
+                have_tap0 = 1'b1;
+            end else if (key == "taps") begin
+                taps_read = table_value(line, 1);
+                if (!table_numbers(line, 1) || $rtoi(taps_read) != TAPS) $fatal(1, "TDC model: %s: garbled %s", path, key);
+                have_taps = 1'b1;
+            end
+        end
+        $fclose(fd);
+        if (!have_tap) $fatal(1, "TDC model: %s has no tap_ps", path);
+        if (!have_tap0) $fatal(1, "TDC model: %s has no tap0_ps", path);
+        if (!have_taps) $fatal(1, "TDC model: %s has no taps", path);
+    endtask
+
     logic [TAPS-1:0] sample;
     real             sample_time;
 
     always @(posedge fref) begin
         sample_time = $realtime;
-        for (int i = 0; i < TAPS; i++) sample[i] = level_at(sample_time - tap_ps * i) ^ i[0];
+        for (int i = 0; i < TAPS; i++) sample[i] = level_at(sample_time - tap0_ps - tap_ps * i) ^ i[0];
+        if (bubbles(sample) > 1) begin
+            bubble_errors = bubble_errors + 1;
+            $display("TDC model: code %h is not a thermometer at %0t", sample, $time);
+        end
         #(CLK_TO_Q_PS);
         t = sample;
     end

@@ -14,10 +14,13 @@ rm -rf _obj_dir .so notoru_cosim.so
 
 # vlnggen names its library after the first argument ending in .v, and none
 # does here, so the library comes out as ".so" and is renamed.
+sources=("$rtl"/*.sv)
+if [ ! -f "${sources[0]}" ]; then
+    echo "no logic sources in $rtl" >&2
+    exit 1
+fi
 ngspice vlnggen -- -I"$build" --timescale 1ps/1ps --top-module notoru_cosim \
-    "$rtl/notoru_loop.sv" "$rtl/notoru_reset_sync.sv" "$rtl/notoru_upper_counter.sv" \
-    "$rtl/notoru_divider.sv" "$rtl/notoru_tdc_decode.sv" "$rtl/notoru_tdc_period.sv" \
-    "$rtl/notoru_monitor.sv" "$here/notoru_cosim.sv" > vlnggen.log 2>&1
+    "${sources[@]}" "$here/notoru_cosim.sv" > vlnggen.log 2>&1
 
 if [ ! -f .so ]; then
     tail -20 vlnggen.log

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import glob
 import math
 import os
 import subprocess
@@ -6,13 +7,12 @@ import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.abspath(os.path.join(HERE, "..", ".."))
-RTL = [os.path.join(ROOT, "rtl", name) for name in (
-    "notoru_loop.sv", "notoru_reset_sync.sv", "notoru_upper_counter.sv", "notoru_divider.sv",
-    "notoru_tdc_decode.sv", "notoru_tdc_period.sv", "notoru_monitor.sv")]
+RTL = sorted(glob.glob(os.path.join(ROOT, "rtl", "*.sv")))
 WRAPPER = os.path.join(HERE, "notoru_cosim.sv")
 
 TAPS = 48
 INPUTS = TAPS + 8
+OUTPUTS = 42
 BIT_RESET = TAPS + 7
 BIT_FREF = TAPS + 6
 BIT_CKR = TAPS + 5
@@ -71,6 +71,7 @@ def stimulus(fcw):
         k += 1
 
     # FREF, TDC, retimer and sampled ripple bits
+    caught_edges = []
     counts = {}
     count = 5
     for index, rise in enumerate(rises):
@@ -84,6 +85,7 @@ def stimulus(fcw):
             value = level(fref - tap * TAP_DELAY) ^ (tap & 1)
             events.append((fref + 15.0, tap, value))
         caught = math.ceil((fref - start) / period)
+        caught_edges.append(caught)
         ckr_rise = start + caught * period + period / 2 + 20.0
         events.append((ckr_rise, BIT_CKR, 1))
         events.append((ckr_rise + T_REF / 2, BIT_CKR, 0))
@@ -91,7 +93,7 @@ def stimulus(fcw):
         for bit in range(3):
             events.append((ckr_rise + 15.0, BIT_S0 + bit, (s >> bit) & 1))
     events.sort()
-    return events
+    return events, caught_edges
 
 
 def ckr_rises(events):
@@ -112,8 +114,8 @@ def run_icarus(events, build, include):
         handle.write("""`timescale 1ps/1fs
 module cosim_reference;
     logic [INPUT_MSB:0] i = '0;
-    wire  [33:0] o;
-    notoru_cosim dut (.i_high(i[INPUT_MSB:32]), .i_low(i[31:0]), .o_high(o[33:17]), .o_low(o[16:0]));
+    wire  [41:0] o;
+    notoru_cosim dut (.i_high(i[INPUT_MSB:32]), .i_low(i[31:0]), .o_high(o[41:21]), .o_low(o[20:0]));
     integer stimulus, samples, status, bit_index, value;
     longint time_fs, sample_fs;
     initial begin
@@ -166,8 +168,8 @@ def run_ngspice(events, build, library):
         lines.append(f"vin{bit} in{bit} 0 pwl({body})")
     inputs = " ".join(f"in{bit}" for bit in range(INPUTS - 1, -1, -1))
     digital = " ".join(f"d{bit}" for bit in range(INPUTS - 1, -1, -1))
-    outputs = " ".join(f"q{bit}" for bit in range(33, -1, -1))
-    analog = " ".join(f"out{bit}" for bit in range(33, -1, -1))
+    outputs = " ".join(f"q{bit}" for bit in range(OUTPUTS - 1, -1, -1))
+    analog = " ".join(f"out{bit}" for bit in range(OUTPUTS - 1, -1, -1))
     lines += [
         f"abridge_in [{inputs}] [{digital}] to_digital",
         ".model to_digital adc_bridge(in_low=0.35 in_high=0.35 rise_delay=1p fall_delay=1p)",
@@ -176,15 +178,15 @@ def run_ngspice(events, build, library):
         f"abridge_out [{outputs}] [{analog}] to_analog",
         f".model to_analog dac_bridge(out_low=0 out_high={VDD} t_rise=1p t_fall=1p)",
     ]
-    for bit in range(34):
+    for bit in range(OUTPUTS):
         lines.append(f"rload{bit} out{bit} 0 1meg")
     lines += [
         ".control",
         f"tran 1p {end * 1e-12:.6e} 0 2p",
-        "linearize " + " ".join(f"out{bit}" for bit in range(34)),
+        "linearize " + " ".join(f"out{bit}" for bit in range(OUTPUTS)),
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata ngspice_out.txt " + " ".join(f"out{bit}" for bit in range(34)),
+        "wrdata ngspice_out.txt " + " ".join(f"out{bit}" for bit in range(OUTPUTS)),
         ".endc",
         ".end",
     ]
@@ -212,7 +214,7 @@ def sample_ngspice(rows, time_ps):
     step = rows[1][0] - rows[0][0]
     index = min(int(round(time_ps * 1e-12 / step)), len(rows) - 1)
     values = rows[index][1:]
-    return "".join("1" if values[bit] > VDD / 2 else "0" for bit in range(33, -1, -1))
+    return "".join("1" if values[bit] > VDD / 2 else "0" for bit in range(OUTPUTS - 1, -1, -1))
 
 
 def decode(word):
@@ -223,6 +225,7 @@ def decode(word):
     return {
         "fine": value & 0x7f, "medium": (value >> 7) & 0x7f, "coarse": (value >> 14) & 0x3f,
         "dco_en": (value >> 20) & 1, "locked": (value >> 21) & 1, "phase": phase / 128.0,
+        "rv": (value >> 34) & 0xff,
     }
 
 
@@ -231,7 +234,7 @@ def main():
     build = os.path.abspath(build)
     library = os.path.join(build, "notoru_cosim.so")
     preset = read_preset(os.path.join(build, "notoru_preset.svh"))
-    events = stimulus(preset["FCW"])
+    events, caught_edges = stimulus(preset["FCW"])
     reference = run_icarus(events, build, build)
     rows = run_ngspice(events, build, library)
 
@@ -254,6 +257,10 @@ def main():
     # absolute checks on the ngspice side
     words = [(sample / 1000.0, decode(sample_ngspice(rows, sample / 1000.0))) for sample in samples]
     after = [word for time, word in words if time > RESET_RELEASE]
+
+    # The count of the edge caught at CKR rise j shows before rise j + 2.
+    offsets = [(word["rv"] - caught_edges[j - 2]) % 256 for j, (time, word) in enumerate(words)
+               if time > RESET_RELEASE + 4 * T_REF]
     before = [word for time, word in words if time < RESET_RELEASE]
     checks = {
         "reset words all ones": all(w["coarse"] == 63 and w["medium"] == 127 and w["fine"] == 127
@@ -262,13 +269,14 @@ def main():
         and after[3]["medium"] == int(preset["PRESET_MEDIUM"]),
         "start phase seen": any(abs(w["phase"] - round(preset["PRESET_PHASE"] * 128) / 128) < 1e-9 for w in after[:8]),
         "fine word moves after the start phase": len({w["fine"] for w in after[4:]}) > 1,
+        "sampled count follows the caught edge": len(offsets) >= 10 and len(set(offsets)) == 1,
     }
     for name, passed in checks.items():
         print(("PASS " if passed else "FAIL ") + name)
         failures += not passed
     for time, word in words[:12]:
         print(f"  {time / 1000:8.3f} ns coarse {word['coarse']:2d} medium {word['medium']:3d} "
-              f"fine {word['fine']:3d} phase {word['phase']:+.3f} en {word['dco_en']}")
+              f"fine {word['fine']:3d} phase {word['phase']:+.3f} en {word['dco_en']} rv {word['rv']:3d}")
     print(f"cosim.failures = {failures}")
     return 1 if failures else 0
 

@@ -1,25 +1,27 @@
 //   Input {i_high, i_low}             Output {o_high, o_low}
 //   bit     signal                    bit     signal
-//   55      rst_n                     33:22   phase_error[11:0], UI, SQ4.7
-//   54      fref (unused)             21      locked
-//   53      ckr                       20      dco_en
-//   52      q2                        19:14   coarse[5:0]
-//   51      mon                       13:7    medium[6:0]
-//   50:48   s[2:0]                    6:0     fine[6:0]
-//   47:0    t[47:0]
+//   55      rst_n                     41:34   rv[7:0], the logic's sampled count
+//   54      fref (unused)             33:22   phase_error[11:0], UI, SQ4.7
+//   53      ckr                       21      locked
+//   52      q2                        20      dco_en
+//   51      mon                       19:14   coarse[5:0]
+//   50:48   s[2:0]                    13:7    medium[6:0]
+//   47:0    t[47:0]                   6:0     fine[6:0]
 //
 // The d_cosim shim shifts a 32-bit int to reach a port bit, so no port may be
 // wider than 32 bits. The inputs are split into i_high and i_low and the outputs
 // into o_high and o_low, which vlnggen lists in that order. The deck lists the 56
-// inputs as [rst_n fref ckr q2 mon s2 s1 s0 t47 ... t0] and the 34 outputs as
-// [phase11 ... fine0], most significant bit first, as if each were one vector.
+// inputs as [rst_n fref ckr q2 mon s2 s1 s0 t47 ... t0] and the 42 outputs as
+// [rv7 ... rv0 phase11 ... fine0], most significant bit first, as if each were
+// one vector. The count of the edge caught at CKR rise k shows on rv after rise
+// k + 1, and the phase error and words that follow from it after rise k + 2.
 `timescale 1ps/1ps
 
 module notoru_cosim (
     input  logic [23:0] i_high,
     input  logic [31:0] i_low,
-    output logic [16:0] o_high,
-    output logic [16:0] o_low
+    output logic [20:0] o_high,
+    output logic [20:0] o_low
 );
 
     `include "notoru_preset.svh"
@@ -33,7 +35,7 @@ module notoru_cosim (
     localparam logic [11:0] PHASE_CODE       = 12'(PHASE_CODE_INT);
 
     logic [55:0] i;
-    logic [33:0] o;
+    logic [41:0] o;
     logic        rst_n;
     logic        ckr;
     logic        q2;
@@ -42,8 +44,8 @@ module notoru_cosim (
     logic [47:0] t;
 
     assign i      = {i_high, i_low};
-    assign o_high = o[33:17];
-    assign o_low  = o[16:0];
+    assign o_high = o[41:21];
+    assign o_low  = o[20:0];
 
     assign rst_n = i[55];
     assign ckr   = i[53];
@@ -74,6 +76,7 @@ module notoru_cosim (
     logic [6:0]         fine_code;
     logic               locked;
     logic signed [11:0] phase_error;
+    logic [7:0]         rv;
 
     notoru_loop #(.TAPS(48)) loop (
         .ckr              (ckr),
@@ -115,10 +118,14 @@ module notoru_cosim (
         .monitor_count    (monitor_count)
     );
 
+    // SAMPLED COUNT
+    // R_v is read from inside the core for the loop bench's count check.
+    assign rv = loop.stage_rv;
+
     // RESET VALUES WITHOUT AN EDGE
     // At time 0 no falling edge of rst_n is seen when it starts low, so the
     // DCO controls are forced to their reset values here while rst_n is low.
-    assign o = rst_n ? {phase_error, locked, dco_en, coarse_code, medium_code, fine_code}
-                     : {12'd0, 1'b0, 1'b1, 6'h3f, 7'h7f, 7'h7f};
+    assign o = rst_n ? {rv, phase_error, locked, dco_en, coarse_code, medium_code, fine_code}
+                     : {8'd0, 12'd0, 1'b0, 1'b1, 6'h3f, 7'h7f, 7'h7f};
 
 endmodule
