@@ -3,7 +3,7 @@ PYTHON ?= python3
 export CORNER
 
 .PHONY: all loop-model test check signoff pending bench-dco bench-tdc bench-tdc-mismatch \
-        bench-tdc-mismatch-30 bench-clocking bench-monitor bench-loop bench-model tables logic-reset \
+        bench-tdc-mismatch-30 bench-clocking bench-monitor bench-loop bench-model tables logic-bench logic-reset \
         plots clean
 
 all: loop-model
@@ -11,6 +11,9 @@ all: loop-model
 # BEHAVIOURAL LOOP
 loop-model:
 	bash tb/run_loop.sh
+
+logic-bench:
+	bash tb/run_logic.sh
 
 logic-reset:
 	bash tb/run_reset_test.sh

@@ -44,10 +44,10 @@ Nl4 vdrv ckv vdrv vdrv pmos_lvt l=20n nfin=4
 
 
 def fref_load():
-    """The TDC's 56 sampling flops, three clock gates of two fins each, and their route."""
+    """The TDC's 48 sampling flops, 4 NMOS and 7 PMOS clock-gate fins each, and their route."""
     return """
-Nl1 0 fref 0 0 nmos_lvt l=20n nfin=224
-Nl2 vdrv fref vdrv vdrv pmos_lvt l=20n nfin=112
+Nl1 0 fref 0 0 nmos_lvt l=20n nfin=192
+Nl2 vdrv fref vdrv vdrv pmos_lvt l=20n nfin=336
 Cl1 fref 0 {8.4f*wire_scale}
 """
 

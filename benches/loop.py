@@ -1,6 +1,4 @@
 import json
-import math
-import os
 import shutil
 import subprocess
 import sys
@@ -28,7 +26,6 @@ LEAST_LOOP_CYCLES = 24
 SETTLED_CYCLES = 8
 MAX_DEVICES = 900
 MAX_STEP = "3p"
-PRESET_SETTLE = 0.2e-9
 FIRST_FREF = 0.5e-9
 REFINE_SETTLE = 3e-9
 REFINE_WINDOW = 5e-9
@@ -187,7 +184,10 @@ def prepare(ctx, start_phase):
     with that preset."""
     target = FCW * F_REF
     point = dco.lock_point(ctx, target)
+    print(f"run lock point: {point['runs']} DCO runs, {point['seconds']:.0f} s")
+    began = time.time()
     step = tap_delay(ctx)
+    print(f"run tdc: {time.time() - began:.0f} s")
     print(f"fit: codes {point['coarse']}/{point['medium']}/{point['fine']} at "
           f"{point['frequency_hz'] / 1e9:.6f} GHz, fine LSB {point['fine_lsb_hz'] / 1e6:.3f} MHz, "
           f"tap {step * 1e12:.2f} ps")
@@ -195,7 +195,9 @@ def prepare(ctx, start_phase):
     # The DCO bench fits the words with a replica load and its own time step. The loop
     # deck's loads and step move the frequency by a few MHz, which the slow integral path
     # would carry through the whole run, so the fine word is refined in the loop deck.
+    began = time.time()
     loaded, integrator = refine_point(ctx, point, target)
+    print(f"run refine: {time.time() - began:.0f} s")
     print(f"loaded deck: {loaded / 1e9:.6f} GHz at those words, integrator {integrator:.3f}")
 
     preset = preset_values(point, integrator, step, start_phase)
@@ -239,7 +241,7 @@ def transistor_figures(record, judged):
     if len(samples) < judged:
         raise loopmeas.LoopMeasureError(f"only {len(samples)} of {judged} cycles after the "
                                         "alignment")
-    if not record["run"] == "whole":
+    if record["run"] != "whole":
         samples = samples[:judged]
     phases = [s["phase"] for s in samples]
     neutral = round(record["integrator"])
@@ -299,7 +301,7 @@ def trajectory_and_gain(errors, fine_words, start, count, start_phase):
     and the gain fit against the word at the DCO at the FREF rise that ends each cycle."""
     if len(errors) != len(fine_words):
         raise spicerun.SimError("phase errors and fine words differ in length")
-    if len(errors) < start + count + 1:
+    if len(errors) < start + count:
         raise spicerun.SimError(f"only {len(errors) - start} cycles after the alignment")
     phases = [e - errors[start] + start_phase for e in errors[start:start + count]]
     words = fine_words[start + 1:start + count]
@@ -319,18 +321,33 @@ def model_figures(ctx, setup, result, judged, label, whole):
     model.fit_tables(ctx, table_path, log=lambda text: print(text, file=sys.stderr))
     table = blockfit.read_table(table_path)
     binary = model.build_bench(work)
+
+    # RETIMER AGAINST TDC
+    offset = table["tap0_ps"] * 1e-12
+    boundary = loopmeas.boundary_errors([s["fref"] for s in samples], result["anchor"]["ckv_rises"],
+                                        [s["caught"] for s in samples], offset,
+                                        table["tap_ps"] * 1e-12)
+    print(f"retimer against the TDC's boundary {offset * 1e12:.1f} ps after a CKV rise: "
+          f"{boundary} cycles disagree by more than a tap")
+    spicerun.figure("loop", "boundary_errors", boundary)
     point = setup["point"]
-    preset = dict(coarse=point["coarse"], medium=point["medium"], fine=round(setup["integrator"]),
-                  integrator=setup["integrator"],
-                  tv_taps=1 / (FCW * F_REF) / setup["tap_seconds"],
+    neutral = model_neutral_fine(table, point["coarse"], point["medium"], FCW * F_REF)
+    preset = dict(coarse=point["coarse"], medium=point["medium"], fine=round(neutral),
+                  integrator=neutral, tv_taps=1 / (FCW * F_REF) / setup["tap_seconds"],
                   fine_gain=F_REF / point["fine_lsb_hz"], start_phase=START_PHASE_UI)
+    print(f"model preset: the transistor run's words, T_V and fine gain, with the fitted "
+          f"model's own integrator {neutral:.3f} (transistors {setup['integrator']:.3f})")
+
+    # The model starts at its own lock point, so that an offset of the fit from the loop
+    # deck does not read as a slow response or a settling error.
+    run = model_preset_run(table_path, binary, work / "preset", preset, SETTLING_CYCLES)
+    model_start = model_alignment(run["fine_words"])
+    print(f"model run: {len(run['errors']) - model_start} cycles after the alignment, "
+          f"status {run['status']}")
 
     # MODEL AGAINST TRANSISTORS
-    # Both runs start from the same preset and phase step, and both trajectories are
-    # anchored at the logic's alignment sample.
-    compare = model_preset_run(table_path, binary, work / "compare", preset, judged + 8)
-    model_start = model_alignment(compare["fine_words"])
-    model_phases, model_fit = trajectory_and_gain(compare["errors"], compare["fine_words"],
+    # Both trajectories are anchored at the logic's alignment sample.
+    model_phases, model_fit = trajectory_and_gain(run["errors"], run["fine_words"],
                                                   model_start, judged, START_PHASE_UI)
     transistor_words = [s["word_at_fref"] for s in samples]
     if model_alignment(transistor_words) != 0:
@@ -342,7 +359,7 @@ def model_figures(ctx, setup, result, judged, label, whole):
         print(f"  cycle {k:2d}: model {m:+.4f} UI, transistors {t:+.4f} UI")
     print(f"gain: model {model_fit['gain'] * 1e3:.4f}, transistors "
           f"{transistor_fit['gain'] * 1e3:.4f} mUI per code per cycle")
-    comparison = f"model and {label}, {judged} cycles"
+    comparison = f"model run and the {label}, first {judged} cycles"
     report("step_response_error_pct",
            loopmeas.gain_error_pct(model_fit["gain"], transistor_fit["gain"]), comparison)
     report("trajectory_error_pct",
@@ -358,23 +375,13 @@ def model_figures(ctx, setup, result, judged, label, whole):
         report("transistor_phase_error_ui", settled, label)
         report("phase_error_ui", settled, label)
     elif ctx.wire_scale == 1:
-        # The settling run starts at the fitted model's own lock point, so that a fit
-        # offset does not read as a settling error.
-        neutral = model_neutral_fine(table, point["coarse"], point["medium"], FCW * F_REF)
-        settle_preset = dict(preset, fine=round(neutral), integrator=neutral)
-        settle = model_preset_run(table_path, binary, work / "settle", settle_preset,
-                                  SETTLING_CYCLES)
-        settle_start = model_alignment(settle["fine_words"])
-        phases = [e - settle["errors"][settle_start] + START_PHASE_UI
-                  for e in settle["errors"][settle_start:]]
-        print(f"model settling run: integrator {neutral:.3f}, {len(phases)} cycles after "
-              f"the alignment, status {settle['status']}")
+        phases = [e - run["errors"][model_start] + START_PHASE_UI
+                  for e in run["errors"][model_start:]]
         if len(phases) < SETTLING_CYCLES // 2:
             raise spicerun.SimError(f"only {len(phases)} cycles in the model settling run")
         report("phase_error_ui", max(abs(p) for p in phases[-SETTLED_CYCLES:]),
                f"{len(phases)}-cycle settling run on the models fitted at {ctx.corner}")
     return time.time() - model_started
-
 
 
 def report(name, value, run):
@@ -416,7 +423,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spicerun.SimError, phase.PhaseError, loopmeas.LoopMeasureError,
-            subprocess.TimeoutExpired) as error:
+    except (spicerun.SimError, ValueError, subprocess.TimeoutExpired) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

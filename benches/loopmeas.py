@@ -143,6 +143,27 @@ def caught_edges(ckv_rises, ckv_falls, ckr_rises):
     return caught
 
 
+def boundary_errors(fref_rises, ckv_rises, caught_index, offset, tolerance):
+    """Cycles whose caught edge is not the one that the TDC places FREF after. The TDC
+    sees CKV offset late, so its edge is the first CKV rise after FREF less offset. A
+    FREF within tolerance of that boundary may go either way and is not judged."""
+    if len(fref_rises) != len(caught_index) or not fref_rises:
+        raise LoopMeasureError("need one caught edge for each FREF rise")
+    if tolerance < 0 or not math.isfinite(offset):
+        raise LoopMeasureError("negative tolerance or an offset that is not a number")
+    errors = 0
+    for fref, caught in zip(fref_rises, caught_index):
+        seen = fref - offset
+        later = [i for i, t in enumerate(ckv_rises) if t > seen]
+        if not later or later[0] == 0:
+            raise LoopMeasureError(f"no CKV rises around FREF at {fref:.4e} s")
+        expected = later[0]
+        near = min(ckv_rises[expected] - seen, seen - ckv_rises[expected - 1])
+        if caught != expected and near > tolerance:
+            errors += 1
+    return errors
+
+
 def count_errors(caught_index, counts, modulo=256):
     """Cycles whose logic count disagrees with the CKV rises up to the caught edge. The
     counter has no reset, so the offset is the most common one, and an unreadable count
@@ -326,6 +347,7 @@ def loop_cycles(record, threshold, fcw, start_code):
     for s, value in zip(samples, raw):
         s["phase"] = value - anchor["zero"]
     anchor["phases"] = [value - anchor["zero"] for value in raw]
+    anchor["ckv_rises"] = ckv
     return samples, anchor
 
 

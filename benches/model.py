@@ -38,9 +38,6 @@ import spicerun  # noqa: E402
 
 ROOT = spicerun.ROOT
 F_REF = 250e6
-RTL = ["notoru_ctrl", "notoru_regs", "notoru_sync", "notoru_reset_sync", "notoru_loop",
-       "notoru_upper_counter", "notoru_divider", "notoru_tdc_decode", "notoru_tdc_period",
-       "notoru_monitor"]
 MODELS = ["notoru_dco_model", "notoru_tdc_model", "notoru_retimer_model", "notoru_counter_model",
           "notoru_outdiv_model"]
 CONTROL_WORDS = [16 * 128, 16 * 128 + 12, 20 * 128 + 64, 23 * 128 + 77, 23 * 128 + 93, 23 * 128 + 109,
@@ -62,7 +59,7 @@ def build_bench(work):
         shutil.rmtree(build)
     build.mkdir(parents=True)
     sources = [str(ROOT / "model" / f"{m}.sv") for m in MODELS]
-    sources += [str(ROOT / "rtl" / f"{r}.sv") for r in RTL]
+    sources += sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     sources.append(str(ROOT / "tb" / "model_bench.sv"))
     environment = dict(os.environ, TMPDIR=os.environ.get("TMPDIR", "/tmp"))
     proc = subprocess.run(["verilator", "--binary", "--timing", "-j", "1", "--timescale", "1ps/1fs",

@@ -21,11 +21,11 @@ MAX_STEP = 2e-12
 # Boundary sweep: fref rises SWEEP_SPACING ckv periods apart, each high for half
 # that, so the retimer sees every rise and ckr falls again before the next one
 SWEEP_SPACING = 3
-SWEEP_POINTS = 8           # fref rises a run
+SWEEP_POINTS = 6           # fref rises a run
 SWEEP_RUNS = 3             # at most; the sweep stops once both brackets are narrow
-SWEEP_FIRST = 4            # ckv rises before the first point, for the retimer to settle
-SWEEP_HALF_SPAN = 12e-12   # first run, around the boundary that the hold run predicts
-BRACKET_LIMIT = 1e-12
+SWEEP_FIRST = 3            # ckv rises before the first point, for the retimer to settle
+SWEEP_HALF_SPAN = 10e-12   # first run, around the boundary that the hold run predicts
+BRACKET_LIMIT = 1.2e-12
 READ_DELAY = 150e-12       # after the fref crossing, while fref is still high
 
 
@@ -196,45 +196,12 @@ def sweep_run(ctx, name, phases, timing):
     text = sweep_deck(ctx, data, starts, end)
     ctx.run(name, text, end_time=end)
 
-    rows = spicerun.read_wrdata(data)
-    columns = list(zip(*rows))
+    columns = list(zip(*spicerun.read_wrdata(data)))
     if len(columns) != 4 + TAPS:
         raise tdcmeas.MeasureError(f"{data}: {len(columns)} columns")
     times, ckv, fref, ckr = (list(c) for c in columns[:4])
     outs = [list(c) for c in columns[4:]]
-    half = ctx.vdd / 2
-    rises = [t for t, d in tdcmeas.crossings(times, ckv, half) if d > 0]
-    falls = [t for t, d in tdcmeas.crossings(times, ckv, half) if d < 0]
-    fref_rises = [t for t, d in tdcmeas.crossings(times, fref, half) if d > 0]
-    ckr_edges = tdcmeas.crossings(times, ckr, half)
-    if len(fref_rises) != len(phases):
-        raise tdcmeas.MeasureError(f"{name}: {len(fref_rises)} fref rises, expected {len(phases)}")
-    return dict(times=times, rises=rises, falls=falls, fref=fref_rises, ckr=ckr_edges,
-                outs=outs, text=text)
-
-
-def sweep_samples(run, period, head, step, vdd):
-    """For each fref rise, (fref, first rise not passed) for the tdc and for the retimer."""
-    times, outs = run["times"], run["outs"]
-    tdc_samples, retimer_samples = [], []
-    for n, fref in enumerate(run["fref"]):
-        stop = run["fref"][n + 1] if n + 1 < len(run["fref"]) else times[-1]
-        read = fref + READ_DELAY
-        k = next(k for k, t in enumerate(times) if t >= read)
-        bits = [1 if wave[k] > vdd / 2 else 0 for wave in outs]
-        last = tdcmeas.decoded_rise(run["rises"], period, head, step, fref,
-                                    tdcmeas.last_rise(bits))
-        tdc_samples.append((fref, last + 1))
-
-        # ckr must be low at the fref rise and rise exactly once before the next one
-        before = [d for t, d in run["ckr"] if t < fref]
-        if before and before[-1] > 0:
-            raise tdcmeas.MeasureError(f"ckr high at the fref rise at {fref:g} s")
-        ckr_rises = [t for t, d in run["ckr"] if fref < t < stop and d > 0]
-        if len(ckr_rises) != 1:
-            raise tdcmeas.MeasureError(f"{len(ckr_rises)} ckr rises after the fref rise at {fref:g} s")
-        retimer_samples.append((fref, tdcmeas.retimer_catch(run["rises"], run["falls"], ckr_rises[0])))
-    return tdc_samples, retimer_samples
+    return times, ckv, fref, ckr, outs, text
 
 
 def boundaries(ctx, stats, fref_to_sample, timing):
@@ -245,26 +212,21 @@ def boundaries(ctx, stats, fref_to_sample, timing):
     tdc_range = retimer_range = (-CKV_PERIOD, CKV_PERIOD)
     texts = []
     for run_index in range(SWEEP_RUNS):
-        run = sweep_run(ctx, f"boundary_{run_index}", phases, timing)
-        texts.append(run["text"])
-        tdc_samples, retimer_samples = sweep_samples(run, CKV_PERIOD, stats["head"],
-                                                     stats["step"], ctx.vdd)
-        tdc_range = overlap(tdc_range, tdcmeas.boundary_bracket(run["rises"], tdc_samples))
-        retimer_range = overlap(retimer_range,
-                                tdcmeas.boundary_bracket(run["rises"], retimer_samples))
-        widest = max(tdc_range[1] - tdc_range[0], retimer_range[1] - retimer_range[0])
-        if widest <= BRACKET_LIMIT:
+        times, ckv, fref, ckr, outs, text = sweep_run(ctx, f"boundary_{run_index}", phases, timing)
+        texts.append(text)
+        rises, tdc_samples, retimer_samples = tdcmeas.sweep_samples(
+            times, ckv, fref, ckr, outs, ctx.vdd / 2, READ_DELAY, CKV_PERIOD,
+            stats["head"], stats["step"])
+        if len(tdc_samples) != len(phases):
+            raise tdcmeas.MeasureError(f"{len(tdc_samples)} fref rises, expected {len(phases)}")
+        tdc_range = tdcmeas.intersect(tdc_range, tdcmeas.boundary_bracket(rises, tdc_samples))
+        retimer_range = tdcmeas.intersect(retimer_range, tdcmeas.boundary_bracket(rises, retimer_samples))
+        if max(tdc_range[1] - tdc_range[0], retimer_range[1] - retimer_range[0]) <= BRACKET_LIMIT:
             break
         phases = tdcmeas.bracket_points([tdc_range, retimer_range], SWEEP_POINTS)
-    return dict(tdc=tdc_range, retimer=retimer_range, points=len(texts) * SWEEP_POINTS,
-                runs=len(texts), texts=texts)
-
-
-def overlap(first, second):
-    low, high = max(first[0], second[0]), min(first[1], second[1])
-    if low >= high:
-        raise tdcmeas.MeasureError("sweep runs bracket a boundary in different places")
-    return low, high
+    summary = tdcmeas.boundary_summary(tdc_range, retimer_range, stats["step"])
+    summary.update(points=len(texts) * SWEEP_POINTS, texts=texts)
+    return summary
 
 
 def main():
@@ -332,13 +294,10 @@ def main():
     ckv_rises = [t for t, d in tdcmeas.crossings(times, ckv, half) if d > 0]
     sample_offset = (first + last) / 2 - fref_rise
     found = boundaries(ctx, stats, sample_offset, (ckv_rises[0], fref_rise - REF_RISE))
-    tdc_boundary = sum(found["tdc"]) / 2
-    retimer_boundary = sum(found["retimer"]) / 2
-    spicerun.figure("tdc", "boundary_tdc_ps", tdc_boundary * 1e12)
-    spicerun.figure("tdc", "boundary_retimer_ps", retimer_boundary * 1e12)
-    spicerun.figure("tdc", "boundary_difference_taps", (retimer_boundary - tdc_boundary) / stats["step"])
-    spicerun.figure("tdc", "boundary_resolution_ps",
-                    max(hi - lo for lo, hi in (found["tdc"], found["retimer"])) * 1e12)
+    spicerun.figure("tdc", "boundary_tdc_ps", found["tdc"] * 1e12)
+    spicerun.figure("tdc", "boundary_retimer_ps", found["retimer"] * 1e12)
+    spicerun.figure("tdc", "boundary_difference_taps", found["difference_taps"])
+    spicerun.figure("tdc", "boundary_resolution_ps", found["resolution"] * 1e12)
     spicerun.figure("tdc", "boundary_points", found["points"])
 
     library = ctx.netlist.read_text()

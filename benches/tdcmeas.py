@@ -237,6 +237,14 @@ def boundary_bracket(rises, samples):
     return lower, upper
 
 
+def intersect(first, second):
+    """The part two brackets of one boundary share; none shared is an error."""
+    low, high = max(first[0], second[0]), min(first[1], second[1])
+    if low >= high:
+        raise MeasureError("two runs bracket the boundary in different places")
+    return low, high
+
+
 def bracket_points(brackets, count):
     """count FREF phases spread inside the brackets, for the next sweep run.
 
@@ -258,6 +266,57 @@ def bracket_points(brackets, count):
         share = count // len(spans) + (1 if n < count % len(spans) else 0)
         points += [lo + (hi - lo) * (k + 1) / (share + 1) for k in range(share)]
     return points
+
+
+def sweep_samples(times, ckv, fref, ckr, outs, level, read_delay, period, head, step):
+    """The CKV rises, and (fref, first rise not passed) for the TDC and the retimer.
+
+    Each FREF rise is one sample. The TDC's code is read read_delay after it, and
+    the retimer's catch is taken from the one CKR rise that must follow it.
+    """
+    for wave in [ckv, fref, ckr] + list(outs):
+        if len(wave) != len(times):
+            raise MeasureError("waveforms of unequal length")
+    edges = crossings(times, ckv, level)
+    rises = [t for t, d in edges if d > 0]
+    falls = [t for t, d in edges if d < 0]
+    fref_rises = [t for t, d in crossings(times, fref, level) if d > 0]
+    ckr_edges = crossings(times, ckr, level)
+    if not fref_rises:
+        raise MeasureError("fref never rose")
+    tdc, retimer = [], []
+    for n, when in enumerate(fref_rises):
+        stop = fref_rises[n + 1] if n + 1 < len(fref_rises) else times[-1]
+        read = when + read_delay
+        if read >= stop:
+            raise MeasureError(f"code after the fref rise at {when:g} s is read too late")
+        k = next(k for k, t in enumerate(times) if t >= read)
+        bits = [1 if wave[k] > level else 0 for wave in outs]
+        last = decoded_rise(rises, period, head, step, when, last_rise(bits))
+        tdc.append((when, last + 1))
+
+        # ckr low at the fref rise, and exactly one rise before the next
+        before = [d for t, d in ckr_edges if t < when]
+        if before and before[-1] > 0:
+            raise MeasureError(f"ckr still high at the fref rise at {when:g} s")
+        ckr_rises = [t for t, d in ckr_edges if when < t < stop and d > 0]
+        if len(ckr_rises) != 1:
+            raise MeasureError(f"{len(ckr_rises)} ckr rises after the fref rise at {when:g} s")
+        retimer.append((when, retimer_catch(rises, falls, ckr_rises[0])))
+    return rises, tdc, retimer
+
+
+def boundary_summary(tdc_range, retimer_range, step):
+    """Both boundaries as bracket centres, their difference in taps and the wider bracket."""
+    if step <= 0 or not math.isfinite(step):
+        raise MeasureError("tap step must be positive")
+    for low, high in (tdc_range, retimer_range):
+        if not (math.isfinite(low) and math.isfinite(high) and high > low):
+            raise MeasureError("empty or open bracket")
+    tdc_mid = (tdc_range[0] + tdc_range[1]) / 2
+    retimer_mid = (retimer_range[0] + retimer_range[1]) / 2
+    return dict(tdc=tdc_mid, retimer=retimer_mid, difference_taps=(retimer_mid - tdc_mid) / step,
+                resolution=max(tdc_range[1] - tdc_range[0], retimer_range[1] - retimer_range[0]))
 
 
 # DEVICE COUNT

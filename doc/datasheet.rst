@@ -66,7 +66,12 @@ Registers
 
 The register block runs on FREF, which exists before the DCO starts, and its
 settings reach the CKR domain through two-flop synchronisers. Settings are
-written while run is low, or together with run for a preset start.
+written while run is low, or together with run for a preset start. A write to
+FCW outside 16.0 to 24.0 is refused. It sets fcw_refused and leaves the word in
+use, and the next accepted write clears the flag. The watchdog flags
+dco_stopped and lock_timeout are held until run is written low. With bank_test
+set when run is written, the bank test runs once after calibration, with the
+loop open, and the loop then enters Small.
 
 .. list-table::
    :header-rows: 1
@@ -77,11 +82,11 @@ written while run is low, or together with run for a preset start.
      - Reset
    * - 0x00
      - CONTROL
-     - 0 run, 1 preset_start, 2 monitor_enable, 3 sleep
+     - 0 run, 1 preset_start, 2 monitor_enable, 3 sleep, 4 bank_test
      - 0x0004
    * - 0x01
      - FCW
-     - 14:0, unsigned 8.7
+     - 14:0, unsigned 8.7, 16.0 to 24.0
      - 20.0
    * - 0x02, 0x03, 0x04
      - PRESET_COARSE, PRESET_MEDIUM, PRESET_FINE
@@ -118,11 +123,18 @@ written while run is low, or together with run for a preset start.
    * - 0x10
      - STATUS (read)
      - 0 locked, 1 loss_of_lock, 2 cal_done, 3 cal_fail, 4 monitor_done,
-       5 monitor_fail, 6 monitor_phase, 8:7 gear
+       5 monitor_fail, 6 monitor_phase, 8:7 gear, 9 fcw_refused,
+       10 dco_stopped, 11 lock_timeout, 12 bank_done, 13 bank_fail,
+       14 bank_busy
      - 
    * - 0x11 to 0x14
      - FINE_GAIN, TV, WORDS, MONITOR_COUNT (read)
      - calibrated fine gain, T_V, {coarse, medium}, monitor count
+     - 
+   * - 0x15
+     - BANK_FAILURES (read)
+     - 5:0 coarse bits 0 to 5, 12:6 medium bits 0 to 6, set for each bit
+       that the bank test flagged
      - 
 
 DCO

@@ -28,6 +28,8 @@ module notoru_ctrl #(
     logic        preset_start;
     logic        monitor_enable;
     logic        sleep;
+    logic        bank_test;
+    logic        fcw_refused;
     logic [14:0] fcw;
     logic [5:0]  preset_coarse;
     logic [6:0]  preset_medium;
@@ -41,11 +43,12 @@ module notoru_ctrl #(
     logic [15:0] monitor_window;
     logic [11:0] monitor_bound;
 
-    logic [9:0]  status_fref;
+    logic [14:0] status_fref;
     logic [15:0] fine_gain_fref;
     logic [10:0] tv_fref;
     logic [12:0] words_fref;
     logic [15:0] monitor_count_fref;
+    logic [12:0] bank_failures_fref;
 
     notoru_regs regs (
         .fref             (fref),
@@ -58,6 +61,8 @@ module notoru_ctrl #(
         .preset_start     (preset_start),
         .monitor_enable   (monitor_enable),
         .sleep            (sleep),
+        .bank_test        (bank_test),
+        .fcw_refused      (fcw_refused),
         .fcw              (fcw),
         .preset_coarse    (preset_coarse),
         .preset_medium    (preset_medium),
@@ -74,17 +79,18 @@ module notoru_ctrl #(
         .fine_gain        (fine_gain_fref),
         .tv               (tv_fref),
         .words            (words_fref),
-        .monitor_count    (monitor_count_fref)
+        .monitor_count    (monitor_count_fref),
+        .bank_failures    (bank_failures_fref)
     );
 
     // SETTINGS INTO CKR
     // Settings change only while run is low, so each bit is synchronised on its own.
-    localparam int SETTING_BITS = 3 + 15 + 6 + 7 + 7 + 15 + 11 + 16 + 12 + 16 + 16 + 16 + 12;
+    localparam int SETTING_BITS = 1 + 3 + 15 + 6 + 7 + 7 + 15 + 11 + 16 + 12 + 16 + 16 + 16 + 12;
 
     logic [SETTING_BITS-1:0] settings_fref;
     logic [SETTING_BITS-1:0] settings_ckr;
 
-    assign settings_fref = {preset_start, monitor_enable, sleep, fcw, preset_coarse, preset_medium,
+    assign settings_fref = {bank_test, preset_start, monitor_enable, sleep, fcw, preset_coarse, preset_medium,
                             preset_fine, preset_integrator, preset_tv, preset_fine_gain, preset_phase,
                             coarse_gain, medium_gain, monitor_window, monitor_bound};
 
@@ -94,6 +100,28 @@ module notoru_ctrl #(
         .d    (settings_fref),
         .q    (settings_ckr)
     );
+
+    logic        bank_test_ckr;
+    logic        preset_start_ckr;
+    logic        monitor_enable_ckr;
+    logic        sleep_ckr;
+    logic [14:0] fcw_ckr;
+    logic [5:0]  preset_coarse_ckr;
+    logic [6:0]  preset_medium_ckr;
+    logic [6:0]  preset_fine_ckr;
+    logic [14:0] preset_integrator_ckr;
+    logic [10:0] preset_tv_ckr;
+    logic [15:0] preset_fine_gain_ckr;
+    logic [11:0] preset_phase_ckr;
+    logic [15:0] coarse_gain_ckr;
+    logic [15:0] medium_gain_ckr;
+    logic [15:0] monitor_window_ckr;
+    logic [11:0] monitor_bound_ckr;
+
+    assign {bank_test_ckr, preset_start_ckr, monitor_enable_ckr, sleep_ckr, fcw_ckr, preset_coarse_ckr,
+            preset_medium_ckr, preset_fine_ckr, preset_integrator_ckr, preset_tv_ckr, preset_fine_gain_ckr,
+            preset_phase_ckr, coarse_gain_ckr, medium_gain_ckr, monitor_window_ckr,
+            monitor_bound_ckr} = settings_ckr;
 
     // LOOP CORE
     logic        loop_rst_n;
@@ -107,10 +135,20 @@ module notoru_ctrl #(
     logic [15:0] fine_gain;
     logic [10:0] tv;
     logic [15:0] monitor_count;
+    logic        bank_busy;
+    logic        bank_done;
+    logic        bank_fail;
+    logic [12:0] bank_failures;
+    logic        loop_dco_en;
+    logic        loop_locked;
+    logic        watchdog_enable;
+    logic        watchdog_restart;
+    logic        ckr_stopped;
+    logic        lock_timeout;
 
-    // Holding run low resets the core asynchronously. Its release reaches the core
-    // through the synchroniser inside notoru_loop.
-    assign loop_rst_n = rst_n & run;
+    // Holding run low, or a watchdog restart, resets the core asynchronously. Its
+    // release reaches the core through the synchroniser inside notoru_loop.
+    assign loop_rst_n = rst_n & run & !watchdog_restart;
 
     notoru_loop #(.TAPS(TAPS)) loop (
         .ckr              (ckr),
@@ -119,26 +157,27 @@ module notoru_ctrl #(
         .mon              (mon),
         .s                (s),
         .t                (t),
-        .fcw              (settings_ckr[SETTING_BITS-4 -: 15]),
-        .preset_start     (settings_ckr[SETTING_BITS-1]),
-        .monitor_enable   (settings_ckr[SETTING_BITS-2]),
-        .sleep            (settings_ckr[SETTING_BITS-3]),
-        .preset_coarse    (settings_ckr[SETTING_BITS-19 -: 6]),
-        .preset_medium    (settings_ckr[SETTING_BITS-25 -: 7]),
-        .preset_fine      (settings_ckr[SETTING_BITS-32 -: 7]),
-        .preset_integrator(settings_ckr[SETTING_BITS-39 -: 15]),
-        .preset_tv        (settings_ckr[SETTING_BITS-54 -: 11]),
-        .preset_fine_gain (settings_ckr[SETTING_BITS-65 -: 16]),
-        .preset_phase     (settings_ckr[SETTING_BITS-81 -: 12]),
-        .coarse_gain      (settings_ckr[SETTING_BITS-93 -: 16]),
-        .medium_gain      (settings_ckr[SETTING_BITS-109 -: 16]),
-        .monitor_window   (settings_ckr[SETTING_BITS-125 -: 16]),
-        .monitor_bound    (settings_ckr[11:0]),
-        .dco_en           (dco_en),
+        .fcw              (fcw_ckr),
+        .preset_start     (preset_start_ckr),
+        .monitor_enable   (monitor_enable_ckr),
+        .sleep            (sleep_ckr),
+        .bank_test        (bank_test_ckr),
+        .preset_coarse    (preset_coarse_ckr),
+        .preset_medium    (preset_medium_ckr),
+        .preset_fine      (preset_fine_ckr),
+        .preset_integrator(preset_integrator_ckr),
+        .preset_tv        (preset_tv_ckr),
+        .preset_fine_gain (preset_fine_gain_ckr),
+        .preset_phase     (preset_phase_ckr),
+        .coarse_gain      (coarse_gain_ckr),
+        .medium_gain      (medium_gain_ckr),
+        .monitor_window   (monitor_window_ckr),
+        .monitor_bound    (monitor_bound_ckr),
+        .dco_en           (loop_dco_en),
         .coarse_code           (coarse_code),
         .medium_code           (medium_code),
         .fine_code             (fine_code),
-        .locked           (locked),
+        .locked           (loop_locked),
         .loss_of_lock     (loss_of_lock),
         .cal_done         (cal_done),
         .cal_fail         (cal_fail),
@@ -149,18 +188,45 @@ module notoru_ctrl #(
         .phase_error      (phase_error),
         .fine_gain        (fine_gain),
         .tv               (tv),
-        .monitor_count    (monitor_count)
+        .monitor_count    (monitor_count),
+        .bank_busy        (bank_busy),
+        .bank_done        (bank_done),
+        .bank_fail        (bank_fail),
+        .bank_failures    (bank_failures)
     );
 
-    // STATUS INTO FREF
-    assign status_fref[9] = 1'b0;
+    assign locked = loop_locked;
 
-    notoru_sync #(.WIDTH(9 + 16 + 11 + 13 + 16)) status_sync (
+    // WATCHDOG AND DCO ENABLE ON FREF
+    notoru_watchdog watchdog (
+        .fref        (fref),
+        .rst_n       (rst_n),
+        .ckr         (ckr),
+        .run         (run),
+        .sleep       (sleep),
+        .locked      (status_fref[0]),
+        .testing     (status_fref[14]),
+        .dco_enable  (watchdog_enable),
+        .restart     (watchdog_restart),
+        .ckr_stopped (ckr_stopped),
+        .lock_timeout(lock_timeout)
+    );
+
+    assign dco_en = watchdog_enable & loop_dco_en;
+
+    // STATUS INTO FREF
+    assign status_fref[10] = ckr_stopped;
+    assign status_fref[11] = lock_timeout;
+    assign status_fref[9]  = fcw_refused;
+
+    notoru_sync #(.WIDTH(12 + 16 + 11 + 13 + 16 + 13)) status_sync (
         .clk  (fref),
         .rst_n(rst_n),
-        .d    ({gear, monitor_phase, monitor_fail, monitor_done, cal_fail, cal_done, loss_of_lock, locked,
-                fine_gain, tv, coarse_code, medium_code, monitor_count}),
-        .q    ({status_fref[8:0], fine_gain_fref, tv_fref, words_fref, monitor_count_fref})
+        .d    ({bank_busy, bank_fail, bank_done, gear, monitor_phase, monitor_fail, monitor_done, cal_fail,
+                cal_done, loss_of_lock, loop_locked, fine_gain, tv, coarse_code, medium_code, monitor_count,
+                bank_failures}),
+        .q    ({status_fref[14:12], status_fref[8:0], fine_gain_fref, tv_fref, words_fref, monitor_count_fref,
+                bank_failures_fref})
     );
 
 endmodule

@@ -1,4 +1,4 @@
-// Frequency monitor: counts MON over a window of reference cycles after lock.
+// Frequency monitor: counts MON after lock, and steps each coarse and medium bit with the loop open.
 module notoru_monitor (
     input  logic               ckr,
     input  logic               rst_n,
@@ -8,24 +8,30 @@ module notoru_monitor (
     input  logic [14:0]        fcw,
     input  logic signed [15:0] phase_error,
     input  logic [11:0]        phase_bound,
+    input  logic               bank_start,
+    input  logic [15:0]        fine_gain,          // F_ref / K_F, UQ12.4, from calibration
     output logic               done,
     output logic               fail,
     output logic               phase_flag,
-    output logic [15:0]        count
+    output logic [15:0]        count,
+
+    // BANK TEST
+    output logic               bank_busy,          // the test owns the DCO words
+    output logic               bank_done,
+    output logic               bank_fail,
+    output logic [12:0]        bank_failures,      // medium 6:0 in 12:6, coarse 5:0 in 5:0
+    output logic [5:0]         bank_coarse,
+    output logic [6:0]         bank_medium,
+    output logic [6:0]         bank_fine
 );
 
-    logic [15:0] mon_binary;
-    logic [15:0] mon_gray;
-    logic [15:0] gray_meta;
-    logic [15:0] gray_sync;
-    logic [15:0] sync_binary;
-    logic [15:0] first_count;
-    logic [15:0] cycles;
-    logic        active;
-    logic [31:0] measured;
-    logic [31:0] expected;
-    logic [31:0] difference;
-    logic [15:0] phase_magnitude;
+    localparam int GRAY_BITS = 20;
+
+    logic [GRAY_BITS-1:0] mon_binary;
+    logic [GRAY_BITS-1:0] mon_gray;
+    logic [GRAY_BITS-1:0] gray_meta;
+    logic [GRAY_BITS-1:0] gray_sync;
+    logic [GRAY_BITS-1:0] sync_binary;
 
     // GRAY COUNTER ON MON
     always_ff @(posedge mon or negedge rst_n) begin
@@ -33,8 +39,8 @@ module notoru_monitor (
             mon_binary <= '0;
             mon_gray   <= '0;
         end else begin
-            mon_binary <= mon_binary + 16'd1;
-            mon_gray   <= (mon_binary + 16'd1) ^ ((mon_binary + 16'd1) >> 1);
+            mon_binary <= mon_binary + 1'b1;
+            mon_gray   <= (mon_binary + 1'b1) ^ ((mon_binary + 1'b1) >> 1);
         end
     end
 
@@ -49,11 +55,19 @@ module notoru_monitor (
     end
 
     always_comb begin
-        for (int i = 0; i < 16; i++) sync_binary[i] = ^(gray_sync >> i);
+        for (int i = 0; i < GRAY_BITS; i++) sync_binary[i] = ^(gray_sync >> i);
     end
 
-    // WINDOW AND COMPARISON
+    // FREQUENCY CHECK AFTER LOCK
     // Expected count is window * FCW / 16, compared in units of 1/2048 count.
+    logic [15:0] first_count;
+    logic [15:0] cycles;
+    logic        active;
+    logic [31:0] measured;
+    logic [31:0] expected;
+    logic [31:0] difference;
+    logic [15:0] phase_magnitude;
+
     assign measured        = 32'({count, 11'd0});
     assign expected        = window * fcw;
     assign difference      = (measured > expected) ? measured - expected : expected - measured;
@@ -68,23 +82,260 @@ module notoru_monitor (
             first_count <= '0;
             cycles      <= '0;
             count       <= '0;
-        end else if (start && !active) begin
+        end else if (start && !active && !bank_busy) begin
             active      <= 1'b1;
             done        <= 1'b0;
             fail        <= 1'b0;
             phase_flag  <= 1'b0;
-            first_count <= sync_binary;
+            first_count <= sync_binary[15:0];
             cycles      <= '0;
         end else if (active) begin
             if (phase_magnitude > {4'd0, phase_bound}) phase_flag <= 1'b1;
             cycles <= cycles + 16'd1;
             if (cycles + 16'd1 == window) begin
                 active <= 1'b0;
-                count  <= sync_binary - first_count;
+                count  <= sync_binary[15:0] - first_count;
             end
         end else if (cycles != 0 && !done) begin
             done <= 1'b1;
             fail <= difference > 32'd2048;
+        end
+    end
+
+    // BANK TEST
+    // Each bit is switched on from every-bank-on less that bit, which keeps the open-loop
+    // DCO below 6.4 GHz. A large coarse step moves the count far less than its linear
+    // estimate d, so the expected step is taken on the period law, d c_base / (c_base + d).
+    localparam int  SETTLE_CYCLES = 8;
+    localparam int  WINDOW_MIN    = 8;
+    localparam int  WINDOW_MAX    = 17;
+    localparam int  BITS          = 13;
+    localparam int  WIDTH         = 48;
+
+    typedef enum logic [3:0] {
+        BANK_IDLE, BANK_SETTLE, BANK_COUNT, BANK_RATIO, BANK_SQUARE, BANK_NEED,
+        BANK_NEED_WAIT, BANK_STEP, BANK_CHECK, BANK_NEXT
+    } bank_state_t;
+
+    bank_state_t          bank_state;
+    logic [1:0]           phase;              // 0 pre-count, 1 reference, 2 bits
+    logic [3:0]           bit_index;          // coarse 0 to 5, then medium 0 to 6
+    logic [4:0]           window_log;
+    logic [4:0]           reference_log;
+    logic [17:0]          window_cycles;
+    logic [GRAY_BITS-1:0] bank_first;
+    logic [GRAY_BITS-1:0] bank_count;
+    logic [GRAY_BITS-1:0] reference_count;
+    logic [GRAY_BITS-1:0] base_count;
+    logic [GRAY_BITS-1:0] on_count;
+    logic [31:0]          need;               // window times weight for half a step of 4 counts
+    logic [19:0]          ratio_square;       // UQ4.16
+    logic [WIDTH-1:0]     step_linear;        // nominal linear step, counts, UQ.4
+    logic [10:0]          weight;             // designed weight in medium LSBs
+
+    logic                 divider_start;
+    logic [WIDTH-1:0]     divider_numerator;
+    logic [WIDTH-1:0]     divider_denominator;
+    logic                 divider_done;
+    logic [WIDTH-1:0]     divider_quotient;
+
+    notoru_divider #(.WIDTH(WIDTH)) bank_divider (
+        .clk        (ckr),
+        .rst_n      (rst_n),
+        .start      (divider_start),
+        .numerator  (divider_numerator),
+        .denominator(divider_denominator),
+        .busy       (),
+        .done       (divider_done),
+        .quotient   (divider_quotient)
+    );
+
+    // WEIGHTS AND WINDOWS
+    // The coarse LSB is a 16 fF plain cell and the medium LSB a 0.4 fF divider step.
+    always_comb begin
+        if (bit_index < 4'd6) weight = 11'(40) << bit_index;
+        else                  weight = 11'(1) << (bit_index - 4'd6);
+    end
+
+    function automatic logic [4:0] window_for(input logic [10:0] bit_weight, input logic [31:0] bit_need);
+        window_for = 5'(WINDOW_MAX);
+        for (int e = WINDOW_MAX; e >= WINDOW_MIN; e--)
+            if ((48'(bit_weight) << e) >= 48'(bit_need)) window_for = 5'(e);
+    endfunction
+
+    // COMPARISON
+    // Flag a step under half the expected one: 2 (c_base - c_on) (c_base + d) < d c_base.
+    logic [GRAY_BITS-1:0] measured_step;
+    logic [63:0]          check_left;
+    logic [63:0]          check_right;
+    logic                 bit_bad;
+    logic [3:0]           next_index;
+    logic [2:0]           next_medium;
+
+    assign measured_step = base_count - on_count;
+    assign check_left    = 64'(measured_step) * (64'(base_count) * 64'd16 + 64'(step_linear)) * 64'd2;
+    assign check_right   = 64'(step_linear) * 64'(base_count);
+    assign bit_bad       = base_count <= on_count || check_left < check_right;
+    assign next_index    = bit_index + 4'd1;
+    assign next_medium   = 3'(next_index - 4'd6);
+
+    always_ff @(posedge ckr or negedge rst_n) begin
+        if (!rst_n) begin
+            bank_state          <= BANK_IDLE;
+            bank_busy           <= 1'b0;
+            bank_done           <= 1'b0;
+            bank_fail           <= 1'b0;
+            bank_failures       <= '0;
+            bank_coarse         <= '1;
+            bank_medium         <= '1;
+            bank_fine           <= '1;
+            phase               <= '0;
+            bit_index           <= '0;
+            window_log          <= '0;
+            reference_log       <= '0;
+            window_cycles       <= '0;
+            bank_first          <= '0;
+            bank_count          <= '0;
+            reference_count     <= '0;
+            base_count          <= '0;
+            on_count            <= '0;
+            need                <= '0;
+            ratio_square        <= '0;
+            step_linear         <= '0;
+            divider_start       <= 1'b0;
+            divider_numerator   <= '0;
+            divider_denominator <= '0;
+        end else begin
+            divider_start <= 1'b0;
+            case (bank_state)
+                BANK_IDLE: begin
+                    if (bank_start) begin
+                        bank_busy     <= 1'b1;
+                        bank_done     <= 1'b0;
+                        bank_fail     <= 1'b0;
+                        bank_failures <= '0;
+                        bank_coarse   <= '1;
+                        bank_medium   <= '1;
+                        bank_fine     <= '1;
+                        phase         <= 2'd0;
+                        window_log    <= 5'(WINDOW_MIN);
+                        window_cycles <= '0;
+                        bank_state    <= BANK_SETTLE;
+                    end
+                end
+
+                // COUNT
+                BANK_SETTLE: begin
+                    window_cycles <= window_cycles + 18'd1;
+                    if (window_cycles == 18'(SETTLE_CYCLES - 1)) begin
+                        window_cycles <= '0;
+                        bank_first    <= sync_binary;
+                        bank_state    <= BANK_COUNT;
+                    end
+                end
+                BANK_COUNT: begin
+                    window_cycles <= window_cycles + 18'd1;
+                    if (window_cycles + 18'd1 == (18'd1 << window_log)) begin
+                        bank_count <= sync_binary - bank_first;
+                        bank_state <= BANK_RATIO;
+                    end
+                end
+
+                // f_base / f_cal = 2048 count / (window FCW), FCW in 1/128
+                BANK_RATIO: begin
+                    if (phase == 2'd1) begin
+                        reference_count <= bank_count;
+                        bit_index       <= '0;
+                        bank_state      <= BANK_NEXT;
+                    end else begin
+                        divider_start       <= 1'b1;
+                        divider_numerator   <= (WIDTH'(bank_count) - WIDTH'(phase == 2'd0)) << (27 - window_log);
+                        divider_denominator <= WIDTH'(fcw);
+                        base_count          <= bank_count;
+                        on_count            <= GRAY_BITS'((WIDTH'(reference_count) +
+                                                           ((WIDTH'(1) << (reference_log - window_log)) >> 1))
+                                                          >> (reference_log - window_log));
+                        bank_state          <= BANK_SQUARE;
+                    end
+                end
+                BANK_SQUARE: begin
+                    if (divider_done) begin
+                        ratio_square <= 20'((40'(divider_quotient[17:0]) * 40'(divider_quotient[17:0])) >> 16);
+                        if (phase == 2'd0) bank_state <= BANK_NEED;
+                        else               bank_state <= BANK_STEP;
+                    end
+                end
+
+                // Pre-count: the window that gives half a medium LSB 4 counts at every-bank-on.
+                // One count is taken off, so the windows err long.
+                BANK_NEED: begin
+                    divider_start       <= 1'b1;
+                    divider_numerator   <= WIDTH'(fine_gain) << 16;
+                    divider_denominator <= (ratio_square == '0) ? WIDTH'(1) : WIDTH'(ratio_square);
+                    bank_state          <= BANK_NEED_WAIT;
+                end
+                BANK_NEED_WAIT: begin
+                    if (divider_done) begin
+                        need          <= (divider_quotient > 48'hffff_ffff) ? 32'hffff_ffff : 32'(divider_quotient);
+                        reference_log <= window_for(11'd1, 32'(divider_quotient));
+                        window_log    <= window_for(11'd1, 32'(divider_quotient));
+                        phase         <= 2'd1;
+                        window_cycles <= '0;
+                        bank_state    <= BANK_SETTLE;
+                    end
+                end
+
+                // Linear step d = window weight (f_base / f_cal)^2 8 / fine_gain counts, UQ.4
+                BANK_STEP: begin
+                    divider_start       <= 1'b1;
+                    divider_numerator   <= (WIDTH'(weight) * WIDTH'(ratio_square)) << window_log;
+                    divider_denominator <= ((fine_gain == '0) ? WIDTH'(1) : WIDTH'(fine_gain)) << 9;
+                    bank_state          <= BANK_CHECK;
+                end
+                BANK_CHECK: begin
+                    if (divider_done) begin
+                        step_linear <= divider_quotient;
+                        bank_state  <= BANK_NEXT;
+                    end
+                end
+
+                // Flag the bit just measured, then set up the next base
+                BANK_NEXT: begin
+                    if (phase == 2'd2) begin
+                        if (bit_bad) begin
+                            bank_failures[bit_index] <= 1'b1;
+                            bank_fail                <= 1'b1;
+                        end
+                        bit_index <= bit_index + 4'd1;
+                    end
+                    phase <= 2'd2;
+                    if (phase == 2'd2 && bit_index == 4'(BITS - 1)) begin
+                        bank_coarse <= '1;
+                        bank_medium <= '1;
+                        bank_fine   <= '1;
+                        bank_busy   <= 1'b0;
+                        bank_done   <= 1'b1;
+                        bank_state  <= BANK_IDLE;
+                    end else begin
+                        bank_coarse   <= '1;
+                        bank_medium   <= '1;
+                        window_cycles <= '0;
+                        bank_state    <= BANK_SETTLE;
+                        if (phase != 2'd2) begin
+                            bank_coarse[0] <= 1'b0;
+                            window_log     <= window_for(11'd40, need);
+                        end else if (next_index < 4'd6) begin
+                            bank_coarse[next_index[2:0]] <= 1'b0;
+                            window_log <= window_for(11'(40) << next_index, need);
+                        end else begin
+                            bank_medium[next_medium] <= 1'b0;
+                            window_log <= window_for(11'(1) << next_medium, need);
+                        end
+                    end
+                end
+
+                default: bank_state <= BANK_IDLE;
+            endcase
         end
     end
 

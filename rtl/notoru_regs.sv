@@ -12,6 +12,7 @@ module notoru_regs (
     output logic        preset_start,
     output logic        monitor_enable,
     output logic        sleep,
+    output logic        bank_test,
     output logic [14:0] fcw,
     output logic [5:0]  preset_coarse,
     output logic [6:0]  preset_medium,
@@ -25,12 +26,14 @@ module notoru_regs (
     output logic [15:0] monitor_window,
     output logic [11:0] monitor_bound,
 
-    // STATUS, ALREADY ON FREF
-    input  logic [9:0]  status,
+    // STATUS
+    output logic        fcw_refused,      // the last FCW write was out of range
+    input  logic [14:0] status,           // already on FREF
     input  logic [15:0] fine_gain,
     input  logic [10:0] tv,
     input  logic [12:0] words,
-    input  logic [15:0] monitor_count
+    input  logic [15:0] monitor_count,
+    input  logic [12:0] bank_failures
 );
 
     localparam logic [4:0] ADDRESS_CONTROL           = 5'h00;
@@ -51,6 +54,10 @@ module notoru_regs (
     localparam logic [4:0] ADDRESS_TV                = 5'h12;
     localparam logic [4:0] ADDRESS_WORDS             = 5'h13;
     localparam logic [4:0] ADDRESS_MONITOR_COUNT     = 5'h14;
+    localparam logic [4:0] ADDRESS_BANK_FAILURES     = 5'h15;
+
+    localparam logic [15:0] FCW_MIN = 16'd2048;     // 16.0
+    localparam logic [15:0] FCW_MAX = 16'd3072;     // 24.0
 
     // WRITE
     always_ff @(posedge fref or negedge rst_n) begin
@@ -59,7 +66,9 @@ module notoru_regs (
             preset_start      <= 1'b0;
             monitor_enable    <= 1'b1;
             sleep             <= 1'b0;
+            bank_test         <= 1'b0;
             fcw               <= 15'd2560;      // 20.0
+            fcw_refused       <= 1'b0;
             preset_coarse     <= 6'd32;
             preset_medium     <= 7'd64;
             preset_fine       <= 7'd64;
@@ -78,8 +87,17 @@ module notoru_regs (
                     preset_start   <= write_data[1];
                     monitor_enable <= write_data[2];
                     sleep          <= write_data[3];
+                    bank_test      <= write_data[4];
                 end
-                ADDRESS_FCW:               fcw               <= write_data[14:0];
+                // A word outside 16.0 to 24.0 is refused, and the loop keeps the one it has.
+                ADDRESS_FCW: begin
+                    if (write_data >= FCW_MIN && write_data <= FCW_MAX) begin
+                        fcw         <= write_data[14:0];
+                        fcw_refused <= 1'b0;
+                    end else begin
+                        fcw_refused <= 1'b1;
+                    end
+                end
                 ADDRESS_PRESET_COARSE:     preset_coarse     <= write_data[5:0];
                 ADDRESS_PRESET_MEDIUM:     preset_medium     <= write_data[6:0];
                 ADDRESS_PRESET_FINE:       preset_fine       <= write_data[6:0];
@@ -99,7 +117,7 @@ module notoru_regs (
     // READ
     always_comb begin
         case (address)
-            ADDRESS_CONTROL:           read_data = {12'd0, sleep, monitor_enable, preset_start, run};
+            ADDRESS_CONTROL:           read_data = {11'd0, bank_test, sleep, monitor_enable, preset_start, run};
             ADDRESS_FCW:               read_data = {1'b0, fcw};
             ADDRESS_PRESET_COARSE:     read_data = {10'd0, preset_coarse};
             ADDRESS_PRESET_MEDIUM:     read_data = {9'd0, preset_medium};
@@ -112,11 +130,12 @@ module notoru_regs (
             ADDRESS_MEDIUM_GAIN:       read_data = medium_gain;
             ADDRESS_MONITOR_WINDOW:    read_data = monitor_window;
             ADDRESS_MONITOR_BOUND:     read_data = {4'd0, monitor_bound};
-            ADDRESS_STATUS:            read_data = {6'd0, status};
+            ADDRESS_STATUS:            read_data = {1'b0, status};
             ADDRESS_FINE_GAIN:         read_data = fine_gain;
             ADDRESS_TV:                read_data = {5'd0, tv};
             ADDRESS_WORDS:             read_data = {3'd0, words};
             ADDRESS_MONITOR_COUNT:     read_data = monitor_count;
+            ADDRESS_BANK_FAILURES:     read_data = {3'd0, bank_failures};
             default:                   read_data = '0;
         endcase
     end

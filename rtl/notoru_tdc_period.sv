@@ -4,6 +4,7 @@ module notoru_tdc_period #(
 ) (
     input  logic [TAPS-1:0] level,
     output logic            valid,
+    output logic            full,         // three edges, so no half-period fallback
     output logic [6:0]      period
 );
 
@@ -35,9 +36,11 @@ module notoru_tdc_period #(
     // sweeps the CKV phase, so its average does not depend on the duty cycle.
     always_comb begin
         valid  = 1'b0;
+        full   = 1'b0;
         period = '0;
         if (edges == 2'd3) begin
             valid  = 1'b1;
+            full   = 1'b1;
             period = 7'(edge_position[2] - edge_position[0]);
         end else if (edges == 2'd2) begin
             valid  = 1'b1;

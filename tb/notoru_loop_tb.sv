@@ -356,9 +356,9 @@ module notoru_loop_tb;
     always @(posedge fref) begin
         if (trace && recording) begin
             trace_count = trace_count + 1;
-            if (trace_count % 32 == 0 || (dut.loop.gear == 2'd1 && dut.loop.step == 6))
+            if (trace_count % 32 == 0 || (dut.loop.gear == 2'd1 && dut.loop.sequencer.step == 6))
                 $display("trace %0t gear=%0d step=%0d words=%0d/%0d/%0d phase=%0d tv=%0d gain=%0d ckv_mhz=%0.2f en=%0d rst=%0d/%0d",
-                         $time, dut.loop.gear, dut.loop.step, coarse_code, medium_code, fine_code, phase_error,
+                         $time, dut.loop.gear, dut.loop.sequencer.step, coarse_code, medium_code, fine_code, phase_error,
                          dut.loop.tv, dut.loop.fine_gain, 1.0e6 / dco.period_ps, dco_en, rst_n, dut.loop_rst_n);
         end
     end

@@ -6,13 +6,11 @@ root="$(cd "$here/.." && pwd)"
 build="$root/build/tb/loop"
 export TMPDIR="${TMPDIR:-/tmp}"
 
-rtl=(notoru_ctrl notoru_regs notoru_sync notoru_reset_sync notoru_loop notoru_upper_counter
-     notoru_divider notoru_tdc_decode notoru_tdc_period notoru_monitor)
 models=(notoru_dco_model notoru_tdc_model notoru_retimer_model notoru_counter_model notoru_outdiv_model)
 
 sources=("$here/notoru_measure_pkg.sv")
 for name in "${models[@]}"; do sources+=("$root/model/$name.sv"); done
-for name in "${rtl[@]}"; do sources+=("$root/rtl/$name.sv"); done
+sources+=("$root"/rtl/*.sv)
 sources+=("$here/notoru_loop_tb.sv")
 
 mkdir -p "$build"

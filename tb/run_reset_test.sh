@@ -5,13 +5,11 @@ here="$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)"
 root="$(cd "$here/.." && pwd)"
 build="${SIGNOFF_DIR:-$root/build/tb/reset}"
 
-rtl=(notoru_ctrl notoru_regs notoru_sync notoru_reset_sync notoru_loop notoru_upper_counter
-     notoru_divider notoru_tdc_decode notoru_tdc_period notoru_monitor)
 models=(notoru_dco_model notoru_tdc_model notoru_retimer_model notoru_counter_model notoru_outdiv_model)
 
 sources=()
 for name in "${models[@]}"; do sources+=("$root/model/$name.sv"); done
-for name in "${rtl[@]}"; do sources+=("$root/rtl/$name.sv"); done
+sources+=("$root"/rtl/*.sv)
 sources+=("$here/reset_test.sv")
 
 mkdir -p "$build"

@@ -105,6 +105,25 @@ def test_caught_edges():
     must_fail(loopmeas.caught_edges, list(reversed(rises)), falls, ckr)
 
 
+def test_boundary_errors():
+    rises, _ = clock(100.0, 40)
+    fref = [1030.0, 1510.0, 2090.0, 2504.0]
+    # with the TDC 20 late, FREF at 2090 sees CKV at 2070: its edge is the rise at 2100
+    right = [11, 15, 21, 25]
+    assert loopmeas.boundary_errors(fref, rises, right, 20.0, 5.0) == 0
+    wrong_late = [11, 15, 22, 25]
+    assert loopmeas.boundary_errors(fref, rises, wrong_late, 20.0, 5.0) == 1
+    # FREF at 2504 sees 2484, 16 before the rise at 2500: judged only with a tight tolerance
+    other_side = [11, 15, 21, 26]
+    assert loopmeas.boundary_errors(fref, rises, other_side, 20.0, 20.0) == 0
+    assert loopmeas.boundary_errors(fref, rises, other_side, 20.0, 5.0) == 1
+    # an offset with the wrong sign moves the boundary the other way
+    assert loopmeas.boundary_errors(fref, rises, right, -20.0, 5.0) >= 1
+    must_fail(loopmeas.boundary_errors, fref, rises, right[:-1], 20.0, 5.0)
+    must_fail(loopmeas.boundary_errors, fref, rises, right, 20.0, -1.0)
+    must_fail(loopmeas.boundary_errors, [5000.0], rises, [1], 20.0, 5.0)
+
+
 def test_count_errors():
     caught = [30, 53, 77, 101, 124, 148, 172, 195, 219, 243, 266, 290]
     good = [(n + 93) % 256 for n in caught]

@@ -148,3 +148,26 @@ assert raises(modelmeas.parse_records, good + "Q 1\n")
 assert raises(modelmeas.parse_records, good.replace("M response", "X 7\nM response"))
 
 print("test_model: all checks passed")
+
+
+# PRESET TRAJECTORY
+import model  # noqa: E402
+
+fcw = 23 + 93 / 128
+period = 4000.0 / fcw
+slow = 430.0
+preset_at = 113290.0
+rises, t = [], 100000.0
+while t < 400000.0:
+    rises.append(t)
+    t += slow if t < preset_at else period
+frefs = [(1000.0 + 4000.0 * k, 18, 61, 66) for k in range(25, 100)]
+records = {"P": [(105441.0, 63, 64, 64), (preset_at, 18, 61, 66), (125000.0, 18, 61, 57)],
+           "V": rises, "F": frefs}
+result = model.preset_trajectory(records, (18, 61, 66), fcw, 0.3, 64)
+assert abs(result["fref_edges"][0] - 117000e-12) < 1e-15, result["fref_edges"][0]
+assert all(abs(e - 0.3) < 1e-9 for e in result["errors"]), result["errors"][:4]
+assert result["fine_words"][0] == 66 and len(result["errors"]) == len(result["fine_words"])
+assert raises(model.preset_trajectory, records, (18, 61, 67), fcw, 0.3, 64)
+assert raises(model.preset_trajectory, dict(records, F=frefs[:20]), (18, 61, 66), fcw, 0.3, 64)
+print("test_model: preset checks passed")

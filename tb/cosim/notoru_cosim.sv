@@ -66,6 +66,10 @@ module notoru_cosim (
     logic [15:0] fine_gain;
     logic [10:0] tv;
     logic [15:0] monitor_count;
+    logic        bank_busy;
+    logic        bank_done;
+    logic        bank_fail;
+    logic [12:0] bank_failures;
     /* verilator lint_on UNUSEDSIGNAL */
 
     assign fref_unused = i[54];
@@ -89,6 +93,7 @@ module notoru_cosim (
         .preset_start     (1'b1),
         .monitor_enable   (1'b0),
         .sleep            (1'b0),
+        .bank_test        (1'b0),
         .preset_coarse    (6'(PRESET_COARSE)),
         .preset_medium    (7'(PRESET_MEDIUM)),
         .preset_fine      (7'(PRESET_FINE)),
@@ -115,7 +120,11 @@ module notoru_cosim (
         .phase_error      (phase_error),
         .fine_gain        (fine_gain),
         .tv               (tv),
-        .monitor_count    (monitor_count)
+        .monitor_count    (monitor_count),
+        .bank_busy        (bank_busy),
+        .bank_done        (bank_done),
+        .bank_fail        (bank_fail),
+        .bank_failures    (bank_failures)
     );
 
     // SAMPLED COUNT

@@ -1,0 +1,100 @@
+// Gain calibration: medium word averages at FCW and FCW +- 8/128, and the fine gain from their change.
+module notoru_calibration #(
+    parameter int AVERAGE = 256
+) (
+    input  logic        ckr,
+    input  logic        rst_n,
+    input  logic [6:0]  medium_code,
+    input  logic        period_full,
+    input  logic [6:0]  period_sample,
+    input  logic [15:0] gain_medium,        // design F_ref / K_M at this FCW, UQ12.4
+    input  logic        preset,
+    input  logic [15:0] preset_fine_gain,
+
+    // COMMANDS, EACH ON A REFERENCE CYCLE
+    input  logic        restart,
+    input  logic        rail,               // a band or word on its rail
+    input  logic        clear,
+    input  logic        accumulate,
+    input  logic        sample_tv,
+    input  logic        first_done,
+    input  logic        finish,
+
+    output logic [15:0] average_total,      // this average, including the current word
+    output logic [6:0]  first_medium,       // first average, rounded
+    output logic [14:0] tv_sum,             // whole-period samples during the first average
+    output logic [8:0]  tv_samples,
+    output logic [15:0] fine_gain,          // F_ref / K_F, UQ12.4
+    output logic        cal_done,
+    output logic        cal_fail,
+    output logic        out_of_range        // a rail since the last restart
+);
+
+    logic [15:0] medium_total;
+    logic [15:0] first_total;
+    logic [16:0] medium_change;
+    logic        fail_now;
+
+    assign average_total = medium_total + {9'd0, medium_code};
+    assign first_medium  = 7'((first_total + 16'd128) >> 8);
+    assign medium_change = (medium_total > first_total) ? 17'(medium_total - first_total)
+                                                        : 17'(first_total - medium_total);
+
+    // An average that ends on a rail, or a change under one LSB, fails calibration.
+    assign fail_now = out_of_range || medium_change < 17'(AVERAGE) ||
+                      first_total < 16'(AVERAGE) || first_total > 16'(126 * AVERAGE) ||
+                      medium_total < 16'(AVERAGE) || medium_total > 16'(126 * AVERAGE);
+
+    always_ff @(posedge ckr or negedge rst_n) begin
+        if (!rst_n) begin
+            medium_total <= '0;
+            first_total  <= '0;
+            tv_sum       <= '0;
+            tv_samples   <= '0;
+            out_of_range <= 1'b0;
+            fine_gain    <= '0;
+            cal_done     <= 1'b0;
+            cal_fail     <= 1'b0;
+        end else begin
+            if (preset) begin
+                fine_gain <= preset_fine_gain;
+                cal_done  <= 1'b1;
+            end
+
+            if (restart) out_of_range <= 1'b0;
+
+            if (rail) out_of_range <= 1'b1;
+
+            if (clear) begin
+                medium_total <= '0;
+                tv_sum       <= '0;
+                tv_samples   <= '0;
+            end
+
+            if (accumulate) begin
+                medium_total <= average_total;
+                if (medium_code == 7'd0 || medium_code == 7'd127) out_of_range <= 1'b1;
+            end
+
+            // T_V refinement takes whole periods only, since a half period carries the duty error
+            if (sample_tv && period_full) begin
+                tv_sum     <= tv_sum + {8'd0, period_sample};
+                tv_samples <= tv_samples + 9'd1;
+            end
+
+            if (first_done) first_total <= average_total;
+
+            // K_F = K_M / 8, so F_ref / K_F is 128 |dOTW_M|, 16 |delta total| / 256 in UQ12.4
+            if (finish) begin
+                cal_done <= 1'b1;
+                cal_fail <= fail_now;
+                if (fail_now) begin
+                    fine_gain <= {gain_medium[12:0], 3'd0};
+                end else begin
+                    fine_gain <= (medium_change > 17'd8191) ? 16'hffff : 16'(medium_change << 3);
+                end
+            end
+        end
+    end
+
+endmodule

@@ -1,0 +1,202 @@
+// Three-gear filter: coarse search on the CKV count, medium on the raw phase, fine with an integrator.
+module notoru_filter (
+    input  logic               ckr,
+    input  logic               rst_n,              // DCO words only, straight from the pin
+    input  logic               rst_sync_n,
+    input  logic               hold,               // loop not yet running
+    input  logic               preset_start,
+    input  logic [5:0]         preset_coarse,
+    input  logic [6:0]         preset_medium,
+    input  logic [6:0]         preset_fine,
+    input  logic [14:0]        preset_integrator,  // fine LSBs, UQ7.8
+    input  logic [14:0]        fcw,                // UQ8.7
+    input  logic [15:0]        gain_coarse,        // F_ref / K_C at this FCW, UQ12.4
+    input  logic [15:0]        gain_medium,        // F_ref / K_M at this FCW, UQ12.4
+    input  logic [15:0]        fine_gain,          // F_ref / K_F, UQ12.4
+    input  logic [7:0]         stage_rv,
+    input  logic signed [14:0] middle_phase,
+    input  logic signed [15:0] small_phase,
+
+    // COMMANDS, EACH ON A REFERENCE CYCLE
+    input  logic               advance,
+    input  logic               large_start,
+    input  logic               window_clear,
+    input  logic               window_add,
+    input  logic               large_decide,
+    input  logic               middle_track,
+    input  logic               handover,
+    input  logic [6:0]         handover_medium,
+    input  logic               small_track,
+    input  logic               reacquire,
+    input  logic               override,           // words from the bank test, loop open
+    input  logic [5:0]         override_coarse,
+    input  logic [6:0]         override_medium,
+    input  logic [6:0]         override_fine,
+
+    output logic [5:0]         coarse_code,
+    output logic [6:0]         medium_code,
+    output logic [6:0]         fine_code,
+    output logic [10:0]        window_total,       // CKV cycles counted in this window
+    output logic               large_end,          // the decision ends Large
+    output logic               large_rail          // the decision wants a band beyond the bank
+);
+
+    localparam logic [10:0] OVERSPEED_COUNT = 11'd819;   // 6.4 GHz over 32 cycles
+    localparam int          FRACTION        = 22;
+    localparam logic signed [41:0] INTEGRATOR_MAX = 42'sd128 <<< FRACTION;
+
+    // LARGE: COUNT OVER A WINDOW
+    logic [7:0]         rv_previous;
+    logic [7:0]         rv_step;
+    logic [10:0]        window_count;
+    logic signed [22:0] count_error;        // counts, 7 fraction bits
+    logic signed [22:0] previous_error;
+    logic [22:0]        count_magnitude;
+    logic [22:0]        previous_magnitude;
+    logic signed [39:0] coarse_product;
+    logic signed [39:0] coarse_step;
+    logic signed [39:0] coarse_target;
+    logic [5:0]         coarse_next;
+    logic [5:0]         previous_coarse;
+    logic [5:0]         band;               // coarse word kept through the bank test
+    logic               first_window;
+    logic               sign_change;
+
+    assign rv_step      = stage_rv - rv_previous;
+    assign window_total = window_count + {3'd0, rv_step};
+
+    always_comb begin
+        count_error    = $signed({3'd0, fcw, 5'd0}) - $signed({5'd0, window_total, 7'd0});
+        coarse_product = $signed({1'b0, gain_coarse}) * count_error;
+        coarse_step    = (coarse_product + 40'sd65536) >>> 17;
+        // Keep stepping while the error is above a quarter band, so a DCO with a smaller
+        // band than the design one still ends within a band of the target.
+        if (coarse_step == 0 && coarse_product >= 40'sd32768)  coarse_step = 40'sd1;
+        if (coarse_step == 0 && coarse_product <= -40'sd32768) coarse_step = -40'sd1;
+        if (window_total > OVERSPEED_COUNT && coarse_step > -1) coarse_step = -40'sd1;
+        coarse_target  = $signed({34'd0, coarse_code}) - coarse_step;
+        if (coarse_target < 0)       coarse_next = 6'd0;
+        else if (coarse_target > 63) coarse_next = 6'd63;
+        else                         coarse_next = coarse_target[5:0];
+    end
+
+    assign count_magnitude    = count_error[22] ? 23'(-count_error) : 23'(count_error);
+    assign previous_magnitude = previous_error[22] ? 23'(-previous_error) : 23'(previous_error);
+    assign sign_change        = !first_window && (count_error[22] != previous_error[22]) && count_error != 0;
+    assign large_end          = sign_change || coarse_next == coarse_code;
+    assign large_rail         = coarse_code == 6'd0 && !count_error[22] && count_error != 0 ||
+                                coarse_code == 6'd63 && count_error[22] && window_total <= OVERSPEED_COUNT;
+
+    // MEDIUM WORD FROM PHASE
+    // A positive phase error means a slow DCO, and a lower code is a faster one.
+    logic signed [31:0] medium_product;
+    logic signed [31:0] medium_offset;
+    logic signed [31:0] medium_sum;
+    logic [6:0]         medium_next;
+
+    always_comb begin
+        medium_product = $signed({1'b0, gain_medium}) * middle_phase;
+        medium_offset  = (medium_product + 32'sd8192) >>> 14;
+        medium_sum     = 32'sd64 - medium_offset;
+        if (medium_sum < 0)         medium_next = 7'd0;
+        else if (medium_sum > 127)  medium_next = 7'd127;
+        else                        medium_next = medium_sum[6:0];
+    end
+
+    // FINE WORD FROM PHASE
+    logic signed [33:0] integrator;
+    logic signed [41:0] fine_product;
+    logic signed [41:0] integrator_sum;
+    logic signed [33:0] integrator_next;
+    logic signed [41:0] fine_sum;
+    logic signed [41:0] fine_rounded;
+    logic [6:0]         fine_next;
+
+    always_comb begin
+        fine_product   = 42'($signed({1'b0, fine_gain}) * small_phase);
+        integrator_sum = 42'(integrator) - fine_product;
+        if (integrator_sum < 0)                    integrator_next = '0;
+        else if (integrator_sum >= INTEGRATOR_MAX) integrator_next = 34'(INTEGRATOR_MAX - 1);
+        else                                       integrator_next = integrator_sum[33:0];
+        fine_sum     = 42'(integrator) - 5 * (fine_product <<< 5);
+        fine_rounded = (fine_sum + (42'sd1 <<< (FRACTION - 1))) >>> FRACTION;
+        if (fine_rounded < 0)        fine_next = 7'd0;
+        else if (fine_rounded > 127) fine_next = 7'd127;
+        else                         fine_next = fine_rounded[6:0];
+    end
+
+    // SEARCH AND INTEGRATOR STATE
+    always_ff @(posedge ckr or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            rv_previous     <= '0;
+            window_count    <= '0;
+            previous_error  <= '0;
+            previous_coarse <= '0;
+            first_window    <= 1'b1;
+            integrator      <= '0;
+        end else begin
+            if (hold && preset_start) integrator <= 34'($unsigned(preset_integrator)) <<< (FRACTION - 8);
+            if (advance) rv_previous <= stage_rv;
+            if (large_start) first_window <= 1'b1;
+            if (window_clear) window_count <= '0;
+            if (window_add) window_count <= window_total;
+            if (large_decide) begin
+                previous_error  <= count_error;
+                previous_coarse <= coarse_code;
+                first_window    <= 1'b0;
+            end
+            if (handover) integrator <= 34'sd64 <<< FRACTION;
+            if (small_track) integrator <= integrator_next;
+        end
+    end
+
+    // DCO WORDS
+    // These reset on rst_n itself, not on the synchronised reset, because the DCO must
+    // run (every bank on) before any CKR edge exists.
+    always_ff @(posedge ckr or negedge rst_n) begin
+        if (!rst_n) begin
+            coarse_code <= '1;
+            medium_code <= '1;
+            fine_code   <= '1;
+            band        <= '1;
+        end else begin
+            if (hold) begin
+                if (preset_start) begin
+                    coarse_code <= preset_coarse;
+                    band        <= preset_coarse;
+                    medium_code <= preset_medium;
+                    fine_code   <= preset_fine;
+                end else begin
+                    medium_code <= 7'd64;
+                    fine_code   <= 7'd64;
+                end
+            end else if (override) begin
+                coarse_code <= override_coarse;
+                medium_code <= override_medium;
+                fine_code   <= override_fine;
+            end else if (reacquire) begin
+                medium_code <= 7'd64;
+                fine_code   <= 7'd64;
+            end else if (large_decide) begin
+                if (sign_change) begin
+                    if (count_magnitude > previous_magnitude) begin
+                        coarse_code <= previous_coarse;
+                        band        <= previous_coarse;
+                    end
+                end else begin
+                    coarse_code <= coarse_next;
+                    band        <= coarse_next;
+                end
+            end else if (handover) begin
+                coarse_code <= band;
+                medium_code <= handover_medium;
+                fine_code   <= 7'd64;
+            end else if (middle_track) begin
+                medium_code <= medium_next;
+            end else if (small_track) begin
+                fine_code <= fine_next;
+            end
+        end
+    end
+
+endmodule

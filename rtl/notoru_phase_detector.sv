@@ -1,0 +1,179 @@
+// Phase detector: R_r - R_v + epsilon from the counter, the upper counter and the TDC.
+module notoru_phase_detector #(
+    parameter int TAPS = 48
+) (
+    input  logic               ckr,
+    input  logic               rst_n,
+    input  logic               q2,
+    input  logic [2:0]         s,
+    input  logic [TAPS-1:0]    t,
+    input  logic               running,
+    input  logic [14:0]        fcw,                // UQ8.7, the word in use
+    input  logic [10:0]        tv,                 // taps, UQ7.4
+    input  logic               advance,            // take this cycle's phase as the previous one
+    input  logic               align,              // with advance: make this cycle read align_target
+    input  logic [14:0]        align_target,       // UI, SQ7.7
+    input  logic               unwrap,             // with advance: update the unwrapped phase
+
+    output logic               stage_valid,
+    output logic [7:0]         stage_rv,
+    output logic signed [14:0] middle_phase,       // raw phase with one-cycle steps removed
+    output logic signed [15:0] unwrapped_next,     // UI, SQ8.7
+    output logic signed [15:0] unwrapped,
+    output logic               period_valid,
+    output logic               period_full,        // the sample holds a whole period
+    output logic [6:0]         period_sample       // taps
+);
+
+    // CAPTURE ON CKR FALL
+    // The counter block updates s just after the CKR pin rises, which would race
+    // the clock tree of a rising-edge capture, so s and t are taken on the fall.
+    logic [2:0]      s_capture;
+    logic [TAPS-1:0] t_capture;
+
+    always_ff @(negedge ckr or negedge rst_n) begin
+        if (!rst_n) begin
+            s_capture <= '0;
+            t_capture <= '0;
+        end else begin
+            s_capture <= s;
+            t_capture <= t;
+        end
+    end
+
+    // VARIABLE PHASE
+    logic [4:0] upper;
+
+    notoru_upper_counter upper_counter (
+        .q2   (q2),
+        .ckr  (ckr),
+        .rst_n(rst_n),
+        .s    (s_capture),
+        .upper(upper)
+    );
+
+    // TDC DECODE
+    logic [TAPS-1:0] level;
+    logic            rise_found;
+    logic [6:0]      rise_half;
+    logic            fall_found;
+    logic [6:0]      fall_half;
+
+    notoru_tdc_decode #(.TAPS(TAPS)) tdc_decode (
+        .taps      (t_capture),
+        .level     (level),
+        .rise_found(rise_found),
+        .rise_half (rise_half),
+        .fall_found(fall_found),
+        .fall_half (fall_half)
+    );
+
+    // STAGE 1
+    logic [14:0]     stage_rr;
+    logic            stage_rise_found;
+    logic [6:0]      stage_rise_half;
+    logic            stage_fall_found;
+    logic [6:0]      stage_fall_half;
+    logic [TAPS-1:0] stage_level;
+    logic [14:0]     rr;
+
+    always_ff @(posedge ckr or negedge rst_n) begin
+        if (!rst_n) begin
+            stage_valid      <= 1'b0;
+            stage_rv         <= '0;
+            stage_rr         <= '0;
+            stage_rise_found <= 1'b0;
+            stage_rise_half  <= '0;
+            stage_fall_found <= 1'b0;
+            stage_fall_half  <= '0;
+            stage_level      <= '0;
+            rr               <= '0;
+        end else begin
+            stage_valid      <= running;
+            stage_rv         <= {upper, s_capture};
+            stage_rr         <= rr;
+            stage_rise_found <= rise_found;
+            stage_rise_half  <= rise_half;
+            stage_fall_found <= fall_found;
+            stage_fall_half  <= fall_half;
+            stage_level      <= level;
+            rr               <= rr + fcw;
+        end
+    end
+
+    notoru_tdc_period #(.TAPS(TAPS)) tdc_period (
+        .level (stage_level),
+        .valid (period_valid),
+        .full  (period_full),
+        .period(period_sample)
+    );
+
+    // NORMALISED FRACTION
+    // epsilon = 1 - dt_r / T_V. Without a rise in the chain the last fall plus half a
+    // period stands in for it.
+    logic [10:0]       tv_safe;
+    logic [11:0]       delay_q4;          // dt_r in taps, UQ8.4
+    logic [18:0]       ratio_wide;
+    logic [8:0]        ratio;
+    logic signed [9:0] epsilon;           // UI, SQ2.7
+
+    assign tv_safe = (tv == '0) ? 11'd1 : tv;
+
+    always_comb begin
+        if (stage_rise_found)      delay_q4 = {2'd0, stage_rise_half, 3'd0};
+        else if (stage_fall_found) delay_q4 = {2'd0, stage_fall_half, 3'd0} + {2'd0, tv_safe[10:1]};
+        else                       delay_q4 = {2'd0, tv_safe[10:1]};
+        ratio_wide = {delay_q4, 7'd0} / {8'd0, tv_safe};
+        ratio      = (ratio_wide > 19'd255) ? 9'd255 : ratio_wide[8:0];
+        epsilon    = 10'sd128 - $signed({1'b0, ratio});
+    end
+
+    // PHASE ERROR
+    logic [14:0]        phase_offset;
+    logic signed [14:0] raw_phase;        // UI, SQ7.7, wraps at 128 UI
+    logic signed [14:0] raw_previous;
+    logic signed [14:0] raw_step;
+    logic signed [16:0] unwrapped_sum;
+
+    assign raw_phase = $signed(stage_rr - {stage_rv, 7'd0} + 15'($signed(epsilon)) + phase_offset);
+    assign raw_step  = raw_phase - raw_previous;
+
+    always_comb begin
+        unwrapped_sum = 17'(unwrapped) + 17'($signed(raw_step[6:0]));
+        if (unwrapped_sum > 17'sd32767)       unwrapped_next = 16'sh7fff;
+        else if (unwrapped_sum < -17'sd32768) unwrapped_next = 16'sh8000;
+        else                                  unwrapped_next = unwrapped_sum[15:0];
+    end
+
+    // MIDDLE STEP FILTER
+    // A one-cycle jump of about 1 UI is the retimer and TDC disagreeing on an edge
+    // next to FREF. The previous value is used for that cycle only.
+    logic        step_held;
+    logic        step_is_glitch;
+    logic [14:0] raw_step_magnitude;
+
+    assign raw_step_magnitude = raw_step[14] ? 15'(-raw_step) : 15'(raw_step);
+    assign step_is_glitch     = !step_held && raw_step_magnitude >= 15'd64 && raw_step_magnitude <= 15'd192;
+    assign middle_phase       = step_is_glitch ? raw_previous : raw_phase;
+
+    // HISTORY AND ALIGNMENT
+    always_ff @(posedge ckr or negedge rst_n) begin
+        if (!rst_n) begin
+            phase_offset <= '0;
+            raw_previous <= '0;
+            step_held    <= 1'b0;
+            unwrapped    <= '0;
+        end else if (advance) begin
+            if (align) begin
+                phase_offset <= phase_offset + align_target - raw_phase;
+                raw_previous <= $signed(align_target);
+                step_held    <= 1'b0;
+            end else begin
+                raw_previous <= raw_phase;
+                step_held    <= step_is_glitch;
+            end
+            if (unwrap) unwrapped <= align ? 16'($signed(align_target)) : unwrapped_next;
+        end
+    end
+
+endmodule

@@ -1,0 +1,384 @@
+// Start-up sequencer: design gains, Large, Middle with calibration, bank test, Small and re-acquisition.
+module notoru_sequencer (
+    input  logic               ckr,
+    input  logic               rst_n,
+    input  logic [14:0]        fcw,                // UQ8.7
+    input  logic               preset_start,
+    input  logic               monitor_enable,
+    input  logic               bank_test,
+    input  logic [10:0]        preset_tv,          // taps, UQ7.4
+    input  logic [11:0]        preset_phase,       // UI, SQ4.7
+    input  logic [15:0]        coarse_gain,        // design F_ref / K_C at FCW 20, UQ12.4
+    input  logic [15:0]        medium_gain,        // design F_ref / K_M at FCW 20, UQ12.4
+    input  logic               stage_valid,
+    input  logic signed [14:0] middle_phase,
+    input  logic signed [15:0] unwrapped_next,
+    input  logic               period_valid,
+    input  logic [6:0]         period_sample,
+    input  logic [10:0]        window_total,
+    input  logic               large_end,
+    input  logic               large_rail,
+    input  logic [15:0]        average_total,
+    input  logic [14:0]        tv_sum,
+    input  logic [8:0]         tv_samples,
+    input  logic               locked,
+    input  logic               loss,
+    input  logic               retry,
+    input  logic               cal_fail,
+    input  logic               out_of_range,
+    input  logic               bank_busy,
+
+    output logic               running,
+    output logic [1:0]         gear,
+    output logic [14:0]        fcw_active,
+    output logic [10:0]        tv,
+    output logic [15:0]        gain_coarse,        // design gains at this FCW
+    output logic [15:0]        gain_medium,
+    output logic signed [15:0] small_phase,
+    output logic signed [11:0] phase_error,        // UI, SQ4.7, saturated
+
+    // PHASE DETECTOR
+    output logic               advance,
+    output logic               align,
+    output logic [14:0]        align_target,
+    output logic               unwrap,
+
+    // FILTER
+    output logic               large_start,
+    output logic               window_clear,
+    output logic               window_add,
+    output logic               large_decide,
+    output logic               middle_track,
+    output logic               handover,
+    output logic               small_track,
+    output logic               reacquire,
+
+    // CALIBRATION
+    output logic               cal_preset,
+    output logic               cal_restart,
+    output logic               cal_rail,
+    output logic               cal_clear,
+    output logic               cal_accumulate,
+    output logic               cal_sample_tv,
+    output logic               cal_first_done,
+    output logic               cal_finish,
+
+    // MONITOR
+    output logic               monitor_start,
+    output logic               bank_start
+);
+
+    localparam logic [1:0] GEAR_INIT   = 2'd0;
+    localparam logic [1:0] GEAR_LARGE  = 2'd1;
+    localparam logic [1:0] GEAR_MIDDLE = 2'd2;
+    localparam logic [1:0] GEAR_SMALL  = 2'd3;
+
+    localparam int          LARGE_GAP      = 4;
+    localparam int          LARGE_WINDOW   = 32;
+    localparam int          MIDDLE_SETTLE  = 128;
+    localparam int          MIDDLE_AVERAGE = 256;
+    localparam logic [14:0] CAL_STEP       = 15'd8;      // 8/128
+
+    typedef enum logic [3:0] {
+        STEP_SCALE_START, STEP_SCALE_WAIT, STEP_SCALE_SQUARE, STEP_SCALE_GAINS,
+        STEP_GAP, STEP_COUNT, STEP_DECIDE, STEP_HANDOVER,
+        STEP_SETTLE, STEP_AVERAGE, STEP_TRACK, STEP_BANK, STEP_RESUME
+    } step_t;
+
+    step_t       step;
+    logic [8:0]  step_count;
+    logic        second_pass;
+    logic [16:0] ratio_fcw;             // 20 / FCW, UQ1.16
+    logic [17:0] ratio_square;          // UQ2.16
+    logic        tv_divide;             // divider result goes to T_V
+    logic [11:0] period_sum;
+    logic [5:0]  period_samples;
+    logic        align_pending;
+    logic        align_skip;
+    logic        bank_finished;         // the bank test runs once a start
+    logic        locked_previous;
+    logic        cal_fail_previous;
+    logic        average_end;
+
+    // SHARED DIVIDER
+    // 20 / FCW at start, then T_V at the end of each Large window and of the first Middle average
+    logic        divider_start;
+    logic [31:0] divider_numerator;
+    logic [31:0] divider_denominator;
+    logic        divider_busy;
+    logic        divider_done;
+    logic [31:0] divider_quotient;
+
+    notoru_divider #(.WIDTH(32)) divider (
+        .clk        (ckr),
+        .rst_n      (rst_n),
+        .start      (divider_start),
+        .numerator  (divider_numerator),
+        .denominator(divider_denominator),
+        .busy       (divider_busy),
+        .done       (divider_done),
+        .quotient   (divider_quotient)
+    );
+
+    // COMMANDS
+    // The Small phase is the start phase on the alignment cycle, then the unwrapped one.
+    assign advance      = running && stage_valid && gear != GEAR_INIT;
+    assign small_phase  = align_pending ? 16'($signed(align_target)) : unwrapped_next;
+    assign average_end  = step_count == 9'(MIDDLE_AVERAGE - 1);
+    assign reacquire    = loss || retry || cal_finish && out_of_range;
+
+    assign large_start  = gear == GEAR_INIT && step == STEP_SCALE_GAINS || reacquire;
+    assign window_clear = advance && gear == GEAR_LARGE && step == STEP_GAP;
+    assign window_add   = advance && gear == GEAR_LARGE && step == STEP_COUNT;
+    assign large_decide = advance && gear == GEAR_LARGE && step == STEP_DECIDE;
+    assign middle_track = advance && gear == GEAR_MIDDLE && (step == STEP_SETTLE || step == STEP_AVERAGE);
+    assign handover     = advance && gear == GEAR_MIDDLE && (step == STEP_HANDOVER || step == STEP_RESUME);
+    assign cal_finish   = advance && gear == GEAR_MIDDLE && step == STEP_HANDOVER;
+    assign small_track  = advance && gear == GEAR_SMALL && !align_skip;
+    assign unwrap       = small_track;
+
+    always_comb begin
+        align = 1'b0;
+        if (advance && gear == GEAR_LARGE && step == STEP_HANDOVER)
+            align = !divider_busy && !divider_start && !tv_divide;
+        else if (small_track)
+            align = align_pending;
+    end
+
+    assign cal_preset     = !running && preset_start;
+    assign cal_restart    = reacquire;
+    assign cal_rail       = large_decide && large_rail;
+    assign cal_clear      = advance && gear == GEAR_MIDDLE && step == STEP_SETTLE;
+    assign cal_accumulate = advance && gear == GEAR_MIDDLE && step == STEP_AVERAGE;
+    assign cal_sample_tv  = cal_accumulate && !second_pass;
+    assign cal_first_done = cal_accumulate && !second_pass && average_end;
+
+    function automatic logic signed [11:0] saturate_phase(input logic signed [15:0] value);
+        if (value > 16'sd2047)       return 12'sd2047;
+        else if (value < -16'sd2048) return -12'sd2048;
+        else                         return value[11:0];
+    endfunction
+
+    // SEQUENCE
+    always_ff @(posedge ckr or negedge rst_n) begin
+        if (!rst_n) begin
+            running             <= 1'b0;
+            gear                <= GEAR_INIT;
+            step                <= STEP_SCALE_START;
+            step_count          <= '0;
+            second_pass         <= 1'b0;
+            fcw_active          <= '0;
+            align_pending       <= 1'b0;
+            align_skip          <= 1'b0;
+            align_target        <= '0;
+            tv                  <= 11'd320;
+            gain_coarse         <= '0;
+            gain_medium         <= '0;
+            ratio_fcw           <= '0;
+            ratio_square        <= '0;
+            divider_start       <= 1'b0;
+            divider_numerator   <= '0;
+            divider_denominator <= '0;
+            tv_divide           <= 1'b0;
+            period_sum          <= '0;
+            period_samples      <= '0;
+            phase_error         <= '0;
+            monitor_start       <= 1'b0;
+            bank_start          <= 1'b0;
+            bank_finished       <= 1'b0;
+            locked_previous     <= 1'b0;
+            cal_fail_previous   <= 1'b0;
+        end else begin
+            running           <= 1'b1;
+            divider_start     <= 1'b0;
+            monitor_start     <= 1'b0;
+            bank_start        <= 1'b0;
+            locked_previous   <= locked;
+            cal_fail_previous <= cal_fail;
+            if (monitor_enable && (locked && !locked_previous || cal_fail && !cal_fail_previous))
+                monitor_start <= 1'b1;
+
+            // T_V from the divider
+            if (divider_done && tv_divide) begin
+                tv        <= (divider_quotient > 32'd2047) ? 11'd2047 : divider_quotient[10:0];
+                tv_divide <= 1'b0;
+            end
+
+            // START
+            if (!running) begin
+                fcw_active <= fcw;
+                if (preset_start) begin
+                    gear          <= GEAR_SMALL;
+                    step          <= STEP_TRACK;
+                    tv            <= preset_tv;
+                    align_pending <= 1'b1;
+                    align_skip    <= 1'b1;
+                    align_target  <= 15'($signed(preset_phase));
+                end else begin
+                    gear <= GEAR_INIT;
+                    step <= STEP_SCALE_START;
+                end
+            end
+
+            // DESIGN GAINS AT THIS FCW
+            else if (gear == GEAR_INIT) begin
+                case (step)
+                    STEP_SCALE_START: begin
+                        divider_start       <= 1'b1;
+                        divider_numerator   <= 32'd2560 << 16;
+                        divider_denominator <= {17'd0, fcw};
+                        step                <= STEP_SCALE_WAIT;
+                    end
+                    STEP_SCALE_WAIT: begin
+                        if (divider_done) begin
+                            ratio_fcw <= divider_quotient[16:0];
+                            step      <= STEP_SCALE_SQUARE;
+                        end
+                    end
+                    STEP_SCALE_SQUARE: begin
+                        ratio_square <= 18'((34'(ratio_fcw) * 34'(ratio_fcw)) >> 16);
+                        step         <= STEP_SCALE_GAINS;
+                    end
+                    default: begin
+                        gain_coarse <= 16'((34'(coarse_gain) * 34'(ratio_square)) >> 16);
+                        gain_medium <= 16'((34'(medium_gain) * 34'(ratio_square)) >> 16);
+                        gear        <= GEAR_LARGE;
+                        step        <= STEP_GAP;
+                        step_count  <= '0;
+                    end
+                endcase
+            end
+
+            // RE-ACQUISITION
+            // Lock lost, the fine word railed before lock, or calibration ended with a
+            // word on its rail: back to Large from the current band, then a new
+            // calibration, because a drift that rails the medium word needs a coarse step.
+            else if (reacquire) begin
+                fcw_active    <= fcw;
+                gear          <= GEAR_LARGE;
+                step          <= STEP_GAP;
+                step_count    <= '0;
+                align_pending <= 1'b0;
+                align_skip    <= 1'b0;
+            end
+
+            // PER REFERENCE CYCLE
+            else if (stage_valid) begin
+                case (gear)
+
+                    // LARGE: one coarse step per counted window
+                    GEAR_LARGE: begin
+                        case (step)
+                            STEP_GAP: begin
+                                step_count     <= step_count + 9'd1;
+                                period_sum     <= '0;
+                                period_samples <= '0;
+                                if (step_count == 9'(LARGE_GAP - 1)) begin
+                                    step       <= STEP_COUNT;
+                                    step_count <= '0;
+                                end
+                            end
+                            STEP_COUNT: begin
+                                step_count <= step_count + 9'd1;
+                                if (period_valid) begin
+                                    period_sum     <= period_sum + {5'd0, period_sample};
+                                    period_samples <= period_samples + 6'd1;
+                                end
+                                if (step_count == 9'(LARGE_WINDOW - 2)) step <= STEP_DECIDE;
+                            end
+                            STEP_DECIDE: begin
+                                step_count <= '0;
+                                if (!divider_busy && period_samples >= 6'd8) begin
+                                    divider_start       <= 1'b1;
+                                    divider_numerator   <= (32'(period_sum) * 32'(window_total)) << 6;
+                                    divider_denominator <= 32'(period_samples) * 32'(fcw_active);
+                                    tv_divide           <= 1'b1;
+                                end
+                                if (large_end) step <= STEP_HANDOVER;
+                                else           step <= STEP_GAP;
+                            end
+                            default: begin
+                                // wait for the last T_V, then start Middle at phase zero
+                                if (align) begin
+                                    gear        <= GEAR_MIDDLE;
+                                    step        <= STEP_SETTLE;
+                                    step_count  <= '0;
+                                    second_pass <= 1'b0;
+                                end
+                            end
+                        endcase
+                    end
+
+                    // MIDDLE: settle and average, at FCW and then at FCW +- 8/128
+                    GEAR_MIDDLE: begin
+                        case (step)
+                            STEP_SETTLE: begin
+                                step_count <= step_count + 9'd1;
+                                if (step_count == 9'(MIDDLE_SETTLE - 1)) begin
+                                    step       <= STEP_AVERAGE;
+                                    step_count <= '0;
+                                end
+                            end
+                            STEP_AVERAGE: begin
+                                step_count <= step_count + 9'd1;
+                                if (average_end) begin
+                                    step_count <= '0;
+                                    if (!second_pass) begin
+                                        second_pass <= 1'b1;
+                                        step        <= STEP_SETTLE;
+                                        fcw_active  <= (average_total >= 16'(64 * MIDDLE_AVERAGE))
+                                                       ? fcw + CAL_STEP : fcw - CAL_STEP;
+                                        // T_V stays at the Large estimate without enough whole periods
+                                        if (tv_samples >= 9'd32 && !divider_busy) begin
+                                            divider_start       <= 1'b1;
+                                            divider_numerator   <= 32'(tv_sum) << 4;
+                                            divider_denominator <= 32'(tv_samples);
+                                            tv_divide           <= 1'b1;
+                                        end
+                                    end else begin
+                                        step <= STEP_HANDOVER;
+                                    end
+                                end
+                            end
+
+                            // The bank test runs with the calibrated gain, and the words are
+                            // handed over again after it.
+                            STEP_BANK: begin
+                                if (!bank_start && !bank_busy) step <= STEP_RESUME;
+                            end
+                            default: begin
+                                fcw_active <= fcw;
+                                if (step == STEP_HANDOVER && bank_test && !bank_finished) begin
+                                    step          <= STEP_BANK;
+                                    bank_start    <= 1'b1;
+                                    bank_finished <= 1'b1;
+                                end else begin
+                                    gear          <= GEAR_SMALL;
+                                    step          <= STEP_TRACK;
+                                    align_pending <= 1'b1;
+                                    align_skip    <= 1'b1;
+                                    align_target  <= '0;
+                                end
+                            end
+                        endcase
+                    end
+
+                    // SMALL: proportional and integral on the unwrapped phase
+                    // The first sample after new words straddles the word change, so the
+                    // phase is aligned on the sample after it.
+                    GEAR_SMALL: begin
+                        if (align_skip)    align_skip <= 1'b0;
+                        else if (align)    align_pending <= 1'b0;
+                    end
+
+                    default: ;
+                endcase
+
+                // DEBUG PHASE OUTPUT
+                if (gear == GEAR_SMALL) phase_error <= saturate_phase(small_phase);
+                else                    phase_error <= saturate_phase(16'(middle_phase));
+            end
+        end
+    end
+
+endmodule

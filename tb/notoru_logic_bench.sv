@@ -1,0 +1,662 @@
+`timescale 1ps/1fs
+module notoru_logic_bench;
+    import notoru_measure_pkg::*;
+
+    localparam real REF_PERIOD_PS    = 4000.0;
+    localparam real F_REF_MHZ        = 250.0;
+    localparam int  TAPS             = 48;
+    localparam int  MAX_CYCLES       = 8192;
+    localparam int  FREQUENCY_WINDOW = 128;      // reference cycles
+    localparam int  PHASE_WINDOW     = 64;
+    localparam real SETTLE_LIMIT     = 50.0e-6;
+    localparam real SETTLE_BUDGET_US = 12.0;
+    localparam real GAIN_LIMIT       = 0.065;
+    localparam real PHASE_LIMIT      = 0.125;    // UI
+    localparam real TV_LIMIT         = 0.03;
+    localparam real START_PHASE      = 0.3;      // UI
+    localparam int  BANK_CYCLES      = 600000;   // longest bank test allowed, reference cycles
+
+    // REGISTER MAP
+    localparam logic [4:0] ADDRESS_CONTROL           = 5'h00;
+    localparam logic [4:0] ADDRESS_FCW               = 5'h01;
+    localparam logic [4:0] ADDRESS_PRESET_COARSE     = 5'h02;
+    localparam logic [4:0] ADDRESS_PRESET_MEDIUM     = 5'h03;
+    localparam logic [4:0] ADDRESS_PRESET_FINE       = 5'h04;
+    localparam logic [4:0] ADDRESS_PRESET_INTEGRATOR = 5'h05;
+    localparam logic [4:0] ADDRESS_PRESET_TV         = 5'h06;
+    localparam logic [4:0] ADDRESS_PRESET_FINE_GAIN  = 5'h07;
+    localparam logic [4:0] ADDRESS_PRESET_PHASE      = 5'h08;
+    localparam logic [4:0] ADDRESS_STATUS            = 5'h10;
+    localparam logic [4:0] ADDRESS_FINE_GAIN         = 5'h11;
+    localparam logic [4:0] ADDRESS_TV                = 5'h12;
+    localparam logic [4:0] ADDRESS_WORDS             = 5'h13;
+    localparam logic [4:0] ADDRESS_MONITOR_COUNT     = 5'h14;
+    localparam logic [4:0] ADDRESS_BANK_FAILURES     = 5'h15;
+
+    // CONTROL AND STATUS BITS
+    localparam logic [15:0] RUN          = 16'h0001;
+    localparam logic [15:0] PRESET       = 16'h0002;
+    localparam logic [15:0] MONITOR      = 16'h0004;
+    localparam logic [15:0] BANK_TEST    = 16'h0010;
+    localparam int LOCKED       = 0;
+    localparam int LOSS         = 1;
+    localparam int CAL_DONE     = 2;
+    localparam int CAL_FAIL     = 3;
+    localparam int MONITOR_DONE = 4;
+    localparam int MONITOR_FAIL = 5;
+    localparam int FCW_REFUSED  = 9;
+    localparam int DCO_STOPPED  = 10;
+    localparam int LOCK_TIMEOUT = 11;
+    localparam int BANK_DONE    = 12;
+    localparam int BANK_FAIL    = 13;
+
+    string corner = "tt";
+    string table_path;
+    bit    trace  = 1'b0;
+    bit    short_set = 1'b0;
+
+    logic               rst_n      = 1'b1;
+    logic               fref       = 1'b0;
+    logic               write      = 1'b0;
+    logic [4:0]         address    = '0;
+    logic [15:0]        write_data = '0;
+    wire  [15:0]        read_data;
+    wire                ckv;
+    wire                ckr;
+    wire                q2;
+    wire                mon;
+    wire                clkout;
+    wire  [2:0]         s;
+    wire  [TAPS-1:0]    t;
+    wire                dco_en;
+    wire  [5:0]         coarse_code;
+    wire  [6:0]         medium_code;
+    wire  [6:0]         fine_code;
+    wire                locked;
+    wire signed [11:0]  phase_error;
+    wire                probe_ckv;
+
+    notoru_dco_model dco (
+        .en         (dco_en),
+        .coarse_code(coarse_code),
+        .medium_code(medium_code),
+        .fine_code  (fine_code),
+        .ckv        (ckv)
+    );
+
+    notoru_tdc_model #(.TAPS(TAPS)) tdc (.ckv(ckv), .fref(fref), .t(t));
+    notoru_retimer_model retimer (.fref(fref), .ckv(ckv), .ckr(ckr));
+    notoru_counter_model counter (.ckv(ckv), .ckr(ckr), .s(s), .q2(q2));
+    notoru_outdiv_model outdiv (.ckv(ckv), .clkout(clkout), .mon(mon));
+
+    // A second DCO, never enabled, gives the table's frequency at any word.
+    notoru_dco_model probe (
+        .en         (1'b0),
+        .coarse_code(6'd0),
+        .medium_code(7'd0),
+        .fine_code  (7'd0),
+        .ckv        (probe_ckv)
+    );
+
+    notoru_ctrl #(.TAPS(TAPS)) dut (
+        .rst_n      (rst_n),
+        .fref       (fref),
+        .write      (write),
+        .address    (address),
+        .write_data (write_data),
+        .read_data  (read_data),
+        .ckr        (ckr),
+        .q2         (q2),
+        .mon        (mon),
+        .s          (s),
+        .t          (t),
+        .dco_en     (dco_en),
+        .coarse_code(coarse_code),
+        .medium_code(medium_code),
+        .fine_code  (fine_code),
+        .locked     (locked),
+        .phase_error(phase_error)
+    );
+
+    always #(REF_PERIOD_PS / 2.0) fref = ~fref;
+
+    function automatic real frequency_mhz(input int c, input int m, input int f);
+        return 1.0e6 / probe.period_at(6'(c), 7'(m), 7'(f));
+    endfunction
+
+    // DCO PHASE AT EVERY FREF RISE
+    // Each FREF time is held until the next CKV rise, then placed between the two rises.
+    real    phase [];
+    real    fref_time [];
+    real    frequency_errors [];
+    real    deviation [];
+    int     cycle        = 0;
+    bit     recording    = 1'b0;
+    bit     pending      = 1'b0;
+    real    pending_fref = 0.0;
+    real    last_rise    = 0.0;
+    longint rise_count   = 0;
+
+    always @(posedge ckv) begin
+        if (pending && recording && cycle < MAX_CYCLES && rise_count > 0) begin
+            phase[cycle]     = phase_at(rise_count, last_rise, $realtime, pending_fref);
+            fref_time[cycle] = pending_fref;
+            cycle            = cycle + 1;
+        end
+        pending    = 1'b0;
+        rise_count = rise_count + 1;
+        last_rise  = $realtime;
+    end
+
+    always @(posedge fref) begin
+        if (recording) begin
+            pending_fref = $realtime;
+            pending      = 1'b1;
+        end
+    end
+
+    // LARGE GEAR END
+    real large_end_time = -1.0;
+
+    always @(posedge ckr) if (recording && large_end_time < 0.0 && dut.loop.gear == 2'd2) large_end_time = $realtime;
+
+    // BUS
+    task automatic write_register(input logic [4:0] where, input logic [15:0] value);
+        @(negedge fref);
+        address    = where;
+        write_data = value;
+        write      = 1'b1;
+        @(negedge fref);
+        write = 1'b0;
+    endtask
+
+    task automatic read_register(input logic [4:0] where, output logic [15:0] value);
+        @(negedge fref);
+        address = where;
+        write   = 1'b0;
+        #1;
+        value = read_data;
+    endtask
+
+    // RESULTS
+    int  failures = 0;
+    int  cases    = 0;
+    int  last_coarse;
+    int  last_medium;
+    int  last_fine;
+    int  last_gain;
+    int  last_tv;
+    int  last_fcw;
+
+    task automatic report(input bit pass, input string line);
+        cases = cases + 1;
+        if (!pass) failures = failures + 1;
+        $display("%s %s corner=%s %s", pass ? "PASS" : "FAIL", line, corner, "");
+    endtask
+
+    task automatic clear_hooks();
+        dco.stopped          = 1'b0;
+        dco.drift            = 1.0;
+        dco.dead_coarse      = '0;
+        dco.dead_medium      = '0;
+        dco.overspeed_cycles = 0;
+        dco.unknown_words    = 0;
+        tdc.bubble_errors    = 0;
+    endtask
+
+    // Reset, then the control word and the control bits
+    task automatic start_loop(input int fcw_code, input int ripple_start, input logic [15:0] control);
+        rst_n     = 1'b0;
+        recording = 1'b0;
+        counter.load(ripple_start);
+        repeat (4) @(posedge fref);
+        @(negedge fref);
+        rst_n            = 1'b1;
+        cycle            = 0;
+        large_end_time   = -1.0;
+        recording        = 1'b1;
+        write_register(ADDRESS_FCW, 16'(fcw_code));
+        write_register(ADDRESS_CONTROL, control);
+    endtask
+
+    // Frequency at a fractional medium position, fine at mid-code, from the table
+    function automatic real medium_mhz(input int c, input real position);
+        int lower;
+        lower = $floor(position);
+        if (lower < 0) lower = 0;
+        if (lower > 126) lower = 126;
+        return frequency_mhz(c, lower, 64) +
+               (position - real'(lower)) * (frequency_mhz(c, lower + 1, 64) - frequency_mhz(c, lower, 64));
+    endfunction
+
+    // Medium step over the calibration's own span, from the table
+    function automatic real span_step_mhz(input int c, input real first, input real second);
+        if (first == second) return 0.0;
+        return (medium_mhz(c, first) - medium_mhz(c, second)) / (second - first);
+    endfunction
+
+    // COLD START: reset release, calibration and lock
+    task automatic run_start(input string name, input int fcw_code, input int ripple_start,
+                             output bit pass);
+        real         fcw;
+        real         release_time;
+        real         settle_us;
+        real         large_us;
+        real         final_phase;
+        real         km_measured;
+        real         km_true;
+        real         first_average;
+        real         second_average;
+        real         km_error;
+        real         tv_true;
+        real         tv_error;
+        real         count_error;
+        int          settle;
+        logic [15:0] status;
+        logic [15:0] gain;
+        logic [15:0] tv_code;
+        logic [15:0] words;
+        logic [15:0] monitor_count;
+
+        fcw = real'(fcw_code) / 128.0;
+        clear_hooks();
+        start_loop(fcw_code, ripple_start, RUN | MONITOR);
+        release_time = $realtime;
+        repeat (5000) @(posedge fref);
+
+        read_register(ADDRESS_STATUS, status);
+        read_register(ADDRESS_FINE_GAIN, gain);
+        read_register(ADDRESS_TV, tv_code);
+        read_register(ADDRESS_WORDS, words);
+        read_register(ADDRESS_MONITOR_COUNT, monitor_count);
+        recording = 1'b0;
+
+        // settle time from the windowed frequency
+        for (int k = 0; k < cycle; k++) begin
+            if (k < FREQUENCY_WINDOW) frequency_errors[k] = 1.0;
+            else frequency_errors[k] = frequency_error(phase[k], phase[k - FREQUENCY_WINDOW], FREQUENCY_WINDOW, fcw);
+        end
+        settle    = settle_index(frequency_errors, cycle, SETTLE_LIMIT);
+        settle_us = (settle < 0) ? -1.0 : (fref_time[settle] - release_time) * 1.0e-6;
+
+        // final phase error, the reference phase being k * FCW
+        for (int k = 0; k < cycle; k++) deviation[k] = phase[k] - fcw * real'(k);
+        final_phase = peak_deviation(deviation, cycle - PHASE_WINDOW, PHASE_WINDOW);
+
+        last_coarse = int'(words[12:7]);
+        last_medium = int'(words[6:0]);
+        last_fine   = int'(fine_code);
+        last_gain   = int'(gain);
+        last_tv     = int'(tv_code);
+        last_fcw    = fcw_code;
+        km_measured = (gain == 0) ? 0.0 : 8.0 * F_REF_MHZ / (real'(gain) / 16.0);
+        first_average  = real'(dut.loop.calibration.first_total) / 256.0;
+        second_average = real'(dut.loop.calibration.medium_total) / 256.0;
+        km_true     = span_step_mhz(last_coarse, first_average, second_average);
+        km_error    = km_measured / km_true - 1.0;
+        tv_true     = 1.0e6 / (fcw * F_REF_MHZ) / tdc.tap_ps;
+        tv_error    = (real'(tv_code) / 16.0) / tv_true - 1.0;
+        count_error = real'(monitor_count) - 256.0 * fcw / 16.0;
+        large_us    = (large_end_time < 0.0) ? -1.0 : (large_end_time - release_time) * 1.0e-6;
+
+        pass = dco.overspeed_cycles == 0 && dco.unknown_words == 0 && tdc.bubble_errors == 0 &&
+               status[LOCKED] && status[CAL_DONE] && !status[CAL_FAIL] && status[MONITOR_DONE] &&
+               !status[MONITOR_FAIL] && !status[DCO_STOPPED] && !status[LOCK_TIMEOUT] &&
+               count_error <= 1.0 && count_error >= -1.0 &&
+               settle >= 0 && settle_us <= SETTLE_BUDGET_US &&
+               km_error <= GAIN_LIMIT && km_error >= -GAIN_LIMIT &&
+               final_phase >= 0.0 && final_phase <= PHASE_LIMIT &&
+               tv_error <= TV_LIMIT && tv_error >= -TV_LIMIT;
+
+        report(pass, $sformatf("%s fcw=%0.4f ripple=%0d large_us=%0.2f band=%0d settle_us=%0.2f averages=%0.2f/%0.2f km_mhz=%0.3f km_table_mhz=%0.3f km_error=%0.2f%% phase_ui=%0.3f tv_error=%0.2f%% count=%0d count_error=%0.2f locked=%0d cal_fail=%0d monitor_fail=%0d words=%0d/%0d/%0d overspeed=%0d",
+                                name, fcw, ripple_start, large_us, last_coarse, settle_us, first_average,
+                                second_average, km_measured, km_true,
+                                100.0 * km_error, final_phase, 100.0 * tv_error, monitor_count, count_error,
+                                status[LOCKED], status[CAL_FAIL], status[MONITOR_FAIL], last_coarse, last_medium,
+                                last_fine, dco.overspeed_cycles));
+    endtask
+
+    // CALIBRATION ACROSS THE MEDIUM CARRY
+    // The band whose mid-code lies nearest 5 GHz, and a control word that puts the
+    // first average at the given medium position on it.
+    task automatic run_carry(input real position);
+        int  band;
+        real best;
+        real target_mhz;
+        real first_average;
+        int  fcw_code;
+        bit  pass;
+
+        band = 0;
+        best = 1.0e9;
+        for (int c = 0; c < 64; c++) begin
+            if ((frequency_mhz(c, 64, 64) - 5000.0) ** 2 < best) begin
+                best = (frequency_mhz(c, 64, 64) - 5000.0) ** 2;
+                band = c;
+            end
+        end
+        target_mhz = medium_mhz(band, position);
+        fcw_code   = $rtoi(target_mhz / F_REF_MHZ * 128.0 + 0.5);
+
+        run_start($sformatf("carry position=%0.1f target_band=%0d", position, band), fcw_code, 5, pass);
+        first_average = real'(dut.loop.calibration.first_total) / 256.0;
+        pass = first_average >= 62.0 && first_average <= 65.0;
+        report(pass, $sformatf("carry_average position=%0.1f first_average=%0.2f", position, first_average));
+    endtask
+
+    // PRESET START: words within three CKR cycles, then the start phase pulled to zero
+    task automatic run_preset(input int ripple_start);
+        real fcw;
+        real start_error;
+        real final_error;
+        real step;
+        real final_phase;
+        int  edges;
+        int  lock_cycle;
+        bit  taken;
+        bit  pass;
+
+        fcw = real'(last_fcw) / 128.0;
+        clear_hooks();
+        rst_n     = 1'b0;
+        recording = 1'b0;
+        counter.load(ripple_start);
+        repeat (4) @(posedge fref);
+        @(negedge fref);
+        rst_n = 1'b1;
+        write_register(ADDRESS_FCW, 16'(last_fcw));
+        write_register(ADDRESS_PRESET_COARSE, 16'(last_coarse));
+        write_register(ADDRESS_PRESET_MEDIUM, 16'(last_medium));
+        write_register(ADDRESS_PRESET_FINE, 16'(last_fine));
+        write_register(ADDRESS_PRESET_INTEGRATOR, 16'(last_fine * 256));
+        write_register(ADDRESS_PRESET_TV, 16'(last_tv));
+        write_register(ADDRESS_PRESET_FINE_GAIN, 16'(last_gain));
+        write_register(ADDRESS_PRESET_PHASE, 16'($rtoi(START_PHASE * 128.0)));
+        repeat (4) @(posedge fref);
+
+        cycle     = 0;
+        recording = 1'b1;
+        @(negedge fref);
+        address    = ADDRESS_CONTROL;
+        write_data = RUN | PRESET;
+        write      = 1'b1;
+        @(posedge fref);
+        #1;
+        write = 1'b0;
+
+        edges = 0;
+        taken = 1'b0;
+        while (edges < 8 && !taken) begin
+            @(posedge ckr);
+            #1;
+            edges = edges + 1;
+            taken = (coarse_code == 6'(last_coarse)) && (medium_code == 7'(last_medium)) && (fine_code == 7'(last_fine));
+        end
+
+        lock_cycle = -1;
+        for (int k = 0; k < 600; k++) begin
+            @(posedge fref);
+            if (locked && lock_cycle < 0) lock_cycle = k;
+        end
+        recording = 1'b0;
+
+        for (int k = 0; k < cycle; k++) deviation[k] = phase[k] - fcw * real'(k);
+        start_error = deviation[5];
+        final_error = 0.0;
+        for (int k = cycle - PHASE_WINDOW; k < cycle; k++) final_error += deviation[k];
+        final_error = final_error / real'(PHASE_WINDOW);
+        step        = final_error - start_error;
+        final_phase = peak_deviation(deviation, cycle - PHASE_WINDOW, PHASE_WINDOW);
+
+        pass = taken && edges <= 3 && lock_cycle >= 0 && locked && dco.overspeed_cycles == 0 &&
+               step > START_PHASE - 0.1 && step < START_PHASE + 0.1 && final_phase <= PHASE_LIMIT;
+        report(pass, $sformatf("preset fcw=%0.4f ripple=%0d preset_edges=%0d lock_cycles=%0d phase_step_ui=%0.3f phase_ui=%0.3f locked=%0d",
+                               fcw, ripple_start, edges, lock_cycle, step, final_phase, locked));
+    endtask
+
+    // A LOOP THAT CANNOT LOCK
+    // The period is scaled so the fastest band lies below FCW 24, or the medium bank
+    // is dead, so calibration has no medium step to measure.
+    task automatic run_unlockable(input string name, input int fcw_code, input real drift,
+                                  input logic [6:0] dead_medium);
+        logic [15:0] status;
+        bit          pass;
+
+        clear_hooks();
+        dco.drift       = drift;
+        dco.dead_medium = dead_medium;
+        start_loop(fcw_code, 4, RUN | MONITOR);
+        recording = 1'b0;
+        repeat (5000) @(posedge fref);
+        read_register(ADDRESS_STATUS, status);
+
+        if (drift != 1.0)
+            pass = status[CAL_DONE] && status[CAL_FAIL] && status[MONITOR_DONE] && status[MONITOR_FAIL] &&
+                   !status[LOCKED] && status[LOCK_TIMEOUT];
+        else
+            pass = status[CAL_DONE] && status[CAL_FAIL] && !status[LOCKED] && status[LOCK_TIMEOUT];
+        report(pass, $sformatf("%s fcw=%0.4f fastest_mhz=%0.1f cal_done=%0d cal_fail=%0d monitor_done=%0d monitor_fail=%0d locked=%0d lock_timeout=%0d words=%0d/%0d/%0d",
+                               name, real'(fcw_code) / 128.0, 1.0e6 / dco.period_at(6'd0, 7'd0, 7'd0),
+                               status[CAL_DONE], status[CAL_FAIL], status[MONITOR_DONE], status[MONITOR_FAIL],
+                               status[LOCKED], status[LOCK_TIMEOUT], coarse_code, medium_code, fine_code));
+        clear_hooks();
+    endtask
+
+    // BANK TEST
+    task automatic run_bank(input string name, input logic [5:0] dead_coarse, input logic [6:0] dead_medium);
+        logic [15:0] status;
+        logic [15:0] bank_failures;
+        logic [12:0] expected;
+        int          waited;
+        int          lock_wait;
+        real         start_time;
+        bit          pass;
+
+        clear_hooks();
+        dco.dead_coarse = dead_coarse;
+        dco.dead_medium = dead_medium;
+        expected        = {dead_medium, dead_coarse};
+        start_loop(20 * 128 + 64, 6, RUN | MONITOR | BANK_TEST);
+        recording  = 1'b0;
+        start_time = $realtime;
+
+        waited = 0;
+        status = '0;
+        while (waited < BANK_CYCLES && !status[BANK_DONE]) begin
+            repeat (1000) @(posedge fref);
+            waited = waited + 1000;
+            read_register(ADDRESS_STATUS, status);
+        end
+        lock_wait = 0;
+        while (lock_wait < 5000 && !locked) begin
+            @(posedge fref);
+            lock_wait = lock_wait + 1;
+        end
+        repeat (10) @(posedge fref);
+        read_register(ADDRESS_STATUS, status);
+        read_register(ADDRESS_BANK_FAILURES, bank_failures);
+
+        pass = status[BANK_DONE] && (status[BANK_FAIL] == (expected != 0)) && bank_failures[12:0] == expected &&
+               dco.overspeed_cycles == 0 && dco.unknown_words == 0;
+        if (expected == 0) pass = pass && status[LOCKED] && !status[LOCK_TIMEOUT];
+        report(pass, $sformatf("%s test_us=%0.1f bank_done=%0d bank_fail=%0d failures=%04h expected=%04h locked=%0d overspeed=%0d",
+                               name, ($realtime - start_time) * 1.0e-6, status[BANK_DONE], status[BANK_FAIL],
+                               bank_failures, expected, status[LOCKED], dco.overspeed_cycles));
+        clear_hooks();
+    endtask
+
+    // FCW OUT OF RANGE: refused while locked, and the loop keeps its word
+    task automatic run_range(input int fcw_code, input int refused_code);
+        logic [15:0] status;
+        logic [15:0] fcw_read;
+        int          coarse_before;
+        int          medium_before;
+        bit          pass;
+
+        coarse_before = coarse_code;
+        medium_before = medium_code;
+        write_register(ADDRESS_FCW, 16'(refused_code));
+        repeat (300) @(posedge fref);
+        read_register(ADDRESS_STATUS, status);
+        read_register(ADDRESS_FCW, fcw_read);
+        pass = status[FCW_REFUSED] && fcw_read == 16'(fcw_code) && locked && status[LOCKED] &&
+               coarse_code == 6'(coarse_before) && medium_code == 7'(medium_before);
+        report(pass, $sformatf("fcw_range written=%0.4f refused=%0d fcw_kept=%0.4f locked=%0d",
+                               real'(refused_code) / 128.0, status[FCW_REFUSED], real'(fcw_read) / 128.0,
+                               status[LOCKED]));
+    endtask
+
+    // A DCO THAT STOPS WHILE LOCKED, THEN RUNS AGAIN
+    task automatic run_stop();
+        logic [15:0] status_stopped;
+        logic [15:0] status;
+        bit          locked_before;
+        bit          locked_stopped;
+        int          relock;
+        bit          pass;
+
+        locked_before = locked;
+        dco.stopped   = 1'b1;
+        repeat (40) @(posedge fref);
+        read_register(ADDRESS_STATUS, status_stopped);
+        locked_stopped = locked;
+        repeat (100) @(posedge fref);
+        dco.stopped = 1'b0;
+        relock = 0;
+        while (relock < 4000 && !locked) begin
+            @(posedge fref);
+            relock = relock + 1;
+        end
+        repeat (10) @(posedge fref);
+        read_register(ADDRESS_STATUS, status);
+        pass = locked_before && status_stopped[DCO_STOPPED] && !locked_stopped && !status_stopped[LOCKED] &&
+               locked && status[LOCKED] && status[DCO_STOPPED] && !status[LOCK_TIMEOUT];
+        report(pass, $sformatf("dco_stop locked_before=%0d flag=%0d locked_while_stopped=%0d relock_us=%0.2f locked=%0d",
+                               locked_before, status_stopped[DCO_STOPPED], locked_stopped,
+                               real'(relock) * REF_PERIOD_PS * 1.0e-6, locked));
+    endtask
+
+    // DRIFT BEYOND THE MEDIUM RANGE: loss of lock, then Large from the current band
+    // The drift leaves the band 2 % short of the target with its medium and fine words at 0.
+    task automatic run_drift();
+        real drift;
+        int  band_before;
+        int  band_after;
+        real reach_mhz;
+        real target_mhz;
+        real loss_time;
+        real relock_time;
+        int  waited;
+        bit  lost;
+        bit  pass;
+
+        band_before = coarse_code;
+        target_mhz  = real'(last_fcw) / 128.0 * F_REF_MHZ;
+        drift       = 1.02 * frequency_mhz(band_before, 0, 0) / target_mhz;
+        reach_mhz   = frequency_mhz(band_before, 0, 0) / drift;
+        loss_time   = -1.0;
+        relock_time = -1.0;
+        lost        = 1'b0;
+        for (int k = 1; k <= 100; k++) begin
+            @(posedge fref);
+            dco.drift = 1.0 + (drift - 1.0) * real'(k) / 100.0;
+            if (!lost && dut.loop.loss_of_lock) begin
+                lost      = 1'b1;
+                loss_time = $realtime;
+            end
+        end
+        waited = 0;
+        while (waited < 8000 && (relock_time < 0.0)) begin
+            @(posedge fref);
+            waited = waited + 1;
+            if (!lost && dut.loop.loss_of_lock) begin
+                lost      = 1'b1;
+                loss_time = $realtime;
+            end
+            if (lost && locked && relock_time < 0.0) relock_time = $realtime;
+        end
+        band_after = coarse_code;
+        pass = lost && relock_time > 0.0 && (relock_time - loss_time) * 1.0e-6 <= SETTLE_BUDGET_US &&
+               band_after != band_before && reach_mhz < target_mhz && dco.overspeed_cycles == 0;
+        report(pass, $sformatf("drift drift=%0.3f band_reach_mhz=%0.1f target_mhz=%0.1f loss=%0d relock_us=%0.2f band=%0d/%0d words=%0d/%0d/%0d",
+                               drift, reach_mhz, target_mhz, lost,
+                               (relock_time < 0.0) ? -1.0 : (relock_time - loss_time) * 1.0e-6,
+                               band_before, band_after, coarse_code, medium_code, fine_code));
+        clear_hooks();
+    endtask
+
+    // TRACE
+    int trace_count = 0;
+
+    always @(posedge fref) begin
+        trace_count = trace_count + 1;
+        if (trace && trace_count % 32 == 0)
+            $display("trace %0t gear=%0d step=%0d words=%0d/%0d/%0d phase=%0d tv=%0d gain=%0d ckv_mhz=%0.2f en=%0d",
+                     $time, dut.loop.gear, dut.loop.sequencer.step, coarse_code, medium_code, fine_code,
+                     phase_error, dut.loop.tv, dut.loop.fine_gain, 1.0e6 / dco.period_ps, dco_en);
+    end
+
+    // CASES
+    // Every flop starts at zero in Verilator without an edge, so the loop reset is
+    // raised through run first and then dropped to give the asynchronous reset its edge.
+    int fcw_codes [7] = '{16 * 128, 16 * 128 + 12, 20 * 128 + 64, 23 * 128 + 77, 23 * 128 + 93,
+                          23 * 128 + 109, 24 * 128};
+
+    initial begin
+        bit pass;
+
+        phase            = new[MAX_CYCLES];
+        fref_time        = new[MAX_CYCLES];
+        frequency_errors = new[MAX_CYCLES];
+        deviation        = new[MAX_CYCLES];
+        trace            = $test$plusargs("trace");
+        short_set        = $test$plusargs("short");
+        void'($value$plusargs("corner=%s", corner));
+        if (!$value$plusargs("table=%s", table_path)) $fatal(1, "no +table=PATH given");
+        dco.load_table(table_path);
+        probe.load_table(table_path);
+        tdc.load_table(table_path);
+        retimer.load_table(table_path);
+        counter.load_table(table_path);
+        outdiv.load_table(table_path);
+        $display("corner %s, table %s, %s set", corner, table_path, short_set ? "short" : "full");
+
+        write_register(ADDRESS_CONTROL, RUN);
+        rst_n = 1'b0;
+        repeat (3) @(posedge fref);
+
+        if (short_set) begin
+            run_start("start", 23 * 128 + 93, 3, pass);
+            run_range(23 * 128 + 93, 24 * 128 + 1);
+            run_stop();
+            run_preset(7);
+            run_unlockable("unreachable", 24 * 128, 4.0, 7'd0);
+        end else begin
+            for (int k = 0; k < 7; k++) run_start("start", fcw_codes[k], k, pass);
+            if (corner == "tt")
+                for (int ripple = 0; ripple < 8; ripple++) run_start("ripple", 20 * 128 + 64, ripple, pass);
+            run_carry(62.5);
+            run_carry(63.5);
+            run_carry(64.5);
+            run_start("start", 23 * 128 + 93, 2, pass);
+            run_range(23 * 128 + 93, 15 * 128 + 127);
+            run_range(23 * 128 + 93, 24 * 128 + 1);
+            run_stop();
+            run_start("start", 23 * 128 + 93, 1, pass);
+            run_drift();
+            run_preset(0);
+            run_unlockable("unreachable", 24 * 128, 4.0, 7'd0);
+            run_unlockable("calibration_impossible", 20 * 128 + 64, 1.0, 7'h7f);
+            run_bank("bank_healthy", 6'd0, 7'd0);
+            if (corner == "tt") begin
+                run_bank("bank_dead_coarse", 6'b001000, 7'd0);
+                run_bank("bank_dead_medium", 6'd0, 7'b0000100);
+            end
+        end
+
+        $display("bench.cases = %0d", cases);
+        $display("bench.failures = %0d", failures);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,86 @@
+#!/usr/bin/env bash
+set -euo pipefail
+
+here="$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)"
+root="$(cd "$here/.." && pwd)"
+build="${SIGNOFF_DIR:-$root/build/tb/logic}"
+tables="${NOTORU_TABLES:-$root/tb/tables}"
+corners=(tt ss ff)
+export TMPDIR="${TMPDIR:-/tmp}"
+
+models=(notoru_dco_model notoru_tdc_model notoru_retimer_model notoru_counter_model notoru_outdiv_model)
+sources=("$here/notoru_measure_pkg.sv")
+for name in "${models[@]}"; do sources+=("$root/model/$name.sv"); done
+sources+=("$root"/rtl/*.sv "$here/notoru_logic_bench.sv")
+
+for corner in "${corners[@]}"; do
+    if [ ! -r "$tables/$corner.txt" ]; then
+        echo "no table $tables/$corner.txt" >&2
+        exit 1
+    fi
+done
+
+mkdir -p "$build/verilator" "$build/icarus"
+failures=0
+cases=0
+
+# One log's counts, or a failed run
+take_counts() {
+    local log="$1"
+    local run_cases run_failures
+    run_cases=$(sed -n 's/^bench\.cases = \([0-9][0-9]*\)$/\1/p' "$log")
+    run_failures=$(sed -n 's/^bench\.failures = \([0-9][0-9]*\)$/\1/p' "$log")
+    if [ -z "$run_cases" ] || [ -z "$run_failures" ] || [ "$run_cases" -eq 0 ]; then
+        echo "$log has no case counts" >&2
+        exit 1
+    fi
+    cases=$((cases + run_cases))
+    failures=$((failures + run_failures))
+}
+
+# VERILATOR
+start=$(date +%s.%N)
+verilator --binary --timing -j 2 --timescale 1ps/1fs -Wno-fatal -Wno-lint -Wno-style \
+    --top-module notoru_logic_bench --Mdir "$build/verilator" -o notoru_logic_bench \
+    "${sources[@]}" > "$build/verilator/build.log" 2>&1 || { tail -30 "$build/verilator/build.log"; exit 1; }
+for corner in "${corners[@]}"; do
+    log="$build/verilator/$corner.log"
+    "$build/verilator/notoru_logic_bench" +corner="$corner" +table="$tables/$corner.txt" > "$log" 2>&1 \
+        || { tail -20 "$log"; echo "Verilator run at $corner failed" >&2; exit 1; }
+    grep -E "^(PASS|FAIL) " "$log" | sed "s/^/verilator /"
+    take_counts "$log"
+done
+verilator_seconds=$(awk -v a="$start" -v b="$(date +%s.%N)" 'BEGIN { printf "%.1f", b - a }')
+
+# ICARUS
+# Icarus is about a hundred times slower than Verilator, so it runs the short set
+# (a cold start, an FCW refused while locked, a stopped DCO restarted, a preset
+# start and an unreachable target) and no bank test.
+start=$(date +%s.%N)
+iverilog -g2012 -o "$build/icarus/notoru_logic_bench.vvp" -s notoru_logic_bench "${sources[@]}" \
+    > "$build/icarus/build.log" 2>&1 || { cat "$build/icarus/build.log"; exit 1; }
+for corner in "${corners[@]}"; do
+    log="$build/icarus/$corner.log"
+    vvp -n "$build/icarus/notoru_logic_bench.vvp" +short +corner="$corner" +table="$tables/$corner.txt" \
+        > "$log" 2>&1 || { tail -20 "$log"; echo "Icarus run at $corner failed" >&2; exit 1; }
+    grep -E "^(PASS|FAIL) " "$log" | sed "s/^/icarus /"
+    take_counts "$log"
+done
+icarus_seconds=$(awk -v a="$start" -v b="$(date +%s.%N)" 'BEGIN { printf "%.1f", b - a }')
+
+# RESET TEST
+reset_log="$build/reset.log"
+SIGNOFF_DIR="$build/reset" bash "$here/run_reset_test.sh" > "$reset_log" 2>&1 || true
+unknown=$(sed -n 's/^unknown_outputs = \([0-9][0-9]*\)$/\1/p' "$reset_log")
+if [ -z "$unknown" ]; then
+    tail -20 "$reset_log"
+    echo "the reset test printed no count" >&2
+    exit 1
+fi
+
+echo "Verilator ran every case at ${corners[*]}; Icarus ran the short set at ${corners[*]}"
+echo "logic.failures = $failures"
+echo "logic.cases = $cases"
+echo "logic.unknown_outputs = $unknown"
+echo "logic.verilator_seconds = $verilator_seconds"
+echo "logic.icarus_seconds = $icarus_seconds"

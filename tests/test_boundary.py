@@ -1,0 +1,192 @@
+import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import tdcmeas  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases" / "boundary"
+PS = 1e-12
+VDD = 0.7
+HALF = VDD / 2
+
+
+def fails(call, *args):
+    try:
+        call(*args)
+    except tdcmeas.MeasureError:
+        return True
+    return False
+
+
+def read_sweep(path):
+    values = {}
+    for line in path.read_text().split("\n"):
+        words = line.split("#", 1)[0].split()
+        if words:
+            values[words[0]] = [float(w) for w in words[1:]]
+    return values
+
+
+# DECODER
+for line in (CASES / "codes.txt").read_text().split("\n"):
+    words = line.split("#", 1)[0].split()
+    if not words:
+        continue
+    name, expected, code = words
+    assert len(code) == 48, name
+    bits = [int(c) if c in "01" else 2 for c in code]
+    if expected == "fail":
+        assert fails(tdcmeas.last_rise, bits), name
+    else:
+        assert tdcmeas.last_rise(bits) == int(expected), (name, tdcmeas.last_rise(bits))
+assert fails(tdcmeas.last_rise, [])
+assert fails(tdcmeas.last_rise, [1, 0])
+
+# RISE LOOKUP
+# rises every 200 ps; a rise 1000 ps ago at tap 7 with a 20 ps head and 8 ps step
+rises = [k * 200 * PS for k in range(10)]
+assert tdcmeas.decoded_rise(rises, 200 * PS, 20 * PS, 8 * PS, 1080 * PS, 7) == 5
+assert tdcmeas.decoded_rise(rises, 200 * PS, 20 * PS, 8 * PS, 1120 * PS, 7) == 5
+assert tdcmeas.decoded_rise(rises, 200 * PS, 20 * PS, 8 * PS, 1230 * PS, 0) == 6
+assert fails(tdcmeas.decoded_rise, rises, 200 * PS, 20 * PS, 8 * PS, 1180 * PS, 7)
+assert fails(tdcmeas.decoded_rise, rises, 200 * PS, -20 * PS, 8 * PS, 1080 * PS, 7)
+assert fails(tdcmeas.nearest_rise, [], 200 * PS, 0.0)
+
+# RETIMER CATCH
+# ckr rises 25 ps after the fall that follows rise 4
+falls = [t + 100 * PS for t in rises]
+assert tdcmeas.retimer_catch(rises, falls, 925 * PS) == 4
+assert tdcmeas.retimer_catch(rises, falls, 1010 * PS) == 4
+assert fails(tdcmeas.retimer_catch, rises, falls, 50 * PS)
+
+# BRACKET
+# boundary 17 ps after a rise: a sample before it has not passed its own rise
+truth = 17 * PS
+samples = []
+for n, phase in zip([2, 3, 5, 6, 8], [5, 12, 16, 18, 25]):
+    fref = rises[n] + phase * PS
+    samples.append((fref, n if fref < rises[n] + truth else n + 1))
+low, high = tdcmeas.boundary_bracket(rises, samples)
+assert abs(low - 16 * PS) < 1e-18 and abs(high - 18 * PS) < 1e-18, (low, high)
+assert tdcmeas.boundary_bracket(rises, samples[::-1]) == (low, high)
+contradicting = samples + [(rises[4] + 14 * PS, 5)]
+assert fails(tdcmeas.boundary_bracket, rises, contradicting)
+assert fails(tdcmeas.boundary_bracket, rises, [])
+assert fails(tdcmeas.boundary_bracket, rises[::-1], samples)
+assert fails(tdcmeas.boundary_bracket, rises, [(rises[3], 0)])
+assert fails(tdcmeas.boundary_bracket, rises, [(rises[3], len(rises))])
+assert fails(tdcmeas.boundary_bracket, rises, [(float("nan"), 3)])
+
+# RUNS AND NEXT POINTS
+assert tdcmeas.intersect((1.0, 5.0), (3.0, 8.0)) == (3.0, 5.0)
+assert tdcmeas.intersect((3.0, 8.0), (1.0, 5.0)) == (3.0, 5.0)
+assert fails(tdcmeas.intersect, (1.0, 2.0), (3.0, 4.0))
+apart = tdcmeas.bracket_points([(20.0, 24.0), (10.0, 14.0)], 6)
+assert apart == [11.0, 12.0, 13.0, 21.0, 22.0, 23.0], apart
+assert tdcmeas.bracket_points([(10.0, 14.0), (20.0, 24.0)], 6) == apart
+shared = tdcmeas.bracket_points([(12.0, 16.0), (10.0, 14.0)], 5)
+assert [round(x, 9) for x in shared] == [11.0, 12.0, 13.0, 14.0, 15.0], shared
+assert fails(tdcmeas.bracket_points, [(10.0, 10.0)], 4)
+assert fails(tdcmeas.bracket_points, [(10.0, 12.0), (20.0, 22.0)], 1)
+
+# SUMMARY
+found = tdcmeas.boundary_summary((20 * PS, 22 * PS), (24 * PS, 25 * PS), 8 * PS)
+assert abs(found["tdc"] - 21 * PS) < 1e-18 and abs(found["retimer"] - 24.5 * PS) < 1e-18
+assert abs(found["difference_taps"] - 3.5 / 8) < 1e-12
+assert abs(found["resolution"] - 2 * PS) < 1e-18
+swapped = tdcmeas.boundary_summary((24 * PS, 25 * PS), (20 * PS, 22 * PS), 8 * PS)
+assert abs(swapped["difference_taps"] + 3.5 / 8) < 1e-12
+assert abs(swapped["resolution"] - 2 * PS) < 1e-18
+assert fails(tdcmeas.boundary_summary, (20 * PS, 22 * PS), (24 * PS, 25 * PS), 0.0)
+assert fails(tdcmeas.boundary_summary, (22 * PS, 20 * PS), (24 * PS, 25 * PS), 8 * PS)
+assert fails(tdcmeas.boundary_summary, (20 * PS, math.inf), (24 * PS, 25 * PS), 8 * PS)
+
+
+# WHOLE SWEEP ON IDEAL WAVEFORMS
+def ramp_wave(times, crossings, edge):
+    """0 to VDD and back, with linear edges centred on the given (time, +1 or -1) crossings."""
+    values, level, k = [], 0.0, 0
+    for t in times:
+        while k < len(crossings) and t >= crossings[k][0] + edge / 2:
+            level = VDD if crossings[k][1] > 0 else 0.0
+            k += 1
+        if k < len(crossings) and t > crossings[k][0] - edge / 2:
+            frac = (t - crossings[k][0] + edge / 2) / edge
+            values.append(VDD * frac if crossings[k][1] > 0 else VDD * (1 - frac))
+        else:
+            values.append(level)
+    return values
+
+
+def ideal_sweep(case, tdc_boundary, retimer_boundary):
+    period, edge = case["period"][0] * PS, case["edge"][0] * PS
+    step = case["step"][0] * PS
+    phases = [p * PS for p in case["phases"]]
+    first = 60 * PS
+    rises = [first + k * period for k in range(3 * len(phases) + 6)]
+    times = [k * 0.25 * PS for k in range(int((rises[-1] + period / 2) / (0.25 * PS)))]
+    ckv = ramp_wave(times, sorted([(t, 1) for t in rises] + [(t + period / 2, -1) for t in rises]),
+                    edge)
+
+    def ckv_level(t):
+        return 1 if (t - first) % period < period / 2 else 0
+
+    frefs = [rises[3 + 3 * k] + phase for k, phase in enumerate(phases)]
+    fref = ramp_wave(times, sorted([(t, 1) for t in frefs] + [(t + 1.5 * period, -1) for t in frefs]),
+                     edge)
+    ckr_edges = []
+    codes = []
+    for when in frefs:
+        caught = next(j for j, r in enumerate(rises) if when < r + retimer_boundary)
+        ckr_rise = rises[caught] + period / 2 + 25 * PS
+        ckr_edges += [(ckr_rise, 1), (ckr_rise + period, -1)]
+        levels = [ckv_level(when - tdc_boundary - i * step) for i in range(48)]
+        codes.append((when + 20 * PS, [level ^ (i % 2) for i, level in enumerate(levels)]))
+    ckr = ramp_wave(times, ckr_edges, edge)
+    outs = [[] for _ in range(48)]
+    k = 0
+    for t in times:
+        while k + 1 < len(codes) and t >= codes[k + 1][0]:
+            k += 1
+        for i in range(48):
+            outs[i].append(VDD * codes[k][1][i])
+    return times, ckv, fref, ckr, outs
+
+
+case = read_sweep(CASES / "sweep.txt")
+for key in ("period", "edge", "head", "step", "tdc_boundary", "retimer_boundary", "phases"):
+    assert key in case and case[key], key
+tdc_boundary = case["tdc_boundary"][0] * PS
+retimer_boundary = case["retimer_boundary"][0] * PS
+waves = ideal_sweep(case, tdc_boundary, retimer_boundary)
+args = (HALF, 150 * PS, case["period"][0] * PS, case["head"][0] * PS, case["step"][0] * PS)
+rises, tdc_samples, retimer_samples = tdcmeas.sweep_samples(*waves, *args)
+assert len(tdc_samples) == len(case["phases"])
+tdc_range = tdcmeas.boundary_bracket(rises, tdc_samples)
+retimer_range = tdcmeas.boundary_bracket(rises, retimer_samples)
+assert abs(tdc_range[0] - 22.0 * PS) < 0.01 * PS and abs(tdc_range[1] - 23.5 * PS) < 0.01 * PS, tdc_range
+assert abs(retimer_range[0] - 26.5 * PS) < 0.01 * PS and abs(retimer_range[1] - 28.0 * PS) < 0.01 * PS
+found = tdcmeas.boundary_summary(tdc_range, retimer_range, case["step"][0] * PS)
+assert abs(found["difference_taps"] - (27.25 - 22.75) / 8.55) < 0.01, found
+
+# retimer ahead of the TDC: the sign of the difference follows
+waves = ideal_sweep(case, retimer_boundary, tdc_boundary)
+rises, tdc_samples, retimer_samples = tdcmeas.sweep_samples(*waves, *args)
+found = tdcmeas.boundary_summary(tdcmeas.boundary_bracket(rises, tdc_samples),
+                                 tdcmeas.boundary_bracket(rises, retimer_samples),
+                                 case["step"][0] * PS)
+assert abs(found["difference_taps"] + (27.25 - 22.75) / 8.55) < 0.01, found
+
+# missing and garbled waveforms
+times, ckv, fref, ckr, outs = ideal_sweep(case, tdc_boundary, retimer_boundary)
+assert fails(tdcmeas.sweep_samples, times, ckv, fref, ckr[:-5], outs, *args)
+assert fails(tdcmeas.sweep_samples, times, ckv, [0.0] * len(times), ckr, outs, *args)
+assert fails(tdcmeas.sweep_samples, times, ckv, fref, [0.0] * len(times), outs, *args)
+assert fails(tdcmeas.sweep_samples, times, ckv, fref, [VDD] * len(times), outs, *args)
+flat = [[0.0] * len(times) if i % 2 else [VDD] * len(times) for i in range(48)]
+assert fails(tdcmeas.sweep_samples, times, ckv, fref, ckr, flat, *args)
+late = (HALF, 600 * PS) + args[2:]
+assert fails(tdcmeas.sweep_samples, times, ckv, fref, ckr, outs, *late)
+
+print("test_boundary: ok")
