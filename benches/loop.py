@@ -406,16 +406,15 @@ def main():
         label = f"{SHORT_CYCLES}-cycle transistor run"
         judged = SHORT_CYCLES
     result = transistor_figures(record, judged)
-
-    model_seconds = model_figures(ctx, setup, result, judged, label, whole)
-
-    # TRANSISTOR FIGURES
     report("start_phase_error_ui", result["start"], label)
     report("count_errors", result["count_errors"], label)
     report("sign_errors", result["sign_errors"], label)
     spicerun.figure("loop", "detector_gain", result["anchor"]["gain"])
     spicerun.figure("loop", "devices", record["devices"])
     spicerun.figure("loop", "transistor_run_seconds", record["seconds"])
+
+    # MODEL
+    model_seconds = model_figures(ctx, setup, result, judged, label, whole)
     spicerun.figure("loop", "model_seconds", model_seconds)
     spicerun.figure("loop", "sim_seconds", time.time() - started)
 

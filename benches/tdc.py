@@ -216,11 +216,12 @@ def boundaries(ctx, stats, fref_to_sample, timing):
         texts.append(text)
         rises, tdc_samples, retimer_samples = tdcmeas.sweep_samples(
             times, ckv, fref, ckr, outs, ctx.vdd / 2, READ_DELAY, CKV_PERIOD,
-            stats["head"], stats["step"])
+            stats["head"], stats["step"], timing[0] + (SWEEP_FIRST - 1) * CKV_PERIOD)
         if len(tdc_samples) != len(phases):
             raise tdcmeas.MeasureError(f"{len(tdc_samples)} fref rises, expected {len(phases)}")
         tdc_range = tdcmeas.intersect(tdc_range, tdcmeas.boundary_bracket(rises, tdc_samples))
-        retimer_range = tdcmeas.intersect(retimer_range, tdcmeas.boundary_bracket(rises, retimer_samples))
+        retimer_range = tdcmeas.intersect(retimer_range,
+                                          tdcmeas.boundary_bracket(rises, retimer_samples))
         if max(tdc_range[1] - tdc_range[0], retimer_range[1] - retimer_range[0]) <= BRACKET_LIMIT:
             break
         phases = tdcmeas.bracket_points([tdc_range, retimer_range], SWEEP_POINTS)

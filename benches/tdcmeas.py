@@ -268,11 +268,12 @@ def bracket_points(brackets, count):
     return points
 
 
-def sweep_samples(times, ckv, fref, ckr, outs, level, read_delay, period, head, step):
+def sweep_samples(times, ckv, fref, ckr, outs, level, read_delay, period, head, step, start):
     """The CKV rises, and (fref, first rise not passed) for the TDC and the retimer.
 
-    Each FREF rise is one sample. The TDC's code is read read_delay after it, and
-    the retimer's catch is taken from the one CKR rise that must follow it.
+    Each FREF rise after start is one sample; earlier edges are start-up settling.
+    The TDC's code is read read_delay after it, and the retimer's catch is taken
+    from the one CKR rise that must follow it.
     """
     for wave in [ckv, fref, ckr] + list(outs):
         if len(wave) != len(times):
@@ -280,7 +281,7 @@ def sweep_samples(times, ckv, fref, ckr, outs, level, read_delay, period, head, 
     edges = crossings(times, ckv, level)
     rises = [t for t, d in edges if d > 0]
     falls = [t for t, d in edges if d < 0]
-    fref_rises = [t for t, d in crossings(times, fref, level) if d > 0]
+    fref_rises = [t for t, d in crossings(times, fref, level) if d > 0 and t > start]
     ckr_edges = crossings(times, ckr, level)
     if not fref_rises:
         raise MeasureError("fref never rose")

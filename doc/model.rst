@@ -141,7 +141,11 @@ way as on transistors, and the fine word at the DCO at each of those rises.
 Results
 -------
 
-All figures are from the model, fitted to the schematic at each corner.
+All figures are from the model, fitted to the schematic at each corner by
+``python3 benches/model.py`` with CORNER set (9 runs each). The ss and ff runs
+used the logic before its split into separate filter, sequencer and
+calibration modules, and the tt run used the split logic. The bench time is on
+one core each, with two benches sharing the machine for ss and ff.
 
 .. list-table::
    :header-rows: 1
@@ -150,11 +154,31 @@ All figures are from the model, fitted to the schematic at each corner.
      - Settle (us)
      - Bandwidth (MHz)
      - Peaking (dB)
-     - Gain ratio
+     - Fine gain against calibration
      - Bench time (s)
    * - tt
-     - see the sign-off run
-     -
-     -
-     -
-     -
+     - 5.33
+     - 3.95 to 4.79
+     - 0.62
+     - 0.965 to 1.066
+     - 250
+   * - ss
+     - 5.19
+     - 3.80 to 4.65
+     - 0.61
+     - 0.956 to 1.076
+     - 266
+   * - ff
+     - 5.62
+     - 3.73 to 4.37
+     - 0.71
+     - 0.942 to 0.960
+     - 281
+
+The block fits take 190 to 220 s of the bench time, of which the bank run is
+the largest part. The largest deck is the TDC run with 642 devices.
+
+A planted fault (tests/faults/circuit_model_fine_cells.patch) gives every fine
+divider cell the capacitors of the next bit up. At tt the fine gain against
+calibration reads 1.91 to 2.01 and the bandwidth 10.6 to 11.5 MHz, so the row
+bandwidth_max fails.

@@ -160,7 +160,8 @@ for key in ("period", "edge", "head", "step", "tdc_boundary", "retimer_boundary"
 tdc_boundary = case["tdc_boundary"][0] * PS
 retimer_boundary = case["retimer_boundary"][0] * PS
 waves = ideal_sweep(case, tdc_boundary, retimer_boundary)
-args = (HALF, 150 * PS, case["period"][0] * PS, case["head"][0] * PS, case["step"][0] * PS)
+args = (HALF, 150 * PS, case["period"][0] * PS, case["head"][0] * PS, case["step"][0] * PS,
+        100 * PS)
 rises, tdc_samples, retimer_samples = tdcmeas.sweep_samples(*waves, *args)
 assert len(tdc_samples) == len(case["phases"])
 tdc_range = tdcmeas.boundary_bracket(rises, tdc_samples)
@@ -178,6 +179,12 @@ found = tdcmeas.boundary_summary(tdcmeas.boundary_bracket(rises, tdc_samples),
                                  case["step"][0] * PS)
 assert abs(found["difference_taps"] + (27.25 - 22.75) / 8.55) < 0.01, found
 
+# a start-up glitch on fref before start is not a sample
+times, ckv, fref, ckr, outs = ideal_sweep(case, tdc_boundary, retimer_boundary)
+glitch = [VDD if 5 * PS < t < 30 * PS else v for t, v in zip(times, fref)]
+assert tdcmeas.sweep_samples(times, ckv, glitch, ckr, outs, *args)[1] == tdc_samples
+assert fails(tdcmeas.sweep_samples, times, ckv, glitch, ckr, outs, *(args[:-1] + (0.0,)))
+
 # missing and garbled waveforms
 times, ckv, fref, ckr, outs = ideal_sweep(case, tdc_boundary, retimer_boundary)
 assert fails(tdcmeas.sweep_samples, times, ckv, fref, ckr[:-5], outs, *args)
@@ -187,6 +194,7 @@ assert fails(tdcmeas.sweep_samples, times, ckv, fref, [VDD] * len(times), outs, 
 flat = [[0.0] * len(times) if i % 2 else [VDD] * len(times) for i in range(48)]
 assert fails(tdcmeas.sweep_samples, times, ckv, fref, ckr, flat, *args)
 late = (HALF, 600 * PS) + args[2:]
+assert fails(tdcmeas.sweep_samples, times, ckv, fref, ckr, outs, *(args[:-1] + (times[-1],)))
 assert fails(tdcmeas.sweep_samples, times, ckv, fref, ckr, outs, *late)
 
 print("test_boundary: ok")
