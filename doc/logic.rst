@@ -128,3 +128,76 @@ FCW range
 
 notoru_regs refuses a write to FCW outside 16.0 to 24.0, sets fcw_refused and
 keeps the word in use. The next accepted write clears the flag.
+
+Logic bench
+-----------
+
+tb/notoru_logic_bench.sv closes notoru_ctrl around the real-number models,
+loaded with each corner's table from tb/tables, and checks every case itself.
+tb/run_logic.sh (``make logic-bench``) runs every case in Verilator at tt, ss
+and ff, and a short set in Icarus at each corner (a cold start, an FCW refused
+while locked, a stopped DCO restarted, a preset start and an unreachable
+target), because Icarus is about a hundred times slower. It then runs the Icarus
+reset test.
+
+- Cold starts at FCW 16, 16 + 12/128, 20.5, 23 + 77/128, 23 + 93/128,
+  23 + 109/128 and 24 must lock, settle within 50 ppm in 12 us, hold K_M
+  within 6.5 % of the table's slope over the calibration's own span, end within
+  1/8 UI, and give a monitor count within 1.
+- Starts from all eight ripple states (tt), and calibrations whose first
+  average lies at medium 62 to 65, with the control word chosen by the bench
+  from the table.
+- A target above the fastest band (period scaled by 4) and a dead medium bank
+  must raise cal_fail and lock_timeout, and the first also monitor_fail.
+- The bank test must flag nothing on a healthy DCO at each corner and name a
+  dead coarse bit 3 and a dead medium bit 2 (tt), with no cycle above 6.4 GHz.
+- FCW 15 + 127/128 and 24 + 1/128 written while locked must be refused with
+  the loop still locked on its word.
+- A DCO stopped while locked must raise dco_stopped and clear lock, and lock
+  again once it runs.
+- A drift that leaves the band 2 % short with the medium and fine words at 0
+  must be followed by a band change and lock within 12 us.
+- A preset start must take its words within three CKR edges and pull a 0.3 UI
+  start phase to lock.
+
+Results of ``make logic-bench`` on the tables at this revision: 94 cases, no
+failure, no unknown output in the reset test, 106 s in Verilator and 204 s in
+Icarus on one core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Large end, cold starts (us)
+     - 1.31 to 1.74
+     - 1.31 to 1.59
+     - 0.87 to 2.03
+   * - Settle, cold starts (us)
+     - 4.88 to 5.32
+     - 4.89 to 5.18
+     - 4.45 to 5.60
+   * - K_M error, cold starts (%)
+     - -0.62 to 1.45
+     - -0.76 to 2.97
+     - -0.35 to 0.14
+   * - Largest final phase error (UI)
+     - 0.021
+     - 0.046
+     - 0.026
+   * - Relock after the drift (us)
+     - 3.78
+     - 4.25
+     - 3.78
+   * - Relock after a DCO stop (us)
+     - 4.95
+     - 4.66
+     - 5.24
+   * - Bank test (ms)
+     - 0.8
+     - 1.6
+     - 0.4
+
+Large still ends later than the 1.0 us of the lock-time budget in most cold starts.

@@ -191,7 +191,7 @@ module notoru_logic_bench;
     task automatic report(input bit pass, input string line);
         cases = cases + 1;
         if (!pass) failures = failures + 1;
-        $display("%s %s corner=%s %s", pass ? "PASS" : "FAIL", line, corner, "");
+        $display("%s %s corner=%s", pass ? "PASS" : "FAIL", line, corner);
     endtask
 
     task automatic clear_hooks();

@@ -182,7 +182,8 @@ assert abs(found["difference_taps"] + (27.25 - 22.75) / 8.55) < 0.01, found
 # a start-up glitch on fref before start is not a sample
 times, ckv, fref, ckr, outs = ideal_sweep(case, tdc_boundary, retimer_boundary)
 glitch = [VDD if 5 * PS < t < 30 * PS else v for t, v in zip(times, fref)]
-assert tdcmeas.sweep_samples(times, ckv, glitch, ckr, outs, *args)[1] == tdc_samples
+clean = tdcmeas.sweep_samples(times, ckv, fref, ckr, outs, *args)
+assert tdcmeas.sweep_samples(times, ckv, glitch, ckr, outs, *args) == clean
 assert fails(tdcmeas.sweep_samples, times, ckv, glitch, ckr, outs, *(args[:-1] + (0.0,)))
 
 # missing and garbled waveforms
