@@ -106,6 +106,7 @@ Xrt vrt 0 fref ckv ckr retimer
 {inverter_load("c2", "ckr")}
 Cl5 ckr 0 {{0.5f*wire_scale}}
 {control(tend, ["v(fref)", "v(ckv)", "v(ckr)"], data)}"""
+    (ctx.dir / data).unlink(missing_ok=True)
     ctx.run(f"retimer_{tag}", deck, end_time=tend)
     time, fref, ckv, ckr = columns(ctx, data, 3)
     vdd = ctx.vdd
@@ -202,6 +203,7 @@ Cl5 ckr 0 {{0.5f*wire_scale}}
 {inverter_load("b2", "s2")}
 {inverter_load("u2", "q2")}
 {control(tend, signals, data, power, COUNTER_STEP)}"""
+    (ctx.dir / data).unlink(missing_ok=True)
     text = ctx.run(f"counter_{tag}", deck, end_time=tend)
     currents = spicerun.measures(text, ["i_rb", "i_rt", "i_cnt"])
     cols = columns(ctx, data, len(signals))
@@ -296,6 +298,7 @@ Xmd vmd 0 clkout en mon mondiv
 {ckv_driver(period)}
 {inverter_load("m1", "mon")}
 {control(tend, signals, data, power)}"""
+    (ctx.dir / data).unlink(missing_ok=True)
     text = ctx.run("dividers", deck, end_time=tend)
     currents = spicerun.measures(text, ["i_od", "i_md"])
     time, ckv, clkout, mon = columns(ctx, data, 3)

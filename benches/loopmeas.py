@@ -1,10 +1,11 @@
 import math
 import re
-from collections import Counter
 from pathlib import Path
 
 import edges
 import phase
+
+F_REF_NOMINAL = 250e6
 
 
 class LoopMeasureError(ValueError):
@@ -300,8 +301,7 @@ def loop_cycles(record, threshold, fcw, start_code):
     fine = word_history([trace[n] for n in names[20:]])
 
     # FREF edges that have CKV edges before them, and their CKR rises
-    all_fref = [t for t in fref if ckv[0] < t]
-    fref = all_fref
+    fref = [t for t in fref if ckv[0] < t]
     used = len(fref) - 3
     if used < 4:
         raise LoopMeasureError(f"only {len(fref)} FREF rises in the run")
@@ -324,6 +324,7 @@ def loop_cycles(record, threshold, fcw, start_code):
             word=time_average(fine, fref[k], fref[k + 1]),
             word_mid=value_at(fine, (fref[k] + fref[k + 1]) / 2),
             word_at_fref=value_at(fine, fref[k])))
+
     # The logic's phase error reads zero until it shows the start phase on two samples:
     # the first, taken across the preset's word change and skipped, and the alignment.
     start = [k for k, s in enumerate(samples) if s["logic_phase"] != 0]
@@ -341,7 +342,7 @@ def loop_cycles(record, threshold, fcw, start_code):
 
     # Every FREF rise from the alignment that CKV edges enclose has an edge phase.
     first = samples[0]["fref"]
-    enclosed = [t for t in all_fref if first <= t < ckv[-1]]
+    enclosed = [t for t in fref if first <= t < ckv[-1]]
     raw = phase.phase_errors(enclosed, ckv, fcw, 0.0)
     anchor = detector_zero(raw[:len(samples)], [s["logic_phase"] / 128 for s in samples])
     for s, value in zip(samples, raw):
@@ -349,9 +350,6 @@ def loop_cycles(record, threshold, fcw, start_code):
     anchor["phases"] = [value - anchor["zero"] for value in raw]
     anchor["ckv_rises"] = ckv
     return samples, anchor
-
-
-F_REF_NOMINAL = 250e6
 
 
 def read_rows(path, vectors):

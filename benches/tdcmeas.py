@@ -255,7 +255,7 @@ def bracket_points(brackets, count):
         raise MeasureError("no points or an empty bracket")
     spans = []
     for lo, hi in sorted(brackets):
-        if spans and lo <= spans[-1][1]:
+        if spans and lo < spans[-1][1]:
             spans[-1] = (spans[-1][0], max(spans[-1][1], hi))
         else:
             spans.append((lo, hi))

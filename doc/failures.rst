@@ -179,3 +179,76 @@ At ss the bench's own data drivers lag its FREF driver by about 37 ps, so the
 nominal sweep of +-30 ps around the data edge never crossed the flops' flip
 point and the bench stopped. The sweep now spans +-60 ps, with a longer cycle
 so that the points do not overlap.
+
+Logic: bank test run before the calibrated gain
+-----------------------------------------------
+
+The first bank test started before calibration had written the fine gain, so
+its nominal step came from a gain of zero and all 13 bits were flagged on a
+healthy DCO. Calibration now ends at the handover step, the bank test follows
+it, and a resume step hands the words back to Small.
+
+Logic: re-acquisition kept the calibration word
+-----------------------------------------------
+
+A retry after a calibration that ended on a rail skipped the handover step,
+which is where FCW is restored. At ss the loop then sat 16 MHz off target, at
+FCW - 8/128, while it read zero phase. Re-acquisition now restores FCW itself.
+
+Logic: drift still moving during re-acquisition
+-----------------------------------------------
+
+In the logic bench's drift case on an early table, Large measured the band
+part way through the ramp and stayed on it. Middle railed, calibration failed,
+and Small held a false lock at FCW - 1 with the fine word mid-range, so the
+loop never recovered. A calibration that ends on a rail, or a fine word that
+rails before lock, now sends the loop back to Large.
+
+Logic bench: status read before the synchroniser
+------------------------------------------------
+
+The bench read STATUS as soon as locked rose, before the two-flop synchroniser
+into FREF had passed it, and saw an unlocked loop. It now waits 10 reference
+cycles before reading.
+
+Logic bench: K_M compared with the wrong slope
+----------------------------------------------
+
+K_M was first compared with an 8-code average of the table around the final
+medium word, which read 7.3 % off at ss, FCW 20.5, because the medium bits are
+not exactly binary (bit 0 is about 9 % heavier). The bench now compares with
+the table's slope over the calibration's own span.
+
+Model: straight-line period law
+-------------------------------
+
+The coarse step per LSB rises from 4.5 to 5.9 ps across the bank at tt, so
+T = T0 + k C left large residuals and a quadratic law still left 1.0 ps rms.
+The model now uses T = t0 + X (1 - law t0 / T), which describes a bank
+capacitor behind its switch loading the ring less when the edges are fast.
+
+Model: bank bits fitted from code 0
+-----------------------------------
+
+Each medium bit was first measured from code 0, and the model's 63-to-64 carry
+came out at 1.3 to 1.7 LSB against 0.9 LSB on the DCO bench, because the law
+does not follow the local curvature. The medium and fine bits are now
+measured around mid-code, with bit 6 read from the 64-to-63 carry.
+
+Model bench: preset anchored on the idle word
+---------------------------------------------
+
+The bank words leave reset for the idle 64/64 before the preset arrives, and
+the model DCO takes new words only at a CKV rise, so a preset start anchored
+on the first word change measured from the wrong cycle. The bench now anchors
+on the first change to the preset words themselves and waits one CKV rise.
+
+Models: simulator differences
+-----------------------------
+
+The models run in Verilator and Icarus, which differ in a few places. Icarus
+aborts on a case statement with a string key, does not read "\r" in a string
+literal, and reported a known all-ones concatenation as unknown through
+$isunknown. Verilator's $sscanf returns -1 when a line has fewer numbers than
+the format. The models use if/else chains, numeric byte codes, a reduction
+XOR compared with 1'bx, and split each table line into words.

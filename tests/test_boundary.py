@@ -87,6 +87,8 @@ assert apart == [11.0, 12.0, 13.0, 21.0, 22.0, 23.0], apart
 assert tdcmeas.bracket_points([(10.0, 14.0), (20.0, 24.0)], 6) == apart
 shared = tdcmeas.bracket_points([(12.0, 16.0), (10.0, 14.0)], 5)
 assert [round(x, 9) for x in shared] == [11.0, 12.0, 13.0, 14.0, 15.0], shared
+touching = tdcmeas.bracket_points([(14.0, 18.0), (10.0, 14.0)], 6)
+assert touching == [11.0, 12.0, 13.0, 15.0, 16.0, 17.0], touching
 assert fails(tdcmeas.bracket_points, [(10.0, 10.0)], 4)
 assert fails(tdcmeas.bracket_points, [(10.0, 12.0), (20.0, 22.0)], 1)
 
@@ -126,15 +128,15 @@ def ideal_sweep(case, tdc_boundary, retimer_boundary):
     first = 60 * PS
     rises = [first + k * period for k in range(3 * len(phases) + 6)]
     times = [k * 0.25 * PS for k in range(int((rises[-1] + period / 2) / (0.25 * PS)))]
-    ckv = ramp_wave(times, sorted([(t, 1) for t in rises] + [(t + period / 2, -1) for t in rises]),
-                    edge)
+    ckv_edges = [(t, 1) for t in rises] + [(t + period / 2, -1) for t in rises]
+    ckv = ramp_wave(times, sorted(ckv_edges), edge)
 
     def ckv_level(t):
         return 1 if (t - first) % period < period / 2 else 0
 
     frefs = [rises[3 + 3 * k] + phase for k, phase in enumerate(phases)]
-    fref = ramp_wave(times, sorted([(t, 1) for t in frefs] + [(t + 1.5 * period, -1) for t in frefs]),
-                     edge)
+    fref_edges = [(t, 1) for t in frefs] + [(t + 1.5 * period, -1) for t in frefs]
+    fref = ramp_wave(times, sorted(fref_edges), edge)
     ckr_edges = []
     codes = []
     for when in frefs:
@@ -166,8 +168,10 @@ rises, tdc_samples, retimer_samples = tdcmeas.sweep_samples(*waves, *args)
 assert len(tdc_samples) == len(case["phases"])
 tdc_range = tdcmeas.boundary_bracket(rises, tdc_samples)
 retimer_range = tdcmeas.boundary_bracket(rises, retimer_samples)
-assert abs(tdc_range[0] - 22.0 * PS) < 0.01 * PS and abs(tdc_range[1] - 23.5 * PS) < 0.01 * PS, tdc_range
-assert abs(retimer_range[0] - 26.5 * PS) < 0.01 * PS and abs(retimer_range[1] - 28.0 * PS) < 0.01 * PS
+assert abs(tdc_range[0] - 22.0 * PS) < 0.01 * PS, tdc_range
+assert abs(tdc_range[1] - 23.5 * PS) < 0.01 * PS, tdc_range
+assert abs(retimer_range[0] - 26.5 * PS) < 0.01 * PS, retimer_range
+assert abs(retimer_range[1] - 28.0 * PS) < 0.01 * PS, retimer_range
 found = tdcmeas.boundary_summary(tdc_range, retimer_range, case["step"][0] * PS)
 assert abs(found["difference_taps"] - (27.25 - 22.75) / 8.55) < 0.01, found
 
