@@ -3,7 +3,7 @@
 
 * INPUT BUFFERS
 N1 ckvb ckv vss vss nmos_lvt l=20n nfin=1 $ with the replica input, the ckv load of one 2-fin inverter
-N2 ckvb ckv vdd vdd pmos_lvt l=20n nfin=1 $ with N6, the ckv load of one 2-fin inverter
+N2 ckvb ckv vdd vdd pmos_lvt l=20n nfin=1 $ with the replica input, the ckv load of one 2-fin inverter
 N3 ckvd ckvb vss vss nmos_lvt l=20n nfin=2 $ true clock of the flop
 N4 ckvd ckvb vdd vdd pmos_lvt l=20n nfin=2 $ true clock of the flop
 
@@ -33,8 +33,8 @@ N20 ck1b ck1 vdd vdd pmos_lvt l=40n nfin=4 $ chain-like, so the pass gate closes
 * LATCH ON THE DELAYED CKV
 * fref drives the pass gate directly, because an input inverter would add its
 * delay and a weak driver's setup to the boundary. The latch regenerates from
-* the delayed rise, so q1 has settled before the flop takes it at the ckv fall
-* even when fref lands on the sampling instant.
+* the delayed rise, which leaves q1 most of the high phase to settle before the
+* flop takes it at the ckv fall.
 N21 fref ck1b la vss nmos_lvt l=20n nfin=2 $ input pass, open while ck1 is low, wide for a short setup
 N22 fref ck1 la vdd pmos_lvt l=20n nfin=2 $ input pass, wide for a short setup
 N23 lb la vss vss nmos_lvt l=20n nfin=1 $ latch
