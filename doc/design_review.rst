@@ -28,10 +28,10 @@ First review
      - high
      - T_V is measured during Large, scaled by f_count / (FCW F_ref), refined
        during the Middle averages and loaded by the preset.
-     - Behavioural loop (``make loop-model``) locks at FCW 16, 20.5,
-       23 + 93/128 and 24 from a cold start. The transistor loop presets T_V
-       from the TDC bench at the corner. The model bench's settle and
-       bandwidth rows at every corner are not built yet.
+     - Model bench rows settle, bandwidth_min and bandwidth_max at tt, ss
+       and ff, over FCW 16 to 24 including 16 + 12/128 and 23 + 93/128. The
+       logic bench checks T_V after every cold start on each corner's table.
+       The transistor loop presets T_V from the TDC fit at the corner.
    * - R2
      - One cycle's count resolves 250 MHz, more than a coarse step, so Large
        hunts between bands (tt, FCW 23 + 109/128) or stops 214 MHz low
@@ -40,8 +40,11 @@ First review
      - Large counts over a 32-cycle window, one proportional step a window,
        and ends on the first sign change or zero step, keeping the nearer
        band.
-     - Behavioural loop at the four control words, typical DCO model only.
-       The logic-bench cases on each corner's DCO table are not built yet.
+     - Logic bench: cold starts at FCW 16, 16 + 12/128, 20.5, 23 + 77/128,
+       23 + 93/128, 23 + 109/128 and 24 on each corner's table, each printing
+       its Large end time and band. Large ends after 0.87 to 2.03 us, later
+       than the 1.0 us of the lock-time budget, which stays listed as
+       large-gear-time.
    * - R3
      - The Middle unwrap is valid only below F_ref / 2 of frequency error,
        and Large can hand over 137 MHz at ss, FCW 23 + 77/128, which is read
@@ -49,8 +52,8 @@ First review
      - high
      - Middle runs on the raw phase error with a filter for a one-cycle
        +-1 UI step. Only Small unwraps.
-     - Logic built as described. The model case at ss with the monitor count
-       is not built yet.
+     - Logic bench cold start at ss, FCW 23 + 77/128, with the monitor count
+       within one count, and the model bench's settle at that word.
    * - R4
      - Medium and fine ranges budgeted at 6 GHz are too small at ff, 4 GHz,
        where FCW + 8/128 needs a negative medium code, and FCW + 8/128 lies
@@ -60,15 +63,18 @@ First review
        calibration step signed toward mid-code with K_M from its magnitude,
        design gains scaled by (FCW / 20)^2.
      - DCO bench prints the medium range in coarse steps and the fine range
-       in medium LSBs. Behavioural loop at FCW 24 calibrates downward. The
-       ff model cases are not built yet.
+       in medium LSBs. Logic bench at FCW 16 + 12/128 and 24 on the ff table
+       with K_M within 6.5 %, and the model bench's bandwidth rows at ff. The
+       cases at FCW 16 + 10/128 and 16 + 36/128 to 16 + 38/128 are not run.
    * - R5
      - The bank test's nominal step ignored that a step goes as f^2, and
        stepping a bit off from mid-code overspeeds the open-loop DCO.
      - high
      - Nominal step scaled by (f_base / f_cal)^2, each bit switched on from
        a base where the other coarse bits are on.
-     - Not built yet. The monitor's bank test is open.
+     - Logic bench: a healthy DCO on each corner's table flags no bit with no
+       overspeed cycle, and a dead coarse bit and a dead medium bit are each
+       flagged and named (Verilator, tt table).
    * - R6
      - A sequencer on CKR has to enable the DCO that makes CKR, so the DCO
        never starts.
@@ -76,15 +82,18 @@ First review
      - DCO enable and bank words reset asynchronously to running with every
        bank on, and the CKR-domain reset is released by a two-flop
        synchroniser on CKR.
-     - Icarus reset test (``make logic-reset``) with CKR made only by the
-       DCO model. The logic_reset row is not wired into sign-off yet.
+     - Row logic_reset, the Icarus reset test with CKR made only by the DCO
+       model, in the logic bench of the sign-off run.
    * - R7
      - Small-gear gains chosen without the loop latency give 5.6 MHz and
        cross 6 MHz at a +5 % gain error.
      - high
      - Latency fixed at two CKR cycles, alpha_S = 5/64 and rho_S = 2^-11.
-     - Logic and behavioural loop carry the two-cycle latency. The model
-       bandwidth and peaking rows are not built yet.
+     - Model bench rows bandwidth_min, bandwidth_max and peaking at every
+       corner, with the latency in the RTL that the model closes. The cases
+       at gain errors of -25 % and +28 % are not run as such. The planted
+       fault circuit_model_fine_cells doubles the fine step and is caught by
+       bandwidth_max.
    * - R8
      - A fine capacitor behind a switch is swamped by the switch node's wire
        load and drain, so fine_ratio is off by a factor of 7.
@@ -105,8 +114,7 @@ First review
        about 7.1 us in all.
      - low
      - T_V measured during Large, Small budgeted from its slow pole.
-     - Behavioural loop prints the settle time at each control word. The
-       settle and lock_fast model rows are not built yet.
+     - Model bench rows settle and lock_fast (stretch) at every corner.
 
 Second review
 -------------
@@ -130,7 +138,9 @@ Second review
        after the CKV fall. The clocking bench sweeps FREF across the CKV rise
        in 0.1 ps steps and found the residual: up to 46 ps late at tt and
        73 ps at ss, against the 83 ps half period, within about 0.1 fs of the
-       boundary. Giving the master a whole CKV cycle, and offsetting the
+       boundary. The first flop is now a static latch clocked through the
+       replica delay of D3, and the worst delay reads 26, 60 and 20 ps at tt,
+       ss and ff. Giving the master a whole CKV cycle, and offsetting the
        phase target by half a UI at whole words, are not built.
      - ``make bench-clocking`` prints the worst CKR delay and swing over the
        sweep. The case stays open in ``signoff/pending``.
@@ -152,9 +162,10 @@ Second review
      - high
      - A DCO enable in the FREF domain and a watchdog there that clears lock
        and flags the monitor when CKR stops or lock is late.
-     - Not built. The rule is part of the sequencer's description, and the
-       case stands in ``signoff/pending``. The behavioural loop covers only
-       the unreachable target, which calibration flags.
+     - Logic bench: a DCO stopped while locked raises dco_stopped, clears
+       lock and is restarted to lock again, in Verilator and Icarus on each
+       corner's table. The unreachable target is flagged by calibration and
+       by the monitor. The planted fault logic_watchdog_counts is caught.
    * - C4
      - At ss, 6 GHz, a calibration step of 3.5 medium LSBs that crosses the
        63-to-64 carry with a 1 % weight error reads K_M 22 % high, and with the
@@ -167,9 +178,10 @@ Second review
      - The medium bank was rebuilt from divider cells alone, so a fixed wire
        or drain load moves every bit by the same fraction. The DCO bench
        prints the carry, 0.81 to 1.00 LSB at every corner with single and
-       doubled wire loads (it read 2.2 to 3.4 LSB before). The per-bit model
-       fit and the model's carry cases are not built and stand in
-       ``signoff/pending``.
+       doubled wire loads (it read 2.2 to 3.4 LSB before). The model bench
+       fits every medium bit's own weight at each corner and includes two
+       calibrations whose first average lies on the 63/64 carry in its
+       bandwidth rows.
    * - C5
      - The counter launches s at the CKR pin and the logic's clock tree
        delays CKR by about 100 ps, so the logic can capture the new s with
@@ -210,7 +222,8 @@ runs at tt.
        average lies within the step of 64, and put each medium bit's measured
        weight into the model with a logic-bench case at medium 62 to 65.
      - Carry brought to 0.81 to 1.00 LSB, as for C4 (``make bench-dco``).
-       The logic-bench case at medium 62 to 65 is not built.
+       Logic bench: three calibrations a corner whose first average lies at
+       medium 62 to 65 on the table's per-bit weights, each checked for K_M.
    * - D2
      - The first phase measurement took its origin at the mean of the last
        eight cycles, so a free-running DCO with a steady 2.3 to 8.9 MHz error
@@ -229,9 +242,12 @@ runs at tt.
        a rise. Near whole control words this lasts 6 to 12 cycles, and Middle's
        one-cycle filter passes all but the first.
      - medium
-     - Delay FREF into the retimer by the TDC's ckv-to-tap-0 time, or add the
-       offset in the decoder, and put it into the models at each corner.
-     - Not built. Open in ``signoff/pending``.
+     - CKV into the retimer is delayed by a replica of the TDC's CKV input
+       path, and the retimer's first flop is a static latch (delaying FREF
+       into the retimer moves the boundary the wrong way, as V1 found).
+     - The tdc bench prints both boundaries from the transistors: 0.00 to
+       0.10 tap apart at tt, ss and ff, and 0.30 to 0.41 tap with doubled
+       wire loads. The model tables carry the retimer's boundary.
    * - D4
      - The counter bench's four cycles never hit a three-bit ripple, so its
        setup margin at ss, 6 GHz reads 90 ps where the waveforms give 58 ps.
@@ -244,7 +260,10 @@ runs at tt.
        is 78 ps, so the retimer's worst 73 ps at ss leaves 5 ps.
      - low
      - Give the retimer's master a whole CKV cycle.
-     - Open with C1.
+     - The static first latch brought the worst CKV-fall-to-CKR delay over
+       the FREF sweep to 26, 60 and 20 ps at tt, ss and ff (clocking bench).
+       The ss margin at 6.4 GHz is not run, and the case stays open with
+       C1.
    * - D6
      - In Middle at a whole control word the phase is stationary, and at ff
        below 4.9 GHz a period spans more than 31 taps, so most T_V samples use
@@ -253,4 +272,126 @@ runs at tt.
      - low
      - Refine T_V only on three-edge samples, or average the high and low
        halves separately.
-     - Not built. Open in ``signoff/pending``.
+     - T_V is refined only from samples that hold a whole period, and the
+       Large estimate stands below 32 of them. The logic bench checks T_V
+       after every cold start on each corner's table.
+
+Review of the first loop
+------------------------
+
+The first transistor loop was read as a designer would at review: the
+netlists, the loop deck and its waveforms at tt, the logic, and runs outside
+the sign-off of the behavioural loop and of the dco and tdc benches at
+crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 22 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The TDC sampler does not regenerate and its output floats while FREF
+       is low. The tdc bench finds a one-bit bubble at tt with doubled wire
+       loads and at the crossing ff, 0.735 V, 125 C.
+     - high
+     - A sampler that regenerates and holds its output statically until the
+       next FREF rise, or a decoder shown on the transistors' own codes to
+       stay within one LSB.
+     - Not built. tdc_step_wire2x stays in ``signoff/pending``. The models
+       count bubbles, and the logic bench runs with none.
+   * - L2
+     - FCW 15 + 127/128 and 24 + 1/128 were taken and locked silently at
+       3.998 and 6.001 GHz on the behavioural loop.
+     - medium
+     - A write outside 16.0 to 24.0 is refused, fcw_refused is set, and the
+       loop keeps its word.
+     - Logic bench, both words on each corner's table in Verilator and
+       24 + 1/128 in Icarus.
+   * - L3
+     - After loss of lock the loop never re-acquired. A 2 % drift railed the
+       fine word and left the DCO 1.6 % off.
+     - high
+     - Re-acquire from Large at the current band and recalibrate (V5).
+     - Logic bench drift case on each corner's table, which rails the medium
+       and fine words and relocks in 3.8 to 4.3 us.
+   * - L4
+     - The sign-off run was about 100 core-minutes, bounded by the tt loop
+       bench, and dco, tdc_mismatch and monitor ran 1.5 to 3 times their
+       budgets.
+     - medium
+     - Each bench within its budget, the transistor loop deck under 30
+       minutes, and the total printed by CI.
+     - Every bench prints its own time, and .ci/run prints the total. The
+       model bench runs in 4.2 to 4.7 minutes a corner. The budgets of dco,
+       tdc_mismatch, monitor and the tt loop deck are still missed and stay
+       listed as bench-time and loop-deck-time.
+
+Review of the revised plan
+--------------------------
+
+One reviewer who had no part in the revision read the specification and the
+plan, working cases by hand and with small difference equations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 22 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Delaying FREF into the retimer moves its boundary away from the TDC's.
+       At tt, 5 GHz, the two disagree by 1 UI over 34 ps of FREF phase, and at
+       FCW 20 + 1/128 the medium word swings by 9 codes.
+     - medium
+     - CKV into the retimer is delayed by a replica of the TDC's CKV input
+       path, and the tdc bench prints both boundaries.
+     - tdc bench, 0.00 to 0.10 tap apart at every corner (0.30 to 0.41 with
+       doubled wire loads), and the count errors of the transistor loop runs.
+   * - V2
+     - A 20 % limit on the trajectory difference passes loop gains from 0.65
+       to 1.47 times the model's, which are 2.5 and 7.3 MHz loops.
+     - high
+     - Fit the loop gain to each response and compare the gains, with the
+       trajectory difference printed beside it.
+     - Row model_agreement at every corner (loop bench), from the per-cycle
+       phase change against the applied fine word after the two-cycle
+       latency, with phases from CKV edge times.
+   * - V3
+     - CKR's cycle is up to one CKV period short, 3.23 ns with a 1.23 ns low
+       phase at ss start-up, so a flow timed to 4 ns passes failing paths.
+     - medium
+     - Time the logic with CKR at 3.2 ns and 1.2 ns phases.
+     - Not built. The flow rows stand in ``signoff/pending``.
+   * - V4
+     - A wire_scale 2 twin of lock_count would rerun the 38-minute tt loop.
+     - medium
+     - At doubled wire loads the loop bench runs only its ten-cycle
+       transistor run.
+     - Not built. The wire_scale 2 twins of the loop rows are not in the
+       configuration yet.
+   * - V5
+     - At ss, FCW 24, after about 47 C of warming the medium and fine words
+       both rail, and re-acquisition through Middle alone never leaves the
+       band, while the watchdog stays silent.
+     - medium
+     - Re-acquire from Large at the current band and recalibrate, and arm
+       the watchdog's lock timer at every acquisition.
+     - Logic bench drift case (relock) and the watchdog's lock timer, which
+       restarts at every acquisition.
+
+Planted faults
+--------------
+
+Two faults are planted as patches on copies in the sign-off run: a logic
+slip in the watchdog (logic_watchdog_counts, caught by logic_bench) and a
+circuit slip in the fine bank (circuit_model_fine_cells, caught by
+bandwidth_max). Nothing is drawn, so there is no layout fault, and none is
+planned while the analog blocks stay schematic. A second circuit slip on a
+short bench is not planted yet.
