@@ -8,7 +8,7 @@ sys.path.insert(0, str(HERE.parent / "benches"))
 import loopmeas  # noqa: E402
 from loopmeas import LoopMeasureError  # noqa: E402
 
-CASE = HERE / "cases" / "loop" / "logic_trace.vcd"
+CASE = HERE / "cases" / "loop" / "logic_trace_vcd.txt"
 NAMES = ["dhigh", "dmid", "dlow"]
 
 
