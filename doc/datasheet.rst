@@ -276,6 +276,35 @@ At tt the flops sample rising and falling data within 0.3 ps of each other,
 but at ss and ff the two differ by 4.9 and 6.6 ps in the nominal sweep, which
 takes a large part of the DNL margin there.
 
+The tdc bench also sweeps FREF across a CKV rise with the refbuf, TDC and
+retimer together and prints the FREF phase at which each moves to the next
+CKV rise, measured from the rise at the DCO output. The retimer's CKV is
+delayed by a replica of the TDC's CKV input path, so the two track over the
+corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - TDC boundary (ps)
+     - Retimer boundary (ps)
+     - Difference (taps)
+   * - tt
+     - 22.93
+     - 22.34
+     - -0.07
+   * - ss
+     - 28.94
+     - 28.94
+     - 0.00
+   * - ff
+     - 18.27
+     - 17.60
+     - -0.10
+
+The sweep resolves 0.6 to 0.8 ps. With doubled wire loads the difference
+reads -0.39, -0.30 and -0.41 tap at tt, ss and ff.
+
 Reference path, counter and dividers
 ------------------------------------
 
@@ -293,21 +322,25 @@ Schematic, ``make bench-clocking`` at each corner.
      - 18.6
      - 10.7
    * - CKV fall to CKR, normal (ps)
-     - 21.5
-     - 28.5
-     - 16.8
+     - 25.3
+     - 33.7
+     - 19.5
    * - CKV fall to CKR, worst over the FREF sweep (ps)
-     - 46.4
-     - 73.2
-     - 31.1
+     - 26.4
+     - 60.1
+     - 19.5
    * - Counter errors at 4.0 and 6.0 GHz
      - 0 / 0
      - 0 / 0
      - 0 / 0
+   * - Counter setup margin at 6 GHz (ps)
+     - 92
+     - 95
+     - 90
    * - Counter hold margin at 6 GHz (ps)
-     - 62
-     - 55
-     - 67
+     - 58
+     - 49
+     - 64
    * - CLKOUT rise into 50 fF (ps)
      - 58
      - 88
@@ -337,68 +370,160 @@ a window of 32 reference cycles in cosim.
      - 32
      - 48
 
-Loop
-----
+Loop model
+----------
 
-Whole loop on transistors at tt, with the logic in cosim, ``make bench-loop``
-(FCW 23 + 93/128, preset from the lock-point fit with a 0.3 UI start phase,
-32 reference cycles):
+Model bench of the sign-off run (``make bench-model CORNER=...``). Every
+block is fitted at the corner in short transistor runs (each bank bit's own
+weight, the period law, the TDC step and boundary, the retimer's and
+counter's delays), and the logic is closed around the fitted models in
+Verilator. Each corner runs cold starts at FCW 16, 16 + 12/128, 20.5,
+23 + 77/128, 23 + 93/128, 23 + 109/128 and 24, and two more whose calibration
+starts on the medium 63/64 carry. The bandwidth and peaking come from a
+reference phase modulated at 16 frequencies from 0.3 to 30 MHz after the
+model's own calibration.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
-   * - Largest phase error over the last 8 cycles
-     - 0.049 UI
-   * - Phase moved from the start to the settled mean
-     - 0.262 UI
-   * - Settled frequency error over the last 8 cycles
-     - 103 ppm
-   * - Devices in the deck
-     - 843
-   * - Simulation time at one thread
-     - 38 min (44 min with the fit)
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - Small-gear bandwidth, least to greatest (MHz)
+     - 3 to 6
+     - 3.95 to 4.79
+     - 3.80 to 4.65
+     - 3.73 to 4.37
+   * - Peaking, largest (dB)
+     - at most 1.5
+     - 0.62
+     - 0.61
+     - 0.71
+   * - Settle from reset release, worst word (us)
+     - at most 12, stretch 6
+     - 5.33
+     - 5.19
+     - 5.62
+   * - Real fine step over the calibrated one
+     -
+     - 0.965 to 1.066
+     - 0.956 to 1.076
+     - 0.942 to 0.960
+   * - Bench time at one thread (s)
+     - 360
+     - 250
+     - 266
+     - 281
 
-.. image:: lock_tt.png
+Settle is the time from reset release until the frequency, averaged over 128
+reference cycles, stays within 50 ppm. The tt figures are from the model
+bench on this revision's logic and tables. The ss and ff figures were read
+before the last refit of the tables on the new retimer, whose fit moved only
+the retimer's and counter's entries.
 
-The preset words are fitted on the DCO alone and then measured once in the
-loop deck with the logic replaced by the held words, and the fractional fine
-word that puts the DCO on target is loaded as the integrator.
+Loop
+----
 
-
-Behavioural loop, ``make loop-model`` (typical first-cut model, not yet fitted
-to the transistor benches):
+Bench loop of the sign-off run (``make bench-loop CORNER=...``), FCW
+23 + 93/128, from a preset fitted at the corner with a 0.3 UI start phase. At
+tt the whole loop runs on transistors with the logic in cosim for 32
+reference cycles. At ss and ff two runs serve in its place: 17 reference
+cycles on transistors from the preset (ten judged), and the settling run on
+the DCO and dividers fitted at the corner, 101 cycles after the alignment.
 
 .. list-table::
    :header-rows: 1
 
-   * - FCW
-     - Settle (us)
-     - K_M error (%)
-     - Final phase error (UI)
-     - Locked
-   * - 16
-     - 5.05
-     - -0.31
-     - 0.004
-     - yes
-   * - 20.5
-     - 5.48
-     - -0.13
-     - 0.003
-     - yes
-   * - 23 + 93/128
-     - 5.48
-     - -0.14
-     - 0.004
-     - yes
-   * - 24
-     - 5.48
-     - -0.16
-     - 0.011
-     - yes
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - Largest phase error over the last 8 cycles (UI)
+     - at most 0.125
+     - 0.029 (transistors)
+     - 0.036 (model)
+     - 0.029 (model)
+   * - Start phase error (UI)
+     - at least 0.25
+     - 0.286
+     - 0.301
+     - 0.296
+   * - Cycles with a wrong DCO count
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Cycles with a wrong correction sign
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Loop gain, model against transistors (%)
+     - at most 20
+     - 5.7
+     - 3.2
+     - 8.1
+   * - Largest trajectory difference, share of the step (%)
+     -
+     - 4.3
+     - 6.4
+     - 4.0
+   * - Transistor run time at one thread (min)
+     -
+     - 28
+     - 13
+     - 14
 
-Settle is the time from reset release until the frequency, averaged over 128
-reference cycles, stays within 50 ppm. The phase error is measured from the
-model's CKV and FREF edges.
+.. image:: lock_tt.png
+
+The DCO count of each cycle is compared with the CKV rises in the waveform up
+to the edge that the retimer caught, and the sign check skips a phase within
+one TDC step of zero, where the detector cannot resolve it. The loop gain is
+fitted to the per-cycle phase change against the fine word at the DCO after
+the two-cycle latency, with both phases from CKV edge times, and the model
+run starts from the same words, T_V, fine gain and step with its integrator
+solved on the fitted table. The deck holds 856 devices.
+
+Logic bench
+-----------
+
+Bench logic of the sign-off run (``make logic-bench``). The logic is closed
+around the models with each corner's committed table. Verilator runs every
+case at tt, ss and ff, and Icarus runs a short set at each corner (a cold
+start, FCW out of range, a stopped DCO, a preset start and an unreachable
+target), because it is about 100 times slower. The last run counted 94 cases
+and 0 failures, with 0 unknown outputs in the Icarus reset test, in 110 s of
+Verilator and 214 s of Icarus.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cold starts, seven words
+     - tt
+     - ss
+     - ff
+   * - Large end (us)
+     - 1.31 to 1.74
+     - 1.31 to 1.59
+     - 0.87 to 2.03
+   * - Settle (us)
+     - 4.88 to 5.32
+     - 4.89 to 5.18
+     - 4.45 to 5.60
+   * - K_M error against the table (%)
+     - -0.62 to 1.45
+     - -0.76 to 2.97
+     - -0.35 to 0.14
+   * - Largest final phase error (UI)
+     - 0.021
+     - 0.046
+     - 0.026
+
+The bench also covers starts from all eight ripple states, calibrations whose
+first average lies at medium 62 to 65, the bank test on a healthy DCO and
+with a dead coarse or medium bit, FCW written outside 16 to 24, a DCO stopped
+while locked and restarted, a drift that rails the medium and fine words and
+relocks in 3.8 to 4.3 us, and a preset start. doc/logic.rst lists each case.

@@ -252,3 +252,57 @@ literal, and reported a known all-ones concatenation as unknown through
 $isunknown. Verilator's $sscanf returns -1 when a line has fewer numbers than
 the format. The models use if/else chains, numeric byte codes, a reduction
 XOR compared with 1'bx, and split each table line into words.
+
+Retimer: replica delay in front of the TSPC flop
+------------------------------------------------
+
+Clocking the old TSPC first flop through the replica of the TDC's CKV input
+path and two more stages raised the worst CKV-fall-to-CKR delay over the FREF
+sweep to 57 ps at tt and 86 ps at ss, past the 83 ps half period at 6 GHz,
+because the flop's middle level had less time to resolve before the master
+closed at the CKV fall. The first flop is now a static latch that regenerates
+from the delayed rise, fed by FREF directly, and the worst delay reads 26, 60
+and 20 ps at tt, ss and ff. A weak one-fin input inverter had added about
+15 ps of setup and was removed.
+
+Retimer: boundary 7 ps early after the delay alone
+--------------------------------------------------
+
+With the replica delay alone the retimer's boundary still lay 7 ps ahead of
+the TDC's at tt. It was centred by loading the tap-1 copy the way tap 1 is
+loaded, making the latch's clock complement a chain-like stage, and widening
+the pass gate.
+
+TDC and clocking benches: start-up and sweep grid
+-------------------------------------------------
+
+With doubled wire loads at tt the first boundary sweep read a FREF rise at
+t = 0 from the uic start and failed with no CKV rise, so FREF rises before the
+settle time are now dropped. Once the retimer's boundary moved, it fell in the
+wrap of the clocking bench's six-point grid and no boundary was found, so the
+grid now has a seventh point at a whole period. The clocking bench deletes its
+data files before each run, so a failed wrdata can never be read stale.
+
+Loop bench: alignment read one cycle early
+------------------------------------------
+
+The logic shows the preset phase on two samples, the one across the word
+change and then the alignment. Taking the first as cycle 0 put the two-cycle
+latency one cycle off. Cycle 0 is now the second sample, and the bench checks
+that the first correction reaches the DCO three FREF rises later.
+
+Loop bench: model compared from the transistors' integrator
+-----------------------------------------------------------
+
+The fitted DCO model sits 0.5 to 0.7 % off the loop deck at the lock point, so
+from the transistors' integrator the model ramped 0.17 UI a cycle and the
+trajectory difference read 311 %. The model run now starts from the same
+coarse and medium words, T_V, fine gain and 0.3 UI step, with its integrator
+solved on the fitted table.
+
+Loop bench: too few judged cycles at ff
+---------------------------------------
+
+With 15 simulated cycles only 9 were judged at ff, because the alignment came
+one FREF later than at ss. The ten-cycle runs now simulate 17 reference
+cycles.

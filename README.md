@@ -17,7 +17,7 @@ The analog blocks are hand-written SPICE on nmos_lvt and pmos_lvt at 0.7 V, simu
 
 ## Results
 
-Every figure below is from the schematic (hand-written SPICE with estimated wire loads, no layout) or from the behavioural model, and names the run that made it. A bench name is a bench of `signoff run signoff/notoru.toml`, as run by `make check` on a clean clone of this revision, and each bench also runs alone with `make bench-NAME CORNER=...`. Rows of the specification that are not yet built or not yet met are listed, with their reasons, in `signoff/pending`, which CI prints.
+Every figure below is from the schematic (hand-written SPICE with estimated wire loads, no layout) or from the real-number model fitted to the schematic's block benches at the corner, and names the run that made it. A bench name is a bench of `signoff run signoff/notoru.toml`, as run by `make check`, and each bench also runs alone with `make bench-NAME CORNER=...`. The figures were read from single-bench runs at each corner on this revision. Rows of the specification that are not yet built or not yet met are listed, with their reasons, in `signoff/pending`, which CI prints.
 
 | Figure | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
@@ -26,31 +26,38 @@ Every figure below is from the schematic (hand-written SPICE with estimated wire
 | Coarse band overlap (% of a band step) | at least 25 | 102 | 99 | 191 | schematic, bench dco |
 | Fine-to-medium step against design (%) | at most 10 | 1.0 | 0.1 | 0.4 | schematic, bench dco |
 | TDC step (ps) | at most 15 | 8.55 | 11.52 | 6.68 | schematic, bench tdc |
-| TDC step, wire loads doubled (ps) | at most 15 | 9.69 | 13.21 | 7.44 | schematic, bench tdc |
+| TDC step, wire loads doubled (ps) | at most 15 | 9.69 | 13.21 | 7.44 | schematic, bench tdc (a bubble at tt fails the run, listed) |
+| Retimer boundary against the TDC's (taps) | within 1 | -0.07 | 0.00 | -0.10 | schematic, bench tdc |
 | TDC DNL, worst of 8 mismatch seeds (LSB) | below 0.5 | 0.411 | 0.461 | 0.468 | schematic, bench tdc_mismatch |
+| Small-gear bandwidth, least and greatest (MHz) | 3 to 6 | 3.95 to 4.79 | 3.80 to 4.65 | 3.73 to 4.37 | model, bench model |
+| Small-gear peaking (dB) | at most 1.5 | 0.62 | 0.61 | 0.71 | model, bench model |
+| Settle from reset release, worst control word (us) | at most 12 (stretch 6) | 5.33 | 5.19 | 5.62 | model, bench model |
 | Monitor count error at 4.0 and 6.0 GHz (counts) | at most 1 | 0 | 0 | 0 | schematic dividers, logic monitor, bench monitor |
-| Loop phase error, last 8 of 32 reference cycles (UI) | at most 0.125 | 0.049 | not built | not built | schematic, whole loop on transistors with the logic in cosim, bench loop |
-| Loop start phase error (UI) | at least 0.25 | 0.262 | not built | not built | same run |
-| Settle from reset release, FCW 16 to 24 (us) | at most 12 | 5.05 to 5.48 | not fitted | not fitted | behavioural model, typical first cut, `make loop-model` |
-| K_M calibration error, FCW 16 to 24 (%) | budget 6.5 | -0.31 to -0.13 | not fitted | not fitted | behavioural model, `make loop-model` |
+| Loop phase error, last 8 cycles (UI) | at most 0.125 | 0.029 | 0.036 | 0.029 | tt: whole loop on transistors, 32 cycles; ss, ff: settling run on the fitted models; bench loop |
+| Loop start phase error (UI) | at least 0.25 | 0.286 | 0.301 | 0.296 | tt: 32-cycle transistor run; ss, ff: ten-cycle transistor run; bench loop |
+| Cycles with a wrong DCO count | 0 | 0 | 0 | 0 | same transistor runs |
+| Cycles with a wrong correction sign | 0 | 0 | 0 | 0 | same transistor runs |
+| Model against transistors, loop gain (%) | at most 20 | 5.7 | 3.2 | 8.1 | model and the same transistor runs, bench loop |
+| Logic bench failures (cases) | 0 | 0 of 94 | | | logic in Verilator (every case) and Icarus (a short set), every corner's table, bench logic |
+| Logic outputs unknown after reset | 0 | 0 | | | Icarus, bench logic |
 | DCO power near 6 GHz (mW) | | 3.89 | 2.37 | 6.52 | schematic, bench dco |
 
-The transistor loop deck holds 843 devices. Its 129 ns took 38 minutes of simulation at tt on one core, and the whole bench, with the lock-point fit, 44 minutes (`make bench-loop`). The phase error is measured from the FREF and CKV edges against the reference trajectory anchored at the known 0.3 UI start phase, and the start figure is the phase that the loop moved from its start to the mean of the last eight cycles. Bandwidth, peaking, jitter, total power, the figure of merit, the model's agreement with transistors, the logic's flow and the loop at ss and ff are not built yet.
+The whole-transistor loop deck holds 856 devices. Its 32 reference cycles took 28 minutes of simulation at tt on one core, and the whole loop bench, with its fits and the model comparison, 36 minutes. At ss and ff the transistor part is 17 reference cycles (ten judged) from a preset in lock with a 0.3 UI phase offset, 13 to 14 minutes, and the bench takes 21 to 22 minutes. The model bench fits every block at the corner in short runs and closes the logic around the fitted models in 4.2 to 4.7 minutes a corner. Random jitter, total power with the routed logic, the figure of merit and the logic's flow are not built yet.
 
 ## Blocks
 
 | Block | File | Function |
 |---|---|---|
 | refbuf | spice/refbuf.sp | Squares REF_IN into FREF for the TDC flops and the retimer |
-| retimer | spice/retimer.sp | FREF sampled on the CKV rise, then by a static master-slave on the CKV fall, giving CKR |
+| retimer | spice/retimer.sp | FREF caught by a static latch on CKV delayed by a replica of the TDC's CKV input path, then by a static master-slave on the CKV fall, giving CKR |
 | dco | spice/dco.sp | Three-stage ring with 6-bit coarse, 7-bit medium and 7-bit fine banks, and a CKV buffer |
 | counter | spice/counter.sp | Three-bit TSPC ripple counter on CKV, sampled at CKR, and q2 for the upper counter |
 | tdc | spice/tdc.sp | 48-tap inverter chain on CKV, sampled by FREF |
 | outdiv | spice/outdiv.sp | TSPC divide-by-2 with an inverter driver |
 | mondiv | spice/mondiv.sp | TSPC divide-by-8 of CLKOUT for the monitor |
-| notoru_ctrl | rtl/ | Phase detector, three-gear filter, gain calibration, sequencer, lock detection, monitor, registers |
+| notoru_ctrl | rtl/ | Registers and watchdog on FREF; phase detector, three-gear filter, gain calibration, sequencer, lock detection and monitor with its bank test on CKR |
 
-spice/notoru_top.sp wires the leaves together for the loop deck. The real-number models of the DCO, TDC, retimer and counter are in model/, and the behavioural loop in tb/.
+spice/notoru_top.sp wires the leaves together for the loop deck. The real-number models of the DCO, TDC, retimer, counter and dividers are in model/, each corner's fitted table in tb/tables/ (generated by `make tables`), and the logic and model testbenches in tb/.
 
 ## Running
 
@@ -66,7 +73,7 @@ The tests and the sign-off run:
 make check
 ```
 
-This builds the logic and the behavioural loop from source, runs the project's short tests, then `signoff run signoff/notoru.toml` over every bench at every corner, and prints `signoff/pending`. CI runs `bash .ci/run`, which checks that the tools are present and calls `make check`. Single benches run at one corner with `make bench-dco CORNER=ss` (also bench-tdc, bench-tdc-mismatch, bench-clocking, bench-monitor and bench-loop).
+This builds the logic and the behavioural loop from source, runs the project's short tests, then `signoff run signoff/notoru.toml` over every bench at every corner, and prints `signoff/pending`. CI runs `bash .ci/run`, which checks that the tools are present and calls `make check`. Single benches run at one corner with `make bench-dco CORNER=ss` (also bench-tdc, bench-tdc-mismatch, bench-clocking, bench-monitor, bench-model and bench-loop). `make logic-bench` runs the self-checking logic bench on every corner's table in Verilator and Icarus, and `make tables` refits the corner tables from the block benches.
 
 ## Tools
 
@@ -76,6 +83,8 @@ The project needs ngspice 45 with the BSIM-CMG OSDI model of the kit, Verilator 
 
 - doc/datasheet.rst: ports, registers and measured figures
 - doc/dco.rst: the DCO's banks and its testbench
+- doc/logic.rst: the loop logic, its sequence, watchdog, bank test and logic bench
+- doc/model.rst: the real-number models, the corner fits and the model bench
 - doc/design_review.rst: the plan's review findings and what covers each
 - doc/failures.rst: design failures met on the way, with cause and fix
 - doc/attempts/: recorded attempts at rows that stay unmet
