@@ -8,9 +8,9 @@ export CORNER
 
 all: loop-model
 
-# BEHAVIOURAL LOOP
+# COLD STARTS ON THE MODELS
 loop-model:
-	bash tb/run_loop.sh
+	bash tb/run_logic.sh --starts
 
 logic-bench:
 	bash tb/run_logic.sh

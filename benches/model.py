@@ -1,26 +1,4 @@
 #!/usr/bin/env python3
-"""Model bench: block fits at the corner, then the loop logic around the fitted models.
-
-Loop bench interface (benches/loop.py imports this module):
-
-- fit_tables(ctx, path=None) runs the block fits at the context's corner, writes
-  the table file (shared format) to path, by default table.txt in the context's
-  run folder, and returns the values as a dict.
-- build_bench(work) compiles tb/model_bench.sv with the logic and the models in
-  Verilator and returns the binary. It takes about half a minute, so build once
-  and pass the binary to every run.
-- run_preset(table, fcw, coarse, medium, fine, integrator, tv_taps, fine_gain,
-  start_phase_ui, cycles=64, work=None, binary=None) starts the logic from the
-  preset (fine and integrator in fine LSBs, T_V in taps, fine gain as F_ref / K_F,
-  start phase in UI) and returns a dict:
-  errors, the phase error in UI at every FREF rise from the first one after the
-  preset reached the DCO, taken from the FREF and CKV edge times by
-  phase.phase_errors with the start phase as anchor, as the transistor loop is;
-  fine_words, the fine word at the DCO at each of those FREF rises; fref_edges and
-  ckv_edges in seconds; preset_at in seconds; status, the logic's status words at
-  the end. A run that stops short, or a preset that never reaches the DCO, raises.
-"""
-
 import argparse
 import math
 import os
@@ -58,13 +36,13 @@ def build_bench(work):
     if build.exists():
         shutil.rmtree(build)
     build.mkdir(parents=True)
-    sources = [str(ROOT / "model" / f"{m}.sv") for m in MODELS]
+    sources = [str(ROOT / "model" / f"{m}.sv") for m in ["notoru_table_pkg"] + MODELS]
     sources += sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     sources.append(str(ROOT / "tb" / "model_bench.sv"))
     environment = dict(os.environ, TMPDIR=os.environ.get("TMPDIR", "/tmp"))
     proc = subprocess.run(["verilator", "--binary", "--timing", "-j", "1", "--timescale", "1ps/1fs",
                            "-Wno-fatal", "-Wno-lint", "-Wno-style", "--top-module", "model_bench",
-                           "--Mdir", str(build), "-o", "model_bench"] + sources,
+                           "-I" + str(ROOT / "tb"), "--Mdir", str(build), "-o", "model_bench"] + sources,
                           capture_output=True, text=True, env=environment, timeout=1200)
     (build / "verilator.log").write_text(proc.stdout + proc.stderr)
     binary = build / "model_bench"
@@ -162,6 +140,17 @@ def z_check(gain):
 
 def run_preset(table, fcw, coarse, medium, fine, integrator, tv_taps, fine_gain, start_phase_ui,
                cycles=64, work=None, binary=None, ripple=0):
+    """Preset start of the logic on the fitted models, for the loop bench.
+
+    Fine word and integrator are in fine LSBs, T_V in taps, the fine gain as
+    F_ref / K_F and the start phase in UI. Returns errors (the phase error in UI
+    at every FREF rise after the preset reached the DCO, from FREF and CKV edge
+    times with the start phase as anchor, as for the transistor loop),
+    fine_words (the fine word at the DCO at each of those rises), fref_edges and
+    ckv_edges in seconds, preset_at in seconds, and status (the logic's status
+    at the end). A run that stops short, or a preset that never reaches the
+    DCO, raises.
+    """
     work = Path(work) if work else Path(table).resolve().parent / "model_preset"
     work.mkdir(parents=True, exist_ok=True)
     if binary is None:

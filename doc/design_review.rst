@@ -152,9 +152,9 @@ Second review
      - One counter on the q2 fall, copied into a register on the q2 rise.
        The sampled count chooses the value that has been stable for two CKV
        periods before and three after the caught edge.
-     - Unit test of the upper counter from all eight ripple states, and the
-       behavioural loop's preset starts from all eight states
-       (``make test``, ``make loop-model``).
+     - Unit test of the upper counter from all eight ripple states
+       (``make test``), and the logic bench's starts from all eight states
+       on the tt table (``make logic-bench``).
    * - C3
      - A stopped DCO stops CKR, which freezes lock, loss of lock and the
        monitor, so lock reads 1 with no clock. A DCO that never starts, or

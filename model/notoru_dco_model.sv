@@ -16,6 +16,8 @@ module notoru_dco_model #(
     output logic       ckv
 );
 
+    import notoru_table_pkg::*;
+
     localparam real OVERSPEED_PS = 1.0e6 / 6400.0;
 
     // FITTED PARAMETERS
@@ -102,102 +104,18 @@ module notoru_dco_model #(
         refresh_loads();
     endtask
 
-    // TABLE WORDS
-    // Whitespace-separated words of a table line, and a strict number check, since
-    // $sscanf counts differ between simulators.
-    function automatic string table_word(input string line, input int index);
-        int  start;
-        int  found;
-        byte c;
-        start = -1;
-        found = 0;
-        for (int i = 0; i <= line.len(); i++) begin
-            c = (i < line.len()) ? line[i] : 8'd32;
-            if (c == "#" && start < 0) return "";
-            if (c != 8'd32 && c != 8'd9 && c != 8'd10 && c != 8'd13 && i < line.len()) begin
-                if (start < 0) start = i;
-            end else if (start >= 0) begin
-                if (found == index) return line.substr(start, i - 1);
-                found = found + 1;
-                start = -1;
-            end
-        end
-        return "";
-    endfunction
-
-    function automatic bit table_number(input string word);
-        byte c;
-        real value;
-        if (word.len() == 0) return 1'b0;
-        for (int i = 0; i < word.len(); i++) begin
-            c = word[i];
-            if (!(c >= "0" && c <= "9" || c == "+" || c == "-" || c == "." || c == "e" || c == "E")) return 1'b0;
-        end
-        return $sscanf(word, "%f", value) == 1;
-    endfunction
-
-    function automatic real table_value(input string line, input int index);
-        real value;
-        value = 0.0;
-        void'($sscanf(table_word(line, index), "%f", value));
-        return value;
-    endfunction
-
-    function automatic bit table_numbers(input string line, input int count);
-        for (int k = 1; k <= count; k++) if (!table_number(table_word(line, k))) return 1'b0;
-        return 1'b1;
-    endfunction
-
     task automatic load_table(input string path);
-        int    fd;
-        string line;
-        string key;
-        bit    have_t0, have_coarse, have_medium, have_fine, have_law, have_duty, have_start;
+        string owner = "DCO model";
 
-        {have_t0, have_coarse, have_medium, have_fine, have_law, have_duty, have_start} = '0;
-        fd = $fopen(path, "r");
-        if (fd == 0) $fatal(1, "DCO model: cannot read table %s", path);
-        while ($fgets(line, fd) > 0) begin
-            key = table_word(line, 0);
-            if (key == "t0_ps") begin
-                if (!table_numbers(line, 1)) $fatal(1, "DCO model: %s: garbled %s", path, key);
-                t0_ps   = table_value(line, 1);
-                have_t0 = 1'b1;
-            end else if (key == "coarse_ps") begin
-                if (!table_numbers(line, 6)) $fatal(1, "DCO model: %s: %s needs 6 numbers", path, key);
-                for (int i = 0; i < 6; i++) coarse_ps[i] = table_value(line, i + 1);
-                have_coarse = 1'b1;
-            end else if (key == "medium_ps") begin
-                if (!table_numbers(line, 7)) $fatal(1, "DCO model: %s: %s needs 7 numbers", path, key);
-                for (int i = 0; i < 7; i++) medium_ps[i] = table_value(line, i + 1);
-                have_medium = 1'b1;
-            end else if (key == "fine_ps") begin
-                if (!table_numbers(line, 7)) $fatal(1, "DCO model: %s: %s needs 7 numbers", path, key);
-                for (int i = 0; i < 7; i++) fine_ps[i] = table_value(line, i + 1);
-                have_fine = 1'b1;
-            end else if (key == "law") begin
-                if (!table_numbers(line, 1)) $fatal(1, "DCO model: %s: garbled %s", path, key);
-                law      = table_value(line, 1);
-                have_law = 1'b1;
-            end else if (key == "duty") begin
-                duty = table_value(line, 1);
-                if (!table_numbers(line, 1) || duty <= 0.0 || duty >= 1.0)
-                    $fatal(1, "DCO model: %s: garbled %s", path, key);
-                have_duty = 1'b1;
-            end else if (key == "start_ps") begin
-                start_ps = table_value(line, 1);
-                if (!table_numbers(line, 1) || start_ps < 0.0) $fatal(1, "DCO model: %s: garbled %s", path, key);
-                have_start = 1'b1;
-            end
-        end
-        $fclose(fd);
-        if (!have_t0)     $fatal(1, "DCO model: %s has no t0_ps", path);
-        if (!have_coarse) $fatal(1, "DCO model: %s has no coarse_ps", path);
-        if (!have_medium) $fatal(1, "DCO model: %s has no medium_ps", path);
-        if (!have_fine)   $fatal(1, "DCO model: %s has no fine_ps", path);
-        if (!have_law)    $fatal(1, "DCO model: %s has no law", path);
-        if (!have_duty)   $fatal(1, "DCO model: %s has no duty", path);
-        if (!have_start)  $fatal(1, "DCO model: %s has no start_ps", path);
+        t0_ps = table_real(owner, path, "t0_ps");
+        for (int i = 0; i < 6; i++) coarse_ps[i] = table_real(owner, path, "coarse_ps", 6, i);
+        for (int i = 0; i < 7; i++) medium_ps[i] = table_real(owner, path, "medium_ps", 7, i);
+        for (int i = 0; i < 7; i++) fine_ps[i] = table_real(owner, path, "fine_ps", 7, i);
+        law  = table_real(owner, path, "law");
+        duty = table_real(owner, path, "duty");
+        if (duty <= 0.0 || duty >= 1.0) $fatal(1, "DCO model: %s: garbled duty", path);
+        start_ps = table_real(owner, path, "start_ps");
+        if (start_ps < 0.0) $fatal(1, "DCO model: %s: garbled start_ps", path);
         if (t0_ps <= 0.0) $fatal(1, "DCO model: %s: t0_ps %0.3f is not positive", path, t0_ps);
         refresh_loads();
     endtask

@@ -12,6 +12,8 @@ module notoru_tdc_model #(
     output logic [TAPS-1:0] t
 );
 
+    import notoru_table_pkg::*;
+
     localparam int HISTORY = 32;
 
     real  tap_ps        = TAP_PS;
@@ -71,82 +73,14 @@ module notoru_tdc_model #(
         return wrong;
     endfunction
 
-    // TABLE WORDS
-    // Whitespace-separated words of a table line, and a strict number check, since
-    // $sscanf counts differ between simulators.
-    function automatic string table_word(input string line, input int index);
-        int  start;
-        int  found;
-        byte c;
-        start = -1;
-        found = 0;
-        for (int i = 0; i <= line.len(); i++) begin
-            c = (i < line.len()) ? line[i] : 8'd32;
-            if (c == "#" && start < 0) return "";
-            if (c != 8'd32 && c != 8'd9 && c != 8'd10 && c != 8'd13 && i < line.len()) begin
-                if (start < 0) start = i;
-            end else if (start >= 0) begin
-                if (found == index) return line.substr(start, i - 1);
-                found = found + 1;
-                start = -1;
-            end
-        end
-        return "";
-    endfunction
-
-    function automatic bit table_number(input string word);
-        byte c;
-        real value;
-        if (word.len() == 0) return 1'b0;
-        for (int i = 0; i < word.len(); i++) begin
-            c = word[i];
-            if (!(c >= "0" && c <= "9" || c == "+" || c == "-" || c == "." || c == "e" || c == "E")) return 1'b0;
-        end
-        return $sscanf(word, "%f", value) == 1;
-    endfunction
-
-    function automatic real table_value(input string line, input int index);
-        real value;
-        value = 0.0;
-        void'($sscanf(table_word(line, index), "%f", value));
-        return value;
-    endfunction
-
-    function automatic bit table_numbers(input string line, input int count);
-        for (int k = 1; k <= count; k++) if (!table_number(table_word(line, k))) return 1'b0;
-        return 1'b1;
-    endfunction
-
     task automatic load_table(input string path);
-        int    fd;
-        string line;
-        string key;
-        real   taps_read;
-        bit    have_tap, have_tap0, have_taps;
+        string owner = "TDC model";
 
-        {have_tap, have_tap0, have_taps} = '0;
-        fd = $fopen(path, "r");
-        if (fd == 0) $fatal(1, "TDC model: cannot read table %s", path);
-        while ($fgets(line, fd) > 0) begin
-            key = table_word(line, 0);
-            if (key == "tap_ps") begin
-                tap_ps = table_value(line, 1);
-                if (!table_numbers(line, 1) || tap_ps <= 0.0) $fatal(1, "TDC model: %s: garbled %s", path, key);
-                have_tap = 1'b1;
-            end else if (key == "tap0_ps") begin
-                tap0_ps = table_value(line, 1);
-                if (!table_numbers(line, 1) || tap0_ps < 0.0) $fatal(1, "TDC model: %s: garbled %s", path, key);
-                have_tap0 = 1'b1;
-            end else if (key == "taps") begin
-                taps_read = table_value(line, 1);
-                if (!table_numbers(line, 1) || $rtoi(taps_read) != TAPS) $fatal(1, "TDC model: %s: garbled %s", path, key);
-                have_taps = 1'b1;
-            end
-        end
-        $fclose(fd);
-        if (!have_tap) $fatal(1, "TDC model: %s has no tap_ps", path);
-        if (!have_tap0) $fatal(1, "TDC model: %s has no tap0_ps", path);
-        if (!have_taps) $fatal(1, "TDC model: %s has no taps", path);
+        tap_ps = table_real(owner, path, "tap_ps");
+        if (tap_ps <= 0.0) $fatal(1, "TDC model: %s: garbled tap_ps", path);
+        tap0_ps = table_real(owner, path, "tap0_ps");
+        if (tap0_ps < 0.0) $fatal(1, "TDC model: %s: garbled tap0_ps", path);
+        if ($rtoi(table_real(owner, path, "taps")) != TAPS) $fatal(1, "TDC model: %s: garbled taps", path);
     endtask
 
     logic [TAPS-1:0] sample;

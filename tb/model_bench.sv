@@ -6,21 +6,6 @@ module model_bench;
     localparam int  TAPS          = 48;
     localparam real PI            = 3.14159265358979;
 
-    // REGISTER MAP
-    localparam logic [4:0] ADDRESS_CONTROL           = 5'h00;
-    localparam logic [4:0] ADDRESS_FCW               = 5'h01;
-    localparam logic [4:0] ADDRESS_PRESET_COARSE     = 5'h02;
-    localparam logic [4:0] ADDRESS_PRESET_MEDIUM     = 5'h03;
-    localparam logic [4:0] ADDRESS_PRESET_FINE       = 5'h04;
-    localparam logic [4:0] ADDRESS_PRESET_INTEGRATOR = 5'h05;
-    localparam logic [4:0] ADDRESS_PRESET_TV         = 5'h06;
-    localparam logic [4:0] ADDRESS_PRESET_FINE_GAIN  = 5'h07;
-    localparam logic [4:0] ADDRESS_PRESET_PHASE      = 5'h08;
-    localparam logic [4:0] ADDRESS_STATUS            = 5'h10;
-    localparam logic [4:0] ADDRESS_FINE_GAIN         = 5'h11;
-    localparam logic [4:0] ADDRESS_TV                = 5'h12;
-    localparam logic [4:0] ADDRESS_WORDS             = 5'h13;
-
     logic              rst_n      = 1'b1;
     logic              fref       = 1'b0;
     logic              write      = 1'b0;
@@ -166,23 +151,7 @@ module model_bench;
     always @(posedge fref) if (edge_record) $fwrite(out, "F %0.4f %0d %0d %0d\n", $realtime, coarse_code,
                                                       medium_code, fine_code);
 
-    // BUS
-    task automatic write_register(input logic [4:0] where, input logic [15:0] value);
-        @(negedge fref);
-        address    = where;
-        write_data = value;
-        write      = 1'b1;
-        @(negedge fref);
-        write = 1'b0;
-    endtask
-
-    task automatic read_register(input logic [4:0] where, output logic [15:0] value);
-        @(negedge fref);
-        address = where;
-        write   = 1'b0;
-        #1;
-        value = read_data;
-    endtask
+    `include "notoru_registers.svh"
 
     task automatic report_status();
         logic [15:0] status;
@@ -201,7 +170,7 @@ module model_bench;
     // Every flop starts at zero in Verilator without an edge, so the loop reset is
     // raised through run first and then dropped to give the asynchronous reset its edge.
     task automatic reset_loop();
-        write_register(ADDRESS_CONTROL, 16'h0001);
+        write_register(ADDRESS_CONTROL, RUN);
         rst_n = 1'b0;
         counter.load(ripple);
         repeat (4) @(posedge fref);
@@ -215,7 +184,7 @@ module model_bench;
         $fwrite(out, "R %0d %0.4f\n", ref_count, $realtime);
         recording = 1'b1;
         write_register(ADDRESS_FCW, 16'(fcw_code));
-        write_register(ADDRESS_CONTROL, 16'h0005);
+        write_register(ADDRESS_CONTROL, RUN | MONITOR);
     endtask
 
     // PRESET START
@@ -232,7 +201,7 @@ module model_bench;
         repeat (4) @(posedge fref);
         edge_record = 1'b1;
         $fwrite(out, "R %0d %0.4f\n", ref_count, $realtime);
-        write_register(ADDRESS_CONTROL, 16'h0003);
+        write_register(ADDRESS_CONTROL, RUN | PRESET);
     endtask
 
     // The preset words reach the DCO after reset has set every bank on

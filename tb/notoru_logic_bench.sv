@@ -16,44 +16,10 @@ module notoru_logic_bench;
     localparam real START_PHASE      = 0.3;      // UI
     localparam int  BANK_CYCLES      = 600000;   // longest bank test allowed, reference cycles
 
-    // REGISTER MAP
-    localparam logic [4:0] ADDRESS_CONTROL           = 5'h00;
-    localparam logic [4:0] ADDRESS_FCW               = 5'h01;
-    localparam logic [4:0] ADDRESS_PRESET_COARSE     = 5'h02;
-    localparam logic [4:0] ADDRESS_PRESET_MEDIUM     = 5'h03;
-    localparam logic [4:0] ADDRESS_PRESET_FINE       = 5'h04;
-    localparam logic [4:0] ADDRESS_PRESET_INTEGRATOR = 5'h05;
-    localparam logic [4:0] ADDRESS_PRESET_TV         = 5'h06;
-    localparam logic [4:0] ADDRESS_PRESET_FINE_GAIN  = 5'h07;
-    localparam logic [4:0] ADDRESS_PRESET_PHASE      = 5'h08;
-    localparam logic [4:0] ADDRESS_STATUS            = 5'h10;
-    localparam logic [4:0] ADDRESS_FINE_GAIN         = 5'h11;
-    localparam logic [4:0] ADDRESS_TV                = 5'h12;
-    localparam logic [4:0] ADDRESS_WORDS             = 5'h13;
-    localparam logic [4:0] ADDRESS_MONITOR_COUNT     = 5'h14;
-    localparam logic [4:0] ADDRESS_BANK_FAILURES     = 5'h15;
-
-    // CONTROL AND STATUS BITS
-    localparam logic [15:0] RUN          = 16'h0001;
-    localparam logic [15:0] PRESET       = 16'h0002;
-    localparam logic [15:0] MONITOR      = 16'h0004;
-    localparam logic [15:0] BANK_TEST    = 16'h0010;
-    localparam int LOCKED       = 0;
-    localparam int LOSS         = 1;
-    localparam int CAL_DONE     = 2;
-    localparam int CAL_FAIL     = 3;
-    localparam int MONITOR_DONE = 4;
-    localparam int MONITOR_FAIL = 5;
-    localparam int FCW_REFUSED  = 9;
-    localparam int DCO_STOPPED  = 10;
-    localparam int LOCK_TIMEOUT = 11;
-    localparam int BANK_DONE    = 12;
-    localparam int BANK_FAIL    = 13;
-
     string corner = "tt";
     string table_path;
     bit    trace  = 1'b0;
-    bit    short_set = 1'b0;
+    string case_set = "full";                   // full, short (+short) or starts (+cases=starts)
 
     logic               rst_n      = 1'b1;
     logic               fref       = 1'b0;
@@ -160,23 +126,7 @@ module notoru_logic_bench;
 
     always @(posedge ckr) if (recording && large_end_time < 0.0 && dut.loop.gear == 2'd2) large_end_time = $realtime;
 
-    // BUS
-    task automatic write_register(input logic [4:0] where, input logic [15:0] value);
-        @(negedge fref);
-        address    = where;
-        write_data = value;
-        write      = 1'b1;
-        @(negedge fref);
-        write = 1'b0;
-    endtask
-
-    task automatic read_register(input logic [4:0] where, output logic [15:0] value);
-        @(negedge fref);
-        address = where;
-        write   = 1'b0;
-        #1;
-        value = read_data;
-    endtask
+    `include "notoru_registers.svh"
 
     // RESULTS
     int  failures = 0;
@@ -610,7 +560,10 @@ module notoru_logic_bench;
         frequency_errors = new[MAX_CYCLES];
         deviation        = new[MAX_CYCLES];
         trace            = $test$plusargs("trace");
-        short_set        = $test$plusargs("short");
+        if ($test$plusargs("short")) case_set = "short";
+        void'($value$plusargs("cases=%s", case_set));
+        if (case_set != "full" && case_set != "short" && case_set != "starts")
+            $fatal(1, "unknown case set %s", case_set);
         void'($value$plusargs("corner=%s", corner));
         if (!$value$plusargs("table=%s", table_path)) $fatal(1, "no +table=PATH given");
         dco.load_table(table_path);
@@ -619,13 +572,15 @@ module notoru_logic_bench;
         retimer.load_table(table_path);
         counter.load_table(table_path);
         outdiv.load_table(table_path);
-        $display("corner %s, table %s, %s set", corner, table_path, short_set ? "short" : "full");
+        $display("corner %s, table %s, %s set", corner, table_path, case_set);
 
         write_register(ADDRESS_CONTROL, RUN);
         rst_n = 1'b0;
         repeat (3) @(posedge fref);
 
-        if (short_set) begin
+        if (case_set == "starts") begin
+            for (int k = 0; k < 7; k++) run_start("start", fcw_codes[k], k, pass);
+        end else if (case_set == "short") begin
             run_start("start", 23 * 128 + 93, 3, pass);
             run_range(23 * 128 + 93, 24 * 128 + 1);
             run_stop();

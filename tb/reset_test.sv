@@ -6,7 +6,7 @@ module reset_test;
     logic              rst_n      = 1'b1;
     logic              fref       = 1'b0;
     logic              write      = 1'b0;
-    logic [4:0]        address    = 5'h10;
+    logic [4:0]        address    = 5'h10;      // status
     logic [15:0]       write_data = '0;
     wire  [15:0]       read_data;
     wire               ckv;
@@ -58,6 +58,8 @@ module reset_test;
 
     always #2000 fref = ~fref;
 
+    `include "notoru_registers.svh"
+
     int unknown_outputs = 0;
     int ckr_edges       = 0;
 
@@ -88,13 +90,8 @@ module reset_test;
         // release, then start the loop over the bus
         @(negedge fref);
         rst_n = 1'b1;
-        @(negedge fref);
-        address    = 5'h00;
-        write_data = 16'h0001;
-        write      = 1'b1;
-        @(negedge fref);
-        write   = 1'b0;
-        address = 5'h10;
+        write_register(ADDRESS_CONTROL, RUN);
+        address = ADDRESS_STATUS;
         repeat (300) @(posedge fref);
         count_unknown("after release");
 

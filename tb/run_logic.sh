@@ -6,10 +6,20 @@ root="$(cd "$here/.." && pwd)"
 build="${SIGNOFF_DIR:-$root/build/tb/logic}"
 tables="${NOTORU_TABLES:-$root/tb/tables}"
 corners=(tt ss ff)
+case_set=full
 export TMPDIR="${TMPDIR:-/tmp}"
 
+# Cold starts on the typical table only, in Verilator (make loop-model)
+if [ "${1:-}" = "--starts" ]; then
+    corners=(tt)
+    case_set=starts
+elif [ $# -gt 0 ]; then
+    echo "usage: run_logic.sh [--starts]" >&2
+    exit 2
+fi
+
 models=(notoru_dco_model notoru_tdc_model notoru_retimer_model notoru_counter_model notoru_outdiv_model)
-sources=("$here/notoru_measure_pkg.sv")
+sources=("$root/model/notoru_table_pkg.sv" "$here/notoru_measure_pkg.sv")
 for name in "${models[@]}"; do sources+=("$root/model/$name.sv"); done
 sources+=("$root"/rtl/*.sv "$here/notoru_logic_bench.sv")
 
@@ -40,24 +50,31 @@ take_counts() {
 
 # VERILATOR
 start=$(date +%s.%N)
-verilator --binary --timing -j 2 --timescale 1ps/1fs -Wno-fatal -Wno-lint -Wno-style \
+verilator --binary --timing -j 2 --timescale 1ps/1fs -Wno-fatal -Wno-lint -Wno-style -I"$here" \
     --top-module notoru_logic_bench --Mdir "$build/verilator" -o notoru_logic_bench \
     "${sources[@]}" > "$build/verilator/build.log" 2>&1 || { tail -30 "$build/verilator/build.log"; exit 1; }
 for corner in "${corners[@]}"; do
     log="$build/verilator/$corner.log"
-    "$build/verilator/notoru_logic_bench" +corner="$corner" +table="$tables/$corner.txt" > "$log" 2>&1 \
-        || { tail -20 "$log"; echo "Verilator run at $corner failed" >&2; exit 1; }
+    "$build/verilator/notoru_logic_bench" +corner="$corner" +table="$tables/$corner.txt" +cases="$case_set" \
+        > "$log" 2>&1 || { tail -20 "$log"; echo "Verilator run at $corner failed" >&2; exit 1; }
     grep -E "^(PASS|FAIL) " "$log" | sed "s/^/verilator /"
     take_counts "$log"
 done
 verilator_seconds=$(awk -v a="$start" -v b="$(date +%s.%N)" 'BEGIN { printf "%.1f", b - a }')
+
+if [ "$case_set" = starts ]; then
+    echo "logic.failures = $failures"
+    echo "logic.cases = $cases"
+    test "$failures" -eq 0
+    exit
+fi
 
 # ICARUS
 # Icarus is about a hundred times slower than Verilator, so it runs the short set
 # (a cold start, an FCW refused while locked, a stopped DCO restarted, a preset
 # start and an unreachable target) and no bank test.
 start=$(date +%s.%N)
-iverilog -g2012 -o "$build/icarus/notoru_logic_bench.vvp" -s notoru_logic_bench "${sources[@]}" \
+iverilog -g2012 -I"$here" -o "$build/icarus/notoru_logic_bench.vvp" -s notoru_logic_bench "${sources[@]}" \
     > "$build/icarus/build.log" 2>&1 || { cat "$build/icarus/build.log"; exit 1; }
 for corner in "${corners[@]}"; do
     log="$build/icarus/$corner.log"

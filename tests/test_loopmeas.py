@@ -301,14 +301,5 @@ def test_detector_zero():
 
 
 if __name__ == "__main__":
-    tests = [v for k, v in sorted(globals().items()) if k.startswith("test_")]
-    failed = 0
-    for test in tests:
-        try:
-            test()
-            print(f"pass {test.__name__}")
-        except Exception as error:  # report every case, then fail
-            failed += 1
-            print(f"FAIL {test.__name__}: {error!r}")
-    print(f"{len(tests) - failed} passed, {failed} failed")
-    sys.exit(1 if failed else 0)
+    from testrun import run_tests
+    run_tests(globals())

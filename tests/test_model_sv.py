@@ -14,7 +14,8 @@ CASES = ROOT / "tests" / "cases" / "model"
 BUILD = ROOT / "build" / "tests" / "model_sv"
 MODELS = ["notoru_dco_model", "notoru_tdc_model", "notoru_retimer_model", "notoru_counter_model",
           "notoru_outdiv_model"]
-SOURCES = [str(ROOT / "model" / f"{m}.sv") for m in MODELS] + [str(CASES / "model_check.sv")]
+SOURCES = [str(ROOT / "model" / f"{m}.sv") for m in ["notoru_table_pkg"] + MODELS]
+SOURCES.append(str(CASES / "model_check.sv"))
 
 
 def build():

@@ -61,7 +61,7 @@ spice/notoru_top.sp wires the leaves together for the loop deck. The real-number
 
 ## Running
 
-The main job closes the loop logic around the behavioural blocks at the typical corner, from reset release, at FCW 16, 20.5, 23 + 93/128 and 24, and prints its table:
+The main job runs the logic bench's cold starts in Verilator on the typical corner's table. It closes the loop logic around the fitted block models from reset release at seven control words between FCW 16 and 24 and prints one line for each start:
 
 ```
 make loop-model
@@ -73,7 +73,7 @@ The tests and the sign-off run:
 make check
 ```
 
-This builds the logic and the behavioural loop from source, runs the project's short tests, then `signoff run signoff/notoru.toml` over every bench at every corner, and prints `signoff/pending`. CI runs `bash .ci/run`, which checks that the tools are present and calls `make check`. Single benches run at one corner with `make bench-dco CORNER=ss` (also bench-tdc, bench-tdc-mismatch, bench-clocking, bench-monitor, bench-model and bench-loop). `make logic-bench` runs the self-checking logic bench on every corner's table in Verilator and Icarus, and `make tables` refits the corner tables from the block benches.
+This builds the logic and the logic bench from source, runs the project's short tests, then `signoff run signoff/notoru.toml` over every bench at every corner, and prints `signoff/pending`. CI runs `bash .ci/run`, which checks that the tools are present and calls `make check`. Single benches run at one corner with `make bench-dco CORNER=ss` (also bench-tdc, bench-tdc-mismatch, bench-clocking, bench-monitor, bench-model and bench-loop). `make logic-bench` runs the self-checking logic bench on every corner's table in Verilator and Icarus, and `make tables` refits the corner tables from the block benches.
 
 ## Tools
 
