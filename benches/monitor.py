@@ -21,7 +21,7 @@ RESET_RELEASE = 2.53e-9
 MAX_STEP = "3p"
 COUNT_BITS = 16
 WRAPPER = spicerun.ROOT / "tb" / "cosim" / "notoru_monitor_cosim.sv"
-RTL = spicerun.ROOT / "rtl" / "notoru_monitor.sv"
+RTL = [spicerun.ROOT / "rtl" / f"{name}.sv" for name in ("notoru_monitor", "notoru_divider")]
 OUTPUTS = ["done", "fail"] + [f"count{bit}" for bit in reversed(range(COUNT_BITS))]
 
 
@@ -74,7 +74,7 @@ def build_monitor(ctx, fcw):
     proc = subprocess.run(
         ["ngspice", "vlnggen", "--", "--timescale", "1ps/1ps",
          "--top-module", "notoru_monitor_cosim", f"-GFCW_CODE={code}", f"-GWINDOW={WINDOW}",
-         f"-GSTART_CYCLE={START_CYCLE}", str(RTL), str(WRAPPER)],
+         f"-GSTART_CYCLE={START_CYCLE}", *map(str, RTL), str(WRAPPER)],
         cwd=work, capture_output=True, text=True, timeout=900)
     (work / "vlnggen.log").write_text(proc.stdout + proc.stderr)
 

@@ -413,15 +413,13 @@ model's own calibration.
      - 0.942 to 0.960
    * - Bench time at one thread (s)
      - 360
-     - 250
-     - 266
-     - 281
+     - 263
+     - 241
+     - 223
 
 Settle is the time from reset release until the frequency, averaged over 128
-reference cycles, stays within 50 ppm. The tt figures are from the model
-bench on this revision's logic and tables. The ss and ff figures were read
-before the last refit of the tables on the new retimer, whose fit moved only
-the retimer's and counter's entries.
+reference cycles, stays within 50 ppm. The figures are from the sign-off run
+of ``make check`` on a clean clone, with eight benches sharing eight cores.
 
 Loop
 ----
@@ -473,9 +471,14 @@ the DCO and dividers fitted at the corner, 101 cycles after the alignment.
      - 4.0
    * - Transistor run time at one thread (min)
      -
-     - 28
-     - 13
-     - 14
+     - 20
+     - 10
+     - 12
+   * - Whole bench time (min)
+     -
+     - 27
+     - 16
+     - 19
 
 .. image:: lock_tt.png
 
@@ -485,7 +488,8 @@ one TDC step of zero, where the detector cannot resolve it. The loop gain is
 fitted to the per-cycle phase change against the fine word at the DCO after
 the two-cycle latency, with both phases from CKV edge times, and the model
 run starts from the same words, T_V, fine gain and step with its integrator
-solved on the fitted table. The deck holds 856 devices.
+solved on the fitted table. The deck holds 856 devices. The figures are from
+the sign-off run of ``make check`` on a clean clone.
 
 Logic bench
 -----------

@@ -306,3 +306,14 @@ Loop bench: too few judged cycles at ff
 With 15 simulated cycles only 9 were judged at ff, because the alignment came
 one FREF later than at ss. The ten-cycle runs now simulate 17 reference
 cycles.
+
+Sign-off run: logic figures and the monitor wrapper after the split
+-------------------------------------------------------------------
+
+The first clean-clone sign-off run after the logic split read no figure from
+the logic bench, because its script printed them with a bench prefix
+(logic.failures) where the sign-off reads bare names, so the planted watchdog
+fault could not be judged either. The monitor bench failed to build its
+cosim model, because it compiled notoru_monitor.sv alone and the bank test
+now shares notoru_divider. The script prints bare names, the monitor bench
+compiles both files, and its wrapper ties the bank-test ports.

@@ -63,8 +63,8 @@ done
 verilator_seconds=$(awk -v a="$start" -v b="$(date +%s.%N)" 'BEGIN { printf "%.1f", b - a }')
 
 if [ "$case_set" = starts ]; then
-    echo "logic.failures = $failures"
-    echo "logic.cases = $cases"
+    echo "failures = $failures"
+    echo "cases = $cases"
     test "$failures" -eq 0
     exit
 fi
@@ -96,8 +96,8 @@ if [ -z "$unknown" ]; then
 fi
 
 echo "Verilator ran every case at ${corners[*]}; Icarus ran the short set at ${corners[*]}"
-echo "logic.failures = $failures"
-echo "logic.cases = $cases"
-echo "logic.unknown_outputs = $unknown"
-echo "logic.verilator_seconds = $verilator_seconds"
-echo "logic.icarus_seconds = $icarus_seconds"
+echo "failures = $failures"
+echo "cases = $cases"
+echo "unknown_outputs = $unknown"
+echo "verilator_seconds = $verilator_seconds"
+echo "icarus_seconds = $icarus_seconds"

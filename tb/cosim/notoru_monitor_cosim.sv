@@ -41,18 +41,27 @@ module notoru_monitor_cosim #(
     end
 
     notoru_monitor monitor (
-        .ckr        (ckr),
-        .rst_n      (rst_n),
-        .mon        (mon),
-        .start      (start),
-        .window     (16'(WINDOW)),
-        .fcw        (15'(FCW_CODE)),
-        .phase_error(16'sd0),
-        .phase_bound(12'hfff),
-        .done       (done),
-        .fail       (fail),
-        .phase_flag (phase_flag),
-        .count      (count)
+        .ckr          (ckr),
+        .rst_n        (rst_n),
+        .mon          (mon),
+        .start        (start),
+        .window       (16'(WINDOW)),
+        .fcw          (15'(FCW_CODE)),
+        .phase_error  (16'sd0),
+        .phase_bound  (12'hfff),
+        .bank_start   (1'b0),
+        .fine_gain    (16'd0),
+        .done         (done),
+        .fail         (fail),
+        .phase_flag   (phase_flag),
+        .count        (count),
+        .bank_busy    (),
+        .bank_done    (),
+        .bank_fail    (),
+        .bank_failures(),
+        .bank_coarse  (),
+        .bank_medium  (),
+        .bank_fine    ()
     );
 
     assign o = {done, fail, count};

@@ -17,7 +17,7 @@ The analog blocks are hand-written SPICE on nmos_lvt and pmos_lvt at 0.7 V, simu
 
 ## Results
 
-Every figure below is from the schematic (hand-written SPICE with estimated wire loads, no layout) or from the real-number model fitted to the schematic's block benches at the corner, and names the run that made it. A bench name is a bench of `signoff run signoff/notoru.toml`, as run by `make check`, and each bench also runs alone with `make bench-NAME CORNER=...`. The figures were read from single-bench runs at each corner on this revision. Rows of the specification that are not yet built or not yet met are listed, with their reasons, in `signoff/pending`, which CI prints.
+Every figure below is from the schematic (hand-written SPICE with estimated wire loads, no layout) or from the real-number model fitted to the schematic's block benches at the corner, and names the run that made it. A bench name is a bench of `signoff run signoff/notoru.toml`, as run by `make check`, and each bench also runs alone with `make bench-NAME CORNER=...`. The figures were read from the sign-off run of `make check` on a clean clone of this revision, except the monitor and logic rows, which come from single runs of those benches after their last change. Rows of the specification that are not yet built or not yet met are listed, with their reasons, in `signoff/pending`, which CI prints.
 
 | Figure | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
@@ -42,7 +42,7 @@ Every figure below is from the schematic (hand-written SPICE with estimated wire
 | Logic outputs unknown after reset | 0 | 0 | | | Icarus, bench logic |
 | DCO power near 6 GHz (mW) | | 3.89 | 2.37 | 6.52 | schematic, bench dco |
 
-The whole-transistor loop deck holds 856 devices. Its 32 reference cycles took 28 minutes of simulation at tt on one core, and the whole loop bench, with its fits and the model comparison, 36 minutes. At ss and ff the transistor part is 17 reference cycles (ten judged) from a preset in lock with a 0.3 UI phase offset, 13 to 14 minutes, and the bench takes 21 to 22 minutes. The model bench fits every block at the corner in short runs and closes the logic around the fitted models in 4.2 to 4.7 minutes a corner. Random jitter, total power with the routed logic, the figure of merit and the logic's flow are not built yet.
+The whole-transistor loop deck holds 856 devices. Its 32 reference cycles took 20 minutes of simulation at tt on one core in the sign-off run (28 minutes on a busier machine), and the whole loop bench, with its fits and the model comparison, 27 minutes. At ss and ff the transistor part is 17 reference cycles (ten judged) from a preset in lock with a 0.3 UI phase offset, 10 to 12 minutes, and the bench takes 16 to 19 minutes. The model bench fits every block at the corner in short runs and closes the logic around the fitted models in 3.7 to 4.4 minutes a corner. Random jitter, total power with the routed logic, the figure of merit and the logic's flow are not built yet.
 
 ## Blocks
 
