@@ -498,9 +498,10 @@ Bench logic of the sign-off run (``make logic-bench``). The logic is closed
 around the models with each corner's committed table. Verilator runs every
 case at tt, ss and ff, and Icarus runs a short set at each corner (a cold
 start, FCW out of range, a stopped DCO, a preset start and an unreachable
-target), because it is about 100 times slower. The last run counted 94 cases
-and 0 failures, with 0 unknown outputs in the Icarus reset test, in 110 s of
-Verilator and 214 s of Icarus.
+target), because it is about 100 times slower. The sign-off run of
+``make check`` on a clean clone counted 94 cases and 0 failures, with 0
+unknown outputs in the Icarus reset test, in 102 s of Verilator and 193 s of
+Icarus.
 
 .. list-table::
    :header-rows: 1

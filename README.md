@@ -17,7 +17,7 @@ The analog blocks are hand-written SPICE on nmos_lvt and pmos_lvt at 0.7 V, simu
 
 ## Results
 
-Every figure below is from the schematic (hand-written SPICE with estimated wire loads, no layout) or from the real-number model fitted to the schematic's block benches at the corner, and names the run that made it. A bench name is a bench of `signoff run signoff/notoru.toml`, as run by `make check`, and each bench also runs alone with `make bench-NAME CORNER=...`. The figures were read from the sign-off run of `make check` on a clean clone of this revision, except the monitor and logic rows, which come from single runs of those benches after their last change. Rows of the specification that are not yet built or not yet met are listed, with their reasons, in `signoff/pending`, which CI prints.
+Every figure below is from the schematic (hand-written SPICE with estimated wire loads, no layout) or from the real-number model fitted to the schematic's block benches at the corner, and names the run that made it. A bench name is a bench of `signoff run signoff/notoru.toml`, as run by `make check`, and each bench also runs alone with `make bench-NAME CORNER=...`. The figures were read from the sign-off run of `make check` on a clean clone of this revision, which took 46 minutes on 8 cores and ended SIGNOFF OPEN with every open item in `signoff/pending`. Rows of the specification that are not yet built or not yet met are listed, with their reasons, in `signoff/pending`, which CI prints.
 
 | Figure | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
