@@ -8,6 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import clocking  # noqa: E402
 import dco  # noqa: E402
 import edges  # noqa: E402
+import modelmeas  # noqa: E402
 import spicerun  # noqa: E402
 import tdc  # noqa: E402
 import tdcmeas  # noqa: E402
@@ -66,22 +67,6 @@ def code_period(table, coarse, medium, fine):
 
 # LEAST SQUARES
 
-def solve(matrix, vector):
-    """Solution of a small square system by elimination with partial pivoting."""
-    n = len(vector)
-    rows = [list(matrix[i]) + [vector[i]] for i in range(n)]
-    for col in range(n):
-        pivot = max(range(col, n), key=lambda r: abs(rows[r][col]))
-        if abs(rows[pivot][col]) < 1e-300:
-            raise FitError("singular least-squares system")
-        rows[col], rows[pivot] = rows[pivot], rows[col]
-        for r in range(n):
-            if r != col:
-                factor = rows[r][col] / rows[col][col]
-                rows[r] = [a - factor * b for a, b in zip(rows[r], rows[col])]
-    return [rows[i][n] / rows[i][i] for i in range(n)]
-
-
 def gauss_newton(residuals, start, iterations=60):
     """Parameters that minimise the sum of squared residuals(p), from start."""
     p = list(start)
@@ -96,7 +81,7 @@ def gauss_newton(residuals, start, iterations=60):
         normal = [[sum(a * b for a, b in zip(jacobian[i], jacobian[j])) for j in range(len(p))]
                   for i in range(len(p))]
         gradient = [-sum(a * b for a, b in zip(jacobian[i], r)) for i in range(len(p))]
-        step = solve(normal, gradient)
+        step = modelmeas.solve(normal, gradient, least_pivot=1e-300, what="least-squares system")
         p = [a + b for a, b in zip(p, step)]
         if max(abs(s) / max(1.0, abs(a)) for s, a in zip(step, p)) < 1e-10:
             break

@@ -121,17 +121,18 @@ def tone_phasor(indices, values, omega):
     basis = [[math.sin(omega * (k - k0)), math.cos(omega * (k - k0)), 1.0, (k - k0) / n] for k in indices]
     normal = [[sum(row[i] * row[j] for row in basis) for j in range(4)] for i in range(4)]
     right = [sum(row[i] * v for row, v in zip(basis, values)) for i in range(4)]
-    solution = solve4(normal, right)
+    solution = solve(normal, right)
     return complex(solution[0], solution[1])
 
 
-def solve4(matrix, vector):
+def solve(matrix, vector, least_pivot=1e-12, what="tone fit"):
+    """Solution of a small square system by elimination with partial pivoting."""
     n = len(vector)
     rows = [list(matrix[i]) + [vector[i]] for i in range(n)]
     for col in range(n):
         pivot = max(range(col, n), key=lambda r: abs(rows[r][col]))
-        if abs(rows[pivot][col]) < 1e-12:
-            raise MeasureError("tone fit is singular")
+        if abs(rows[pivot][col]) < least_pivot:
+            raise MeasureError(f"{what} is singular")
         rows[col], rows[pivot] = rows[pivot], rows[col]
         for r in range(n):
             if r != col:
