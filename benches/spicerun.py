@@ -46,7 +46,8 @@ class Context:
             self.wire_scale = float(wire_scale if wire_scale is not None
                                     else os.environ.get("WIRE_SCALE", "1"))
             tag = self.corner if self.wire_scale == 1 else f"{self.corner}_wire{self.wire_scale:g}"
-            self.dir = Path(workdir) if workdir else ROOT / "build" / "bench" / bench / tag
+            runs = Path(os.environ.get("BENCH_ROOT", ROOT / "build" / "bench"))
+            self.dir = Path(workdir) if workdir else runs / bench / tag
             self.dir.mkdir(parents=True, exist_ok=True)
             self.header = self.dir / "header.spice"
             self.header.write_text(
