@@ -3,8 +3,8 @@ PYTHON ?= python3
 export CORNER
 
 .PHONY: all loop-model test check signoff pending bench-dco bench-tdc bench-tdc-mismatch \
-        bench-tdc-mismatch-30 bench-clocking bench-monitor bench-loop bench-model tables logic-bench logic-reset \
-        plots clean
+        bench-tdc-mismatch-30 bench-clocking bench-monitor bench-loop bench-loop-wire2 bench-model tables logic-bench logic-reset \
+        bench-times plots clean
 
 all: loop-model
 
@@ -37,8 +37,14 @@ bench-clocking:
 bench-monitor:
 	$(PYTHON) benches/monitor.py
 
+crossings:
+	$(PYTHON) benches/crossings.py $(if $(BENCHES),--benches $(BENCHES))
+
 bench-loop:
 	$(PYTHON) benches/loop.py
+
+bench-loop-wire2:
+	for corner in tt ss ff; do CORNER=$$corner WIRE_SCALE=2 $(PYTHON) benches/loop.py || exit 1; done
 
 bench-model:
 	$(PYTHON) benches/model.py
@@ -66,6 +72,10 @@ pending:
 	@echo "Open items (signoff/pending):"; cat signoff/pending
 
 check: loop-model test signoff pending
+
+# Each bench's own seconds in the last sign-off run; SINCE (epoch seconds) marks older logs
+bench-times:
+	$(PYTHON) benches/times.py $(if $(SINCE),--since $(SINCE))
 
 plots:
 	$(PYTHON) doc/plots.py

@@ -311,7 +311,9 @@ def fit_tdc(ctx):
         raise FitError("the TDC run ends before its outputs settle")
     bits = tdcmeas.logic_bits([wave[k] for wave in outs], half)
     first, last, wrong = tdcmeas.sample_window(times, taps, bits, half,
-                                               fref_rise - 60e-12, fref_rise + 60e-12, 0.1e-12)
+                                               fref_rise - tdc.SEARCH_EARLY,
+                                               fref_rise + tdc.SEARCH_LATE, tdc.SEARCH_STEP,
+                                               tdc.SAMPLE_TOLERANCE * stats["step"])
     sample = (first + last) / 2 - fref_rise
     ctx.devices = max(ctx.devices, tdcmeas.count_devices(ctx.netlist.read_text(), text))
     return dict(tap_ps=stats["step"] * 1e12, chain_ps=stats["chain"] * 1e12,

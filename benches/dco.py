@@ -20,6 +20,16 @@ FINE_OVER_MEDIUM = 1 / 8   # designed C_F / C_M
 # Medium 127 puts a band near 3 GHz at ss, where 0.5 ns can hold a single rising
 # edge, so every all-on medium window is longer.
 BOTTOM_WINDOW = 0.8e-9
+BAND_WINDOW = 0.5e-9
+# A switch that turns off leaves its node to drift through a one-fin keeper,
+# and the first period 0.15 ns after a coarse carry read up to 3 % off at tt.
+# A code that only turns switches on settles within the short time.
+SWITCH_SETTLE = 0.15e-9
+OPEN_SETTLE = 0.45e-9
+EDGES_PER_WINDOW = 2.2     # periods a band window holds, two rising edges with margin
+# The scan windows were sized for ss, whose range tops out near 12 GHz, and
+# shrink with the ring's speed at the other corners.
+SLOW_TOP = 12e9
 MID = 64
 
 
@@ -296,14 +306,49 @@ def interpolate_code(codes, freqs, target):
     return codes[0] if target > freqs[0] else codes[-1]
 
 
+def period_at(codes, freqs, code):
+    """Period at a code, linear between scanned codes and extended from the end pairs."""
+    if len(codes) < 2 or len(codes) != len(freqs) or any(f <= 0 for f in freqs):
+        raise ValueError("need two or more scanned codes with positive frequencies")
+    i = 0
+    while i < len(codes) - 2 and code > codes[i + 1]:
+        i += 1
+    c0, c1 = codes[i], codes[i + 1]
+    p0, p1 = 1 / freqs[i], 1 / freqs[i + 1]
+    return p0 + (code - c0) * (p1 - p0) / (c1 - c0)
+
+
+def band_window(period, least=BAND_WINDOW):
+    """Measure window that holds at least two rising edges of the expected period."""
+    if period <= 0:
+        raise ValueError("expected period must be positive")
+    return max(least, EDGES_PER_WINDOW * period)
+
+
+def turns_off(before, after):
+    """True when a bank bit that is set in the codes before is clear after."""
+    return any(old & ~new for old, new in zip(before, after))
+
+
 band_power = []
 
 
-def measure_bands(ctx, name, bands, max_step=MAX_STEP):
-    """Top (medium 0) and bottom (medium 127) of each band, fine at mid-code."""
-    segments = [((k, 0, MID), FIRST_SETTLE if i == 0 else 0.15e-9, 0.5e-9)
-                for i, k in enumerate(bands)]
-    segments += [((k, 127, MID), 0.15e-9, BOTTOM_WINDOW) for k in bands]
+def measure_bands(ctx, name, bands, scan, max_step=MAX_STEP):
+    """Top (medium 0) and bottom (medium 127) of each band, fine at mid-code.
+
+    scan is (codes, tops, bottoms) of the coarse scan, which sets each window.
+    """
+    codes, tops_scan, bottoms_scan = scan
+    words = [(k, 0, MID) for k in bands] + [(k, 127, MID) for k in bands]
+    windows = ([band_window(period_at(codes, tops_scan, k)) for k in bands]
+               + [band_window(period_at(codes, bottoms_scan, k)) for k in bands])
+    segments = []
+    for i, (word, window) in enumerate(zip(words, windows)):
+        if i == 0:
+            settle = FIRST_SETTLE
+        else:
+            settle = OPEN_SETTLE if turns_off(words[i - 1], word) else SWITCH_SETTLE
+        segments.append((word, settle, window))
     freqs, powers = run_segments(ctx, name, segments, least=2, max_step=max_step)
     band_power.extend(zip(freqs, powers))
     n = len(bands)
@@ -324,13 +369,15 @@ def main():
     figures["f_high_ghz"] = fast[0] / 1e9
 
     # Edges sharpen with the ring's speed, and a fast corner stalls at the
-    # longer step, so the step shrinks with the top of the range.
-    step = MAX_STEP * min(1.0, 22e9 / fast[0])
+    # longer step, so the step shrinks with the top of the range. At ff the
+    # 2.35 ps of a 22 GHz scale stalled on xdco.c0b in every deck, and 2.0 ps ran.
+    step = MAX_STEP * min(1.0, 19e9 / fast[0])
 
     # the low bands of the slow corner run near 1.5 GHz and need the longer window
+    speed = min(1.0, SLOW_TOP / fast[0])
     slow_codes = list(range(27, 64, 9))
-    segments = [((63, 127, 127), 0.4e-9, 2.0e-9)]
-    segments += [((c, m, MID), 0.25e-9, 1.6e-9) for c in slow_codes for m in (0, 127)]
+    segments = [((63, 127, 127), 0.4e-9, 2.0e-9 * speed)]
+    segments += [((c, m, MID), 0.25e-9, 1.6e-9 * speed) for c in slow_codes for m in (0, 127)]
     slow, _ = run_segments(ctx, "scan", segments, least=2, max_step=step)
     figures["f_low_ghz"] = slow[0] / 1e9
     scan = fast_codes + slow_codes
@@ -341,7 +388,8 @@ def main():
     first = int(interpolate_code(scan, bottoms_scan, BAND_HIGH))
     last = int(interpolate_code(scan, tops_scan, BAND_LOW)) + 1
     bands = list(range(max(first, 0), min(last, 63) + 1))
-    tops, bottoms = measure_bands(ctx, "bands", bands, step)
+    scanned = (scan, tops_scan, bottoms_scan)
+    tops, bottoms = measure_bands(ctx, "bands", bands, scanned, step)
 
     # The scan is coarse, so add bands at either end until the first band
     # lies wholly above the range and the last wholly below it.
@@ -353,7 +401,7 @@ def main():
             extra += range(max(tops) + 1, min(max(tops) + 3, 64))
         if not extra:
             break
-        more_tops, more_bottoms = measure_bands(ctx, f"bands_more{attempt}", extra, step)
+        more_tops, more_bottoms = measure_bands(ctx, f"bands_more{attempt}", extra, scanned, step)
         tops.update(more_tops)
         bottoms.update(more_bottoms)
     else:
@@ -367,7 +415,11 @@ def main():
              (centre, 56, 127)]
     segments = [(codes, FIRST_SETTLE if i == 0 else 0.3e-9, 1.6e-9)
                 for i, codes in enumerate(spans)]
-    freqs, powers = run_segments(ctx, "spans", segments, max_step=step)
+    # A fine carry is a step of about 100 ppm, and the longer steps move it by
+    # half to one LSB (1.62 against 1.08 LSB at tt with capacitors -10 %, 2.19
+    # against 1.19 at ff with doubled wire loads), so the spans always run at
+    # the short step.
+    freqs, powers = run_segments(ctx, "spans", segments, max_step=FAST_STEP)
     m48, m63a, m64, m63b, f0, f63a, f64, f63b, f127 = freqs
     m63, f63 = (m63a + m63b) / 2, (f63a + f63b) / 2
 

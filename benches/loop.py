@@ -114,6 +114,7 @@ def refine_deck(ctx, point, stop):
 * PRESET WORDS
 {source_lines}
 
+.save v(ckv)
 .tran 1p {stop * 1e9:.3f}n 0 {MAX_STEP} uic
 .control
 run
@@ -167,6 +168,7 @@ Alogic [dreset_n dfref dckr dq2 dmon ds2 ds1 ds0 {digital_taps}]
 Aout [{digital_drive}] [locked dco_en {banks}] from_logic
 .model from_logic dac_bridge(out_low=0 out_high={{vdd}} t_rise=10p t_fall=10p)
 
+.save v(fref) v(ckv) v(ckr)
 .tran 1p {stop * 1e9:.3f}n 0 {MAX_STEP} uic
 .control
 run
@@ -374,7 +376,7 @@ def model_figures(ctx, setup, result, judged, label, whole):
         settled = max(abs(p) for p in tail[-SETTLED_CYCLES:])
         report("transistor_phase_error_ui", settled, label)
         report("phase_error_ui", settled, label)
-    elif ctx.wire_scale == 1:
+    else:
         phases = [e - run["errors"][model_start] + START_PHASE_UI
                   for e in run["errors"][model_start:]]
         if len(phases) < SETTLING_CYCLES // 2:
@@ -414,8 +416,11 @@ def main():
     spicerun.figure("loop", "transistor_run_seconds", record["seconds"])
 
     # MODEL
-    model_seconds = model_figures(ctx, setup, result, judged, label, whole)
-    spicerun.figure("loop", "model_seconds", model_seconds)
+    # With doubled wire loads only the transistor run's count and sign are judged, so the
+    # model fit, comparison and settling run are left out.
+    if ctx.wire_scale == 1:
+        model_seconds = model_figures(ctx, setup, result, judged, label, whole)
+        spicerun.figure("loop", "model_seconds", model_seconds)
     spicerun.figure("loop", "sim_seconds", time.time() - started)
 
 

@@ -12,11 +12,11 @@ from edges import MeasureError  # noqa: E402
 F_REF = 250e6
 REF_PERIOD = 1 / F_REF
 FCW_POINTS = (16, 24)
-WINDOW = 32
-START_CYCLE = 2
+WINDOW = 24
+START_CYCLE = 1
 CKR_DELAY = 1.1e-9
-# Off the CKV edge grid at both frequencies, because a PWL corner that lands on
-# a PULSE corner leaves two breakpoints a rounding error apart and the step collapses.
+# Off the CKR pulse corners, because a PWL corner that lands on a PULSE corner
+# leaves two breakpoints a rounding error apart and the step collapses.
 RESET_RELEASE = 2.53e-9
 MAX_STEP = "3p"
 COUNT_BITS = 16
@@ -103,8 +103,6 @@ def window_end():
 
 
 def deck(ctx, fcw, library, stop):
-    period = 1 / (fcw * F_REF)
-    high = period / 2 - 20e-12
     count_nodes = " ".join(OUTPUTS)
     digital_nodes = " ".join("d" + name for name in OUTPUTS)
     finals = "\n".join(f"let {name}_end = v({name})[length(time)-1]\nprint {name}_end"
@@ -116,9 +114,11 @@ def deck(ctx, fcw, library, stop):
 Vdd vdd 0 {{vdd}}
 
 * MODEL DCO
-* A PULSE at exactly FCW x 250 MHz behind two kit inverters stands in for the
-* DCO's CKV buffer. The gate load stands for the counter, TDC and retimer.
-Vckv ckv_source 0 pulse(0 {{vdd}} 0 20p 20p {high:.12e} {period:.12e})
+* A sine at exactly FCW x 250 MHz behind two kit inverters stands in for the
+* DCO's CKV buffer. A PULSE would set four breakpoints a period, and the short
+* steps after each of them took a third of the run. The gate load stands for
+* the counter, TDC and retimer.
+Vckv ckv_source 0 sin({{vdd/2}} {{vdd/2}} {fcw * F_REF:.9e} 0 0 -90)
 Cckv_source ckv_source 0 {{0.15f*wire_scale}}
 {inverter("ckv1", "ckv_source", "ckv_mid", 4)}{inverter("ckv2", "ckv_mid", "ckv", 8)}Nckv_load_n 0 ckv 0 0 nmos_lvt l=20n nfin=4
 Nckv_load_p vdd ckv vdd vdd pmos_lvt l=20n nfin=4
@@ -149,6 +149,7 @@ Aout [{digital_nodes}] [{count_nodes}] from_logic
 .model from_logic dac_bridge(out_low=0 out_high={{vdd}} t_rise=10p t_fall=10p)
 {output_loads}
 
+.save {" ".join(f"v({name})" for name in OUTPUTS)}
 .tran 1p {stop:.6e} 0 {MAX_STEP} uic
 .control
 run

@@ -15,6 +15,12 @@ CORNERS = {
     "tt": dict(process="TT", vdd=0.7, temp=25, cap_scale=1.0),
     "ss": dict(process="SS", vdd=0.665, temp=125, cap_scale=1.1),
     "ff": dict(process="FF", vdd=0.735, temp=-40, cap_scale=0.9),
+    # crossings, run outside signoff by benches/crossings.py
+    "ss_cold": dict(process="SS", vdd=0.665, temp=-40, cap_scale=1.1),
+    "ff_hot": dict(process="FF", vdd=0.735, temp=125, cap_scale=0.9),
+    "ff_hot_low": dict(process="FF", vdd=0.665, temp=125, cap_scale=0.9),
+    "tt_cap_low": dict(process="TT", vdd=0.7, temp=25, cap_scale=0.9),
+    "tt_cap_high": dict(process="TT", vdd=0.7, temp=25, cap_scale=1.1),
 }
 
 

@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import clocking  # noqa: E402
 import spicerun  # noqa: E402
 import tdcmeas  # noqa: E402
 
@@ -15,22 +16,25 @@ REF_RISE = 0.7e-9          # ref_in edge start; fref follows through refbuf
 REF_HIGH = 2.0e-9
 HOLD_EARLY = 0.3e-9        # after the fref rise, where the outputs must be settled
 HOLD_LATE = 2.5e-9         # the latest read by the logic
+SEARCH_EARLY = 60e-12      # sampling instant searched this far before the fref rise
+SEARCH_LATE = 150e-12      # and this far after, since the pulse closes after the rise
+SEARCH_STEP = 0.1e-12
+SAMPLE_TOLERANCE = 0.1     # of a step; taps whose nodes cross this close may go either way
 END = REF_RISE + HOLD_LATE + 0.15e-9
 MAX_STEP = 2e-12
 
-# Boundary sweep: fref rises SWEEP_SPACING ckv periods apart, each high for half
+# Retimer sweep: fref rises SWEEP_SPACING ckv periods apart, each high for half
 # that, so the retimer sees every rise and ckr falls again before the next one
-SWEEP_SPACING = 3
-SWEEP_POINTS = 6           # fref rises a run
-SWEEP_RUNS = 3             # at most; the sweep stops once both brackets are narrow
+SWEEP_SPACING = 5
+SWEEP_POINTS = 8           # fref rises a run
+SWEEP_RUNS = 3             # at most; the sweep stops once the bracket is narrow
 SWEEP_FIRST = 3            # ckv rises before the first point, for the retimer to settle
-SWEEP_HALF_SPAN = 10e-12   # first run, around the boundary that the hold run predicts
+SWEEP_HALF_SPAN = 12e-12   # first run, around the TDC's boundary
 BRACKET_LIMIT = 1.2e-12
-READ_DELAY = 150e-12       # after the fref crossing, while fref is still high
 
 
-def source_blocks(ctx, ref_source=None):
-    """Bench drivers for ckv and fref, and the loads on the outputs."""
+def source_blocks(ctx, ref_source=None, outputs=True):
+    """Bench drivers for ckv and fref, and the loads on the TDC outputs."""
     refbuf = "refbuf" in ctx.netlist.read_text().lower()
     if ref_source is None:
         ref_source = (f"Vref ref_src 0 PULSE(0 {{vdd}} {REF_RISE:.4g} 30p 30p "
@@ -56,7 +60,9 @@ def source_blocks(ctx, ref_source=None):
         "Cref ref_in vss {0.15f*wire_scale}",
     ]
     if refbuf:
-        lines.append("Xrefbuf vdd vss ref_in fref refbuf")
+        # Start refbuf at rest, so that fref does not pulse while its nodes settle
+        lines += ["Xrefbuf vdd vss ref_in fref refbuf",
+                  f".ic v(xrefbuf.a)={ctx.vdd:g} v(xrefbuf.b)=0 v(xrefbuf.c)={ctx.vdd:g} v(fref)=0"]
     else:
         lines += [
             "Nrf1 ref_a ref_in vss vss nmos_lvt l=20n nfin=2",
@@ -69,6 +75,9 @@ def source_blocks(ctx, ref_source=None):
             "Cref_b ref_b vss {0.15f*wire_scale}",
             "Cfref fref vss {0.15f*wire_scale}",
         ]
+    if not outputs:
+        return "\n".join(lines)
+
     # A one-fin inverter on each output stands for the input pin of the logic
     lines += ["", "* OUTPUT LOADS"]
     for i in range(TAPS):
@@ -79,31 +88,48 @@ def source_blocks(ctx, ref_source=None):
 
 
 def initial_state(prefix, vdd, ckv_low=True):
-    """Node voltages of the chain at rest with ckv low and fref low.
+    """Node voltages of the TDC at rest with ckv low and fref low.
 
-    The flop outputs float while fref is low, so the DC operating point is set
-    by leakage alone and often fails to converge. The benches start from this
-    state instead (uic), which settles in a few picoseconds.
+    The benches start from this state (uic) rather than from a DC operating
+    point, so every latch begins with the bit that the chain at rest would give.
     """
     values = {"ckvb": vdd if ckv_low else 0.0}
     values["d_in"] = vdd - values["ckvb"]
+    values.update(pulse_state(vdd))
     level = values["d_in"]
     for i in range(TAPS):
         level = vdd - level
         values[f"d{i}"] = level
-        values[f"xtap{i}.x"] = vdd - level
-        values[f"xtap{i}.s1"] = vdd
-        values[f"xtap{i}.z"] = vdd
-        values[f"xtap{i}.s2"] = 0.0
-        values[f"xtap{i}.s3"] = 0.0
+        values.update(tap_state(f"xtap{i}.", level, vdd))
     values["d_end"] = vdd - level
     return {f"{prefix}.{name}": v for name, v in values.items()}
+
+
+def pulse_state(vdd):
+    """Nodes of the pulse generator at rest with fref low."""
+    return dict(fb=vdd, a2=0.0, a3=vdd, a4=0.0, a5=vdd, b2=0.0, b3=vdd, b4=0.0,
+                u=vdd, un=0.0, v=0.0, vp=vdd, p=0.0, pb=vdd)
+
+
+def tap_state(prefix, level, vdd):
+    """Internal nodes of one tap whose chain node y rests at level."""
+    return {f"{prefix}s1": vdd, f"{prefix}s2": 0.0, f"{prefix}tb": level}
 
 
 def ic_lines(values):
     names = sorted(values)
     return "\n".join(".ic " + " ".join(f"v({n})={values[n]:.4g}" for n in names[k:k + 8])
                       for k in range(0, len(names), 8))
+
+
+CKR_LOADS = """* CKR LOADS
+Nr1n ckr1 ckr vss vss nmos_lvt l=20n nfin=1
+Nr1p ckr1 ckr vdd vdd pmos_lvt l=20n nfin=1
+Nr2n ckr2 ckr vss vss nmos_lvt l=20n nfin=1
+Nr2p ckr2 ckr vdd vdd pmos_lvt l=20n nfin=1
+Cr1 ckr1 vss {0.15f*wire_scale}
+Cr2 ckr2 vss {0.15f*wire_scale}
+Cr3 ckr vss {0.5f*wire_scale}"""
 
 
 def deck(ctx, data):
@@ -121,6 +147,10 @@ def deck(ctx, data):
 * DEVICE UNDER TEST
 Xtdc vdd vss ckv fref {outputs} tdc
 
+* The retimer shares fref, as in the loop
+Xretimer vdd vss fref ckv ckr retimer
+{CKR_LOADS}
+
 {ic_lines(start)}
 .ic v(ckv_a)={ctx.vdd:g} v(ckv)=0
 .options method=trap reltol=1e-3
@@ -136,40 +166,30 @@ wrdata {data} v(ckv) v(fref) {chain} {probes}
 """
 
 
-# BOUNDARY SWEEP
+# RETIMER SWEEP
 
 def sweep_deck(ctx, data, starts, end):
-    """The tdc and the retimer on one fref, with ref_in rising at each of starts."""
+    """refbuf, the TDC's fref input and the retimer, with ref_in rising at each of starts."""
     high = SWEEP_SPACING * CKV_PERIOD / 2
     points = ["0 0"]
     for t in starts:
         points += [f"{t:.6e} 0", f"{t + 30e-12:.6e} {{vdd}}",
                    f"{t + high:.6e} {{vdd}}", f"{t + high + 30e-12:.6e} 0"]
     ref_source = "Vref ref_src 0 PWL(" + " ".join(points) + ")"
-    outputs = " ".join(f"t{i}" for i in range(TAPS))
-    probes = " ".join(f"v(t{i})" for i in range(TAPS))
-    start = initial_state("xtdc", ctx.vdd)
-    for i in range(TAPS):
-        start[f"t{i}"] = ctx.vdd - start[f"xtdc.d{i}"]
-        start[f"tl{i}"] = start[f"xtdc.d{i}"]
-    return f"""TDC and retimer boundaries
+    return f"""Retimer boundary
 {ctx.includes()}
-{source_blocks(ctx, ref_source)}
+{source_blocks(ctx, ref_source, outputs=False)}
 
-* DEVICES UNDER TEST
-Xtdc vdd vss ckv fref {outputs} tdc
+* TDC INPUTS
+{clocking.fref_load("vdd")}
+Nt1 tdc_ckvb ckv vss vss nmos_lvt l=20n nfin=1
+Nt2 tdc_ckvb ckv vdd vdd pmos_lvt l=20n nfin=1
+Ct1 tdc_ckvb vss {{0.15f*wire_scale}}
+
+* DEVICE UNDER TEST
 Xretimer vdd vss fref ckv ckr retimer
+{CKR_LOADS}
 
-* CKR LOADS
-Nr1n ckr1 ckr vss vss nmos_lvt l=20n nfin=1
-Nr1p ckr1 ckr vdd vdd pmos_lvt l=20n nfin=1
-Nr2n ckr2 ckr vss vss nmos_lvt l=20n nfin=1
-Nr2p ckr2 ckr vdd vdd pmos_lvt l=20n nfin=1
-Cr1 ckr1 vss {{0.15f*wire_scale}}
-Cr2 ckr2 vss {{0.15f*wire_scale}}
-Cr3 ckr vss {{0.5f*wire_scale}}
-
-{ic_lines(start)}
 .ic v(ckv_a)={ctx.vdd:g} v(ckv)=0
 .options method=trap reltol=1e-3
 .tran 0.5p {end:.4g} 0 {MAX_STEP:.3g} uic
@@ -178,14 +198,14 @@ set wr_singlescale
 run
 let tend = time[length(time)-1]
 print tend
-wrdata {data} v(ckv) v(fref) v(ckr) {probes}
+wrdata {data} v(ckv) v(fref) v(ckr)
 .endc
 .end
 """
 
 
 def sweep_run(ctx, name, phases, timing):
-    """One run with a fref rise at each phase after a ckv rise; the samples of both blocks."""
+    """One run with a fref rise at each phase after a ckv rise, and the retimer's catches."""
     first_rise, fref_delay = timing
     starts = [first_rise + (SWEEP_FIRST + k * SWEEP_SPACING) * CKV_PERIOD + phase - fref_delay
               for k, phase in enumerate(phases)]
@@ -196,38 +216,30 @@ def sweep_run(ctx, name, phases, timing):
     text = sweep_deck(ctx, data, starts, end)
     ctx.run(name, text, end_time=end)
 
-    columns = list(zip(*spicerun.read_wrdata(data)))
-    if len(columns) != 4 + TAPS:
+    columns = [list(c) for c in zip(*spicerun.read_wrdata(data))]
+    if len(columns) != 4:
         raise tdcmeas.MeasureError(f"{data}: {len(columns)} columns")
-    times, ckv, fref, ckr = (list(c) for c in columns[:4])
-    outs = [list(c) for c in columns[4:]]
-    return times, ckv, fref, ckr, outs, text
+    rises, samples = tdcmeas.retimer_samples(*columns, ctx.vdd / 2,
+                                             first_rise + (SWEEP_FIRST - 1) * CKV_PERIOD)
+    if len(samples) != len(phases):
+        raise tdcmeas.MeasureError(f"{len(samples)} fref rises, expected {len(phases)}")
+    return tdcmeas.boundary_bracket(rises, samples), text
 
 
-def boundaries(ctx, stats, fref_to_sample, timing):
-    """Both boundaries, each bracketed by runs of SWEEP_POINTS fref rises."""
-    centre = stats["head"] - fref_to_sample
+def retimer_boundary(ctx, centre, timing):
+    """The retimer's boundary, bracketed by runs of SWEEP_POINTS fref rises around centre."""
     phases = [centre - SWEEP_HALF_SPAN + 2 * SWEEP_HALF_SPAN * k / (SWEEP_POINTS - 1)
               for k in range(SWEEP_POINTS)]
-    tdc_range = retimer_range = (-CKV_PERIOD, CKV_PERIOD)
+    found = (-CKV_PERIOD, CKV_PERIOD)
     texts = []
     for run_index in range(SWEEP_RUNS):
-        times, ckv, fref, ckr, outs, text = sweep_run(ctx, f"boundary_{run_index}", phases, timing)
+        bracket, text = sweep_run(ctx, f"boundary_{run_index}", phases, timing)
         texts.append(text)
-        rises, tdc_samples, retimer_samples = tdcmeas.sweep_samples(
-            times, ckv, fref, ckr, outs, ctx.vdd / 2, READ_DELAY, CKV_PERIOD,
-            stats["head"], stats["step"], timing[0] + (SWEEP_FIRST - 1) * CKV_PERIOD)
-        if len(tdc_samples) != len(phases):
-            raise tdcmeas.MeasureError(f"{len(tdc_samples)} fref rises, expected {len(phases)}")
-        tdc_range = tdcmeas.intersect(tdc_range, tdcmeas.boundary_bracket(rises, tdc_samples))
-        retimer_range = tdcmeas.intersect(retimer_range,
-                                          tdcmeas.boundary_bracket(rises, retimer_samples))
-        if max(tdc_range[1] - tdc_range[0], retimer_range[1] - retimer_range[0]) <= BRACKET_LIMIT:
+        found = tdcmeas.intersect(found, bracket)
+        if found[1] - found[0] <= BRACKET_LIMIT:
             break
-        phases = tdcmeas.bracket_points([tdc_range, retimer_range], SWEEP_POINTS)
-    summary = tdcmeas.boundary_summary(tdc_range, retimer_range, stats["step"])
-    summary.update(points=len(texts) * SWEEP_POINTS, texts=texts)
-    return summary
+        phases = tdcmeas.bracket_points([found], SWEEP_POINTS)
+    return found, texts
 
 
 def main():
@@ -260,23 +272,14 @@ def main():
         raise tdcmeas.MeasureError("fref never rose")
     fref_rise = fref_edges[0]
 
-    def sampled(delay):
-        k = next(k for k, t in enumerate(times) if t >= fref_rise + delay)
-        return [wave[k] for wave in outs]
-
-    # A flop sampled within its aperture holds a mid-rail level until fref falls,
-    # because TSPC does not regenerate. Such taps are counted and left out.
-    early_values = sampled(HOLD_EARLY)
-    late_values = sampled(min(HOLD_LATE, times[-1] - fref_rise))
-    clean = [i for i in range(TAPS)
-             if all(abs(v[i] - half) > 0.3 * half for v in (early_values, late_values))]
-    if len(clean) < TAPS - 2:
-        raise tdcmeas.MeasureError(f"{TAPS - len(clean)} outputs at mid-rail")
-    early = tdcmeas.logic_bits([early_values[i] for i in clean], half)
-    late = tdcmeas.logic_bits([late_values[i] for i in clean], half)
-    hold_errors = sum(a != b for a, b in zip(early, late))
-    first, last, wrong = tdcmeas.sample_window(times, [taps[i] for i in clean], early, half,
-                                               fref_rise - 60e-12, fref_rise + 60e-12, 0.1e-12)
+    # Every output must sit near a rail from HOLD_EARLY to HOLD_LATE after the rise
+    stop = fref_rise + min(HOLD_LATE, times[-1] - fref_rise)
+    bits, margins = tdcmeas.hold_check(times, outs, fref_rise + HOLD_EARLY, stop, half)
+    mid_rail = sum(1 for m in margins if m < 0.3 * half)
+    hold_errors = sum(1 for m in margins if m <= 0)
+    tolerance = SAMPLE_TOLERANCE * stats["step"]
+    first, last, wrong = tdcmeas.sample_window(times, taps, bits, half, fref_rise - SEARCH_EARLY,
+                                               fref_rise + SEARCH_LATE, SEARCH_STEP, tolerance)
 
     spicerun.figure("tdc", "step_ps", stats["step"] * 1e12)
     spicerun.figure("tdc", "step_rise_ps", rising["step"] * 1e12)
@@ -288,24 +291,30 @@ def main():
     spicerun.figure("tdc", "ckv_to_tap0_ps", stats["head"] * 1e12)
     spicerun.figure("tdc", "fref_to_sample_ps", (first + last) / 2 * 1e12 - fref_rise * 1e12)
     spicerun.figure("tdc", "sample_mismatch", wrong)
+    spicerun.figure("tdc", "sample_tolerance_ps", tolerance * 1e12)
     spicerun.figure("tdc", "hold_errors", hold_errors)
-    spicerun.figure("tdc", "mid_rail_taps", TAPS - len(clean))
+    spicerun.figure("tdc", "mid_rail_taps", mid_rail)
+    spicerun.figure("tdc", "hold_margin_v", min(margins))
 
     # BOUNDARIES
+    # The TDC's lies where a CKV rise reaches tap 0 at the sampling instant
+    tdc_range = (stats["head"] - (last - fref_rise) - SEARCH_STEP / 2,
+                 stats["head"] - (first - fref_rise) + SEARCH_STEP / 2)
     ckv_rises = [t for t, d in tdcmeas.crossings(times, ckv, half) if d > 0]
-    sample_offset = (first + last) / 2 - fref_rise
-    found = boundaries(ctx, stats, sample_offset, (ckv_rises[0], fref_rise - REF_RISE))
+    retimer_range, texts = retimer_boundary(ctx, sum(tdc_range) / 2,
+                                            (ckv_rises[0], fref_rise - REF_RISE))
+    found = tdcmeas.boundary_summary(tdc_range, retimer_range, stats["step"])
     spicerun.figure("tdc", "boundary_tdc_ps", found["tdc"] * 1e12)
     spicerun.figure("tdc", "boundary_retimer_ps", found["retimer"] * 1e12)
     spicerun.figure("tdc", "boundary_difference_taps", found["difference_taps"])
     spicerun.figure("tdc", "boundary_resolution_ps", found["resolution"] * 1e12)
-    spicerun.figure("tdc", "boundary_points", found["points"])
+    spicerun.figure("tdc", "boundary_points", len(texts) * SWEEP_POINTS)
 
     library = ctx.netlist.read_text()
-    devices = [tdcmeas.count_devices(library, deck_text) for deck_text in [text] + found["texts"]]
+    devices = [tdcmeas.count_devices(library, deck_text) for deck_text in [text] + texts]
     spicerun.figure("tdc", "devices", max(devices))
     spicerun.figure("tdc", "sim_seconds", ctx.sim_seconds)
-    return 1 if hold_errors or wrong else 0
+    return 1 if hold_errors or mid_rail or wrong else 0
 
 
 if __name__ == "__main__":

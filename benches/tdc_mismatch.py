@@ -11,20 +11,26 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicerun  # noqa: E402
 import tdcmeas  # noqa: E402
-from tdc import TAPS, initial_state, ic_lines  # noqa: E402
+from tdc import TAPS, initial_state, ic_lines, pulse_state, tap_state  # noqa: E402
 
 SIGMA_VT = 0.020           # at one fin and minimum length
 L_MIN = 20e-9
 SEEDS = [11, 23, 37, 41, 53, 67, 79, 97, 101, 131, 149, 163, 179, 191, 211,
          223, 239, 251, 263, 277, 293, 307, 331, 347, 359, 373, 389, 401, 419, 431]
-POINTS = 16
-SPAN = 7e-12               # half-width of the fine sweep around the nominal flip
-CYCLE = 460e-12            # one sweep point: an edge each way, each sampled by fref
-REF_HIGH = 80e-12
+# Sweeps as (points, half-width): coarse and medium on the nominal TDC, then the
+# seeds around the nominal flip. The drivers skew by up to 40 ps at ss.
+COARSE = (8, 60e-12)
+MEDIUM = (8, 8e-12)
+FINE = (11, 6e-12)
+CKV_HALF = 0.5 / 5.93e9
+CHAIN_END = 1.0e-9         # both edges through 48 taps at ss with doubled wire loads
+CYCLE = 360e-12            # one sweep point: an edge each way, each sampled by fref
+REF_HIGH = 100e-12         # longer than the pulse takes to close at ss
 MAX_STEP = 2e-12
-READ_DELAY = 40e-12        # output read this long after the fref crossing
-COARSE_SPAN = 60e-12       # the drivers skew by up to 40 ps at ss
-FIRST_EDGE = 110e-12      # first pa edge of the sweep
+CLOSED = 0.1               # of vdd, where the pulse counts as closed
+EARLY = 5e-12              # after the close, where the latches have begun to regenerate
+SETTLED = 50e-12           # after the close, where every latch has decided
+FIRST_EDGE = 110e-12       # first edge of the sweep on ev
 
 
 # NETLIST
@@ -53,9 +59,23 @@ def tap_devices(cells):
     for words in body:
         if words[0][0].lower() == "n":
             devices.append(words)
-    if len(devices) > 11:
-        raise tdcmeas.MeasureError(f"{len(devices)} devices a tap, more than 11")
+    if not 1 <= len(devices) <= 10:
+        raise tdcmeas.MeasureError(f"{len(devices)} devices a tap, expected 1 to 10")
     return ports, devices
+
+
+def pulse_lines(cells):
+    """The TDC's devices and wire loads that touch no chain net: its pulse generator."""
+    chain = {"ckv", "ckvb", "d_in", "d_end"} | {f"d{i}" for i in range(TAPS)}
+    lines = []
+    for words in cells["tdc"][1]:
+        kind = words[0][0].lower()
+        nodes = words[1:5] if kind == "n" else words[1:3] if kind == "c" else None
+        if nodes is not None and not chain & {n.lower() for n in nodes}:
+            lines.append(" ".join(words))
+    if not any(w.split()[1].lower() == "p" for w in lines if w[0].lower() == "n"):
+        raise tdcmeas.MeasureError("no driver of p found in the tdc")
+    return lines
 
 
 def offsets(devices, seed):
@@ -106,7 +126,8 @@ def chain_cell(cells, table):
         kind = words[0][0].lower()
         if kind == "x":
             i = int(re.fullmatch(r"xtap(\d+)", words[0].lower()).group(1))
-            nets = dict(zip([p.lower() for p in tap_ports], [w.lower() for w in words[1:7]]))
+            nets = dict(zip([p.lower() for p in tap_ports],
+                            [w.lower() for w in words[1:1 + len(tap_ports)]]))
             lines += flat_tap(i, tap_ports, devices, tap_body, table, nets)
         else:
             lines.append(" ".join(words))
@@ -115,7 +136,8 @@ def chain_cell(cells, table):
 
 
 def sweep_cell(cells, table):
-    """Taps driven side by side: even taps from pa, odd taps from pb.
+    """Taps driven side by side, even taps from ev and odd taps from od, with the
+    TDC's own pulse generator.
 
     Each chain node keeps its next-stage load as a nominal dummy gate.
     """
@@ -124,10 +146,11 @@ def sweep_cell(cells, table):
     load = [w for w in cells["tdc"][1] if w[0][0].lower() == "n" and w[2].lower() == f"d{TAPS - 1}"]
     if len(load) != 2:
         raise tdcmeas.MeasureError("end-of-chain dummy load not found in tdc")
-    lines = [".subckt tdc_sweep vdd vss pa pb fref " + " ".join(f"t{i}" for i in range(TAPS))]
+    lines = [".subckt tdc_sweep vdd vss ev od fref " + " ".join(f"t{i}" for i in range(TAPS))]
+    lines += pulse_lines(cells)
     for i in range(TAPS):
-        nets = {"vdd": "vdd", "vss": "vss", "a": "pa" if i % 2 == 0 else "pb",
-                "y": f"d{i}", "fref": "fref", "t": f"t{i}"}
+        nets = {"vdd": "vdd", "vss": "vss", "a": "ev" if i % 2 == 0 else "od",
+                "y": f"d{i}", "p": "p", "pb": "pb", "t": f"t{i}"}
         lines += flat_tap(i, tap_ports, devices, tap_body, table, nets)
         for words in load:
             lines.append(f"{words[0]}_{i} dummy{i} d{i} " + " ".join(words[3:]))
@@ -139,13 +162,12 @@ def sweep_cell(cells, table):
 # DECKS
 
 def sweep_state(prefix, vdd):
-    """Rest state of the side-by-side taps with pa low and pb high."""
-    values = {}
+    """Rest state of the side-by-side taps with ev low and od high, fref low."""
+    values = pulse_state(vdd)
     for i in range(TAPS):
         level = vdd if i % 2 == 0 else 0.0
-        values.update({f"d{i}": level, f"tap{i}_x": vdd - level, f"tap{i}_s1": vdd,
-                       f"tap{i}_z": vdd, f"tap{i}_s2": 0.0, f"tap{i}_s3": 0.0,
-                       f"dummy{i}": vdd - level})
+        values.update({f"d{i}": level, f"t{i}": vdd - level, f"dummy{i}": vdd - level})
+        values.update(tap_state(f"tap{i}_", level, vdd))
     return {f"{prefix}.{name}": v for name, v in values.items()}
 
 
@@ -156,13 +178,13 @@ def supplies():
 def ref_driver(ctx, pwl):
     """ref_in through a source resistance into refbuf, as in the tdc bench."""
     return (f"Vref ref_src 0 PWL({pwl})\nRref ref_src ref_in 100\n"
-            "Cref ref_in vss {0.15f*wire_scale}\nXrefbuf vdd vss ref_in fref refbuf\n")
+            "Cref ref_in vss {0.15f*wire_scale}\nXrefbuf vdd vss ref_in fref refbuf\n"
+            f".ic v(xrefbuf.a)={ctx.vdd:g} v(xrefbuf.b)=0 v(xrefbuf.c)={ctx.vdd:g} v(fref)=0\n")
 
 
 def chain_deck(ctx, cell, data):
-    """One ckv rise and fall through the chain, fref held low."""
-    travel = 1.4e-9 if ctx.corner == "ss" else 1.0e-9
-    end = 2 * travel + 0.1e-9
+    """One ckv rise and fall through the chain half a ckv period apart, fref held low."""
+    end = CHAIN_END
     chain = " ".join(f"v(xtdc.d{i})" for i in range(TAPS))
     start = {re.sub(r"\.xtap(\d+)\.", r".tap\1_", k): v
              for k, v in initial_state("xtdc", ctx.vdd).items()}
@@ -170,7 +192,7 @@ def chain_deck(ctx, cell, data):
 {ctx.includes()}
 {cell}
 {supplies()}
-Vckv ckv_src 0 PWL(0 0 50p 0 65p {{vdd}} {travel + 50e-12:.4g} {{vdd}} {travel + 65e-12:.4g} 0)
+Vckv ckv_src 0 PWL(0 0 50p 0 65p {{vdd}} {50e-12 + CKV_HALF:.4g} {{vdd}} {65e-12 + CKV_HALF:.4g} 0)
 Nck1 ckv_a ckv_src vss vss nmos_lvt l=20n nfin=3
 Nck2 ckv_a ckv_src vdd vdd pmos_lvt l=20n nfin=3
 Nck3 ckv ckv_a vss vss nmos_lvt l=20n nfin=6
@@ -195,21 +217,22 @@ wrdata {data} v(ckv) {chain}
 """
 
 
-def sweep_deck(ctx, cell, data, lead, centres, span):
-    """POINTS cycles, each an edge on pa then back, each sampled by fref at a swept delay."""
+def sweep_deck(ctx, cell, data, lead, centres, sweep):
+    """A cycle a point, each an edge on ev and od then back, each sampled by fref at a swept delay."""
+    points, span = sweep
     source, ref = [(0.0, 0)], [(0.0, 0)]
-    for k in range(POINTS):
+    for k in range(points):
         for half, centre in enumerate(centres):
             edge = k * CYCLE + FIRST_EDGE + half * CYCLE / 2
             source += [(edge, half), (edge + 15e-12, 1 - half)]
-            rise = edge + lead + centre - span + 2 * span * k / (POINTS - 1)
+            rise = edge + lead + centre - span + 2 * span * k / (points - 1)
             ref += [(rise, 0), (rise + 20e-12, 1), (rise + REF_HIGH, 1), (rise + REF_HIGH + 20e-12, 0)]
-    for points in (source, ref):
-        if any(b[0] <= a[0] for a, b in zip(points, points[1:])):
+    for wave in (source, ref):
+        if any(b[0] <= a[0] for a, b in zip(wave, wave[1:])):
             raise tdcmeas.MeasureError("sweep timing overlaps; widen CYCLE")
-    end = POINTS * CYCLE + 100e-12
-    pwl = lambda points, flip: " ".join(
-        f"{t:.6g} {'{vdd}' if v != flip else '0'}" for t, v in points)
+    end = points * CYCLE + FIRST_EDGE + 150e-12
+    pwl = lambda wave, flip: " ".join(
+        f"{t:.6g} {'{vdd}' if v != flip else '0'}" for t, v in wave)
     taps = " ".join(f"v(xs.d{i})" for i in range(TAPS))
     outs = " ".join(f"v(t{i})" for i in range(TAPS))
     start = sweep_state("xs", ctx.vdd)
@@ -217,24 +240,24 @@ def sweep_deck(ctx, cell, data, lead, centres, span):
 {ctx.includes()}
 {cell}
 {supplies()}
-Vpa pa_src 0 PWL({pwl(source, 0)})
-Npa1 pa_b pa_src vss vss nmos_lvt l=20n nfin=4
-Npa2 pa_b pa_src vdd vdd pmos_lvt l=20n nfin=4
-Npa3 pa pa_b vss vss nmos_lvt l=44n nfin=56
-Npa4 pa pa_b vdd vdd pmos_lvt l=44n nfin=56
-Vpb pb_src 0 PWL({pwl(source, 1)})
-Npb1 pb_b pb_src vss vss nmos_lvt l=20n nfin=4
-Npb2 pb_b pb_src vdd vdd pmos_lvt l=20n nfin=4
-Npb3 pb pb_b vss vss nmos_lvt l=44n nfin=56
-Npb4 pb pb_b vdd vdd pmos_lvt l=44n nfin=56
-Cpa_b pa_b vss {{0.15f*wire_scale}}
-Cpb_b pb_b vss {{0.15f*wire_scale}}
-Cpa pa vss {{0.15f*wire_scale}}
-Cpb pb vss {{0.15f*wire_scale}}
+Vev ev_src 0 PWL({pwl(source, 0)})
+Nev1 ev_b ev_src vss vss nmos_lvt l=20n nfin=4
+Nev2 ev_b ev_src vdd vdd pmos_lvt l=20n nfin=4
+Nev3 ev ev_b vss vss nmos_lvt l=44n nfin=56
+Nev4 ev ev_b vdd vdd pmos_lvt l=44n nfin=56
+Vod od_src 0 PWL({pwl(source, 1)})
+Nod1 od_b od_src vss vss nmos_lvt l=20n nfin=4
+Nod2 od_b od_src vdd vdd pmos_lvt l=20n nfin=4
+Nod3 od od_b vss vss nmos_lvt l=44n nfin=56
+Nod4 od od_b vdd vdd pmos_lvt l=44n nfin=56
+Cev_b ev_b vss {{0.15f*wire_scale}}
+Cod_b od_b vss {{0.15f*wire_scale}}
+Cev ev vss {{0.15f*wire_scale}}
+Cod od vss {{0.15f*wire_scale}}
 {ref_driver(ctx, pwl(ref, 0))}
-Xs vdd vss pa pb fref {" ".join(f"t{i}" for i in range(TAPS))} tdc_sweep
+Xs vdd vss ev od fref {" ".join(f"t{i}" for i in range(TAPS))} tdc_sweep
 {ic_lines(start)}
-.ic v(pa_b)={ctx.vdd:g} v(pa)=0 v(pb_b)=0 v(pb)={ctx.vdd:g}
+.ic v(ev_b)={ctx.vdd:g} v(ev)=0 v(od_b)=0 v(od)={ctx.vdd:g}
 .options method=trap reltol=1e-3
 .tran 0.5p {end:.4g} 0 {MAX_STEP:.3g} uic
 .control
@@ -242,7 +265,7 @@ set wr_singlescale
 run
 let tend = time[length(time)-1]
 print tend
-wrdata {data} v(fref) {taps} {outs}
+wrdata {data} v(fref) v(xs.p) {taps} {outs}
 .endc
 .end
 """
@@ -274,41 +297,47 @@ def chain_times(ctx, cells, table, name):
     return result, text
 
 
-def sweep_flips(ctx, cells, table, name, lead, centres, span):
-    """Flip offset of every flop, fref crossing minus tap crossing, for each pa direction."""
+def sweep_flips(ctx, cells, table, name, lead, centres, sweep):
+    """Flip offset of every latch, fref crossing minus tap crossing, for each direction of ev.
+
+    The outputs are read just after the pulse closes, while they still show how
+    far each latch was from its balance, and again once every latch has decided.
+    """
+    points, span = sweep
     data = ctx.dir / f"{name}.txt"
     data.unlink(missing_ok=True)
-    end, text = sweep_deck(ctx, sweep_cell(cells, table), data, lead, centres, span)
+    end, text = sweep_deck(ctx, sweep_cell(cells, table), data, lead, centres, sweep)
     ctx.run(name, text, end_time=end)
-    cols = columns(data, 2 + 2 * TAPS)
-    times, fref = cols[0], cols[1]
-    taps, outs = cols[2:2 + TAPS], cols[2 + TAPS:]
+    cols = columns(data, 3 + 2 * TAPS)
+    times, fref, pulse = cols[0], cols[1], cols[2]
+    taps, outs = cols[3:3 + TAPS], cols[3 + TAPS:]
     half = ctx.vdd / 2
     rises = [t for t, d in tdcmeas.crossings(times, fref, half) if d > 0]
-    if len(rises) != 2 * POINTS:
-        raise tdcmeas.MeasureError(f"{len(rises)} fref rises, expected {2 * POINTS}")
+    if len(rises) != 2 * points:
+        raise tdcmeas.MeasureError(f"{len(rises)} fref rises, expected {2 * points}")
+    closes = tdcmeas.pulse_closes(times, rises, pulse, CLOSED * ctx.vdd)
     flips = {1: [], -1: []}
     skew = []
     for i in range(TAPS):
-        # Drop crossings before the first pa edge. The taps start near mid-rail,
+        # Drop crossings before the first edge on ev. The taps start near mid-rail,
         # so a tap can cross once while settling and shift every later index.
         cross = [c for c in tdcmeas.crossings(times, taps[i], half) if c[0] > FIRST_EDGE]
-        if len(cross) < 2 * POINTS:
+        if len(cross) < 2 * points:
             raise tdcmeas.MeasureError(f"tap {i} crossed {len(cross)} times")
         for half_cycle, direction in ((0, 1), (1, -1)):
-            offsets, values = [], []
-            for k in range(POINTS):
+            offsets, early, late = [], [], []
+            for k in range(points):
                 rise = rises[2 * k + half_cycle]
-                tap_time = cross[2 * k + half_cycle][0]
-                read = rise + READ_DELAY
-                j = next(j for j, t in enumerate(times) if t >= read)
-                offsets.append(rise - tap_time)
-                values.append(outs[i][j])
+                close = closes[2 * k + half_cycle]
+                offsets.append(rise - cross[2 * k + half_cycle][0])
+                early.append(tdcmeas.value_at(times, outs[i], close + EARLY))
+                late.append(tdcmeas.value_at(times, outs[i], close + SETTLED))
                 skew.append(offsets[-1] - lead - centres[half_cycle]
-                            - (2 * k / (POINTS - 1) - 1) * span)
-            order = sorted(range(POINTS), key=lambda k: offsets[k])
-            flips[direction].append(tdcmeas.flip_point([offsets[k] for k in order],
-                                                       [values[k] for k in order], half))
+                            - (2 * k / (points - 1) - 1) * span)
+            order = sorted(range(points), key=lambda k: offsets[k])
+            flips[direction].append(tdcmeas.flip_bracketed(
+                [offsets[k] for k in order], [early[k] for k in order],
+                [late[k] for k in order], half))
     return flips, sum(skew) / len(skew), text
 
 
@@ -338,10 +367,14 @@ def main(argv=None):
 
     # NOMINAL FLIPS
     nominal = offsets(devices, 0)
-    coarse, skew, _ = sweep_flips(ctx, cells, nominal, "nominal", 0.0, (0.0, 0.0), COARSE_SPAN)
+    coarse, skew, _ = sweep_flips(ctx, cells, nominal, "nominal", 0.0, (0.0, 0.0), COARSE)
     falling, rising = polarity_offsets(coarse)
     centre = (falling + rising) / 2
-    span = SPAN + abs(falling - rising) / 2
+    medium, skew, _ = sweep_flips(ctx, cells, nominal, "nominal_medium", -skew, (centre, centre),
+                                  (MEDIUM[0], MEDIUM[1] + abs(falling - rising) / 2))
+    falling, rising = polarity_offsets(medium)
+    centre = (falling + rising) / 2
+    fine = (FINE[0], FINE[1] + abs(falling - rising) / 2)
     spicerun.figure("tdc_mismatch", "flip_tap_fall_ps", falling * 1e12)
     spicerun.figure("tdc_mismatch", "flip_tap_rise_ps", rising * 1e12)
 
@@ -351,7 +384,7 @@ def main(argv=None):
         table = offsets(devices, seed)
         chain, chain_text = chain_times(ctx, cells, table, f"chain_{seed}")
         flips, _, sweep_text = sweep_flips(ctx, cells, table, f"sweep_{seed}",
-                                           -skew, (centre, centre), span)
+                                           -skew, (centre, centre), fine)
         edges = thresholds(chain, flips)
         seed_worst = max(tdcmeas.worst(tdcmeas.dnl(edges[d])) for d in (1, -1))
         print(f"seed {seed}: dnl {seed_worst:.3f} LSB", file=sys.stderr)

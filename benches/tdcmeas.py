@@ -1,5 +1,6 @@
 """Waveform measurements for the TDC benches."""
 
+import bisect
 import math
 import re
 
@@ -74,39 +75,67 @@ def step_stats(rows):
 
 # SAMPLING INSTANT
 
-def sample_window(times, taps, bits, level, start, stop, resolution):
+def sample_window(times, taps, bits, level, start, stop, resolution, tolerance=0.0):
     """Instants in [start, stop] at which the chain state explains the captured bits.
 
-    bits[i] is the flop output, the inverse of tap i. Returns the first and last
-    instant with the fewest mismatching taps, and that count.
+    bits[i] is the latch output, the inverse of tap i. A tap whose node crosses
+    level within tolerance of an instant may show either bit there, because two
+    latches that see their nodes cross at the same time can resolve either way.
+    Returns the first and last instant with the fewest mismatching taps, and
+    that count.
     """
     if len(bits) != len(taps) or not bits:
         raise MeasureError("bits and taps differ in number")
-    if stop <= start or resolution <= 0:
-        raise MeasureError("empty search range")
+    if stop <= start or resolution <= 0 or tolerance < 0:
+        raise MeasureError("empty search range or negative tolerance")
+
+    def predictions(wave, instant):
+        k = max(0, min(len(times) - 2, bisect.bisect_right(times, instant) - 1))
+        frac = (instant - times[k]) / (times[k + 1] - times[k])
+        value = wave[k] + min(max(frac, 0.0), 1.0) * (wave[k + 1] - wave[k])
+        return 1 if value < level else 0
+
     best, first, last = None, None, None
     count = int(round((stop - start) / resolution)) + 1
-    cursor = [0] * len(taps)
     for k in range(count):
         instant = start + k * resolution
         wrong = 0
         for i, wave in enumerate(taps):
-            j = cursor[i]
-            while j + 1 < len(times) and times[j + 1] <= instant:
-                j += 1
-            cursor[i] = j
-            if j + 1 < len(times):
-                frac = (instant - times[j]) / (times[j + 1] - times[j])
-                value = wave[j] + frac * (wave[j + 1] - wave[j])
-            else:
-                value = wave[j]
-            predicted = 1 if value < level else 0
-            wrong += predicted != bits[i]
+            seen = {predictions(wave, instant - tolerance), predictions(wave, instant),
+                    predictions(wave, instant + tolerance)}
+            wrong += bits[i] not in seen
         if best is None or wrong < best:
             best, first, last = wrong, instant, instant
         elif wrong == best and last is not None and abs(instant - last - resolution) < resolution / 2:
             last = instant
     return first, last, best
+
+
+def hold_check(times, outs, start, stop, level):
+    """Bits that the outputs hold from start to stop, and each output's margin.
+
+    A bit is the side of level that an output is on at start. Its margin is the
+    smallest distance from level on that side over the window, so an output that
+    crosses level has a margin at or below zero.
+    """
+    if not outs:
+        raise MeasureError("no outputs")
+    if len(times) < 2 or any(b <= a for a, b in zip(times, times[1:])):
+        raise MeasureError("times missing or not increasing")
+    if not times[0] <= start < stop <= times[-1]:
+        raise MeasureError("hold window outside the record")
+    window = [k for k, t in enumerate(times) if start <= t <= stop]
+    if len(window) < 2:
+        raise MeasureError("fewer than two points in the hold window")
+    bits, margins = [], []
+    for wave in outs:
+        if len(wave) != len(times):
+            raise MeasureError("waveforms of unequal length")
+        bit = 1 if wave[window[0]] > level else 0
+        sign = 1 if bit else -1
+        bits.append(bit)
+        margins.append(min(sign * (wave[k] - level) for k in window))
+    return bits, margins
 
 
 def logic_bits(values, level):
@@ -140,6 +169,61 @@ def flip_point(offsets, outputs, level):
     return offsets[k - 1] + a / (a - b) * (offsets[k] - offsets[k - 1])
 
 
+def value_at(times, wave, when):
+    """A waveform's value at when, interpolated between the two points around it."""
+    if len(times) != len(wave) or len(times) < 2:
+        raise MeasureError("waveform too short or ragged")
+    if not times[0] <= when <= times[-1]:
+        raise MeasureError(f"{when:g} s lies outside the record")
+    low, high = 0, len(times) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if times[middle] <= when:
+            low = middle
+        else:
+            high = middle
+    span = times[high] - times[low]
+    if span <= 0:
+        raise MeasureError("times not increasing")
+    return wave[low] + (when - times[low]) / span * (wave[high] - wave[low])
+
+
+def pulse_closes(times, rises, pulse, level):
+    """The first fall of the sampling pulse through level after each FREF rise.
+
+    Each fall must come before the next rise, so a pulse that never closes or
+    closes late is an error.
+    """
+    falls = [t for t, d in crossings(times, pulse, level) if d < 0]
+    closes = []
+    for n, rise in enumerate(rises):
+        stop = rises[n + 1] if n + 1 < len(rises) else times[-1]
+        after = [t for t in falls if rise < t < stop]
+        if not after:
+            raise MeasureError(f"the pulse did not close after the fref rise at {rise:g} s")
+        closes.append(after[0])
+    return closes
+
+
+def flip_bracketed(offsets, early, late, level):
+    """Flip point from outputs read as the latch closes, checked against the settled outputs.
+
+    The settled outputs must change side exactly once, between two sweep points.
+    The flip is interpolated on the early reads, which still carry how far each
+    latch was from its balance, and must lie within one sweep point of that change.
+    """
+    if len(late) != len(offsets):
+        raise MeasureError("sweep too short or ragged")
+    settled = flip_point(offsets, late, level)
+    flip = flip_point(offsets, early, level)
+    k = next(k for k in range(1, len(offsets)) if offsets[k] > settled)
+    low = offsets[max(k - 2, 0)]
+    high = offsets[min(k + 1, len(offsets) - 1)]
+    if not low <= flip <= high:
+        raise MeasureError(f"flip at {flip:g} s read early, but the latch decided near {settled:g} s")
+    return flip
+
+
 def dnl(thresholds):
     """DNL in LSB of each step between successive thresholds, LSB the mean step."""
     if len(thresholds) < 3 or any(not math.isfinite(x) for x in thresholds):
@@ -160,46 +244,6 @@ def worst(values):
 
 # BOUNDARIES
 
-def last_rise(bits):
-    """Tap reached by the most recent CKV rise, decoded as the logic decodes it.
-
-    Odd taps read CKV inverted, a single-tap bubble is voted out by its two
-    neighbours, and a higher tap shows an older CKV, so the rise lies where the
-    level drops from 1 at tap i to 0 at tap i + 1.
-    """
-    if len(bits) < 3 or any(b not in (0, 1) for b in bits):
-        raise MeasureError("captured code missing or not logic levels")
-    raw = [b ^ (i % 2) for i, b in enumerate(bits)]
-    level = ([raw[0]]
-             + [1 if raw[i - 1] + raw[i] + raw[i + 1] >= 2 else 0 for i in range(1, len(raw) - 1)]
-             + [raw[-1]])
-    for i in range(len(level) - 1):
-        if level[i] == 1 and level[i + 1] == 0:
-            return i
-    raise MeasureError("no CKV rise in the captured code")
-
-
-def nearest_rise(rises, when, period):
-    """Index of the CKV rise nearest to when, which must lie within a quarter period."""
-    if not rises or period <= 0:
-        raise MeasureError("no CKV rises or no period")
-    index = min(range(len(rises)), key=lambda k: abs(rises[k] - when))
-    if abs(rises[index] - when) > period / 4:
-        raise MeasureError(f"no CKV rise within a quarter period of {when:g} s")
-    return index
-
-
-def decoded_rise(rises, period, head, step, fref, tap):
-    """Index of the CKV rise that the TDC reports at tap for a sample at fref.
-
-    That rise reached tap 0 head after it left the ckv net and tap i i steps
-    later, so it left about head + (tap + 0.5) steps before fref.
-    """
-    if head <= 0 or step <= 0:
-        raise MeasureError("chain delays must be positive")
-    return nearest_rise(rises, fref - head - (tap + 0.5) * step, period)
-
-
 def retimer_catch(rises, falls, ckr_rise):
     """Index of the CKV rise caught by the retimer, from the CKR rise it gave.
 
@@ -218,8 +262,8 @@ def boundary_bracket(rises, samples):
     """FREF phases, from a CKV rise, between which a boundary must lie.
 
     Each sample is (fref, first), with first the index of the first CKV rise
-    whose boundary the FREF edge had not yet passed: the rise after the TDC's
-    last rise, or the rise that the retimer caught. The boundary then lies after
+    whose boundary the FREF edge had not yet passed, such as the rise that the
+    retimer caught. The boundary then lies after
     fref - rises[first] and before fref - rises[first - 1].
     """
     if not samples:
@@ -268,14 +312,13 @@ def bracket_points(brackets, count):
     return points
 
 
-def sweep_samples(times, ckv, fref, ckr, outs, level, read_delay, period, head, step, start):
-    """The CKV rises, and (fref, first rise not passed) for the TDC and the retimer.
+def retimer_samples(times, ckv, fref, ckr, level, start):
+    """The CKV rises, and (fref, index of the CKV rise caught) for each FREF rise after start.
 
-    Each FREF rise after start is one sample; earlier edges are start-up settling.
-    The TDC's code is read read_delay after it, and the retimer's catch is taken
-    from the one CKR rise that must follow it.
+    Earlier FREF edges are start-up settling. CKR must be low at each FREF rise
+    and rise exactly once before the next one, and that rise names the catch.
     """
-    for wave in [ckv, fref, ckr] + list(outs):
+    for wave in (ckv, fref, ckr):
         if len(wave) != len(times):
             raise MeasureError("waveforms of unequal length")
     edges = crossings(times, ckv, level)
@@ -285,26 +328,17 @@ def sweep_samples(times, ckv, fref, ckr, outs, level, read_delay, period, head, 
     ckr_edges = crossings(times, ckr, level)
     if not fref_rises:
         raise MeasureError("fref never rose")
-    tdc, retimer = [], []
+    samples = []
     for n, when in enumerate(fref_rises):
         stop = fref_rises[n + 1] if n + 1 < len(fref_rises) else times[-1]
-        read = when + read_delay
-        if read >= stop:
-            raise MeasureError(f"code after the fref rise at {when:g} s is read too late")
-        k = next(k for k, t in enumerate(times) if t >= read)
-        bits = [1 if wave[k] > level else 0 for wave in outs]
-        last = decoded_rise(rises, period, head, step, when, last_rise(bits))
-        tdc.append((when, last + 1))
-
-        # ckr low at the fref rise, and exactly one rise before the next
         before = [d for t, d in ckr_edges if t < when]
         if before and before[-1] > 0:
             raise MeasureError(f"ckr still high at the fref rise at {when:g} s")
         ckr_rises = [t for t, d in ckr_edges if when < t < stop and d > 0]
         if len(ckr_rises) != 1:
             raise MeasureError(f"{len(ckr_rises)} ckr rises after the fref rise at {when:g} s")
-        retimer.append((when, retimer_catch(rises, falls, ckr_rises[0])))
-    return rises, tdc, retimer
+        samples.append((when, retimer_catch(rises, falls, ckr_rises[0])))
+    return rises, samples
 
 
 def boundary_summary(tdc_range, retimer_range, step):

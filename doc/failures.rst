@@ -317,3 +317,156 @@ fault could not be judged either. The monitor bench failed to build its
 cosim model, because it compiled notoru_monitor.sv alone and the bank test
 now shares notoru_divider. The script prints bare names, the monitor bench
 compiles both files, and its wrapper ties the bank-test ports.
+
+Retimer: master stuck near its trip point at 6.4 GHz
+----------------------------------------------------
+
+With the FREF sweep moved to 6.4 GHz, the worst CKV-fall-to-CKR delay at ss
+with doubled wire loads read 92 ps, and 132 ps once FREF reached the latch
+through its replica delay, against the 78 ps half period. The master closed
+with m near its trip point while q1 was still resolving. Its feedback node mf
+still held the old level and pulled m back on the hold, and mb also drove the
+slave's node, so the master stayed metastable until the next CKV rise reopened
+it. The master now takes q1 and holds through clocked inverters whose data
+devices sit next to m, the slave is a clocked inverter on mb, and a local
+clock closes the master one stage after ckvd. A master clocked on ck1 (94 ps),
+a master driven from both q1 and lb (88 to 94 ps) and larger master devices
+(86 to 91 ps) did no better. The worst delay now reads 87 ps at ss with
+doubled wire loads, still 9 ps past the half period, because the first latch
+takes most of the time from the ck1 rise to resolve.
+
+Counter: sample against the next ripple
+---------------------------------------
+
+The bench now takes the slowest and fastest ripple over every CKV cycle and
+places the sample edge at the extremes of the swept CKR delay. At ss, 6.4 GHz
+with doubled wire loads the hold margin read -3 ps, because the sample clock
+trailed CKR through a 1-fin and a 2-fin inverter into twelve 2-fin gates, and
+bit 0 moved 26 ps after the CKV rise. The CKR buffer is now 2 and 4 fins and a
+delay pair sits in front of the bit 0 clock, and the margins read 25 ps setup
+and 15 ps hold in that case.
+
+DCO bench: band edges read before the open nodes settled
+--------------------------------------------------------
+
+The dco bench read the least band overlap as 102 % at tt and 99 % at ss, and
+the medium range as 2.02 and 1.99 coarse steps, with coarse steps of 23 and
+178 MHz around the major carry at tt. Each band window began 0.15 ns after its
+code change, but a switch that turns off leaves its node to settle through the
+keeper, and the first period after the 31-to-32 carry at tt read 238.2 ps
+against 242.8 ps settled. A band code that turns a switch off now waits
+0.45 ns (0.15 ns when it only turns switches on), and every band window holds
+at least 2.2 periods of the period expected from the scan. At wire_scale 1 the
+bench now reads 178 % and 2.78 steps at tt and 154 % and 2.54 steps at ss,
+against 178 % and 2.78 and 153 % and 2.53 from runs whose bands all settled
+for 1.2 ns, and the steps around the carry read 105 and 96 MHz.
+
+DCO bench: over its time budget at ff
+-------------------------------------
+
+At ff the bench took 205 s in the last sign-off run and 253 s here, against
+3 minutes. The 2.35 ps step stopped the scan, bands and spans decks within
+their first 4 ns ("timestep too small" at xdco.c0b), so each was rerun at
+1.5 ps. Raising itl4, gmin, rshunt and abstol, lowering xmu, and KLU did not
+remove the stop. The step now scales to 2.03 ps at ff, which ran every deck
+there and at the ff crossings, the scan windows shrink with the top of the
+range, and the band windows follow the expected period. The bench takes 160
+to 178 s at ff, 91 to 125 s at tt and 84 to 117 s at ss here, at a load
+average of about 5.
+
+DCO bench: carries at the longer step
+-------------------------------------
+
+At tt with capacitors -10 % the spans deck at 2.5 ps read a fine carry of
+1.62 LSB, and its two visits of fine code 63 differed by 1.7 LSB. The same
+codes at 1.5 ps read 1.08 LSB. The spans deck now runs at 1.5 ps at every
+corner.
+
+Monitor bench: 4 ps step stopped at ss and ff
+---------------------------------------------
+
+To shorten the monitor bench, its maximum step was raised from 3 to 4 ps once
+CKV came from a sine. The bench ran at tt, but ngspice stopped with 'timestep
+too small' at ss (33.1 ns, at a CKR corner) and at ff (1.28 ns), and a 6 ps
+step stopped at tt during start-up. The bench failed on each, as it should.
+The step is back at 3 ps, and the time was cut with the sine source and a
+24-cycle window instead (monitor bench time, attempts 2 and 3).
+
+TDC: pulsed latches never written
+---------------------------------
+
+The first pulsed-latch TDC at tt (tdc bench, one FREF rise) captured a code that
+no instant of the chain explained in 20 taps. Every latch kept its start-up
+bit. The pulse from a nand and nor with a two-stage line reached only 0.38 V on
+p and 0.35 V on pb before it closed, because the p line was one stage long and
+the series devices of the nor could not lift 48 clock gates in that time. The
+fix kept is a longer line for each pulse, an inverter driver after each gate,
+and drivers of 32 and 48 fins.
+
+TDC: latch input overpowered by its keeper
+------------------------------------------
+
+With full pulses the latches still took 35 ps to move t by 0.35 V, and most
+resolved back to their old bit. A one-fin keeper at minimum length carries
+about as much current as the stacked input, and a keeper at 200 nm left t near
+mid-rail for tens of ps after the close. The input stacks are now 5 + 5 fins
+(pMOS) and 3 + 3 fins (nMOS) against a one-fin keeper at 40 nm, and t follows
+its chain node within about 12 ps at tt.
+
+TDC: bubble from p and pb closing apart
+---------------------------------------
+
+With pb closing 8 ps after p at tt, the tdc bench found one captured bit
+(sample_mismatch 1) that no single instant explained. While only the pMOS stack
+is open it keeps writing, so taps whose chain node falls are sampled later than
+taps whose node rises. The pb line was shortened so that both pulses close
+within about 1.3 ps of each other at tt, ss and ff.
+
+TDC: rising and falling data apart with doubled wire loads
+----------------------------------------------------------
+
+A fine sweep of the nominal latches at tt (16 points, 0.2 to 0.4 ps apart)
+put the flips of rising and falling data 0.7 ps apart with single wire loads
+and 2.3 ps apart with doubled ones. In the mismatch bench's coarser nominal
+sweep, doubling only the routes of p and pb moved the offset by about 2 ps, and
+neither stronger p and pb drivers nor equal clock-gate loads on the two removed
+the shift. The pb line's devices were lengthened from 60 to 63 nm, which places
+the offsets about equally on either side of zero. The nominal sweep of the
+mismatch bench at tt then reads the two polarities 0.0 ps apart with doubled
+wire loads.
+
+TDC mismatch bench: flips quantised by regeneration
+---------------------------------------------------
+
+Read 110 ps after the FREF rise, every latch had already regenerated to a
+rail, so the flip point fell in the middle of the two sweep points around it
+and carried up to half the 0.9 ps sweep spacing as error. The bench now reads
+each output 5 ps after the pulse falls below 10 % of vdd, while it still shows
+how far the latch was from its balance, and checks the interpolated flip
+against the settled outputs 50 ps later. On a 0.2 ps sweep the early and the
+settled flips agree within 0.15 ps.
+
+TDC benches: FREF pulse at start-up
+-----------------------------------
+
+With the smaller reference buffer the uic start let fref rise briefly at
+t = 0 while the buffer's nodes settled, and a sweep counted 17 FREF rises
+where it drove 16. The benches now start the buffer at rest.
+
+TDC bench: CKR still high at the next FREF rise
+-----------------------------------------------
+
+At ss with doubled wire loads the retimer sweep failed with CKR still high at
+the next FREF rise, because the copy of the pb line delays FREF into the
+retimer's latch by 40 to 70 ps. FREF now rises every 5 CKV periods in the sweep.
+
+TDC bench: two taps crossing together at ff
+-------------------------------------------
+
+At ff, with the step 6.88 ps, 37 taps span almost exactly one and a half CKV
+periods, so taps 1 and 38 saw rising nodes cross within 0.01 ps of each other
+just at the sampling instant, and the two latches resolved to opposite bits.
+The bench demanded one instant that explains every bit exactly and counted
+this as a mismatch (sample_mismatch 1). A tap whose node crosses within a tenth
+of a step of the instant may now show either bit, which still catches any bit
+a whole step out of place.

@@ -14,7 +14,8 @@ module notoru_tdc_model #(
 
     import notoru_table_pkg::*;
 
-    localparam int HISTORY = 32;
+    localparam int  HISTORY      = 32;
+    localparam real TAP_LIMIT_PS = 200.0;  // tap0_ps beyond this is a garbled table
 
     real  tap_ps        = TAP_PS;
     real  tap0_ps       = 0.0;        // CKV to tap 0
@@ -79,21 +80,26 @@ module notoru_tdc_model #(
         tap_ps = table_real(owner, path, "tap_ps");
         if (tap_ps <= 0.0) $fatal(1, "TDC model: %s: garbled tap_ps", path);
         tap0_ps = table_real(owner, path, "tap0_ps");
-        if (tap0_ps < 0.0) $fatal(1, "TDC model: %s: garbled tap0_ps", path);
+        if (tap0_ps < -TAP_LIMIT_PS || tap0_ps > TAP_LIMIT_PS) $fatal(1, "TDC model: %s: garbled tap0_ps", path);
         if ($rtoi(table_real(owner, path, "taps")) != TAPS) $fatal(1, "TDC model: %s: garbled taps", path);
     endtask
 
     logic [TAPS-1:0] sample;
     real             sample_time;
+    real             late_ps;
 
+    // A negative tap0_ps means the latches close after the FREF rise and see CKV
+    // edges that come after it, so the code is taken once that instant has passed.
     always @(posedge fref) begin
         sample_time = $realtime;
+        late_ps     = (tap0_ps < 0.0) ? -tap0_ps : 0.0;
+        #(late_ps);
         for (int i = 0; i < TAPS; i++) sample[i] = level_at(sample_time - tap0_ps - tap_ps * i) ^ i[0];
         if (bubbles(sample) > 1) begin
             bubble_errors = bubble_errors + 1;
             $display("TDC model: code %h is not a thermometer at %0t", sample, $time);
         end
-        #(CLK_TO_Q_PS);
+        #((CLK_TO_Q_PS > late_ps) ? CLK_TO_Q_PS - late_ps : 0.0);
         t = sample;
     end
 

@@ -4,12 +4,16 @@
 * INPUT BUFFERS
 N1 ckvb ckv vss vss nmos_lvt l=20n nfin=2 $ single load on ckv
 N2 ckvb ckv vdd vdd pmos_lvt l=20n nfin=2 $ single load on ckv
-N3 ckvd ckvb vss vss nmos_lvt l=20n nfin=3 $ drives the bit 0 clock
-N4 ckvd ckvb vdd vdd pmos_lvt l=20n nfin=3 $ drives the bit 0 clock
-N5 ckrb ckr vss vss nmos_lvt l=20n nfin=1 $ ckr input buffer
-N6 ckrb ckr vdd vdd pmos_lvt l=20n nfin=1 $ ckr input buffer
-N7 ckrd ckrb vss vss nmos_lvt l=20n nfin=2 $ sample clock
-N8 ckrd ckrb vdd vdd pmos_lvt l=20n nfin=2 $ sample clock
+N65 ckva ckvb vss vss nmos_lvt l=20n nfin=1 $ delay pair, moves the ripple clear of a late sample
+N66 ckva ckvb vdd vdd pmos_lvt l=20n nfin=1 $ delay pair
+N67 ckvc ckva vss vss nmos_lvt l=20n nfin=2 $ delay pair
+N68 ckvc ckva vdd vdd pmos_lvt l=20n nfin=2 $ delay pair
+N3 ckvd ckvc vss vss nmos_lvt l=20n nfin=3 $ drives the bit 0 clock
+N4 ckvd ckvc vdd vdd pmos_lvt l=20n nfin=3 $ drives the bit 0 clock
+N5 ckrb ckr vss vss nmos_lvt l=20n nfin=2 $ ckr input buffer, fast so the sample trails ckr little
+N6 ckrb ckr vdd vdd pmos_lvt l=20n nfin=2 $ ckr input buffer
+N7 ckrd ckrb vss vss nmos_lvt l=20n nfin=4 $ sample clock into twelve 2-fin gates
+N8 ckrd ckrb vdd vdd pmos_lvt l=20n nfin=4 $ sample clock
 
 * RIPPLE BITS
 * Each stage output is the inverted bit, so its rise clocks the next bit up.
@@ -116,4 +120,6 @@ Cw38 s0 vss {0.15f*wire_scale}
 Cw39 s1 vss {0.15f*wire_scale}
 Cw40 s2 vss {0.15f*wire_scale}
 Cw41 q2 vss {0.15f*wire_scale}
+Cw42 ckva vss {0.15f*wire_scale}
+Cw43 ckvc vss {0.15f*wire_scale}
 .ends counter

@@ -4,12 +4,12 @@
 * SQUARING CHAIN
 N1 a ref_in vss vss nmos_lvt l=20n nfin=2 $ input stage, small load on the pad net
 N2 a ref_in vdd vdd pmos_lvt l=20n nfin=2 $ input stage
-N3 b a vss vss nmos_lvt l=20n nfin=4 $ taper x2.5
-N4 b a vdd vdd pmos_lvt l=20n nfin=6 $ taper x2.5
-N5 c b vss vss nmos_lvt l=20n nfin=14 $ predriver
-N6 c b vdd vdd pmos_lvt l=20n nfin=12 $ predriver
-N7 fref c vss vss nmos_lvt l=20n nfin=32 $ fall edge into TDC flops
-N8 fref c vdd vdd pmos_lvt l=20n nfin=48 $ rise edge into TDC flops
+N3 b a vss vss nmos_lvt l=20n nfin=2 $ squares the slow input edge
+N4 b a vdd vdd pmos_lvt l=20n nfin=3 $ squares the slow input edge
+N5 c b vss vss nmos_lvt l=20n nfin=3 $ predriver
+N6 c b vdd vdd pmos_lvt l=20n nfin=4 $ predriver
+N7 fref c vss vss nmos_lvt l=20n nfin=6 $ fall edge into the TDC's pulse generator and the retimer
+N8 fref c vdd vdd pmos_lvt l=20n nfin=8 $ rise edge, about 18 fins of gate and the route
 
 * WIRE LOAD
 Cwa a vss {0.15f*wire_scale}

@@ -19,24 +19,46 @@ N7 rin rb vss vss nmos_lvt l=20n nfin=2 $ as the tdc's stage into tap 0
 N8 rin rb vdd vdd pmos_lvt l=20n nfin=2 $ as the tdc's stage into tap 0
 N9 r0 rin vss vss nmos_lvt l=40n nfin=2 $ as the tap 0 delay stage
 N10 r0 rin vdd vdd pmos_lvt l=40n nfin=4 $ as the tap 0 delay stage
-N11 vdd r0 vdd vdd pmos_lvt l=20n nfin=6 $ gate load of the tap 0 flop's data pull-up
-N12 vss r0 vss vss nmos_lvt l=28n nfin=1 $ gate load of the tap 0 flop's data pull-down
+N11 vdd r0 vdd vdd pmos_lvt l=20n nfin=5 $ gate load of the tap 0 latch's data pull-up
+N12 vss r0 vss vss nmos_lvt l=20n nfin=3 $ gate load of the tap 0 latch's data pull-down
 N13 ck1 r0 vss vss nmos_lvt l=40n nfin=2 $ as the tap 1 delay stage
 N14 ck1 r0 vdd vdd pmos_lvt l=40n nfin=4 $ as the tap 1 delay stage
-N15 vdd ck1 vdd vdd pmos_lvt l=20n nfin=6 $ gate load of the tap 1 flop's data pull-up
-N16 vss ck1 vss vss nmos_lvt l=28n nfin=1 $ gate load of the tap 1 flop's data pull-down
+N15 vdd ck1 vdd vdd pmos_lvt l=20n nfin=5 $ gate load of the tap 1 latch's data pull-up
+N16 vss ck1 vss vss nmos_lvt l=20n nfin=3 $ gate load of the tap 1 latch's data pull-down
 N17 vdd ck1 vdd vdd pmos_lvt l=40n nfin=4 $ gate load of the tap 2 delay stage
 N18 vss ck1 vss vss nmos_lvt l=40n nfin=2 $ gate load of the tap 2 delay stage
 N19 ck1b ck1 vss vss nmos_lvt l=40n nfin=2 $ chain-like, so the pass gate closes late enough
 N20 ck1b ck1 vdd vdd pmos_lvt l=40n nfin=4 $ chain-like, so the pass gate closes late enough
 
+* The TDC's latches sample some tens of ps after the fref rise, as their pulse
+* closes, so fref reaches the latch below through a copy of the TDC's pb delay
+* line with its loads. The line ends about where the TDC samples, because the
+* nor and driver that follow it in the TDC take about as long as a latch input
+* takes to follow its chain node.
+N45 rfb fref vss vss nmos_lvt l=20n nfin=2 $ as the tdc's fb
+N46 rfb fref vdd vdd pmos_lvt l=20n nfin=2 $ as the tdc's fb
+N47 rb2 rfb vss vss nmos_lvt l=63n nfin=1 $ as the tdc's pb delay line
+N48 rb2 rfb vdd vdd pmos_lvt l=63n nfin=1 $ as the tdc's pb delay line
+N49 rb3 rb2 vss vss nmos_lvt l=63n nfin=1 $ as the tdc's pb delay line
+N50 rb3 rb2 vdd vdd pmos_lvt l=63n nfin=1 $ as the tdc's pb delay line
+N51 rb4 rb3 vss vss nmos_lvt l=20n nfin=2 $ as the tdc's pb delay line
+N52 rb4 rb3 vdd vdd pmos_lvt l=20n nfin=2 $ as the tdc's pb delay line
+N53 vdd rfb vdd vdd pmos_lvt l=20n nfin=12 $ gate load of the nor on fb
+N54 vss rfb vss vss nmos_lvt l=20n nfin=6 $ gate load of the p delay line and nor hold on fb
+N55 vdd rb4 vdd vdd pmos_lvt l=20n nfin=12 $ gate load of the nor on b4
+N56 vss rb4 vss vss nmos_lvt l=20n nfin=12 $ gate load of the nor on b4
+Cw17 rfb vss {0.15f*wire_scale}
+Cw18 rb2 vss {0.15f*wire_scale}
+Cw19 rb3 vss {0.15f*wire_scale}
+Cw20 rb4 vss {0.15f*wire_scale}
+
 * LATCH ON THE DELAYED CKV
-* fref drives the pass gate directly, because an input inverter would add its
-* delay and a weak driver's setup to the boundary. The latch regenerates from
+* The delayed fref drives the pass gate directly, because an input inverter
+* would add a weak driver's setup to the boundary. The latch regenerates from
 * the delayed rise, which leaves q1 most of the high phase to settle before the
 * flop takes it at the ckv fall.
-N21 fref ck1b la vss nmos_lvt l=20n nfin=2 $ input pass, open while ck1 is low, wide for a short setup
-N22 fref ck1 la vdd pmos_lvt l=20n nfin=2 $ input pass, wide for a short setup
+N21 rb4 ck1b la vss nmos_lvt l=20n nfin=2 $ input pass, open while ck1 is low, wide for a short setup
+N22 rb4 ck1 la vdd pmos_lvt l=20n nfin=2 $ input pass, wide for a short setup
 N23 lb la vss vss nmos_lvt l=20n nfin=1 $ latch
 N24 lb la vdd vdd pmos_lvt l=20n nfin=1 $ latch
 N25 q1 lb vss vss nmos_lvt l=20n nfin=1 $ latch feedback and output
@@ -45,24 +67,40 @@ N27 q1 ck1 la vss nmos_lvt l=20n nfin=1 $ latch hold, closed while ck1 is high
 N28 q1 ck1b la vdd pmos_lvt l=20n nfin=1 $ latch hold
 
 * FLOP ON CKV FALL
-* A static master-slave, so that a master cut off from a late q1 at the ckv fall
-* still regenerates on its own loop.
-N29 q1 ckvd m vss nmos_lvt l=20n nfin=1 $ master pass, open while ckv is high
-N30 q1 ckvb m vdd pmos_lvt l=20n nfin=1 $ master pass
-N31 mb m vss vss nmos_lvt l=20n nfin=1 $ master latch
-N32 mb m vdd vdd pmos_lvt l=20n nfin=1 $ master latch
-N33 mf mb vss vss nmos_lvt l=20n nfin=1 $ master feedback
-N34 mf mb vdd vdd pmos_lvt l=20n nfin=1 $ master feedback
-N35 mf ckvb m vss nmos_lvt l=20n nfin=1 $ master hold, closed while ckv is low
-N36 mf ckvd m vdd pmos_lvt l=20n nfin=1 $ master hold
-N37 mb ckvb s vss nmos_lvt l=20n nfin=1 $ slave pass, open while ckv is low
-N38 mb ckvd s vdd pmos_lvt l=20n nfin=1 $ slave pass
+* The master takes q1 through a clocked inverter and holds through another
+* whose data devices sit next to m, so q1 and the slave never load its loop and
+* no stored charge lands on m when the hold turns on. A late q1 is then resolved
+* by the master alone after the ckv fall. cb closes the master one stage after
+* ckvd for more time to resolve, still well before the latch reopens on the
+* ck1 fall.
+N103 cb ckvd vss vss nmos_lvt l=20n nfin=2 $ late master clock
+N104 cb ckvd vdd vdd pmos_lvt l=20n nfin=2 $ late master clock
+N29 m ckvd mi vss nmos_lvt l=20n nfin=2 $ master input clock, on while ckv is high
+N30 mi q1 vss vss nmos_lvt l=20n nfin=2 $ master input, two fins to follow a slow q1
+N101 m cb mp vdd pmos_lvt l=20n nfin=2 $ master input clock
+N102 mp q1 vdd vdd pmos_lvt l=20n nfin=2 $ master input
+N31 mb m vss vss nmos_lvt l=20n nfin=3 $ master latch, three fins so mb keeps up with m
+N32 mb m vdd vdd pmos_lvt l=20n nfin=3 $ master latch
+N33 m mb mf vss nmos_lvt l=20n nfin=2 $ master hold data, next to m
+N34 mf cb vss vss nmos_lvt l=20n nfin=3 $ master hold clock, on while ckv is low
+N35 m mb mh vdd pmos_lvt l=20n nfin=2 $ master hold data, next to m
+N36 mh ckvd vdd vdd pmos_lvt l=20n nfin=3 $ master hold clock
+N37 s ckvb sn vss nmos_lvt l=20n nfin=2 $ slave clock, on while ckv is low
+N38 sn mb vss vss nmos_lvt l=20n nfin=2 $ slave data
+N105 s ckvd sp vdd pmos_lvt l=20n nfin=2 $ slave clock
+N106 sp mb vdd vdd pmos_lvt l=20n nfin=2 $ slave data
 N39 ckr s vss vss nmos_lvt l=20n nfin=3 $ output driver and slave latch
 N40 ckr s vdd vdd pmos_lvt l=20n nfin=3 $ output driver and slave latch
 N41 sf ckr vss vss nmos_lvt l=20n nfin=1 $ slave feedback
 N42 sf ckr vdd vdd pmos_lvt l=20n nfin=1 $ slave feedback
 N43 sf ckvd s vss nmos_lvt l=20n nfin=1 $ slave hold, closed while ckv is high
 N44 sf ckvb s vdd pmos_lvt l=20n nfin=1 $ slave hold
+Cw101 cb vss {0.15f*wire_scale}
+Cw102 mi vss {0.15f*wire_scale}
+Cw103 mp vss {0.15f*wire_scale}
+Cw104 mh vss {0.15f*wire_scale}
+Cw105 sn vss {0.15f*wire_scale}
+Cw106 sp vss {0.15f*wire_scale}
 
 * WIRE LOAD
 Cw1 ckvb vss {0.15f*wire_scale}

@@ -28,33 +28,9 @@ def read_sweep(path):
     return values
 
 
-# DECODER
-for line in (CASES / "codes.txt").read_text().split("\n"):
-    words = line.split("#", 1)[0].split()
-    if not words:
-        continue
-    name, expected, code = words
-    assert len(code) == 48, name
-    bits = [int(c) if c in "01" else 2 for c in code]
-    if expected == "fail":
-        assert fails(tdcmeas.last_rise, bits), name
-    else:
-        assert tdcmeas.last_rise(bits) == int(expected), (name, tdcmeas.last_rise(bits))
-assert fails(tdcmeas.last_rise, [])
-assert fails(tdcmeas.last_rise, [1, 0])
-
-# RISE LOOKUP
-# rises every 200 ps; a rise 1000 ps ago at tap 7 with a 20 ps head and 8 ps step
-rises = [k * 200 * PS for k in range(10)]
-assert tdcmeas.decoded_rise(rises, 200 * PS, 20 * PS, 8 * PS, 1080 * PS, 7) == 5
-assert tdcmeas.decoded_rise(rises, 200 * PS, 20 * PS, 8 * PS, 1120 * PS, 7) == 5
-assert tdcmeas.decoded_rise(rises, 200 * PS, 20 * PS, 8 * PS, 1230 * PS, 0) == 6
-assert fails(tdcmeas.decoded_rise, rises, 200 * PS, 20 * PS, 8 * PS, 1180 * PS, 7)
-assert fails(tdcmeas.decoded_rise, rises, 200 * PS, -20 * PS, 8 * PS, 1080 * PS, 7)
-assert fails(tdcmeas.nearest_rise, [], 200 * PS, 0.0)
-
 # RETIMER CATCH
-# ckr rises 25 ps after the fall that follows rise 4
+# rises every 200 ps; ckr rises 25 ps after the fall that follows rise 4
+rises = [k * 200 * PS for k in range(10)]
 falls = [t + 100 * PS for t in rises]
 assert tdcmeas.retimer_catch(rises, falls, 925 * PS) == 4
 assert tdcmeas.retimer_catch(rises, falls, 1010 * PS) == 4
@@ -121,85 +97,54 @@ def ramp_wave(times, crossings, edge):
     return values
 
 
-def ideal_sweep(case, tdc_boundary, retimer_boundary):
+def ideal_sweep(case, boundary):
+    """CKV, FREF at each phase after every third CKV rise, and the CKR of a retimer whose
+    boundary lies the given time after a CKV rise."""
     period, edge = case["period"][0] * PS, case["edge"][0] * PS
-    step = case["step"][0] * PS
     phases = [p * PS for p in case["phases"]]
     first = 60 * PS
     rises = [first + k * period for k in range(3 * len(phases) + 6)]
     times = [k * 0.25 * PS for k in range(int((rises[-1] + period / 2) / (0.25 * PS)))]
     ckv_edges = [(t, 1) for t in rises] + [(t + period / 2, -1) for t in rises]
     ckv = ramp_wave(times, sorted(ckv_edges), edge)
-
-    def ckv_level(t):
-        return 1 if (t - first) % period < period / 2 else 0
-
     frefs = [rises[3 + 3 * k] + phase for k, phase in enumerate(phases)]
     fref_edges = [(t, 1) for t in frefs] + [(t + 1.5 * period, -1) for t in frefs]
     fref = ramp_wave(times, sorted(fref_edges), edge)
     ckr_edges = []
-    codes = []
     for when in frefs:
-        caught = next(j for j, r in enumerate(rises) if when < r + retimer_boundary)
+        caught = next(j for j, r in enumerate(rises) if when < r + boundary)
         ckr_rise = rises[caught] + period / 2 + 25 * PS
         ckr_edges += [(ckr_rise, 1), (ckr_rise + period, -1)]
-        levels = [ckv_level(when - tdc_boundary - i * step) for i in range(48)]
-        codes.append((when + 20 * PS, [level ^ (i % 2) for i, level in enumerate(levels)]))
     ckr = ramp_wave(times, ckr_edges, edge)
-    outs = [[] for _ in range(48)]
-    k = 0
-    for t in times:
-        while k + 1 < len(codes) and t >= codes[k + 1][0]:
-            k += 1
-        for i in range(48):
-            outs[i].append(VDD * codes[k][1][i])
-    return times, ckv, fref, ckr, outs
+    return times, ckv, fref, ckr
 
 
 case = read_sweep(CASES / "sweep.txt")
-for key in ("period", "edge", "head", "step", "tdc_boundary", "retimer_boundary", "phases"):
+for key in ("period", "edge", "early_boundary", "late_boundary", "phases"):
     assert key in case and case[key], key
-tdc_boundary = case["tdc_boundary"][0] * PS
-retimer_boundary = case["retimer_boundary"][0] * PS
-waves = ideal_sweep(case, tdc_boundary, retimer_boundary)
-args = (HALF, 150 * PS, case["period"][0] * PS, case["head"][0] * PS, case["step"][0] * PS,
-        100 * PS)
-rises, tdc_samples, retimer_samples = tdcmeas.sweep_samples(*waves, *args)
-assert len(tdc_samples) == len(case["phases"])
-tdc_range = tdcmeas.boundary_bracket(rises, tdc_samples)
-retimer_range = tdcmeas.boundary_bracket(rises, retimer_samples)
-assert abs(tdc_range[0] - 22.0 * PS) < 0.01 * PS, tdc_range
-assert abs(tdc_range[1] - 23.5 * PS) < 0.01 * PS, tdc_range
-assert abs(retimer_range[0] - 26.5 * PS) < 0.01 * PS, retimer_range
-assert abs(retimer_range[1] - 28.0 * PS) < 0.01 * PS, retimer_range
-found = tdcmeas.boundary_summary(tdc_range, retimer_range, case["step"][0] * PS)
-assert abs(found["difference_taps"] - (27.25 - 22.75) / 8.55) < 0.01, found
+early = case["early_boundary"][0] * PS
+late = case["late_boundary"][0] * PS
+START = 100 * PS
 
-# retimer ahead of the TDC: the sign of the difference follows
-waves = ideal_sweep(case, retimer_boundary, tdc_boundary)
-rises, tdc_samples, retimer_samples = tdcmeas.sweep_samples(*waves, *args)
-found = tdcmeas.boundary_summary(tdcmeas.boundary_bracket(rises, tdc_samples),
-                                 tdcmeas.boundary_bracket(rises, retimer_samples),
-                                 case["step"][0] * PS)
-assert abs(found["difference_taps"] + (27.25 - 22.75) / 8.55) < 0.01, found
+rises, samples = tdcmeas.retimer_samples(*ideal_sweep(case, late), HALF, START)
+assert len(samples) == len(case["phases"])
+low, high = tdcmeas.boundary_bracket(rises, samples)
+assert abs(low - 26.5 * PS) < 0.01 * PS and abs(high - 28.0 * PS) < 0.01 * PS, (low, high)
+rises, samples = tdcmeas.retimer_samples(*ideal_sweep(case, early), HALF, START)
+low, high = tdcmeas.boundary_bracket(rises, samples)
+assert abs(low - 22.0 * PS) < 0.01 * PS and abs(high - 23.5 * PS) < 0.01 * PS, (low, high)
 
 # a start-up glitch on fref before start is not a sample
-times, ckv, fref, ckr, outs = ideal_sweep(case, tdc_boundary, retimer_boundary)
+times, ckv, fref, ckr = ideal_sweep(case, late)
 glitch = [VDD if 5 * PS < t < 30 * PS else v for t, v in zip(times, fref)]
-clean = tdcmeas.sweep_samples(times, ckv, fref, ckr, outs, *args)
-assert tdcmeas.sweep_samples(times, ckv, glitch, ckr, outs, *args) == clean
-assert fails(tdcmeas.sweep_samples, times, ckv, glitch, ckr, outs, *(args[:-1] + (0.0,)))
+clean = tdcmeas.retimer_samples(times, ckv, fref, ckr, HALF, START)
+assert tdcmeas.retimer_samples(times, ckv, glitch, ckr, HALF, START) == clean
+assert fails(tdcmeas.retimer_samples, times, ckv, glitch, ckr, HALF, 0.0)
 
 # missing and garbled waveforms
-times, ckv, fref, ckr, outs = ideal_sweep(case, tdc_boundary, retimer_boundary)
-assert fails(tdcmeas.sweep_samples, times, ckv, fref, ckr[:-5], outs, *args)
-assert fails(tdcmeas.sweep_samples, times, ckv, [0.0] * len(times), ckr, outs, *args)
-assert fails(tdcmeas.sweep_samples, times, ckv, fref, [0.0] * len(times), outs, *args)
-assert fails(tdcmeas.sweep_samples, times, ckv, fref, [VDD] * len(times), outs, *args)
-flat = [[0.0] * len(times) if i % 2 else [VDD] * len(times) for i in range(48)]
-assert fails(tdcmeas.sweep_samples, times, ckv, fref, ckr, flat, *args)
-late = (HALF, 600 * PS) + args[2:]
-assert fails(tdcmeas.sweep_samples, times, ckv, fref, ckr, outs, *(args[:-1] + (times[-1],)))
-assert fails(tdcmeas.sweep_samples, times, ckv, fref, ckr, outs, *late)
+assert fails(tdcmeas.retimer_samples, times, ckv, fref, ckr[:-5], HALF, START)
+assert fails(tdcmeas.retimer_samples, times, ckv, [0.0] * len(times), ckr, HALF, START)
+assert fails(tdcmeas.retimer_samples, times, ckv, fref, [0.0] * len(times), HALF, START)
+assert fails(tdcmeas.retimer_samples, times, ckv, fref, [VDD] * len(times), HALF, START)
 
 print("test_boundary: ok")

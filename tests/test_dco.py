@@ -112,6 +112,24 @@ freqs = [1 / (100e-12 + 10e-12 * c) for c in codes]
 assert abs(dco.interpolate_code(codes, freqs, 1 / 150e-12) - 5) < 1e-9
 assert abs(dco.interpolate_code(codes, freqs, 1 / 270e-12) - 17) < 1e-9
 
+# BAND WINDOWS
+# period 100 ps + 10 ps a code below code 20, and 20 ps a code above it
+codes = [0, 10, 20, 30]
+freqs = [1 / (100e-12 + 10e-12 * c) for c in codes[:3]] + [1 / 500e-12]
+assert abs(dco.period_at(codes, freqs, 5) - 150e-12) < 1e-18
+assert abs(dco.period_at(codes, freqs, 25) - 400e-12) < 1e-18
+assert abs(dco.period_at(codes, freqs, 34) - 580e-12) < 1e-18    # past the last code
+assert abs(dco.period_at(codes, freqs, 20) - 300e-12) < 1e-18
+assert raises(dco.period_at, [0], [1e9], 0)
+assert raises(dco.period_at, [0, 10], [1e9, -1e9], 5)
+assert dco.band_window(100e-12) == dco.BAND_WINDOW
+assert abs(dco.band_window(400e-12) - dco.EDGES_PER_WINDOW * 400e-12) < 1e-18
+assert dco.band_window(400e-12) > 2 * 400e-12
+assert raises(dco.band_window, -1e-12)
+assert dco.turns_off((1, 0, 0), (2, 0, 0)) and not dco.turns_off((2, 0, 0), (3, 0, 0))
+assert dco.turns_off((3, 127, 64), (3, 0, 64)) and not dco.turns_off((3, 0, 64), (3, 127, 64))
+assert dco.turns_off((0, 0, 1), (63, 127, 0)) and not dco.turns_off((0, 0, 0), (5, 5, 5))
+
 # DECK
 assert dco.bits(5, 6) == [1, 0, 1, 0, 0, 0]
 assert raises(dco.bits, 64, 6)

@@ -52,7 +52,65 @@ assert wrong == 0 and abs(first - 78e-12) < 0.6e-12 and abs(last - 86e-12) < 0.6
 inverted = [1 - b for b in bits]
 assert tdcmeas.sample_window(TIMES, taps, inverted, 0.35, 60e-12, 110e-12, 0.5e-12)[2] > 0
 assert fails(tdcmeas.sample_window, TIMES, taps, bits[:3], 0.35, 60e-12, 110e-12, 0.5e-12)
+# tap 1 not yet passed (before 78 ps) and tap 2 passed (after 86 ps): 8 ps apart
+tied = [1, 1, 1, 1, 0]
+assert tdcmeas.sample_window(TIMES, taps, tied, 0.35, 60e-12, 110e-12, 0.5e-12)[2] == 1
+assert tdcmeas.sample_window(TIMES, taps, tied, 0.35, 60e-12, 110e-12, 0.5e-12, 3e-12)[2] == 1
+first, last, wrong = tdcmeas.sample_window(TIMES, taps, tied, 0.35, 60e-12, 110e-12, 0.5e-12, 5e-12)
+assert wrong == 0 and abs(first - 81e-12) < 0.6e-12 and abs(last - 83e-12) < 0.6e-12, (first, last)
+assert fails(tdcmeas.sample_window, TIMES, taps, bits, 0.35, 60e-12, 110e-12, 0.5e-12, -1e-12)
 assert fails(tdcmeas.logic_bits, [0.7, 0.33], 0.35)
+
+# HOLD
+# high, low, high dipping through mid-rail at 200 ps, high sagging to 0.5 V, low rising to 0.6 V
+def dip(times, base, floor, at):
+    return [base + (floor - base) * max(0.0, 1 - abs(t - at) / 20e-12) for t in times]
+
+
+outs = [[0.7] * len(TIMES), [0.0] * len(TIMES), dip(TIMES, 0.7, 0.2, 200e-12),
+        dip(TIMES, 0.7, 0.5, 250e-12), dip(TIMES, 0.0, 0.6, 300e-12)]
+bits, margins = tdcmeas.hold_check(TIMES, outs, 50e-12, 350e-12, 0.35)
+assert bits == [1, 0, 1, 1, 0], bits
+assert [round(m, 9) for m in margins] == [0.35, 0.35, -0.15, 0.15, -0.25], margins
+bits, margins = tdcmeas.hold_check(TIMES, outs, 50e-12, 150e-12, 0.35)
+assert [round(m, 9) for m in margins] == [0.35, 0.35, 0.35, 0.35, 0.35], margins
+assert fails(tdcmeas.hold_check, TIMES, outs, 50e-12, 500e-12, 0.35)
+assert fails(tdcmeas.hold_check, TIMES, outs, 200e-12, 100e-12, 0.35)
+assert fails(tdcmeas.hold_check, TIMES, [outs[0][:-3]], 50e-12, 350e-12, 0.35)
+assert fails(tdcmeas.hold_check, TIMES, [], 50e-12, 350e-12, 0.35)
+
+# VALUE AND PULSE CLOSE
+edge = ramp(TIMES, 100e-12, 20e-12, True)
+assert abs(tdcmeas.value_at(TIMES, edge, 105.5e-12) - 0.7 * 5.5 / 20) < 1e-12
+assert abs(tdcmeas.value_at(TIMES, edge, 130e-12) - 0.7) < 1e-12
+assert fails(tdcmeas.value_at, TIMES, edge, 500e-12)
+assert fails(tdcmeas.value_at, TIMES, edge[:-1], 105e-12)
+# pulses open at 50 and 250 ps and close with a 20 ps fall from 80 and 280 ps
+def pulse_at(t, start):
+    if t < start:
+        return 0.0
+    return 0.7 * min(1.0, max(0.0, 1 - (t - start - 30e-12) / 20e-12))
+
+
+pulse = [pulse_at(t, 50e-12 if t < 200e-12 else 250e-12) for t in TIMES]
+closes = tdcmeas.pulse_closes(TIMES, [45e-12, 245e-12], pulse, 0.35)
+assert all(abs(a - b) < 1e-15 for a, b in zip(closes, [90e-12, 290e-12])), closes
+closes = tdcmeas.pulse_closes(TIMES, [45e-12, 245e-12], pulse, 0.07)
+assert all(abs(a - b) < 1e-15 for a, b in zip(closes, [98e-12, 298e-12])), closes
+assert fails(tdcmeas.pulse_closes, TIMES, [45e-12, 245e-12, 330e-12], pulse, 0.35)
+assert fails(tdcmeas.pulse_closes, TIMES, [45e-12, 245e-12], [0.0] * len(TIMES), 0.35)
+
+# FLIP FROM EARLY READS
+offsets_ps = [-4e-12, -2e-12, 0.0, 2e-12, 4e-12]
+flip = tdcmeas.flip_bracketed(offsets_ps, [0.0, 0.1, 0.3, 0.5, 0.7], [0.0, 0.0, 0.0, 0.7, 0.7], 0.35)
+assert abs(flip - 0.5e-12) < 1e-18, flip
+flip = tdcmeas.flip_bracketed(offsets_ps, [0.7, 0.6, 0.4, 0.2, 0.0], [0.7, 0.7, 0.7, 0.0, 0.0], 0.35)
+assert abs(flip - 0.5e-12) < 1e-18, flip
+assert fails(tdcmeas.flip_bracketed, offsets_ps, [0.0, 0.0, 0.2, 0.5, 0.7],
+             [0.0, 0.7, 0.7, 0.7, 0.7], 0.35)
+assert fails(tdcmeas.flip_bracketed, offsets_ps, [0.0, 0.1, 0.3, 0.5, 0.7],
+             [0.0, 0.0, 0.7, 0.0, 0.7], 0.35)
+assert fails(tdcmeas.flip_bracketed, offsets_ps, [0.0, 0.1, 0.3, 0.5, 0.7], [0.0, 0.7], 0.35)
 
 # FLIP POINT
 offsets = [-4e-12, -2e-12, 0.0, 2e-12, 4e-12]

@@ -1,0 +1,116 @@
+#!/usr/bin/env python3
+import sys
+import tempfile
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import crossings  # noqa: E402
+from testrun import run_tests  # noqa: E402
+
+
+ROWS = [
+    dict(name="low", figure="dco.f_low_ghz", max=4.0),
+    dict(name="high", figure="dco.f_high_ghz", min=6.0),
+    dict(name="low_wire2x", figure="dco.f_low_ghz", max=4.0, at={"wire_scale": 2}),
+    dict(name="cold", figure="dco.f_low_ghz", max=4.0, at={"temp": -40}),
+    dict(name="hot_low", figure="dco.f_high_ghz", min=6.0, at={"temp": 125, "vdd": 0.665}),
+    dict(name="typical", figure="dco.f_high_ghz", min=6.0, corners=["tt"]),
+    dict(name="other", figure="tdc.step_ps", max=15),
+]
+
+
+def names(rows):
+    return sorted(row["name"] for row in rows)
+
+
+def test_parse_figures():
+    text = "# comment = 3\nf_low_ghz = 3.5\nnoise here\nf_high_ghz=2.1e+01\ncount = nan\nf_low_ghz = 3.6\n"
+    figures = crossings.parse_figures(text)
+    assert figures["f_low_ghz"] == 3.6 and figures["f_high_ghz"] == 21.0, figures
+    assert set(figures) == {"f_low_ghz", "f_high_ghz", "count"}, figures
+    assert crossings.parse_figures("f_low_ghz = 3.5 GHz\nwords = abc\n") == {}
+
+
+def test_number_format():
+    assert [crossings.fmt(value) for value in (2.8, 0.445467, 168.65, 32.0, None)] == [
+        "2.80", "0.445", "169", "32", "missing"]
+
+
+def test_judge_limits():
+    low, high = ROWS[0], ROWS[1]
+    assert crossings.judge(low, {"f_low_ghz": 3.9}, True) == "pass"
+    assert crossings.judge(low, {"f_low_ghz": 4.1}, True) == "fail"
+    assert crossings.judge(high, {"f_high_ghz": 6.1}, True) == "pass"
+    assert crossings.judge(high, {"f_high_ghz": 5.9}, True) == "fail"
+    # a missing figure, a nan and a failed run each fail
+    assert crossings.judge(low, {"f_high_ghz": 3.0}, True) == "fail"
+    assert crossings.judge(low, {"f_low_ghz": float("nan")}, True) == "fail"
+    assert crossings.judge(low, {"f_low_ghz": 3.0}, False) == "fail"
+
+
+def test_rows_by_crossing():
+    assert names(crossings.rows_for(ROWS, "dco", "ss_cold")) == ["cold", "high", "low"]
+    assert names(crossings.rows_for(ROWS, "dco", "ff_hot")) == ["high", "low"]
+    assert names(crossings.rows_for(ROWS, "dco", "ff_hot_low")) == ["high", "hot_low", "low"]
+    assert names(crossings.rows_for(ROWS, "dco", "tt_cap_high")) == ["high", "low", "typical"]
+    assert names(crossings.rows_for(ROWS, "tdc", "tt_cap_low")) == ["other"]
+    assert crossings.rows_for(ROWS, "monitor", "ss_cold") == []
+
+
+def test_project_rows():
+    rows = crossings.load_rows()
+    chosen = names(crossings.rows_for(rows, "dco", "ss_cold"))
+    assert {"band_overlap", "dco_high", "dco_low", "fine_ratio"} <= set(chosen), chosen
+    assert not any(name.endswith("wire2x") for name in chosen), chosen
+    assert "monitor_count" in names(crossings.rows_for(rows, "monitor", "ff_hot"))
+    assert "tdc_step" in names(crossings.rows_for(rows, "tdc", "ff_hot_low"))
+    with tempfile.TemporaryDirectory() as folder:
+        empty = Path(folder) / "empty.toml"
+        empty.write_text('kind = "models"\n')
+        try:
+            crossings.load_rows([empty])
+        except ValueError:
+            pass
+        else:
+            raise AssertionError("a configuration without rows was read")
+
+
+def test_failed_run_and_merge():
+    with tempfile.TemporaryDirectory() as folder:
+        folder = Path(folder)
+        script = folder / "fake.py"
+        script.write_text("print('count_error = 0')\nprint('count_4g0 = 32')\nraise SystemExit(3)\n")
+        bench = crossings.Bench("monitor", "Output and monitor dividers",
+                                crossings.BENCHES["monitor"].shown)
+        bench.command = f"python3 {script}"
+        slots = crossings.Slots(2)
+        result = crossings.run_one(bench, "ss_cold", slots, folder / "runs")
+        assert result["returncode"] == 3 and result["figures"]["count_4g0"] == 32
+        rows = crossings.load_rows()
+        text = crossings.section(bench, [result], rows)
+        assert "run failed (exit 3)" in text and "monitor_count fail" in text, text
+        assert "missing" in text  # count_6g0 was never printed
+
+        # an earlier result is read back, and a missing one fails
+        again = crossings.collect(bench, "ss_cold", folder / "runs")
+        assert again["returncode"] == 3 and again["figures"] == result["figures"]
+        lost = crossings.collect(bench, "ff_hot", folder / "runs")
+        assert lost["returncode"] is None
+        assert "no result, monitor_count fail" in crossings.section(bench, [lost], rows)
+
+        # a later run of one bench keeps the other's section word for word
+        doc = folder / "crossings.rst"
+        dco = crossings.BENCHES["dco"]
+        dco_text = crossings.section(dco, [dict(result, bench="dco", returncode=0, figures={"f_low_ghz": 3.0})], rows)
+        crossings.write_doc(doc, {"dco": dco_text, "monitor": text})
+        first = doc.read_text()
+        assert first.startswith(".. Generated by make crossings")
+        passed = dict(result, returncode=0, figures={"count_error": 0, "count_4g0": 32, "count_6g0": 48})
+        crossings.write_doc(doc, {"monitor": crossings.section(bench, [passed], rows)}, first)
+        second = doc.read_text()
+        assert dco_text in second and "monitor_count pass" in second and "exit 3" not in second
+        assert second.index("DCO\n---") < second.index("Output and monitor dividers\n")
+
+
+if __name__ == "__main__":
+    run_tests(globals())
