@@ -470,3 +470,28 @@ The bench demanded one instant that explains every bit exactly and counted
 this as a mismatch (sample_mismatch 1). A tap whose node crosses within a tenth
 of a step of the instant may now show either bit, which still catches any bit
 a whole step out of place.
+
+Retimer: CKR late at ss with doubled wire loads
+-----------------------------------------------
+
+The clocking bench read the worst CKV-fall-to-CKR delay as 90.3 ps at ss with
+doubled wire loads, against the 78 ps half period at 6.4 GHz. The latch's input
+pass stays on until ck1b falls, close to the CKV fall at that corner, and its
+one-fin loop then resolved slowly against the wire loads, after which the
+master and four more stages still had to follow. The latch loop and the master
+were widened, the master now takes lb and the slave takes m, which removes two
+stages from the late path. The bench then read 68.0 ps at ss with doubled wires
+(attempts in the notes on the CKR delay at ss with doubled wire loads).
+
+Clocking bench: counter run stopped at ff
+-----------------------------------------
+
+With a wider latch loop (q1 inverter at 4 fins) the 6.4 GHz counter run at ff
+with single wire loads stopped with 'timestep too small' at 762 ps, with
+singular-matrix warnings at N17, a gate-load device whose drain and source
+were tied to vdd. Another sizing stopped the 6.0 GHz run the same way at
+807 ps. N17 and N18 are now a whole inverter with its own wire load, as the
+tap 2 delay stage is in the TDC, and the q1 inverter stays at 4 fins with a
+2-fin hold pass. Every clocking run at tt, ss and ff with both wire loads then
+completed. The 4-fin sizing with 3-fin hold pass still stopped at 762 ps with
+the whole inverter, so it was not kept.

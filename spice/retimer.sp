@@ -25,8 +25,8 @@ N13 ck1 r0 vss vss nmos_lvt l=40n nfin=2 $ as the tap 1 delay stage
 N14 ck1 r0 vdd vdd pmos_lvt l=40n nfin=4 $ as the tap 1 delay stage
 N15 vdd ck1 vdd vdd pmos_lvt l=20n nfin=5 $ gate load of the tap 1 latch's data pull-up
 N16 vss ck1 vss vss nmos_lvt l=20n nfin=3 $ gate load of the tap 1 latch's data pull-down
-N17 vdd ck1 vdd vdd pmos_lvt l=40n nfin=4 $ gate load of the tap 2 delay stage
-N18 vss ck1 vss vss nmos_lvt l=40n nfin=2 $ gate load of the tap 2 delay stage
+N17 ck2 ck1 vdd vdd pmos_lvt l=40n nfin=4 $ as the tap 2 delay stage, a whole inverter so no node of it is left singular
+N18 ck2 ck1 vss vss nmos_lvt l=40n nfin=2 $ as the tap 2 delay stage
 N19 ck1b ck1 vss vss nmos_lvt l=40n nfin=2 $ chain-like, so the pass gate closes late enough
 N20 ck1b ck1 vdd vdd pmos_lvt l=40n nfin=4 $ chain-like, so the pass gate closes late enough
 
@@ -54,43 +54,43 @@ Cw20 rb4 vss {0.15f*wire_scale}
 
 * LATCH ON THE DELAYED CKV
 * The delayed fref drives the pass gate directly, because an input inverter
-* would add a weak driver's setup to the boundary. The latch regenerates from
-* the delayed rise, which leaves q1 most of the high phase to settle before the
-* flop takes it at the ckv fall.
+* would add a weak driver's setup to the boundary. The input stays connected
+* until ck1b falls, which at ss with doubled wire loads is close to the ckv
+* fall, so the loop is sized against its wire loads to regenerate quickly.
 N21 rb4 ck1b la vss nmos_lvt l=20n nfin=2 $ input pass, open while ck1 is low, wide for a short setup
 N22 rb4 ck1 la vdd pmos_lvt l=20n nfin=2 $ input pass, wide for a short setup
-N23 lb la vss vss nmos_lvt l=20n nfin=1 $ latch
-N24 lb la vdd vdd pmos_lvt l=20n nfin=1 $ latch
-N25 q1 lb vss vss nmos_lvt l=20n nfin=1 $ latch feedback and output
-N26 q1 lb vdd vdd pmos_lvt l=20n nfin=1 $ latch feedback and output
-N27 q1 ck1 la vss nmos_lvt l=20n nfin=1 $ latch hold, closed while ck1 is high
-N28 q1 ck1b la vdd pmos_lvt l=20n nfin=1 $ latch hold
+N23 lb la vss vss nmos_lvt l=20n nfin=3 $ latch, three fins against the wire and master loads
+N24 lb la vdd vdd pmos_lvt l=20n nfin=3 $ latch
+N25 q1 lb vss vss nmos_lvt l=20n nfin=4 $ latch feedback, four fins to pull la round quickly
+N26 q1 lb vdd vdd pmos_lvt l=20n nfin=4 $ latch feedback
+N27 q1 ck1 la vss nmos_lvt l=20n nfin=2 $ latch hold, on while ck1 is high
+N28 q1 ck1b la vdd pmos_lvt l=20n nfin=2 $ latch hold
 
 * FLOP ON CKV FALL
-* The master takes q1 through a clocked inverter and holds through another
-* whose data devices sit next to m, so q1 and the slave never load its loop and
-* no stored charge lands on m when the hold turns on. A late q1 is then resolved
-* by the master alone after the ckv fall. cb closes the master one stage after
-* ckvd for more time to resolve, still well before the latch reopens on the
-* ck1 fall.
+* The master takes lb through a clocked inverter and the slave takes m, so a
+* late decision of the latch reaches ckr two stages sooner than through q1 and
+* mb. The master holds through a clocked inverter whose data devices sit next
+* to m, so no stored charge lands on m when the hold turns on. cb closes the
+* master one stage after ckvd for more time to resolve, still well before the
+* latch reopens on the ck1 fall.
 N103 cb ckvd vss vss nmos_lvt l=20n nfin=2 $ late master clock
 N104 cb ckvd vdd vdd pmos_lvt l=20n nfin=2 $ late master clock
-N29 m ckvd mi vss nmos_lvt l=20n nfin=2 $ master input clock, on while ckv is high
-N30 mi q1 vss vss nmos_lvt l=20n nfin=2 $ master input, two fins to follow a slow q1
-N101 m cb mp vdd pmos_lvt l=20n nfin=2 $ master input clock
-N102 mp q1 vdd vdd pmos_lvt l=20n nfin=2 $ master input
-N31 mb m vss vss nmos_lvt l=20n nfin=3 $ master latch, three fins so mb keeps up with m
-N32 mb m vdd vdd pmos_lvt l=20n nfin=3 $ master latch
-N33 m mb mf vss nmos_lvt l=20n nfin=2 $ master hold data, next to m
+N29 m ckvd mi vss nmos_lvt l=20n nfin=3 $ master input clock, on while ckv is high
+N30 mi lb vss vss nmos_lvt l=20n nfin=3 $ master input, three fins so m follows a late lb
+N101 m cb mp vdd pmos_lvt l=20n nfin=3 $ master input clock
+N102 mp lb vdd vdd pmos_lvt l=20n nfin=3 $ master input
+N31 mb m vss vss nmos_lvt l=20n nfin=4 $ master latch, four fins so mb keeps up with m
+N32 mb m vdd vdd pmos_lvt l=20n nfin=4 $ master latch
+N33 m mb mf vss nmos_lvt l=20n nfin=3 $ master hold data, next to m, three fins to regenerate through the stack
 N34 mf cb vss vss nmos_lvt l=20n nfin=3 $ master hold clock, on while ckv is low
-N35 m mb mh vdd pmos_lvt l=20n nfin=2 $ master hold data, next to m
+N35 m mb mh vdd pmos_lvt l=20n nfin=3 $ master hold data, next to m
 N36 mh ckvd vdd vdd pmos_lvt l=20n nfin=3 $ master hold clock
 N37 s ckvb sn vss nmos_lvt l=20n nfin=2 $ slave clock, on while ckv is low
-N38 sn mb vss vss nmos_lvt l=20n nfin=2 $ slave data
+N38 sn m vss vss nmos_lvt l=20n nfin=2 $ slave data
 N105 s ckvd sp vdd pmos_lvt l=20n nfin=2 $ slave clock
-N106 sp mb vdd vdd pmos_lvt l=20n nfin=2 $ slave data
-N39 ckr s vss vss nmos_lvt l=20n nfin=3 $ output driver and slave latch
-N40 ckr s vdd vdd pmos_lvt l=20n nfin=3 $ output driver and slave latch
+N106 sp m vdd vdd pmos_lvt l=20n nfin=2 $ slave data
+N39 ckr s vss vss nmos_lvt l=20n nfin=4 $ output driver and slave latch, four fins for the counter and route
+N40 ckr s vdd vdd pmos_lvt l=20n nfin=4 $ output driver and slave latch
 N41 sf ckr vss vss nmos_lvt l=20n nfin=1 $ slave feedback
 N42 sf ckr vdd vdd pmos_lvt l=20n nfin=1 $ slave feedback
 N43 sf ckvd s vss nmos_lvt l=20n nfin=1 $ slave hold, closed while ckv is high
@@ -110,6 +110,7 @@ Cw4 rin vss {0.15f*wire_scale}
 Cw5 r0 vss {0.15f*wire_scale}
 Cw6 ck1 vss {0.15f*wire_scale}
 Cw7 ck1b vss {0.15f*wire_scale}
+Cw21 ck2 vss {0.15f*wire_scale}
 Cw8 la vss {0.15f*wire_scale}
 Cw9 lb vss {0.15f*wire_scale}
 Cw10 q1 vss {0.15f*wire_scale}
