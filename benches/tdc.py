@@ -23,6 +23,13 @@ SAMPLE_TOLERANCE = 0.1     # of a step; taps whose nodes cross this close may go
 END = REF_RISE + HOLD_LATE + 0.15e-9
 MAX_STEP = 2e-12
 
+# Sampling instant: from one fref rise it is known only to within a tap, so
+# further rises, each two ckv periods after the last and shifted within that
+# bracket, split it into quarters
+PHASE_RISES = 3
+PHASE_HIGH = 150e-12       # longer than the pulse takes to close at ss
+PHASE_READ = 200e-12       # after each rise, where the outputs have settled
+
 # Retimer sweep: fref rises SWEEP_SPACING ckv periods apart, each high for half
 # that, so the retimer sees every rise and ckr falls again before the next one
 SWEEP_SPACING = 5
@@ -107,7 +114,7 @@ def initial_state(prefix, vdd, ckv_low=True):
 
 def pulse_state(vdd):
     """Nodes of the pulse generator at rest with fref low."""
-    return dict(fb=vdd, a2=0.0, a3=vdd, a4=0.0, a5=vdd, b2=0.0, b3=vdd, b4=0.0,
+    return dict(fb=vdd, b2=0.0, b3=vdd, b4=0.0, x=vdd,
                 u=vdd, un=0.0, v=0.0, vp=vdd, p=0.0, pb=vdd)
 
 
@@ -132,7 +139,7 @@ Cr2 ckr2 vss {0.15f*wire_scale}
 Cr3 ckr vss {0.5f*wire_scale}"""
 
 
-def deck(ctx, data):
+def deck(ctx, data, ref_source=None, end=END):
     outputs = " ".join(f"t{i}" for i in range(TAPS))
     chain = " ".join(f"v(xtdc.d{i})" for i in range(TAPS))
     probes = " ".join(f"v(t{i})" for i in range(TAPS))
@@ -142,7 +149,7 @@ def deck(ctx, data):
         start[f"tl{i}"] = start[f"xtdc.d{i}"]
     return f"""TDC tap step and hold
 {ctx.includes()}
-{source_blocks(ctx)}
+{source_blocks(ctx, ref_source)}
 
 * DEVICE UNDER TEST
 Xtdc vdd vss ckv fref {outputs} tdc
@@ -154,7 +161,7 @@ Xretimer vdd vss fref ckv ckr retimer
 {ic_lines(start)}
 .ic v(ckv_a)={ctx.vdd:g} v(ckv)=0
 .options method=trap reltol=1e-3
-.tran 0.5p {END:.4g} 0 {MAX_STEP:.3g} uic
+.tran 0.5p {end:.4g} 0 {MAX_STEP:.3g} uic
 .control
 set wr_singlescale
 run
@@ -164,6 +171,39 @@ wrdata {data} v(ckv) v(fref) {chain} {probes}
 .endc
 .end
 """
+
+
+# SAMPLING PHASES
+
+def phase_brackets(ctx, shifts, search, tolerance):
+    """Sampling delay bracket, unexplained taps and output margins for fref rises shifted by shifts."""
+    starts = [REF_RISE + 2 * (k - 1) * CKV_PERIOD + shift for k, shift in enumerate(shifts)]
+    end = starts[-1] + 2 * CKV_PERIOD
+    points = ["0 0"]
+    for t in starts:
+        points += [f"{t:.6e} 0", f"{t + 30e-12:.6e} {{vdd}}",
+                   f"{t + 30e-12 + PHASE_HIGH:.6e} {{vdd}}", f"{t + 60e-12 + PHASE_HIGH:.6e} 0"]
+    data = ctx.dir / "tdc_phases.txt"
+    if data.exists():
+        data.unlink()
+    text = deck(ctx, data, "Vref ref_src 0 PWL(" + " ".join(points) + ")", end)
+    ctx.run("tdc_phases", text, end_time=end)
+
+    columns = [list(c) for c in zip(*spicerun.read_wrdata(data))]
+    if len(columns) != 3 + 2 * TAPS:
+        raise tdcmeas.MeasureError(f"{data}: {len(columns)} columns")
+    times, fref = columns[0], columns[2]
+    taps, outs = columns[3:3 + TAPS], columns[3 + TAPS:]
+    half = ctx.vdd / 2
+    rises = [t for t, d in tdcmeas.crossings(times, fref, half) if d > 0]
+    if len(rises) != len(shifts):
+        raise tdcmeas.MeasureError(f"{len(rises)} fref rises in the phase run, expected {len(shifts)}")
+    found = []
+    for k, rise in enumerate(rises):
+        stop = rises[k + 1] - 10e-12 if k + 1 < len(rises) else times[-1]
+        found.append(tdcmeas.sampling_bracket(times, taps, outs, rise, (rise + PHASE_READ, stop), half,
+                                              search, tolerance))
+    return found, text
 
 
 # RETIMER SWEEP
@@ -274,12 +314,21 @@ def main():
 
     # Every output must sit near a rail from HOLD_EARLY to HOLD_LATE after the rise
     stop = fref_rise + min(HOLD_LATE, times[-1] - fref_rise)
-    bits, margins = tdcmeas.hold_check(times, outs, fref_rise + HOLD_EARLY, stop, half)
+    tolerance = SAMPLE_TOLERANCE * stats["step"]
+    search = (SEARCH_EARLY, SEARCH_LATE, SEARCH_STEP)
+    delay, wrong, margins = tdcmeas.sampling_bracket(times, taps, outs, fref_rise,
+                                                     (fref_rise + HOLD_EARLY, stop), half, search, tolerance)
     mid_rail = sum(1 for m in margins if m < 0.3 * half)
     hold_errors = sum(1 for m in margins if m <= 0)
-    tolerance = SAMPLE_TOLERANCE * stats["step"]
-    first, last, wrong = tdcmeas.sample_window(times, taps, bits, half, fref_rise - SEARCH_EARLY,
-                                               fref_rise + SEARCH_LATE, SEARCH_STEP, tolerance)
+
+    # SAMPLING INSTANT
+    shifts = tdcmeas.bracket_points([(0.0, delay[1] - delay[0])], PHASE_RISES)
+    phases, phase_text = phase_brackets(ctx, shifts, search, tolerance)
+    for bracket, phase_wrong, phase_margins in phases:
+        delay = tdcmeas.intersect(delay, bracket)
+        wrong = max(wrong, phase_wrong)
+        mid_rail = max(mid_rail, sum(1 for m in phase_margins if m < 0.3 * half))
+        hold_errors = max(hold_errors, sum(1 for m in phase_margins if m <= 0))
 
     spicerun.figure("tdc", "step_ps", stats["step"] * 1e12)
     spicerun.figure("tdc", "step_rise_ps", rising["step"] * 1e12)
@@ -289,7 +338,7 @@ def main():
     spicerun.figure("tdc", "chain_ps", stats["chain"] * 1e12)
     spicerun.figure("tdc", "taps", TAPS)
     spicerun.figure("tdc", "ckv_to_tap0_ps", stats["head"] * 1e12)
-    spicerun.figure("tdc", "fref_to_sample_ps", (first + last) / 2 * 1e12 - fref_rise * 1e12)
+    spicerun.figure("tdc", "fref_to_sample_ps", (delay[0] + delay[1]) / 2 * 1e12)
     spicerun.figure("tdc", "sample_mismatch", wrong)
     spicerun.figure("tdc", "sample_tolerance_ps", tolerance * 1e12)
     spicerun.figure("tdc", "hold_errors", hold_errors)
@@ -298,8 +347,7 @@ def main():
 
     # BOUNDARIES
     # The TDC's lies where a CKV rise reaches tap 0 at the sampling instant
-    tdc_range = (stats["head"] - (last - fref_rise) - SEARCH_STEP / 2,
-                 stats["head"] - (first - fref_rise) + SEARCH_STEP / 2)
+    tdc_range = (stats["head"] - delay[1], stats["head"] - delay[0])
     ckv_rises = [t for t, d in tdcmeas.crossings(times, ckv, half) if d > 0]
     retimer_range, texts = retimer_boundary(ctx, sum(tdc_range) / 2,
                                             (ckv_rises[0], fref_rise - REF_RISE))
@@ -311,7 +359,7 @@ def main():
     spicerun.figure("tdc", "boundary_points", len(texts) * SWEEP_POINTS)
 
     library = ctx.netlist.read_text()
-    devices = [tdcmeas.count_devices(library, deck_text) for deck_text in [text] + texts]
+    devices = [tdcmeas.count_devices(library, deck_text) for deck_text in [text, phase_text] + texts]
     spicerun.figure("tdc", "devices", max(devices))
     spicerun.figure("tdc", "sim_seconds", ctx.sim_seconds)
     return 1 if hold_errors or mid_rail or wrong else 0

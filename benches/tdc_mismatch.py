@@ -24,8 +24,11 @@ MEDIUM = (8, 8e-12)
 FINE = (11, 6e-12)
 CKV_HALF = 0.5 / 5.93e9
 CHAIN_END = 1.0e-9         # both edges through 48 taps at ss with doubled wire loads
-CYCLE = 360e-12            # one sweep point: an edge each way, each sampled by fref
+CYCLE = 420e-12            # one sweep point: an edge each way, each sampled by fref
 REF_HIGH = 100e-12         # longer than the pulse takes to close at ss
+# fref must stay low long enough for the pulse generator's delay line to reset,
+# which takes about 80 ps at ss with doubled wire loads. With less, p opens late
+# on alternate points and the flips move by several ps.
 MAX_STEP = 2e-12
 CLOSED = 0.1               # of vdd, where the pulse counts as closed
 EARLY = 5e-12              # after the close, where the latches have begun to regenerate
@@ -64,31 +67,48 @@ def tap_devices(cells):
     return ports, devices
 
 
-def pulse_lines(cells):
-    """The TDC's devices and wire loads that touch no chain net: its pulse generator."""
+def pulse_lines(cells, table=None):
+    """The TDC's devices and wire loads that touch no chain net: its pulse generator.
+
+    With a table, each device carries its own offset.
+    """
     chain = {"ckv", "ckvb", "d_in", "d_end"} | {f"d{i}" for i in range(TAPS)}
     lines = []
     for words in cells["tdc"][1]:
         kind = words[0][0].lower()
         nodes = words[1:5] if kind == "n" else words[1:3] if kind == "c" else None
         if nodes is not None and not chain & {n.lower() for n in nodes}:
+            if kind == "n" and table is not None:
+                words = words + [f"delvtrand={pulse_offset(table, words[0]):.5f}"]
             lines.append(" ".join(words))
     if not any(w.split()[1].lower() == "p" for w in lines if w[0].lower() == "n"):
         raise tdcmeas.MeasureError("no driver of p found in the tdc")
     return lines
 
 
-def offsets(devices, seed):
-    """DELVTRAND of every device of every tap, from one seed."""
+def pulse_offset(table, name):
+    if ("pulse", name.lower()) not in table:
+        raise tdcmeas.MeasureError(f"no offset drawn for pulse device {name}")
+    return table[("pulse", name.lower())]
+
+
+def pulse_devices(cells):
+    """Devices of the pulse generator, as pulse_lines finds them."""
+    return [line.split() for line in pulse_lines(cells) if line[0].lower() == "n"]
+
+
+def offsets(devices, seed, pulse=()):
+    """DELVTRAND of every device of every tap, then of the pulse generator, from one seed."""
     draw = random.Random(seed)
     table = {}
-    for i in range(TAPS):
-        for words in devices:
-            params = dict(w.lower().split("=", 1) for w in words[6:] if "=" in w)
-            fins = float(params.get("nfin", "1"))
-            length = spice_number(params.get("l", "20n"))
-            sigma = SIGMA_VT / math.sqrt(fins * length / L_MIN)
-            table[(i, words[0].lower())] = draw.gauss(0.0, sigma) if seed else 0.0
+    owners = [(i, words) for i in range(TAPS) for words in devices]
+    owners += [("pulse", words) for words in pulse]
+    for owner, words in owners:
+        params = dict(w.lower().split("=", 1) for w in words[6:] if "=" in w)
+        fins = float(params.get("nfin", "1"))
+        length = spice_number(params.get("l", "20n"))
+        sigma = SIGMA_VT / math.sqrt(fins * length / L_MIN)
+        table[(owner, words[0].lower())] = draw.gauss(0.0, sigma) if seed else 0.0
     return table
 
 
@@ -121,10 +141,13 @@ def chain_cell(cells, table):
     ports, body = cells["tdc"]
     tap_ports, devices = tap_devices(cells)
     _, tap_body = cells["tdc_tap"]
+    pulse = {words[0].lower() for words in pulse_devices(cells)}
     lines = [".subckt tdc_seed " + " ".join(ports)]
     for words in body:
         kind = words[0][0].lower()
-        if kind == "x":
+        if words[0].lower() in pulse:
+            lines.append(" ".join(words + [f"delvtrand={pulse_offset(table, words[0]):.5f}"]))
+        elif kind == "x":
             i = int(re.fullmatch(r"xtap(\d+)", words[0].lower()).group(1))
             nets = dict(zip([p.lower() for p in tap_ports],
                             [w.lower() for w in words[1:1 + len(tap_ports)]]))
@@ -137,7 +160,7 @@ def chain_cell(cells, table):
 
 def sweep_cell(cells, table):
     """Taps driven side by side, even taps from ev and odd taps from od, with the
-    TDC's own pulse generator.
+    TDC's own pulse generator and its offsets.
 
     Each chain node keeps its next-stage load as a nominal dummy gate.
     """
@@ -147,7 +170,7 @@ def sweep_cell(cells, table):
     if len(load) != 2:
         raise tdcmeas.MeasureError("end-of-chain dummy load not found in tdc")
     lines = [".subckt tdc_sweep vdd vss ev od fref " + " ".join(f"t{i}" for i in range(TAPS))]
-    lines += pulse_lines(cells)
+    lines += pulse_lines(cells, table)
     for i in range(TAPS):
         nets = {"vdd": "vdd", "vss": "vss", "a": "ev" if i % 2 == 0 else "od",
                 "y": f"d{i}", "p": "p", "pb": "pb", "t": f"t{i}"}
@@ -364,9 +387,10 @@ def main(argv=None):
     if "tdc" not in cells or "tdc_tap" not in cells:
         raise tdcmeas.MeasureError("tdc or tdc_tap missing from the netlist")
     _, devices = tap_devices(cells)
+    pulse = pulse_devices(cells)
 
     # NOMINAL FLIPS
-    nominal = offsets(devices, 0)
+    nominal = offsets(devices, 0, pulse)
     coarse, skew, _ = sweep_flips(ctx, cells, nominal, "nominal", 0.0, (0.0, 0.0), COARSE)
     falling, rising = polarity_offsets(coarse)
     centre = (falling + rising) / 2
@@ -381,10 +405,19 @@ def main(argv=None):
     # SEEDS
     worst, count = 0.0, 0
     for seed in SEEDS[:args.seeds]:
-        table = offsets(devices, seed)
+        table = offsets(devices, seed, pulse)
         chain, chain_text = chain_times(ctx, cells, table, f"chain_{seed}")
-        flips, _, sweep_text = sweep_flips(ctx, cells, table, f"sweep_{seed}",
-                                           -skew, (centre, centre), fine)
+        try:
+            flips, _, sweep_text = sweep_flips(ctx, cells, table, f"sweep_{seed}",
+                                               -skew, (centre, centre), fine)
+        except tdcmeas.MeasureError as error:
+            # A seed whose pulse skew moves a latch past the fine sweep gets one sweep of
+            # twice the span at the same spacing, so that its DNL is still measured.
+            wide = (2 * fine[0] - 1, 2 * fine[1])
+            print(f"seed {seed}: {error}; sweeping again over +-{wide[1] * 1e12:.1f} ps",
+                  file=sys.stderr)
+            flips, _, sweep_text = sweep_flips(ctx, cells, table, f"sweep_{seed}_wide",
+                                               -skew, (centre, centre), wide)
         edges = thresholds(chain, flips)
         seed_worst = max(tdcmeas.worst(tdcmeas.dnl(edges[d])) for d in (1, -1))
         print(f"seed {seed}: dnl {seed_worst:.3f} LSB", file=sys.stderr)

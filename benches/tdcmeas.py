@@ -111,6 +111,21 @@ def sample_window(times, taps, bits, level, start, stop, resolution, tolerance=0
     return first, last, best
 
 
+def sampling_bracket(times, taps, outs, rise, read, level, search, tolerance):
+    """Delay after the fref rise within which the latches sampled, from one rise.
+
+    The bits are read over read, a (start, stop) window after the pulse, and
+    search gives the (before, after, resolution) of the instants tried around
+    the rise. Returns the delay bracket, the count of taps that no instant
+    explains and each output's margin from level over the read window.
+    """
+    before, after, resolution = search
+    bits, margins = hold_check(times, outs, read[0], read[1], level)
+    first, last, wrong = sample_window(times, taps, bits, level, rise - before, rise + after,
+                                       resolution, tolerance)
+    return (first - rise - resolution / 2, last - rise + resolution / 2), wrong, margins
+
+
 def hold_check(times, outs, start, stop, level):
     """Bits that the outputs hold from start to stop, and each output's margin.
 
@@ -211,14 +226,24 @@ def flip_bracketed(offsets, early, late, level):
     The settled outputs must change side exactly once, between two sweep points.
     The flip is interpolated on the early reads, which still carry how far each
     latch was from its balance, and must lie within one sweep point of that change.
+    A latch that sits near its balance for two sweep points can read a few mV
+    either side of level early, so where the early reads cross level more than
+    once, the crossing nearest the settled change is taken.
     """
-    if len(late) != len(offsets):
+    if len(late) != len(offsets) or len(early) != len(offsets):
         raise MeasureError("sweep too short or ragged")
     settled = flip_point(offsets, late, level)
-    flip = flip_point(offsets, early, level)
     k = next(k for k in range(1, len(offsets)) if offsets[k] > settled)
     low = offsets[max(k - 2, 0)]
     high = offsets[min(k + 1, len(offsets) - 1)]
+    found = []
+    for j in range(1, len(offsets)):
+        a, b = early[j - 1] - level, early[j] - level
+        if (a > 0) != (b > 0):
+            found.append(offsets[j - 1] + a / (a - b) * (offsets[j] - offsets[j - 1]))
+    if not found:
+        raise MeasureError("early reads never cross level")
+    flip = min(found, key=lambda f: abs(f - settled))
     if not low <= flip <= high:
         raise MeasureError(f"flip at {flip:g} s read early, but the latch decided near {settled:g} s")
     return flip
@@ -342,7 +367,12 @@ def retimer_samples(times, ckv, fref, ckr, level, start):
 
 
 def boundary_summary(tdc_range, retimer_range, step):
-    """Both boundaries as bracket centres, their difference in taps and the wider bracket."""
+    """Both boundaries as bracket centres, their difference in taps and the wider bracket.
+
+    The difference is taken between the bracket ends, at whichever of its two
+    extremes lies farther from zero, because a bracket from one FREF rise can be
+    almost a tap wide and its centre would then hide most of the error.
+    """
     if step <= 0 or not math.isfinite(step):
         raise MeasureError("tap step must be positive")
     for low, high in (tdc_range, retimer_range):
@@ -350,7 +380,10 @@ def boundary_summary(tdc_range, retimer_range, step):
             raise MeasureError("empty or open bracket")
     tdc_mid = (tdc_range[0] + tdc_range[1]) / 2
     retimer_mid = (retimer_range[0] + retimer_range[1]) / 2
-    return dict(tdc=tdc_mid, retimer=retimer_mid, difference_taps=(retimer_mid - tdc_mid) / step,
+    least = retimer_range[0] - tdc_range[1]
+    most = retimer_range[1] - tdc_range[0]
+    worst = most if abs(most) >= abs(least) else least
+    return dict(tdc=tdc_mid, retimer=retimer_mid, difference_taps=worst / step,
                 resolution=max(tdc_range[1] - tdc_range[0], retimer_range[1] - retimer_range[0]))
 
 

@@ -495,3 +495,65 @@ tap 2 delay stage is in the TDC, and the q1 inverter stays at 4 fins with a
 2-fin hold pass. Every clocking run at tt, ss and ff with both wire loads then
 completed. The 4-fin sizing with 3-fin hold pass still stopped at 762 ps with
 the whole inverter, so it was not kept.
+
+TDC: p and pb skewed by mismatch in their own delay lines
+---------------------------------------------------------
+
+The two closing edges came from separate delay lines of one-fin devices, and
+the mismatch bench drew no offsets for the pulse generator, so their skew never
+reached the DNL. With the bench's own offset rule over 20 seeds at tt, the skew
+had a sigma of 1.31 ps, and the worst draw moved the flips of falling data
+against rising data by 3.96 ps and put the DNL at 0.887 LSB. p now takes the
+pb line at b4, through a 7-fin inverter, a 14-fin nand pull-up and a 72-fin
+driver, so only stages after b4 can skew the two edges. x loads b4, so the
+nor's series pMOS on b4 was narrowed from 12 to 8 fins, which keeps the pb
+closing edge within 0.9 ps of its former time at every corner (pulse timing
+deck, tt, ss and ff with single and doubled wire loads). The mismatch bench
+now draws an offset for every device of the pulse generator in every seed.
+With those offsets, seed 41 moves the skew at tt with doubled wire loads from
+0.96 to 1.82 ps.
+
+TDC mismatch bench: delay line not reset between sweep points
+-------------------------------------------------------------
+
+With p taken from the pb line, p opens only after b4 has fallen again from the
+previous FREF rise. At ss with doubled wire loads, a 360 ps sweep point left
+fref low for about 60 ps, so on alternate points p opened 54 ps after the rise
+instead of 37 ps, and the nominal flips of falling and rising data came out
+10 ps apart. A sweep point now lasts 420 ps, and the two came out 1.6 ps
+apart.
+
+TDC mismatch bench: early reads crossing level twice
+----------------------------------------------------
+
+At tt, seed 41, one latch read 0.34 V and 0.37 V at two neighbouring sweep
+points 5 ps after the pulse closed (level 0.35 V), and the bench stopped with
+"output changes side 3 times". The settled reads changed side once. The flip
+is now taken at the crossing of the early reads nearest the settled change,
+still within one sweep point of it.
+
+TDC bench: boundary judged on the midpoint of a wide bracket
+------------------------------------------------------------
+
+The TDC's boundary came from one FREF rise, which places the sampling instant
+only between two tap crossings, and boundary_alignment was judged on the
+midpoint. At ff with doubled wire loads the bracket was 7.5 ps against a
+7.65 ps step. The bench now adds three FREF rises, each two CKV periods after
+the last and shifted by a quarter, half and three quarters of the first
+bracket, and intersects the brackets. The difference is now taken at whichever
+end of the two brackets lies farther from zero. The widest bracket is 2.7 ps
+(ss, 11.8 ps step).
+
+TDC mismatch bench: seed 41 with doubled wire loads
+---------------------------------------------------
+
+With the pulse generator's offsets, seed 41 moves the skew of pb behind p from
+0.96 to 1.82 ps at tt and from 1.79 to 2.98 ps at ss, both with doubled wire
+loads. At tt the settled output of tap 44 changed side three times over three
+sweep points 1.2 ps apart, and at ss one latch did not flip within the sweep,
+so both runs stopped at seed 41. A pulse timing run with each group's offsets
+alone puts 1.0 ps of the 1.2 ps at ss in the p branch (x, the nand and the p
+driver) and 0.3 ps in the nor and pb driver. The nominal skew is also largest
+at ss with doubled wire loads. This is not fixed yet. Wider x and nand
+devices, with the nor's pMOS on b4 narrowed again to keep the b4 load, and a
+nominal skew centred over the corners are the next steps.

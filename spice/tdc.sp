@@ -16,41 +16,37 @@ N3 d_in ckvb vss vss nmos_lvt l=20n nfin=2 $ chain-like edge into tap 0
 N4 d_in ckvb vdd vdd pmos_lvt l=20n nfin=2 $ chain-like edge into tap 0
 
 * PULSE GENERATOR
-* The latches close on p falling and pb rising. Each comes from its own gate
-* and delay line, so the two edges are not an inverter delay apart, because
-* the order in which they close weighs the two stacks of a latch differently
-* and so samples rising and falling data at different instants, which
-* alternate from tap to tap. The pb line has one stage fewer than the p line.
-* Its length is set so that the two offsets are about equal and opposite with
-* single and doubled wire loads, since the routes of p and pb move them apart.
-N5 fb fref vss vss nmos_lvt l=20n nfin=2 $ feeds both delay lines and opens pb
-N6 fb fref vdd vdd pmos_lvt l=20n nfin=2 $ feeds both delay lines and opens pb
-N7 a2 fb vss vss nmos_lvt l=40n nfin=1 $ p delay line
-N8 a2 fb vdd vdd pmos_lvt l=40n nfin=1 $ p delay line
-N9 a3 a2 vss vss nmos_lvt l=40n nfin=1 $ p delay line
-N10 a3 a2 vdd vdd pmos_lvt l=40n nfin=1 $ p delay line
-N11 a4 a3 vss vss nmos_lvt l=40n nfin=1 $ p delay line
-N12 a4 a3 vdd vdd pmos_lvt l=40n nfin=1 $ p delay line
-N13 a5 a4 vss vss nmos_lvt l=20n nfin=2 $ p delay line, drives the nand
-N14 a5 a4 vdd vdd pmos_lvt l=20n nfin=2 $ p delay line, drives the nand
-N15 b2 fb vss vss nmos_lvt l=63n nfin=1 $ pb delay line, one stage short, length sets the offsets
-N16 b2 fb vdd vdd pmos_lvt l=63n nfin=1 $ pb delay line
-N17 b3 b2 vss vss nmos_lvt l=63n nfin=1 $ pb delay line
-N18 b3 b2 vdd vdd pmos_lvt l=63n nfin=1 $ pb delay line
-N19 b4 b3 vss vss nmos_lvt l=20n nfin=2 $ pb delay line, drives the nor
-N20 b4 b3 vdd vdd pmos_lvt l=20n nfin=2 $ pb delay line, drives the nor
-N21 u a5 vdd vdd pmos_lvt l=20n nfin=8 $ nand, closing edge
-N22 u fref vdd vdd pmos_lvt l=20n nfin=2 $ nand, holds u high while fref is low
-N23 u fref un vss nmos_lvt l=20n nfin=8 $ nand, opening edge
-N24 un a5 vss vss nmos_lvt l=20n nfin=8 $ nand, opening edge
-N25 v b4 vss vss nmos_lvt l=20n nfin=12 $ nor, closing edge
-N26 v fb vss vss nmos_lvt l=20n nfin=2 $ nor, holds v low while fref is low
-N27 v fb vp vdd pmos_lvt l=20n nfin=12 $ nor, opening edge
-N28 vp b4 vdd vdd pmos_lvt l=20n nfin=12 $ nor, opening edge
-N29 p u vss vss nmos_lvt l=20n nfin=32 $ p driver, closing edge into 48 clock gates and the route
-N30 p u vdd vdd pmos_lvt l=20n nfin=32 $ p driver, opening edge
-N31 pb v vdd vdd pmos_lvt l=20n nfin=48 $ pb driver, closing edge into 48 clock gates and the route
-N32 pb v vss vss nmos_lvt l=20n nfin=32 $ pb driver, opening edge
+* The latches close on p falling and pb rising, and the order in which they
+* close weighs the two stacks of a latch differently, so a skew between the two
+* edges samples rising and falling data at different instants, alternating from
+* tap to tap. Both edges therefore come from the one delay line. pb follows it
+* through the nor, p through x and the nand, one stage more, so those stages
+* are wide enough to close p with pb. Only the devices after b4 can skew the
+* two, and none of them has fewer than 7 fins on its closing edge.
+N5 fb fref vss vss nmos_lvt l=20n nfin=2 $ feeds the delay line and opens pb
+N6 fb fref vdd vdd pmos_lvt l=20n nfin=2 $ feeds the delay line and opens pb
+N7 vss fb vss vss nmos_lvt l=40n nfin=1 $ gate load only, keeps the fb load the line is timed with
+N8 vdd fb vdd vdd pmos_lvt l=40n nfin=1 $ gate load only, keeps the fb load the line is timed with
+N9 b2 fb vss vss nmos_lvt l=63n nfin=1 $ delay line, length sets the closing time
+N10 b2 fb vdd vdd pmos_lvt l=63n nfin=1 $ delay line
+N11 b3 b2 vss vss nmos_lvt l=63n nfin=1 $ delay line
+N12 b3 b2 vdd vdd pmos_lvt l=63n nfin=1 $ delay line
+N13 b4 b3 vss vss nmos_lvt l=20n nfin=2 $ delay line, drives the nor and x
+N14 b4 b3 vdd vdd pmos_lvt l=20n nfin=2 $ delay line, drives the nor and x
+N15 x b4 vss vss nmos_lvt l=20n nfin=7 $ closing edge of p, wide for the extra stage
+N16 x b4 vdd vdd pmos_lvt l=20n nfin=2 $ resets x after fref falls
+N17 u x vdd vdd pmos_lvt l=20n nfin=14 $ nand, closing edge
+N18 u fref vdd vdd pmos_lvt l=20n nfin=2 $ nand, holds u high while fref is low
+N19 u fref un vss nmos_lvt l=20n nfin=8 $ nand, opening edge
+N20 un x vss vss nmos_lvt l=20n nfin=8 $ nand, opening edge
+N21 v b4 vss vss nmos_lvt l=20n nfin=12 $ nor, closing edge
+N22 v fb vss vss nmos_lvt l=20n nfin=2 $ nor, holds v low while fref is low
+N23 v fb vp vdd pmos_lvt l=20n nfin=12 $ nor, opening edge
+N24 vp b4 vdd vdd pmos_lvt l=20n nfin=8 $ nor, opening edge, narrow so N21 closes against less and x's load on b4 is paid back
+N25 p u vss vss nmos_lvt l=20n nfin=72 $ p driver, closing edge into 48 clock gates and the route
+N26 p u vdd vdd pmos_lvt l=20n nfin=24 $ p driver, opening edge
+N27 pb v vdd vdd pmos_lvt l=20n nfin=48 $ pb driver, closing edge into 48 clock gates and the route
+N28 pb v vss vss nmos_lvt l=20n nfin=32 $ pb driver, opening edge
 
 * CHAIN
 Xtap0 vdd vss d_in d0 p pb t0 tdc_tap
@@ -103,21 +99,18 @@ Xtap46 vdd vss d45 d46 p pb t46 tdc_tap
 Xtap47 vdd vss d46 d47 p pb t47 tdc_tap
 
 * END LOAD
-N33 d_end d47 vss vss nmos_lvt l=40n nfin=2 $ dummy gate, same load on the last tap
-N34 d_end d47 vdd vdd pmos_lvt l=40n nfin=4 $ dummy gate, same load on the last tap
+N29 d_end d47 vss vss nmos_lvt l=40n nfin=2 $ dummy gate, same load on the last tap
+N30 d_end d47 vdd vdd pmos_lvt l=40n nfin=4 $ dummy gate, same load on the last tap
 
 * WIRE LOAD
 Cw_ckvb ckvb vss {0.15f*wire_scale}
 Cw_d_in d_in vss {0.15f*wire_scale}
 Cw_d_end d_end vss {0.15f*wire_scale}
 Cw_fb fb vss {0.15f*wire_scale}
-Cw_a2 a2 vss {0.15f*wire_scale}
-Cw_a3 a3 vss {0.15f*wire_scale}
-Cw_a4 a4 vss {0.15f*wire_scale}
-Cw_a5 a5 vss {0.15f*wire_scale}
 Cw_b2 b2 vss {0.15f*wire_scale}
 Cw_b3 b3 vss {0.15f*wire_scale}
 Cw_b4 b4 vss {0.15f*wire_scale}
+Cw_x x vss {0.15f*wire_scale}
 Cw_u u vss {0.15f*wire_scale}
 Cw_v v vss {0.15f*wire_scale}
 Cw_un un vss {0.15f*wire_scale}

@@ -71,11 +71,18 @@ assert fails(tdcmeas.bracket_points, [(10.0, 12.0), (20.0, 22.0)], 1)
 # SUMMARY
 found = tdcmeas.boundary_summary((20 * PS, 22 * PS), (24 * PS, 25 * PS), 8 * PS)
 assert abs(found["tdc"] - 21 * PS) < 1e-18 and abs(found["retimer"] - 24.5 * PS) < 1e-18
-assert abs(found["difference_taps"] - 3.5 / 8) < 1e-12
+assert abs(found["difference_taps"] - 5 / 8) < 1e-12
 assert abs(found["resolution"] - 2 * PS) < 1e-18
 swapped = tdcmeas.boundary_summary((24 * PS, 25 * PS), (20 * PS, 22 * PS), 8 * PS)
-assert abs(swapped["difference_taps"] + 3.5 / 8) < 1e-12
+assert abs(swapped["difference_taps"] + 5 / 8) < 1e-12
 assert abs(swapped["resolution"] - 2 * PS) < 1e-18
+
+# Brackets that overlap: the far end on either side wins, whichever it is
+wide = tdcmeas.boundary_summary((20 * PS, 28 * PS), (23 * PS, 24 * PS), 8 * PS)
+assert abs(wide["difference_taps"] + 5 / 8) < 1e-12
+assert abs(wide["resolution"] - 8 * PS) < 1e-18
+wide = tdcmeas.boundary_summary((20 * PS, 28 * PS), (24 * PS, 26 * PS), 8 * PS)
+assert abs(wide["difference_taps"] - 6 / 8) < 1e-12
 assert fails(tdcmeas.boundary_summary, (20 * PS, 22 * PS), (24 * PS, 25 * PS), 0.0)
 assert fails(tdcmeas.boundary_summary, (22 * PS, 20 * PS), (24 * PS, 25 * PS), 8 * PS)
 assert fails(tdcmeas.boundary_summary, (20 * PS, math.inf), (24 * PS, 25 * PS), 8 * PS)

@@ -79,6 +79,27 @@ assert fails(tdcmeas.hold_check, TIMES, outs, 200e-12, 100e-12, 0.35)
 assert fails(tdcmeas.hold_check, TIMES, [outs[0][:-3]], 50e-12, 350e-12, 0.35)
 assert fails(tdcmeas.hold_check, TIMES, [], 50e-12, 350e-12, 0.35)
 
+# SAMPLING BRACKET
+# the bits of the window above, held by the outputs, after an fref rise at 50 ps
+held = [[0.7 * b] * len(TIMES) for b in [1, 0, 0, 1, 0]]
+bracket, wrong, margin = tdcmeas.sampling_bracket(TIMES, taps, held, 50e-12, (150e-12, 300e-12),
+                                                  0.35, (10e-12, 60e-12, 0.5e-12), 0.0)
+assert wrong == 0 and [round(m, 9) for m in margin] == [0.35] * 5, margin
+assert abs(bracket[0] - 27.75e-12) < 0.6e-12 and abs(bracket[1] - 36.25e-12) < 0.6e-12, bracket
+later, _, _ = tdcmeas.sampling_bracket(TIMES, taps, held, 60e-12, (150e-12, 300e-12),
+                                       0.35, (20e-12, 60e-12, 0.5e-12), 0.0)
+assert abs(later[0] - 17.75e-12) < 0.6e-12 and abs(later[1] - 26.25e-12) < 0.6e-12, later
+flipped = [[0.7 - wave[0]] * len(TIMES) for wave in held]
+assert tdcmeas.sampling_bracket(TIMES, taps, flipped, 50e-12, (150e-12, 300e-12),
+                                0.35, (10e-12, 60e-12, 0.5e-12), 0.0)[1] > 0
+sagging = held[:4] + [dip(TIMES, 0.0, 0.6, 200e-12)]
+assert tdcmeas.sampling_bracket(TIMES, taps, sagging, 50e-12, (150e-12, 300e-12),
+                                0.35, (10e-12, 60e-12, 0.5e-12), 0.0)[2][4] < 0
+assert fails(tdcmeas.sampling_bracket, TIMES, taps, held[:3], 50e-12, (150e-12, 300e-12),
+             0.35, (10e-12, 60e-12, 0.5e-12), 0.0)
+assert fails(tdcmeas.sampling_bracket, TIMES, taps, held, 50e-12, (150e-12, 500e-12),
+             0.35, (10e-12, 60e-12, 0.5e-12), 0.0)
+
 # VALUE AND PULSE CLOSE
 edge = ramp(TIMES, 100e-12, 20e-12, True)
 assert abs(tdcmeas.value_at(TIMES, edge, 105.5e-12) - 0.7 * 5.5 / 20) < 1e-12
@@ -111,6 +132,15 @@ assert fails(tdcmeas.flip_bracketed, offsets_ps, [0.0, 0.0, 0.2, 0.5, 0.7],
 assert fails(tdcmeas.flip_bracketed, offsets_ps, [0.0, 0.1, 0.3, 0.5, 0.7],
              [0.0, 0.0, 0.7, 0.0, 0.7], 0.35)
 assert fails(tdcmeas.flip_bracketed, offsets_ps, [0.0, 0.1, 0.3, 0.5, 0.7], [0.0, 0.7], 0.35)
+# early reads hovering at level over two points: the crossing next to the settled change
+flip = tdcmeas.flip_bracketed(offsets_ps, [0.7, 0.34, 0.37, 0.07, 0.0], [0.7, 0.7, 0.7, 0.0, 0.0], 0.35)
+assert abs(flip - (0.0 + 0.02 / 0.3 * 2e-12)) < 1e-18, flip
+flip = tdcmeas.flip_bracketed(offsets_ps, [0.0, 0.33, 0.36, 0.34, 0.7], [0.0, 0.0, 0.0, 0.0, 0.7], 0.35)
+assert abs(flip - (2e-12 + 0.01 / 0.36 * 2e-12)) < 1e-18, flip
+flip = tdcmeas.flip_bracketed(offsets_ps, [0.0, 0.33, 0.36, 0.34, 0.7], [0.0, 0.7, 0.7, 0.7, 0.7], 0.35)
+assert abs(flip - (-2e-12 + 0.02 / 0.03 * 2e-12)) < 1e-18, flip
+assert fails(tdcmeas.flip_bracketed, offsets_ps, [0.0] * 5, [0.0, 0.0, 0.0, 0.7, 0.7], 0.35)
+assert fails(tdcmeas.flip_bracketed, offsets_ps, [0.0, 0.1], [0.0, 0.0, 0.0, 0.7, 0.7], 0.35)
 
 # FLIP POINT
 offsets = [-4e-12, -2e-12, 0.0, 2e-12, 4e-12]
@@ -154,5 +184,42 @@ nothing here
 assert tdcmeas.count_devices(library, top) == 5
 assert fails(tdcmeas.count_devices, library, "t\nX1 vdd vss a b missing\n")
 assert fails(tdcmeas.count_devices, ".subckt open a\nN1 a a a a nmos_lvt\n", "t\n")
+
+# MISMATCH OFFSETS
+import math  # noqa: E402
+import statistics  # noqa: E402
+import tdc_mismatch  # noqa: E402
+
+TAP = [["Na", "y", "a", "vss", "vss", "nmos_lvt", "l=20n", "nfin=1"],
+       ["Nb", "y", "a", "vdd", "vdd", "pmos_lvt", "l=20n", "nfin=4"]]
+PULSE = [["Nc", "p", "u", "vss", "vss", "nmos_lvt", "l=80n", "nfin=4"]]
+assert all(v == 0.0 for v in tdc_mismatch.offsets(TAP, 0, PULSE).values())
+draws = [tdc_mismatch.offsets(TAP, seed, PULSE) for seed in range(1, 201)]
+one_fin = statistics.pstdev([d[(i, "na")] for d in draws for i in range(0, 48, 6)])
+four_fin = statistics.pstdev([d[(i, "nb")] for d in draws for i in range(0, 48, 6)])
+pulse = statistics.pstdev([d[("pulse", "nc")] for d in draws])
+assert abs(one_fin - 0.020) < 0.002, one_fin
+assert abs(four_fin - 0.010) < 0.001, four_fin
+assert abs(pulse - 0.005) < 0.0008, pulse
+
+# Taps keep the draws they had without the pulse generator
+alone = tdc_mismatch.offsets(TAP, 11)
+assert all(alone[key] == draws[10][key] for key in alone)
+
+# The netlist's pulse generator: p and pb drivers in, chain nets out, all offset
+cells = tdc_mismatch.parse_subckts((Path(__file__).resolve().parent.parent / "spice" / "tdc.sp").read_text())
+_, devices = tdc_mismatch.tap_devices(cells)
+pulse_devices = tdc_mismatch.pulse_devices(cells)
+assert {"p", "pb"} <= {words[1].lower() for words in pulse_devices}
+chain = {"ckv", "ckvb", "d_in", "d_end"} | {f"d{i}" for i in range(48)}
+assert not any(node.lower() in chain for words in pulse_devices for node in words[1:5])
+table = tdc_mismatch.offsets(devices, 11, pulse_devices)
+for cell in (tdc_mismatch.sweep_cell(cells, table), tdc_mismatch.chain_cell(cells, table)):
+    lines = {line.split()[0].lower(): line for line in cell.split("\n") if line[:1] in "Nn"}
+    for words in pulse_devices:
+        value = float(lines[words[0].lower()].split("delvtrand=")[1])
+        assert math.isclose(value, table[("pulse", words[0].lower())], abs_tol=1e-5)
+assert fails(tdc_mismatch.sweep_cell, cells, tdc_mismatch.offsets(devices, 11))
+assert fails(tdc_mismatch.chain_cell, cells, tdc_mismatch.offsets(devices, 11))
 
 print("test_tdcmeas: ok")

@@ -107,3 +107,34 @@ systematic part of the DNL is about 0.01 LSB against about 0.19 LSB before. The
 clock load of a flop rises from 10 to 11 fins (10 %), so the reference buffer
 was not rerun. The DNL at ss, the step at ss with wire_scale 2, and the
 crossings outside the three corners were not run for attempt 9.
+
+Pulsed-latch samplers
+---------------------
+
+The TSPC flops of attempt 9 did not regenerate and left their outputs floating
+while FREF was low, so each tap became a pulsed latch (a clocked-inverter input
+from the chain node, a loop inverter and a weak keeper) opened by two pulse
+nets, p and pb, from one pulse generator in the TDC. The latches close on p
+falling and pb rising, and a skew between the two closing edges samples rising
+and falling data at different instants, alternating from tap to tap. The
+generator is shared by all 48 latches, so its own mismatch does not average
+out. Figures are from the mismatch bench (8 fixed seeds) unless marked.
+
+10. p and pb each from its own gate and delay line of 1-fin devices, the pb
+    line at 63 nm so that the nominal offsets of the two polarities sit either
+    side of zero. Without offsets on the pulse generator: 0.417, 0.373 and
+    0.388 LSB at tt, ss and ff, and 0.470 at tt with doubled wire loads. With
+    the bench's own offset rule applied to the generator over 20 seeds, the
+    pb-minus-p skew has a sigma of 1.31 ps, and the +2.14 ps draw moves the
+    falling-minus-rising offset by 3.96 ps (0.45 LSB), which puts the worst
+    seed at 0.887 LSB at tt and 0.685 at tt with doubled wire loads (recomputed
+    from the bench's stored waveforms, not a bench run).
+11. Both closing edges from the one pb delay line, p through one more stage,
+    with every device after the shared line at 7 fins or more on its closing
+    edge, and offsets on every generator device in every seed. 0.406 LSB at tt
+    and 0.445 at ff, 0.541 at ff with doubled wire loads (seed 41). At ss with
+    single and doubled wire loads and at tt with doubled wire loads the bench
+    stopped at seed 41, where one latch flipped outside the fine sweep or
+    decided non-monotonically. Seed 41 raises the pb-minus-p skew from 0.96 to
+    1.82 ps at tt and from 1.79 to 2.98 ps at ss with doubled wire loads, about
+    1.0 ps of it from the p branch (x, the nand and the p driver).

@@ -18,5 +18,9 @@ sim_seconds, with two runs sharing the machine with other work.
    flipped more than 4 ps from the centre and the sweep missed it. 492 s at
    tt, 446 s at tt with doubled wire loads, 432 s at ss and 502 s at ff.
 
+4. As attempt 3 with offsets on the pulse generator and 420 ps a sweep point,
+   so that the pulse generator's delay line resets between points at ss with
+   doubled wire loads. 547 s at tt and 524 s at ff.
+
 The budget is met with attempt 2, which misses latches far from the centre at
-ss, and missed by up to 22 s (5 %) with attempt 3, which the bench keeps.
+ss. Attempt 4, which the bench keeps, misses it by up to 67 s (14 %).
