@@ -4,7 +4,7 @@ export CORNER
 
 .PHONY: all loop-model test check signoff pending bench-dco bench-tdc bench-tdc-mismatch \
         bench-tdc-mismatch-30 bench-clocking bench-monitor bench-loop bench-loop-wire2 bench-model tables logic-bench logic-reset \
-        bench-times plots clean
+        bench-times crossings wire-table plots clean
 
 all: loop-model
 
@@ -76,6 +76,10 @@ check: loop-model test signoff pending
 # Each bench's own seconds in the last sign-off run; SINCE (epoch seconds) marks older logs
 bench-times:
 	$(PYTHON) benches/times.py $(if $(SINCE),--since $(SINCE))
+
+# Wire-doubling table of the datasheet from the last sign-off run's logs; RUN names that run
+wire-table:
+	$(PYTHON) doc/wire_table.py --run "$(RUN)"
 
 plots:
 	$(PYTHON) doc/plots.py

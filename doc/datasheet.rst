@@ -164,52 +164,52 @@ power is the DCO with its CKV buffer near 6 GHz.
      - 1x
      - 2.24
      - 16.6
-     - 102
-     - 2.02
-     - 1.0
-     - 0.90
-     - 1.04
-     - 3.61 / 0.456
-     - 3.89
+     - 178
+     - 2.78
+     - 0.6
+     - 0.91
+     - 0.99
+     - 3.63 / 0.456
+     - 3.90
    * - tt
      - 2x
      - 2.24
      - 16.5
-     - 98
-     - 1.98
-     - 0.7
-     - 0.88
-     - 0.80
+     - 174
+     - 2.74
+     - 0.4
+     - 0.87
+     - 1.06
      - 3.58 / 0.450
      - 3.89
    * - ss
      - 1x
      - 1.37
      - 11.7
-     - 99
-     - 1.99
-     - 0.1
+     - 154
+     - 2.54
+     - 0.3
      - 0.90
-     - 1.05
-     - 5.21 / 0.652
+     - 0.93
+     - 5.21 / 0.653
      - 2.37
    * - ss
      - 2x
      - 1.37
      - 11.6
-     - 101
-     - 2.01
-     - 0.5
-     - 0.81
-     - 0.93
-     - 5.13 / 0.644
+     - 146
+     - 2.46
+     - 0.3
+     - 0.89
+     - 0.91
+     - 5.14 / 0.644
      - 2.37
    * - ff
      - 1x
      - 3.74
      - 23.4
-     - 191
-     - 2.91
+     - 189
+     - 2.89
      - 0.4
      - 1.00
      - 1.13
@@ -221,154 +221,307 @@ power is the DCO with its CKV buffer near 6 GHz.
      - 23.2
      - 180
      - 2.80
-     - 0.3
-     - 0.88
-     - 2.19
-     - 2.13 / 0.265
-     - 6.51
-
-The fine carry of 2.19 LSB at ff with doubled wire loads reads 1.19 LSB when
-the same codes are rerun at a 1.5 ps time step, so it is taken as a time-step
-error of the bench, not yet removed.
+     - 0.5
+     - 1.00
+     - 1.19
+     - 2.13 / 0.267
+     - 6.52
 
 TDC
 ---
 
-Schematic, benches tdc and tdc_mismatch of the sign-off run on the 48-tap
-chain (``make bench-tdc``, ``make bench-tdc-mismatch``). The mismatch run
-gives every device a threshold offset of 20 mV sigma at one fin and 20 nm,
-scaled by the square root of its area, over 8 fixed seeds.
+Each of the 48 taps is one inverter of the chain and a pulsed latch of ten
+devices: a clocked-inverter input that the chain node sees only as gates, a
+loop inverter and a keeper at 40 nm. One pulse generator in the TDC opens all
+48 latches once per FREF rise. Both closing edges (p falling, pb rising) come
+from one delay line, because a skew between them samples rising and falling
+data at different instants, alternating from tap to tap. The latches sample
+31 to 72 ps after the FREF rise, regenerate when the pulse closes and hold
+their outputs statically until the next rise, so the logic reads settled bits
+at the CKR fall. The TDC holds 510 devices.
+
+The figures are from the schematic, benches tdc and tdc_mismatch of the
+sign-off run (``make bench-tdc``, ``make bench-tdc-mismatch``). The tdc bench
+captures codes from four FREF rises and checks every captured bit against the
+chain's own crossings: one sampling instant must explain every bit within a
+tenth of a step (tdc_bubbles), and every output must stay clear of mid-rail
+from 0.3 to 2.5 ns after the rise (tdc_hold). The mismatch bench gives every
+device of the taps and of the pulse generator a threshold offset of 20 mV
+sigma at one fin and 20 nm, scaled by the square root of its area, over 8
+fixed seeds.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - Wire loads
      - Step (ps)
+     - Rising / falling tap (ps)
      - Chain (ps)
+     - Sample after FREF (ps)
+     - Bubbles
+     - Mid-rail outputs
      - Worst DNL of 8 seeds (LSB)
    * - tt
-     - 8.55
-     - 402
-     - 0.411
+     - 1x
+     - 8.78
+     - 8.78 / 8.77
+     - 412
+     - 41.9
+     - 0
+     - 0
+     - 0.406
    * - ss
-     - 11.52
-     - 542
-     - 0.461
-   * - tt, 2x wire
-     - 9.69
-     - 456
-     - 
-   * - ss, 2x wire
-     - 13.21
-     - 621
-     - 
-   * - ff, 2x wire
-     - 7.44
-     - 350
-     - 
+     - 1x
+     - 11.78
+     - 11.78 / 11.79
+     - 554
+     - 57.7
+     - 0
+     - 0
+     - 0.390
    * - ff
-     - 6.68
-     - 314
-     - 0.468
+     - 1x
+     - 6.88
+     - 6.88 / 6.87
+     - 323
+     - 31.1
+     - 0
+     - 0
+     - 0.445
+   * - tt
+     - 2x
+     - 9.93
+     - 9.93 / 9.93
+     - 467
+     - 52.2
+     - 0
+     - 0
+     - no value (seed 41, see below)
+   * - ss
+     - 2x
+     - 13.50
+     - 13.49 / 13.50
+     - 634
+     - 72.1
+     - 0
+     - 0
+     - 0.478
+   * - ff
+     - 2x
+     - 7.65
+     - 7.65 / 7.65
+     - 360
+     - 39.4
+     - 0
+     - 0
+     - 0.541 (over 0.499)
 
-The chain's rising and falling stages were balanced (8.82 and 8.29 ps at tt).
-At tt the flops sample rising and falling data within 0.3 ps of each other,
-but at ss and ff the two differ by 4.9 and 6.6 ps in the nominal sweep, which
-takes a large part of the DNL margin there.
+At tt with doubled wire loads the mismatch bench stops at seed 41, where one
+latch's settled output changes side three times across the FREF sweep, so the
+row gives no value there. That seed's pulse skew is about twice the others',
+and its worst case, ff with doubled wire loads, misses the 0.5 LSB limit. Both
+stand in ``signoff/pending``, with the attempts recorded in TDC DNL under
+mismatch (Pulsed-latch samplers).
 
-The tdc bench also sweeps FREF across a CKV rise with the refbuf, TDC and
-retimer together and prints the FREF phase at which each moves to the next
-CKV rise, measured from the rise at the DCO output. The retimer's CKV is
-delayed by a replica of the TDC's CKV input path, so the two track over the
-corners.
+The retimer's first latch takes FREF through a copy of the TDC's pb delay line
+with its loads, and CKV through a replica of the TDC's CKV input path, so its
+boundary follows the TDC's sampling instant over corners and wire loads. The
+tdc bench takes the TDC's boundary from its sampling instant and the
+retimer's from a FREF sweep, and prints their difference at the end of either
+bracket farther from zero.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - Wire loads
      - TDC boundary (ps)
      - Retimer boundary (ps)
      - Difference (taps)
+     - Bracket (ps)
    * - tt
-     - 22.93
-     - 22.34
-     - -0.07
+     - 1x
+     - -23.6
+     - -25.3
+     - -0.34
+     - 2.2
    * - ss
-     - 28.94
-     - 28.94
-     - 0.00
+     - 1x
+     - -33.5
+     - -35.5
+     - -0.31
+     - 2.7
    * - ff
-     - 18.27
-     - 17.60
-     - -0.10
+     - 1x
+     - -16.8
+     - -18.6
+     - -0.34
+     - 0.5
+   * - tt
+     - 2x
+     - -29.6
+     - -32.6
+     - -0.40
+     - 1.6
+   * - ss
+     - 2x
+     - -41.6
+     - -46.7
+     - -0.48
+     - 2.3
+   * - ff
+     - 2x
+     - -22.0
+     - -23.2
+     - -0.31
+     - 1.7
 
-The sweep resolves 0.6 to 0.8 ps. With doubled wire loads the difference
-reads -0.39, -0.30 and -0.41 tap at tt, ss and ff.
+A boundary is the FREF phase, from the CKV rise at the DCO output, at which the
+block moves to the next CKV rise. Both lie before the rise because the latches
+sample after the FREF rise.
 
 Reference path, counter and dividers
 ------------------------------------
 
-Schematic, ``make bench-clocking`` at each corner.
+Schematic, bench clocking of the sign-off run (``make bench-clocking`` at each
+corner, WIRE_SCALE=2 for doubled wire loads). The bench sweeps FREF through
+the retimer's balance point at 6.4 GHz, the highest CKV that Large and the
+overspeed guard allow, bisecting to within 0.1 fs and stepping 0.1 ps either
+side. A CKR rise counts only if it holds 90 % of the supply from half a CKV
+period to 1.5 periods after its mid-swing crossing. The counter runs at 4.0,
+6.0 and 6.4 GHz with seeded FREF edges, and its setup and hold are taken from
+the waveforms against the slowest and fastest ripple over every CKV cycle, with
+the sample edge placed at the least and greatest CKR delay of the sweep.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - tt
-     - ss
-     - ff
-   * - FREF rise into 56 flop loads (ps)
-     - 13.4
-     - 18.6
-     - 10.7
-   * - CKV fall to CKR, normal (ps)
-     - 25.3
-     - 33.7
-     - 19.5
-   * - CKV fall to CKR, worst over the FREF sweep (ps)
-     - 26.4
-     - 60.1
-     - 19.5
-   * - Counter errors at 4.0 and 6.0 GHz
-     - 0 / 0
-     - 0 / 0
-     - 0 / 0
-   * - Counter setup margin at 6 GHz (ps)
-     - 92
-     - 95
-     - 90
-   * - Counter hold margin at 6 GHz (ps)
-     - 58
-     - 49
-     - 64
+     - tt 1x
+     - tt 2x
+     - ss 1x
+     - ss 2x
+     - ff 1x
+     - ff 2x
+   * - Worst CKV fall to CKR over the 6.4 GHz FREF sweep (ps), at most 78
+     - 22.5
+     - 39.8
+     - 44.3
+     - 69.3
+     - 17.3
+     - 22.7
+   * - Least CKR swing (share of the supply)
+     - 0.997
+     - 0.999
+     - 0.998
+     - 0.999
+     - 0.997
+     - 0.998
+   * - Counter setup margin, least of 4.0, 6.0, 6.4 GHz (ps), at least 10
+     - 47.3
+     - 38.4
+     - 37.0
+     - 23.5
+     - 54.8
+     - 48.3
+   * - Counter hold margin, least of 4.0, 6.0, 6.4 GHz (ps), at least 10
+     - 69.1
+     - 56.3
+     - 51.7
+     - 33.6
+     - 70.6
+     - 69.0
+   * - Counter setup margin at 6.4 GHz (ps)
+     - 47.3
+     - 38.4
+     - 37.0
+     - 23.5
+     - 54.8
+     - 48.3
+   * - Three-bit ripples in the 6.4 GHz counter run
+     - 15
+     - 15
+     - 15
+     - 15
+     - 15
+     - 15
+   * - Counter errors at 4.0, 6.0 and 6.4 GHz
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - FREF rise into the TDC and retimer loads (ps)
+     - 6.5
+     - 6.3
+     - 7.4
+     - 8.1
+     - 6.1
+     - 6.1
    * - CLKOUT rise into 50 fF (ps)
      - 58
+     - 58
+     - 88
      - 88
      - 40
+     - 40
+   * - Bench time at one thread (s)
+     - 130
+     - 143
+     - 153
+     - 120
+     - 150
+     - 96
+
+The CKR delay limit is half the 6.4 GHz period, because the slave that drives
+CKR closes at the next CKV rise. The counter limit allows about one gate delay
+at ss for each TSPC stage of its sampling flop to settle. Near the balance
+point the CKR delay grows by 4 to 6 ps for every factor of e that FREF lands
+closer, which the bisection reaches. The attempts that brought the ss case with
+doubled wire loads within the limit are recorded in CKR delay at ss with
+doubled wire loads.
 
 Monitor
 -------
 
-Schematic dividers, ``make bench-monitor`` at each corner. outdiv and mondiv
-are transistors, fed by a 4.0 or 6.0 GHz source behind two kit-sized
-inverters in place of the DCO, and MON is counted by the logic's monitor over
-a window of 32 reference cycles in cosim.
+Schematic dividers, bench monitor of the sign-off run (``make bench-monitor``
+at each corner). outdiv and mondiv are transistors, fed at 4.0 or 6.0 GHz by a
+sine behind two kit-sized inverters in place of the DCO, and MON is counted by
+the logic's monitor over a window of 24 reference cycles in cosim. A sine
+source gives the simulator no breakpoints, which cut the bench's time points
+by about a seventh against a pulse, and the 24-cycle window keeps both expected
+counts whole while a divider that slips once in 16 still moves the 6 GHz count
+by at least 2.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Count at 4.0 GHz (expected 32)
-     - Count at 6.0 GHz (expected 48)
+     - Wire loads
+     - Count at 4.0 GHz (expected 24)
+     - Count at 6.0 GHz (expected 36)
+     - Bench time at one thread (s)
    * - tt
-     - 32
-     - 48
+     - 1x / 2x
+     - 24 / 24
+     - 36 / 36
+     - 161 / 134
    * - ss
-     - 32
-     - 48
+     - 1x / 2x
+     - 24 / 24
+     - 36 / 36
+     - 162 / 124
    * - ff
-     - 32
-     - 48
+     - 1x / 2x
+     - 24 / 24
+     - 36 / 36
+     - 179 / 136
+
+The bench stays over its 2-minute budget in the sign-off run, where it shares
+the machine with the other benches. Its attempts are recorded in Monitor bench
+time, and the item stands in ``signoff/pending``.
 
 Loop model
 ----------
@@ -424,12 +577,14 @@ of ``make check`` on a clean clone, with eight benches sharing eight cores.
 Loop
 ----
 
-Bench loop of the sign-off run (``make bench-loop CORNER=...``), FCW
-23 + 93/128, from a preset fitted at the corner with a 0.3 UI start phase. At
-tt the whole loop runs on transistors with the logic in cosim for 32
-reference cycles. At ss and ff two runs serve in its place: 17 reference
-cycles on transistors from the preset (ten judged), and the settling run on
-the DCO and dividers fitted at the corner, 101 cycles after the alignment.
+Bench loop of the clean-clone sign-off run of 2026-12-20 on revision 71dacfc
+(``make bench-loop CORNER=...``), FCW 23 + 93/128, from a preset fitted at the
+corner with a 0.3 UI start phase. At tt the whole loop runs on transistors with
+the logic in cosim for 32 reference cycles. At ss and ff two runs serve in its
+place: 17 reference cycles on transistors from the preset (ten judged), and the
+settling run on the DCO and dividers fitted at the corner, 101 cycles after the
+alignment. With doubled wire loads the bench fits its preset at that wire load
+and runs only the ten-cycle transistor run, at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -441,44 +596,49 @@ the DCO and dividers fitted at the corner, 101 cycles after the alignment.
      - ff
    * - Largest phase error over the last 8 cycles (UI)
      - at most 0.125
-     - 0.029 (transistors)
-     - 0.036 (model)
-     - 0.029 (model)
+     - 0.034 (transistors)
+     - 0.003 (model)
+     - 0.032 (model)
    * - Start phase error (UI)
      - at least 0.25
-     - 0.286
-     - 0.301
-     - 0.296
-   * - Cycles with a wrong DCO count
+     - 0.302
+     - 0.308
+     - 0.339
+   * - Cycles with a wrong DCO count, 1x / 2x wire loads
      - 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - Cycles with a wrong correction sign, 1x / 2x wire loads
      - 0
-     - 0
-     - 0
-   * - Cycles with a wrong correction sign
-     - 0
-     - 0
-     - 0
-     - 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - Start phase error with doubled wire loads (UI)
+     -
+     - 0.278
+     - 0.225
+     - 0.312
    * - Loop gain, model against transistors (%)
      - at most 20
-     - 5.7
-     - 3.2
-     - 8.1
+     - 6.0
+     - 5.3
+     - 5.9
    * - Largest trajectory difference, share of the step (%)
      -
-     - 4.3
-     - 6.4
-     - 4.0
-   * - Transistor run time at one thread (min)
+     - 1.9
+     - 3.5
+     - 1.6
+   * - Transistor run time at one thread, 1x / 2x wire loads (min)
      -
-     - 20
-     - 10
-     - 12
-   * - Whole bench time (min)
+     - 23.9 / 12.5
+     - 12.5 / 12.3
+     - 15.7 / 13.1
+   * - Whole bench time, 1x / 2x wire loads (min)
      -
-     - 27
-     - 16
-     - 19
+     - 31.8 / 16.1
+     - 21.3 / 15.6
+     - 24.2 / 17.3
 
 .. image:: lock_tt.png
 
@@ -488,8 +648,32 @@ one TDC step of zero, where the detector cannot resolve it. The loop gain is
 fitted to the per-cycle phase change against the fine word at the DCO after
 the two-cycle latency, with both phases from CKV edge times, and the model
 run starts from the same words, T_V, fine gain and step with its integrator
-solved on the fitted table. The deck holds 856 devices. The figures are from
-the sign-off run of ``make check`` on a clean clone.
+solved on the fitted table. The deck holds 854 devices, under the cap of 900.
+The plot of the lock transient is drawn from the same run's tt waveforms by
+``make plots``.
+
+Doubled wire loads
+------------------
+
+Nothing analog is drawn, so every wire load doubled stands in for layout. The
+sign-off run reruns each row that depends on a timing path with wire_scale 2
+(the twins in the project's configuration), and the table below gathers how
+the block figures move. At doubled wire loads the loop bench fits its preset
+at that wire load and runs only its ten-cycle transistor run.
+
+.. include:: wire_doubling.rst
+
+Crossings
+---------
+
+.. include:: crossings.rst
+   :start-line: 4
+
+Each run's revision above is the one checked out when it ran, with the
+changes not yet committed. The dco and monitor runs used dco, outdiv and
+mondiv netlists that are unchanged in revision 71dacfc, and the tdc and
+clocking runs used exactly the netlists committed as 71dacfc. The mismatch
+bench was not run at the crossings.
 
 Logic bench
 -----------

@@ -67,8 +67,10 @@ vdd/2 over each window.
 
 - f_high and f_low are all banks off and all banks on.
 - Each band that reaches into 4 to 6 GHz is measured at medium 0 and 127, with
-  fine at 64. Every medium-127 window lasts 0.8 ns, because a band bottom near
-  3 GHz at ss can hold a single rising edge in 0.5 ns. The overlap is the
+  fine at 64. Each band window holds at least 2.2 periods of the period that
+  the scan predicts, with a floor of 0.5 ns. A code that turns a switch off
+  waits 0.45 ns before its window (0.15 ns when it only turns switches on),
+  because the opened node settles through its keeper. The overlap is the
   medium range of band k less the step to band k + 1, as a share of that step,
   and the least over the bands is printed.
 - The fine ratio compares fine 0 to 127 (127 fine LSBs) with medium 48 to 63
@@ -87,110 +89,9 @@ magnitudes.
 Results
 -------
 
-Schematic, benches/dco.py, one run per row. The tt run at wire_scale 1 used
-0.5 ns windows for the band bottoms, and the ss and ff runs at wire_scale 1
-used 0.5 ns for the medium-127 windows of the first run of codes.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - wire_scale
-     - f_low (GHz)
-     - f_high (GHz)
-     - Overlap (%)
-     - Medium range (coarse steps)
-     - Medium carry (LSB)
-     - Fine carry (LSB)
-     - Fine ratio error (%)
-     - Fine LSB (MHz)
-     - Medium LSB (MHz)
-     - Power near 6 GHz (mW)
-   * - tt
-     - 1
-     - 2.24
-     - 16.6
-     - 69
-     - 1.69
-     - 0.90
-     - 1.04
-     - 1.02
-     - 0.456
-     - 3.61
-     - 3.89
-   * - tt
-     - 2
-     - 2.24
-     - 16.5
-     - 98
-     - 1.98
-     - 0.88
-     - 0.80
-     - 0.66
-     - 0.450
-     - 3.58
-     - 3.89
-   * - ss
-     - 1
-     - 1.37
-     - 11.7
-     - 112
-     - 2.12
-     - 0.90
-     - 1.05
-     - 0.08
-     - 0.652
-     - 5.21
-     - 2.37
-   * - ss
-     - 2
-     - 1.37
-     - 11.6
-     - 101
-     - 2.01
-     - 0.81
-     - 0.93
-     - 0.52
-     - 0.644
-     - 5.13
-     - 2.37
-   * - ff
-     - 1
-     - 3.74
-     - 23.4
-     - 191
-     - 2.91
-     - 1.00
-     - 1.13
-     - 0.37
-     - 0.270
-     - 2.15
-     - 6.52
-   * - ff
-     - 2
-     - 3.74
-     - 23.2
-     - 180
-     - 2.80
-     - 0.88
-     - 2.19
-     - 0.29
-     - 0.265
-     - 2.13
-     - 6.51
-
-
-The LSB steps are taken near 5.2 GHz. Against the tt ring, the low end runs
-0.61 times as fast at ss and 1.67 times at ff, and the high end 0.70 and 1.41
-times. The medium carries (63 to 64) measured 0.81 to 1.00 medium LSBs, and
-doubling the wire loads moved them by 0.02 to 0.12 LSB. The fine carries
-measured 0.80 to 1.13 fine LSBs except at ff with wire_scale 2, where the run
-read 2.19 (see Limitations). Doubling the wire loads moves the range ends by
-under 1.5 % and the fine ratio by under 1 %.
-
-The least overlap at tt and ss falls on the band just past a coarse major
-carry, where the coarse step reads low and the next one high. Every other band
-spans 2.3 to 3.1 coarse steps at wire_scale 1.
+The sign-off run's figures at each corner, with single and doubled wire loads,
+are in the datasheet (DCO, and Doubled wire loads), and the crossings in its
+Crossings section.
 
 At tt, with the earlier medium bank (bits 3 to 6 plain cells), lock_point
 placed 5.9316 GHz (FCW 23 + 93/128) at coarse 20, medium 57, fine 72, measured
@@ -203,11 +104,8 @@ Limitations
 - A plain cell that opens needs about 1.3 ns at ss (under 1 ns at tt) before
   its node settles, so the benches wait 1.5 ns in the first segment of each
   run.
-- The ff run takes 3.7 to 5.6 minutes of simulation, because 28 bands reach
-  into 4 to 6 GHz there and the runs at wire_scale 1 stall at the longer step
-  and are rerun at 1.5 ps. This is over the 3-minute budget.
-- The fine carry read 2.19 fine LSBs (0.32 MHz) at ff with wire_scale 2, where
-  the bench ran at a 2.37 ps step. The same span codes run at 1.5 ps read
-  1.19 (medium carry 0.99), and the earlier medium bank read 0.92 there, so
-  the fine carry at ff needs a shorter step than the bench takes.
+- The maximum time step scales as 2.5 ps times min(1, 19 GHz / f_high), which
+  is 2.03 ps at ff, because a longer step stops the ff runs with "timestep too
+  small" at a coarse switch node. The spans deck runs at 1.5 ps at every
+  corner, because at 2.5 ps the fine carry is limited by the step's noise.
 - Power rises to 6.5 mW at ff, where the ring draws more current.

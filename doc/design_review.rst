@@ -134,16 +134,15 @@ Second review
        TSPC flop of the retimer does not regenerate and can hold a middle
        level, so CKR can come late or as a runt.
      - high
-     - The second retimer flop is a static master-slave that regenerates
-       after the CKV fall. The clocking bench sweeps FREF across the CKV rise
-       in 0.1 ps steps and found the residual: up to 46 ps late at tt and
-       73 ps at ss, against the 83 ps half period, within about 0.1 fs of the
-       boundary. The first flop is now a static latch clocked through the
-       replica delay of D3, and the worst delay reads 26, 60 and 20 ps at tt,
-       ss and ff. Giving the master a whole CKV cycle, and offsetting the
-       phase target by half a UI at whole words, are not built.
-     - ``make bench-clocking`` prints the worst CKR delay and swing over the
-       sweep. The case stays open in ``signoff/pending``.
+     - The first flop is a static latch and the second a static
+       master-slave on the CKV fall, both sized to regenerate within half a
+       CKV period at 6.4 GHz. The master takes the latch's inner node, so a
+       late decision reaches CKR two stages sooner.
+     - Rows ckr_delay and ckr_delay_wire2x (clocking bench, at most 78 ps,
+       half the 6.4 GHz period). The bench bisects FREF to within 0.1 fs of
+       the balance point at 6.4 GHz and fails a CKR rise that does not hold
+       90 % of the supply. The delays are in the datasheet. Attempts are
+       recorded in CKR delay at ss with doubled wire loads.
    * - C2
      - With an upper counter on each q2 edge, the order in which they step
        after reset depends on the q2 level at release, and the wrong order
@@ -245,25 +244,28 @@ runs at tt.
      - CKV into the retimer is delayed by a replica of the TDC's CKV input
        path, and the retimer's first flop is a static latch (delaying FREF
        into the retimer moves the boundary the wrong way, as V1 found).
-     - The tdc bench prints both boundaries from the transistors: 0.00 to
-       0.10 tap apart at tt, ss and ff, and 0.30 to 0.41 tap with doubled
-       wire loads. The model tables carry the retimer's boundary.
+     - Rows boundary_alignment and boundary_alignment_wire2x (tdc bench,
+       within one tap at tt, ss and ff). With the pulsed-latch samplers the
+       retimer's latch also takes FREF through a copy of the TDC's pb delay
+       line. The model tables carry the retimer's boundary.
    * - D4
      - The counter bench's four cycles never hit a three-bit ripple, so its
        setup margin at ss, 6 GHz reads 90 ps where the waveforms give 58 ps.
      - low
-     - Force the counts 3 and 7 at the caught edge, or take the worst ripple
-       over every CKV cycle.
-     - Not built. Open in ``signoff/pending``.
+     - Take the slowest and fastest ripple over every CKV cycle, and place
+       the sample edge at the least and greatest CKR delay of the sweep.
+     - Rows counter_margin and counter_margin_wire2x (clocking bench, at
+       least 10 ps at 4.0, 6.0 and 6.4 GHz). A counter run with no three-bit
+       ripple fails the bench.
    * - D5
      - At 6.4 GHz, which Large and the overspeed guard allow, the half period
        is 78 ps, so the retimer's worst 73 ps at ss leaves 5 ps.
      - low
-     - Give the retimer's master a whole CKV cycle.
-     - The static first latch brought the worst CKV-fall-to-CKR delay over
-       the FREF sweep to 26, 60 and 20 ps at tt, ss and ff (clocking bench).
-       The ss margin at 6.4 GHz is not run, and the case stays open with
-       C1.
+     - Size the first latch and the master to resolve within the half
+       period. A master with a whole CKV cycle would move the count by one
+       edge and was not needed.
+     - The clocking bench sweeps at 6.4 GHz, so ckr_delay and its wire_scale 2
+       twin cover this case.
    * - D6
      - In Middle at a whole control word the phase is stationary, and at ff
        below 4.9 GHz a period spans more than 31 taps, so most T_V samples use
@@ -298,11 +300,13 @@ crossings.
        is low. The tdc bench finds a one-bit bubble at tt with doubled wire
        loads and at the crossing ff, 0.735 V, 125 C.
      - high
-     - A sampler that regenerates and holds its output statically until the
-       next FREF rise, or a decoder shown on the transistors' own codes to
-       stay within one LSB.
-     - Not built. tdc_step_wire2x stays in ``signoff/pending``. The models
-       count bubbles, and the logic bench runs with none.
+     - Each tap is a pulsed latch that regenerates when its pulse closes,
+       about 40 ps after the FREF rise at tt, and holds statically until the
+       next rise. One pulse generator in the TDC opens all 48 latches.
+     - tdc bench at tt, ss and ff with single and doubled wire loads: rows
+       tdc_step_wire2x, tdc_bubbles, tdc_hold and their twins. The same bench
+       at the five crossings (``make crossings``). The shared pulse
+       generator brought its own fault, S1 below.
    * - L2
      - FCW 15 + 127/128 and 24 + 1/128 were taken and locked silently at
        3.998 and 6.001 GHz on the behavioural loop.
@@ -325,10 +329,11 @@ crossings.
      - medium
      - Each bench within its budget, the transistor loop deck under 30
        minutes, and the total printed by CI.
-     - Every bench prints its own time, and .ci/run prints the total. The
-       model bench runs in 4.2 to 4.7 minutes a corner. The budgets of dco,
-       tdc_mismatch, monitor and the tt loop deck are still missed and stay
-       listed as bench-time and loop-deck-time.
+     - Every bench prints its own time, and .ci/run prints each run's time
+       and the total through ``make bench-times``. The dco and model benches
+       and the tt loop deck are within budget. The tdc, tdc_mismatch and
+       monitor benches are still over and stay listed as bench-time, with
+       their attempts recorded.
 
 Review of the revised plan
 --------------------------
@@ -352,8 +357,10 @@ plan, working cases by hand and with small difference equations.
      - medium
      - CKV into the retimer is delayed by a replica of the TDC's CKV input
        path, and the tdc bench prints both boundaries.
-     - tdc bench, 0.00 to 0.10 tap apart at every corner (0.30 to 0.41 with
-       doubled wire loads), and the count errors of the transistor loop runs.
+     - Rows boundary_alignment and its twin: -0.31 to -0.34 tap at tt, ss and
+       ff and -0.31 to -0.48 tap with doubled wire loads in the clean-clone
+       sign-off run of revision 71dacfc, and the count errors of the
+       transistor loop runs (0 at every corner and wire load).
    * - V2
      - A 20 % limit on the trajectory difference passes loop gains from 0.65
        to 1.47 times the model's, which are 2.5 and 7.3 MHz loops.
@@ -374,8 +381,9 @@ plan, working cases by hand and with small difference equations.
      - medium
      - At doubled wire loads the loop bench runs only its ten-cycle
        transistor run.
-     - Not built. The wire_scale 2 twins of the loop rows are not in the
-       configuration yet.
+     - Rows lock_count_wire2x and lock_sign_wire2x. At wire_scale 2 the loop
+       bench fits its preset at that wire load and runs only the ten-cycle
+       transistor run, at tt, ss and ff.
    * - V5
      - At ss, FCW 24, after about 47 C of warming the medium and fine words
        both rail, and re-acquisition through Middle alone never leaves the
@@ -386,12 +394,62 @@ plan, working cases by hand and with small difference equations.
      - Logic bench drift case (relock) and the watchdog's lock timer, which
        restarts at every acquisition.
 
+Review of the sampler revision
+------------------------------
+
+The pulsed-latch samplers, their pulse generator and the retimer's new front
+end changed the plan's TDC and phase detection, so one reviewer who had no
+part in them read the specification, the plan, the netlists, the benches and
+their runs, and worked cases by hand and with a few small decks of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 22 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - p and pb closed from two delay lines of one-fin devices, and the
+       mismatch bench copied the pulse generator without offsets. With the
+       bench's own offset rule the pb-minus-p skew has a sigma of 1.31 ps at
+       tt, and a draw of +2.14 ps puts the worst DNL of the 8 seeds at
+       0.89 LSB.
+     - high
+     - Both closing edges come from one delay line, with every device after
+       it at 7 fins or more, and the mismatch bench draws offsets for every
+       pulse-generator device in every seed.
+     - Rows tdc_dnl and tdc_dnl_wire2x. One seed still reads 0.541 LSB at ff
+       with doubled wire loads, so tdc_dnl_wire2x stays in
+       ``signoff/pending`` with its attempts in TDC DNL under mismatch.
+   * - S2
+     - boundary_alignment was judged on the midpoint of the TDC's bracket,
+       which from one FREF rise can be almost a tap wide (7.5 ps at ff with
+       doubled wire loads against a 7.65 ps step).
+     - medium
+     - The tdc bench takes three more FREF rises at a quarter, a half and
+       three quarters of the first bracket and intersects the brackets, and
+       prints the difference at the bracket end farther from zero.
+     - Rows boundary_alignment and boundary_alignment_wire2x; the bench prints
+       boundary_resolution_ps beside them.
+   * - S3
+     - The crossings file still showed the TDC failing at ff, 0.735 V, 125 C
+       on an earlier netlist, and no run repeated it.
+     - low
+     - Rerun the tdc and clocking benches at the crossings on the final
+       netlists.
+     - ``make crossings``, whose results are in the datasheet. The mismatch
+       bench is not run at the crossings.
+
 Planted faults
 --------------
 
-Two faults are planted as patches on copies in the sign-off run: a logic
-slip in the watchdog (logic_watchdog_counts, caught by logic_bench) and a
+Three faults are planted as patches on copies in the sign-off run: a logic
+slip in the watchdog (logic_watchdog_counts, caught by logic_bench), a
 circuit slip in the fine bank (circuit_model_fine_cells, caught by
-bandwidth_max). Nothing is drawn, so there is no layout fault, and none is
-planned while the analog blocks stay schematic. A second circuit slip on a
-short bench is not planted yet.
+bandwidth_max) and a circuit slip in the retimer, whose slave takes its two
+clock phases the wrong way round (circuit_retimer_slave_phase, caught by
+ckr_delay on the clocking bench). Nothing is drawn, so there is no layout
+fault, and none is planned while the analog blocks stay schematic.

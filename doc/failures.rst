@@ -557,3 +557,15 @@ driver) and 0.3 ps in the nor and pb driver. The nominal skew is also largest
 at ss with doubled wire loads. This is not fixed yet. Wider x and nand
 devices, with the nor's pMOS on b4 narrowed again to keep the b4 load, and a
 nominal skew centred over the corners are the next steps.
+
+TDC mismatch bench: seed 41 outside the fine sweep at ss
+--------------------------------------------------------
+
+At ss with single wire loads one latch of seed 41 did not flip within the
+±6 ps fine sweep, and the bench stopped without a figure. A seed whose sweep
+fails now gets one sweep of twice the span at the same spacing, and seed 41
+then read 0.313 LSB at ss (worst of the 8 seeds 0.390 LSB, mismatch bench run
+outside CI). At tt with doubled wire loads the wider sweep does not help,
+because tap 44's settled output still changes side three times, and in the
+sign-off run the bench gives no value there. The ff case with doubled wire
+loads reads 0.541 LSB. Both stay in ``signoff/pending``.

@@ -89,9 +89,11 @@ netlist in four short transients.
   over the base windows.
 - The TDC run is the TDC bench's own deck, stopped at 1.25 ns. tap_ps is the
   mean tap step, and tap0_ps is the CKV-to-tap-0 delay less the FREF-to-sample
-  delay of the flops, which is where the TDC's boundary lies after a CKV rise
-  as the model's FREF sees it. Both parts are kept in the table as
-  tdc_head_ps and tdc_sample_ps.
+  delay of the latches, which is where the TDC's boundary lies after a CKV rise
+  as the model's FREF sees it. The pulsed latches sample about 30 to 70 ps
+  after the FREF rise, so tap0_ps is negative (-24 ps at tt) and the model
+  takes its code that long after its FREF edge. Both parts are kept in the
+  table as tdc_head_ps and tdc_sample_ps.
 - The vernier run drives refbuf, retimer and counter with CKV at 5.5 GHz and
   32 REF_IN rises that slide by 1/32 of a CKV period each. The retimer's setup
   is bracketed by the rises that caught FREF and those that missed it (span

@@ -1,5 +1,5 @@
 # Generates doc/tuning_tt.png from a DCO run at tt, and doc/lock_tt.png from the
-# last transistor loop run (make bench-loop). Run with: make plots
+# loop bench's whole-transistor run at tt in the last sign-off run. Run with: make plots
 import sys
 from pathlib import Path
 
@@ -46,11 +46,16 @@ def tuning():
     figure.savefig(ROOT / "doc" / "tuning_tt.png")
 
 
-def lock():
-    ctx = spicerun.Context("loop", corner="tt")
-    fref, ckv, preset_at = loop.edges_from(ctx, ctx.vdd / 2)
-    edges = [t for t in fref if t > preset_at + loop.PRESET_SETTLE]
-    errors = phase.phase_errors(edges, ckv, loop.FCW, loop.START_PHASE_UI)
+def lock(folder):
+    import json
+    import loopmeas
+    record = json.loads((Path(folder) / "whole.json").read_text())
+    record["edges"] = str(Path(folder) / Path(record["edges"]).name)
+    record["logic"] = str(Path(folder) / Path(record["logic"]).name)
+    samples, anchor = loopmeas.loop_cycles(record, record["vdd"] / 2, loop.FCW,
+                                           round(record["start_phase"] * 128))
+    edges = [s["fref"] for s in samples]
+    ckv = anchor["ckv_rises"]
     target = loop.FCW * loop.F_REF
     frequency = []
     for start, stop in zip(edges, edges[1:]):
@@ -61,8 +66,8 @@ def lock():
     upper.plot([t * 1e9 for t in edges[:-1]], frequency, marker=".", lw=1)
     upper.axhline(0, color="grey", lw=0.8)
     upper.set_ylabel("CKV - FCW F_ref (MHz)")
-    upper.set_title("Transistor loop at tt, FCW 23 + 93/128 (benches/loop.py)", fontsize=9)
-    lower.plot([t * 1e9 for t in edges], errors, marker=".", lw=1)
+    upper.set_title("Transistor loop at tt, FCW 23 + 93/128 (bench loop)", fontsize=9)
+    lower.plot([t * 1e9 for t in edges], [s["phase"] for s in samples], marker=".", lw=1)
     lower.axhspan(-0.125, 0.125, color="grey", alpha=0.15)
     lower.set_ylabel("phase error (UI)")
     lower.set_xlabel("time (ns)")
@@ -71,8 +76,9 @@ def lock():
 
 
 if __name__ == "__main__":
-    which = sys.argv[1:] or ["tuning", "lock"]
+    which = sys.argv[1:2] or ["tuning", "lock"]
     if "tuning" in which:
         tuning()
     if "lock" in which:
-        lock()
+        # the loop bench's run folder at tt, for example build/signoff/notoru/spec/loop/tt
+        lock(sys.argv[2] if len(sys.argv) > 2 else ROOT / "build" / "signoff" / "notoru" / "spec" / "loop" / "tt")

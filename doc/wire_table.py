@@ -24,8 +24,8 @@ FIGURES = [
     ("clocking", "ckr_delay_worst_ps", "Worst CKV fall to CKR", "ps"),
     ("clocking", "counter_margin_min_ps", "Counter least setup or hold margin", "ps"),
     ("monitor", "count_error", "Monitor count error", "counts"),
-    ("loop", "lock_count", "Transistor loop cycles with a wrong count", "cycles"),
-    ("loop", "lock_sign", "Transistor loop corrections of the wrong sign", "cycles"),
+    ("loop", "count_errors", "Transistor loop cycles with a wrong count", "cycles"),
+    ("loop", "sign_errors", "Transistor loop corrections of the wrong sign", "cycles"),
 ]
 
 
@@ -67,7 +67,8 @@ def table(spec_dir, run):
         "",
         f"Every figure below comes from the {run}, on the schematic with estimated wire",
         "loads (1x) and with every wire load doubled (2x). A cell reads 'not run' where",
-        "the sign-off run has no run of that bench at that corner and wire load.",
+        "the sign-off run has no run of that bench at that corner and wire load, and",
+        "'missing' where the run printed no value for the figure.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -96,6 +97,9 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="words that name the sign-off run")
     parser.add_argument("--out", default=str(ROOT / "doc/wire_doubling.rst"))
     args = parser.parse_args(argv)
+    if not args.run.strip():
+        print("wire table: name the sign-off run with --run (RUN=... for make)", file=sys.stderr)
+        return 1
     try:
         text = table(Path(args.spec), args.run)
     except (TableError, OSError) as error:

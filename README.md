@@ -17,42 +17,46 @@ The analog blocks are hand-written SPICE on nmos_lvt and pmos_lvt at 0.7 V, simu
 
 ## Results
 
-Every figure below is from the schematic (hand-written SPICE with estimated wire loads, no layout) or from the real-number model fitted to the schematic's block benches at the corner, and names the run that made it. A bench name is a bench of `signoff run signoff/notoru.toml`, as run by `make check`, and each bench also runs alone with `make bench-NAME CORNER=...`. The figures were read from the sign-off run of `make check` on a clean clone of this revision, which took 46 minutes on 8 cores and ended SIGNOFF OPEN with every open item in `signoff/pending`. Rows of the specification that are not yet built or not yet met are listed, with their reasons, in `signoff/pending`, which CI prints.
+Every figure below is from the schematic (hand-written SPICE with estimated wire loads, no layout) or from the real-number model fitted to the schematic's block benches at the corner, and names the run that made it. A bench name is a bench of `signoff run signoff/notoru.toml`, as run by `make check`, and each bench also runs alone with `make bench-NAME CORNER=...` (WIRE_SCALE=2 doubles every wire load). The figures were read from the sign-off run of `make check` on a clean clone of revision 71dacfc on 2026-12-20. That run took 2992 s (50 minutes) on 8 cores and ended SIGNOFF OPEN: 37 of 43 specification items passed, the three planted faults were caught, and every item that failed is listed in `signoff/pending`, which CI prints with each bench's time. Rows of the specification that are not yet built or not yet met are listed there with their reasons.
 
 | Figure | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
 | DCO lowest frequency, all banks on (GHz) | at most 4.0 | 2.24 | 1.37 | 3.74 | schematic, bench dco |
 | DCO highest frequency, all banks off (GHz) | at least 6.0 | 16.6 | 11.7 | 23.4 | schematic, bench dco |
-| Coarse band overlap (% of a band step) | at least 25 | 102 | 99 | 191 | schematic, bench dco |
-| Fine-to-medium step against design (%) | at most 10 | 1.0 | 0.1 | 0.4 | schematic, bench dco |
-| TDC step (ps) | at most 15 | 8.55 | 11.52 | 6.68 | schematic, bench tdc |
-| TDC step, wire loads doubled (ps) | at most 15 | 9.69 | 13.21 | 7.44 | schematic, bench tdc (a bubble at tt fails the run, listed) |
-| Retimer boundary against the TDC's (taps) | within 1 | -0.07 | 0.00 | -0.10 | schematic, bench tdc |
-| TDC DNL, worst of 8 mismatch seeds (LSB) | below 0.5 | 0.411 | 0.461 | 0.468 | schematic, bench tdc_mismatch |
-| Small-gear bandwidth, least and greatest (MHz) | 3 to 6 | 3.95 to 4.79 | 3.80 to 4.65 | 3.73 to 4.37 | model, bench model |
-| Small-gear peaking (dB) | at most 1.5 | 0.62 | 0.61 | 0.71 | model, bench model |
+| Coarse band overlap (% of a band step) | at least 25 | 178 | 154 | 189 | schematic, bench dco |
+| Fine-to-medium step against design (%) | at most 10 | 0.6 | 0.3 | 0.4 | schematic, bench dco |
+| TDC step (ps) | at most 15 | 8.78 | 11.78 | 6.88 | schematic, bench tdc |
+| TDC step, wire loads doubled (ps) | at most 15 | 9.93 | 13.50 | 7.65 | wire-doubled schematic, bench tdc |
+| TDC bubbles and mid-rail outputs, 1x and 2x wire loads | 0 | 0 | 0 | 0 | schematic and wire-doubled schematic, bench tdc |
+| Retimer boundary against the TDC's, 1x / 2x wire loads (taps) | within 1 | -0.34 / -0.40 | -0.31 / -0.48 | -0.34 / -0.31 | schematic and wire-doubled schematic, bench tdc |
+| TDC DNL, worst of 8 mismatch seeds (LSB) | below 0.5 | 0.406 | 0.390 | 0.445 | schematic, bench tdc_mismatch |
+| TDC DNL, wire loads doubled (LSB) | below 0.5 | no value | 0.478 | 0.541 | wire-doubled schematic, bench tdc_mismatch (seed 41 fails at tt and misses at ff, listed) |
+| Worst CKV fall to CKR at 6.4 GHz, 1x / 2x wire loads (ps) | at most 78 | 22.5 / 39.8 | 44.3 / 69.3 | 17.3 / 22.7 | schematic and wire-doubled schematic, bench clocking |
+| Counter least setup or hold margin, 1x / 2x wire loads (ps) | at least 10 | 47.3 / 38.4 | 37.0 / 23.5 | 54.8 / 48.3 | schematic and wire-doubled schematic, bench clocking |
+| Small-gear bandwidth, least and greatest (MHz) | 3 to 6 | 4.06 to 5.04 | 3.97 to 4.90 | 3.77 to 4.53 | model, bench model |
+| Small-gear peaking (dB) | at most 1.5 | 0.63 | 0.73 | 0.68 | model, bench model |
 | Settle from reset release, worst control word (us) | at most 12 (stretch 6) | 5.33 | 5.19 | 5.62 | model, bench model |
-| Monitor count error at 4.0 and 6.0 GHz (counts) | at most 1 | 0 | 0 | 0 | schematic dividers, logic monitor, bench monitor |
-| Loop phase error, last 8 cycles (UI) | at most 0.125 | 0.029 | 0.036 | 0.029 | tt: whole loop on transistors, 32 cycles; ss, ff: settling run on the fitted models; bench loop |
-| Loop start phase error (UI) | at least 0.25 | 0.286 | 0.301 | 0.296 | tt: 32-cycle transistor run; ss, ff: ten-cycle transistor run; bench loop |
-| Cycles with a wrong DCO count | 0 | 0 | 0 | 0 | same transistor runs |
-| Cycles with a wrong correction sign | 0 | 0 | 0 | 0 | same transistor runs |
-| Model against transistors, loop gain (%) | at most 20 | 5.7 | 3.2 | 8.1 | model and the same transistor runs, bench loop |
+| Monitor count error at 4.0 and 6.0 GHz, 1x and 2x wire loads (counts) | at most 1 | 0 | 0 | 0 | schematic dividers, logic monitor, bench monitor |
+| Loop phase error, last 8 cycles (UI) | at most 0.125 | 0.034 | 0.003 | 0.032 | tt: whole loop on transistors, 32 cycles; ss, ff: settling run on the fitted models; bench loop |
+| Loop start phase error (UI) | at least 0.25 | 0.302 | 0.308 | 0.339 | tt: 32-cycle transistor run; ss, ff: ten-cycle transistor run; bench loop |
+| Cycles with a wrong DCO count, 1x and 2x wire loads | 0 | 0 | 0 | 0 | same transistor runs, and the ten-cycle runs with doubled wire loads |
+| Cycles with a wrong correction sign, 1x and 2x wire loads | 0 | 0 | 0 | 0 | same transistor runs, and the ten-cycle runs with doubled wire loads |
+| Model against transistors, loop gain (%) | at most 20 | 6.0 | 5.3 | 5.9 | model and the same transistor runs, bench loop |
 | Logic bench failures (cases) | 0 | 0 of 94 | | | logic in Verilator (every case) and Icarus (a short set), every corner's table, bench logic |
 | Logic outputs unknown after reset | 0 | 0 | | | Icarus, bench logic |
-| DCO power near 6 GHz (mW) | | 3.89 | 2.37 | 6.52 | schematic, bench dco |
+| DCO power near 6 GHz (mW) | | 3.90 | 2.37 | 6.52 | schematic, bench dco |
 
-The whole-transistor loop deck holds 856 devices. Its 32 reference cycles took 20 minutes of simulation at tt on one core in the sign-off run (28 minutes on a busier machine), and the whole loop bench, with its fits and the model comparison, 27 minutes. At ss and ff the transistor part is 17 reference cycles (ten judged) from a preset in lock with a 0.3 UI phase offset, 10 to 12 minutes, and the bench takes 16 to 19 minutes. The model bench fits every block at the corner in short runs and closes the logic around the fitted models in 3.7 to 4.4 minutes a corner. Random jitter, total power with the routed logic, the figure of merit and the logic's flow are not built yet.
+The whole-transistor loop deck holds 854 devices. Its 32 reference cycles took 24 minutes of simulation at tt on one core in the sign-off run, and the whole loop bench, with its fits and the model comparison, 32 minutes. At ss and ff the transistor part is 17 reference cycles (ten judged) from a preset in lock with a 0.3 UI phase offset, 13 to 16 minutes. With doubled wire loads the bench runs only that ten-cycle transistor run at every corner, 16 to 17 minutes. The tdc, tdc_mismatch and monitor benches are still over their CPU budgets and are listed. The blocks' shortest benches also ran outside CI at five crossings of supply, temperature and capacitor spread (`make crossings`), and every row held there (datasheet, Crossings). Random jitter, total power with the routed logic, the figure of merit and the logic's flow are not built yet.
 
 ## Blocks
 
 | Block | File | Function |
 |---|---|---|
-| refbuf | spice/refbuf.sp | Squares REF_IN into FREF for the TDC flops and the retimer |
-| retimer | spice/retimer.sp | FREF caught by a static latch on CKV delayed by a replica of the TDC's CKV input path, then by a static master-slave on the CKV fall, giving CKR |
+| refbuf | spice/refbuf.sp | Squares REF_IN into FREF for the TDC's pulse generator and the retimer |
+| retimer | spice/retimer.sp | FREF, through a copy of the TDC's pulse delay line, caught by a static latch on CKV delayed by a replica of the TDC's CKV input path, then by a static master-slave on the CKV fall, giving CKR |
 | dco | spice/dco.sp | Three-stage ring with 6-bit coarse, 7-bit medium and 7-bit fine banks, and a CKV buffer |
 | counter | spice/counter.sp | Three-bit TSPC ripple counter on CKV, sampled at CKR, and q2 for the upper counter |
-| tdc | spice/tdc.sp | 48-tap inverter chain on CKV, sampled by FREF |
+| tdc | spice/tdc.sp | 48-tap inverter chain on CKV, each tap sampled by a pulsed latch that holds until the next FREF rise, and the pulse generator |
 | outdiv | spice/outdiv.sp | TSPC divide-by-2 with an inverter driver |
 | mondiv | spice/mondiv.sp | TSPC divide-by-8 of CLKOUT for the monitor |
 | notoru_ctrl | rtl/ | Registers and watchdog on FREF; phase detector, three-gear filter, gain calibration, sequencer, lock detection and monitor with its bank test on CKR |
@@ -73,7 +77,7 @@ The tests and the sign-off run:
 make check
 ```
 
-This builds the logic and the logic bench from source, runs the project's short tests, then `signoff run signoff/notoru.toml` over every bench at every corner, and prints `signoff/pending`. CI runs `bash .ci/run`, which checks that the tools are present and calls `make check`. Single benches run at one corner with `make bench-dco CORNER=ss` (also bench-tdc, bench-tdc-mismatch, bench-clocking, bench-monitor, bench-model and bench-loop). `make logic-bench` runs the self-checking logic bench on every corner's table in Verilator and Icarus, and `make tables` refits the corner tables from the block benches.
+This builds the logic and the logic bench from source, runs the project's short tests, then `signoff run signoff/notoru.toml` over every bench at every corner, and prints `signoff/pending`. CI runs `bash .ci/run`, which checks that the tools are present, calls `make check`, and prints each bench's time and its own total. Single benches run at one corner with `make bench-dco CORNER=ss` (also bench-tdc, bench-tdc-mismatch, bench-clocking, bench-monitor, bench-model and bench-loop), and WIRE_SCALE=2 doubles every wire load. `make crossings` runs the blocks' shortest benches at the crossings outside CI, `make bench-times` prints each bench's time in the last sign-off run, and `make wire-table RUN=...` writes the datasheet's wire-doubling table from that run. `make logic-bench` runs the self-checking logic bench on every corner's table in Verilator and Icarus, and `make tables` refits the corner tables from the block benches.
 
 ## Tools
 
