@@ -6,8 +6,9 @@ three-stage ring DCO runs from 4.0 to 6.0 GHz, locked to a 250 MHz reference
 by a TSPC ripple counter and a 48-tap flash TDC, and a TSPC divide-by-2 gives
 a 2.0 to 3.0 GHz output. Every figure below is from the schematic (hand-written
 SPICE with estimated wire loads, no layout) or from the behavioural model, as
-its table says, and names the run that made it. A run named as a make target
-was made with that target at the corner shown, one run a row.
+its table says, and names the run that made it. Unless a section says
+otherwise, the figures are from the clean-clone sign-off run of 2026-12-20 on revision 71dacfc (``make check``,
+2992 s on 8 cores). A make target named beside a figure reruns that bench alone.
 
 Operating conditions
 --------------------
@@ -142,7 +143,7 @@ DCO
 
 .. image:: tuning_tt.png
 
-Schematic, bench dco of the sign-off run (``make bench-dco`` at each corner
+Schematic, bench dco of the sign-off run of revision 71dacfc (``make bench-dco`` at each corner
 and WIRE_SCALE=2 runs it alone). The LSB steps are measured near 5.2 GHz, and
 power is the DCO with its CKV buffer near 6 GHz.
 
@@ -384,7 +385,7 @@ sample after the FREF rise.
 Reference path, counter and dividers
 ------------------------------------
 
-Schematic, bench clocking of the sign-off run (``make bench-clocking`` at each
+Schematic, bench clocking of the sign-off run of revision 71dacfc (``make bench-clocking`` at each
 corner, WIRE_SCALE=2 for doubled wire loads). The bench sweeps FREF through
 the retimer's balance point at 6.4 GHz, the highest CKV that Large and the
 overspeed guard allow, bisecting to within 0.1 fs and stepping 0.1 ps either
@@ -486,7 +487,7 @@ doubled wire loads.
 Monitor
 -------
 
-Schematic dividers, bench monitor of the sign-off run (``make bench-monitor``
+Schematic dividers, bench monitor of the sign-off run of revision 71dacfc (``make bench-monitor``
 at each corner). outdiv and mondiv are transistors, fed at 4.0 or 6.0 GHz by a
 sine behind two kit-sized inverters in place of the DCO, and MON is counted by
 the logic's monitor over a window of 24 reference cycles in cosim. A sine
@@ -526,7 +527,7 @@ time, and the item stands in ``signoff/pending``.
 Loop model
 ----------
 
-Model bench of the sign-off run (``make bench-model CORNER=...``). Every
+Model bench of the sign-off run of revision 71dacfc (``make bench-model CORNER=...``). Every
 block is fitted at the corner in short transistor runs (each bank bit's own
 weight, the period law, the TDC step and boundary, the retimer's and
 counter's delays), and the logic is closed around the fitted models in
@@ -546,14 +547,14 @@ model's own calibration.
      - ff
    * - Small-gear bandwidth, least to greatest (MHz)
      - 3 to 6
-     - 3.95 to 4.79
-     - 3.80 to 4.65
-     - 3.73 to 4.37
+     - 4.06 to 5.04
+     - 3.97 to 4.90
+     - 3.77 to 4.53
    * - Peaking, largest (dB)
      - at most 1.5
-     - 0.62
-     - 0.61
-     - 0.71
+     - 0.63
+     - 0.73
+     - 0.68
    * - Settle from reset release, worst word (us)
      - at most 12, stretch 6
      - 5.33
@@ -561,18 +562,18 @@ model's own calibration.
      - 5.62
    * - Real fine step over the calibrated one
      -
-     - 0.965 to 1.066
-     - 0.956 to 1.076
+     - 0.964 to 1.082
+     - 0.959 to 1.114
      - 0.942 to 0.960
    * - Bench time at one thread (s)
      - 360
-     - 263
-     - 241
-     - 223
+     - 275
+     - 264
+     - 277
 
 Settle is the time from reset release until the frequency, averaged over 128
-reference cycles, stays within 50 ppm. The figures are from the sign-off run
-of ``make check`` on a clean clone, with eight benches sharing eight cores.
+reference cycles, stays within 50 ppm. The figures are from the clean-clone sign-off run of 2026-12-20 on revision 71dacfc,
+with eight benches sharing eight cores.
 
 Loop
 ----
@@ -678,14 +679,13 @@ bench was not run at the crossings.
 Logic bench
 -----------
 
-Bench logic of the sign-off run (``make logic-bench``). The logic is closed
+Bench logic of the sign-off run of revision 71dacfc (``make logic-bench``). The logic is closed
 around the models with each corner's committed table. Verilator runs every
 case at tt, ss and ff, and Icarus runs a short set at each corner (a cold
 start, FCW out of range, a stopped DCO, a preset start and an unreachable
-target), because it is about 100 times slower. The sign-off run of
-``make check`` on a clean clone counted 94 cases and 0 failures, with 0
-unknown outputs in the Icarus reset test, in 102 s of Verilator and 193 s of
-Icarus.
+target), because it is about 100 times slower. The sign-off run of revision
+71dacfc counted 94 cases and 0 failures, with 0 unknown outputs in the Icarus
+reset test, in 145 s of Verilator and 212 s of Icarus.
 
 .. list-table::
    :header-rows: 1
@@ -703,16 +703,16 @@ Icarus.
      - 4.89 to 5.18
      - 4.45 to 5.60
    * - K_M error against the table (%)
-     - -0.62 to 1.45
-     - -0.76 to 2.97
-     - -0.35 to 0.14
+     - -0.15 to 0.34
+     - -0.96 to 0.66
+     - -0.18 to 0.20
    * - Largest final phase error (UI)
-     - 0.021
-     - 0.046
-     - 0.026
+     - 0.033
+     - 0.042
+     - 0.028
 
 The bench also covers starts from all eight ripple states, calibrations whose
 first average lies at medium 62 to 65, the bank test on a healthy DCO and
 with a dead coarse or medium bit, FCW written outside 16 to 24, a DCO stopped
 while locked and restarted, a drift that rails the medium and fine words and
-relocks in 3.8 to 4.3 us, and a preset start. doc/logic.rst lists each case.
+relocks in 3.8 to 7.1 us, and a preset start. doc/logic.rst lists each case.

@@ -569,3 +569,23 @@ outside CI). At tt with doubled wire loads the wider sweep does not help,
 because tap 44's settled output still changes side three times, and in the
 sign-off run the bench gives no value there. The ff case with doubled wire
 loads reads 0.541 LSB. Both stay in ``signoff/pending``.
+
+Retimer: FREF replica loaded unlike the TDC's line
+--------------------------------------------------
+
+Once p was taken from the pb delay line, the TDC's node b4 drove the nor and
+the new stage x (19 nMOS and 10 pMOS fins of gate), but the retimer's copy of
+that line still carried the nor's old load on b4 (12 and 12 fins). The copy
+then no longer delayed FREF exactly as the TDC's line does. Its gate load now
+matches. At ss with doubled wire loads the boundary difference moved from
+-0.37 to -0.48 tap, still within one tap (tdc bench runs outside CI, and the
+clean-clone sign-off run of revision 71dacfc).
+
+Lock plot: script behind the loop bench
+---------------------------------------
+
+``make plots`` stopped on a loop-bench function that had been removed when
+the loop measurements moved to their own module, so the lock plot had not
+been redrawn since the TSPC samplers. The plot now reads the loop bench's
+whole-transistor run record at tt through the same measurement as the bench,
+and was redrawn from the clean-clone sign-off run of revision 71dacfc.
