@@ -4,7 +4,7 @@ export CORNER
 
 .PHONY: all loop-model test check signoff pending bench-dco bench-tdc bench-tdc-mismatch \
         bench-tdc-mismatch-30 bench-clocking bench-monitor bench-loop bench-loop-wire2 bench-model tables logic-bench logic-reset \
-        bench-times crossings wire-table plots clean
+        bench-times crossings wire-table plots coarse-settle clean
 
 all: loop-model
 
@@ -48,6 +48,9 @@ bench-loop-wire2:
 
 bench-model:
 	$(PYTHON) benches/model.py
+
+coarse-settle:
+	$(PYTHON) benches/coarse_settle.py
 
 # MODEL TABLES
 tables:

@@ -141,7 +141,10 @@ loop open, and the loop then enters Small.
 DCO
 ---
 
-.. image:: tuning_tt.png
+.. image:: tuning.png
+
+The bands at each corner come from one DCO transient a corner (``make plots``,
+doc/plots.py, run on revision 71dacfc), medium 0 to 127 at fine 64.
 
 Schematic, bench dco of the sign-off run of revision 71dacfc (``make bench-dco`` at each corner
 and WIRE_SCALE=2 runs it alone). The LSB steps are measured near 5.2 GHz, and

@@ -80,7 +80,13 @@ netlist in four short transients.
 
 - The coarse run starts with every bank on, as the logic resets it, which gives
   start_ps, and then steps through 16 coarse codes with medium and fine at 0.
-  t0, law and the six coarse weights come from a least-squares fit.
+  t0, law and the six coarse weights come from a least-squares fit. Each code
+  is read 0.2 ns after it is applied. A switch that turns off settles more
+  slowly than one that turns on, so ``make coarse-settle`` reads the same codes
+  again after 0.8 ns (benches/coarse_settle.py). At tt on revision 71dacfc
+  the longer settling moved no coarse weight by more than 0.95 % and no
+  period by more than 0.59 % (coarse 3, read after 63), and t0 by 0.17 ps, so
+  the short settling is kept.
 - The bank run sits on the coarse band nearest 5.4 GHz with medium and fine at
   64. Bits 0 to 5 of each bank are switched on from there, and bit 6 is read
   from the 64-to-63 carry, so the model is exact at mid-code and on both major
