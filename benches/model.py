@@ -10,6 +10,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blockfit  # noqa: E402
+import isf  # noqa: E402
+import jitter  # noqa: E402
 import modelmeas  # noqa: E402
 import phase  # noqa: E402
 import spicerun  # noqa: E402
@@ -264,6 +266,27 @@ def main():
     figure("gain_ratio_min", min(c["gain"] for c in cases))
     figure("gain_ratio_max", max(c["gain"] for c in cases))
     figure("cases", len(cases))
+
+    # RANDOM JITTER ESTIMATE
+    # ngspice has no periodic noise analysis and its devices are silent in
+    # transient, so the DCO's phase noise comes from the ISF and .noise.
+    noise = isf.measure(ctx, table, log=lambda text: print(text, file=sys.stderr))
+    for name, value in noise["figures"].items():
+        figure(name, value)
+    gain, fit_error = jitter.fit_loop(jitter.response_at(cases, 24.0))
+    lsb = jitter.fine_lsb(table, noise["codes"])
+    rows, parts = jitter.budget(noise["phase_noise"], gain, table["tap_ps"], lsb)
+    jitter.write_csv(ctx.dir / "phase_noise.csv", rows)
+    figure("jitter_loop_gain", gain)
+    figure("jitter_loop_fit_error", fit_error)
+    figure("fine_lsb_6ghz_khz", lsb / 1e3)
+    figure("pn_1mhz_dbc", jitter.ssb_dbc(noise["phase_noise"](1e6)))
+    for source in jitter.SOURCES:
+        figure(f"rj_{source}_ps", parts[source] * 1e12)
+    figure("rj_ps", parts["total"] * 1e12)
+    print(f"# rj_ps is an estimate: ISF and .noise for the DCO, TDC and fine-bank quantisation, through the "
+          f"model's loop at FCW 24, {jitter.F_LOW / 1e3:g} kHz to {jitter.F_HIGH / 1e6:g} MHz", file=sys.stderr)
+
     figure("devices", ctx.devices)
     figure("fit_seconds", fit_seconds)
     figure("sim_seconds", time.time() - started)

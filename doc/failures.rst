@@ -589,3 +589,83 @@ the loop measurements moved to their own module, so the lock plot had not
 been redrawn since the TSPC samplers. The plot now reads the loop bench's
 whole-transistor run record at tt through the same measurement as the bench,
 and was redrawn from the clean-clone sign-off run of revision 71dacfc.
+
+ISF: phase steps against an extrapolated edge train
+---------------------------------------------------
+
+The first ISF runs at tt took each kick's phase step from the edges after it
+against the edge train fitted before it, over kicks two cycles apart. The open
+switch nodes still drift for nanoseconds after the code change, and each
+crossing train (n1, n2, n3 and CKV, both directions) drifted at its own rate,
+35 to 65 fs a cycle in the first nanoseconds. Steps of about 0.26 ps moved by
+0.1 to 0.2 ps between trend models, and kicks of one sign at even spacing
+added up to a change of period that the fit could not tell from Gamma_dc. The
+bench now runs the same deck without the kick sources as a reference and reads
+each edge's delay against it, so the drift cancels. The settled delays then
+agree within 13 fs at tt (isf runs outside CI at tt).
+
+ISF: kick schedule
+------------------
+
+Kicks 2 1/24 cycles apart on n1, n2 and n3 in turn put the three nodes on
+the same 8 phases, because the nodes lie about a third of a cycle apart. A
+step of 1.625 cycles spreads them over 24 phases. The linearity repeats first
+ran after the whole schedule, about 40 cycles after their originals, and the
+error of the table's period put them 0.27 rad away, which read as a ratio of
+1.16. They now follow their originals by two cycles and read 0.996 to 1.009
+at the three corners. A first kick 0.2 ns after the code change read Gamma
+about 30 % off its neighbours, so the kicks start 0.6 ns after it. At ff an
+edge crossed 0.8 ps before the next kick's centre, inside its pulse, and
+carried that kick's delay into the settled window (largest deviation 214 fs,
+model bench run at ff outside CI). The window now ends 0.05 cycle before the
+next kick, and the largest deviation is 7 to 8 fs at every corner.
+
+Ring device noise: contributions and the foot
+---------------------------------------------
+
+ngspice keeps each device's own noise contribution only when the noise
+command is given its last argument (points per summary). Without it the
+wrdata of the contributions failed with "no such vector" while the deck still
+reached its closing echo, so the bench now also fails on any error line in the
+noise log. The foot was first charged to n1 with its whole drain-current
+noise, which made it 60 % of the white part at tt. Its noise now reaches n1
+through the share of N1n at each bias point, about 2 % of its noise power at
+tt (isf runs outside CI at tt).
+
+TDC pulse generator: delay line not reset with a wide b4 stage
+--------------------------------------------------------------
+
+With b4 driven by an 8-fin pMOS and the reset devices left as they were, the
+nominal sweep of the mismatch bench at ss with doubled wire loads opened p 41
+and 43 ps after FREF on alternate points instead of 37 ps, and the falling and
+rising flips came out 4.7 ps apart. The wide stage loads b3, which reset
+through a 1-fin pMOS at 63 nm. That pMOS is now 2 fins at 20 nm, and the
+devices that reset b4 and x have 3 fins. p then opened 36.6 ps after FREF on
+every point (pulse-only runs outside CI).
+
+TDC mismatch bench: early read on a latch that trips away from half supply
+--------------------------------------------------------------------------
+
+With attempt 12 of the pulse generator, the bench stopped at seed 11 at tt
+and at seed 79 at ss, both with doubled wire loads. The flip is interpolated
+on the outputs read 5 ps after the pulse closes, against half supply, and must
+lie within one sweep point of the settled change. Tap 4 of seed 11 read 0.349
+and 0.345 V at two neighbouring points and settled high from both, and tap 9
+of seed 79 read 0.30 V and settled high, so the regenerating loop of those
+latches trips below half supply and the early read does not tell their
+decision. Taking those three latches from the settled change alone gives
+0.257 and 0.335 LSB for the two seeds (recomputed from the stored waveforms,
+not a bench run). This is not fixed yet. It needs either a read level for
+each latch or the settled change for latches whose early read disagrees, and
+both change the check on the flip read.
+
+TDC bench: quarter-step phase shifts widened the sampling bracket
+-----------------------------------------------------------------
+
+Shifting the three extra FREF rises by quarters of a step, so that one run
+could give both the step and the sampling instant, widened the TDC's bracket
+from 2.3 to 4.1 ps at ss with doubled wire loads. With several CKV edges in
+the chain, one rise already places the instant to well under a step. The
+shifts are again quarters of the first bracket, which now comes from a short
+run at the 2 ps step (2.1 ps at ss with doubled wire loads, tdc bench run
+outside CI).
