@@ -4,7 +4,7 @@ export CORNER
 
 .PHONY: all loop-model test check signoff pending bench-dco bench-tdc bench-tdc-mismatch \
         bench-tdc-mismatch-30 bench-clocking bench-monitor bench-loop bench-loop-wire2 bench-model tables logic-bench logic-reset \
-        bench-times crossings wire-table plots coarse-settle clean
+        bench-times crossings wire-table plots coarse-settle bench-isf clean
 
 all: loop-model
 
@@ -49,6 +49,9 @@ bench-loop-wire2:
 bench-model:
 	$(PYTHON) benches/model.py
 
+bench-isf:
+	$(PYTHON) benches/isf.py
+
 coarse-settle:
 	$(PYTHON) benches/coarse_settle.py
 
@@ -86,6 +89,7 @@ wire-table:
 
 plots:
 	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/plots.py phase-noise
 
 clean:
 	rm -rf build
