@@ -1,6 +1,7 @@
 # Generates doc/tuning.png from DCO runs at tt, ss and ff, doc/lock_tt.png from the loop
 # bench's whole-transistor run at tt and doc/lock_corners.png from its ss and ff runs in
-# the last sign-off run. Run with: make plots
+# the last sign-off run, and doc/phase_noise_tt.png from the model bench's phase_noise.csv
+# at tt. Run with: make plots
 import sys
 from pathlib import Path
 
