@@ -33,7 +33,7 @@ PHASE_READ = 200e-12       # after each rise, where the outputs have settled
 # Retimer sweep: fref rises SWEEP_SPACING ckv periods apart, each high for half
 # that, so the retimer sees every rise and ckr falls again before the next one
 SWEEP_SPACING = 5
-SWEEP_POINTS = 8           # fref rises a run
+SWEEP_POINTS = 5           # fref rises a run, enough to close the bracket in the second run
 SWEEP_RUNS = 3             # at most; the sweep stops once the bracket is narrow
 SWEEP_FIRST = 3            # ckv rises before the first point, for the retimer to settle
 SWEEP_HALF_SPAN = 12e-12   # first run, around the TDC's boundary

@@ -341,6 +341,7 @@ def sweep_flips(ctx, cells, table, name, lead, centres, sweep):
     closes = tdcmeas.pulse_closes(times, rises, pulse, CLOSED * ctx.vdd)
     flips = {1: [], -1: []}
     skew = []
+    settled = 0
     for i in range(TAPS):
         # Drop crossings before the first edge on ev. The taps start near mid-rail,
         # so a tap can cross once while settling and shift every later index.
@@ -358,10 +359,12 @@ def sweep_flips(ctx, cells, table, name, lead, centres, sweep):
                 skew.append(offsets[-1] - lead - centres[half_cycle]
                             - (2 * k / (points - 1) - 1) * span)
             order = sorted(range(points), key=lambda k: offsets[k])
-            flips[direction].append(tdcmeas.flip_bracketed(
+            flip, taken = tdcmeas.flip_bracketed(
                 [offsets[k] for k in order], [early[k] for k in order],
-                [late[k] for k in order], half))
-    return flips, sum(skew) / len(skew), text
+                [late[k] for k in order], half)
+            flips[direction].append(flip)
+            settled += taken
+    return flips, sum(skew) / len(skew), text, settled
 
 
 def thresholds(chain, flips):
@@ -391,10 +394,10 @@ def main(argv=None):
 
     # NOMINAL FLIPS
     nominal = offsets(devices, 0, pulse)
-    coarse, skew, _ = sweep_flips(ctx, cells, nominal, "nominal", 0.0, (0.0, 0.0), COARSE)
+    coarse, skew, _, _ = sweep_flips(ctx, cells, nominal, "nominal", 0.0, (0.0, 0.0), COARSE)
     falling, rising = polarity_offsets(coarse)
     centre = (falling + rising) / 2
-    medium, skew, _ = sweep_flips(ctx, cells, nominal, "nominal_medium", -skew, (centre, centre),
+    medium, skew, _, _ = sweep_flips(ctx, cells, nominal, "nominal_medium", -skew, (centre, centre),
                                   (MEDIUM[0], MEDIUM[1] + abs(falling - rising) / 2))
     falling, rising = polarity_offsets(medium)
     centre = (falling + rising) / 2
@@ -403,12 +406,13 @@ def main(argv=None):
     spicerun.figure("tdc_mismatch", "flip_tap_rise_ps", rising * 1e12)
 
     # SEEDS
-    worst, count = 0.0, 0
+    # A latch taken at its settled change is good to half a sweep point (0.6 ps).
+    worst, count, settled_flips = 0.0, 0, 0
     for seed in SEEDS[:args.seeds]:
         table = offsets(devices, seed, pulse)
         chain, chain_text = chain_times(ctx, cells, table, f"chain_{seed}")
         try:
-            flips, _, sweep_text = sweep_flips(ctx, cells, table, f"sweep_{seed}",
+            flips, _, sweep_text, settled = sweep_flips(ctx, cells, table, f"sweep_{seed}",
                                                -skew, (centre, centre), fine)
         except tdcmeas.MeasureError as error:
             # A seed whose pulse skew moves a latch past the fine sweep gets one sweep of
@@ -416,16 +420,19 @@ def main(argv=None):
             wide = (2 * fine[0] - 1, 2 * fine[1])
             print(f"seed {seed}: {error}; sweeping again over +-{wide[1] * 1e12:.1f} ps",
                   file=sys.stderr)
-            flips, _, sweep_text = sweep_flips(ctx, cells, table, f"sweep_{seed}_wide",
+            flips, _, sweep_text, settled = sweep_flips(ctx, cells, table, f"sweep_{seed}_wide",
                                                -skew, (centre, centre), wide)
         edges = thresholds(chain, flips)
         seed_worst = max(tdcmeas.worst(tdcmeas.dnl(edges[d])) for d in (1, -1))
-        print(f"seed {seed}: dnl {seed_worst:.3f} LSB", file=sys.stderr)
+        settled_flips += settled
+        print(f"seed {seed}: dnl {seed_worst:.3f} LSB, {settled} flips taken at the settled change",
+              file=sys.stderr)
         worst = max(worst, seed_worst)
         count = max(count, tdcmeas.count_devices(ctx.netlist.read_text() + "\n" + chain_text, chain_text)
                     + tdcmeas.count_devices(ctx.netlist.read_text() + "\n" + sweep_text, sweep_text))
 
     spicerun.figure("tdc_mismatch", "dnl_lsb", worst)
+    spicerun.figure("tdc_mismatch", "settled_flips", settled_flips)
     spicerun.figure("tdc_mismatch", "seeds", args.seeds)
     spicerun.figure("tdc_mismatch", "devices", count)
     spicerun.figure("tdc_mismatch", "sim_seconds", ctx.sim_seconds)

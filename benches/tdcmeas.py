@@ -229,6 +229,10 @@ def flip_bracketed(offsets, early, late, level):
     A latch that sits near its balance for two sweep points can read a few mV
     either side of level early, so where the early reads cross level more than
     once, the crossing nearest the settled change is taken.
+
+    A latch whose own balance lies well off level (its early reads cross level
+    outside that window, or never) is taken at the settled change instead, which
+    is good to half a sweep point. Returns the flip and whether it was so taken.
     """
     if len(late) != len(offsets) or len(early) != len(offsets):
         raise MeasureError("sweep too short or ragged")
@@ -241,12 +245,10 @@ def flip_bracketed(offsets, early, late, level):
         a, b = early[j - 1] - level, early[j] - level
         if (a > 0) != (b > 0):
             found.append(offsets[j - 1] + a / (a - b) * (offsets[j] - offsets[j - 1]))
-    if not found:
-        raise MeasureError("early reads never cross level")
-    flip = min(found, key=lambda f: abs(f - settled))
-    if not low <= flip <= high:
-        raise MeasureError(f"flip at {flip:g} s read early, but the latch decided near {settled:g} s")
-    return flip
+    flip = min(found, key=lambda f: abs(f - settled), default=None)
+    if flip is None or not low <= flip <= high:
+        return (offsets[k - 1] + offsets[k]) / 2, True
+    return flip, False
 
 
 def dnl(thresholds):

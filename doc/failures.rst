@@ -659,13 +659,79 @@ not a bench run). This is not fixed yet. It needs either a read level for
 each latch or the settled change for latches whose early read disagrees, and
 both change the check on the flip read.
 
-TDC bench: quarter-step phase shifts widened the sampling bracket
------------------------------------------------------------------
+TDC bench: shorter runs that lost resolution or stopped
+-------------------------------------------------------
 
 Shifting the three extra FREF rises by quarters of a step, so that one run
 could give both the step and the sampling instant, widened the TDC's bracket
 from 2.3 to 4.1 ps at ss with doubled wire loads. With several CKV edges in
-the chain, one rise already places the instant to well under a step. The
-shifts are again quarters of the first bracket, which now comes from a short
-run at the 2 ps step (2.1 ps at ss with doubled wire loads, tdc bench run
+the chain, one rise already places the instant to well under a step. Running
+the 2.5 ns hold window at a 5 ps step instead stopped at ff with "timestep
+too small" 92 ps into the run, and at 3 and 4 ps 2.77 ns into it, after
+singular-matrix warnings on gate-load devices of the retimer. Both were
+dropped, and the long run is again one run at the 2 ps step (tdc bench runs
 outside CI).
+
+Logic: dead coarse bit at ss left the bank test waiting
+-------------------------------------------------------
+
+With coarse bit 3 dead, at ss and FCW 20.5, Large ended on band 15, which
+then ran as band 7 at 6.18 GHz, 1.05 GHz above the target, and the medium bank
+could not close the gap. In Middle the raw phase wrapped every few cycles, so
+the medium word swung between its rails and put the DCO at 6.76 GHz.
+Calibration failed, the loop re-acquired the same band again and again, and
+the bank test, which only followed a good calibration, never started (logic
+bench run outside CI, ss table). A requested bank test now runs after the
+first calibration whether it failed or not, with the design gain after a
+failure, and the loop re-acquires after it. A medium word that reaches a rail
+in Middle stays there until the gear ends.
+
+Logic: bank test above 6.4 GHz with a dead coarse bit at ff
+-----------------------------------------------------------
+
+At ff the base for coarse bit 5 (every bank on but bit 5) runs at 6.39 GHz on
+a healthy DCO. With bit 3 dead as well it ran at 7.7 GHz for a whole window
+(logic bench run outside CI, ff table). A flagged coarse bit now ends the
+coarse steps, and the medium bits follow, so BANK_FAILURES names the lowest
+dead coarse bit and the ones above it are not stepped.
+
+Logic: dead medium bit at ff flags every medium bit
+---------------------------------------------------
+
+At ff the dead medium bit 2 lies inside the span of the two calibration
+averages (medium 63 to 66), where it turns the medium characteristic into a
+step of five LSBs. The calibrated K_M came out 2.3 times too large (fine gain
+6384 against 14448 on the healthy DCO), so every medium bit and coarse bit 0
+read under half their nominal steps (logic bench run outside CI, ff table).
+This is not fixed. The dead medium case runs on the tt and ss tables only,
+and the item stays in ``signoff/pending``.
+
+Logic: Large window above 6.4 GHz with a dead coarse bit at ss
+--------------------------------------------------------------
+
+With the period-law step, the search at ss with coarse bit 3 dead stepped
+from band 19 to band 12, which runs as band 4 at 7.6 GHz, for one window
+before the overspeed guard stepped back. A dead coarse bit makes the bank
+non-monotonic, so no step size avoids such a window, and the guard acts only
+after a counted window. The dead-bit cases of the logic bench now hold the
+bank test itself below 6.4 GHz, as the healthy case does for the whole run.
+
+Logic bench: drift removed under a locked loop
+----------------------------------------------
+
+The new loss-of-lock case follows the drift case, which cleared its drift of
+8 % at its end while the loop was locked to the drifted DCO. The DCO jumped
+above 6.4 GHz for a few cycles before the next case reset the loop (logic
+bench run outside CI, tt table). The drift now stays until the next case
+resets the loop.
+
+TDC mismatch bench: early reads of latches that balance off half supply
+------------------------------------------------------------------------
+
+With the widened pulse generator the tdc_mismatch bench stopped at tt (seed
+11, tap 4) and ss (seed 79, tap 9) with doubled wire loads, because the early
+read of a latch, taken against half supply, crossed more than one sweep point
+away from its settled change. Those latches balance near 0.30 to 0.345 V, so
+the early read is the wrong witness for them. The bench now takes such a
+latch at the middle of its settled change and counts it (settled_flips). The
+worst seed then read 0.466 LSB at tt and 0.381 LSB at ss (runs outside CI).

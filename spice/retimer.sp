@@ -37,16 +37,16 @@ N20 ck1b ck1 vdd vdd pmos_lvt l=40n nfin=4 $ chain-like, so the pass gate closes
 * takes to follow its chain node.
 N45 rfb fref vss vss nmos_lvt l=20n nfin=2 $ as the tdc's fb
 N46 rfb fref vdd vdd pmos_lvt l=20n nfin=2 $ as the tdc's fb
-N47 rb2 rfb vss vss nmos_lvt l=63n nfin=1 $ as the tdc's pb delay line
-N48 rb2 rfb vdd vdd pmos_lvt l=63n nfin=1 $ as the tdc's pb delay line
+N47 rb2 rfb vss vss nmos_lvt l=80n nfin=1 $ as the tdc's pb delay line
+N48 rb2 rfb vdd vdd pmos_lvt l=80n nfin=1 $ as the tdc's pb delay line
 N49 rb3 rb2 vss vss nmos_lvt l=63n nfin=1 $ as the tdc's pb delay line
-N50 rb3 rb2 vdd vdd pmos_lvt l=63n nfin=1 $ as the tdc's pb delay line
-N51 rb4 rb3 vss vss nmos_lvt l=20n nfin=2 $ as the tdc's pb delay line
-N52 rb4 rb3 vdd vdd pmos_lvt l=20n nfin=2 $ as the tdc's pb delay line
+N50 rb3 rb2 vdd vdd pmos_lvt l=20n nfin=2 $ as the tdc's pb delay line
+N51 rb4 rb3 vss vss nmos_lvt l=20n nfin=3 $ as the tdc's pb delay line
+N52 rb4 rb3 vdd vdd pmos_lvt l=20n nfin=8 $ as the tdc's pb delay line
 N53 vdd rfb vdd vdd pmos_lvt l=20n nfin=12 $ gate load of the nor on fb
 N54 vss rfb vss vss nmos_lvt l=20n nfin=6 $ gate load of the p delay line and nor hold on fb
-N55 vdd rb4 vdd vdd pmos_lvt l=20n nfin=10 $ gate load of the nor and of x on b4
-N56 vss rb4 vss vss nmos_lvt l=20n nfin=19 $ gate load of the nor and of x on b4
+N55 vdd rb4 vdd vdd pmos_lvt l=20n nfin=11 $ gate load of the nor and of x on b4
+N56 vss rb4 vss vss nmos_lvt l=20n nfin=24 $ gate load of the nor and of x on b4
 Cw17 rfb vss {0.15f*wire_scale}
 Cw18 rb2 vss {0.15f*wire_scale}
 Cw19 rb3 vss {0.15f*wire_scale}

@@ -20,29 +20,30 @@ N4 d_in ckvb vdd vdd pmos_lvt l=20n nfin=2 $ chain-like edge into tap 0
 * close weighs the two stacks of a latch differently, so a skew between the two
 * edges samples rising and falling data at different instants, alternating from
 * tap to tap. Both edges therefore come from the one delay line. pb follows it
-* through the nor, p through x and the nand, one stage more, so those stages
-* are wide enough to close p with pb. Only the devices after b4 can skew the
-* two, and none of them has fewer than 7 fins on its closing edge.
+* through the nor, p through x and the nand, one stage more. The skew is set
+* by where x and the nor's pull-down switch on the rise of b4, so b4 is driven
+* hard. From a 2-fin driver, one sigma of offset in N15 or N21 moved its
+* closing edge by about 0.3 ps at tt.
 N5 fb fref vss vss nmos_lvt l=20n nfin=2 $ feeds the delay line and opens pb
 N6 fb fref vdd vdd pmos_lvt l=20n nfin=2 $ feeds the delay line and opens pb
 N7 vss fb vss vss nmos_lvt l=40n nfin=1 $ gate load only, keeps the fb load the line is timed with
 N8 vdd fb vdd vdd pmos_lvt l=40n nfin=1 $ gate load only, keeps the fb load the line is timed with
-N9 b2 fb vss vss nmos_lvt l=63n nfin=1 $ delay line, length sets the closing time
-N10 b2 fb vdd vdd pmos_lvt l=63n nfin=1 $ delay line
+N9 b2 fb vss vss nmos_lvt l=80n nfin=1 $ delay line, length sets the closing time
+N10 b2 fb vdd vdd pmos_lvt l=80n nfin=1 $ delay line
 N11 b3 b2 vss vss nmos_lvt l=63n nfin=1 $ delay line
-N12 b3 b2 vdd vdd pmos_lvt l=63n nfin=1 $ delay line
-N13 b4 b3 vss vss nmos_lvt l=20n nfin=2 $ delay line, drives the nor and x
-N14 b4 b3 vdd vdd pmos_lvt l=20n nfin=2 $ delay line, drives the nor and x
-N15 x b4 vss vss nmos_lvt l=20n nfin=7 $ closing edge of p, wide for the extra stage
-N16 x b4 vdd vdd pmos_lvt l=20n nfin=2 $ resets x after fref falls
-N17 u x vdd vdd pmos_lvt l=20n nfin=14 $ nand, closing edge
+N12 b3 b2 vdd vdd pmos_lvt l=20n nfin=2 $ resets b3 after fref falls, short so the line is ready for the next rise
+N13 b4 b3 vss vss nmos_lvt l=20n nfin=3 $ resets b4 after fref falls
+N14 b4 b3 vdd vdd pmos_lvt l=20n nfin=8 $ fast b4 rise into the nor and x, so their offsets skew p and pb little
+N15 x b4 vss vss nmos_lvt l=20n nfin=10 $ closing edge of p, wide against offset
+N16 x b4 vdd vdd pmos_lvt l=20n nfin=3 $ resets x after fref falls
+N17 u x vdd vdd pmos_lvt l=20n nfin=16 $ nand, closing edge
 N18 u fref vdd vdd pmos_lvt l=20n nfin=2 $ nand, holds u high while fref is low
 N19 u fref un vss nmos_lvt l=20n nfin=8 $ nand, opening edge
 N20 un x vss vss nmos_lvt l=20n nfin=8 $ nand, opening edge
-N21 v b4 vss vss nmos_lvt l=20n nfin=12 $ nor, closing edge
+N21 v b4 vss vss nmos_lvt l=20n nfin=14 $ nor, closing edge, width sets the nominal skew
 N22 v fb vss vss nmos_lvt l=20n nfin=2 $ nor, holds v low while fref is low
 N23 v fb vp vdd pmos_lvt l=20n nfin=12 $ nor, opening edge
-N24 vp b4 vdd vdd pmos_lvt l=20n nfin=8 $ nor, opening edge, narrow so N21 closes against less and x's load on b4 is paid back
+N24 vp b4 vdd vdd pmos_lvt l=20n nfin=8 $ nor, opening edge, narrow so N21 closes against less
 N25 p u vss vss nmos_lvt l=20n nfin=72 $ p driver, closing edge into 48 clock gates and the route
 N26 p u vdd vdd pmos_lvt l=20n nfin=24 $ p driver, opening edge
 N27 pb v vdd vdd pmos_lvt l=20n nfin=48 $ pb driver, closing edge into 48 clock gates and the route

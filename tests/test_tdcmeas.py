@@ -124,22 +124,25 @@ assert fails(tdcmeas.pulse_closes, TIMES, [45e-12, 245e-12], [0.0] * len(TIMES),
 # FLIP FROM EARLY READS
 offsets_ps = [-4e-12, -2e-12, 0.0, 2e-12, 4e-12]
 flip = tdcmeas.flip_bracketed(offsets_ps, [0.0, 0.1, 0.3, 0.5, 0.7], [0.0, 0.0, 0.0, 0.7, 0.7], 0.35)
-assert abs(flip - 0.5e-12) < 1e-18, flip
+assert abs(flip[0] - 0.5e-12) < 1e-18 and not flip[1], flip
 flip = tdcmeas.flip_bracketed(offsets_ps, [0.7, 0.6, 0.4, 0.2, 0.0], [0.7, 0.7, 0.7, 0.0, 0.0], 0.35)
-assert abs(flip - 0.5e-12) < 1e-18, flip
-assert fails(tdcmeas.flip_bracketed, offsets_ps, [0.0, 0.0, 0.2, 0.5, 0.7],
-             [0.0, 0.7, 0.7, 0.7, 0.7], 0.35)
+assert abs(flip[0] - 0.5e-12) < 1e-18 and not flip[1], flip
+# a latch whose balance lies well below level: taken at the settled change
+flip = tdcmeas.flip_bracketed(offsets_ps, [0.0, 0.0, 0.2, 0.5, 0.7], [0.0, 0.7, 0.7, 0.7, 0.7], 0.35)
+assert abs(flip[0] - -3e-12) < 1e-18 and flip[1], flip
+flip = tdcmeas.flip_bracketed(offsets_ps, [0.0] * 5, [0.0, 0.0, 0.0, 0.7, 0.7], 0.35)
+assert abs(flip[0] - 1e-12) < 1e-18 and flip[1], flip
 assert fails(tdcmeas.flip_bracketed, offsets_ps, [0.0, 0.1, 0.3, 0.5, 0.7],
              [0.0, 0.0, 0.7, 0.0, 0.7], 0.35)
 assert fails(tdcmeas.flip_bracketed, offsets_ps, [0.0, 0.1, 0.3, 0.5, 0.7], [0.0, 0.7], 0.35)
+assert fails(tdcmeas.flip_bracketed, offsets_ps, [0.0, 0.1, 0.3, 0.5, 0.7], [0.0] * 5, 0.35)
 # early reads hovering at level over two points: the crossing next to the settled change
 flip = tdcmeas.flip_bracketed(offsets_ps, [0.7, 0.34, 0.37, 0.07, 0.0], [0.7, 0.7, 0.7, 0.0, 0.0], 0.35)
-assert abs(flip - (0.0 + 0.02 / 0.3 * 2e-12)) < 1e-18, flip
+assert abs(flip[0] - (0.0 + 0.02 / 0.3 * 2e-12)) < 1e-18, flip
 flip = tdcmeas.flip_bracketed(offsets_ps, [0.0, 0.33, 0.36, 0.34, 0.7], [0.0, 0.0, 0.0, 0.0, 0.7], 0.35)
-assert abs(flip - (2e-12 + 0.01 / 0.36 * 2e-12)) < 1e-18, flip
+assert abs(flip[0] - (2e-12 + 0.01 / 0.36 * 2e-12)) < 1e-18, flip
 flip = tdcmeas.flip_bracketed(offsets_ps, [0.0, 0.33, 0.36, 0.34, 0.7], [0.0, 0.7, 0.7, 0.7, 0.7], 0.35)
-assert abs(flip - (-2e-12 + 0.02 / 0.03 * 2e-12)) < 1e-18, flip
-assert fails(tdcmeas.flip_bracketed, offsets_ps, [0.0] * 5, [0.0, 0.0, 0.0, 0.7, 0.7], 0.35)
+assert abs(flip[0] - (-2e-12 + 0.02 / 0.03 * 2e-12)) < 1e-18, flip
 assert fails(tdcmeas.flip_bracketed, offsets_ps, [0.0, 0.1], [0.0, 0.0, 0.0, 0.7, 0.7], 0.35)
 
 # FLIP POINT
