@@ -4,7 +4,7 @@ export CORNER
 
 .PHONY: all loop-model test check signoff pending bench-dco bench-tdc bench-tdc-mismatch \
         bench-tdc-mismatch-30 bench-clocking bench-monitor bench-loop bench-loop-wire2 bench-model tables logic-bench logic-reset \
-        bench-times crossings wire-table plots coarse-settle bench-isf clean
+        bench-times crossings wire-table plots coarse-settle bench-isf bench-power bench-flow logic-bench-icarus clean
 
 all: loop-model
 
@@ -14,6 +14,9 @@ loop-model:
 
 logic-bench:
 	bash tb/run_logic.sh
+
+logic-bench-icarus:
+	bash tb/run_logic_icarus.sh
 
 logic-reset:
 	bash tb/run_reset_test.sh
@@ -48,6 +51,12 @@ bench-loop-wire2:
 
 bench-model:
 	$(PYTHON) benches/model.py
+
+bench-flow:
+	$(PYTHON) benches/flow.py
+
+bench-power:
+	$(PYTHON) benches/power.py
 
 bench-isf:
 	$(PYTHON) benches/isf.py

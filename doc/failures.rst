@@ -735,3 +735,55 @@ away from its settled change. Those latches balance near 0.30 to 0.345 V, so
 the early read is the wrong witness for them. The bench now takes such a
 latch at the middle of its settled change and counts it (settled_flips). The
 worst seed then read 0.466 LSB at tt and 0.381 LSB at ss (runs outside CI).
+
+Power bench: blocks on split supplies left vss floating
+-------------------------------------------------------
+
+The first whole-IP power run at tt put each block of notoru_top on its own
+supply but kept the instances' vss node, which nothing tied to ground inside
+the deck. Every node sat near 0.65 V and neither the ring nor the reference
+buffer switched. The bench now ties vss to ground when it splits the supplies,
+and its split test fails on an instance that does not take vdd and vss first
+(power bench runs outside CI).
+
+Power bench: logic activity propagated from the RTL
+---------------------------------------------------
+
+Ports and named registers annotated from a locked RTL run, with OpenSTA
+propagating the rest, gave single gates in the adder chains about 10^11
+transitions a second, and the logic read 17 mW on the synthesised netlist.
+The propagation adds the densities of a gate's inputs, so it grows without
+bound through long arithmetic. The activity now comes from a gate-level run of
+the netlist itself, every net annotated (power bench runs outside CI).
+
+Power bench: gate-level shadow left the RTL
+-------------------------------------------
+
+The power bench runs the flow's netlist beside the RTL on the RTL's inputs,
+and the outputs must match in every reference cycle. With the flop models'
+outputs 10 ps after the clock, the netlist left the RTL at the first compared
+cycle after reset and never locked. The RTL's flops take the other clocks'
+model edges in the same instant, so a flop that moved 10 ps late was sampled
+on the other side of a nearby edge. The flop models now move 1 fs after the
+clock, and the synthesised netlist matched the RTL in all 2407 reference
+cycles of the run at FCW 24 (power bench runs outside CI).
+
+Logic: loop arithmetic far beyond one CKR cycle at the slow corner
+------------------------------------------------------------------
+
+The first run of the logic through the stock flow (the flow bench's steps,
+run outside CI on the RTL of revision 89a447e) found the loop core far from
+the 3.2 ns CKR cycle. Timed after synthesis at the slow corner with the 5 %
+derate, 2003 endpoints missed setup, the worst by 10.1 ns. After placement and
+the clock tree, 302 endpoints still missed, the worst by 9.08 ns, and the
+bounded repair after the tree gained about 0.1 ns.
+
+- Cause: the phase detector divides Δt_r by T_V in one combinational block,
+  and the phase error then goes through the unwrap and the Small gear's
+  product and integrator to the fine word, all within one CKR cycle. That
+  path took 13.3 ns at the slow corner before placement. The Large gear's
+  count products and the Middle gear's product hang on the same cycle.
+- Fix: none yet, and the flow rows stay in ``signoff/pending``. The division
+  can become a product with a reciprocal of T_V, formed by the sequential
+  divider whenever T_V changes, and the rest must be split to fit the
+  two-cycle loop latency that the model includes.

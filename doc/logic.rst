@@ -48,16 +48,58 @@ The DCO words and the CKR-domain DCO enable reset asynchronously on rst_n to
 synchroniser on CKR. The loop latency from the FREF sample to the DCO word is
 two CKR cycles, as in the model.
 
+Register bus
+------------
+
+The register bus is synchronous to FREF. A write takes effect on the FREF rise
+with write high. read_data follows address at all times, and read marks the
+cycle in which the host takes it, so that a read of STATUS can clear
+loss_of_lock on that FREF rise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Width
+     - Direction
+     - Function
+   * - write
+     - 1
+     - in
+     - write_data goes to the register at address on this FREF rise
+   * - read
+     - 1
+     - in
+     - the host reads address in this cycle
+   * - address
+     - 5
+     - in
+     - register address
+   * - write_data
+     - 16
+     - in
+     - data to write
+   * - read_data
+     - 16
+     - out
+     - contents of the register at address
+
 Sequence
 --------
 
-After release the sequencer scales the design gains by (20 / FCW)^2 with the
-shared divider, then runs the gears in turn.
+After release the sequencer runs the gears in turn. The design gains, scaled by
+(20 / FCW)^2 with the shared divider, are worked out during the first Large
+window.
 
 - Large counts CKV cycles over 32-cycle windows and steps the coarse word once
   a window, ending on the first sign change (keeping the nearer band) or on a
-  zero step. The TDC period samples of each window give T_V, scaled by the
-  counted frequency over the target.
+  zero step. The first window of a search is 8 cycles, with its count scaled
+  by 4, and only aims the search. Each step is the proportional step on the
+  design gain, scaled on the period law by f_target / f_count, floored to one
+  of 1, 5/4, 3/2, 2, 5/2, 3 and 4. The TDC period samples of each long window
+  give T_V, scaled by the counted frequency over the target. Middle starts
+  without waiting for the last T_V quotient, which arrives during its
+  settling.
 - Middle settles for 128 cycles and averages the medium word over 256 cycles,
   at FCW and then at FCW +- 8/128, the sign chosen to move the medium word
   toward mid-code. K_M comes from the change of the two averages.
@@ -72,6 +114,12 @@ Lock is declared after 32 cycles within 1/8 UI, never after a failed
 calibration. Loss of lock is 4 cycles above 1/2 UI, or the fine word on a rail
 for 16 cycles.
 
+A medium word that reaches a rail in Middle stays there until the gear ends,
+which fails the calibration. Past a rail the raw phase wraps within a few
+cycles, and following it swings the word to the other rail, which put the DCO
+above 6.4 GHz on a band that a dead coarse bit had made too fast. None of the
+cold starts in the logic bench reaches a rail in Middle.
+
 Re-acquisition
 --------------
 
@@ -81,7 +129,12 @@ when the fine word rails for 16 cycles before lock, and when a calibration
 ends with a band or medium word on its rail. A drift that rails both the
 medium and the fine word can only be undone by a coarse step, and a drift
 that is still moving during the first attempt is caught by the second.
-loss_of_lock stays set until run is written low.
+
+Each loss of lock flips a toggle on CKR that only rst_n clears, so a core
+reset by run or by the watchdog is not taken for a loss. The toggle reaches
+FREF through the status synchroniser, and a change sets loss_of_lock in the
+register block. loss_of_lock stays set until STATUS is read with read high. A
+loss in the same cycle as that read keeps it set.
 
 Watchdog
 --------
@@ -103,8 +156,10 @@ The watchdog is idle while run is low or sleep is set.
 Bank test
 ---------
 
-With bank_test set at run, the monitor takes the DCO words after calibration,
-with the loop open. Each coarse and medium bit is switched on from a base
+With bank_test set at run, the monitor takes the DCO words after the first
+calibration, with the loop open. It runs after a failed calibration too, with
+the design gain, because a dead bit can leave the target out of reach, and
+the loop re-acquires after it. Each coarse and medium bit is switched on from a base
 where it is off and every other bit of the banks is on, so the DCO stays below
 6.4 GHz. The monitor counts MON over each window and flags a bit whose count
 moves the wrong way or by less than half its nominal step.
@@ -115,12 +170,19 @@ moves the wrong way or by less than half its nominal step.
   divider step, so a coarse bit k weighs 40 * 2^k medium LSBs.
 - A large coarse step is taken on the period law, d c / (c + d) counts for a
   linear step d at base count c, because the count falls as 1 / period.
-- Windows are powers of two from 2^8 cycles. A first count at every-bank-on
-  sets the window at which half of the nominal step of each bit is at least
-  4 counts. The every-bank-on count is then taken once at the longest window
-  and scaled to each bit's window.
+- The test counts both edges of MON, with a second Gray counter on the
+  falling edge.
+- A first count of 256 cycles at every-bank-on gives the need, the window in
+  which half the nominal step of one medium LSB is 4 counts. The every-bank-on
+  count is taken once over the need rounded up to a multiple of 1024 cycles.
+  A bit of 2^k medium LSBs (coarse bit k counted as 2^(k+5)) is counted over
+  that window divided by 2^k, never under 256 cycles, and the every-bank-on
+  count is scaled to it by the same shift.
+- A flagged coarse bit ends the coarse steps, and the medium bits follow.
+  With a coarse bit missing, the bases of the bits above it can run the DCO
+  above 6.4 GHz (7.7 GHz for bit 5 with bit 3 dead at ff).
 
-The test takes about 0.4 ms at ff, 0.8 ms at tt and 1.6 ms at ss on the
+The healthy test takes 0.30 ms at tt, 0.46 ms at ss and 0.19 ms at ff on the
 model. BANK_FAILURES names every flagged bit.
 
 FCW range
@@ -137,8 +199,9 @@ loaded with each corner's table from tb/tables, and checks every case itself.
 tb/run_logic.sh (``make logic-bench``) runs every case in Verilator at tt, ss
 and ff, and a short set in Icarus at each corner (a cold start, an FCW refused
 while locked, a stopped DCO restarted, a preset start and an unreachable
-target), because Icarus is about a hundred times slower. It then runs the Icarus
-reset test.
+target, and on the ff table a dead coarse bit), because Icarus is about a
+hundred times slower. It then runs the Icarus reset test. tb/run_logic_icarus.sh
+(``make logic-bench-icarus``) runs every case in Icarus, outside CI.
 
 - Cold starts at FCW 16, 16 + 12/128, 20.5, 23 + 77/128, 23 + 93/128,
   23 + 109/128 and 24 must lock, settle within 50 ppm in 12 us, hold K_M
@@ -149,20 +212,29 @@ reset test.
   from the table.
 - A target above the fastest band (period scaled by 4) and a dead medium bank
   must raise cal_fail and lock_timeout, and the first also monitor_fail.
-- The bank test must flag nothing on a healthy DCO at each corner and name a
-  dead coarse bit 3 and a dead medium bit 2 (tt), with no cycle above 6.4 GHz.
+- The bank test must flag nothing on a healthy DCO and name a dead coarse bit
+  3 and a dead medium bit 2, with no cycle above 6.4 GHz during the test, and
+  none at all in the healthy case. The dead medium bit runs on the tt and ss
+  tables only. At ff it lies inside the span of the two calibration averages
+  and makes K_M 2.3 times too large, so every medium bit reads under half its
+  nominal step.
 - FCW 15 + 127/128 and 24 + 1/128 written while locked must be refused with
   the loop still locked on its word.
 - A DCO stopped while locked must raise dco_stopped and clear lock, and lock
   again once it runs.
 - A drift that leaves the band 2 % short with the medium and fine words at 0
-  must be followed by a band change and lock within 12 us.
+  must be followed by a band change and lock within 12 us. loss_of_lock must
+  then still be set after a read of another register, show in the next read of
+  STATUS and be clear in the one after.
 - A preset start must take its words within three CKR edges and pull a 0.3 UI
   start phase to lock.
 
-Results of ``make logic-bench`` on the tables at this revision: 94 cases, no
-failure, no unknown output in the reset test, 106 s in Verilator and 204 s in
-Icarus on one core.
+Results of ``make logic-bench`` on the tables of revision 71dacfc: 101 cases
+(85 in Verilator, 16 in Icarus), no failure, no unknown output in the reset
+test, 157 s in Verilator with its build and 513 s in Icarus on one core each,
+243 s of it for the dead coarse bit, on a machine shared with other runs. The
+Verilator cases ran again on the tables refit at revision 002a230, all 85
+passed, and the table below gives that run.
 
 .. list-table::
    :header-rows: 1
@@ -172,32 +244,49 @@ Icarus on one core.
      - ss
      - ff
    * - Large end, cold starts (us)
-     - 1.31 to 1.74
-     - 1.31 to 1.59
-     - 0.87 to 2.03
+     - 0.97 to 1.11
+     - 0.39 to 0.68
+     - 0.53 to 1.54
    * - Settle, cold starts (us)
-     - 4.88 to 5.32
-     - 4.89 to 5.18
-     - 4.45 to 5.60
+     - 4.54 to 4.69
+     - 3.97 to 4.26
+     - 4.11 to 5.12
    * - K_M error, cold starts (%)
-     - -0.62 to 1.45
-     - -0.76 to 2.97
-     - -0.35 to 0.14
+     - -0.25 to 0.22
+     - -0.24 to 1.11
+     - -0.33 to 0.14
    * - Largest final phase error (UI)
-     - 0.021
-     - 0.046
-     - 0.026
+     - 0.025
+     - 0.041
+     - 0.025
    * - Relock after the drift (us)
-     - 3.78
-     - 4.25
-     - 3.78
+     - 3.39
+     - 3.39
+     - 6.66
    * - Relock after a DCO stop (us)
-     - 4.95
-     - 4.66
-     - 5.24
-   * - Bank test (ms)
-     - 0.8
-     - 1.6
-     - 0.4
+     - 4.18
+     - 3.60
+     - 4.61
+   * - Bank test, healthy (ms)
+     - 0.30
+     - 0.46
+     - 0.19
+   * - Bank test, dead coarse bit 3 (ms)
+     - 0.23
+     - 0.84
+     - 0.12
+   * - Bank test, dead medium bit 2 (ms)
+     - 0.45
+     - 1.17
+     -
 
-Large still ends later than the 1.0 us of the lock-time budget in most cold starts.
+Large still ends later than the 1.0 us of the lock-time budget at tt for FCW
+16 + 12/128 and 20.5, and at ff above FCW 20 (Large gear time). The bank test
+takes longer than the planned 0.3 ms at ss (Bank test time).
+
+``make logic-bench-icarus`` ran every case once in Icarus on the same logic and
+the tables of revision 71dacfc, outside CI (build/h_logic/icarus_full, one
+thread a corner, with tt and ff in one run and ss in a second run at the same
+time, on a shared machine). All 85 cases passed: 34 at tt in 2824 s, 26 at ss
+in 4778 s and 25 at ff in 1126 s, about 145 minutes of one core in all,
+against 157 s for the Verilator part of ``make logic-bench`` with its build.

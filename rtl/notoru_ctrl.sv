@@ -5,6 +5,7 @@ module notoru_ctrl #(
     input  logic               rst_n,
     input  logic               fref,
     input  logic               write,
+    input  logic               read,
     input  logic [4:0]         address,
     input  logic [15:0]        write_data,
     output logic [15:0]        read_data,
@@ -30,6 +31,8 @@ module notoru_ctrl #(
     logic        sleep;
     logic        bank_test;
     logic        fcw_refused;
+    logic        loss_of_lock;
+    logic        loss_toggle_fref;
     logic [14:0] fcw;
     logic [5:0]  preset_coarse;
     logic [6:0]  preset_medium;
@@ -54,6 +57,7 @@ module notoru_ctrl #(
         .fref             (fref),
         .rst_n            (rst_n),
         .write            (write),
+        .read             (read),
         .address          (address),
         .write_data       (write_data),
         .read_data        (read_data),
@@ -63,6 +67,8 @@ module notoru_ctrl #(
         .sleep            (sleep),
         .bank_test        (bank_test),
         .fcw_refused      (fcw_refused),
+        .loss_toggle      (loss_toggle_fref),
+        .loss_of_lock     (loss_of_lock),
         .fcw              (fcw),
         .preset_coarse    (preset_coarse),
         .preset_medium    (preset_medium),
@@ -125,7 +131,7 @@ module notoru_ctrl #(
 
     // LOOP CORE
     logic        loop_rst_n;
-    logic        loss_of_lock;
+    logic        lock_lost;
     logic        cal_done;
     logic        cal_fail;
     logic        monitor_done;
@@ -178,7 +184,7 @@ module notoru_ctrl #(
         .medium_code           (medium_code),
         .fine_code             (fine_code),
         .locked           (loop_locked),
-        .loss_of_lock     (loss_of_lock),
+        .lock_lost        (lock_lost),
         .cal_done         (cal_done),
         .cal_fail         (cal_fail),
         .monitor_done     (monitor_done),
@@ -214,19 +220,30 @@ module notoru_ctrl #(
 
     assign dco_en = watchdog_enable & loop_dco_en;
 
+    // LOSS OF LOCK TOGGLE
+    // Only the pin reset clears the toggle, so a core reset by run or the watchdog
+    // does not read as a loss of lock on FREF.
+    logic loss_toggle;
+
+    always_ff @(posedge ckr or negedge rst_n) begin
+        if (!rst_n)         loss_toggle <= 1'b0;
+        else if (lock_lost) loss_toggle <= !loss_toggle;
+    end
+
     // STATUS INTO FREF
     assign status_fref[10] = ckr_stopped;
     assign status_fref[11] = lock_timeout;
     assign status_fref[9]  = fcw_refused;
+    assign status_fref[1]  = loss_of_lock;
 
     notoru_sync #(.WIDTH(12 + 16 + 11 + 13 + 16 + 13)) status_sync (
         .clk  (fref),
         .rst_n(rst_n),
         .d    ({bank_busy, bank_fail, bank_done, gear, monitor_phase, monitor_fail, monitor_done, cal_fail,
-                cal_done, loss_of_lock, loop_locked, fine_gain, tv, coarse_code, medium_code, monitor_count,
+                cal_done, loss_toggle, loop_locked, fine_gain, tv, coarse_code, medium_code, monitor_count,
                 bank_failures}),
-        .q    ({status_fref[14:12], status_fref[8:0], fine_gain_fref, tv_fref, words_fref, monitor_count_fref,
-                bank_failures_fref})
+        .q    ({status_fref[14:12], status_fref[8:2], loss_toggle_fref, status_fref[0], fine_gain_fref, tv_fref,
+                words_fref, monitor_count_fref, bank_failures_fref})
     );
 
 endmodule

@@ -1,6 +1,7 @@
 // Sequential unsigned divider, one quotient bit a cycle.
 module notoru_divider #(
-    parameter int WIDTH = 32
+    parameter int WIDTH         = 32,
+    parameter int QUOTIENT_BITS = WIDTH   // the caller keeps the quotient below 2^QUOTIENT_BITS
 ) (
     input  logic             clk,
     input  logic             rst_n,
@@ -33,11 +34,12 @@ module notoru_divider #(
             quotient  <= '0;
         end else begin
             done <= 1'b0;
+            // The leading quotient bits are known to be zero, so their steps are skipped.
             if (start && !busy) begin
-                remainder <= '0;
-                dividend  <= numerator;
+                remainder <= WIDTH'({{WIDTH{1'b0}}, numerator} >> QUOTIENT_BITS);
+                dividend  <= numerator << (WIDTH - QUOTIENT_BITS);
                 divisor   <= denominator;
-                remaining <= COUNT_BITS'(WIDTH);
+                remaining <= COUNT_BITS'(QUOTIENT_BITS);
                 busy      <= 1'b1;
             end else if (busy) begin
                 if (!trial[WIDTH]) remainder <= trial[WIDTH-1:0];

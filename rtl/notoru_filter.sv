@@ -37,6 +37,7 @@ module notoru_filter (
     output logic [6:0]         medium_code,
     output logic [6:0]         fine_code,
     output logic [10:0]        window_total,       // CKV cycles counted in this window
+    output logic               window_short,       // this is the short first window of a search
     output logic               large_end,          // the decision ends Large
     output logic               large_rail          // the decision wants a band beyond the bank
 );
@@ -49,11 +50,14 @@ module notoru_filter (
     logic [7:0]         rv_previous;
     logic [7:0]         rv_step;
     logic [10:0]        window_count;
+    logic [10:0]        window_scaled;      // as if counted over 32 cycles
     logic signed [22:0] count_error;        // counts, 7 fraction bits
     logic signed [22:0] previous_error;
     logic [22:0]        count_magnitude;
     logic [22:0]        previous_magnitude;
     logic signed [39:0] coarse_product;
+    logic signed [39:0] coarse_linear;
+    logic [5:0]         law_eighths;        // f_target / f_count, floored, in eighths
     logic signed [39:0] coarse_step;
     logic signed [39:0] coarse_target;
     logic [5:0]         coarse_next;
@@ -61,19 +65,35 @@ module notoru_filter (
     logic [5:0]         band;               // coarse word kept through the bank test
     logic               first_window;
     logic               sign_change;
+    logic               medium_railed;      // the medium word reached a rail in this Middle gear
 
     assign rv_step      = stage_rv - rv_previous;
-    assign window_total = window_count + {3'd0, rv_step};
+    assign window_total  = window_count + {3'd0, rv_step};
+    assign window_short  = first_window;
+    assign window_scaled = first_window ? window_total << 2 : window_total;
+
+    // A band step moves the period by a fixed amount, so below the target the linear step
+    // is scaled by f_target / f_count, floored to a few values to keep the decision short.
+    always_comb begin
+        if      (32'(window_scaled) * 32'd32 <= 32'(fcw) * 32'd2) law_eighths = 6'd32;
+        else if (32'(window_scaled) * 32'd24 <= 32'(fcw) * 32'd2) law_eighths = 6'd24;
+        else if (32'(window_scaled) * 32'd20 <= 32'(fcw) * 32'd2) law_eighths = 6'd20;
+        else if (32'(window_scaled) * 32'd16 <= 32'(fcw) * 32'd2) law_eighths = 6'd16;
+        else if (32'(window_scaled) * 32'd12 <= 32'(fcw) * 32'd2) law_eighths = 6'd12;
+        else if (32'(window_scaled) * 32'd10 <= 32'(fcw) * 32'd2) law_eighths = 6'd10;
+        else                                                       law_eighths = 6'd8;
+    end
 
     always_comb begin
-        count_error    = $signed({3'd0, fcw, 5'd0}) - $signed({5'd0, window_total, 7'd0});
-        coarse_product = $signed({1'b0, gain_coarse}) * count_error;
+        count_error    = $signed({3'd0, fcw, 5'd0}) - $signed({5'd0, window_scaled, 7'd0});
+        coarse_linear  = $signed({1'b0, gain_coarse}) * count_error;
+        coarse_product = (coarse_linear * $signed({1'b0, law_eighths})) >>> 3;
         coarse_step    = (coarse_product + 40'sd65536) >>> 17;
         // Keep stepping while the error is above a quarter band, so a DCO with a smaller
         // band than the design one still ends within a band of the target.
         if (coarse_step == 0 && coarse_product >= 40'sd32768)  coarse_step = 40'sd1;
         if (coarse_step == 0 && coarse_product <= -40'sd32768) coarse_step = -40'sd1;
-        if (window_total > OVERSPEED_COUNT && coarse_step > -1) coarse_step = -40'sd1;
+        if (window_scaled > OVERSPEED_COUNT && coarse_step > -1) coarse_step = -40'sd1;
         coarse_target  = $signed({34'd0, coarse_code}) - coarse_step;
         if (coarse_target < 0)       coarse_next = 6'd0;
         else if (coarse_target > 63) coarse_next = 6'd63;
@@ -83,9 +103,11 @@ module notoru_filter (
     assign count_magnitude    = count_error[22] ? 23'(-count_error) : 23'(count_error);
     assign previous_magnitude = previous_error[22] ? 23'(-previous_error) : 23'(previous_error);
     assign sign_change        = !first_window && (count_error[22] != previous_error[22]) && count_error != 0;
-    assign large_end          = sign_change || coarse_next == coarse_code;
+    // The short first window only aims the search and never ends it, since its count
+    // resolves 31 MHz.
+    assign large_end          = sign_change || !first_window && coarse_next == coarse_code;
     assign large_rail         = coarse_code == 6'd0 && !count_error[22] && count_error != 0 ||
-                                coarse_code == 6'd63 && count_error[22] && window_total <= OVERSPEED_COUNT;
+                                coarse_code == 6'd63 && count_error[22] && window_scaled <= OVERSPEED_COUNT;
 
     // MEDIUM WORD FROM PHASE
     // A positive phase error means a slow DCO, and a lower code is a faster one.
@@ -133,6 +155,7 @@ module notoru_filter (
             previous_error  <= '0;
             previous_coarse <= '0;
             first_window    <= 1'b1;
+            medium_railed   <= 1'b0;
             integrator      <= '0;
         end else begin
             if (hold && preset_start) integrator <= 34'($unsigned(preset_integrator)) <<< (FRACTION - 8);
@@ -145,6 +168,8 @@ module notoru_filter (
                 previous_coarse <= coarse_code;
                 first_window    <= 1'b0;
             end
+            if (middle_track && (medium_next == 7'd0 || medium_next == 7'd127)) medium_railed <= 1'b1;
+            if (handover || reacquire || large_decide) medium_railed <= 1'b0;
             if (handover) integrator <= 34'sd64 <<< FRACTION;
             if (small_track) integrator <= integrator_next;
         end
@@ -191,7 +216,9 @@ module notoru_filter (
                 coarse_code <= band;
                 medium_code <= handover_medium;
                 fine_code   <= 7'd64;
-            end else if (middle_track) begin
+            // Past a rail the raw phase wraps within a few cycles and would swing the word to
+            // the other rail, above 6.4 GHz on a high band, so a railed word stays put.
+            end else if (middle_track && !medium_railed) begin
                 medium_code <= medium_next;
             end else if (small_track) begin
                 fine_code <= fine_next;

@@ -8,8 +8,7 @@ module notoru_lock_detector (
     input  logic               cal_fail,
     output logic               locked,
     output logic               loss,               // one cycle, lock just lost
-    output logic               retry,              // one cycle, the fine word railed before lock
-    output logic               loss_of_lock        // held until the loop is restarted
+    output logic               retry               // one cycle, the fine word railed before lock
 );
 
     localparam logic [15:0] LOCK_BOUND   = 16'd16;    // 1/8 UI
@@ -30,7 +29,6 @@ module notoru_lock_detector (
     always_ff @(posedge ckr or negedge rst_n) begin
         if (!rst_n) begin
             locked       <= 1'b0;
-            loss_of_lock <= 1'b0;
             lock_count   <= '0;
             unlock_count <= '0;
             rail_count   <= '0;
@@ -46,9 +44,8 @@ module notoru_lock_detector (
             unlock_count <= (magnitude > UNLOCK_BOUND) ? unlock_count + 3'd1 : '0;
             rail_count   <= on_rail ? rail_count + 5'd1 : '0;
             if (loss) begin
-                locked       <= 1'b0;
-                loss_of_lock <= 1'b1;
-                lock_count   <= '0;
+                locked     <= 1'b0;
+                lock_count <= '0;
             end
             if (loss || retry) rail_count <= '0;
         end

@@ -35,7 +35,7 @@ module notoru_loop #(
 
     // STATUS
     output logic               locked,
-    output logic               loss_of_lock,
+    output logic               lock_lost,          // one cycle, lock just lost
     output logic               cal_done,
     output logic               cal_fail,
     output logic               monitor_done,
@@ -122,6 +122,7 @@ module notoru_loop #(
     logic               monitor_start;
     logic               bank_start;
     logic [10:0]        window_total;
+    logic               window_short;
     logic               large_end;
     logic               large_rail;
     logic [15:0]        average_total;
@@ -149,6 +150,7 @@ module notoru_loop #(
         .period_valid  (period_valid),
         .period_sample (period_sample),
         .window_total  (window_total),
+        .window_short  (window_short),
         .large_end     (large_end),
         .large_rail    (large_rail),
         .average_total (average_total),
@@ -232,6 +234,7 @@ module notoru_loop #(
         .medium_code      (medium_code),
         .fine_code        (fine_code),
         .window_total     (window_total),
+        .window_short     (window_short),
         .large_end        (large_end),
         .large_rail       (large_rail)
     );
@@ -273,9 +276,10 @@ module notoru_loop #(
         .cal_fail    (cal_fail),
         .locked      (locked),
         .loss        (loss),
-        .retry       (retry),
-        .loss_of_lock(loss_of_lock)
+        .retry       (retry)
     );
+
+    assign lock_lost = loss;
 
     // DCO ENABLE
     // Reset on rst_n itself, so the DCO runs before any CKR edge exists.

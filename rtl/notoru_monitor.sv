@@ -32,8 +32,14 @@ module notoru_monitor (
     logic [GRAY_BITS-1:0] gray_meta;
     logic [GRAY_BITS-1:0] gray_sync;
     logic [GRAY_BITS-1:0] sync_binary;
+    logic [GRAY_BITS-1:0] fall_binary;
+    logic [GRAY_BITS-1:0] fall_gray;
+    logic [GRAY_BITS-1:0] fall_meta;
+    logic [GRAY_BITS-1:0] fall_sync;
+    logic [GRAY_BITS-1:0] sync_fall_binary;
+    logic [GRAY_BITS-1:0] sync_edges;          // rises and falls, for the bank test
 
-    // GRAY COUNTER ON MON
+    // GRAY COUNTERS ON MON
     always_ff @(posedge mon or negedge rst_n) begin
         if (!rst_n) begin
             mon_binary <= '0;
@@ -44,19 +50,36 @@ module notoru_monitor (
         end
     end
 
+    always_ff @(negedge mon or negedge rst_n) begin
+        if (!rst_n) begin
+            fall_binary <= '0;
+            fall_gray   <= '0;
+        end else begin
+            fall_binary <= fall_binary + 1'b1;
+            fall_gray   <= (fall_binary + 1'b1) ^ ((fall_binary + 1'b1) >> 1);
+        end
+    end
+
     always_ff @(posedge ckr or negedge rst_n) begin
         if (!rst_n) begin
             gray_meta <= '0;
             gray_sync <= '0;
+            fall_meta <= '0;
+            fall_sync <= '0;
         end else begin
             gray_meta <= mon_gray;
             gray_sync <= gray_meta;
+            fall_meta <= fall_gray;
+            fall_sync <= fall_meta;
         end
     end
 
     always_comb begin
         for (int i = 0; i < GRAY_BITS; i++) sync_binary[i] = ^(gray_sync >> i);
+        for (int i = 0; i < GRAY_BITS; i++) sync_fall_binary[i] = ^(fall_sync >> i);
     end
+
+    assign sync_edges = sync_binary + sync_fall_binary;
 
     // FREQUENCY CHECK AFTER LOCK
     // Expected count is window * FCW / 16, compared in units of 1/2048 count.
@@ -106,11 +129,15 @@ module notoru_monitor (
     // Each bit is switched on from every-bank-on less that bit, which keeps the open-loop
     // DCO below 6.4 GHz. A large coarse step moves the count far less than its linear
     // estimate d, so the expected step is taken on the period law, d c_base / (c_base + d).
-    localparam int  SETTLE_CYCLES = 8;
-    localparam int  WINDOW_MIN    = 8;
-    localparam int  WINDOW_MAX    = 17;
-    localparam int  BITS          = 13;
-    localparam int  WIDTH         = 48;
+    // Counts here are MON edges of both directions, so a window half as long holds the same
+    // count as a rising-edge count would.
+    localparam int          SETTLE_CYCLES = 8;
+    localparam logic [17:0] WINDOW_FIRST  = 18'd256;
+    localparam logic [17:0] WINDOW_MIN    = 18'd256;
+    localparam logic [17:0] WINDOW_MAX    = 18'd131072;
+    localparam int          SHIFT_MAX     = 10;     // coarse bit 5 against a medium LSB
+    localparam int          BITS          = 13;
+    localparam int          WIDTH         = 48;
 
     typedef enum logic [3:0] {
         BANK_IDLE, BANK_SETTLE, BANK_COUNT, BANK_RATIO, BANK_SQUARE, BANK_NEED,
@@ -120,15 +147,15 @@ module notoru_monitor (
     bank_state_t          bank_state;
     logic [1:0]           phase;              // 0 pre-count, 1 reference, 2 bits
     logic [3:0]           bit_index;          // coarse 0 to 5, then medium 0 to 6
-    logic [4:0]           window_log;
-    logic [4:0]           reference_log;
+    logic [17:0]          window_length;
+    logic [17:0]          reference_length;   // a multiple of 2^SHIFT_MAX
+    logic [3:0]           window_shift;       // bit window is the reference window over 2^shift
     logic [17:0]          window_cycles;
     logic [GRAY_BITS-1:0] bank_first;
     logic [GRAY_BITS-1:0] bank_count;
     logic [GRAY_BITS-1:0] reference_count;
     logic [GRAY_BITS-1:0] base_count;
     logic [GRAY_BITS-1:0] on_count;
-    logic [31:0]          need;               // window times weight for half a step of 4 counts
     logic [19:0]          ratio_square;       // UQ4.16
     logic [WIDTH-1:0]     step_linear;        // nominal linear step, counts, UQ.4
     logic [10:0]          weight;             // designed weight in medium LSBs
@@ -157,10 +184,21 @@ module notoru_monitor (
         else                  weight = 11'(1) << (bit_index - 4'd6);
     end
 
-    function automatic logic [4:0] window_for(input logic [10:0] bit_weight, input logic [31:0] bit_need);
-        window_for = 5'(WINDOW_MAX);
-        for (int e = WINDOW_MAX; e >= WINDOW_MIN; e--)
-            if ((48'(bit_weight) << e) >= 48'(bit_need)) window_for = 5'(e);
+    // A bit of weight 2^k medium LSBs (coarse bit k counts as 2^(k + 5)) gets the reference
+    // window over 2^k, which holds half its step in 4 counts, but never under WINDOW_MIN.
+    function automatic logic [3:0] shift_for(input logic [3:0] nominal, input logic [17:0] length);
+        shift_for = '0;
+        for (int k = 1; k <= SHIFT_MAX; k++)
+            if (4'(k) <= nominal && (length >> k) >= WINDOW_MIN) shift_for = 4'(k);
+    endfunction
+
+    // Window from the weight-one need, rounded up to a multiple of 2^SHIFT_MAX
+    function automatic logic [17:0] reference_for(input logic [47:0] need);
+        logic [47:0] rounded;
+        rounded = ((need + 48'((1 << SHIFT_MAX) - 1)) >> SHIFT_MAX) << SHIFT_MAX;
+        if (rounded > 48'(WINDOW_MAX))      reference_for = WINDOW_MAX;
+        else if (rounded == '0)             reference_for = 18'(1 << SHIFT_MAX);
+        else                                reference_for = rounded[17:0];
     endfunction
 
     // COMPARISON
@@ -171,13 +209,18 @@ module notoru_monitor (
     logic                 bit_bad;
     logic [3:0]           next_index;
     logic [2:0]           next_medium;
+    logic [3:0]           next_shift;
 
     assign measured_step = base_count - on_count;
     assign check_left    = 64'(measured_step) * (64'(base_count) * 64'd16 + 64'(step_linear)) * 64'd2;
     assign check_right   = 64'(step_linear) * 64'(base_count);
     assign bit_bad       = base_count <= on_count || check_left < check_right;
-    assign next_index    = bit_index + 4'd1;
+    // A flagged coarse bit ends the coarse steps: with a bit missing, the bases of the
+    // bits above it can run the DCO above 6.4 GHz.
+    assign next_index    = (bit_index < 4'd6 && bit_bad) ? 4'd6 : bit_index + 4'd1;
     assign next_medium   = 3'(next_index - 4'd6);
+    assign next_shift    = shift_for((phase != 2'd2) ? 4'd5 : (next_index < 4'd6) ? next_index + 4'd5 : 4'(next_medium),
+                                     reference_length);
 
     always_ff @(posedge ckr or negedge rst_n) begin
         if (!rst_n) begin
@@ -191,15 +234,15 @@ module notoru_monitor (
             bank_fine           <= '1;
             phase               <= '0;
             bit_index           <= '0;
-            window_log          <= '0;
-            reference_log       <= '0;
+            window_length       <= '0;
+            reference_length    <= '0;
+            window_shift        <= '0;
             window_cycles       <= '0;
             bank_first          <= '0;
             bank_count          <= '0;
             reference_count     <= '0;
             base_count          <= '0;
             on_count            <= '0;
-            need                <= '0;
             ratio_square        <= '0;
             step_linear         <= '0;
             divider_start       <= 1'b0;
@@ -218,7 +261,8 @@ module notoru_monitor (
                         bank_medium   <= '1;
                         bank_fine     <= '1;
                         phase         <= 2'd0;
-                        window_log    <= 5'(WINDOW_MIN);
+                        window_length <= WINDOW_FIRST;
+                        window_shift  <= '0;
                         window_cycles <= '0;
                         bank_state    <= BANK_SETTLE;
                     end
@@ -229,19 +273,19 @@ module notoru_monitor (
                     window_cycles <= window_cycles + 18'd1;
                     if (window_cycles == 18'(SETTLE_CYCLES - 1)) begin
                         window_cycles <= '0;
-                        bank_first    <= sync_binary;
+                        bank_first    <= sync_edges;
                         bank_state    <= BANK_COUNT;
                     end
                 end
                 BANK_COUNT: begin
                     window_cycles <= window_cycles + 18'd1;
-                    if (window_cycles + 18'd1 == (18'd1 << window_log)) begin
-                        bank_count <= sync_binary - bank_first;
+                    if (window_cycles + 18'd1 == window_length) begin
+                        bank_count <= sync_edges - bank_first;
                         bank_state <= BANK_RATIO;
                     end
                 end
 
-                // f_base / f_cal = 2048 count / (window FCW), FCW in 1/128
+                // f_base / f_cal = 1024 edges / (window FCW), FCW in 1/128
                 BANK_RATIO: begin
                     if (phase == 2'd1) begin
                         reference_count <= bank_count;
@@ -249,12 +293,11 @@ module notoru_monitor (
                         bank_state      <= BANK_NEXT;
                     end else begin
                         divider_start       <= 1'b1;
-                        divider_numerator   <= (WIDTH'(bank_count) - WIDTH'(phase == 2'd0)) << (27 - window_log);
-                        divider_denominator <= WIDTH'(fcw);
+                        divider_numerator   <= (WIDTH'(bank_count) - WIDTH'(phase == 2'd0)) << 26;
+                        divider_denominator <= WIDTH'(fcw) * WIDTH'(window_length);
                         base_count          <= bank_count;
                         on_count            <= GRAY_BITS'((WIDTH'(reference_count) +
-                                                           ((WIDTH'(1) << (reference_log - window_log)) >> 1))
-                                                          >> (reference_log - window_log));
+                                                           ((WIDTH'(1) << window_shift) >> 1)) >> window_shift);
                         bank_state          <= BANK_SQUARE;
                     end
                 end
@@ -270,26 +313,26 @@ module notoru_monitor (
                 // One count is taken off, so the windows err long.
                 BANK_NEED: begin
                     divider_start       <= 1'b1;
-                    divider_numerator   <= WIDTH'(fine_gain) << 16;
+                    divider_numerator   <= WIDTH'(fine_gain) << 15;
                     divider_denominator <= (ratio_square == '0) ? WIDTH'(1) : WIDTH'(ratio_square);
                     bank_state          <= BANK_NEED_WAIT;
                 end
                 BANK_NEED_WAIT: begin
                     if (divider_done) begin
-                        need          <= (divider_quotient > 48'hffff_ffff) ? 32'hffff_ffff : 32'(divider_quotient);
-                        reference_log <= window_for(11'd1, 32'(divider_quotient));
-                        window_log    <= window_for(11'd1, 32'(divider_quotient));
-                        phase         <= 2'd1;
-                        window_cycles <= '0;
-                        bank_state    <= BANK_SETTLE;
+                        reference_length <= reference_for(divider_quotient);
+                        window_length    <= reference_for(divider_quotient);
+                        window_shift     <= '0;
+                        phase            <= 2'd1;
+                        window_cycles    <= '0;
+                        bank_state       <= BANK_SETTLE;
                     end
                 end
 
-                // Linear step d = window weight (f_base / f_cal)^2 8 / fine_gain counts, UQ.4
+                // Linear step d = window weight (f_base / f_cal)^2 16 / fine_gain edges, UQ.4
                 BANK_STEP: begin
                     divider_start       <= 1'b1;
-                    divider_numerator   <= (WIDTH'(weight) * WIDTH'(ratio_square)) << window_log;
-                    divider_denominator <= ((fine_gain == '0) ? WIDTH'(1) : WIDTH'(fine_gain)) << 9;
+                    divider_numerator   <= WIDTH'(weight) * WIDTH'(ratio_square) * WIDTH'(window_length);
+                    divider_denominator <= ((fine_gain == '0) ? WIDTH'(1) : WIDTH'(fine_gain)) << 8;
                     bank_state          <= BANK_CHECK;
                 end
                 BANK_CHECK: begin
@@ -306,7 +349,7 @@ module notoru_monitor (
                             bank_failures[bit_index] <= 1'b1;
                             bank_fail                <= 1'b1;
                         end
-                        bit_index <= bit_index + 4'd1;
+                        bit_index <= next_index;
                     end
                     phase <= 2'd2;
                     if (phase == 2'd2 && bit_index == 4'(BITS - 1)) begin
@@ -320,17 +363,12 @@ module notoru_monitor (
                         bank_coarse   <= '1;
                         bank_medium   <= '1;
                         window_cycles <= '0;
+                        window_shift  <= next_shift;
+                        window_length <= reference_length >> next_shift;
                         bank_state    <= BANK_SETTLE;
-                        if (phase != 2'd2) begin
-                            bank_coarse[0] <= 1'b0;
-                            window_log     <= window_for(11'd40, need);
-                        end else if (next_index < 4'd6) begin
-                            bank_coarse[next_index[2:0]] <= 1'b0;
-                            window_log <= window_for(11'(40) << next_index, need);
-                        end else begin
-                            bank_medium[next_medium] <= 1'b0;
-                            window_log <= window_for(11'(1) << next_medium, need);
-                        end
+                        if (phase != 2'd2)          bank_coarse[0]               <= 1'b0;
+                        else if (next_index < 4'd6) bank_coarse[next_index[2:0]] <= 1'b0;
+                        else                        bank_medium[next_medium]     <= 1'b0;
                     end
                 end
 

@@ -3,6 +3,7 @@ module notoru_regs (
     input  logic        fref,
     input  logic        rst_n,
     input  logic        write,
+    input  logic        read,
     input  logic [4:0]  address,
     input  logic [15:0] write_data,
     output logic [15:0] read_data,
@@ -28,6 +29,8 @@ module notoru_regs (
 
     // STATUS
     output logic        fcw_refused,      // the last FCW write was out of range
+    input  logic        loss_toggle,      // flips on every loss of lock, already on FREF
+    output logic        loss_of_lock,     // held until STATUS is read
     input  logic [14:0] status,           // already on FREF
     input  logic [15:0] fine_gain,
     input  logic [10:0] tv,
@@ -111,6 +114,21 @@ module notoru_regs (
                 ADDRESS_MONITOR_BOUND:     monitor_bound     <= write_data[11:0];
                 default: ;
             endcase
+        end
+    end
+
+    // LOSS OF LOCK
+    // A loss in the same cycle as the read of STATUS keeps the flag set, so it is not missed.
+    logic loss_toggle_previous;
+
+    always_ff @(posedge fref or negedge rst_n) begin
+        if (!rst_n) begin
+            loss_toggle_previous <= 1'b0;
+            loss_of_lock         <= 1'b0;
+        end else begin
+            loss_toggle_previous <= loss_toggle;
+            if (loss_toggle != loss_toggle_previous)    loss_of_lock <= 1'b1;
+            else if (read && address == ADDRESS_STATUS) loss_of_lock <= 1'b0;
         end
     end
 

@@ -16,6 +16,7 @@ module notoru_sequencer (
     input  logic               period_valid,
     input  logic [6:0]         period_sample,
     input  logic [10:0]        window_total,
+    input  logic               window_short,
     input  logic               large_end,
     input  logic               large_rail,
     input  logic [15:0]        average_total,
@@ -75,12 +76,12 @@ module notoru_sequencer (
 
     localparam int          LARGE_GAP      = 4;
     localparam int          LARGE_WINDOW   = 32;
+    localparam int          SHORT_WINDOW   = 8;       // the first window of a search
     localparam int          MIDDLE_SETTLE  = 128;
     localparam int          MIDDLE_AVERAGE = 256;
     localparam logic [14:0] CAL_STEP       = 15'd8;      // 8/128
 
     typedef enum logic [3:0] {
-        STEP_SCALE_START, STEP_SCALE_WAIT, STEP_SCALE_SQUARE, STEP_SCALE_GAINS,
         STEP_GAP, STEP_COUNT, STEP_DECIDE, STEP_HANDOVER,
         STEP_SETTLE, STEP_AVERAGE, STEP_TRACK, STEP_BANK, STEP_RESUME
     } step_t;
@@ -99,9 +100,13 @@ module notoru_sequencer (
     logic        locked_previous;
     logic        cal_fail_previous;
     logic        average_end;
+    logic        bank_pending;          // requested and not yet run in this start
+    logic [1:0]  scale_state;           // 1 divide, 2 square, 3 gains, 0 idle
+    logic        gains_ready;
 
     // SHARED DIVIDER
-    // 20 / FCW at start, then T_V at the end of each Large window and of the first Middle average
+    // 20 / FCW at start, then T_V at the end of each Large window and of the first Middle
+    // average. No quotient reaches 2^17 (T_V is at most about 2^14 before saturation).
     logic        divider_start;
     logic [31:0] divider_numerator;
     logic [31:0] divider_denominator;
@@ -109,7 +114,7 @@ module notoru_sequencer (
     logic        divider_done;
     logic [31:0] divider_quotient;
 
-    notoru_divider #(.WIDTH(32)) divider (
+    notoru_divider #(.WIDTH(32), .QUOTIENT_BITS(17)) divider (
         .clk        (ckr),
         .rst_n      (rst_n),
         .start      (divider_start),
@@ -125,22 +130,29 @@ module notoru_sequencer (
     assign advance      = running && stage_valid && gear != GEAR_INIT;
     assign small_phase  = align_pending ? 16'($signed(align_target)) : unwrapped_next;
     assign average_end  = step_count == 9'(MIDDLE_AVERAGE - 1);
-    assign reacquire    = loss || retry || cal_finish && out_of_range;
+    assign bank_pending = bank_test && !bank_finished;
 
-    assign large_start  = gear == GEAR_INIT && step == STEP_SCALE_GAINS || reacquire;
+    // A calibration that ended on a rail still runs a requested bank test first, since a
+    // dead bit can leave the target out of reach, and re-acquires after it.
+    assign reacquire    = loss || retry || cal_finish && out_of_range && !bank_pending ||
+                          advance && gear == GEAR_MIDDLE && step == STEP_RESUME && out_of_range;
+
+    assign large_start  = !running && !preset_start || reacquire;
     assign window_clear = advance && gear == GEAR_LARGE && step == STEP_GAP;
     assign window_add   = advance && gear == GEAR_LARGE && step == STEP_COUNT;
-    assign large_decide = advance && gear == GEAR_LARGE && step == STEP_DECIDE;
+    assign large_decide = advance && gear == GEAR_LARGE && step == STEP_DECIDE && gains_ready;
     assign middle_track = advance && gear == GEAR_MIDDLE && (step == STEP_SETTLE || step == STEP_AVERAGE);
     assign handover     = advance && gear == GEAR_MIDDLE && (step == STEP_HANDOVER || step == STEP_RESUME);
     assign cal_finish   = advance && gear == GEAR_MIDDLE && step == STEP_HANDOVER;
     assign small_track  = advance && gear == GEAR_SMALL && !align_skip;
     assign unwrap       = small_track;
 
+    // Middle starts at phase zero without waiting for the last T_V quotient, which
+    // arrives during the Middle settling.
     always_comb begin
         align = 1'b0;
         if (advance && gear == GEAR_LARGE && step == STEP_HANDOVER)
-            align = !divider_busy && !divider_start && !tv_divide;
+            align = 1'b1;
         else if (small_track)
             align = align_pending;
     end
@@ -164,7 +176,7 @@ module notoru_sequencer (
         if (!rst_n) begin
             running             <= 1'b0;
             gear                <= GEAR_INIT;
-            step                <= STEP_SCALE_START;
+            step                <= STEP_GAP;
             step_count          <= '0;
             second_pass         <= 1'b0;
             fcw_active          <= '0;
@@ -188,6 +200,8 @@ module notoru_sequencer (
             bank_finished       <= 1'b0;
             locked_previous     <= 1'b0;
             cal_fail_previous   <= 1'b0;
+            scale_state         <= '0;
+            gains_ready         <= 1'b0;
         end else begin
             running           <= 1'b1;
             divider_start     <= 1'b0;
@@ -204,9 +218,35 @@ module notoru_sequencer (
                 tv_divide <= 1'b0;
             end
 
+            // DESIGN GAINS AT THIS FCW
+            // Worked out during the first Large window, whose decision waits for them.
+            case (scale_state)
+                2'd1: begin
+                    if (divider_done) begin
+                        ratio_fcw   <= divider_quotient[16:0];
+                        scale_state <= 2'd2;
+                    end
+                end
+                2'd2: begin
+                    ratio_square <= 18'((34'(ratio_fcw) * 34'(ratio_fcw)) >> 16);
+                    scale_state  <= 2'd3;
+                end
+                2'd3: begin
+                    gain_coarse <= 16'((34'(coarse_gain) * 34'(ratio_square)) >> 16);
+                    gain_medium <= 16'((34'(medium_gain) * 34'(ratio_square)) >> 16);
+                    gains_ready <= 1'b1;
+                    scale_state <= '0;
+                end
+                default: ;
+            endcase
+
             // START
             if (!running) begin
-                fcw_active <= fcw;
+                fcw_active          <= fcw;
+                divider_start       <= 1'b1;
+                divider_numerator   <= 32'd2560 << 16;
+                divider_denominator <= {17'd0, fcw};
+                scale_state         <= 2'd1;
                 if (preset_start) begin
                     gear          <= GEAR_SMALL;
                     step          <= STEP_TRACK;
@@ -215,38 +255,10 @@ module notoru_sequencer (
                     align_skip    <= 1'b1;
                     align_target  <= 15'($signed(preset_phase));
                 end else begin
-                    gear <= GEAR_INIT;
-                    step <= STEP_SCALE_START;
+                    gear       <= GEAR_LARGE;
+                    step       <= STEP_GAP;
+                    step_count <= '0;
                 end
-            end
-
-            // DESIGN GAINS AT THIS FCW
-            else if (gear == GEAR_INIT) begin
-                case (step)
-                    STEP_SCALE_START: begin
-                        divider_start       <= 1'b1;
-                        divider_numerator   <= 32'd2560 << 16;
-                        divider_denominator <= {17'd0, fcw};
-                        step                <= STEP_SCALE_WAIT;
-                    end
-                    STEP_SCALE_WAIT: begin
-                        if (divider_done) begin
-                            ratio_fcw <= divider_quotient[16:0];
-                            step      <= STEP_SCALE_SQUARE;
-                        end
-                    end
-                    STEP_SCALE_SQUARE: begin
-                        ratio_square <= 18'((34'(ratio_fcw) * 34'(ratio_fcw)) >> 16);
-                        step         <= STEP_SCALE_GAINS;
-                    end
-                    default: begin
-                        gain_coarse <= 16'((34'(coarse_gain) * 34'(ratio_square)) >> 16);
-                        gain_medium <= 16'((34'(medium_gain) * 34'(ratio_square)) >> 16);
-                        gear        <= GEAR_LARGE;
-                        step        <= STEP_GAP;
-                        step_count  <= '0;
-                    end
-                endcase
             end
 
             // RE-ACQUISITION
@@ -284,27 +296,27 @@ module notoru_sequencer (
                                     period_sum     <= period_sum + {5'd0, period_sample};
                                     period_samples <= period_samples + 6'd1;
                                 end
-                                if (step_count == 9'(LARGE_WINDOW - 2)) step <= STEP_DECIDE;
+                                if (step_count == 9'((window_short ? SHORT_WINDOW : LARGE_WINDOW) - 2))
+                                    step <= STEP_DECIDE;
                             end
                             STEP_DECIDE: begin
-                                step_count <= '0;
-                                if (!divider_busy && period_samples >= 6'd8) begin
-                                    divider_start       <= 1'b1;
-                                    divider_numerator   <= (32'(period_sum) * 32'(window_total)) << 6;
-                                    divider_denominator <= 32'(period_samples) * 32'(fcw_active);
-                                    tv_divide           <= 1'b1;
+                                if (gains_ready) begin
+                                    step_count <= '0;
+                                    if (!divider_busy && !window_short && period_samples >= 6'd8) begin
+                                        divider_start       <= 1'b1;
+                                        divider_numerator   <= (32'(period_sum) * 32'(window_total)) << 6;
+                                        divider_denominator <= 32'(period_samples) * 32'(fcw_active);
+                                        tv_divide           <= 1'b1;
+                                    end
+                                    if (large_end) step <= STEP_HANDOVER;
+                                    else           step <= STEP_GAP;
                                 end
-                                if (large_end) step <= STEP_HANDOVER;
-                                else           step <= STEP_GAP;
                             end
                             default: begin
-                                // wait for the last T_V, then start Middle at phase zero
-                                if (align) begin
-                                    gear        <= GEAR_MIDDLE;
-                                    step        <= STEP_SETTLE;
-                                    step_count  <= '0;
-                                    second_pass <= 1'b0;
-                                end
+                                gear        <= GEAR_MIDDLE;
+                                step        <= STEP_SETTLE;
+                                step_count  <= '0;
+                                second_pass <= 1'b0;
                             end
                         endcase
                     end
@@ -348,7 +360,7 @@ module notoru_sequencer (
                             end
                             default: begin
                                 fcw_active <= fcw;
-                                if (step == STEP_HANDOVER && bank_test && !bank_finished) begin
+                                if (step == STEP_HANDOVER && bank_pending) begin
                                     step          <= STEP_BANK;
                                     bank_start    <= 1'b1;
                                     bank_finished <= 1'b1;

@@ -9,6 +9,7 @@ module model_bench;
     logic              rst_n      = 1'b1;
     logic              fref       = 1'b0;
     logic              write      = 1'b0;
+    logic              read       = 1'b0;
     logic [4:0]        address    = '0;
     logic [15:0]       write_data = '0;
     wire  [15:0]       read_data;
@@ -43,6 +44,7 @@ module model_bench;
         .rst_n      (rst_n),
         .fref       (fref),
         .write      (write),
+        .read       (read),
         .address    (address),
         .write_data (write_data),
         .read_data  (read_data),

@@ -19,11 +19,12 @@ module notoru_logic_bench;
     string corner = "tt";
     string table_path;
     bit    trace  = 1'b0;
-    string case_set = "full";                   // full, short (+short) or starts (+cases=starts)
+    string case_set = "full";                   // full, short (+short), starts or dead_coarse (+cases=NAME)
 
     logic               rst_n      = 1'b1;
     logic               fref       = 1'b0;
     logic               write      = 1'b0;
+    logic               read       = 1'b0;
     logic [4:0]         address    = '0;
     logic [15:0]        write_data = '0;
     wire  [15:0]        read_data;
@@ -68,6 +69,7 @@ module notoru_logic_bench;
         .rst_n      (rst_n),
         .fref       (fref),
         .write      (write),
+        .read       (read),
         .address    (address),
         .write_data (write_data),
         .read_data  (read_data),
@@ -125,6 +127,22 @@ module notoru_logic_bench;
     real large_end_time = -1.0;
 
     always @(posedge ckr) if (recording && large_end_time < 0.0 && dut.loop.gear == 2'd2) large_end_time = $realtime;
+
+    // BANK TEST SPAN
+    real bank_start_time      = -1.0;
+    real bank_end_time        = -1.0;
+    int  overspeed_before_test = 0;
+    int  overspeed_after_test  = 0;
+
+    always @(posedge dut.loop.bank_busy) begin
+        bank_start_time       = $realtime;
+        overspeed_before_test = dco.overspeed_cycles;
+    end
+
+    always @(posedge dut.loop.bank_done) begin
+        bank_end_time        = $realtime;
+        overspeed_after_test = dco.overspeed_cycles;
+    end
 
     `include "notoru_registers.svh"
 
@@ -393,12 +411,16 @@ module notoru_logic_bench;
     endtask
 
     // BANK TEST
+    // The whole case must stay below 6.4 GHz, the test itself included. With a dead coarse
+    // bit the DCO is no longer monotonic, and a Large step can land one window above
+    // 6.4 GHz before the overspeed guard steps back (dead coarse bit at ss, a listed miss).
     task automatic run_bank(input string name, input logic [5:0] dead_coarse, input logic [6:0] dead_medium);
         logic [15:0] status;
         logic [15:0] bank_failures;
         logic [12:0] expected;
         int          waited;
         int          lock_wait;
+        int          test_overspeed;
         real         start_time;
         bit          pass;
 
@@ -406,6 +428,8 @@ module notoru_logic_bench;
         dco.dead_coarse = dead_coarse;
         dco.dead_medium = dead_medium;
         expected        = {dead_medium, dead_coarse};
+        bank_start_time = -1.0;
+        bank_end_time   = -1.0;
         start_loop(20 * 128 + 64, 6, RUN | MONITOR | BANK_TEST);
         recording  = 1'b0;
         start_time = $realtime;
@@ -426,12 +450,15 @@ module notoru_logic_bench;
         read_register(ADDRESS_STATUS, status);
         read_register(ADDRESS_BANK_FAILURES, bank_failures);
 
+        test_overspeed = overspeed_after_test - overspeed_before_test;
         pass = status[BANK_DONE] && (status[BANK_FAIL] == (expected != 0)) && bank_failures[12:0] == expected &&
-               dco.overspeed_cycles == 0 && dco.unknown_words == 0;
+               test_overspeed == 0 && dco.overspeed_cycles == 0 && dco.unknown_words == 0 &&
+               bank_start_time > start_time && bank_end_time > bank_start_time;
         if (expected == 0) pass = pass && status[LOCKED] && !status[LOCK_TIMEOUT];
-        report(pass, $sformatf("%s test_us=%0.1f bank_done=%0d bank_fail=%0d failures=%04h expected=%04h locked=%0d overspeed=%0d",
-                               name, ($realtime - start_time) * 1.0e-6, status[BANK_DONE], status[BANK_FAIL],
-                               bank_failures, expected, status[LOCKED], dco.overspeed_cycles));
+        report(pass, $sformatf("%s bank_us=%0.1f case_us=%0.1f bank_done=%0d bank_fail=%0d failures=%04h expected=%04h locked=%0d overspeed_test=%0d overspeed_case=%0d",
+                               name, (bank_end_time - bank_start_time) * 1.0e-6, ($realtime - start_time) * 1.0e-6,
+                               status[BANK_DONE], status[BANK_FAIL], bank_failures, expected, status[LOCKED],
+                               test_overspeed, dco.overspeed_cycles));
         clear_hooks();
     endtask
 
@@ -510,7 +537,7 @@ module notoru_logic_bench;
         for (int k = 1; k <= 100; k++) begin
             @(posedge fref);
             dco.drift = 1.0 + (drift - 1.0) * real'(k) / 100.0;
-            if (!lost && dut.loop.loss_of_lock) begin
+            if (!lost && dut.loss_of_lock) begin
                 lost      = 1'b1;
                 loss_time = $realtime;
             end
@@ -519,7 +546,7 @@ module notoru_logic_bench;
         while (waited < 8000 && (relock_time < 0.0)) begin
             @(posedge fref);
             waited = waited + 1;
-            if (!lost && dut.loop.loss_of_lock) begin
+            if (!lost && dut.loss_of_lock) begin
                 lost      = 1'b1;
                 loss_time = $realtime;
             end
@@ -532,7 +559,26 @@ module notoru_logic_bench;
                                drift, reach_mhz, target_mhz, lost,
                                (relock_time < 0.0) ? -1.0 : (relock_time - loss_time) * 1.0e-6,
                                band_before, band_after, coarse_code, medium_code, fine_code));
-        clear_hooks();
+    endtask
+
+    // LOSS OF LOCK CLEARED BY A READ OF STATUS
+    // Follows the drift case, whose loss must still show after the relock. The drift stays
+    // applied until the next case resets the loop, since removing it would step the locked
+    // DCO by the whole drift.
+    task automatic run_loss_clear();
+        logic [15:0] other;
+        logic [15:0] first;
+        logic [15:0] second;
+        bit          kept;
+        bit          pass;
+
+        read_register(ADDRESS_WORDS, other);
+        kept = dut.loss_of_lock;
+        read_register(ADDRESS_STATUS, first);
+        read_register(ADDRESS_STATUS, second);
+        pass = kept && first[LOSS] && !second[LOSS] && first[LOCKED] && second[LOCKED];
+        report(pass, $sformatf("loss_clear after_other_read=%0d first_read=%0d second_read=%0d locked=%0d",
+                               kept, first[LOSS], second[LOSS], second[LOCKED]));
     endtask
 
     // TRACE
@@ -562,7 +608,7 @@ module notoru_logic_bench;
         trace            = $test$plusargs("trace");
         if ($test$plusargs("short")) case_set = "short";
         void'($value$plusargs("cases=%s", case_set));
-        if (case_set != "full" && case_set != "short" && case_set != "starts")
+        if (case_set != "full" && case_set != "short" && case_set != "starts" && case_set != "dead_coarse")
             $fatal(1, "unknown case set %s", case_set);
         void'($value$plusargs("corner=%s", corner));
         if (!$value$plusargs("table=%s", table_path)) $fatal(1, "no +table=PATH given");
@@ -586,6 +632,8 @@ module notoru_logic_bench;
             run_stop();
             run_preset(7);
             run_unlockable("unreachable", 24 * 128, 4.0, 7'd0);
+        end else if (case_set == "dead_coarse") begin
+            run_bank("bank_dead_coarse", 6'b001000, 7'd0);
         end else begin
             for (int k = 0; k < 7; k++) run_start("start", fcw_codes[k], k, pass);
             if (corner == "tt")
@@ -599,14 +647,15 @@ module notoru_logic_bench;
             run_stop();
             run_start("start", 23 * 128 + 93, 1, pass);
             run_drift();
+            run_loss_clear();
             run_preset(0);
             run_unlockable("unreachable", 24 * 128, 4.0, 7'd0);
             run_unlockable("calibration_impossible", 20 * 128 + 64, 1.0, 7'h7f);
             run_bank("bank_healthy", 6'd0, 7'd0);
-            if (corner == "tt") begin
-                run_bank("bank_dead_coarse", 6'b001000, 7'd0);
-                run_bank("bank_dead_medium", 6'd0, 7'b0000100);
-            end
+            run_bank("bank_dead_coarse", 6'b001000, 7'd0);
+            // At ff the dead bit lies inside the calibration's span and makes the calibrated
+            // K_M about 2.3 times too large, so every medium bit reads under half its step.
+            run_bank("bank_dead_medium", 6'd0, 7'b0000100);
         end
 
         $display("bench.cases = %0d", cases);

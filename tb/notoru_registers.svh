@@ -33,7 +33,8 @@ localparam int BANK_DONE    = 12;
 localparam int BANK_FAIL    = 13;
 
 // BUS
-// The including module declares fref, address, write, write_data and read_data.
+// The including module declares fref, address, write, read, write_data and read_data.
+// A read holds the strobe for one FREF rise, which clears loss_of_lock after a read of STATUS.
 task automatic write_register(input logic [4:0] where, input logic [15:0] value);
     @(negedge fref);
     address    = where;
@@ -47,6 +48,9 @@ task automatic read_register(input logic [4:0] where, output logic [15:0] value)
     @(negedge fref);
     address = where;
     write   = 1'b0;
+    read    = 1'b1;
     #1;
     value = read_data;
+    @(negedge fref);
+    read = 1'b0;
 endtask

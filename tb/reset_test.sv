@@ -6,6 +6,7 @@ module reset_test;
     logic              rst_n      = 1'b1;
     logic              fref       = 1'b0;
     logic              write      = 1'b0;
+    logic              read       = 1'b0;
     logic [4:0]        address    = 5'h10;      // status
     logic [15:0]       write_data = '0;
     wire  [15:0]       read_data;
@@ -40,6 +41,7 @@ module reset_test;
         .rst_n      (rst_n),
         .fref       (fref),
         .write      (write),
+        .read       (read),
         .address    (address),
         .write_data (write_data),
         .read_data  (read_data),

@@ -56,7 +56,7 @@ module notoru_cosim (
 
     /* verilator lint_off UNUSEDSIGNAL */
     logic        fref_unused;
-    logic        loss_of_lock;
+    logic        lock_lost;
     logic        cal_done;
     logic        cal_fail;
     logic        monitor_done;
@@ -110,7 +110,7 @@ module notoru_cosim (
         .medium_code      (medium_code),
         .fine_code        (fine_code),
         .locked           (locked),
-        .loss_of_lock     (loss_of_lock),
+        .lock_lost        (lock_lost),
         .cal_done         (cal_done),
         .cal_fail         (cal_fail),
         .monitor_done     (monitor_done),

@@ -1,0 +1,279 @@
+Logic through the stock flow
+============================
+
+notoru_ctrl and every module under it go through the kit's stock
+OpenROAD-flow-scripts flow on asap7 by one script, ``flow/run_flow.sh WORK``.
+The script runs the flow from the RTL to the routed and extracted design under
+WORK, then times the result with one corner loaded at a time. The command bench
+``benches/flow.py`` calls it, reads its reports and runs the routed netlist at
+gate level with ``tb/run_gate.sh``.
+
+- ``flow/config.mk`` holds the flow settings. The RTL is read by Yosys's
+  built-in slang frontend (SYNTH_HDL_FRONTEND = slang).
+- Synthesis maps at the slow corner (CORNER = WC). Repair and the flow's own
+  reports see both corners (CORNERS = slow fast, with the WC and BC NLDM
+  Liberty lists), with 20 ps of hold and setup margin.
+- Timing repair runs once, after the clock tree (``flow/post_cts.tcl``, set as
+  POST_CTS_TCL), with a bounded count of iterations for setup and then for
+  hold. The stock repairs at floorplan, after the tree and after global
+  routing are skipped, so that a design far from closure still finishes.
+- ``flow/notoru_ctrl.sdc`` is the only constraint file. It is in ps and fF, and
+  carries the 5 % derate (0.95 early, 1.05 late).
+- ``flow/corner_timing.tcl`` loads one corner's Liberty, the routed database
+  and its SPEF, reads the SDC and reports the worst setup and hold slack.
+
+The flow writes only under WORK, so the results sit in fixed places for other
+runs that need them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - File under WORK
+     - Contents
+   * - results/asap7/notoru_ctrl/base/6_final.v
+     - Routed netlist, physical-only cells removed
+   * - results/asap7/notoru_ctrl/base/6_final.spef
+     - Parasitics extracted by OpenRCX from the routed design
+   * - results/asap7/notoru_ctrl/base/6_final.odb
+     - Routed database
+   * - libs_slow.txt, libs_fast.txt, libs_typical.txt
+     - Liberty files of each corner, one a line
+   * - timing_slow.rpt, timing_fast.rpt
+     - Sign-off timing, one corner loaded
+   * - flow.log
+     - The whole flow's output
+
+No LVS is claimed, because the flow's ``make lvs`` fails as installed. No
+flow output is committed.
+
+Clocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock
+     - Port
+     - Period
+     - Waveform
+   * - fref
+     - fref
+     - 4.0 ns
+     - 50 %
+   * - ckr
+     - ckr
+     - 3.2 ns
+     - high 2.0 ns, low 1.2 ns
+   * - ckr_high
+     - ckr
+     - 3.2 ns
+     - high 1.2 ns, low 2.0 ns
+   * - q2
+     - q2
+     - 1.25 ns (800 MHz)
+     - 50 %
+   * - mon
+     - mon
+     - 2.666 ns (375 MHz)
+     - 50 %
+
+CKR constraint
+--------------
+
+The retimer makes each CKR edge from the first CKV edge after the matching
+FREF edge, so every CKR edge lands between 0 and one CKV period after its
+nominal place. A cycle is therefore 4 ns minus at most one CKV period, and so
+is each phase (2 ns minus at most one period). The slowest CKV is the start-up
+frequency at ss with every bank on, 1.37 GHz (dco bench f_low_ghz 1.366 at ss),
+a period of 0.73 ns. That gives 3.27 ns cycles and 1.27 ns phases, and the
+design review (V3) gives 3.23 ns and 1.23 ns. We time the logic
+to 3.2 ns with 1.2 ns phases.
+
+The RTL uses the two CKR edges as follows.
+
+- The rise clocks every register of the loop core, the upper counter's sampled
+  copies and the synchronisers on CKR. These paths get one whole cycle, 3.2 ns.
+- The fall captures s and t (s_capture and t_capture in the phase detector),
+  and nothing else. Their D pins come straight from the ports, so the paths
+  into them start at the CKR rise (s, launched by the counter at its CKR pin)
+  or after it (t), and get the high phase.
+- The captured s and t feed the TDC decoder and the upper counter's choice,
+  which end on the next rise. These paths get the low phase.
+- No register path runs from a rise to a fall inside the logic.
+
+A single waveform cannot make both phases 1.2 ns long at once, so the SDC puts
+two clocks on the ckr port, ckr with a 1.2 ns low phase and ckr_high with a
+1.2 ns high phase. Inputs s and t are given against both. Paths between the two
+clocks are timed like the others and are never tighter than the worse of the
+two waveforms.
+
+Arrival of s and t
+------------------
+
+The arrival times are counted from the CKR rise at the port, worst over tt,
+ss and ff with single and doubled wire loads, from the clean-clone sign-off
+run of revision 71dacfc.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Edge
+     - Source figures
+     - Value
+     - Margin
+     - Constraint
+   * - s
+     - latest
+     - counter_s_valid_6p4g_ps 40.3 ps (clocking bench, ss, doubled wire loads)
+     - 40.3 ps
+     - 19.7 ps
+     - 60 ps
+   * - s
+     - earliest
+     - the counter launches s from the CKR edge
+     - 0 ps
+     - none
+     - 0 ps
+   * - t
+     - latest
+     - outputs at their rails from 0.3 ns after FREF (tdc bench hold window,
+       hold_errors = 0), less retimer_fref_to_ckr_min_ps 113.9 ps (clocking
+       bench, ff)
+     - 186.1 ps
+     - 53.9 ps
+     - 240 ps
+   * - t
+     - earliest
+     - next FREF rise (fref_to_sample_ps 31.1 ps at ff, taken as 0), less
+       retimer_fref_to_ckr_max_ps 319.9 ps (ss, doubled wire loads, at
+       6.4 GHz) and the rest of a 1.37 GHz period (575.7 ps)
+     - -895.6 ps
+     - 54.4 ps
+     - -950 ps
+
+Note that the TDC bench checks its outputs only up to 2.5 ns after the FREF
+rise, while at ss start-up the CKR fall that captures them can come 2.87 ns
+after it.
+
+Crossings
+---------
+
+Every synchroniser's first stage has meta in its name (notoru_sync,
+notoru_reset_sync, the watchdog's toggle_meta and the monitor's gray_meta).
+Each exception ends there or on a named register, and every other crossing is
+timed as if its clocks were related, so a crossing without a synchroniser
+shows up in the reports.
+
+.. list-table::
+   :header-rows: 1
+
+   * - From
+     - To
+     - Through
+     - Exception
+   * - fref
+     - ckr, ckr_high
+     - settings_sync
+     - set_max_delay 3.2 ns -ignore_clock_latency, no hold check
+   * - ckr, ckr_high
+     - fref
+     - status_sync, watchdog toggle
+     - set_max_delay 4.0 ns -ignore_clock_latency, no hold check
+   * - mon
+     - ckr, ckr_high
+     - Gray count into gray_meta
+     - set_max_delay 2.666 ns -ignore_clock_latency, no hold check
+   * - q2
+     - ckr, ckr_high
+     - upper counter copies into sampled_wrap and sampled_half
+     - set_max_delay 180 ps with clock latencies, no hold check
+   * - rst_n, run, watchdog restart
+     - ckr
+     - reset_sync, and settings_sync's reset
+     - false path
+
+OpenSTA has no -datapath_only, and -ignore_clock_latency is its equivalent.
+
+The upper counter's copies cross from q2 to CKR with no synchroniser. This is
+by design: the sampled ripple bits choose the copy that was stable for two
+CKV periods around the caught edge (312 ps at 6.4 GHz), and q2 moves up to
+113.5 ps after its CKV edge (clocking bench counter_ripple_max_4g_ps, ss,
+doubled wire loads). The copy must reach its sampling flop within 180 ps of q2.
+
+The following crossings have no synchroniser and stay timed:
+
+- the release of loop_rst_n (rst_n, run and the watchdog's restart, all on
+  FREF) at the DCO-word registers and the CKR-domain DCO enable, which reset
+  on it directly
+- the release of the CKR-domain reset at the q2 upper counter and at the
+  monitor's MON counter
+- the release of rst_n at the loss-of-lock toggle and the watchdog's CKR
+  toggle, both on CKR
+
+Note also that status_sync carries multi-bit words (fine gain, T_V, the bank
+words, the monitor count and the bank failures) one bit at a time, so a word
+read while it changes can mix two values.
+
+Gate-level runs
+---------------
+
+``tb/run_gate.sh NETLIST BUILD`` runs the routed netlist in Icarus with the
+kit's cell models under ``$FLOW_HOME/platforms/asap7/verilog/stdcell``.
+
+- The reset test (``tb/reset_test.sv``) must end with no unknown output.
+- The logic bench (``tb/notoru_logic_bench.sv``, around the models of the
+  typical table) runs its short set, whose first case is a cold start at FCW
+  23 + 93/128. The run stops once that case has printed its result.
+
+The cell models have no delays here, so a run-time copy gives every flop
+10 ps from clock to output, to avoid a race between a flop's new output and
+the next flop's clock through the zero-delay clock tree.
+``flow/gate_wrapper.py`` renames the netlist's module and puts a notoru_ctrl
+with the TAPS parameter around it. It takes the ports from the netlist, and
+every internal signal that the testbenches name (``dut.loop.gear``, for
+example) is rebuilt from the flops that hold it. A name that matches no flop,
+or more than one, stops the run.
+
+Results
+-------
+
+The flow has not yet run to the end on the current RTL. The figures below
+come from one run on the RTL of revision 89a447e (before the register read
+strobe), carried through the clock tree, the repair and global routing with
+the constraints above. Timing was read after global
+routing with placement parasitics and one corner loaded. Detailed routing,
+extraction, the sign-off timing on the SPEF and the gate-level runs of the
+routed netlist were not reached.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow corner
+     - Fast corner
+   * - Worst setup slack
+     - -8.918 ns
+     - -2.650 ns
+   * - Worst hold slack
+     - 24.6 ps
+     - 20.1 ps
+   * - q2 copy into its sampling flop, against 180 ps
+     - 96.1 ps
+     - 166.1 ps
+   * - Worst t or s setup, against the 1.2 ns high phase
+     - 1.058 ns
+     - 1.041 ns
+
+The design holds 34,874 cells after synthesis (3,894 um^2), 4,238 um^2 after
+the repairs, at 44 % utilisation. Stage times at NUM_CORES = 2 on a loaded
+machine were 10.2 minutes for synthesis, 1.0 for the floorplan, 8.9 for
+placement, 13.6 for the clock tree with its repair and 10.6 for global
+routing. The worst setup path runs from T_V through the phase detector's
+division, the phase error and the Small gear's product to the fine word. It
+is recorded under design failures.
+
+The gate-level runs were made on the synthesised netlist of the same RTL
+(``tb/run_gate.sh`` on 1_2_yosys.v): the reset test ended with no unknown
+output, and the cold start passed (locked, K_M error -0.11 %, T_V error
+-0.44 %, monitor count error 0.38). The two took 26.5 minutes.
