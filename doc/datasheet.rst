@@ -679,6 +679,65 @@ mondiv netlists that are unchanged in revision 71dacfc, and the tdc and
 clocking runs used exactly the netlists committed as 71dacfc. The mismatch
 bench was not run at the crossings.
 
+Integration notes
+-----------------
+
+Reset and start
+~~~~~~~~~~~~~~~
+
+FREF must run before rst_n is released, because the register block and the
+watchdog are clocked by it. While rst_n is low the DCO words are held at
+every bank on and the DCO is enabled, so CKV starts at the bottom of its
+range (1.37 GHz at ss) and CKR exists before the loop runs. The host writes
+FCW and any other settings with run low, then writes CONTROL with run set.
+The sequencer then runs Large, Middle with calibration and Small, and locked
+is asserted within the settle time below. A cold start needs no other
+register. The watchdog restarts a DCO that stops and sets dco_stopped, and it
+sets lock_timeout when lock does not come. Both flags hold until run is
+written low.
+
+Preset warm start
+~~~~~~~~~~~~~~~~~
+
+After one cold start the host can read FINE_GAIN, TV and WORDS and keep them.
+Written back into PRESET_COARSE to PRESET_FINE_GAIN, with run low, and then
+CONTROL with run and preset_start together, they take the loop straight into
+Small, without the search and the calibration. The words reach the DCO within
+three CKR edges. PRESET_PHASE sets the phase error that the loop starts from,
+which the transistor benches use, and is 0 in normal use. The saved words
+belong to the temperature and supply at which they were read. Small corrects
+a small drift, and a drift that rails the fine word ends in a loss of lock
+and a re-acquisition from Large.
+
+Loss of lock
+~~~~~~~~~~~~
+
+On a loss of lock (phase error above 1/2 UI for 4 cycles, or the fine word on
+a rail for 16 cycles) the sequencer re-acquires from Large at the current band
+and recalibrates. loss_of_lock in STATUS is set by the loss and cleared by
+the host's read of STATUS (read high with address 0x10 on a FREF rise). A loss
+in the same cycle as the read wins.
+
+Bank test
+~~~~~~~~~
+
+With bank_test set together with run, the monitor steps every coarse and
+medium bit once after the first calibration, with the loop open, and then the
+loop enters Small. The test takes 0.19 to 0.46 ms on the model, so it is meant
+for production test or a first start, not for every start. BANK_FAILURES names
+each flagged bit and bank_fail is set in STATUS. The test keeps the DCO below
+6.4 GHz while it runs. A dead coarse bit ends the coarse steps, so the bits
+above it are left untested.
+
+Monitor
+~~~~~~~
+
+With monitor_enable set (the reset value), the monitor counts MON, the output
+divided by 8 in transistors, over MONITOR_WINDOW reference cycles after every
+lock, and compares the count with W * FCW / 16. A count off by more than one
+sets monitor_fail. A phase error above MONITOR_BOUND during the window sets
+monitor_phase. MONITOR_COUNT holds the last count.
+
 Logic bench
 -----------
 
