@@ -4,7 +4,7 @@ export CORNER
 
 .PHONY: all loop-model test check signoff pending bench-dco bench-tdc bench-tdc-mismatch \
         bench-tdc-mismatch-30 bench-clocking bench-monitor bench-loop bench-loop-wire2 bench-model tables logic-bench logic-reset \
-        bench-times crossings wire-table plots coarse-settle bench-isf bench-power bench-flow logic-bench-icarus clean
+        bench-times crossings wire-table plots coarse-settle bench-isf bench-power bench-power-transistors bench-flow logic-bench-icarus clean
 
 all: loop-model
 
@@ -57,6 +57,9 @@ bench-flow:
 
 bench-power:
 	$(PYTHON) benches/power.py
+
+bench-power-transistors:
+	$(PYTHON) benches/power.py --transistors
 
 bench-isf:
 	$(PYTHON) benches/isf.py

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import math
 import os
 import re
@@ -705,12 +706,29 @@ def measure(ctx, table_path=None, log=print):
     return figures
 
 
+def transistors_only(ctx, log=print):
+    """The transistor parts alone, without the stock flow and the logic."""
+    table_path = ROOT / "tb" / "tables" / f"{ctx.corner}.txt"
+    codes = codes_from_table(blockfit.read_table(table_path), TARGET_HZ)
+    transistors = transistor_parts(ctx, codes, log)
+    figures = {f"power_{part}_mw": value for part, value in transistors["parts"].items()}
+    figures["power_transistors_mw"] = sum(transistors["parts"].values())
+    figures["power_ckv_ghz"] = transistors["ckv_hz"] / 1e9
+    figures["power_devices"] = transistors["devices"]
+    return figures
+
+
 def main():
     started = time.time()
+    parser = argparse.ArgumentParser(description="power at 6.0 GHz")
+    parser.add_argument("--transistors", action="store_true",
+                        help="only the transistor run, without the stock flow and the logic")
+    options = parser.parse_args()
     ctx = spicerun.Context("power")
     if ctx.corner != "tt":
         print(f"note: the specification states power at tt, running {ctx.corner}")
-    figures = measure(ctx, log=lambda text: print(text, file=sys.stderr))
+    log = lambda text: print(text, file=sys.stderr)
+    figures = transistors_only(ctx, log) if options.transistors else measure(ctx, log=log)
     for name, value in figures.items():
         spicerun.figure("power", name, value)
     spicerun.figure("power", "devices", figures["power_devices"])

@@ -433,6 +433,7 @@ def main(argv=None):
 
     spicerun.figure("tdc_mismatch", "dnl_lsb", worst)
     spicerun.figure("tdc_mismatch", "settled_flips", settled_flips)
+    spicerun.figure("tdc_mismatch", "sweep_step_ps", 2 * fine[1] / (fine[0] - 1) * 1e12)
     spicerun.figure("tdc_mismatch", "seeds", args.seeds)
     spicerun.figure("tdc_mismatch", "devices", count)
     spicerun.figure("tdc_mismatch", "sim_seconds", ctx.sim_seconds)

@@ -232,7 +232,9 @@ def flip_bracketed(offsets, early, late, level):
 
     A latch whose own balance lies well off level (its early reads cross level
     outside that window, or never) is taken at the settled change instead, which
-    is good to half a sweep point. Returns the flip and whether it was so taken.
+    is good to half a sweep point, and a crossing inside the window but outside
+    the two sweep points of the settled change is held to the nearer of them.
+    Returns the flip and whether it was taken at the settled change.
     """
     if len(late) != len(offsets) or len(early) != len(offsets):
         raise MeasureError("sweep too short or ragged")
@@ -248,7 +250,9 @@ def flip_bracketed(offsets, early, late, level):
     flip = min(found, key=lambda f: abs(f - settled), default=None)
     if flip is None or not low <= flip <= high:
         return (offsets[k - 1] + offsets[k]) / 2, True
-    return flip, False
+    # An early crossing next to the bracket is held to it, since the settled change
+    # is what the logic sees.
+    return min(max(flip, offsets[k - 1]), offsets[k]), False
 
 
 def dnl(thresholds):

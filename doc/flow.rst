@@ -74,7 +74,7 @@ Clocks
      - 50 %
    * - mon
      - mon
-     - 2.666 ns (375 MHz)
+     - 2.5 ns (400 MHz, the bank test at 6.4 GHz)
      - 50 %
 
 CKR constraint

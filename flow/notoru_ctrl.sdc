@@ -16,7 +16,8 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 }
 
 create_clock -name q2 -period 1250 [get_ports q2]
-create_clock -name mon -period 2666 [get_ports mon]
+# MON runs at 375 MHz at 6.0 GHz and at 400 MHz when the bank test takes the DCO to 6.4 GHz
+create_clock -name mon -period 2500 [get_ports mon]
 
 set ckr_clocks [get_clocks $ckr_names]
 
@@ -111,9 +112,9 @@ set_false_path -hold -from [get_clocks fref] -to $first_stages
 set_max_delay 4000 -ignore_clock_latency -from $ckr_clocks -to $first_stages
 set_false_path -hold -from $ckr_clocks -to $first_stages
 
-# Gray count of MON into CKR. The bound of one MON period at 375 MHz keeps the
+# Gray count of MON into CKR. The bound of one MON period at 400 MHz keeps the
 # bits of a count from landing in different CKR cycles.
-set_max_delay 2666 -ignore_clock_latency -from [get_clocks mon] -to $first_stages
+set_max_delay 2500 -ignore_clock_latency -from [get_clocks mon] -to $first_stages
 set_false_path -hold -from [get_clocks mon] -to $first_stages
 
 # Upper counter sampled at the CKR rise without a synchroniser. The ripple bits

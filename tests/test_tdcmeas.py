@@ -141,8 +141,11 @@ flip = tdcmeas.flip_bracketed(offsets_ps, [0.7, 0.34, 0.37, 0.07, 0.0], [0.7, 0.
 assert abs(flip[0] - (0.0 + 0.02 / 0.3 * 2e-12)) < 1e-18, flip
 flip = tdcmeas.flip_bracketed(offsets_ps, [0.0, 0.33, 0.36, 0.34, 0.7], [0.0, 0.0, 0.0, 0.0, 0.7], 0.35)
 assert abs(flip[0] - (2e-12 + 0.01 / 0.36 * 2e-12)) < 1e-18, flip
+# the nearest early crossing lies one point past the settled change: held to the bracket
 flip = tdcmeas.flip_bracketed(offsets_ps, [0.0, 0.33, 0.36, 0.34, 0.7], [0.0, 0.7, 0.7, 0.7, 0.7], 0.35)
-assert abs(flip[0] - (-2e-12 + 0.02 / 0.03 * 2e-12)) < 1e-18, flip
+assert abs(flip[0] - -2e-12) < 1e-18 and not flip[1], flip
+flip = tdcmeas.flip_bracketed(offsets_ps, [0.7, 0.7, 0.4, 0.3, 0.0], [0.7, 0.7, 0.7, 0.7, 0.0], 0.35)
+assert abs(flip[0] - 2e-12) < 1e-18 and not flip[1], flip
 assert fails(tdcmeas.flip_bracketed, offsets_ps, [0.0, 0.1], [0.0, 0.0, 0.0, 0.7, 0.7], 0.35)
 
 # FLIP POINT
