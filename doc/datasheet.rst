@@ -679,6 +679,64 @@ mondiv netlists that are unchanged in revision 71dacfc, and the tdc and
 clocking runs used exactly the netlists committed as 71dacfc. The mismatch
 bench was not run at the crossings.
 
+Power
+-----
+
+The analog blocks' power at 6.0 GHz at tt comes from one transient of the
+seven leaf blocks with their real loads, each on its own supply source, with
+CLKOUT into 50 fF and the bank words at the code nearest 6.0 GHz (doc/power.rst).
+The figures are from ``make bench-power-transistors CORNER=tt``, run outside
+CI on the netlists of revision d22a675 (CKV at 5.991 GHz in the window).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Power (mW)
+     - Budget (mW)
+   * - DCO with its CKV buffer
+     - 3.89
+     - 4.0
+   * - TDC, chain and latches
+     - 0.18
+     - 1.5
+   * - refbuf and retimer
+     - 0.02
+     - 0.4
+   * - counter
+     - 0.01
+     - 0.5
+   * - outdiv into 50 fF
+     - 0.09
+     - 1.0
+   * - mondiv
+     - 0.02
+     - 0.2
+   * - Transistors
+     - 4.22
+     -
+
+The logic's part is not yet measured on a routed netlist, so the power row and
+the figure of merit stay in ``signoff/pending``. On the synthesised netlist of
+revision 89a447e, OpenSTA with gate-level activity from a model run locked at
+FCW 24 gave 0.71 mW, without clock tree or SPEF, almost all of it in the
+flops' clock pins. The sum, about 4.9 mW, lies far inside the 30 mW limit.
+
+Logic implementation
+--------------------
+
+flow/run_flow.sh takes notoru_ctrl through the kit's stock OpenROAD flow with
+the slow and fast corners, a 5 % derate and CKR timed at 3.2 ns with 1.2 ns
+phases (doc/flow.rst gives the constraints, the arrival times of s and t and
+every crossing's exception). It has not yet run to the end, and the flow bench
+is not yet in the sign-off run. On the logic of revision 89a447e, synthesis
+gave about 35,000 cells, and after global routing the worst setup slack was
+-8.9 ns at the slow corner and -2.65 ns at the fast one, on the path from T_V
+through the combinational division in the phase detector, the phase error and
+the Small-gear product to the fine word. Hold slack was 24.6 ps and 20.1 ps.
+The three flow rows stay in ``signoff/pending``. No LVS is claimed, because the flow's
+``make lvs`` fails as installed.
+
 Integration notes
 -----------------
 
