@@ -787,3 +787,57 @@ bounded repair after the tree gained about 0.1 ns.
   can become a product with a reciprocal of T_V, formed by the sequential
   divider whenever T_V changes, and the rest must be split to fit the
   two-cycle loop latency that the model includes.
+
+Logic: Large ended many bands from the target on a larger band step
+--------------------------------------------------------------------
+
+With every coarse weight of the ss table scaled by 1.25 in the logic bench,
+the cold start at FCW 20.5 settled in 10.51 us and ran 1289 cycles above
+6.4 GHz on the logic of revision 969fd11 (build/h_fix/old, outside CI).
+
+- Cause: the period law aims at up to four times the linear step with
+  alpha_L = 1/2, so a band step 2.3 to 2.5 times the design one overshoots,
+  and the first sign change ended Large on one of two bands far apart.
+- Fix: once the target is bracketed, the next band is interpolated between
+  the bracketing bands, and Large ends only when they are neighbours. The
+  step from the short first window aims at 3/8 of the way. Every scaled cold
+  start (coarse weights times 0.80 and 1.25 at each corner) now settles within
+  4.97 us with no cycle above 6.4 GHz (Large gear time, Bracket
+  interpolation).
+
+Logic: bank test bases above 6.4 GHz with coarse bit 5 dead
+-----------------------------------------------------------
+
+On the ff table with coarse bit 5 dead, the bank test of revision 969fd11 ran
+129310 cycles above 6.4 GHz, on bases of 6.54 to 9.84 GHz (logic bench,
+build/h_fix/old, outside CI).
+
+- Cause: every bank on less one bit stays below 6.4 GHz only while every
+  coarse bit switches, and the test now also runs after a failed calibration,
+  where a dead bit is likely.
+- Fix: a base is dropped for every bank on as soon as the phase detector's
+  CKV count shows more than 6.4 GHz over two or four CKR cycles, and the bit
+  is marked untested. With every bank on above 6 GHz no base is switched. A
+  new register, BANK_UNTESTED, names the bits not measured. The test itself
+  now runs 26 cycles above 6.4 GHz in that case, and an aborted base at most
+  158 in the bench. The acquisitions around it still run above 6.4 GHz (a
+  listed miss).
+
+Logic: healthy base at 6.39 GHz aborted
+---------------------------------------
+
+The first cut of the abort used 52 CKV cycles over two CKR cycles. On the ff
+table the healthy case then marked coarse bit 5 untested, because its base
+runs at 6.39 GHz and a two-cycle count of 51.1 reads 52 on some cycles. The
+threshold is now 53 over two cycles or 104 over four, which the 6.39 GHz base
+never reaches.
+
+Logic: Large after a bank test started on the test's last word
+--------------------------------------------------------------
+
+On the ss table with coarse bit 3 dead, the first Large window after the bank
+test ran on band 63 instead of band 19, found before the test (logic of
+revision 969fd11, build/h_fix/old, outside CI). Re-acquisition and handover
+fire on the same cycle at the resume step, and re-acquisition wins without
+loading the coarse word. It now loads the band found by the last search, and
+the same case starts its first Large window after the test on that band.

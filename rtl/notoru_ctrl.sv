@@ -52,6 +52,7 @@ module notoru_ctrl #(
     logic [12:0] words_fref;
     logic [15:0] monitor_count_fref;
     logic [12:0] bank_failures_fref;
+    logic [12:0] bank_untested_fref;
 
     notoru_regs regs (
         .fref             (fref),
@@ -86,7 +87,8 @@ module notoru_ctrl #(
         .tv               (tv_fref),
         .words            (words_fref),
         .monitor_count    (monitor_count_fref),
-        .bank_failures    (bank_failures_fref)
+        .bank_failures    (bank_failures_fref),
+        .bank_untested    (bank_untested_fref)
     );
 
     // SETTINGS INTO CKR
@@ -145,6 +147,7 @@ module notoru_ctrl #(
     logic        bank_done;
     logic        bank_fail;
     logic [12:0] bank_failures;
+    logic [12:0] bank_untested;
     logic        loop_dco_en;
     logic        loop_locked;
     logic        watchdog_enable;
@@ -198,7 +201,8 @@ module notoru_ctrl #(
         .bank_busy        (bank_busy),
         .bank_done        (bank_done),
         .bank_fail        (bank_fail),
-        .bank_failures    (bank_failures)
+        .bank_failures    (bank_failures),
+        .bank_untested    (bank_untested)
     );
 
     assign locked = loop_locked;
@@ -236,14 +240,14 @@ module notoru_ctrl #(
     assign status_fref[9]  = fcw_refused;
     assign status_fref[1]  = loss_of_lock;
 
-    notoru_sync #(.WIDTH(12 + 16 + 11 + 13 + 16 + 13)) status_sync (
+    notoru_sync #(.WIDTH(12 + 16 + 11 + 13 + 16 + 13 + 13)) status_sync (
         .clk  (fref),
         .rst_n(rst_n),
         .d    ({bank_busy, bank_fail, bank_done, gear, monitor_phase, monitor_fail, monitor_done, cal_fail,
                 cal_done, loss_toggle, loop_locked, fine_gain, tv, coarse_code, medium_code, monitor_count,
-                bank_failures}),
+                bank_failures, bank_untested}),
         .q    ({status_fref[14:12], status_fref[8:2], loss_toggle_fref, status_fref[0], fine_gain_fref, tv_fref,
-                words_fref, monitor_count_fref, bank_failures_fref})
+                words_fref, monitor_count_fref, bank_failures_fref, bank_untested_fref})
     );
 
 endmodule

@@ -39,22 +39,30 @@ module notoru_filter (
     output logic [10:0]        window_total,       // CKV cycles counted in this window
     output logic               window_short,       // this is the short first window of a search
     output logic               large_end,          // the decision ends Large
-    output logic               large_rail          // the decision wants a band beyond the bank
+    output logic               large_rail,         // the decision wants a band beyond the bank
+    output logic               ckv_fast            // CKV above 6.4 GHz over the last cycles
 );
 
     localparam logic [10:0] OVERSPEED_COUNT = 11'd819;   // 6.4 GHz over 32 cycles
+    // A CKR cycle holds the CKV count of 4 ns to within one cycle, so 53 over two cycles
+    // means above 6.5 GHz and 104 over four above 6.44 GHz, while a base at 6.39 GHz
+    // (every bank on less coarse bit 5 at ff) never reaches either.
+    localparam logic [9:0]  OVERSPEED_PAIR  = 10'd53;
+    localparam logic [9:0]  OVERSPEED_FOUR  = 10'd104;
     localparam int          FRACTION        = 22;
     localparam logic signed [41:0] INTEGRATOR_MAX = 42'sd128 <<< FRACTION;
 
     // LARGE: COUNT OVER A WINDOW
     logic [7:0]         rv_previous;
     logic [7:0]         rv_step;
+    logic [7:0]         rv_step_last;
+    logic [7:0]         rv_step_second;
+    logic [7:0]         rv_step_third;
     logic [10:0]        window_count;
     logic [10:0]        window_scaled;      // as if counted over 32 cycles
     logic signed [22:0] count_error;        // counts, 7 fraction bits
     logic signed [22:0] previous_error;
     logic [22:0]        count_magnitude;
-    logic [22:0]        previous_magnitude;
     logic signed [39:0] coarse_product;
     logic signed [39:0] coarse_linear;
     logic [5:0]         law_eighths;        // f_target / f_count, floored, in eighths
@@ -65,12 +73,30 @@ module notoru_filter (
     logic [5:0]         band;               // coarse word kept through the bank test
     logic               first_window;
     logic               sign_change;
+    logic               bracketed;          // a sign change has been seen in this search
+    logic [5:0]         other_coarse;       // the band on the far side of the target
+    logic signed [22:0] other_error;
+    logic               bracket_now;
+    logic [5:0]         far_coarse;
+    logic signed [22:0] far_error;
+    logic [22:0]        far_magnitude;
+    logic [5:0]         span;
+    logic [23:0]        error_sum;
+    logic [4:0]         sixteenths;
+    logic [9:0]         move_product;
+    logic [5:0]         move;
+    logic [5:0]         bracket_next;
+    logic [5:0]         coarse_choice;
     logic               medium_railed;      // the medium word reached a rail in this Middle gear
 
     assign rv_step      = stage_rv - rv_previous;
     assign window_total  = window_count + {3'd0, rv_step};
     assign window_short  = first_window;
-    assign window_scaled = first_window ? window_total << 2 : window_total;
+    assign window_scaled = !first_window        ? window_total :
+                           window_total > 11'd511 ? 11'd2047 : window_total << 2;
+    assign ckv_fast      = 10'(rv_step) + 10'(rv_step_last) >= OVERSPEED_PAIR ||
+                           10'(rv_step) + 10'(rv_step_last) + 10'(rv_step_second) + 10'(rv_step_third) >=
+                           OVERSPEED_FOUR;
 
     // A band step moves the period by a fixed amount, so below the target the linear step
     // is scaled by f_target / f_count, floored to a few values to keep the decision short.
@@ -87,7 +113,9 @@ module notoru_filter (
     always_comb begin
         count_error    = $signed({3'd0, fcw, 5'd0}) - $signed({5'd0, window_scaled, 7'd0});
         coarse_linear  = $signed({1'b0, gain_coarse}) * count_error;
-        coarse_product = (coarse_linear * $signed({1'b0, law_eighths})) >>> 3;
+        // The first step aims at 3/8 of the way, not 1/2, so a band step up to 2.6 times the
+        // design one still lands below the target and well under 6.4 GHz.
+        coarse_product = (coarse_linear * $signed({1'b0, law_eighths}) * (first_window ? 40'sd3 : 40'sd4)) >>> 5;
         coarse_step    = (coarse_product + 40'sd65536) >>> 17;
         // Keep stepping while the error is above a quarter band, so a DCO with a smaller
         // band than the design one still ends within a band of the target.
@@ -101,11 +129,35 @@ module notoru_filter (
     end
 
     assign count_magnitude    = count_error[22] ? 23'(-count_error) : 23'(count_error);
-    assign previous_magnitude = previous_error[22] ? 23'(-previous_error) : 23'(previous_error);
     assign sign_change        = !first_window && (count_error[22] != previous_error[22]) && count_error != 0;
+
+    // BRACKET
+    // Once the target lies between two bands, the next band is interpolated between them on
+    // the two counts, because a band step larger than the design one can put the first
+    // crossing many bands past the target. The search ends when the two bands are neighbours.
+    assign bracket_now   = bracketed || sign_change;
+    assign far_coarse    = sign_change ? previous_coarse : other_coarse;
+    assign far_error     = sign_change ? previous_error : other_error;
+    assign far_magnitude = far_error[22] ? 23'(-far_error) : 23'(far_error);
+    assign span          = (far_coarse > coarse_code) ? far_coarse - coarse_code : coarse_code - far_coarse;
+    assign error_sum     = 24'(count_magnitude) + 24'(far_magnitude);
+
+    always_comb begin
+        sixteenths = '0;
+        for (int k = 1; k < 16; k++)
+            if (29'(count_magnitude) * 29'd32 >= 29'(error_sum) * 29'(2 * k - 1)) sixteenths = 5'(k);
+        move_product = 10'(span) * 10'(sixteenths) + 10'd8;
+        move         = 6'(move_product >> 4);
+        if (move == 0)           move = 6'd1;
+        if (move >= span)        move = span - 6'd1;
+        bracket_next  = (far_coarse > coarse_code) ? coarse_code + move : coarse_code - move;
+        coarse_choice = bracket_now ? bracket_next : coarse_next;
+    end
+
     // The short first window only aims the search and never ends it, since its count
     // resolves 31 MHz.
-    assign large_end          = sign_change || !first_window && coarse_next == coarse_code;
+    assign large_end          = !first_window && (count_error == 0 ||
+                                                  (bracket_now ? span <= 6'd1 : coarse_next == coarse_code));
     assign large_rail         = coarse_code == 6'd0 && !count_error[22] && count_error != 0 ||
                                 coarse_code == 6'd63 && count_error[22] && window_scaled <= OVERSPEED_COUNT;
 
@@ -151,22 +203,41 @@ module notoru_filter (
     always_ff @(posedge ckr or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
             rv_previous     <= '0;
+            rv_step_last    <= '0;
+            rv_step_second  <= '0;
+            rv_step_third   <= '0;
             window_count    <= '0;
             previous_error  <= '0;
             previous_coarse <= '0;
+            bracketed       <= 1'b0;
+            other_coarse    <= '0;
+            other_error     <= '0;
             first_window    <= 1'b1;
             medium_railed   <= 1'b0;
             integrator      <= '0;
         end else begin
             if (hold && preset_start) integrator <= 34'($unsigned(preset_integrator)) <<< (FRACTION - 8);
-            if (advance) rv_previous <= stage_rv;
-            if (large_start) first_window <= 1'b1;
+            if (advance) begin
+                rv_previous    <= stage_rv;
+                rv_step_last   <= rv_step;
+                rv_step_second <= rv_step_last;
+                rv_step_third  <= rv_step_second;
+            end
+            if (large_start) begin
+                first_window <= 1'b1;
+                bracketed    <= 1'b0;
+            end
             if (window_clear) window_count <= '0;
             if (window_add) window_count <= window_total;
             if (large_decide) begin
                 previous_error  <= count_error;
                 previous_coarse <= coarse_code;
                 first_window    <= 1'b0;
+                if (sign_change) begin
+                    bracketed    <= 1'b1;
+                    other_coarse <= previous_coarse;
+                    other_error  <= previous_error;
+                end
             end
             if (middle_track && (medium_next == 7'd0 || medium_next == 7'd127)) medium_railed <= 1'b1;
             if (handover || reacquire || large_decide) medium_railed <= 1'b0;
@@ -199,18 +270,20 @@ module notoru_filter (
                 coarse_code <= override_coarse;
                 medium_code <= override_medium;
                 fine_code   <= override_fine;
+            // After a bank test the coarse word still holds the test's last base.
             end else if (reacquire) begin
+                coarse_code <= band;
                 medium_code <= 7'd64;
                 fine_code   <= 7'd64;
             end else if (large_decide) begin
-                if (sign_change) begin
-                    if (count_magnitude > previous_magnitude) begin
-                        coarse_code <= previous_coarse;
-                        band        <= previous_coarse;
+                if (large_end) begin
+                    if (bracket_now && count_magnitude > far_magnitude) begin
+                        coarse_code <= far_coarse;
+                        band        <= far_coarse;
                     end
                 end else begin
-                    coarse_code <= coarse_next;
-                    band        <= coarse_next;
+                    coarse_code <= coarse_choice;
+                    band        <= coarse_choice;
                 end
             end else if (handover) begin
                 coarse_code <= band;

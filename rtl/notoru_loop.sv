@@ -49,7 +49,8 @@ module notoru_loop #(
     output logic               bank_busy,
     output logic               bank_done,
     output logic               bank_fail,
-    output logic [12:0]        bank_failures       // medium 6:0 in 12:6, coarse 5:0 in 5:0
+    output logic [12:0]        bank_failures,      // medium 6:0 in 12:6, coarse 5:0 in 5:0
+    output logic [12:0]        bank_untested
 );
 
     logic rst_core_n;
@@ -125,6 +126,7 @@ module notoru_loop #(
     logic               window_short;
     logic               large_end;
     logic               large_rail;
+    logic               ckv_fast;
     logic [15:0]        average_total;
     logic [6:0]         first_medium;
     logic [14:0]        tv_sum;
@@ -236,7 +238,8 @@ module notoru_loop #(
         .window_total     (window_total),
         .window_short     (window_short),
         .large_end        (large_end),
-        .large_rail       (large_rail)
+        .large_rail       (large_rail),
+        .ckv_fast         (ckv_fast)
     );
 
     // CALIBRATION
@@ -300,6 +303,7 @@ module notoru_loop #(
         .phase_bound  (monitor_bound),
         .bank_start   (bank_start),
         .fine_gain    (fine_gain),
+        .ckv_fast     (ckv_fast),
         .done         (monitor_done),
         .fail         (monitor_fail),
         .phase_flag   (monitor_phase),
@@ -308,6 +312,7 @@ module notoru_loop #(
         .bank_done    (bank_done),
         .bank_fail    (bank_fail),
         .bank_failures(bank_failures),
+        .bank_untested(bank_untested),
         .bank_coarse  (bank_coarse),
         .bank_medium  (bank_medium),
         .bank_fine    (bank_fine)

@@ -10,6 +10,7 @@ module notoru_monitor (
     input  logic [11:0]        phase_bound,
     input  logic               bank_start,
     input  logic [15:0]        fine_gain,          // F_ref / K_F, UQ12.4, from calibration
+    input  logic               ckv_fast,           // CKV above 6.4 GHz over the last CKR cycles
     output logic               done,
     output logic               fail,
     output logic               phase_flag,
@@ -20,6 +21,7 @@ module notoru_monitor (
     output logic               bank_done,
     output logic               bank_fail,
     output logic [12:0]        bank_failures,      // medium 6:0 in 12:6, coarse 5:0 in 5:0
+    output logic [12:0]        bank_untested,      // same order
     output logic [5:0]         bank_coarse,
     output logic [6:0]         bank_medium,
     output logic [6:0]         bank_fine
@@ -141,7 +143,7 @@ module notoru_monitor (
 
     typedef enum logic [3:0] {
         BANK_IDLE, BANK_SETTLE, BANK_COUNT, BANK_RATIO, BANK_SQUARE, BANK_NEED,
-        BANK_NEED_WAIT, BANK_STEP, BANK_CHECK, BANK_NEXT
+        BANK_NEED_WAIT, BANK_STEP, BANK_CHECK, BANK_NEXT, BANK_ABORT
     } bank_state_t;
 
     bank_state_t          bank_state;
@@ -159,6 +161,7 @@ module notoru_monitor (
     logic [19:0]          ratio_square;       // UQ4.16
     logic [WIDTH-1:0]     step_linear;        // nominal linear step, counts, UQ.4
     logic [10:0]          weight;             // designed weight in medium LSBs
+    logic                 aborted;            // the base ran above 6.4 GHz
 
     logic                 divider_start;
     logic [WIDTH-1:0]     divider_numerator;
@@ -207,6 +210,8 @@ module notoru_monitor (
     logic [63:0]          check_left;
     logic [63:0]          check_right;
     logic                 bit_bad;
+    logic                 bit_skip;
+    logic [5:0]           coarse_above;
     logic [3:0]           next_index;
     logic [2:0]           next_medium;
     logic [3:0]           next_shift;
@@ -215,9 +220,11 @@ module notoru_monitor (
     assign check_left    = 64'(measured_step) * (64'(base_count) * 64'd16 + 64'(step_linear)) * 64'd2;
     assign check_right   = 64'(step_linear) * 64'(base_count);
     assign bit_bad       = base_count <= on_count || check_left < check_right;
-    // A flagged coarse bit ends the coarse steps: with a bit missing, the bases of the
-    // bits above it can run the DCO above 6.4 GHz.
-    assign next_index    = (bit_index < 4'd6 && bit_bad) ? 4'd6 : bit_index + 4'd1;
+    // A flagged or aborted coarse bit ends the coarse steps: with a bit missing, the bases of
+    // the bits above it can run the DCO above 6.4 GHz. Those bits are marked untested.
+    assign bit_skip      = aborted || bit_bad;
+    assign coarse_above  = 6'h3e << bit_index;
+    assign next_index    = (bit_index < 4'd6 && bit_skip) ? 4'd6 : bit_index + 4'd1;
     assign next_medium   = 3'(next_index - 4'd6);
     assign next_shift    = shift_for((phase != 2'd2) ? 4'd5 : (next_index < 4'd6) ? next_index + 4'd5 : 4'(next_medium),
                                      reference_length);
@@ -229,6 +236,8 @@ module notoru_monitor (
             bank_done           <= 1'b0;
             bank_fail           <= 1'b0;
             bank_failures       <= '0;
+            bank_untested       <= '0;
+            aborted             <= 1'b0;
             bank_coarse         <= '1;
             bank_medium         <= '1;
             bank_fine           <= '1;
@@ -257,6 +266,8 @@ module notoru_monitor (
                         bank_done     <= 1'b0;
                         bank_fail     <= 1'b0;
                         bank_failures <= '0;
+                        bank_untested <= '0;
+                        aborted       <= 1'b0;
                         bank_coarse   <= '1;
                         bank_medium   <= '1;
                         bank_fine     <= '1;
@@ -269,9 +280,16 @@ module notoru_monitor (
                 end
 
                 // COUNT
+                // A base that runs CKV above 6.4 GHz is dropped at once for every bank on.
                 BANK_SETTLE: begin
                     window_cycles <= window_cycles + 18'd1;
-                    if (window_cycles == 18'(SETTLE_CYCLES - 1)) begin
+                    if (phase == 2'd2 && ckv_fast) begin
+                        bank_coarse   <= '1;
+                        bank_medium   <= '1;
+                        aborted       <= 1'b1;
+                        window_cycles <= '0;
+                        bank_state    <= BANK_ABORT;
+                    end else if (window_cycles == 18'(SETTLE_CYCLES - 1)) begin
                         window_cycles <= '0;
                         bank_first    <= sync_edges;
                         bank_state    <= BANK_COUNT;
@@ -279,15 +297,28 @@ module notoru_monitor (
                 end
                 BANK_COUNT: begin
                     window_cycles <= window_cycles + 18'd1;
-                    if (window_cycles + 18'd1 == window_length) begin
+                    if (phase == 2'd2 && ckv_fast) begin
+                        bank_coarse   <= '1;
+                        bank_medium   <= '1;
+                        aborted       <= 1'b1;
+                        window_cycles <= '0;
+                        bank_state    <= BANK_ABORT;
+                    end else if (window_cycles + 18'd1 == window_length) begin
                         bank_count <= sync_edges - bank_first;
                         bank_state <= BANK_RATIO;
                     end
                 end
 
                 // f_base / f_cal = 1024 edges / (window FCW), FCW in 1/128
+                // With every bank on above 6 GHz a medium base would reach 6.4 GHz, so no base
+                // is switched and every bit is untested.
                 BANK_RATIO: begin
-                    if (phase == 2'd1) begin
+                    if (phase == 2'd1 && WIDTH'(bank_count) > WIDTH'(window_length) * WIDTH'(3)) begin
+                        bank_untested <= '1;
+                        bank_busy     <= 1'b0;
+                        bank_done     <= 1'b1;
+                        bank_state    <= BANK_IDLE;
+                    end else if (phase == 2'd1) begin
                         reference_count <= bank_count;
                         bit_index       <= '0;
                         bank_state      <= BANK_NEXT;
@@ -342,13 +373,24 @@ module notoru_monitor (
                     end
                 end
 
+                // The words settle at every bank on before the next base.
+                BANK_ABORT: begin
+                    window_cycles <= window_cycles + 18'd1;
+                    if (window_cycles == 18'(SETTLE_CYCLES - 1)) bank_state <= BANK_NEXT;
+                end
+
                 // Flag the bit just measured, then set up the next base
                 BANK_NEXT: begin
+                    aborted <= 1'b0;
                     if (phase == 2'd2) begin
-                        if (bit_bad) begin
+                        if (!aborted && bit_bad) begin
                             bank_failures[bit_index] <= 1'b1;
                             bank_fail                <= 1'b1;
                         end
+                        if (bit_index < 4'd6 && bit_skip)
+                            bank_untested[5:0] <= bank_untested[5:0] | coarse_above | (6'(aborted) << bit_index);
+                        else if (aborted)
+                            bank_untested[bit_index] <= 1'b1;
                         bit_index <= next_index;
                     end
                     phase <= 2'd2;

@@ -36,7 +36,8 @@ module notoru_regs (
     input  logic [10:0] tv,
     input  logic [12:0] words,
     input  logic [15:0] monitor_count,
-    input  logic [12:0] bank_failures
+    input  logic [12:0] bank_failures,
+    input  logic [12:0] bank_untested
 );
 
     localparam logic [4:0] ADDRESS_CONTROL           = 5'h00;
@@ -58,6 +59,7 @@ module notoru_regs (
     localparam logic [4:0] ADDRESS_WORDS             = 5'h13;
     localparam logic [4:0] ADDRESS_MONITOR_COUNT     = 5'h14;
     localparam logic [4:0] ADDRESS_BANK_FAILURES     = 5'h15;
+    localparam logic [4:0] ADDRESS_BANK_UNTESTED     = 5'h16;
 
     localparam logic [15:0] FCW_MIN = 16'd2048;     // 16.0
     localparam logic [15:0] FCW_MAX = 16'd3072;     // 24.0
@@ -154,6 +156,7 @@ module notoru_regs (
             ADDRESS_WORDS:             read_data = {3'd0, words};
             ADDRESS_MONITOR_COUNT:     read_data = monitor_count;
             ADDRESS_BANK_FAILURES:     read_data = {3'd0, bank_failures};
+            ADDRESS_BANK_UNTESTED:     read_data = {3'd0, bank_untested};
             default:                   read_data = '0;
         endcase
     end

@@ -302,9 +302,13 @@ module notoru_sequencer (
                             STEP_DECIDE: begin
                                 if (gains_ready) begin
                                     step_count <= '0;
-                                    if (!divider_busy && !window_short && period_samples >= 6'd8) begin
+                                    // The short window launches a division too, with its count
+                                    // scaled to 32 cycles, so a Large that ends on the first
+                                    // long window hands Middle an estimate, not the reset T_V.
+                                    if (!divider_busy && period_samples >= (window_short ? 6'd4 : 6'd8)) begin
                                         divider_start       <= 1'b1;
-                                        divider_numerator   <= (32'(period_sum) * 32'(window_total)) << 6;
+                                        divider_numerator   <= (32'(period_sum) * 32'(window_total)) <<
+                                                               (window_short ? 8 : 6);
                                         divider_denominator <= 32'(period_samples) * 32'(fcw_active);
                                         tv_divide           <= 1'b1;
                                     end

@@ -15,11 +15,15 @@ module notoru_logic_bench;
     localparam real TV_LIMIT         = 0.03;
     localparam real START_PHASE      = 0.3;      // UI
     localparam int  BANK_CYCLES      = 600000;   // longest bank test allowed, reference cycles
+    // An aborted base runs above 6.4 GHz from its word change until the words are back at
+    // every bank on: about 7 CKR cycles, under 40 CKV cycles each below 10 GHz.
+    localparam int  ABORT_OVERSPEED  = 300;      // CKV cycles
 
     string corner = "tt";
     string table_path;
     bit    trace  = 1'b0;
-    string case_set = "full";                   // full, short (+short), starts or dead_coarse (+cases=NAME)
+    string case_set = "full";                   // full, short (+short), starts, dead_coarse or scaled (+cases=NAME)
+    real   coarse_scale = 1.0;                  // every coarse weight of the table times this (+coarse_scale=X)
 
     logic               rst_n      = 1'b1;
     logic               fref       = 1'b0;
@@ -133,11 +137,18 @@ module notoru_logic_bench;
     real bank_end_time        = -1.0;
     int  overspeed_before_test = 0;
     int  overspeed_after_test  = 0;
+    int  band_before_test      = -1;
+    int  band_after_test       = -1;    // the band of the first Large window after the test
 
     always @(posedge dut.loop.bank_busy) begin
         bank_start_time       = $realtime;
         overspeed_before_test = dco.overspeed_cycles;
+        band_before_test      = dut.loop.filter.band;
+        band_after_test       = -1;
     end
+
+    always @(posedge ckr)
+        if (bank_end_time > 0.0 && band_after_test < 0 && dut.loop.large_decide) band_after_test = coarse_code;
 
     always @(posedge dut.loop.bank_done) begin
         bank_end_time        = $realtime;
@@ -411,23 +422,30 @@ module notoru_logic_bench;
     endtask
 
     // BANK TEST
-    // The whole case must stay below 6.4 GHz, the test itself included. With a dead coarse
-    // bit the DCO is no longer monotonic, and a Large step can land one window above
-    // 6.4 GHz before the overspeed guard steps back (dead coarse bit at ss, a listed miss).
-    task automatic run_bank(input string name, input logic [5:0] dead_coarse, input logic [6:0] dead_medium);
+    // The whole case must stay below 6.4 GHz except an aborted base, whose overspeed is held
+    // to ABORT_OVERSPEED. The test itself is timed from its start to its end. Bits above a
+    // flagged or aborted coarse bit read untested, and with every bank on above 6 GHz every
+    // bit does. After a test that ends in re-acquisition, Large starts from the band found
+    // before the test.
+    task automatic run_bank(input string name, input logic [5:0] dead_coarse, input logic [6:0] dead_medium,
+                            input real drift, input logic [12:0] untested_expected);
         logic [15:0] status;
         logic [15:0] bank_failures;
+        logic [15:0] bank_untested;
         logic [12:0] expected;
         int          waited;
         int          lock_wait;
         int          test_overspeed;
+        int          case_overspeed;
         real         start_time;
+        bit          band_kept;
         bit          pass;
 
         clear_hooks();
         dco.dead_coarse = dead_coarse;
         dco.dead_medium = dead_medium;
-        expected        = {dead_medium, dead_coarse};
+        dco.drift       = drift;
+        expected        = {dead_medium, dead_coarse} & ~untested_expected;
         bank_start_time = -1.0;
         bank_end_time   = -1.0;
         start_loop(20 * 128 + 64, 6, RUN | MONITOR | BANK_TEST);
@@ -449,18 +467,45 @@ module notoru_logic_bench;
         repeat (10) @(posedge fref);
         read_register(ADDRESS_STATUS, status);
         read_register(ADDRESS_BANK_FAILURES, bank_failures);
+        read_register(ADDRESS_BANK_UNTESTED, bank_untested);
 
         test_overspeed = overspeed_after_test - overspeed_before_test;
+        case_overspeed = dco.overspeed_cycles - test_overspeed;
+        band_kept      = band_after_test < 0 || band_after_test == band_before_test;
         pass = status[BANK_DONE] && (status[BANK_FAIL] == (expected != 0)) && bank_failures[12:0] == expected &&
-               test_overspeed == 0 && dco.overspeed_cycles == 0 && dco.unknown_words == 0 &&
+               bank_untested[12:0] == untested_expected && band_kept &&
+               test_overspeed <= ABORT_OVERSPEED && case_overspeed == 0 && dco.unknown_words == 0 &&
                bank_start_time > start_time && bank_end_time > bank_start_time;
-        if (expected == 0) pass = pass && status[LOCKED] && !status[LOCK_TIMEOUT];
-        report(pass, $sformatf("%s bank_us=%0.1f case_us=%0.1f bank_done=%0d bank_fail=%0d failures=%04h expected=%04h locked=%0d overspeed_test=%0d overspeed_case=%0d",
-                               name, (bank_end_time - bank_start_time) * 1.0e-6, ($realtime - start_time) * 1.0e-6,
-                               status[BANK_DONE], status[BANK_FAIL], bank_failures, expected, status[LOCKED],
-                               test_overspeed, dco.overspeed_cycles));
+        if (untested_expected[5:0] == 0) pass = pass && test_overspeed == 0;
+        if (expected == 0 && untested_expected == 0) pass = pass && status[LOCKED] && !status[LOCK_TIMEOUT];
+        report(pass, $sformatf("%s drift=%0.3f bank_us=%0.1f case_us=%0.1f bank_done=%0d bank_fail=%0d failures=%04h expected=%04h untested=%04h untested_expected=%04h band_before=%0d first_band_after=%0d locked=%0d overspeed_test=%0d overspeed_case=%0d",
+                               name, drift, (bank_end_time - bank_start_time) * 1.0e-6, ($realtime - start_time) * 1.0e-6,
+                               status[BANK_DONE], status[BANK_FAIL], bank_failures, expected, bank_untested,
+                               untested_expected, band_before_test, band_after_test, status[LOCKED],
+                               test_overspeed, case_overspeed));
         clear_hooks();
     endtask
+
+    // Untested bits for one dead coarse bit: the bits above it, or every bit when every
+    // bank on runs above 6 GHz.
+    function automatic logic [12:0] untested_for(input int dead_bit);
+        real all_on_mhz;
+        probe.dead_coarse = 6'(1 << dead_bit);
+        all_on_mhz        = frequency_mhz(63, 127, 127);
+        probe.dead_coarse = '0;
+        if (all_on_mhz > 6000.0) return '1;
+        return 13'((6'h3e << dead_bit) & 6'h3f);
+    endfunction
+
+    // A drift that puts the base of coarse bit 3 at 6.6 GHz with bit 4 dead, so that base
+    // is aborted.
+    function automatic real abort_drift();
+        real base_mhz;
+        probe.dead_coarse = 6'b010000;
+        base_mhz          = frequency_mhz(63 ^ 8, 127, 127);
+        probe.dead_coarse = '0;
+        return base_mhz / 6600.0;
+    endfunction
 
     // FCW OUT OF RANGE: refused while locked, and the loop keeps its word
     task automatic run_range(input int fcw_code, input int refused_code);
@@ -592,6 +637,13 @@ module notoru_logic_bench;
                      phase_error, dut.loop.tv, dut.loop.fine_gain, 1.0e6 / dco.period_ps, dco_en);
     end
 
+    always @(posedge ckr)
+        if (trace && dut.loop.large_decide)
+            $display("trace %0t decide band=%0d count=%0d error=%0d bracket=%0d far=%0d end=%0d rail=%0d",
+                     $time, coarse_code, dut.loop.filter.window_scaled, dut.loop.filter.count_error,
+                     dut.loop.filter.bracket_now, dut.loop.filter.far_coarse, dut.loop.filter.large_end,
+                     dut.loop.filter.large_rail);
+
     // CASES
     // Every flop starts at zero in Verilator without an edge, so the loop reset is
     // raised through run first and then dropped to give the asynchronous reset its edge.
@@ -608,8 +660,11 @@ module notoru_logic_bench;
         trace            = $test$plusargs("trace");
         if ($test$plusargs("short")) case_set = "short";
         void'($value$plusargs("cases=%s", case_set));
-        if (case_set != "full" && case_set != "short" && case_set != "starts" && case_set != "dead_coarse")
+        if (case_set != "full" && case_set != "short" && case_set != "starts" && case_set != "dead_coarse" &&
+            case_set != "scaled")
             $fatal(1, "unknown case set %s", case_set);
+        void'($value$plusargs("coarse_scale=%f", coarse_scale));
+        if (coarse_scale < 0.5 || coarse_scale > 2.0) $fatal(1, "coarse scale %0.3f out of range", coarse_scale);
         void'($value$plusargs("corner=%s", corner));
         if (!$value$plusargs("table=%s", table_path)) $fatal(1, "no +table=PATH given");
         dco.load_table(table_path);
@@ -618,7 +673,13 @@ module notoru_logic_bench;
         retimer.load_table(table_path);
         counter.load_table(table_path);
         outdiv.load_table(table_path);
-        $display("corner %s, table %s, %s set", corner, table_path, case_set);
+        for (int i = 0; i < 6; i++) begin
+            dco.coarse_ps[i]   = coarse_scale * dco.coarse_ps[i];
+            probe.coarse_ps[i] = coarse_scale * probe.coarse_ps[i];
+        end
+        dco.refresh_loads();
+        probe.refresh_loads();
+        $display("corner %s, table %s, coarse weights times %0.3f, %s set", corner, table_path, coarse_scale, case_set);
 
         write_register(ADDRESS_CONTROL, RUN);
         rst_n = 1'b0;
@@ -633,7 +694,23 @@ module notoru_logic_bench;
             run_preset(7);
             run_unlockable("unreachable", 24 * 128, 4.0, 7'd0);
         end else if (case_set == "dead_coarse") begin
-            run_bank("bank_dead_coarse", 6'b001000, 7'd0);
+            int    dead_bit;
+            string name;
+            dead_bit = 3;
+            void'($value$plusargs("dead_bit=%d", dead_bit));
+            if (dead_bit < 0 || dead_bit > 5) $fatal(1, "no coarse bit %0d", dead_bit);
+            name = "bank_dead_coarse";
+            if (dead_bit != 3) name = $sformatf("bank_dead_coarse%0d", dead_bit);
+            run_bank(name, 6'(1 << dead_bit), 7'd0, 1.0, untested_for(dead_bit));
+        end else if (case_set == "scaled") begin
+            // A start below the fastest word of the slowest band cannot lock and is left out.
+            for (int k = 0; k < 7; k++) begin
+                if (real'(fcw_codes[k]) / 128.0 * F_REF_MHZ < frequency_mhz(63, 0, 0))
+                    $display("left out: scaled coarse_scale=%0.2f fcw=%0.4f below the slowest band, %0.1f MHz",
+                             coarse_scale, real'(fcw_codes[k]) / 128.0, frequency_mhz(63, 0, 0));
+                else
+                    run_start($sformatf("scaled coarse_scale=%0.2f", coarse_scale), fcw_codes[k], k, pass);
+            end
         end else begin
             for (int k = 0; k < 7; k++) run_start("start", fcw_codes[k], k, pass);
             if (corner == "tt")
@@ -651,11 +728,14 @@ module notoru_logic_bench;
             run_preset(0);
             run_unlockable("unreachable", 24 * 128, 4.0, 7'd0);
             run_unlockable("calibration_impossible", 20 * 128 + 64, 1.0, 7'h7f);
-            run_bank("bank_healthy", 6'd0, 7'd0);
-            run_bank("bank_dead_coarse", 6'b001000, 7'd0);
+            run_bank("bank_healthy", 6'd0, 7'd0, 1.0, '0);
+            run_bank("bank_dead_coarse", 6'b001000, 7'd0, 1.0, untested_for(3));
+            run_bank("bank_dead_coarse4", 6'b010000, 7'd0, 1.0, untested_for(4));
+            run_bank("bank_dead_coarse5", 6'b100000, 7'd0, 1.0, untested_for(5));
+            run_bank("bank_abort", 6'b010000, 7'd0, abort_drift(), 13'h38);
             // At ff the dead bit lies inside the calibration's span and makes the calibrated
             // K_M about 2.3 times too large, so every medium bit reads under half its step.
-            run_bank("bank_dead_medium", 6'd0, 7'b0000100);
+            run_bank("bank_dead_medium", 6'd0, 7'b0000100, 1.0, '0);
         end
 
         $display("bench.cases = %0d", cases);

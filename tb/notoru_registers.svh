@@ -14,6 +14,7 @@ localparam logic [4:0] ADDRESS_TV                = 5'h12;
 localparam logic [4:0] ADDRESS_WORDS             = 5'h13;
 localparam logic [4:0] ADDRESS_MONITOR_COUNT     = 5'h14;
 localparam logic [4:0] ADDRESS_BANK_FAILURES     = 5'h15;
+localparam logic [4:0] ADDRESS_BANK_UNTESTED     = 5'h16;
 
 // CONTROL AND STATUS BITS
 localparam logic [15:0] RUN       = 16'h0001;

@@ -35,12 +35,14 @@ failures=0
 cases=0
 
 listed_misses=0
+listed_passes=0
 misses="$root/tests/cases/logic_misses.txt"
 [ -r "$misses" ] || { echo "no list of misses at $misses" >&2; exit 1; }
 
 # One log's counts, or a failed run
 # A failing case named in tests/cases/logic_misses.txt (simulator, case, corner) is
-# printed and counted as a listed miss rather than as a failure.
+# printed and counted as a listed miss rather than as a failure. A listed case that
+# passes is printed and counted too, so the list can be cut.
 take_counts() {
     local simulator="$1" log="$2"
     local run_cases run_failures name corner
@@ -57,6 +59,12 @@ take_counts() {
             run_failures=$((run_failures - 1))
         fi
     done < <(sed -n 's/^FAIL \([^ ]*\) .* corner=\([a-z]*\)$/\1 \2/p' "$log")
+    while read -r name corner; do
+        if grep -Eq "^$simulator +$name +$corner( |$)" "$misses"; then
+            echo "listed case passes: $simulator $name at $corner"
+            listed_passes=$((listed_passes + 1))
+        fi
+    done < <(sed -n 's/^PASS \([^ ]*\) .* corner=\([a-z]*\)$/\1 \2/p' "$log")
     cases=$((cases + run_cases))
     failures=$((failures + run_failures))
 }
@@ -73,11 +81,26 @@ for corner in "${corners[@]}"; do
     grep -E "^(PASS|FAIL) " "$log" | sed "s/^/verilator /"
     take_counts verilator "$log"
 done
+
+# Cold starts with every coarse weight of the corner table scaled, for a band step
+# away from the design one
+if [ "$case_set" = full ]; then
+    for corner in "${corners[@]}"; do
+        for scale in 0.80 1.25; do
+            log="$build/verilator/$corner-coarse$scale.log"
+            "$build/verilator/notoru_logic_bench" +corner="$corner" +table="$tables/$corner.txt" +cases=scaled \
+                +coarse_scale="$scale" > "$log" 2>&1 || { tail -20 "$log"; echo "Verilator run at $corner, coarse times $scale failed" >&2; exit 1; }
+            grep -E "^(PASS|FAIL) " "$log" | sed "s/^/verilator /"
+            take_counts verilator "$log"
+        done
+    done
+fi
 verilator_seconds=$(awk -v a="$start" -v b="$(date +%s.%N)" 'BEGIN { printf "%.1f", b - a }')
 
 if [ "$case_set" = starts ]; then
     echo "failures = $failures"
     echo "listed_misses = $listed_misses"
+    echo "listed_passes = $listed_passes"
     echo "cases = $cases"
     test "$failures" -eq 0
     exit
@@ -115,9 +138,10 @@ if [ -z "$unknown" ]; then
     exit 1
 fi
 
-echo "Verilator ran every case at ${corners[*]}; Icarus ran the short set at ${corners[*]} and a dead coarse bit at ff"
+echo "Verilator ran every case at ${corners[*]} and the cold starts with coarse weights times 0.80 and 1.25; Icarus ran the short set at ${corners[*]} and a dead coarse bit at ff"
 echo "failures = $failures"
 echo "listed_misses = $listed_misses"
+echo "listed_passes = $listed_passes"
 echo "cases = $cases"
 echo "unknown_outputs = $unknown"
 echo "verilator_seconds = $verilator_seconds"

@@ -88,3 +88,65 @@ band step near the target by about 1.7 times (110 MHz against 190 MHz), so
 alpha_L acts as about 0.3 and the search ends in five single-band steps. The
 next step would take the band step measured between the last two windows in
 place of the design one for the tail of the search.
+
+Bracket interpolation
+---------------------
+
+The period law of attempt 2 aims at up to four times the linear step with
+alpha_L = 1/2, which leaves no margin when the real band step exceeds the
+design one. The corner tables put it at 1.84 to 2.01 times the design step at
+ss, 1.1 at tt and 0.65 at ff. Ending Large on the first sign change then kept
+one of two bands far apart. With every coarse weight of the ss table scaled
+by 1.25, the logic of revision 969fd11 settled the cold start at FCW 20.5 in
+10.51 us, with 1289 cycles above 6.4 GHz (logic bench, build/h_fix/old, run
+outside CI).
+
+4. A sign change after a step of more than one band no longer ends Large.
+   The next band is interpolated between the two bands that bracket the
+   target, on their count errors in sixteenths, and the search ends when the
+   bracketing bands are neighbours. The step from the short first window aims
+   at 3/8 of the way rather than 1/2, so a band step up to 2.6 times the
+   design one still lands short of the target and below 6.4 GHz.
+
+The rows below are the logic bench's cold starts in Verilator on the tables
+of revision 002a230 (build/h_fix, runs outside CI), the scaled tables formed
+by the bench from each corner's table. Starts below the slowest band of a
+scaled table are left out (FCW 16 and 16 + 12/128 at ff with 0.80). The
+corner row is over every cold start of the logic bench (20 at tt, 12 at ss
+and ff), the scaled rows over the seven starts at FCW 16 to 24.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Large end, tt (us)
+     - Large end, ss (us)
+     - Large end, ff (us)
+     - Settle, tt (us)
+     - Settle, ss (us)
+     - Settle, ff (us)
+   * - Corner
+     - 0.97 to 1.11
+     - 0.53 to 0.68
+     - 0.53 to 1.54
+     - 4.54 to 4.69
+     - 4.11 to 4.26
+     - 4.11 to 5.12
+   * - Coarse weights times 0.80
+     - 1.11 to 1.25
+     - 0.82 to 0.97
+     - 0.97 to 1.40
+     - 4.69 to 4.83
+     - 4.40 to 4.55
+     - 4.55 to 4.97
+   * - Coarse weights times 1.25
+     - 0.68 to 0.97
+     - 0.53 to 0.68
+     - 0.97 to 1.40
+     - 4.26 to 4.55
+     - 4.11 to 4.26
+     - 4.54 to 4.97
+
+No scaled start ran above 6.4 GHz, and every one settled within 12 us. On the
+corner tables Large ends as after attempt 3 at tt and ff. At ss it ends up to
+0.14 us later (0.53 us against 0.39 us), because of the smaller first step.

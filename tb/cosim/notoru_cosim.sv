@@ -124,7 +124,8 @@ module notoru_cosim (
         .bank_busy        (bank_busy),
         .bank_done        (bank_done),
         .bank_fail        (bank_fail),
-        .bank_failures    (bank_failures)
+        .bank_failures    (bank_failures),
+        .bank_untested    ()
     );
 
     // SAMPLED COUNT

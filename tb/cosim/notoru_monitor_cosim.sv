@@ -51,6 +51,7 @@ module notoru_monitor_cosim #(
         .phase_bound  (12'hfff),
         .bank_start   (1'b0),
         .fine_gain    (16'd0),
+        .ckv_fast     (1'b0),
         .done         (done),
         .fail         (fail),
         .phase_flag   (phase_flag),
@@ -59,6 +60,7 @@ module notoru_monitor_cosim #(
         .bank_done    (),
         .bank_fail    (),
         .bank_failures(),
+        .bank_untested(),
         .bank_coarse  (),
         .bank_medium  (),
         .bank_fine    ()
