@@ -137,6 +137,12 @@ loop open, and the loop then enters Small.
      - 5:0 coarse bits 0 to 5, 12:6 medium bits 0 to 6, set for each bit
        that the bank test flagged
      - 
+   * - 0x16
+     - BANK_UNTESTED (read)
+     - 5:0 coarse bits 0 to 5, 12:6 medium bits 0 to 6, set for each bit
+       that the bank test did not measure (a base dropped above 6.4 GHz, or
+       a coarse bit above a flagged one), valid with bank_done
+     - 
 
 DCO
 ---
@@ -773,8 +779,8 @@ Loss of lock
 On a loss of lock (phase error above 1/2 UI for 4 cycles, or the fine word on
 a rail for 16 cycles) the sequencer re-acquires from Large at the current band
 and recalibrates. loss_of_lock in STATUS is set by the loss and cleared by
-the host's read of STATUS (read high with address 0x10 on a FREF rise). A loss
-in the same cycle as the read wins.
+the host's read of STATUS (read high with address 0x10 on a FREF rise), a
+poll included. A loss in the same cycle as the read wins.
 
 Bank test
 ~~~~~~~~~
@@ -783,9 +789,10 @@ With bank_test set together with run, the monitor steps every coarse and
 medium bit once after the first calibration, with the loop open, and then the
 loop enters Small. The test takes 0.19 to 0.46 ms on the model, so it is meant
 for production test or a first start, not for every start. BANK_FAILURES names
-each flagged bit and bank_fail is set in STATUS. The test keeps the DCO below
-6.4 GHz while it runs. A dead coarse bit ends the coarse steps, so the bits
-above it are left untested.
+each flagged bit and bank_fail is set in STATUS. A base whose CKV count shows
+more than 6.4 GHz is dropped within a few CKR cycles and its bit marked in
+BANK_UNTESTED. A flagged coarse bit ends the coarse steps, so the bits above it
+are marked untested too.
 
 Monitor
 ~~~~~~~
