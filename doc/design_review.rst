@@ -421,9 +421,10 @@ their runs, and worked cases by hand and with a few small decks of its own.
      - Both closing edges come from one delay line, with every device after
        it at 7 fins or more, and the mismatch bench draws offsets for every
        pulse-generator device in every seed.
-     - Rows tdc_dnl and tdc_dnl_wire2x. One seed still reads 0.541 LSB at ff
-       with doubled wire loads, so tdc_dnl_wire2x stays in
-       ``signoff/pending`` with its attempts in TDC DNL under mismatch.
+     - Rows tdc_dnl and tdc_dnl_wire2x. A third sizing of the p branch and a
+       reading of latches that balance off half supply at their settled change
+       brought the worst seed with doubled wire loads to 0.466, 0.381 and
+       0.470 LSB at tt, ss and ff in runs outside CI (TDC DNL under mismatch).
    * - S2
      - boundary_alignment was judged on the midpoint of the TDC's bracket,
        which from one FREF rise can be almost a tap wide (7.5 ps at ff with
@@ -442,6 +443,123 @@ their runs, and worked cases by hand and with a few small decks of its own.
        netlists.
      - ``make crossings``, whose results are in the datasheet. The mismatch
        bench is not run at the crossings.
+
+Review of the logic revision
+----------------------------
+
+A read strobe, a faster Large gear, a bank test that runs after a failed
+calibration with per-bit windows, and the sampler's widened pulse generator
+changed the loop logic and the TDC, so one reviewer who had no part in them
+read the plan, the changes and their runs, and ran the logic bench on scaled
+tables of its own and the clocking bench at ss with doubled wire loads
+(ckr_delay 69.8 ps, counter margin 23.5 ps, both met).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 22 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+
+   * - R1
+     - With coarse bit 5 dead at ff the bank test, which now runs after a failed calibration, switched bases of 6.54 to 9.84 GHz on the model (129310 cycles above 6.4 GHz).
+     - high
+     - A base is dropped when the CKV count shows more than 6.4 GHz, the words return to every bank on and the bit is marked untested. The test now stays within 26 cycles at ff and 158 for an aborted base. Large and Middle around the test still run above 6.4 GHz with a dead coarse bit 3 or 4 at ss, 4 at tt and 5 at ff.
+     - Logic bench cases bank_dead_coarse4, bank_dead_coarse5 and bank_abort on every table. The four acquisitions around the test are listed misses in tests/cases/logic_misses.txt and in ``signoff/pending``.
+
+   * - R2
+     - The period-law aim of the faster Large gear left no margin for a band step larger than the design one. With the ss table's coarse weights 10 % larger a cold start at FCW 20.5 failed its first calibration, and 25 % larger it ran above 6.4 GHz.
+     - high
+     - Large ends on a sign change only between neighbouring bands, interpolates the next band between the two that bracket the target, and aims the first step 3/8 of the way.
+     - Logic-bench scaled cases, cold starts with the coarse weights scaled by 0.80 and 1.25 at every corner: settle 4.11 to 4.97 us, no cycle above 6.4 GHz.
+
+   * - R3
+     - Listed misses were taken out of the logic bench's failures with no report of a listed case that starts to pass, and the reasons understated the failures.
+     - high
+     - run_logic.sh prints every listed miss and every listed case that passes (listed_passes), and each reason in tests/cases/logic_misses.txt gives the failure's figures. A listed miss still does not count as a failure, as the project's rule for its own failing cases asks.
+     - logic bench, listed_misses and listed_passes printed in the sign-off run.
+
+   * - R4
+     - After the bank test a re-acquisition started Large from the test's last word (coarse 63).
+     - medium
+     - The re-acquisition loads the kept band.
+     - run_bank checks that the first Large band after the test equals the band before it.
+
+   * - R5
+     - Coarse bits above a flagged bit were never tested but read healthy.
+     - medium
+     - BANK_UNTESTED (0x16) marks every bit that was not measured.
+     - run_bank checks BANK_UNTESTED exactly.
+
+   * - R6
+     - A dead medium bit corrupts K_M (2.3 times at ff), which sets the medium nominal step, so every medium bit is flagged.
+     - medium
+     - Not fixed. A fallback to the design gain would trip on a healthy DCO at ss, whose calibrated K_M is 2.3 times the design value.
+     - Listed miss bank_dead_medium at ff.
+
+   * - R7
+     - A latch taken at its settled change is good to half a sweep point only, and early flips were accepted up to one sweep point outside their settled bracket.
+     - medium
+     - Early flips are held to the settled bracket, and the bench prints the sweep step (sweep_step_ps, 1.2 ps) beside settled_flips.
+     - tests/test_tdcmeas.py, rows tdc_dnl and tdc_dnl_wire2x.
+
+   * - R8
+     - Freezing a railed medium word in Middle turns a brief touch of a rail into a failed calibration.
+     - low
+     - Not changed. No cold start on the corner or scaled tables reaches a rail after R2.
+     - Scaled cases of R2.
+
+   * - R9
+     - The short Large window launched no T_V division, so Middle could start on the reset T_V.
+     - low
+     - The short window launches a division too.
+     - Logic-bench T_V error in every cold start.
+
+   * - R10
+     - The SDC timed MON at 375 MHz, but the bank test takes it to 400 MHz.
+     - low
+     - MON is timed at 2.5 ns.
+     - flow_setup.
+
+   * - R11
+     - The healthy bit-5 base at ff runs at 6.39 GHz, 0.2 % under 6.4 GHz.
+     - low
+     - Covered by R1's drop of a base above 6.4 GHz.
+     - bank_abort case.
+
+   * - R12
+     - Any read of STATUS clears loss_of_lock, polls included.
+     - low
+     - Written in the datasheet and doc/logic.rst.
+     - loss_clear case.
+
+   * - R13
+     - The short window's count times 4 wrapped above 16 GHz.
+     - low
+     - Saturated.
+     - Reachable only with faults, no case.
+
+   * - R14
+     - doc/logic.rst said the dead medium case runs at tt and ss only and that only the test is held below 6.4 GHz.
+     - low
+     - Corrected.
+     - Reading only.
+
+
+The stock-flow runs on the logic found the following, not yet fixed (doc/flow.rst).
+
+- F1: T_V, the combinational division in the phase detector, the phase error
+  and the Small-gear product reach the fine word in one CKR cycle, -8.9 ns at
+  the slow corner after global routing.
+- F2: loop_rst_n at the DCO-word registers and dco_en, the CKR reset at the q2
+  and MON counters, and rst_n at the CKR toggles are released without a
+  synchroniser, and a counter comparison feeds an asynchronous reset.
+- F3: multi-bit status words cross to FREF bit by bit.
+- F4: the logic is about 35,000 cells, and its synthesis and routing take over
+  an hour, beyond what one sign-off run can hold.
 
 Planted faults
 --------------
