@@ -685,6 +685,49 @@ mondiv netlists that are unchanged in revision 71dacfc, and the tdc and
 clocking runs used exactly the netlists committed as 71dacfc. The mismatch
 bench was not run at the crossings.
 
+Random jitter
+-------------
+
+The random jitter at 6.0 GHz is an estimate (doc/jitter.rst). The DCO's phase
+noise comes from its impulse sensitivity function, 24 small charge kicks in
+one noiseless transient, and from .noise of every ring device at 16 bias
+points of one cycle. The TDC's quantisation comes from its fitted step and
+the fine bank's from its fitted LSB. All three pass through the model's
+measured closed-loop transfer at FCW 24 and are integrated from 10 kHz to
+100 MHz. The figures are from the model bench of the clean-clone sign-off run
+of revision afc7231.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - Random jitter, estimate (ps rms)
+     - at most 5
+     - 0.86
+     - 1.22
+     - 0.63
+   * - DCO, TDC and fine-bank parts (ps rms)
+     - 
+     - 0.52, 0.60, 0.34
+     - 0.76, 0.78, 0.53
+     - 0.38, 0.45, 0.20
+   * - DCO phase noise at 1 MHz, free running (dBc/Hz)
+     - 
+     - -93.9
+     - -91.1
+     - -96.6
+   * - ISF kick at twice the charge against twice the step
+     - 0.95 to 1.05
+     - 0.996
+     - 1.009
+     - 0.997
+
+.. image:: phase_noise_tt.png
+
 Power
 -----
 

@@ -113,9 +113,9 @@ cycles, so it needs no scaling by the control word.
 Results
 -------
 
-The figures below come from one model bench run at each corner outside CI
-(``CORNER=... python3 benches/model.py``), on the schematic's block fits and
-the model's loop. Every jitter and phase-noise figure is an estimate.
+The figures below come from the model bench of the clean-clone sign-off run of
+revision afc7231 (``make check``), on the schematic's block fits and the
+model's loop. Every jitter and phase-noise figure is an estimate.
 
 .. list-table::
    :header-rows: 1
@@ -127,11 +127,11 @@ the model's loop. Every jitter and phase-noise figure is an estimate.
    * - rj_ps, 10 kHz to 100 MHz at 6.0 GHz (ps)
      - 0.86
      - 1.22
-     - 0.62
+     - 0.63
    * - rj_dco_ps, rj_tdc_ps, rj_fine_ps (ps)
-     - 0.51, 0.60, 0.34
-     - 0.76, 0.79, 0.53
-     - 0.39, 0.44, 0.21
+     - 0.52, 0.60, 0.34
+     - 0.76, 0.78, 0.53
+     - 0.38, 0.45, 0.20
    * - pn_1mhz_dbc, DCO alone (dBc/Hz)
      - -93.9
      - -91.1
@@ -161,13 +161,13 @@ the model's loop. Every jitter and phase-noise figure is an estimate.
      - 11.8, 1010
      - 6.90, 381
    * - jitter_loop_gain, jitter_loop_fit_error
-     - 1.09, 0.10
-     - 1.04, 0.10
-     - 0.95, 0.14
+     - 1.08, 0.08
+     - 1.02, 0.12
+     - 0.99, 0.16
    * - isf_seconds (s)
-     - 65
-     - 56
-     - 60
+     - 68
+     - 73
+     - 76
 
 The slow corner is the worst, at 1.22 ps against the specification's 5 ps.
 Its TDC step and fine LSB are the largest, and its ring has the largest

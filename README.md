@@ -77,11 +77,11 @@ The tests and the sign-off run:
 make check
 ```
 
-This builds the logic and the logic bench from source, runs the project's short tests, then `signoff run signoff/notoru.toml` over every bench at every corner, and prints `signoff/pending`. CI runs `bash .ci/run`, which checks that the tools are present, calls `make check`, and prints each bench's time and its own total. Single benches run at one corner with `make bench-dco CORNER=ss` (also bench-tdc, bench-tdc-mismatch, bench-clocking, bench-monitor, bench-model and bench-loop), and WIRE_SCALE=2 doubles every wire load. `make crossings` runs the blocks' shortest benches at the crossings outside CI, `make bench-times` prints each bench's time in the last sign-off run, and `make wire-table RUN=...` writes the datasheet's wire-doubling table from that run. `make logic-bench` runs the self-checking logic bench on every corner's table in Verilator and Icarus, and `make tables` refits the corner tables from the block benches.
+This builds the logic and the logic bench from source, runs the project's short tests, then `signoff run signoff/notoru.toml` over every bench at every corner, and prints `signoff/pending`. CI runs `bash .ci/run`, which checks that the tools are present, calls `make check`, and prints each bench's time and its own total. Single benches run at one corner with `make bench-dco CORNER=ss` (also bench-tdc, bench-tdc-mismatch, bench-clocking, bench-monitor, bench-model and bench-loop), and WIRE_SCALE=2 doubles every wire load. `make crossings` runs the blocks' shortest benches at the crossings outside CI, `make bench-times` prints each bench's time in the last sign-off run, and `make wire-table RUN=...` writes the datasheet's wire-doubling table from that run. `make logic-bench` runs the self-checking logic bench on every corner's table in Verilator and Icarus (`make logic-bench-icarus` runs every case in Icarus), and `make tables` refits the corner tables from the block benches. `make bench-isf` runs the DCO's ISF and .noise alone, `make bench-power-transistors` the analog blocks' power at 6.0 GHz, `make bench-flow` the logic through the stock OpenROAD flow with its gate-level runs, and `make bench-power` the whole power with the routed logic. `make coarse-settle` checks the model fit's coarse settling, and `make plots` redraws the tuning, lock and phase-noise plots from the last sign-off run.
 
 ## Tools
 
-The project needs ngspice 45 with the BSIM-CMG OSDI model of the kit, Verilator 5, Icarus Verilog 13, Yosys, Python 3 and `signoff`, the sign-off command installed on the design machines (`signoff help`). Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every item that failed is listed in `signoff/pending`, with its reason.
+The project needs ngspice 45 with the BSIM-CMG OSDI model of the kit, Verilator 5, Icarus Verilog 13, Yosys, Python 3 and `signoff`; the flow and power benches also need the stock OpenROAD flow of the machine (OpenROAD and OpenSTA) and matplotlib draws the plots. `signoff` is the sign-off command installed on the design machines (`signoff help`). Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every item that failed is listed in `signoff/pending`, with its reason.
 
 ## Documents
 
@@ -89,6 +89,9 @@ The project needs ngspice 45 with the BSIM-CMG OSDI model of the kit, Verilator 
 - doc/dco.rst: the DCO's banks and its testbench
 - doc/logic.rst: the loop logic, its sequence, watchdog, bank test and logic bench
 - doc/model.rst: the real-number models, the corner fits and the model bench
+- doc/jitter.rst: the random jitter estimate from the ISF and .noise
+- doc/power.rst: the power run of the analog blocks and the logic
+- doc/flow.rst: the logic through the stock flow, its clocks, arrival times and crossings
 - doc/design_review.rst: the plan's review findings and what covers each
 - doc/failures.rst: design failures met on the way, with cause and fix
 - doc/attempts/: recorded attempts at rows that stay unmet
