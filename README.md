@@ -17,7 +17,7 @@ The analog blocks are hand-written SPICE on nmos_lvt and pmos_lvt at 0.7 V, simu
 
 ## Results
 
-Every figure below is from the schematic (hand-written SPICE with estimated wire loads, no layout) or from the real-number model fitted to the schematic's block benches at the corner, and names the run that made it. A bench name is a bench of `signoff run signoff/notoru.toml`, as run by `make check`, and each bench also runs alone with `make bench-NAME CORNER=...` (WIRE_SCALE=2 doubles every wire load). The figures were read from the sign-off run of `make check` on a clean clone of revision 71dacfc on 2026-12-20. That run took 2992 s (50 minutes) on 8 cores and ended SIGNOFF OPEN: 37 of 43 specification items passed, the three planted faults were caught, and every item that failed is listed in `signoff/pending`, which CI prints with each bench's time. Rows of the specification that are not yet built or not yet met are listed there with their reasons.
+Every figure below is from the schematic (hand-written SPICE with estimated wire loads, no layout) or from the real-number model fitted to the schematic's block benches at the corner, and names the run that made it. A bench name is a bench of `signoff run signoff/notoru.toml`, as run by `make check`, and each bench also runs alone with `make bench-NAME CORNER=...` (WIRE_SCALE=2 doubles every wire load). Unless a row says otherwise, the figures were read from the sign-off run of `make check` on a clean clone of revision afc7231 on 2026-12-21. That run stopped the logic bench at its 15-minute limit, so the logic figures come from `make logic-bench` run outside CI on the logic of revision 809aad5, which afc7231 carries unchanged. Rows of the specification that are not yet built or not yet met are listed in `signoff/pending` with their reasons, and CI prints that list.
 
 | Figure | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
@@ -28,25 +28,27 @@ Every figure below is from the schematic (hand-written SPICE with estimated wire
 | TDC step (ps) | at most 15 | 8.78 | 11.78 | 6.88 | schematic, bench tdc |
 | TDC step, wire loads doubled (ps) | at most 15 | 9.93 | 13.50 | 7.65 | wire-doubled schematic, bench tdc |
 | TDC bubbles and mid-rail outputs, 1x and 2x wire loads | 0 | 0 | 0 | 0 | schematic and wire-doubled schematic, bench tdc |
-| Retimer boundary against the TDC's, 1x / 2x wire loads (taps) | within 1 | -0.34 / -0.40 | -0.31 / -0.48 | -0.34 / -0.31 | schematic and wire-doubled schematic, bench tdc |
-| TDC DNL, worst of 8 mismatch seeds (LSB) | below 0.5 | 0.406 | 0.390 | 0.445 | schematic, bench tdc_mismatch |
-| TDC DNL, wire loads doubled (LSB) | below 0.5 | no value | 0.478 | 0.541 | wire-doubled schematic, bench tdc_mismatch (seed 41 fails at tt and misses at ff, listed) |
-| Worst CKV fall to CKR at 6.4 GHz, 1x / 2x wire loads (ps) | at most 78 | 22.5 / 39.8 | 44.3 / 69.3 | 17.3 / 22.7 | schematic and wire-doubled schematic, bench clocking |
+| Retimer boundary against the TDC's, 1x / 2x wire loads (taps) | within 1 | -0.19 / -0.24 | -0.27 / -0.33 | -0.13 / -0.26 | schematic and wire-doubled schematic, bench tdc |
+| TDC DNL, worst of 8 mismatch seeds (LSB) | below 0.5 | 0.363 | 0.361 | 0.442 | schematic, bench tdc_mismatch |
+| TDC DNL, wire loads doubled (LSB) | below 0.5 | 0.466 | 0.399 | 0.470 | wire-doubled schematic, bench tdc_mismatch |
+| Worst CKV fall to CKR at 6.4 GHz, 1x / 2x wire loads (ps) | at most 78 | 22.5 / 34.6 | 40.4 / 69.8 | 17.3 / 22.7 | schematic and wire-doubled schematic, bench clocking |
 | Counter least setup or hold margin, 1x / 2x wire loads (ps) | at least 10 | 47.3 / 38.4 | 37.0 / 23.5 | 54.8 / 48.3 | schematic and wire-doubled schematic, bench clocking |
-| Small-gear bandwidth, least and greatest (MHz) | 3 to 6 | 4.06 to 5.04 | 3.97 to 4.90 | 3.77 to 4.53 | model, bench model |
-| Small-gear peaking (dB) | at most 1.5 | 0.63 | 0.73 | 0.68 | model, bench model |
-| Settle from reset release, worst control word (us) | at most 12 (stretch 6) | 5.33 | 5.19 | 5.62 | model, bench model |
+| Small-gear bandwidth, least and greatest (MHz) | 3 to 6 | 3.95 to 4.89 | 4.06 to 4.88 | 3.69 to 4.54 | model, bench model |
+| Small-gear peaking (dB) | at most 1.5 | 0.58 | 0.65 | 0.65 | model, bench model |
+| Settle from reset release, worst control word (us) | at most 12 (stretch 6) | 4.71 | 4.27 | 5.13 | model, bench model |
+| Random jitter at 6.0 GHz, 10 kHz to 100 MHz (ps rms) | at most 5 | 0.86 | 1.22 | 0.63 | estimate from the schematic's ISF and .noise, TDC and fine-bank quantisation, through the model's loop, bench model |
 | Monitor count error at 4.0 and 6.0 GHz, 1x and 2x wire loads (counts) | at most 1 | 0 | 0 | 0 | schematic dividers, logic monitor, bench monitor |
-| Loop phase error, last 8 cycles (UI) | at most 0.125 | 0.034 | 0.003 | 0.032 | tt: whole loop on transistors, 32 cycles; ss, ff: settling run on the fitted models; bench loop |
-| Loop start phase error (UI) | at least 0.25 | 0.302 | 0.308 | 0.339 | tt: 32-cycle transistor run; ss, ff: ten-cycle transistor run; bench loop |
+| Loop phase error, last 8 cycles (UI) | at most 0.125 | 0.025 | 0.003 | 0.032 | tt: whole loop on transistors, 32 cycles; ss, ff: settling run on the fitted models; bench loop |
+| Loop start phase error (UI) | at least 0.25 | 0.273 | 0.283 | 0.322 | tt: 32-cycle transistor run; ss, ff: ten-cycle transistor run; bench loop |
 | Cycles with a wrong DCO count, 1x and 2x wire loads | 0 | 0 | 0 | 0 | same transistor runs, and the ten-cycle runs with doubled wire loads |
 | Cycles with a wrong correction sign, 1x and 2x wire loads | 0 | 0 | 0 | 0 | same transistor runs, and the ten-cycle runs with doubled wire loads |
-| Model against transistors, loop gain (%) | at most 20 | 6.0 | 5.3 | 5.9 | model and the same transistor runs, bench loop |
-| Logic bench failures (cases) | 0 | 0 of 94 | | | logic in Verilator (every case) and Icarus (a short set), every corner's table, bench logic |
-| Logic outputs unknown after reset | 0 | 0 | | | Icarus, bench logic |
-| DCO power near 6 GHz (mW) | | 3.90 | 2.37 | 6.52 | schematic, bench dco |
+| Model against transistors, loop gain (%) | at most 20 | 5.9 | 4.5 | 5.2 | model and the same transistor runs, bench loop |
+| Logic bench failures (cases) | 0 | 0 of 151, 5 listed misses | | | logic in Verilator (every case) and Icarus (a short set), every corner's table, `make logic-bench` outside CI |
+| Logic outputs unknown after reset | 0 | 0 | | | Icarus, `make logic-bench` outside CI |
+| Power of the analog blocks at 6.0 GHz (mW) | | 4.22 | | | schematic, `make bench-power-transistors` outside CI; the logic's routed power is not yet measured (pending) |
+| Logic through the stock flow | no violation, no negative slack | not yet run to the end | | | -8.9 ns setup slack at the slow corner after global routing on revision 89a447e (pending) |
 
-The whole-transistor loop deck holds 854 devices. Its 32 reference cycles took 24 minutes of simulation at tt on one core in the sign-off run, and the whole loop bench, with its fits and the model comparison, 32 minutes. At ss and ff the transistor part is 17 reference cycles (ten judged) from a preset in lock with a 0.3 UI phase offset, 13 to 16 minutes. With doubled wire loads the bench runs only that ten-cycle transistor run at every corner, 16 to 17 minutes. The tdc, tdc_mismatch and monitor benches are still over their CPU budgets and are listed. The blocks' shortest benches also ran outside CI at five crossings of supply, temperature and capacitor spread (`make crossings`), and every row held there (datasheet, Crossings). Random jitter, total power with the routed logic, the figure of merit and the logic's flow are not built yet.
+The whole-transistor loop deck holds 854 devices. Its 32 reference cycles took 31 minutes of simulation at tt on one core in the sign-off run, on a machine shared with a stock-flow run. At ss and ff the transistor part is 17 reference cycles (ten judged) from a preset in lock with a 0.3 UI phase offset. With doubled wire loads the bench runs only that ten-cycle transistor run at every corner. The tdc, tdc_mismatch and monitor benches are still over their CPU budgets and are listed. The blocks' shortest benches also ran outside CI at five crossings of supply, temperature and capacitor spread (`make crossings`, revision 71dacfc), and every row held there.
 
 ## Blocks
 
