@@ -143,7 +143,7 @@ def test_annotation_line():
 # VCD ACTIVITY
 
 def test_vcd_known_activity():
-    activity, span = power.vcd_activity(CASES / "activity.vcd", ["bench", "dut"])
+    activity, span = power.vcd_activity(CASES / "activity_vcd.txt", ["bench", "dut"])
     assert abs(span - 8e-9) < 1e-18, span
     expected = {
         "clk": (8, 0.5),
@@ -161,14 +161,14 @@ def test_vcd_known_activity():
 
 
 def test_vcd_scope_filters():
-    activity, _ = power.vcd_activity(CASES / "activity.vcd", ["bench", "dut", "core"])
+    activity, _ = power.vcd_activity(CASES / "activity_vcd.txt", ["bench", "dut", "core"])
     assert set(activity) == {"quiet"}
-    assert raises(power.vcd_activity, CASES / "activity.vcd", ["bench", "other"])
+    assert raises(power.vcd_activity, CASES / "activity_vcd.txt", ["bench", "other"])
 
 
 def test_vcd_broken_fails():
-    assert raises(power.vcd_activity, CASES / "activity_unknown.vcd", ["bench", "dut"])
-    assert raises(power.vcd_activity, CASES / "activity_header_only.vcd", ["bench", "dut"])
+    assert raises(power.vcd_activity, CASES / "activity_unknown_vcd.txt", ["bench", "dut"])
+    assert raises(power.vcd_activity, CASES / "activity_header_only_vcd.txt", ["bench", "dut"])
     assert raises(power.vcd_activity, CASES / "missing.vcd", ["bench", "dut"])
 
 
