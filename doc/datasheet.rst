@@ -859,15 +859,17 @@ monitor_phase. MONITOR_COUNT holds the last count.
 Logic bench
 -----------
 
-``make logic-bench`` on the logic of revision 809aad5 and the tables of
-revision 002a230, run outside CI, because the sign-off run of revision afc7231
-stopped the logic bench at its 15-minute limit. The logic is closed around the
+Bench logic of the clean-clone sign-off run of revision 938b252 (``make
+logic-bench``), because the run of revision afc7231 stopped the logic bench at
+its 15-minute limit. The cold-start figures below are from the same bench run
+outside CI on the same logic and tables. The logic is closed around the
 models with each corner's committed table. Verilator runs every case at tt, ss
 and ff, and Icarus runs a short set at each corner (a cold start, FCW out of
 range, a stopped DCO, a preset start and an unreachable target) and a dead
-coarse bit at ff, because it is about 100 times slower. The run counted 151
-cases (135 in Verilator, 16 in Icarus), no failure, five listed misses and no
-unknown output in the Icarus reset test.
+coarse bit at ff, because it is about 100 times slower. The sign-off run counted 151
+cases (135 in Verilator, 16 in Icarus), no failure, five listed misses, no
+listed pass and no unknown output in the Icarus reset test, in 179 s of
+Verilator and 544 s of Icarus.
 
 .. list-table::
    :header-rows: 1

@@ -17,7 +17,7 @@ The analog blocks are hand-written SPICE on nmos_lvt and pmos_lvt at 0.7 V, simu
 
 ## Results
 
-Every figure below is from the schematic (hand-written SPICE with estimated wire loads, no layout) or from the real-number model fitted to the schematic's block benches at the corner, and names the run that made it. A bench name is a bench of `signoff run signoff/notoru.toml`, as run by `make check`, and each bench also runs alone with `make bench-NAME CORNER=...` (WIRE_SCALE=2 doubles every wire load). Unless a row says otherwise, the figures were read from the sign-off run of `make check` on a clean clone of revision afc7231 on 2026-12-21. That run stopped the logic bench at its 15-minute limit, so the logic figures come from `make logic-bench` run outside CI on the logic of revision 809aad5, which afc7231 carries unchanged. Rows of the specification that are not yet built or not yet met are listed in `signoff/pending` with their reasons, and CI prints that list.
+Every figure below is from the schematic (hand-written SPICE with estimated wire loads, no layout) or from the real-number model fitted to the schematic's block benches at the corner, and names the run that made it. A bench name is a bench of `signoff run signoff/notoru.toml`, as run by `make check`, and each bench also runs alone with `make bench-NAME CORNER=...` (WIRE_SCALE=2 doubles every wire load). Unless a row says otherwise, the figures were read from the sign-off run of `make check` on a clean clone of revision afc7231 on 2026-12-21. That run stopped the logic bench at its 15-minute limit, so the logic figures come from the sign-off run of revision 938b252, which raised the limit and changed nothing else that a bench reads. Rows of the specification that are not yet built or not yet met are listed in `signoff/pending` with their reasons, and CI prints that list.
 
 | Figure | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
@@ -43,8 +43,8 @@ Every figure below is from the schematic (hand-written SPICE with estimated wire
 | Cycles with a wrong DCO count, 1x and 2x wire loads | 0 | 0 | 0 | 0 | same transistor runs, and the ten-cycle runs with doubled wire loads |
 | Cycles with a wrong correction sign, 1x and 2x wire loads | 0 | 0 | 0 | 0 | same transistor runs, and the ten-cycle runs with doubled wire loads |
 | Model against transistors, loop gain (%) | at most 20 | 5.9 | 4.5 | 5.2 | model and the same transistor runs, bench loop |
-| Logic bench failures (cases) | 0 | 0 of 151, 5 listed misses | | | logic in Verilator (every case) and Icarus (a short set), every corner's table, `make logic-bench` outside CI |
-| Logic outputs unknown after reset | 0 | 0 | | | Icarus, `make logic-bench` outside CI |
+| Logic bench failures (cases) | 0 | 0 of 151, 5 listed misses | | | logic in Verilator (every case) and Icarus (a short set), every corner's table, bench logic of the run of 938b252 |
+| Logic outputs unknown after reset | 0 | 0 | | | Icarus, bench logic of the run of 938b252 |
 | Power of the analog blocks at 6.0 GHz (mW) | | 4.22 | | | schematic, `make bench-power-transistors` outside CI; the logic's routed power is not yet measured (pending) |
 | Logic through the stock flow | no violation, no negative slack | not yet run to the end | | | -8.9 ns setup slack at the slow corner after global routing on revision 89a447e (pending) |
 
