@@ -10,6 +10,7 @@ import blockfit  # noqa: E402
 import dco  # noqa: E402
 import loopmeas  # noqa: E402
 import model  # noqa: E402
+import modelmeas  # noqa: E402
 import phase  # noqa: E402
 import spicerun  # noqa: E402
 import tdc  # noqa: E402
@@ -263,7 +264,7 @@ def transistor_figures(record, judged):
         count_errors=loopmeas.count_errors([s["caught"] for s in samples],
                                            [s["count"] for s in samples]),
         sign_errors=loopmeas.sign_errors(phases, [s["word_mid"] - neutral for s in samples],
-                                         dead_band=dead_band))
+                                         latency=modelmeas.LOOP_LATENCY, dead_band=dead_band))
 
 
 # MODEL
@@ -291,11 +292,12 @@ def model_preset_run(table_path, binary, work, preset, cycles):
 
 def model_alignment(fine_words):
     """Index of the logic's alignment sample in a model run: the first correction reaches
-    the DCO at the third FREF rise after it."""
+    the DCO at the FREF rise after the loop latency."""
+    first = modelmeas.LOOP_LATENCY + 1
     changed = [k for k, w in enumerate(fine_words) if w != fine_words[0]]
-    if not changed or changed[0] < 3:
+    if not changed or changed[0] < first:
         raise spicerun.SimError("the model run never corrected its fine word after the preset")
-    return changed[0] - 3
+    return changed[0] - first
 
 
 def trajectory_and_gain(errors, fine_words, start, count, start_phase):
@@ -353,8 +355,8 @@ def model_figures(ctx, setup, result, judged, label, whole):
                                                   model_start, judged, START_PHASE_UI)
     transistor_words = [s["word_at_fref"] for s in samples]
     if model_alignment(transistor_words) != 0:
-        raise spicerun.SimError("the transistor run's first correction is not three cycles "
-                                "after its alignment")
+        raise spicerun.SimError("the transistor run's first correction does not follow its "
+                                "alignment by the loop latency")
     transistor_phases, transistor_fit = trajectory_and_gain(
         [s["phase"] for s in samples], transistor_words, 0, judged, START_PHASE_UI)
     for k, (m, t) in enumerate(zip(model_phases, transistor_phases)):

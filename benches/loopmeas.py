@@ -313,8 +313,9 @@ def loop_cycles(record, threshold, fcw, start_code):
         ckr_after.append(later[0])
     caught = caught_edges(ckv, ckv_falls, ckr_after)
 
-    # The count of FREF sample k shows after CKR rise k + 1, and its phase error and
-    # word after rise k + 2; both are read at a later FREF rise, before the next CKR.
+    # The count of FREF sample k shows after CKR rise k + 1, its phase error after rise
+    # k + 2 and its word after rise k + 3; each is read at a later FREF rise, before the
+    # next CKR.
     samples = []
     for k in range(used):
         samples.append(dict(

@@ -9,6 +9,9 @@ class MeasureError(ValueError):
 
 
 F_REF = 250e6
+# CKR cycles from the FREF sample to the DCO word: the fall capture, the phase
+# pipeline register and the word register
+LOOP_LATENCY = 3
 
 
 # RECORDS
@@ -199,10 +202,12 @@ def bandwidth_and_peaking(response):
 
 # SMALL GEAR IN THE Z DOMAIN
 
-def small_gear_response(mhz, gain=1.0, alpha=5 / 64, rho=2 ** -11, latency=2, ref_hz=F_REF):
+def small_gear_response(mhz, gain=1.0, alpha=9 / 128, rho=2 ** -11, latency=None, ref_hz=F_REF):
     """Closed-loop phase response of the Small gear at mhz: proportional alpha and
     integral rho on the phase error, the word applied latency cycles after the
     sample, and gain the true over the calibrated fine step."""
+    if latency is None:
+        latency = LOOP_LATENCY
     z = cmath.exp(2j * math.pi * mhz * 1e6 / ref_hz)
     controller = alpha + rho / (1 - 1 / z)
     loop = gain * controller * z ** (-latency) / (z - 1)

@@ -23,13 +23,15 @@ export PLACE_DENSITY     = 0.60
 export HOLD_SLACK_MARGIN  = 20
 export SETUP_SLACK_MARGIN = 20
 
+# SYNTHESIS
+# ABC maps for the first period in the SDC (FREF, 4 ns) unless told the tightest.
+export ABC_CLOCK_PERIOD_IN_PS = 3200
+
 # TIMING REPAIR
-# Every timing repair runs once, after the clock tree, bounded by a count of
-# iterations, so that a design far from closure still finishes. The stock
-# repairs at floorplan and after global routing are skipped for the same reason.
+# The repair after the clock tree runs from POST_CTS_TCL, once ckr_high exists.
+# The stock repairs after global routing stay on, so that slew, capacitance and
+# hold are repaired on routed parasitics.
 export REMOVE_ABC_BUFFERS      = 1
 export SKIP_CTS_REPAIR_TIMING  = 1
-export SKIP_INCREMENTAL_REPAIR = 1
-export SKIP_LAST_GASP          = 1
 export POST_CTS_TCL            = $(NOTORU_ROOT)/flow/post_cts.tcl
 export NOTORU_SDC              = $(SDC_FILE)

@@ -8,8 +8,10 @@ module notoru_phase_detector #(
     input  logic [2:0]         s,
     input  logic [TAPS-1:0]    t,
     input  logic               running,
+    input  logic               preset_start,
     input  logic [14:0]        fcw,                // UQ8.7, the word in use
     input  logic [10:0]        tv,                 // taps, UQ7.4
+    input  logic [10:0]        preset_tv,
     input  logic               advance,            // take this cycle's phase as the previous one
     input  logic               align,              // with advance: make this cycle read align_target
     input  logic [14:0]        align_target,       // UI, SQ7.7
@@ -69,19 +71,19 @@ module notoru_phase_detector #(
     );
 
     // STAGE 1
-    logic [14:0]     stage_rr;
     logic            stage_rise_found;
     logic [6:0]      stage_rise_half;
     logic            stage_fall_found;
     logic [6:0]      stage_fall_half;
     logic [TAPS-1:0] stage_level;
+    logic [14:0]     stage_base;       // R_r - R_v, UI, UQ8.7
     logic [14:0]     rr;
 
     always_ff @(posedge ckr or negedge rst_n) begin
         if (!rst_n) begin
             stage_valid      <= 1'b0;
             stage_rv         <= '0;
-            stage_rr         <= '0;
+            stage_base       <= '0;
             stage_rise_found <= 1'b0;
             stage_rise_half  <= '0;
             stage_fall_found <= 1'b0;
@@ -91,7 +93,7 @@ module notoru_phase_detector #(
         end else begin
             stage_valid      <= running;
             stage_rv         <= {upper, s_capture};
-            stage_rr         <= rr;
+            stage_base       <= rr - {upper, s_capture, 7'd0};
             stage_rise_found <= rise_found;
             stage_rise_half  <= rise_half;
             stage_fall_found <= fall_found;
@@ -108,12 +110,28 @@ module notoru_phase_detector #(
         .period(period_sample)
     );
 
+    // RECIPROCAL OF T_V
+    // Before the loop runs, the reciprocal is worked out for the preset T_V that the
+    // sequencer is about to load.
+    logic [10:0] tv_source;
+    logic [15:0] tv_reciprocal;        // 2^22 / T_V
+
+    assign tv_source = (!running && preset_start) ? preset_tv : tv;
+
+    notoru_reciprocal reciprocal_unit (
+        .clk       (ckr),
+        .rst_n     (rst_n),
+        .tv        (tv_source),
+        .ready     (),
+        .reciprocal(tv_reciprocal)
+    );
+
     // NORMALISED FRACTION
     // epsilon = 1 - dt_r / T_V. Without a rise in the chain the last fall plus half a
     // period stands in for it.
     logic [10:0]       tv_safe;
     logic [11:0]       delay_q4;          // dt_r in taps, UQ8.4
-    logic [18:0]       ratio_wide;
+    logic [27:0]       ratio_wide;
     logic [8:0]        ratio;
     logic signed [9:0] epsilon;           // UI, SQ2.7
 
@@ -123,8 +141,8 @@ module notoru_phase_detector #(
         if (stage_rise_found)      delay_q4 = {2'd0, stage_rise_half, 3'd0};
         else if (stage_fall_found) delay_q4 = {2'd0, stage_fall_half, 3'd0} + {2'd0, tv_safe[10:1]};
         else                       delay_q4 = {2'd0, tv_safe[10:1]};
-        ratio_wide = {delay_q4, 7'd0} / {8'd0, tv_safe};
-        ratio      = (ratio_wide > 19'd255) ? 9'd255 : ratio_wide[8:0];
+        ratio_wide = 28'(delay_q4) * 28'(tv_reciprocal);
+        ratio      = (ratio_wide[27:15] > 13'd255) ? 9'd255 : {1'b0, ratio_wide[22:15]};
         epsilon    = 10'sd128 - $signed({1'b0, ratio});
     end
 
@@ -135,7 +153,7 @@ module notoru_phase_detector #(
     logic signed [14:0] raw_step;
     logic signed [16:0] unwrapped_sum;
 
-    assign raw_phase = $signed(stage_rr - {stage_rv, 7'd0} + 15'($signed(epsilon)) + phase_offset);
+    assign raw_phase = $signed(stage_base + 15'($signed(epsilon)) + phase_offset);
     assign raw_step  = raw_phase - raw_previous;
 
     always_comb begin

@@ -112,6 +112,61 @@ module unit_test;
         end
     endtask
 
+    // RECIPROCAL AND MULTIPLIER
+    logic        clk = 1'b0;
+    logic [10:0] tv  = 11'd320;
+    logic        reciprocal_ready;
+    logic [15:0] reciprocal;
+    logic        multiply_start = 1'b0;
+    logic [15:0] multiplicand;
+    logic [20:0] multiplier;
+    logic        multiply_done;
+    logic [36:0] product;
+
+    notoru_reciprocal reciprocal_unit (.clk(clk), .rst_n(rst_n), .tv(tv), .ready(reciprocal_ready),
+                                       .reciprocal(reciprocal));
+    notoru_multiplier #(.A_BITS(16), .B_BITS(21), .DIGIT(8)) multiplier_unit (
+        .clk(clk), .rst_n(rst_n), .start(multiply_start), .a(multiplicand), .b(multiplier), .busy(),
+        .done(multiply_done), .product(product));
+
+    always #500 clk = !clk;
+
+    // The reciprocal must be ready three clock edges after T_V changes.
+    task automatic check_reciprocal(input int value, input int expected);
+        int cycles;
+        @(negedge clk);
+        tv     = 11'(value);
+        cycles = 0;
+        @(negedge clk);
+        while (!reciprocal_ready && cycles < 10) begin
+            @(negedge clk);
+            cycles++;
+        end
+        if (int'(reciprocal) != expected || cycles != 2) begin
+            $display("FAIL reciprocal of %0d: %0d after %0d cycles, expected %0d", value, reciprocal, cycles,
+                     expected);
+            failures++;
+        end else begin
+            $display("PASS reciprocal of %0d", value);
+        end
+    endtask
+
+    task automatic check_product(input int a, input int b, input longint expected);
+        @(negedge clk);
+        multiplicand   = 16'(a);
+        multiplier     = 21'(b);
+        multiply_start = 1'b1;
+        @(negedge clk);
+        multiply_start = 1'b0;
+        while (!multiply_done) @(negedge clk);
+        if (longint'(product) != expected) begin
+            $display("FAIL product %0d * %0d: %0d", a, b, product);
+            failures++;
+        end else begin
+            $display("PASS product %0d * %0d", a, b);
+        end
+    endtask
+
     initial begin
         // rise 10.3 taps ago, 21-tap period: rise between taps 10 and 11, so 21 half taps
         check_decode(10.3, 21.0, -1, 21, 21);
@@ -129,6 +184,22 @@ module unit_test;
         check_decode(3.2, 70.0, -1, 7, 70);
 
         for (int start = 0; start < 8; start++) check_upper(start);
+
+        rst_n = 1'b0;
+        #10;
+        rst_n = 1'b1;
+        if (reciprocal != 16'd13107) begin
+            $display("FAIL reciprocal after reset: %0d", reciprocal);
+            failures++;
+        end
+        check_reciprocal(384, 10922);
+        check_reciprocal(1999, 2098);
+        check_reciprocal(2047, 2049);
+        check_reciprocal(226, 18558);
+        check_reciprocal(40, 64527);
+        check_product(65535, 2097151, 137436790785);
+        check_product(40503, 1234567, 50003667201);
+        check_product(3, 5, 15);
 
         $display("unit.failures = %0d", failures);
         $finish;

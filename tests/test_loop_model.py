@@ -31,8 +31,9 @@ def test_neutral_fine():
 
 
 def test_alignment():
-    assert loop.model_alignment([61] * 5 + [48, 49, 50]) == 2
-    assert loop.model_alignment([61, 61, 61, 61, 62, 50]) == 1
+    assert loop.model_alignment([61] * 5 + [48, 49, 50]) == 1
+    assert loop.model_alignment([61, 61, 61, 61, 62, 50]) == 0
+    must_fail(loop.model_alignment, [61, 61, 61, 62, 50])
     must_fail(loop.model_alignment, [61] * 8)
     must_fail(loop.model_alignment, [61, 48, 49, 50])
 

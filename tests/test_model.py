@@ -63,8 +63,13 @@ assert raises(modelmeas.bandwidth_and_peaking, first_order(4.0)[:3])
 assert raises(modelmeas.bandwidth_and_peaking, list(reversed(first_order(4.0))))
 assert raises(modelmeas.bandwidth_and_peaking, [(f, 1.0 + 0j) for f in TONES_MHZ])
 
-# z-domain Small gear: 4.3 MHz and 0.5 dB at the calibrated gain
-z = [(f, modelmeas.small_gear_response(f)) for f in [0.1 * 1.01 ** i for i in range(600)] if f < 60]
+# z-domain Small gear: 4.25 MHz and 0.67 dB at the calibrated gain with the three-cycle
+# latency, and 4.3 MHz and 0.54 dB with alpha 5/64 and two cycles
+grid = [0.1 * 1.01 ** i for i in range(600)]
+z = [(f, modelmeas.small_gear_response(f)) for f in grid if f < 60]
+bandwidth, peaking = modelmeas.bandwidth_and_peaking(z)
+assert abs(bandwidth - 4.25) < 0.1 and abs(peaking - 0.67) < 0.05, (bandwidth, peaking)
+z = [(f, modelmeas.small_gear_response(f, alpha=5 / 64, latency=2)) for f in grid if f < 60]
 bandwidth, peaking = modelmeas.bandwidth_and_peaking(z)
 assert abs(bandwidth - 4.3) < 0.1 and abs(peaking - 0.54) < 0.05, (bandwidth, peaking)
 

@@ -1,0 +1,81 @@
+// Reciprocal of T_V for the TDC normaliser, six quotient bits a cycle.
+module notoru_reciprocal (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic [10:0] tv,                 // taps, UQ7.4
+    output logic        ready,
+    output logic [15:0] reciprocal          // 2^22 / T_V, T_V held at 65 or more
+);
+
+    localparam int          STEP      = 6;
+    localparam int          STEPS     = 3;
+    localparam logic [10:0] TV_RESET  = 11'd320;
+    localparam logic [10:0] TV_LEAST  = 11'd65;
+    // 2^22 leaves 2^(22 - STEP * STEPS) = 16 ahead of the first quotient bit.
+    localparam logic [10:0] REMAINDER_START = 11'd16;
+
+    logic [10:0]             tv_taken;
+    logic [10:0]             divisor;
+    logic [10:0]             remainder;
+    logic [STEP*STEPS-1:0]   quotient;
+    logic [1:0]              remaining;
+    logic                    busy;
+    logic                    start;
+
+    // ONE ITERATION
+    // A new T_V starts its first iteration in the cycle that it appears, so that a
+    // preset T_V has its reciprocal before the loop's first alignment.
+    logic [10:0]     divisor_now;
+    logic [10:0]     remainder_now;
+    logic [10:0]     partial [STEP+1];
+    logic [STEP-1:0] digit;
+    logic [11:0]     doubled;
+
+    assign start         = tv != tv_taken;
+    assign divisor_now   = start ? ((tv < TV_LEAST) ? TV_LEAST : tv) : divisor;
+    assign remainder_now = start ? REMAINDER_START : remainder;
+
+    always_comb begin
+        partial[0] = remainder_now;
+        for (int i = 0; i < STEP; i++) begin
+            doubled = {partial[i], 1'b0};
+            if (doubled >= {1'b0, divisor_now}) begin
+                partial[i+1]       = 11'(doubled - {1'b0, divisor_now});
+                digit[STEP-1-i]    = 1'b1;
+            end else begin
+                partial[i+1]       = doubled[10:0];
+                digit[STEP-1-i]    = 1'b0;
+            end
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            tv_taken   <= TV_RESET;
+            divisor    <= TV_RESET;
+            remainder  <= '0;
+            quotient   <= '0;
+            remaining  <= '0;
+            busy       <= 1'b0;
+            reciprocal <= 16'd13107;
+        end else if (start || busy) begin
+            tv_taken  <= tv;
+            divisor   <= divisor_now;
+            remainder <= partial[STEP];
+            quotient  <= {quotient[STEP*(STEPS-1)-1:0], digit};
+            if (start) begin
+                remaining <= 2'(STEPS - 1);
+                busy      <= 1'b1;
+            end else begin
+                remaining <= remaining - 2'd1;
+                if (remaining == 2'd1) begin
+                    busy       <= 1'b0;
+                    reciprocal <= 16'({quotient[STEP*(STEPS-1)-1:0], digit});
+                end
+            end
+        end
+    end
+
+    assign ready = !start && !busy;
+
+endmodule
