@@ -14,6 +14,7 @@ import isf  # noqa: E402
 import jitter  # noqa: E402
 import modelmeas  # noqa: E402
 import phase  # noqa: E402
+import power  # noqa: E402
 import spicerun  # noqa: E402
 
 ROOT = spicerun.ROOT
@@ -286,6 +287,17 @@ def main():
     figure("rj_ps", parts["total"] * 1e12)
     print(f"# rj_ps is an estimate: ISF and .noise for the DCO, TDC and fine-bank quantisation, through the "
           f"model's loop at FCW 24, {jitter.F_LOW / 1e3:g} kHz to {jitter.F_HIGH / 1e6:g} MHz", file=sys.stderr)
+
+    # POWER AT 6.0 GHZ
+    # The specification states power at the typical corner, so the other corners skip
+    # the transistor run, the stock flow and the logic's activity run.
+    if ctx.corner == "tt":
+        started_power = time.time()
+        figures = power.measure(ctx, table_path, log=lambda text: print(text, file=sys.stderr))
+        for name, value in figures.items():
+            figure(name, value)
+        figure("fom_db", power.fom_db(parts["total"], figures["power_mw"]))
+        figure("power_seconds", time.time() - started_power)
 
     figure("devices", ctx.devices)
     figure("fit_seconds", fit_seconds)

@@ -91,16 +91,31 @@ module notoru_ctrl #(
         .bank_untested    (bank_untested_fref)
     );
 
+    // PRESET RECIPROCAL
+    // The reciprocal of the preset T_V is ready eight reference cycles after PRESET_TV
+    // is written, so a preset start has it from its first cycle.
+    logic [15:0] preset_reciprocal;
+
+    notoru_reciprocal preset_reciprocal_unit (
+        .clk       (fref),
+        .rst_n     (rst_n),
+        .tv        (preset_tv),
+        .load      (1'b0),
+        .preset    (16'd0),
+        .ready     (),
+        .reciprocal(preset_reciprocal)
+    );
+
     // SETTINGS INTO CKR
     // Settings change only while run is low, so each bit is synchronised on its own.
-    localparam int SETTING_BITS = 1 + 3 + 15 + 6 + 7 + 7 + 15 + 11 + 16 + 12 + 16 + 16 + 16 + 12;
+    localparam int SETTING_BITS = 1 + 3 + 15 + 6 + 7 + 7 + 15 + 11 + 16 + 16 + 12 + 16 + 16 + 16 + 12;
 
     logic [SETTING_BITS-1:0] settings_fref;
     logic [SETTING_BITS-1:0] settings_ckr;
 
     assign settings_fref = {bank_test, preset_start, monitor_enable, sleep, fcw, preset_coarse, preset_medium,
-                            preset_fine, preset_integrator, preset_tv, preset_fine_gain, preset_phase,
-                            coarse_gain, medium_gain, monitor_window, monitor_bound};
+                            preset_fine, preset_integrator, preset_tv, preset_reciprocal, preset_fine_gain,
+                            preset_phase, coarse_gain, medium_gain, monitor_window, monitor_bound};
 
     notoru_sync #(.WIDTH(SETTING_BITS)) settings_sync (
         .clk  (ckr),
@@ -119,6 +134,7 @@ module notoru_ctrl #(
     logic [6:0]  preset_fine_ckr;
     logic [14:0] preset_integrator_ckr;
     logic [10:0] preset_tv_ckr;
+    logic [15:0] preset_reciprocal_ckr;
     logic [15:0] preset_fine_gain_ckr;
     logic [11:0] preset_phase_ckr;
     logic [15:0] coarse_gain_ckr;
@@ -127,8 +143,8 @@ module notoru_ctrl #(
     logic [11:0] monitor_bound_ckr;
 
     assign {bank_test_ckr, preset_start_ckr, monitor_enable_ckr, sleep_ckr, fcw_ckr, preset_coarse_ckr,
-            preset_medium_ckr, preset_fine_ckr, preset_integrator_ckr, preset_tv_ckr, preset_fine_gain_ckr,
-            preset_phase_ckr, coarse_gain_ckr, medium_gain_ckr, monitor_window_ckr,
+            preset_medium_ckr, preset_fine_ckr, preset_integrator_ckr, preset_tv_ckr, preset_reciprocal_ckr,
+            preset_fine_gain_ckr, preset_phase_ckr, coarse_gain_ckr, medium_gain_ckr, monitor_window_ckr,
             monitor_bound_ckr} = settings_ckr;
 
     // LOOP CORE
@@ -176,6 +192,7 @@ module notoru_ctrl #(
         .preset_fine      (preset_fine_ckr),
         .preset_integrator(preset_integrator_ckr),
         .preset_tv        (preset_tv_ckr),
+        .preset_reciprocal(preset_reciprocal_ckr),
         .preset_fine_gain (preset_fine_gain_ckr),
         .preset_phase     (preset_phase_ckr),
         .coarse_gain      (coarse_gain_ckr),

@@ -161,29 +161,6 @@ module notoru_filter (
     assign large_rail         = coarse_code == 6'd0 && !count_error[22] && count_error != 0 ||
                                 coarse_code == 6'd63 && count_error[22] && window_scaled <= OVERSPEED_COUNT;
 
-    // PHASE PIPELINE
-    // The phase and its gear commands pass one register ahead of the Middle and Small
-    // products, so the TDC normaliser and the products never share a CKR cycle. The loop
-    // latency is three CKR cycles from the FREF sample to the DCO word.
-    logic signed [14:0] middle_phase_held;
-    logic signed [15:0] small_phase_held;
-    logic               middle_track_held;
-    logic               small_track_held;
-
-    always_ff @(posedge ckr or negedge rst_sync_n) begin
-        if (!rst_sync_n) begin
-            middle_phase_held <= '0;
-            small_phase_held  <= '0;
-            middle_track_held <= 1'b0;
-            small_track_held  <= 1'b0;
-        end else begin
-            middle_phase_held <= middle_phase;
-            small_phase_held  <= small_phase;
-            middle_track_held <= middle_track;
-            small_track_held  <= small_track;
-        end
-    end
-
     // MEDIUM WORD FROM PHASE
     // A positive phase error means a slow DCO, and a lower code is a faster one.
     logic signed [31:0] medium_product;
@@ -192,7 +169,7 @@ module notoru_filter (
     logic [6:0]         medium_next;
 
     always_comb begin
-        medium_product = $signed({1'b0, gain_medium}) * middle_phase_held;
+        medium_product = $signed({1'b0, gain_medium}) * middle_phase;
         medium_offset  = (medium_product + 32'sd8192) >>> 14;
         medium_sum     = 32'sd64 - medium_offset;
         if (medium_sum < 0)         medium_next = 7'd0;
@@ -212,7 +189,7 @@ module notoru_filter (
     logic [6:0]         fine_next;
 
     always_comb begin
-        fine_product   = 42'($signed({1'b0, fine_gain}) * small_phase_held);
+        fine_product   = 42'($signed({1'b0, fine_gain}) * small_phase);
         integrator_sum = 42'(integrator) - fine_product;
         if (integrator_sum < 0)                    integrator_next = '0;
         else if (integrator_sum >= INTEGRATOR_MAX) integrator_next = 34'(INTEGRATOR_MAX - 1);
@@ -264,10 +241,10 @@ module notoru_filter (
                     other_error  <= previous_error;
                 end
             end
-            if (middle_track_held && (medium_next == 7'd0 || medium_next == 7'd127)) medium_railed <= 1'b1;
+            if (middle_track && (medium_next == 7'd0 || medium_next == 7'd127)) medium_railed <= 1'b1;
             if (handover || reacquire || large_decide) medium_railed <= 1'b0;
             if (handover) integrator <= 34'sd64 <<< FRACTION;
-            if (small_track_held) integrator <= integrator_next;
+            if (small_track) integrator <= integrator_next;
         end
     end
 
@@ -316,9 +293,9 @@ module notoru_filter (
                 fine_code   <= 7'd64;
             // Past a rail the raw phase wraps within a few cycles and would swing the word to
             // the other rail, above 6.4 GHz on a high band, so a railed word stays put.
-            end else if (middle_track_held && !medium_railed) begin
+            end else if (middle_track && !medium_railed) begin
                 medium_code <= medium_next;
-            end else if (small_track_held) begin
+            end else if (small_track) begin
                 fine_code <= fine_next;
             end
         end

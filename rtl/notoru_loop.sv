@@ -20,6 +20,7 @@ module notoru_loop #(
     input  logic [6:0]         preset_fine,
     input  logic [14:0]        preset_integrator,  // fine LSBs, UQ7.8
     input  logic [10:0]        preset_tv,          // taps, UQ7.4
+    input  logic [15:0]        preset_reciprocal,  // 2^22 / preset T_V
     input  logic [15:0]        preset_fine_gain,   // F_ref / K_F, UQ12.4
     input  logic [11:0]        preset_phase,       // UI, SQ4.7
     input  logic [15:0]        coarse_gain,        // design F_ref / K_C at FCW 20, UQ12.4
@@ -87,7 +88,7 @@ module notoru_loop #(
         .preset_start  (preset_start),
         .fcw           (fcw_active),
         .tv            (tv),
-        .preset_tv     (preset_tv),
+        .preset_reciprocal(preset_reciprocal),
         .advance       (advance),
         .align         (align),
         .align_target  (align_target),
@@ -198,6 +199,32 @@ module notoru_loop #(
         .bank_start    (bank_start)
     );
 
+    // PHASE PIPELINE
+    // The phase and the gear commands that use it pass one register ahead of the
+    // Middle and Small products and the lock detector, so the TDC normaliser never
+    // shares a CKR cycle with them. The loop latency is three CKR cycles from the
+    // FREF sample to the DCO word.
+    logic signed [14:0] middle_phase_held;
+    logic signed [15:0] small_phase_held;
+    logic               middle_track_held;
+    logic               small_track_held;
+
+    always_ff @(posedge ckr or negedge rst_core_n) begin
+        if (!rst_core_n) begin
+            middle_phase_held <= '0;
+            small_phase_held  <= '0;
+            middle_track_held <= 1'b0;
+            small_track_held  <= 1'b0;
+        end else begin
+            middle_phase_held <= middle_phase;
+            small_phase_held  <= small_phase;
+            // A re-acquisition cancels the command in flight, so the words that it
+            // sets are not overwritten one cycle later.
+            middle_track_held <= middle_track && !reacquire;
+            small_track_held  <= small_track && !reacquire;
+        end
+    end
+
     // FILTER
     logic [5:0] bank_coarse;
     logic [6:0] bank_medium;
@@ -218,17 +245,17 @@ module notoru_loop #(
         .gain_medium      (gain_medium),
         .fine_gain        (fine_gain),
         .stage_rv         (stage_rv),
-        .middle_phase     (middle_phase),
-        .small_phase      (small_phase),
+        .middle_phase     (middle_phase_held),
+        .small_phase      (small_phase_held),
         .advance          (advance),
         .large_start      (large_start),
         .window_clear     (window_clear),
         .window_add       (window_add),
         .large_decide     (large_decide),
-        .middle_track     (middle_track),
+        .middle_track     (middle_track_held),
         .handover         (handover),
         .handover_medium  (first_medium),
-        .small_track      (small_track),
+        .small_track      (small_track_held),
         .reacquire        (reacquire),
         .override         (bank_busy),
         .override_coarse  (bank_coarse),
@@ -275,8 +302,8 @@ module notoru_loop #(
     notoru_lock_detector lock_detector (
         .ckr         (ckr),
         .rst_n       (rst_core_n),
-        .check       (small_track),
-        .phase       (small_phase),
+        .check       (small_track_held),
+        .phase       (small_phase_held),
         .fine_code   (fine_code),
         .cal_fail    (cal_fail),
         .locked      (locked),

@@ -11,7 +11,7 @@ module notoru_phase_detector #(
     input  logic               preset_start,
     input  logic [14:0]        fcw,                // UQ8.7, the word in use
     input  logic [10:0]        tv,                 // taps, UQ7.4
-    input  logic [10:0]        preset_tv,
+    input  logic [15:0]        preset_reciprocal,  // 2^22 / preset T_V
     input  logic               advance,            // take this cycle's phase as the previous one
     input  logic               align,              // with advance: make this cycle read align_target
     input  logic [14:0]        align_target,       // UI, SQ7.7
@@ -111,39 +111,38 @@ module notoru_phase_detector #(
     );
 
     // RECIPROCAL OF T_V
-    // Before the loop runs, the reciprocal is worked out for the preset T_V that the
-    // sequencer is about to load.
-    logic [10:0] tv_source;
+    // A preset start loads the reciprocal kept with the preset, because the unit takes
+    // eight cycles and the loop aligns its phase on the second reference cycle.
     logic [15:0] tv_reciprocal;        // 2^22 / T_V
-
-    assign tv_source = (!running && preset_start) ? preset_tv : tv;
 
     notoru_reciprocal reciprocal_unit (
         .clk       (ckr),
         .rst_n     (rst_n),
-        .tv        (tv_source),
+        .tv        (tv),
+        .load      (!running && preset_start),
+        .preset    (preset_reciprocal),
         .ready     (),
         .reciprocal(tv_reciprocal)
     );
 
     // NORMALISED FRACTION
-    // epsilon = 1 - dt_r / T_V. Without a rise in the chain the last fall plus half a
-    // period stands in for it.
-    logic [10:0]       tv_safe;
-    logic [11:0]       delay_q4;          // dt_r in taps, UQ8.4
-    logic [27:0]       ratio_wide;
+    // epsilon = 1 - dt_r / T_V. Without a rise in the chain the last fall stands in,
+    // half a period later, and without either edge dt_r is half a period.
+    logic [6:0]        edge_half;         // half taps
+    logic [22:0]       edge_product;
+    logic [9:0]        ratio_wide;        // UI, UQ3.7
     logic [8:0]        ratio;
     logic signed [9:0] epsilon;           // UI, SQ2.7
 
-    assign tv_safe = (tv == '0) ? 11'd1 : tv;
+    assign edge_half    = stage_rise_found ? stage_rise_half : stage_fall_half;
+    assign edge_product = 23'(edge_half) * 23'(tv_reciprocal);
 
     always_comb begin
-        if (stage_rise_found)      delay_q4 = {2'd0, stage_rise_half, 3'd0};
-        else if (stage_fall_found) delay_q4 = {2'd0, stage_fall_half, 3'd0} + {2'd0, tv_safe[10:1]};
-        else                       delay_q4 = {2'd0, tv_safe[10:1]};
-        ratio_wide = 28'(delay_q4) * 28'(tv_reciprocal);
-        ratio      = (ratio_wide[27:15] > 13'd255) ? 9'd255 : {1'b0, ratio_wide[22:15]};
-        epsilon    = 10'sd128 - $signed({1'b0, ratio});
+        if (stage_rise_found)      ratio_wide = 10'(edge_product >> 12);
+        else if (stage_fall_found) ratio_wide = 10'(edge_product >> 12) + 10'd64;
+        else                       ratio_wide = 10'd64;
+        ratio   = (ratio_wide > 10'd255) ? 9'd255 : ratio_wide[8:0];
+        epsilon = 10'sd128 - $signed({1'b0, ratio});
     end
 
     // PHASE ERROR

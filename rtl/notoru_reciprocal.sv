@@ -1,30 +1,31 @@
-// Reciprocal of T_V for the TDC normaliser, six quotient bits a cycle.
+// Reciprocal of T_V for the TDC normaliser, two quotient bits a cycle.
 module notoru_reciprocal (
     input  logic        clk,
     input  logic        rst_n,
     input  logic [10:0] tv,                 // taps, UQ7.4
+    input  logic        load,               // take preset as the reciprocal of this T_V
+    input  logic [15:0] preset,
     output logic        ready,
     output logic [15:0] reciprocal          // 2^22 / T_V, T_V held at 65 or more
 );
 
-    localparam int          STEP      = 6;
-    localparam int          STEPS     = 3;
+    localparam int          STEP      = 2;
+    localparam int          STEPS     = 8;
     localparam logic [10:0] TV_RESET  = 11'd320;
     localparam logic [10:0] TV_LEAST  = 11'd65;
-    // 2^22 leaves 2^(22 - STEP * STEPS) = 16 ahead of the first quotient bit.
-    localparam logic [10:0] REMAINDER_START = 11'd16;
+    // 2^22 leaves 2^(22 - STEP * STEPS) = 64 ahead of the first quotient bit.
+    localparam logic [10:0] REMAINDER_START = 11'd64;
 
     logic [10:0]             tv_taken;
     logic [10:0]             divisor;
     logic [10:0]             remainder;
     logic [STEP*STEPS-1:0]   quotient;
-    logic [1:0]              remaining;
+    logic [2:0]              remaining;
     logic                    busy;
     logic                    start;
 
     // ONE ITERATION
-    // A new T_V starts its first iteration in the cycle that it appears, so that a
-    // preset T_V has its reciprocal before the loop's first alignment.
+    // A new T_V starts its first iteration in the cycle that it appears.
     logic [10:0]     divisor_now;
     logic [10:0]     remainder_now;
     logic [10:0]     partial [STEP+1];
@@ -58,21 +59,24 @@ module notoru_reciprocal (
             remaining  <= '0;
             busy       <= 1'b0;
             reciprocal <= 16'd13107;
-        end else if (start || busy) begin
-            tv_taken  <= tv;
-            divisor   <= divisor_now;
-            remainder <= partial[STEP];
-            quotient  <= {quotient[STEP*(STEPS-1)-1:0], digit};
-            if (start) begin
-                remaining <= 2'(STEPS - 1);
-                busy      <= 1'b1;
-            end else begin
-                remaining <= remaining - 2'd1;
-                if (remaining == 2'd1) begin
-                    busy       <= 1'b0;
-                    reciprocal <= 16'({quotient[STEP*(STEPS-1)-1:0], digit});
+        end else begin
+            if (start || busy) begin
+                tv_taken  <= tv;
+                divisor   <= divisor_now;
+                remainder <= partial[STEP];
+                quotient  <= {quotient[STEP*(STEPS-1)-1:0], digit};
+                if (start) begin
+                    remaining <= 3'(STEPS - 1);
+                    busy      <= 1'b1;
+                end else begin
+                    remaining <= remaining - 3'd1;
+                    if (remaining == 3'd1) begin
+                        busy       <= 1'b0;
+                        reciprocal <= 16'({quotient[STEP*(STEPS-1)-1:0], digit});
+                    end
                 end
             end
+            if (load) reciprocal <= preset;
         end
     end
 

@@ -115,6 +115,7 @@ module unit_test;
     // RECIPROCAL AND MULTIPLIER
     logic        clk = 1'b0;
     logic [10:0] tv  = 11'd320;
+    logic        reciprocal_load = 1'b0;
     logic        reciprocal_ready;
     logic [15:0] reciprocal;
     logic        multiply_start = 1'b0;
@@ -123,15 +124,15 @@ module unit_test;
     logic        multiply_done;
     logic [36:0] product;
 
-    notoru_reciprocal reciprocal_unit (.clk(clk), .rst_n(rst_n), .tv(tv), .ready(reciprocal_ready),
-                                       .reciprocal(reciprocal));
+    notoru_reciprocal reciprocal_unit (.clk(clk), .rst_n(rst_n), .tv(tv), .load(reciprocal_load),
+                                       .preset(16'd4321), .ready(reciprocal_ready), .reciprocal(reciprocal));
     notoru_multiplier #(.A_BITS(16), .B_BITS(21), .DIGIT(8)) multiplier_unit (
         .clk(clk), .rst_n(rst_n), .start(multiply_start), .a(multiplicand), .b(multiplier), .busy(),
         .done(multiply_done), .product(product));
 
     always #500 clk = !clk;
 
-    // The reciprocal must be ready three clock edges after T_V changes.
+    // The reciprocal must be ready eight clock edges after T_V changes.
     task automatic check_reciprocal(input int value, input int expected);
         int cycles;
         @(negedge clk);
@@ -142,7 +143,7 @@ module unit_test;
             @(negedge clk);
             cycles++;
         end
-        if (int'(reciprocal) != expected || cycles != 2) begin
+        if (int'(reciprocal) != expected || cycles != 7) begin
             $display("FAIL reciprocal of %0d: %0d after %0d cycles, expected %0d", value, reciprocal, cycles,
                      expected);
             failures++;
@@ -197,6 +198,16 @@ module unit_test;
         check_reciprocal(2047, 2049);
         check_reciprocal(226, 18558);
         check_reciprocal(40, 64527);
+        @(negedge clk);
+        reciprocal_load = 1'b1;
+        @(negedge clk);
+        reciprocal_load = 1'b0;
+        if (reciprocal != 16'd4321 || !reciprocal_ready) begin
+            $display("FAIL reciprocal load: %0d", reciprocal);
+            failures++;
+        end else begin
+            $display("PASS reciprocal load");
+        end
         check_product(65535, 2097151, 137436790785);
         check_product(40503, 1234567, 50003667201);
         check_product(3, 5, 15);

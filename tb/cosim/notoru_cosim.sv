@@ -29,6 +29,7 @@ module notoru_cosim (
     localparam logic [14:0] FCW_CODE         = 15'($rtoi(FCW * 128.0 + 0.5));
     localparam logic [14:0] INTEGRATOR_CODE  = 15'($rtoi(PRESET_INTEGRATOR * 256.0 + 0.5));
     localparam logic [10:0] TV_CODE          = 11'($rtoi(PRESET_TV * 16.0 + 0.5));
+    localparam logic [15:0] RECIPROCAL_CODE  = 16'((1 << 22) / ((TV_CODE < 65) ? 65 : int'(TV_CODE)));
     localparam logic [15:0] FINE_GAIN_CODE   = 16'($rtoi(PRESET_FINE_GAIN * 16.0 + 0.5));
     localparam int          PHASE_CODE_INT   = (PRESET_PHASE < 0.0) ? -$rtoi(-PRESET_PHASE * 128.0 + 0.5)
                                                                     :  $rtoi(PRESET_PHASE * 128.0 + 0.5);
@@ -99,6 +100,7 @@ module notoru_cosim (
         .preset_fine      (7'(PRESET_FINE)),
         .preset_integrator(INTEGRATOR_CODE),
         .preset_tv        (TV_CODE),
+        .preset_reciprocal(RECIPROCAL_CODE),
         .preset_fine_gain (FINE_GAIN_CODE),
         .preset_phase     (PHASE_CODE),
         .coarse_gain      (16'd31),
