@@ -561,6 +561,91 @@ The stock-flow runs on the logic found the following, not yet fixed (doc/flow.rs
 - F4: the logic is about 35,000 cells, and its synthesis and routing take over
   an hour, beyond what one sign-off run can hold.
 
+F1 and F4 are fixed by the logic revision below (K1). F2 and F3 are not yet
+fixed.
+
+Review of the loop at every corner
+----------------------------------
+
+The loop as signed off at tt, ss and ff was read at review with its
+netlists, decks, logic, flow settings and pending list, and held-out cases
+were run outside CI. Every held-out cold start, refusal, phase step, drift,
+stopped-reference case and crossing passed. The findings below are not all
+built yet. Each one that is not stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - The logic was about 35,000 cells of wide combinational products, with
+       a division by T_V in the loop path, so the stock flow never finished
+       (-8.9 ns of setup slack at ss after global routing).
+     - high
+     - A reciprocal of T_V from a two-bit-a-cycle divider and a 7 by 16 product
+       in the loop path, one pipeline register on the phase ahead of the
+       Middle and Small products and the lock detector (alpha_S 9/128 for the
+       third cycle of latency), the monitor and the start-up scaling on
+       sequential multipliers, ABC mapped at 3.2 ns, the stock repairs kept.
+     - flow_violations, flow_setup, flow_hold (bench flow, which prints its
+       cell count and time); the model rows for the latency.
+   * - K2
+     - The retimer's resolution time constant of 3.0 to 3.5 ps leaves a runt
+       CKR every 2 s at ss with doubled wire loads.
+     - high
+     - One more CKV period of resolution and a mean-time-between-failures
+       row. Not yet built.
+     - signoff/pending (retimer-resolution).
+   * - K3
+     - The power deck leaves out_en and mon_en floating.
+     - medium
+     - Drive both and check CLKOUT and MON. Not yet built.
+     - signoff/pending (power-deck-enables).
+   * - K4
+     - A dead medium bit inside the calibration span spoils the bank test's
+       nominal.
+     - high
+     - Judge each medium bit against the lower bits. Not yet built.
+     - signoff/pending (logic-bench-dead-bits).
+   * - K5
+     - Two swapped medium bits are not flagged.
+     - medium
+     - Flag a step above twice its nominal. Not yet built.
+     - signoff/pending (bank-test-judgement).
+   * - K6
+     - A dead coarse bit runs the DCO above 6.4 GHz for thousands of cycles.
+     - high
+     - Overspeed guard in the window that sees it, and target_unreachable.
+       Not yet built.
+     - signoff/pending (logic-bench-dead-bits).
+   * - K7
+     - Nothing detects a missing reference.
+     - medium
+     - A detector on MON. Not yet built.
+     - signoff/pending (reference-loss).
+   * - K8
+     - The DCO phase noise counts only the ring devices.
+     - low
+     - Add the bank switches, keepers and CKV buffer. Not yet built.
+     - signoff/pending (dco-noise-parts).
+   * - K9
+     - A pending row cited results that the project did not hold.
+     - medium
+     - Every pending reason describes what the project holds.
+     - Reading of signoff/pending.
+   * - K10
+     - Bench time-outs at about twice the benches' own times, and about 500
+       core-minutes a run.
+     - medium
+     - Time-outs at three times the last clean-clone times. The cut toward
+       200 core-minutes is not yet built.
+     - CI's printed times; signoff/pending (bench-time).
+
 Planted faults
 --------------
 

@@ -10,13 +10,16 @@ gate level with ``tb/run_gate.sh``.
 
 - ``flow/config.mk`` holds the flow settings. The RTL is read by Yosys's
   built-in slang frontend (SYNTH_HDL_FRONTEND = slang).
-- Synthesis maps at the slow corner (CORNER = WC). Repair and the flow's own
-  reports see both corners (CORNERS = slow fast, with the WC and BC NLDM
-  Liberty lists), with 20 ps of hold and setup margin.
-- Timing repair runs once, after the clock tree (``flow/post_cts.tcl``, set as
-  POST_CTS_TCL), with a bounded count of iterations for setup and then for
-  hold. The stock repairs at floorplan, after the tree and after global
-  routing are skipped, so that a design far from closure still finishes.
+- Synthesis maps at the slow corner (CORNER = WC), and ABC maps for CKR's
+  3.2 ns (ABC_CLOCK_PERIOD_IN_PS = 3200) rather than the first period in the
+  SDC. Repair and the flow's own reports see both corners (CORNERS = slow
+  fast, with the WC and BC NLDM Liberty lists), with 20 ps of hold and setup
+  margin.
+- The repair after the clock tree runs from ``flow/post_cts.tcl`` (set as
+  POST_CTS_TCL, with SKIP_CTS_REPAIR_TIMING = 1), because ckr_high can only be
+  created once the tree is built. It reads the whole SDC and calls the flow's
+  own repair_timing_helper. The stock repairs after global routing stay on,
+  so slew, capacitance and hold are repaired on routed parasitics.
 - ``flow/notoru_ctrl.sdc`` is the only constraint file. It is in ps and fF, and
   carries the 5 % derate (0.95 early, 1.05 late).
 - ``flow/corner_timing.tcl`` loads one corner's Liberty, the routed database

@@ -45,8 +45,36 @@ Status comes back the same way.
 
 The DCO words and the CKR-domain DCO enable reset asynchronously on rst_n to
 "running, every bank on". The rest of the core is released by a two-flop
-synchroniser on CKR. The loop latency from the FREF sample to the DCO word is
-two CKR cycles, as in the model.
+synchroniser on CKR.
+
+Loop path
+---------
+
+The loop path is kept short so that it closes in one 3.2 ns CKR cycle at the
+slow corner.
+
+- s and t are captured on the CKR fall and decoded into the first stage on the
+  next rise, together with R_r - R_v.
+- epsilon needs Δt_r / T_V. No division lies in the path: notoru_reciprocal
+  works out 2^22 / T_V two quotient bits a cycle whenever T_V changes, and the
+  path multiplies the edge's position in half taps (7 bits) by it. A fall
+  found without a rise adds half a period, 64/128 UI, after the product.
+- The phase and the Middle and Small commands pass one pipeline register in
+  notoru_loop before the filter's products and the lock detector. A
+  re-acquisition cancels the command in flight.
+
+The loop latency from the FREF sample to the DCO word is therefore three CKR
+cycles, as in the model. The extra cycle adds about 6 degrees of lag at
+4.3 MHz, so the Small gear's proportional gain is 9/128 instead of 5/64. With
+rho_S = 2^-11 the z-domain loop then gives 4.25 MHz and 0.67 dB at the
+calibrated gain, and stays within 3 to 6 MHz for gain errors of -24 % to
++27 %.
+
+The reciprocal unit takes eight cycles, and a preset start aligns its phase
+on its second reference cycle. The reciprocal of the preset T_V is therefore
+worked out on FREF, eight reference cycles after PRESET_TV is written, and
+kept with the settings. A preset start loads it, and the unit in the loop
+recomputes it from the T_V in use.
 
 Register bus
 ------------

@@ -92,9 +92,12 @@ module notoru_ctrl #(
     );
 
     // PRESET RECIPROCAL
-    // The reciprocal of the preset T_V is ready eight reference cycles after PRESET_TV
-    // is written, so a preset start has it from its first cycle.
+    // The reciprocal of the preset T_V is worked out on FREF, eight reference cycles
+    // after PRESET_TV is written. run reaches the loop only once it is ready, so a
+    // preset start has it from its first cycle and no setting moves after the start.
     logic [15:0] preset_reciprocal;
+    logic        preset_reciprocal_ready;
+    logic        run_ready;
 
     notoru_reciprocal preset_reciprocal_unit (
         .clk       (fref),
@@ -102,9 +105,14 @@ module notoru_ctrl #(
         .tv        (preset_tv),
         .load      (1'b0),
         .preset    (16'd0),
-        .ready     (),
+        .ready     (preset_reciprocal_ready),
         .reciprocal(preset_reciprocal)
     );
+
+    always_ff @(posedge fref or negedge rst_n) begin
+        if (!rst_n) run_ready <= 1'b0;
+        else        run_ready <= run && (run_ready || preset_reciprocal_ready);
+    end
 
     // SETTINGS INTO CKR
     // Settings change only while run is low, so each bit is synchronised on its own.
@@ -173,7 +181,7 @@ module notoru_ctrl #(
 
     // Holding run low, or a watchdog restart, resets the core asynchronously. Its
     // release reaches the core through the synchroniser inside notoru_loop.
-    assign loop_rst_n = rst_n & run & !watchdog_restart;
+    assign loop_rst_n = rst_n & run_ready & !watchdog_restart;
 
     notoru_loop #(.TAPS(TAPS)) loop (
         .ckr              (ckr),

@@ -314,11 +314,16 @@ module notoru_loop #(
     assign lock_lost = loss;
 
     // DCO ENABLE
-    // Reset on rst_n itself, so the DCO runs before any CKR edge exists.
+    // The enable is forced on while rst_n is low, as well as reset on it, so the DCO
+    // runs before any CKR edge exists even when rst_n never had a falling edge.
+    logic dco_enable_held;
+
     always_ff @(posedge ckr or negedge rst_n) begin
-        if (!rst_n) dco_en <= 1'b1;
-        else        dco_en <= !sleep || !running;
+        if (!rst_n) dco_enable_held <= 1'b1;
+        else        dco_enable_held <= !sleep || !running;
     end
+
+    assign dco_en = !rst_n || dco_enable_held;
 
     // MONITOR
     notoru_monitor monitor (

@@ -112,7 +112,8 @@ module notoru_phase_detector #(
 
     // RECIPROCAL OF T_V
     // A preset start loads the reciprocal kept with the preset, because the unit takes
-    // eight cycles and the loop aligns its phase on the second reference cycle.
+    // eight cycles and the loop aligns its phase on the second reference cycle. The unit
+    // then works it out again from the T_V in use.
     logic [15:0] tv_reciprocal;        // 2^22 / T_V
 
     notoru_reciprocal reciprocal_unit (
@@ -130,7 +131,7 @@ module notoru_phase_detector #(
     // half a period later, and without either edge dt_r is half a period.
     logic [6:0]        edge_half;         // half taps
     logic [22:0]       edge_product;
-    logic [9:0]        ratio_wide;        // UI, UQ3.7
+    logic [11:0]       ratio_wide;        // UI, UQ5.7
     logic [8:0]        ratio;
     logic signed [9:0] epsilon;           // UI, SQ2.7
 
@@ -138,10 +139,10 @@ module notoru_phase_detector #(
     assign edge_product = 23'(edge_half) * 23'(tv_reciprocal);
 
     always_comb begin
-        if (stage_rise_found)      ratio_wide = 10'(edge_product >> 12);
-        else if (stage_fall_found) ratio_wide = 10'(edge_product >> 12) + 10'd64;
-        else                       ratio_wide = 10'd64;
-        ratio   = (ratio_wide > 10'd255) ? 9'd255 : ratio_wide[8:0];
+        if (stage_rise_found)      ratio_wide = 12'(edge_product >> 12);
+        else if (stage_fall_found) ratio_wide = 12'(edge_product >> 12) + 12'd64;
+        else                       ratio_wide = 12'd64;
+        ratio   = (ratio_wide > 12'd255) ? 9'd255 : ratio_wide[8:0];
         epsilon = 10'sd128 - $signed({1'b0, ratio});
     end
 

@@ -3,7 +3,7 @@ module notoru_reciprocal (
     input  logic        clk,
     input  logic        rst_n,
     input  logic [10:0] tv,                 // taps, UQ7.4
-    input  logic        load,               // take preset as the reciprocal of this T_V
+    input  logic        load,               // take preset until the reciprocal of T_V is worked out
     input  logic [15:0] preset,
     output logic        ready,
     output logic [15:0] reciprocal          // 2^22 / T_V, T_V held at 65 or more
@@ -23,6 +23,7 @@ module notoru_reciprocal (
     logic [2:0]              remaining;
     logic                    busy;
     logic                    start;
+    logic                    loaded;            // a loaded value still to be replaced
 
     // ONE ITERATION
     // A new T_V starts its first iteration in the cycle that it appears.
@@ -32,7 +33,7 @@ module notoru_reciprocal (
     logic [STEP-1:0] digit;
     logic [11:0]     doubled;
 
-    assign start         = tv != tv_taken;
+    assign start         = tv != tv_taken || loaded;
     assign divisor_now   = start ? ((tv < TV_LEAST) ? TV_LEAST : tv) : divisor;
     assign remainder_now = start ? REMAINDER_START : remainder;
 
@@ -58,8 +59,10 @@ module notoru_reciprocal (
             quotient   <= '0;
             remaining  <= '0;
             busy       <= 1'b0;
+            loaded     <= 1'b0;
             reciprocal <= 16'd13107;
         end else begin
+            if (start) loaded <= 1'b0;
             if (start || busy) begin
                 tv_taken  <= tv;
                 divisor   <= divisor_now;
@@ -76,7 +79,10 @@ module notoru_reciprocal (
                     end
                 end
             end
-            if (load) reciprocal <= preset;
+            if (load) begin
+                reciprocal <= preset;
+                loaded     <= 1'b1;
+            end
         end
     end
 

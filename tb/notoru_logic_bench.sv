@@ -324,13 +324,17 @@ module notoru_logic_bench;
     endtask
 
     // PRESET START: words within three CKR cycles, then the start phase pulled to zero
-    task automatic run_preset(input int ripple_start);
+    // With late_tv, PRESET_TV is written in the bus cycle before CONTROL, after an
+    // earlier value (earlier_tv, none if negative) has had time to settle.
+    task automatic run_preset(input int ripple_start, input string name = "preset", input int earlier_tv = -1,
+                              input bit late_tv = 1'b0);
         real fcw;
         real start_error;
         real final_error;
         real step;
         real final_phase;
         int  edges;
+        int  taken_cycle;
         int  lock_cycle;
         bit  taken;
         bit  pass;
@@ -348,14 +352,16 @@ module notoru_logic_bench;
         write_register(ADDRESS_PRESET_MEDIUM, 16'(last_medium));
         write_register(ADDRESS_PRESET_FINE, 16'(last_fine));
         write_register(ADDRESS_PRESET_INTEGRATOR, 16'(last_fine * 256));
-        write_register(ADDRESS_PRESET_TV, 16'(last_tv));
+        if (earlier_tv >= 0)  write_register(ADDRESS_PRESET_TV, 16'(earlier_tv));
+        else if (!late_tv)    write_register(ADDRESS_PRESET_TV, 16'(last_tv));
         write_register(ADDRESS_PRESET_FINE_GAIN, 16'(last_gain));
         write_register(ADDRESS_PRESET_PHASE, 16'($rtoi(START_PHASE * 128.0)));
-        repeat (4) @(posedge fref);
+        repeat (16) @(posedge fref);
+        if (late_tv) write_register(ADDRESS_PRESET_TV, 16'(last_tv));
 
         cycle     = 0;
         recording = 1'b1;
-        @(negedge fref);
+        if (!late_tv) @(negedge fref);
         address    = ADDRESS_CONTROL;
         write_data = RUN | PRESET;
         write      = 1'b1;
@@ -363,16 +369,19 @@ module notoru_logic_bench;
         #1;
         write = 1'b0;
 
+        // With late_tv, run reaches the loop once the preset reciprocal is ready, up to
+        // nine reference cycles after the write.
         edges = 0;
         taken = 1'b0;
-        while (edges < 8 && !taken) begin
+        while (edges < 16 && !taken) begin
             @(posedge ckr);
             #1;
             edges = edges + 1;
             taken = (coarse_code == 6'(last_coarse)) && (medium_code == 7'(last_medium)) && (fine_code == 7'(last_fine));
         end
 
-        lock_cycle = -1;
+        taken_cycle = cycle;
+        lock_cycle  = -1;
         for (int k = 0; k < 600; k++) begin
             @(posedge fref);
             if (locked && lock_cycle < 0) lock_cycle = k;
@@ -380,17 +389,17 @@ module notoru_logic_bench;
         recording = 1'b0;
 
         for (int k = 0; k < cycle; k++) deviation[k] = phase[k] - fcw * real'(k);
-        start_error = deviation[5];
+        start_error = deviation[taken_cycle + 2];
         final_error = 0.0;
         for (int k = cycle - PHASE_WINDOW; k < cycle; k++) final_error += deviation[k];
         final_error = final_error / real'(PHASE_WINDOW);
         step        = final_error - start_error;
         final_phase = peak_deviation(deviation, cycle - PHASE_WINDOW, PHASE_WINDOW);
 
-        pass = taken && edges <= 3 && lock_cycle >= 0 && locked && dco.overspeed_cycles == 0 &&
+        pass = taken && edges <= (late_tv ? 12 : 3) && lock_cycle >= 0 && locked && dco.overspeed_cycles == 0 &&
                step > START_PHASE - 0.1 && step < START_PHASE + 0.1 && final_phase <= PHASE_LIMIT;
-        report(pass, $sformatf("preset fcw=%0.4f ripple=%0d preset_edges=%0d lock_cycles=%0d phase_step_ui=%0.3f phase_ui=%0.3f locked=%0d",
-                               fcw, ripple_start, edges, lock_cycle, step, final_phase, locked));
+        report(pass, $sformatf("%s fcw=%0.4f ripple=%0d tv=%0d earlier_tv=%0d preset_edges=%0d lock_cycles=%0d phase_step_ui=%0.3f phase_ui=%0.3f locked=%0d",
+                               name, fcw, ripple_start, last_tv, earlier_tv, edges, lock_cycle, step, final_phase, locked));
     endtask
 
     // A LOOP THAT CANNOT LOCK
@@ -726,6 +735,8 @@ module notoru_logic_bench;
             run_drift();
             run_loss_clear();
             run_preset(0);
+            run_preset(5, "preset_late_tv", -1, 1'b1);
+            run_preset(6, "preset_late_tv", 580, 1'b1);
             run_unlockable("unreachable", 24 * 128, 4.0, 7'd0);
             run_unlockable("calibration_impossible", 20 * 128 + 64, 1.0, 7'h7f);
             run_bank("bank_healthy", 6'd0, 7'd0, 1.0, '0);

@@ -202,11 +202,19 @@ module unit_test;
         reciprocal_load = 1'b1;
         @(negedge clk);
         reciprocal_load = 1'b0;
-        if (reciprocal != 16'd4321 || !reciprocal_ready) begin
+        // A loaded value stands until the unit has worked out the reciprocal again.
+        if (reciprocal != 16'd4321 || reciprocal_ready) begin
             $display("FAIL reciprocal load: %0d", reciprocal);
             failures++;
         end else begin
             $display("PASS reciprocal load");
+        end
+        repeat (8) @(negedge clk);
+        if (reciprocal != 16'd64527 || !reciprocal_ready) begin
+            $display("FAIL reciprocal after a load: %0d", reciprocal);
+            failures++;
+        end else begin
+            $display("PASS reciprocal after a load");
         end
         check_product(65535, 2097151, 137436790785);
         check_product(40503, 1234567, 50003667201);

@@ -7,6 +7,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent / "benches"))
 import loopmeas  # noqa: E402
 from loopmeas import LoopMeasureError  # noqa: E402
+from modelmeas import LOOP_LATENCY  # noqa: E402
 
 VDD = 0.7
 FCW = 23 + 93 / 128
@@ -41,8 +42,8 @@ def build_run(folder, count_shift=0, phase_bits_reversed=False, sign=1):
     word_changes = [(0.0, word)]
     for k in range(CYCLES - 1):
         average = word
-        if k >= ALIGN + 2:
-            new = logic_word(sign * phases[k - 2])
+        if k >= ALIGN + LOOP_LATENCY:
+            new = logic_word(sign * phases[k - LOOP_LATENCY])
             word_changes.append((fref[k] + 0.3e-9, new))
             average = (word * 0.3e-9 + new * (T_REF - 0.3e-9)) / T_REF
             word = new
@@ -144,14 +145,14 @@ def test_known_run():
         assert abs(s["phase"] - phases[ALIGN + k]) < 5e-3, (k, s["phase"], phases[ALIGN + k])
     assert loopmeas.count_errors([s["caught"] for s in samples], [s["count"] for s in samples]) == 0
     corrections = [s["word_mid"] - round(NEUTRAL) for s in samples]
-    assert loopmeas.sign_errors([s["phase"] for s in samples], corrections) == 0
+    assert loopmeas.sign_errors([s["phase"] for s in samples], corrections, latency=LOOP_LATENCY) == 0
     fit = loopmeas.gain_fit([s["phase"] for s in samples], [s["word"] for s in samples[:-1]])
     assert abs(fit["gain"] / GAIN - 1) < 0.02, fit
     assert abs(fit["neutral"] - NEUTRAL) < 0.2, fit
     assert abs(samples[0]["phase"] - START) < 5e-3
     words = [s["word_at_fref"] for s in samples]
     first = [k for k, w in enumerate(words) if w != words[0]][0]
-    assert first == 3, words
+    assert first == LOOP_LATENCY + 1, words
 
 
 def test_count_read_a_cycle_late():
