@@ -23,6 +23,8 @@ module notoru_filter (
     input  logic               window_clear,
     input  logic               window_add,
     input  logic               large_decide,
+    input  logic               large_apply,        // the gain product is ready, four or more cycles on
+    input  logic [30:0]        large_product,      // gain_coarse times large_magnitude
     input  logic               middle_track,
     input  logic               handover,
     input  logic [6:0]         handover_medium,
@@ -38,7 +40,8 @@ module notoru_filter (
     output logic [6:0]         fine_code,
     output logic [10:0]        window_total,       // CKV cycles counted in this window
     output logic               window_short,       // this is the short first window of a search
-    output logic               large_end,          // the decision ends Large
+    output logic [14:0]        large_magnitude,    // |count error| / 32 of the window being decided
+    output logic               large_end,          // the decision ends Large, on large_apply
     output logic               large_rail,         // the decision wants a band beyond the bank
     output logic               ckv_fast            // CKV above 6.4 GHz over the last cycles
 );
@@ -61,13 +64,23 @@ module notoru_filter (
     logic [10:0]        window_count;
     logic [10:0]        window_scaled;      // as if counted over 32 cycles
     logic signed [22:0] count_error;        // counts, 7 fraction bits
+    logic signed [22:0] decide_error;       // count error of the window being decided
+    logic               decide_fast;        // that window counted above 6.4 GHz
+    logic signed [22:0] decision_error;
     logic signed [22:0] previous_error;
     logic [22:0]        count_magnitude;
-    logic signed [39:0] coarse_product;
-    logic signed [39:0] coarse_linear;
     logic [5:0]         law_eighths;        // f_target / f_count, floored, in eighths
-    logic signed [39:0] coarse_step;
-    logic signed [39:0] coarse_target;
+    logic [3:0]         law_factor;         // law_eighths times 3 or 4 is law_factor << law_shift
+    logic [2:0]         law_shift;
+    logic [26:0]        factor_base;
+    logic [26:0]        factor_addend;
+    logic               factor_subtract;
+    logic [27:0]        factor_sum;
+    logic [33:0]        coarse_product;     // |coarse step| in 2^-17 bands
+    logic               product_overflow;
+    logic [6:0]         step_magnitude;     // saturated at 127
+    logic               step_up;            // the coarse word rises
+    logic [7:0]         coarse_raised;
     logic [5:0]         coarse_next;
     logic [5:0]         previous_coarse;
     logic [5:0]         band;               // coarse word kept through the bank test
@@ -81,8 +94,8 @@ module notoru_filter (
     logic signed [22:0] far_error;
     logic [22:0]        far_magnitude;
     logic [5:0]         span;
-    logic [23:0]        error_sum;
-    logic [4:0]         sixteenths;
+    logic [15:0]        error_sum;          // counts, 2 fraction bits
+    logic [3:0]         sixteenths;
     logic [9:0]         move_product;
     logic [5:0]         move;
     logic [5:0]         bracket_next;
@@ -98,38 +111,14 @@ module notoru_filter (
                            10'(rv_step) + 10'(rv_step_last) + 10'(rv_step_second) + 10'(rv_step_third) >=
                            OVERSPEED_FOUR;
 
-    // A band step moves the period by a fixed amount, so below the target the linear step
-    // is scaled by f_target / f_count, floored to a few values to keep the decision short.
-    always_comb begin
-        if      (32'(window_scaled) * 32'd32 <= 32'(fcw) * 32'd2) law_eighths = 6'd32;
-        else if (32'(window_scaled) * 32'd24 <= 32'(fcw) * 32'd2) law_eighths = 6'd24;
-        else if (32'(window_scaled) * 32'd20 <= 32'(fcw) * 32'd2) law_eighths = 6'd20;
-        else if (32'(window_scaled) * 32'd16 <= 32'(fcw) * 32'd2) law_eighths = 6'd16;
-        else if (32'(window_scaled) * 32'd12 <= 32'(fcw) * 32'd2) law_eighths = 6'd12;
-        else if (32'(window_scaled) * 32'd10 <= 32'(fcw) * 32'd2) law_eighths = 6'd10;
-        else                                                       law_eighths = 6'd8;
-    end
+    assign count_error = $signed({3'd0, fcw, 5'd0}) - $signed({5'd0, window_scaled, 7'd0});
 
-    always_comb begin
-        count_error    = $signed({3'd0, fcw, 5'd0}) - $signed({5'd0, window_scaled, 7'd0});
-        coarse_linear  = $signed({1'b0, gain_coarse}) * count_error;
-        // The first step aims at 3/8 of the way, not 1/2, so a band step up to 2.6 times the
-        // design one still lands below the target and well under 6.4 GHz.
-        coarse_product = (coarse_linear * $signed({1'b0, law_eighths}) * (first_window ? 40'sd3 : 40'sd4)) >>> 5;
-        coarse_step    = (coarse_product + 40'sd65536) >>> 17;
-        // Keep stepping while the error is above a quarter band, so a DCO with a smaller
-        // band than the design one still ends within a band of the target.
-        if (coarse_step == 0 && coarse_product >= 40'sd32768)  coarse_step = 40'sd1;
-        if (coarse_step == 0 && coarse_product <= -40'sd32768) coarse_step = -40'sd1;
-        if (window_scaled > OVERSPEED_COUNT && coarse_step > -1) coarse_step = -40'sd1;
-        coarse_target  = $signed({34'd0, coarse_code}) - coarse_step;
-        if (coarse_target < 0)       coarse_next = 6'd0;
-        else if (coarse_target > 63) coarse_next = 6'd63;
-        else                         coarse_next = coarse_target[5:0];
-    end
-
-    assign count_magnitude    = count_error[22] ? 23'(-count_error) : 23'(count_error);
-    assign sign_change        = !first_window && (count_error[22] != previous_error[22]) && count_error != 0;
+    // The decision takes four cycles or more. Its window's error is held from the decide
+    // cycle, which starts the ratio search, until the sequencer's gain product is ready.
+    assign decision_error  = large_decide ? count_error : decide_error;
+    assign count_magnitude = decision_error[22] ? 23'(-decision_error) : 23'(decision_error);
+    assign large_magnitude = count_magnitude[19:5];
+    assign sign_change     = !first_window && (decision_error[22] != previous_error[22]) && decision_error != 0;
 
     // BRACKET
     // Once the target lies between two bands, the next band is interpolated between them on
@@ -140,12 +129,138 @@ module notoru_filter (
     assign far_error     = sign_change ? previous_error : other_error;
     assign far_magnitude = far_error[22] ? 23'(-far_error) : 23'(far_error);
     assign span          = (far_coarse > coarse_code) ? far_coarse - coarse_code : coarse_code - far_coarse;
-    assign error_sum     = 24'(count_magnitude) + 24'(far_magnitude);
+    assign error_sum     = 16'(count_magnitude[19:5]) + 16'(far_magnitude[19:5]);
+
+    // RATIO SEARCH
+    // One restoring division with four quotient bits serves both branches, a step a cycle.
+    // On the period law it gives floor(error / count), saturated at 15. In the bracket it
+    // gives the error over the sum of the two errors in sixteenths, rounded, which is
+    // floor((32 |error| + sum) / (2 sum)), also saturated at 15.
+    logic [20:0] ratio_start;
+    logic [19:0] ratio_start_divisor;
+    logic [21:0] ratio_remainder;
+    logic [19:0] ratio_divisor;
+    logic [21:0] ratio_operand;
+    logic [19:0] ratio_operand_divisor;
+    logic [22:0] ratio_difference;
+    logic        ratio_bit;
+    logic [3:0]  ratio_quotient;
+    logic [1:0]  ratio_steps;           // steps left after the decide cycle
 
     always_comb begin
-        sixteenths = '0;
-        for (int k = 1; k < 16; k++)
-            if (29'(count_magnitude) * 29'd32 >= 29'(error_sum) * 29'(2 * k - 1)) sixteenths = 5'(k);
+        if (bracket_now) begin
+            ratio_start         = {count_magnitude[19:5], 5'd0} + 21'(error_sum);
+            ratio_start_divisor = {error_sum, 4'd0};
+        end else begin
+            ratio_start         = decision_error[22] ? '0 : 21'(decision_error[19:5]);
+            ratio_start_divisor = 20'({window_scaled, 3'd0});
+        end
+    end
+
+    assign ratio_operand         = large_decide ? 22'(ratio_start) : ratio_remainder;
+    assign ratio_operand_divisor = large_decide ? ratio_start_divisor : ratio_divisor;
+    assign ratio_difference      = {1'b0, ratio_operand} - {3'd0, ratio_operand_divisor};
+    assign ratio_bit             = !ratio_difference[22];
+    assign sixteenths            = ratio_quotient;
+
+    always_ff @(posedge ckr or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            decide_error    <= '0;
+            decide_fast     <= 1'b0;
+            ratio_remainder <= '0;
+            ratio_divisor   <= '0;
+            ratio_quotient  <= '0;
+            ratio_steps     <= '0;
+        end else begin
+            if (large_decide) begin
+                decide_error <= count_error;
+                decide_fast  <= window_scaled > OVERSPEED_COUNT;
+                ratio_steps  <= 2'd3;
+            end else if (ratio_steps != 0) begin
+                ratio_steps <= ratio_steps - 2'd1;
+            end
+            if (large_decide || ratio_steps != 0) begin
+                ratio_remainder <= (ratio_bit ? ratio_difference[21:0] : ratio_operand) << 1;
+                ratio_divisor   <= ratio_operand_divisor;
+                ratio_quotient  <= {ratio_quotient[2:0], ratio_bit};
+            end
+        end
+    end
+
+    // PERIOD LAW
+    // A band step moves the period by a fixed amount, so below the target the linear step
+    // is scaled by f_target / f_count, floored to a few values to keep the decision short.
+    // The error over the count is four times that ratio less one, so its floor picks the value.
+    always_comb begin
+        if      (ratio_quotient >= 4'd12) law_eighths = 6'd32;
+        else if (ratio_quotient >= 4'd8)  law_eighths = 6'd24;
+        else if (ratio_quotient >= 4'd6)  law_eighths = 6'd20;
+        else if (ratio_quotient >= 4'd4)  law_eighths = 6'd16;
+        else if (ratio_quotient >= 4'd2)  law_eighths = 6'd12;
+        else if (ratio_quotient == 4'd1)  law_eighths = 6'd10;
+        else                              law_eighths = 6'd8;
+    end
+
+    // The first step aims at 3/8 of the way, not 1/2, so a band step up to 2.6 times the
+    // design one still lands below the target and well under 6.4 GHz.
+    always_comb begin
+        case ({first_window, law_eighths})
+            {1'b1, 6'd8}:  {law_factor, law_shift} = {4'd3,  3'd3};     // 24
+            {1'b1, 6'd10}: {law_factor, law_shift} = {4'd15, 3'd1};     // 30
+            {1'b1, 6'd12}: {law_factor, law_shift} = {4'd9,  3'd2};     // 36
+            {1'b1, 6'd16}: {law_factor, law_shift} = {4'd3,  3'd4};     // 48
+            {1'b1, 6'd20}: {law_factor, law_shift} = {4'd15, 3'd2};     // 60
+            {1'b1, 6'd24}: {law_factor, law_shift} = {4'd9,  3'd3};     // 72
+            {1'b1, 6'd32}: {law_factor, law_shift} = {4'd3,  3'd5};     // 96
+            {1'b0, 6'd8}:  {law_factor, law_shift} = {4'd1,  3'd5};     // 32
+            {1'b0, 6'd10}: {law_factor, law_shift} = {4'd5,  3'd3};     // 40
+            {1'b0, 6'd12}: {law_factor, law_shift} = {4'd3,  3'd4};     // 48
+            {1'b0, 6'd16}: {law_factor, law_shift} = {4'd1,  3'd6};     // 64
+            {1'b0, 6'd20}: {law_factor, law_shift} = {4'd5,  3'd4};     // 80
+            {1'b0, 6'd24}: {law_factor, law_shift} = {4'd3,  3'd5};     // 96
+            default:       {law_factor, law_shift} = {4'd1,  3'd7};     // 128
+        endcase
+    end
+
+    // COARSE STEP
+    // large_product is gain_coarse times |count error| / 32, so the product below is the
+    // linear step times law_eighths, times 3 or 4, in units of 2^-17 bands. A gain product
+    // past 2^23 is beyond any band, so the step saturates.
+    always_comb begin
+        factor_subtract = law_factor == 4'd15;
+        factor_base     = factor_subtract ? 27'(large_product[22:0]) << 4 : 27'(large_product[22:0]);
+        case (law_factor)
+            4'd3:    factor_addend = 27'(large_product[22:0]) << 1;
+            4'd5:    factor_addend = 27'(large_product[22:0]) << 2;
+            4'd9:    factor_addend = 27'(large_product[22:0]) << 3;
+            4'd15:   factor_addend = ~27'(large_product[22:0]);
+            default: factor_addend = '0;
+        endcase
+        factor_sum       = {factor_base, factor_subtract} + {factor_addend, factor_subtract};
+        coarse_product   = 34'(factor_sum[27:1]) << law_shift;
+        product_overflow = |large_product[30:23] || |coarse_product[33:24];
+
+        // Rounded half up on the signed step, so a negative step rounds its magnitude down
+        // at exactly one half.
+        step_magnitude = product_overflow ? 7'd127 : coarse_product[23:17];
+        if (coarse_product[16] && (!decision_error[22] || |coarse_product[15:0]) && step_magnitude != 7'd127)
+            step_magnitude = step_magnitude + 7'd1;
+        // Keep stepping while the error is above a quarter band, so a DCO with a smaller
+        // band than the design one still ends within a band of the target.
+        if (step_magnitude == 0 && |coarse_product[16:15]) step_magnitude = 7'd1;
+        step_up = decision_error[22];
+        if (decide_fast && (step_magnitude == 0 || !step_up)) begin
+            step_magnitude = 7'd1;
+            step_up        = 1'b1;
+        end
+
+        coarse_raised = 8'(coarse_code) + 8'(step_magnitude);
+        if (step_up)                               coarse_next = (coarse_raised > 8'd63) ? 6'd63 : coarse_raised[5:0];
+        else if (step_magnitude > 7'(coarse_code)) coarse_next = 6'd0;
+        else                                       coarse_next = coarse_code - step_magnitude[5:0];
+    end
+
+    always_comb begin
         move_product = 10'(span) * 10'(sixteenths) + 10'd8;
         move         = 6'(move_product >> 4);
         if (move == 0)           move = 6'd1;
@@ -156,7 +271,7 @@ module notoru_filter (
 
     // The short first window only aims the search and never ends it, since its count
     // resolves 31 MHz.
-    assign large_end          = !first_window && (count_error == 0 ||
+    assign large_end          = !first_window && (decision_error == 0 ||
                                                   (bracket_now ? span <= 6'd1 : coarse_next == coarse_code));
     assign large_rail         = coarse_code == 6'd0 && !count_error[22] && count_error != 0 ||
                                 coarse_code == 6'd63 && count_error[22] && window_scaled <= OVERSPEED_COUNT;
@@ -229,8 +344,8 @@ module notoru_filter (
             end
             if (window_clear) window_count <= '0;
             if (window_add) window_count <= window_total;
-            if (large_decide) begin
-                previous_error  <= count_error;
+            if (large_apply) begin
+                previous_error  <= decide_error;
                 previous_coarse <= coarse_code;
                 first_window    <= 1'b0;
                 if (sign_change) begin
@@ -275,7 +390,7 @@ module notoru_filter (
                 coarse_code <= band;
                 medium_code <= 7'd64;
                 fine_code   <= 7'd64;
-            end else if (large_decide) begin
+            end else if (large_apply) begin
                 if (large_end) begin
                     if (bracket_now && count_magnitude > far_magnitude) begin
                         coarse_code <= far_coarse;

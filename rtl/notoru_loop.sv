@@ -108,6 +108,8 @@ module notoru_loop #(
     logic               window_clear;
     logic               window_add;
     logic               large_decide;
+    logic               large_apply;
+    logic [30:0]        large_product;
     logic               middle_track;
     logic               handover;
     logic               small_track;
@@ -124,6 +126,7 @@ module notoru_loop #(
     logic               bank_start;
     logic [10:0]        window_total;
     logic               window_short;
+    logic [14:0]        large_magnitude;
     logic               large_end;
     logic               large_rail;
     logic               ckv_fast;
@@ -153,6 +156,7 @@ module notoru_loop #(
         .period_sample (period_sample),
         .window_total  (window_total),
         .window_short  (window_short),
+        .large_magnitude(large_magnitude),
         .large_end     (large_end),
         .large_rail    (large_rail),
         .average_total (average_total),
@@ -180,6 +184,8 @@ module notoru_loop #(
         .window_clear  (window_clear),
         .window_add    (window_add),
         .large_decide  (large_decide),
+        .large_apply   (large_apply),
+        .large_product (large_product),
         .middle_track  (middle_track),
         .handover      (handover),
         .small_track   (small_track),
@@ -223,6 +229,8 @@ module notoru_loop #(
         .window_clear     (window_clear),
         .window_add       (window_add),
         .large_decide     (large_decide),
+        .large_apply      (large_apply),
+        .large_product    (large_product),
         .middle_track     (middle_track),
         .handover         (handover),
         .handover_medium  (first_medium),
@@ -237,6 +245,7 @@ module notoru_loop #(
         .fine_code        (fine_code),
         .window_total     (window_total),
         .window_short     (window_short),
+        .large_magnitude  (large_magnitude),
         .large_end        (large_end),
         .large_rail       (large_rail),
         .ckv_fast         (ckv_fast)

@@ -17,6 +17,7 @@ module notoru_sequencer (
     input  logic [6:0]         period_sample,
     input  logic [10:0]        window_total,
     input  logic               window_short,
+    input  logic [14:0]        large_magnitude,
     input  logic               large_end,
     input  logic               large_rail,
     input  logic [15:0]        average_total,
@@ -49,6 +50,8 @@ module notoru_sequencer (
     output logic               window_clear,
     output logic               window_add,
     output logic               large_decide,
+    output logic               large_apply,
+    output logic [30:0]        large_product,
     output logic               middle_track,
     output logic               handover,
     output logic               small_track,
@@ -83,15 +86,24 @@ module notoru_sequencer (
 
     typedef enum logic [3:0] {
         STEP_GAP, STEP_COUNT, STEP_DECIDE, STEP_HANDOVER,
-        STEP_SETTLE, STEP_AVERAGE, STEP_TRACK, STEP_BANK, STEP_RESUME
+        STEP_SETTLE, STEP_AVERAGE, STEP_TRACK, STEP_BANK, STEP_RESUME,
+        STEP_RESULT
     } step_t;
+
+    typedef enum logic [2:0] {
+        PRODUCT_NONE, PRODUCT_SQUARE, PRODUCT_COARSE, PRODUCT_MEDIUM,
+        PRODUCT_ERROR, PRODUCT_SAMPLES, PRODUCT_COUNT
+    } product_t;
+
+    typedef enum logic [1:0] {
+        DIVISION_RATIO, DIVISION_COUNT, DIVISION_AVERAGE
+    } division_t;
 
     step_t       step;
     logic [8:0]  step_count;
     logic        second_pass;
-    logic [16:0] ratio_fcw;             // 20 / FCW, UQ1.16
-    logic [17:0] ratio_square;          // UQ2.16
-    logic        tv_divide;             // divider result goes to T_V
+    logic [17:0] hold;                  // (20 / FCW)^2 or the T_V sum
+    logic [12:0] decide_total;          // window count of the decision, scaled to 32 cycles
     logic [11:0] period_sum;
     logic [5:0]  period_samples;
     logic        align_pending;
@@ -101,29 +113,120 @@ module notoru_sequencer (
     logic        cal_fail_previous;
     logic        average_end;
     logic        bank_pending;          // requested and not yet run in this start
-    logic [1:0]  scale_state;           // 1 divide, 2 square, 3 gains, 0 idle
-    logic        gains_ready;
+    logic [1:0]  ratio_age;             // cycles since the quotient 20 / FCW, up to 2
+    logic        count_ready;           // a window count may be taken
+    logic        coarse_ready;          // gain_coarse holds the design gain at this FCW
+    logic        medium_ready;
+    logic        error_load;
+    logic        tv_request;            // the window being decided gives a T_V estimate
 
     // SHARED DIVIDER
     // 20 / FCW at start, then T_V at the end of each Large window and of the first Middle
-    // average. No quotient reaches 2^17 (T_V is at most about 2^14 before saturation).
+    // average. No quotient reaches 2^17 (T_V is at most about 2^14 before saturation). No
+    // numerator reaches 2^29, because a window holds at most 31 period samples of 7 bits,
+    // and the short one at most 7.
+    division_t   division;
     logic        divider_start;
-    logic [31:0] divider_numerator;
-    logic [31:0] divider_denominator;
+    logic [28:0] divider_numerator;
+    logic [20:0] divider_denominator;
     logic        divider_busy;
     logic        divider_done;
-    logic [31:0] divider_quotient;
+    logic [28:0] divider_quotient;
 
-    notoru_divider #(.WIDTH(32), .QUOTIENT_BITS(17)) divider (
+    notoru_divider #(.WIDTH(29), .QUOTIENT_BITS(17)) divider (
         .clk        (ckr),
         .rst_n      (rst_n),
         .start      (divider_start),
         .numerator  (divider_numerator),
-        .denominator(divider_denominator),
+        .denominator(29'(divider_denominator)),
         .busy       (divider_busy),
         .done       (divider_done),
         .quotient   (divider_quotient)
     );
+
+    // SHARED MULTIPLIER
+    // One product at a time: (20 / FCW)^2 and the coarse design gain, then on each Large
+    // decision the gain times the count error and the two T_V products, which follow at once
+    // because they read the window's sums. The medium design gain fills the first gap.
+    // With three digits a product is ready four cycles after its load, the time the filter's
+    // ratio search takes, so a larger DIGIT needs a faster search.
+    product_t    product;               // in the multiplier
+    product_t    product_load;          // loaded on this cycle
+    logic [16:0] multiplier_a;
+    logic [17:0] multiplier_b;
+    logic        multiplier_busy;
+    logic        multiplier_done;
+    logic [34:0] multiplier_product;
+
+    notoru_multiplier #(.A_BITS(17), .B_BITS(18), .DIGIT(6)) shared_multiplier (
+        .clk    (ckr),
+        .rst_n  (rst_n),
+        .start  (product_load != PRODUCT_NONE),
+        .a      (multiplier_a),
+        .b      (multiplier_b),
+        .busy   (multiplier_busy),
+        .done   (multiplier_done),
+        .product(multiplier_product)
+    );
+
+    always_comb begin
+        product_load = PRODUCT_NONE;
+        if (divider_done && division == DIVISION_RATIO) begin
+            product_load = PRODUCT_SQUARE;
+        end else if (error_load) begin
+            product_load = PRODUCT_ERROR;
+        end else if (multiplier_done) begin
+            case (product)
+                PRODUCT_SQUARE:  product_load = PRODUCT_COARSE;
+                PRODUCT_ERROR:   if (tv_request) product_load = PRODUCT_SAMPLES;
+                PRODUCT_SAMPLES: product_load = PRODUCT_COUNT;
+                default:         ;
+            endcase
+        end else if (product == PRODUCT_NONE && coarse_ready && !medium_ready) begin
+            product_load = PRODUCT_MEDIUM;
+        end
+    end
+
+    always_comb begin
+        case (product_load)
+            PRODUCT_SQUARE: begin
+                multiplier_a = divider_quotient[16:0];
+                multiplier_b = 18'(divider_quotient[16:0]);
+            end
+            PRODUCT_COARSE: begin
+                multiplier_a = 17'(coarse_gain);
+                multiplier_b = multiplier_product[33:16];
+            end
+            PRODUCT_MEDIUM: begin
+                multiplier_a = 17'(medium_gain);
+                multiplier_b = hold;
+            end
+            PRODUCT_ERROR: begin
+                multiplier_a = 17'(gain_coarse);
+                multiplier_b = 18'(large_magnitude);
+            end
+            PRODUCT_SAMPLES: begin
+                multiplier_a = 17'(fcw_active);
+                multiplier_b = 18'(period_samples);
+            end
+            default: begin
+                multiplier_a = 17'(period_sum);
+                multiplier_b = 18'(decide_total);
+            end
+        endcase
+    end
+
+    assign large_product = multiplier_product[30:0];
+
+    // The numerator is read when the divider loads, a cycle after divider_start, while the
+    // multiplier still holds the T_V count product.
+    always_comb begin
+        case (division)
+            DIVISION_COUNT:   divider_numerator = {multiplier_product[22:0], 6'd0};
+            DIVISION_AVERAGE: divider_numerator = 29'({hold[14:0], 4'd0});
+            default:          divider_numerator = 29'd2560 << 16;
+        endcase
+    end
 
     // COMMANDS
     // The Small phase is the start phase on the alignment cycle, then the unwrapped one.
@@ -140,7 +243,15 @@ module notoru_sequencer (
     assign large_start  = !running && !preset_start || reacquire;
     assign window_clear = advance && gear == GEAR_LARGE && step == STEP_GAP;
     assign window_add   = advance && gear == GEAR_LARGE && step == STEP_COUNT;
-    assign large_decide = advance && gear == GEAR_LARGE && step == STEP_DECIDE && gains_ready;
+    // The count of the first window of a start includes the step of the cycle it is taken on,
+    // so that cycle is fixed three cycles after the quotient 20 / FCW, where the logic-bench
+    // trajectories were set, and its gain product waits for the coarse gain. Every later
+    // count is taken at its window's end.
+    assign large_decide = advance && gear == GEAR_LARGE && step == STEP_DECIDE && count_ready;
+    assign error_load   = advance && gear == GEAR_LARGE && (large_decide || step == STEP_RESULT) &&
+                          coarse_ready && product == PRODUCT_NONE;
+    assign large_apply  = advance && gear == GEAR_LARGE && step == STEP_RESULT && multiplier_done &&
+                          product == PRODUCT_ERROR;
     assign middle_track = advance && gear == GEAR_MIDDLE && (step == STEP_SETTLE || step == STEP_AVERAGE);
     assign handover     = advance && gear == GEAR_MIDDLE && (step == STEP_HANDOVER || step == STEP_RESUME);
     assign cal_finish   = advance && gear == GEAR_MIDDLE && step == STEP_HANDOVER;
@@ -186,12 +297,13 @@ module notoru_sequencer (
             tv                  <= 11'd320;
             gain_coarse         <= '0;
             gain_medium         <= '0;
-            ratio_fcw           <= '0;
-            ratio_square        <= '0;
+            hold                <= '0;
+            decide_total        <= '0;
+            division            <= DIVISION_RATIO;
             divider_start       <= 1'b0;
-            divider_numerator   <= '0;
             divider_denominator <= '0;
-            tv_divide           <= 1'b0;
+            product             <= PRODUCT_NONE;
+            tv_request          <= 1'b0;
             period_sum          <= '0;
             period_samples      <= '0;
             phase_error         <= '0;
@@ -200,8 +312,10 @@ module notoru_sequencer (
             bank_finished       <= 1'b0;
             locked_previous     <= 1'b0;
             cal_fail_previous   <= 1'b0;
-            scale_state         <= '0;
-            gains_ready         <= 1'b0;
+            ratio_age           <= '0;
+            count_ready         <= 1'b0;
+            coarse_ready        <= 1'b0;
+            medium_ready        <= 1'b0;
         end else begin
             running           <= 1'b1;
             divider_start     <= 1'b0;
@@ -212,41 +326,42 @@ module notoru_sequencer (
             if (monitor_enable && (locked && !locked_previous || cal_fail && !cal_fail_previous))
                 monitor_start <= 1'b1;
 
-            // T_V from the divider
-            if (divider_done && tv_divide) begin
-                tv        <= (divider_quotient > 32'd2047) ? 11'd2047 : divider_quotient[10:0];
-                tv_divide <= 1'b0;
-            end
+            // T_V FROM THE DIVIDER
+            if (divider_done && division != DIVISION_RATIO)
+                tv <= (divider_quotient[16:0] > 17'd2047) ? 11'd2047 : divider_quotient[10:0];
 
-            // DESIGN GAINS AT THIS FCW
-            // Worked out during the first Large window, whose decision waits for them.
-            case (scale_state)
-                2'd1: begin
-                    if (divider_done) begin
-                        ratio_fcw   <= divider_quotient[16:0];
-                        scale_state <= 2'd2;
+            // PRODUCTS
+            if (divider_done && division == DIVISION_RATIO) ratio_age <= 2'd1;
+            else if (ratio_age == 2'd1)                     ratio_age <= 2'd2;
+            if (ratio_age == 2'd2) count_ready <= 1'b1;
+
+            if (multiplier_done || product_load != PRODUCT_NONE) product <= product_load;
+            if (multiplier_done) begin
+                case (product)
+                    PRODUCT_SQUARE:  hold        <= multiplier_product[33:16];
+                    PRODUCT_COARSE: begin
+                        gain_coarse  <= multiplier_product[31:16];
+                        coarse_ready <= 1'b1;
                     end
-                end
-                2'd2: begin
-                    ratio_square <= 18'((34'(ratio_fcw) * 34'(ratio_fcw)) >> 16);
-                    scale_state  <= 2'd3;
-                end
-                2'd3: begin
-                    gain_coarse <= 16'((34'(coarse_gain) * 34'(ratio_square)) >> 16);
-                    gain_medium <= 16'((34'(medium_gain) * 34'(ratio_square)) >> 16);
-                    gains_ready <= 1'b1;
-                    scale_state <= '0;
-                end
-                default: ;
-            endcase
+                    PRODUCT_MEDIUM: begin
+                        gain_medium  <= multiplier_product[31:16];
+                        medium_ready <= 1'b1;
+                    end
+                    PRODUCT_SAMPLES: divider_denominator <= multiplier_product[20:0];
+                    PRODUCT_COUNT: begin
+                        divider_start <= 1'b1;
+                        division      <= DIVISION_COUNT;
+                    end
+                    default: ;
+                endcase
+            end
 
             // START
             if (!running) begin
                 fcw_active          <= fcw;
                 divider_start       <= 1'b1;
-                divider_numerator   <= 32'd2560 << 16;
-                divider_denominator <= {17'd0, fcw};
-                scale_state         <= 2'd1;
+                divider_denominator <= 21'(fcw);
+                division            <= DIVISION_RATIO;
                 if (preset_start) begin
                     gear          <= GEAR_SMALL;
                     step          <= STEP_TRACK;
@@ -281,13 +396,15 @@ module notoru_sequencer (
                     // LARGE: one coarse step per counted window
                     GEAR_LARGE: begin
                         case (step)
+                            // The sums clear on the last gap cycle rather than the first, because
+                            // the second T_V product loads them on that cycle.
                             STEP_GAP: begin
-                                step_count     <= step_count + 9'd1;
-                                period_sum     <= '0;
-                                period_samples <= '0;
+                                step_count <= step_count + 9'd1;
                                 if (step_count == 9'(LARGE_GAP - 1)) begin
-                                    step       <= STEP_COUNT;
-                                    step_count <= '0;
+                                    step           <= STEP_COUNT;
+                                    step_count     <= '0;
+                                    period_sum     <= '0;
+                                    period_samples <= '0;
                                 end
                             end
                             STEP_COUNT: begin
@@ -299,19 +416,20 @@ module notoru_sequencer (
                                 if (step_count == 9'((window_short ? SHORT_WINDOW : LARGE_WINDOW) - 2))
                                     step <= STEP_DECIDE;
                             end
+                            // The short window launches a division too, with its count scaled to
+                            // 32 cycles, so a Large that ends on the first long window hands
+                            // Middle an estimate, not the reset T_V.
                             STEP_DECIDE: begin
-                                if (gains_ready) begin
+                                if (large_decide) begin
+                                    step         <= STEP_RESULT;
+                                    tv_request   <= !divider_busy &&
+                                                    period_samples >= (window_short ? 6'd4 : 6'd8);
+                                    decide_total <= 13'(window_total) << (window_short ? 2 : 0);
+                                end
+                            end
+                            STEP_RESULT: begin
+                                if (large_apply) begin
                                     step_count <= '0;
-                                    // The short window launches a division too, with its count
-                                    // scaled to 32 cycles, so a Large that ends on the first
-                                    // long window hands Middle an estimate, not the reset T_V.
-                                    if (!divider_busy && period_samples >= (window_short ? 6'd4 : 6'd8)) begin
-                                        divider_start       <= 1'b1;
-                                        divider_numerator   <= (32'(period_sum) * 32'(window_total)) <<
-                                                               (window_short ? 8 : 6);
-                                        divider_denominator <= 32'(period_samples) * 32'(fcw_active);
-                                        tv_divide           <= 1'b1;
-                                    end
                                     if (large_end) step <= STEP_HANDOVER;
                                     else           step <= STEP_GAP;
                                 end
@@ -347,9 +465,9 @@ module notoru_sequencer (
                                         // T_V stays at the Large estimate without enough whole periods
                                         if (tv_samples >= 9'd32 && !divider_busy) begin
                                             divider_start       <= 1'b1;
-                                            divider_numerator   <= 32'(tv_sum) << 4;
-                                            divider_denominator <= 32'(tv_samples);
-                                            tv_divide           <= 1'b1;
+                                            divider_denominator <= 21'(tv_samples);
+                                            hold                <= 18'(tv_sum);
+                                            division            <= DIVISION_AVERAGE;
                                         end
                                     end else begin
                                         step <= STEP_HANDOVER;
