@@ -10,7 +10,6 @@ module notoru_filter (
     input  logic [6:0]         preset_fine,
     input  logic [14:0]        preset_integrator,  // fine LSBs, UQ7.8
     input  logic [14:0]        fcw,                // UQ8.7
-    input  logic [15:0]        gain_coarse,        // F_ref / K_C at this FCW, UQ12.4
     input  logic [15:0]        gain_medium,        // F_ref / K_M at this FCW, UQ12.4
     input  logic [15:0]        fine_gain,          // F_ref / K_F, UQ12.4
     input  logic [7:0]         stage_rv,

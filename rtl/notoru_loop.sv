@@ -247,7 +247,6 @@ module notoru_loop #(
         .preset_fine      (preset_fine),
         .preset_integrator(preset_integrator),
         .fcw              (fcw),
-        .gain_coarse      (gain_coarse),
         .gain_medium      (gain_medium),
         .fine_gain        (fine_gain),
         .stage_rv         (stage_rv),
