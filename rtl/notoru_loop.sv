@@ -232,6 +232,9 @@ module notoru_loop #(
     end
 
     // FILTER
+    logic [5:0] coarse_word;
+    logic [6:0] medium_word;
+    logic [6:0] fine_word;
     logic [5:0] bank_coarse;
     logic [6:0] bank_medium;
     logic [6:0] bank_fine;
@@ -268,9 +271,9 @@ module notoru_loop #(
         .override_coarse  (bank_coarse),
         .override_medium  (bank_medium),
         .override_fine    (bank_fine),
-        .coarse_code      (coarse_code),
-        .medium_code      (medium_code),
-        .fine_code        (fine_code),
+        .coarse_code      (coarse_word),
+        .medium_code      (medium_word),
+        .fine_code        (fine_word),
         .window_total     (window_total),
         .window_short     (window_short),
         .large_magnitude  (large_magnitude),
@@ -283,7 +286,7 @@ module notoru_loop #(
     notoru_calibration calibration (
         .ckr             (ckr),
         .rst_n           (rst_core_n),
-        .medium_code     (medium_code),
+        .medium_code     (medium_word),
         .period_full     (period_full),
         .period_sample   (period_sample),
         .gain_medium     (gain_medium),
@@ -312,7 +315,7 @@ module notoru_loop #(
         .rst_n       (rst_core_n),
         .check       (small_track_held),
         .phase       (small_phase_held),
-        .fine_code   (fine_code),
+        .fine_code   (fine_word),
         .cal_fail    (cal_fail),
         .locked      (locked),
         .loss        (loss),
@@ -321,9 +324,10 @@ module notoru_loop #(
 
     assign lock_lost = loss;
 
-    // DCO ENABLE
-    // The enable is forced on while rst_n is low, as well as reset on it, so the DCO
-    // runs before any CKR edge exists even when rst_n never had a falling edge.
+    // DCO ENABLE AND WORDS
+    // While rst_n is low the DCO runs with every bank on. The enable and the words are
+    // forced there as well as reset, so they hold before any CKR edge exists, even
+    // when rst_n never had a falling edge.
     logic dco_enable_held;
 
     always_ff @(posedge ckr or negedge rst_n) begin
@@ -331,7 +335,10 @@ module notoru_loop #(
         else        dco_enable_held <= !sleep || !running;
     end
 
-    assign dco_en = !rst_n || dco_enable_held;
+    assign dco_en      = !rst_n || dco_enable_held;
+    assign coarse_code = rst_n ? coarse_word : '1;
+    assign medium_code = rst_n ? medium_word : '1;
+    assign fine_code   = rst_n ? fine_word : '1;
 
     // MONITOR
     notoru_monitor monitor (

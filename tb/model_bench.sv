@@ -200,7 +200,8 @@ module model_bench;
         write_register(ADDRESS_PRESET_TV, 16'(preset_tv));
         write_register(ADDRESS_PRESET_FINE_GAIN, 16'(preset_gain));
         write_register(ADDRESS_PRESET_PHASE, 16'(preset_phase));
-        repeat (4) @(posedge fref);
+        // The preset reciprocal is ready eight reference cycles after PRESET_TV.
+        repeat (16) @(posedge fref);
         edge_record = 1'b1;
         $fwrite(out, "R %0d %0.4f\n", ref_count, $realtime);
         write_register(ADDRESS_CONTROL, RUN | PRESET);
