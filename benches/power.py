@@ -241,7 +241,7 @@ def transistor_parts(ctx, codes, log=print, name="power"):
 # LOGIC ACTIVITY
 
 def build_shadow(work, netlist_text, rtl=None):
-    """The model bench with the routed logic beside it, built with tracing. rtl is the
+    """The model bench with the gate-level logic beside it, built with tracing. rtl is the
     folder of the RTL that the netlist was made from."""
     work = Path(work)
     build = work / "verilator_gate"
@@ -492,24 +492,24 @@ PORT = re.compile(r"^\s*(input|output)\s+(?:\[\d+:\d+\]\s+)?(\w+)\s*;", re.M)
 
 
 def netlist_ports(netlist_text):
-    """Input and output port names of the routed module, in order."""
+    """Input and output port names of the netlist's module, in order."""
     found = PORT.findall(netlist_text)
     inputs = [name for direction, name in found if direction == "input"]
     outputs = [name for direction, name in found if direction == "output"]
     if not inputs or not outputs:
-        raise PowerError("the routed netlist declares no ports")
+        raise PowerError("the netlist declares no ports")
     return inputs, outputs
 
 
 def gate_sources(netlist_text, work):
-    """The routed netlist renamed notoru_ctrl_gate and the cell models it needs, written
+    """The netlist renamed notoru_ctrl_gate and the cell models it needs, written
     into work for Verilator."""
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     renamed, count = re.subn(r"^module\s+notoru_ctrl\s*\(", "module notoru_ctrl_gate (",
                              netlist_text, flags=re.M)
     if count != 1:
-        raise PowerError("the routed netlist holds no module notoru_ctrl")
+        raise PowerError("the netlist holds no module notoru_ctrl")
     (work / "notoru_ctrl_gate.v").write_text(renamed)
     used = set(re.findall(r"^\s*(\w+_ASAP7_75t_\w+)\s+\S+\s*\(", renamed, re.M))
     flavours = {name.rsplit("_", 1)[1] for name in used}
@@ -546,8 +546,8 @@ def gate_sources(netlist_text, work):
 
 
 def shadow_top(inputs, outputs, after):
-    """A top that runs the model bench with the routed logic beside its RTL logic, fed the
-    same inputs by name. It dumps the routed logic after lock and counts the reference
+    """A top that runs the model bench with the gate-level logic beside its RTL logic, fed the
+    same inputs by name. It dumps the gate-level logic after lock and counts the reference
     cycles in which the two disagree on an output."""
     declarations = "\n".join(f"    wire [$bits(bench.{name})-1:0] gate_{name};" for name in outputs)
     compare = " ||\n            ".join(f"gate_{name} !== bench.{name}" for name in outputs)
@@ -594,26 +594,26 @@ endmodule
 
 # LOGIC
 
-def routed_logic(work, log=print):
-    """Routed netlist and SPEF of the logic from the stock flow, run into work."""
+def synthesised_logic(work, log=print):
+    """Netlist of the logic from the stock flow's synthesis at the slow corner, run into work.
+    Benches share no results, so this bench synthesises its own netlist rather than taking
+    the flow bench's routed one. It has no clock tree and no extracted wires."""
     began = time.time()
-    proc = subprocess.run(["bash", str(ROOT / "flow" / "run_flow.sh"), str(work)],
-                          capture_output=True, text=True, timeout=5400)
+    proc = subprocess.run(["bash", str(ROOT / "flow" / "run_flow.sh"), str(work), "synth"],
+                          capture_output=True, text=True, timeout=3600)
     (Path(work) / "run_flow.log").write_text(proc.stdout + proc.stderr)
     if proc.returncode != 0:
-        raise PowerError(f"the flow failed, see {Path(work) / 'run_flow.log'}")
-    netlist = Path(work) / FLOW_RESULTS / "6_final.v"
-    spef = Path(work) / FLOW_RESULTS / "6_final.spef"
-    for path in (netlist, spef):
-        if not path.exists() or path.stat().st_size == 0:
-            raise PowerError(f"the flow wrote no {path}")
+        raise PowerError(f"synthesis failed, see {Path(work) / 'run_flow.log'}")
+    netlist = Path(work) / FLOW_RESULTS / "1_2_yosys.v"
+    if not netlist.exists() or netlist.stat().st_size == 0:
+        raise PowerError(f"synthesis wrote no {netlist}")
     seconds = time.time() - began
-    log(f"# flow: {seconds:.0f} s")
-    return netlist, spef, seconds
+    log(f"# synthesis: {seconds:.0f} s")
+    return netlist, seconds
 
 
 def locked_activity(work, table_path, netlist_text, log=print, rtl=None):
-    """Activity of every net of the routed logic in the locked model run at FCW 24."""
+    """Activity of every net of the gate-level logic in the locked model run at FCW 24."""
     began = time.time()
     binary = build_shadow(work, netlist_text, rtl)
     build_seconds = time.time() - began
@@ -636,9 +636,9 @@ def locked_activity(work, table_path, netlist_text, log=print, rtl=None):
         raise PowerError("the activity run was not locked at its end")
     found = re.findall(r"^gate_mismatches = (\d+) of (\d+)\s*$", text, re.M)
     if len(found) != 1 or int(found[0][1]) < ACTIVITY_CYCLES // 2:
-        raise PowerError("the activity run printed no comparison of the routed logic")
+        raise PowerError("the activity run printed no comparison of the gate-level logic")
     if int(found[0][0]) != 0:
-        raise PowerError(f"the routed logic left the RTL in {found[0][0]} reference cycles")
+        raise PowerError(f"the gate-level logic left the RTL in {found[0][0]} reference cycles")
     if not dump.exists():
         raise PowerError("the activity run never opened its dump, so it never locked")
     activity, span = vcd_activity(dump, GATE_SCOPE)
@@ -647,22 +647,23 @@ def locked_activity(work, table_path, netlist_text, log=print, rtl=None):
                          f"{LEAST_DUMP_CYCLES}")
     run_seconds = time.time() - began
     log(f"# activity: {len(activity)} nets over {span * 1e6:.2f} us of the locked loop, "
-        f"run {run_seconds:.0f} s, routed logic equal to the RTL in all "
+        f"run {run_seconds:.0f} s, gate-level logic equal to the RTL in all "
         f"{found[0][1]} reference cycles")
     return activity, dict(span=span, build_seconds=build_seconds, run_seconds=run_seconds)
 
 
 def logic_power(ctx, table_path, log=print):
-    """Power of the routed logic at the typical corner, with the locked model's activity."""
+    """Power of the synthesised logic at the typical corner, with the locked model's activity,
+    on the cells' pin loads."""
     work = ctx.dir / "logic"
     work.mkdir(parents=True, exist_ok=True)
-    netlist, spef, flow_seconds = routed_logic(work / "flow", log)
+    netlist, flow_seconds = synthesised_logic(work / "flow", log)
     activity, run = locked_activity(work, table_path, netlist.read_text(), log)
     activity_file = work / "activity.tcl"
     activity_file.write_text(activity_tcl(activity))
     libraries = tt_libraries((work / "flow" / "libs_typical.txt").read_text())
     environment = dict(os.environ, NOTORU_POWER_LIBS=" ".join(str(p) for p in libraries),
-                       NOTORU_POWER_NETLIST=str(netlist), NOTORU_POWER_SPEF=str(spef),
+                       NOTORU_POWER_NETLIST=str(netlist), NOTORU_POWER_SPEF="",
                        NOTORU_POWER_ACTIVITY=str(activity_file))
     proc = subprocess.run(["sta", "-no_init", "-no_splash", "-exit",
                            str(ROOT / "flow" / "power.tcl")],
@@ -675,10 +676,10 @@ def logic_power(ctx, table_path, log=print):
     groups = parse_report_power(text)
     annotation = parse_annotation(text)
     log(f"# activity rows {annotation['rows']}: {annotation['ports']} ports, "
-        f"{annotation['nets']} nets, {annotation['missed']} not in the routed netlist")
+        f"{annotation['nets']} nets, {annotation['missed']} not in the netlist")
     if annotation["missed"] > MISSED_SHARE * annotation["rows"]:
         raise PowerError(f"{annotation['missed']} of {annotation['rows']} activity rows name "
-                         "no net of the routed netlist")
+                         "no net of the netlist")
     return dict(mw=groups["total"]["total"] * 1e3, groups=groups, annotation=annotation,
                 flow_seconds=flow_seconds, **run)
 

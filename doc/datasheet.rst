@@ -666,7 +666,7 @@ The DCO count of each cycle is compared with the CKV rises in the waveform up
 to the edge that the retimer caught, and the sign check skips a phase within
 one TDC step of zero, where the detector cannot resolve it. The loop gain is
 fitted to the per-cycle phase change against the fine word at the DCO after
-the two-cycle latency, with both phases from CKV edge times, and the model
+the three-cycle latency, with both phases from CKV edge times, and the model
 run starts from the same words, T_V, fine gain and step with its integrator
 solved on the fitted table. The deck holds 854 devices, under the cap of 900.
 The plot of the lock transient is drawn from the same run's tt waveforms by
@@ -819,8 +819,11 @@ Preset warm start
 After one cold start the host can read FINE_GAIN, TV and WORDS and keep them.
 Written back into PRESET_COARSE to PRESET_FINE_GAIN, with run low, and then
 CONTROL with run and preset_start together, they take the loop straight into
-Small, without the search and the calibration. The words reach the DCO within
-three CKR edges. PRESET_PHASE sets the phase error that the loop starts from,
+Small, without the search and the calibration. The register block works out
+the reciprocal of PRESET_TV on FREF, which takes eight reference cycles, and
+run reaches the loop only once it is ready. With PRESET_TV written at least
+ten reference cycles before CONTROL the words reach the DCO within three CKR
+edges of the write, and otherwise within twelve. PRESET_PHASE sets the phase error that the loop starts from,
 which the transistor benches use, and is 0 in normal use. The saved words
 belong to the temperature and supply at which they were read. Small corrects
 a small drift, and a drift that rails the fine word ends in a loss of lock

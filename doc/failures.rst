@@ -783,10 +783,11 @@ bounded repair after the tree gained about 0.1 ns.
   product and integrator to the fine word, all within one CKR cycle. That
   path took 13.3 ns at the slow corner before placement. The Large gear's
   count products and the Middle gear's product hang on the same cycle.
-- Fix: none yet, and the flow rows stay in ``signoff/pending``. The division
-  can become a product with a reciprocal of T_V, formed by the sequential
-  divider whenever T_V changes, and the rest must be split to fit the
-  two-cycle loop latency that the model includes.
+- Fix: the division became a 7 by 16 product with a reciprocal of T_V that a
+  small divider works out whenever T_V changes, and one pipeline register now
+  separates the normaliser from the Middle and Small products, so the loop
+  latency is three CKR cycles (doc/logic.rst, Loop path). The wide Large,
+  start-up and monitor products moved onto sequential multipliers.
 
 Logic: Large ended many bands from the target on a larger band step
 --------------------------------------------------------------------
@@ -841,3 +842,59 @@ revision 969fd11, build/h_fix/old, outside CI). Re-acquisition and handover
 fire on the same cycle at the resume step, and re-acquisition wins without
 loading the coarse word. It now loads the band found by the last search, and
 the same case starts its first Large window after the test on that band.
+
+Logic: reciprocal unit too slow at six bits a cycle
+---------------------------------------------------
+
+The first reciprocal unit worked out six quotient bits a cycle, so that a
+preset T_V had its reciprocal before the first alignment. After placement, at
+the slow corner with ideal clocks and the 5 % derate, its remainder path took
+4.3 ns of the 3.2 ns cycle (flow steps on the RTL of revision 545f2bf, outside
+CI).
+
+- Cause: six compare-and-subtract stages of 12 bits in one cycle.
+- Fix: two bits a cycle, and the reciprocal of the preset T_V worked out on
+  FREF ahead of the start and loaded by a preset start.
+
+Logic: lock detector in the normaliser's cycle
+----------------------------------------------
+
+The same run found the fine and medium words and the calibration's rail flag
+missing setup by 0.8 to 1.0 ns, although the products had their own cycle.
+
+- Cause: the lock detector took the phase before the pipeline register, so
+  loss of lock, re-acquisition and the commands that follow it hung on the
+  normaliser's path.
+- Fix: the lock detector takes the pipelined phase and command, one cycle
+  later, and a re-acquisition cancels the command in flight.
+
+Logic: stale preset reciprocal
+------------------------------
+
+A review of the revision found that a preset start could load the
+reciprocal of an earlier PRESET_TV. With CONTROL written two reference
+cycles after PRESET_TV at ff, FCW 16, the loop pulled its phase by 0.672 UI
+instead of 0.3. With PRESET_TV equal to the reset T_V of 320 after an earlier
+580, the reciprocal stayed wrong for the whole run and lock never came.
+
+- Cause: the FREF copy needs eight reference cycles, and the loop's own unit
+  recomputed only when T_V moved away from its reset value.
+- Fix: run reaches the loop only once the preset reciprocal is ready, and the
+  loop's unit works out a loaded value again. The logic bench has two preset
+  cases with PRESET_TV written in the bus cycle before CONTROL, one after an
+  earlier value of 580.
+
+Logic: DCO enable and words never reset in two-state simulation
+----------------------------------------------------------------
+
+After the start was held for the preset reciprocal, the first cold start of
+each logic-bench run raised dco_stopped, and the model bench saw one DCO
+cycle above 6.4 GHz at 1.5 ns.
+
+- Cause: the core's reset was low from time zero and never had a falling
+  edge, so in Verilator the asynchronously reset enable and words kept their
+  initial zeros until a CKR edge came, and without the enable none did.
+- Fix: the enable is forced on and the words to every bank on while the
+  core's reset is low, as the cosimulation wrapper already did for the loop
+  deck.
+

@@ -96,6 +96,27 @@ foreach clock $ckr_names {
     set_output_delay -clock $clock -min 0 -add_delay [get_ports dco_en]
 }
 
+# DCO ENABLE AND WORDS WHILE THE CORE IS HELD
+# The core's reset forces the DCO enable on and the words to every bank on
+# asynchronously, and the DCO takes them whenever they arrive, so the paths from
+# that reset's sources (rst_n, run_ready and the watchdog's restart count) to
+# these ports are not timed.
+set held_outputs [get_ports {dco_en coarse_code[*] medium_code[*] fine_code[*]}]
+set_false_path -from [get_ports rst_n] -to $held_outputs
+set_false_path -from [get_cells {run_ready* watchdog.off_cycles*}] -to $held_outputs
+
+# RESET RELEASES WITHOUT A SYNCHRONISER
+# The DCO words, the band and the CKR-domain DCO enable reset on loop_rst_n itself,
+# because the DCO must run with every bank on before any CKR edge exists. On the
+# release the enable stays on and the words hold their reset value or take the idle
+# or preset words on the next CKR edge, so a release in any CKR phase gives the same
+# words within one edge. The MON counters and the q2 upper counter are released by
+# the CKR-domain reset, and their counts are read only as differences over windows
+# that start tens of cycles later. These releases are not timed; synchronisers in
+# each domain are still to come.
+set_false_path -to [get_pins {loop.filter.coarse_code*/SETN loop.filter.medium_code*/SETN loop.filter.fine_code*/SETN loop.filter.band*/SETN loop.dco_enable_held*/SETN}]
+set_false_path -to [get_pins {loop.monitor.mon_*/RESETN loop.monitor.fall_binary*/RESETN loop.monitor.fall_gray*/RESETN loop.phase_detector.upper_counter.count_*/RESETN}]
+
 # CROSSINGS
 # Every synchroniser's first stage has meta in its name, and each crossing below
 # ends there. The bound keeps every bit of a word within one period of the

@@ -4,7 +4,9 @@ foreach library $env(NOTORU_POWER_LIBS) {
 }
 read_verilog $env(NOTORU_POWER_NETLIST)
 link_design notoru_ctrl
-read_spef $env(NOTORU_POWER_SPEF)
+if {$env(NOTORU_POWER_SPEF) ne ""} {
+    read_spef $env(NOTORU_POWER_SPEF)
+}
 set_cmd_units -time ns -capacitance fF
 
 # CLOCKS AT THE LOCKED 6.0 GHZ POINT

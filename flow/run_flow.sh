@@ -4,8 +4,9 @@ set -euo pipefail
 here="$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)"
 root="$(cd "$here/.." && pwd)"
 
-if [ $# -ne 1 ]; then
-    echo "usage: run_flow.sh WORK" >&2
+# run_flow.sh WORK runs the whole flow; run_flow.sh WORK synth stops after synthesis.
+if [ $# -lt 1 ] || [ $# -gt 2 ] || { [ $# -eq 2 ] && [ "$2" != synth ]; }; then
+    echo "usage: run_flow.sh WORK [synth]" >&2
     exit 2
 fi
 mkdir -p "$1"
@@ -23,6 +24,13 @@ for corner in SLOW FAST TC_NLDM; do
         | sed '/^$/d' > "$work/libs_$name.txt"
     test -s "$work/libs_$name.txt" || { echo "no Liberty list for $corner" >&2; exit 1; }
 done
+
+# SYNTHESIS ONLY
+if [ "${2:-}" = synth ]; then
+    "${orfs[@]}" synth > "$work/flow.log" 2>&1 || { tail -40 "$work/flow.log"; exit 1; }
+    test -s "$results/1_2_yosys.v" || { echo "synthesis wrote no netlist" >&2; exit 1; }
+    exit 0
+fi
 
 # STOCK FLOW
 "${orfs[@]}" finish > "$work/flow.log" 2>&1 || { tail -40 "$work/flow.log"; exit 1; }

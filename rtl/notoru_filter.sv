@@ -112,12 +112,17 @@ module notoru_filter (
 
     assign count_error = $signed({3'd0, fcw, 5'd0}) - $signed({5'd0, window_scaled, 7'd0});
 
-    // The decision takes four cycles or more. Its window's error is held from the decide
-    // cycle, which starts the ratio search, until the sequencer's gain product is ready.
-    assign decision_error  = large_decide ? count_error : decide_error;
-    assign count_magnitude = decision_error[22] ? 23'(-decision_error) : 23'(decision_error);
-    assign large_magnitude = count_magnitude[19:5];
-    assign sign_change     = !first_window && (decision_error[22] != previous_error[22]) && decision_error != 0;
+    // The decision takes six cycles or more. The decide cycle only holds its window's
+    // error and hands its magnitude to the sequencer's gain product. The ratio search
+    // runs on the held error in the four cycles after it, so the live count never
+    // reaches the search in the same cycle, and the product is ready after it.
+    logic [22:0] decide_magnitude;
+
+    assign decision_error   = decide_error;
+    assign count_magnitude  = decision_error[22] ? 23'(-decision_error) : 23'(decision_error);
+    assign decide_magnitude = count_error[22] ? 23'(-count_error) : 23'(count_error);
+    assign large_magnitude  = large_decide ? decide_magnitude[19:5] : count_magnitude[19:5];
+    assign sign_change      = !first_window && (decision_error[22] != previous_error[22]) && decision_error != 0;
 
     // BRACKET
     // Once the target lies between two bands, the next band is interpolated between them on
@@ -144,7 +149,8 @@ module notoru_filter (
     logic [22:0] ratio_difference;
     logic        ratio_bit;
     logic [3:0]  ratio_quotient;
-    logic [1:0]  ratio_steps;           // steps left after the decide cycle
+    logic        ratio_first;           // the cycle after the decide cycle
+    logic [1:0]  ratio_steps;           // steps left after the first
 
     always_comb begin
         if (bracket_now) begin
@@ -156,8 +162,8 @@ module notoru_filter (
         end
     end
 
-    assign ratio_operand         = large_decide ? 22'(ratio_start) : ratio_remainder;
-    assign ratio_operand_divisor = large_decide ? ratio_start_divisor : ratio_divisor;
+    assign ratio_operand         = ratio_first ? 22'(ratio_start) : ratio_remainder;
+    assign ratio_operand_divisor = ratio_first ? ratio_start_divisor : ratio_divisor;
     assign ratio_difference      = {1'b0, ratio_operand} - {3'd0, ratio_operand_divisor};
     assign ratio_bit             = !ratio_difference[22];
     assign sixteenths            = ratio_quotient;
@@ -169,16 +175,17 @@ module notoru_filter (
             ratio_remainder <= '0;
             ratio_divisor   <= '0;
             ratio_quotient  <= '0;
+            ratio_first     <= 1'b0;
             ratio_steps     <= '0;
         end else begin
+            ratio_first <= large_decide;
             if (large_decide) begin
                 decide_error <= count_error;
                 decide_fast  <= window_scaled > OVERSPEED_COUNT;
-                ratio_steps  <= 2'd3;
-            end else if (ratio_steps != 0) begin
-                ratio_steps <= ratio_steps - 2'd1;
             end
-            if (large_decide || ratio_steps != 0) begin
+            if (ratio_first)            ratio_steps <= 2'd3;
+            else if (ratio_steps != 0)  ratio_steps <= ratio_steps - 2'd1;
+            if (ratio_first || ratio_steps != 0) begin
                 ratio_remainder <= (ratio_bit ? ratio_difference[21:0] : ratio_operand) << 1;
                 ratio_divisor   <= ratio_operand_divisor;
                 ratio_quotient  <= {ratio_quotient[2:0], ratio_bit};

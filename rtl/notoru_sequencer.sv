@@ -148,8 +148,8 @@ module notoru_sequencer (
     // One product at a time: (20 / FCW)^2 and the coarse design gain, then on each Large
     // decision the gain times the count error and the two T_V products, which follow at once
     // because they read the window's sums. The medium design gain fills the first gap.
-    // With three digits a product is ready four cycles after its load, the time the filter's
-    // ratio search takes, so a larger DIGIT needs a faster search.
+    // With five digits a product is ready six cycles after its load, and the filter's ratio
+    // search is done one cycle before that, so a larger DIGIT needs a faster search.
     product_t    product;               // in the multiplier
     product_t    product_load;          // loaded on this cycle
     logic [16:0] multiplier_a;
@@ -158,7 +158,7 @@ module notoru_sequencer (
     logic        multiplier_done;
     logic [34:0] multiplier_product;
 
-    notoru_multiplier #(.A_BITS(17), .B_BITS(18), .DIGIT(6)) shared_multiplier (
+    notoru_multiplier #(.A_BITS(17), .B_BITS(18), .DIGIT(4)) shared_multiplier (
         .clk    (ckr),
         .rst_n  (rst_n),
         .start  (product_load != PRODUCT_NONE),
