@@ -646,6 +646,52 @@ built yet. Each one that is not stands in ``signoff/pending``.
        200 core-minutes is not yet built.
      - CI's printed times; signoff/pending (bench-time).
 
+Review of the logic revision
+----------------------------
+
+The revision for K1 (the reciprocal of T_V, the phase pipeline register,
+alpha_S of 9/128 and the monitor's sequential arithmetic) was read by one
+reviewer who had no part in it, with scratch benches in Verilator and Icarus
+and the whole logic bench, and no flow or transistor run. The reviewer
+reproduced 4.245 MHz and 0.670 dB for the z-domain Small gear, 3 MHz at a gain
+error of -24.3 % and 6 MHz at +27.1 %, and found the reciprocal exact for every
+T_V, the normaliser within 1/128 UI of the division for T_V of 102 or more, the
+multiplier and the monitor's new arithmetic equal to the old, and the Middle
+gear stable up to a gain ratio of 3.56.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - With CONTROL written two reference cycles after PRESET_TV, a preset
+       start loaded the old reciprocal and pulled the phase by 0.672 UI at ff,
+       FCW 16. PRESET_TV equal to the reset T_V of 320 after an earlier 580
+       left the reciprocal wrong for the whole run, and lock never came.
+     - high
+     - run reaches the loop only once the preset reciprocal is ready, and the
+       loop's unit works out a loaded value again.
+     - logic bench cases preset_late_tv (PRESET_TV in the bus cycle before
+       CONTROL, one after an earlier 580) at every corner's table; the unit
+       test's load case.
+   * - Q2
+     - The ratio was cut to 10 bits before its saturation, so a T_V of 65 to
+       101 (a register value, not a DCO) wrapped a late edge to 0.
+     - low
+     - The ratio is kept to 12 bits before it saturates at 255.
+     - Reading of the RTL; no case reaches it from a DCO.
+   * - Q3
+     - The loop-cycle test still built a two-cycle pipeline, which the new
+       alignment rejects, and judged signs at the default latency.
+     - low
+     - The test builds the three-cycle pipeline and judges at it.
+     - tests/test_loop_cycles.py and tests/test_loop_model.py.
+
 Planted faults
 --------------
 
