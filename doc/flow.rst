@@ -195,6 +195,18 @@ shows up in the reports.
      - ckr
      - reset_sync, and settings_sync's reset
      - false path
+   * - loop_rst_n
+     - ckr
+     - set of the DCO words, the band and the CKR-domain DCO enable
+     - false path
+   * - CKR-domain reset
+     - mon, q2
+     - reset of the MON counters and the q2 upper counter
+     - false path
+   * - rst_n, run_ready, watchdog restart
+     - dco_en and the DCO word ports
+     - the forcing of the enable and words while the core is held
+     - false path
 
 OpenSTA has no -datapath_only, and -ignore_clock_latency is its equivalent.
 
@@ -204,15 +216,25 @@ CKV periods around the caught edge (312 ps at 6.4 GHz), and q2 moves up to
 113.5 ps after its CKV edge (clocking bench counter_ripple_max_4g_ps, ss,
 doubled wire loads). The copy must reach its sampling flop within 180 ps of q2.
 
-The following crossings have no synchroniser and stay timed:
+The following releases have no synchroniser and are not timed:
 
-- the release of loop_rst_n (rst_n, run and the watchdog's restart, all on
-  FREF) at the DCO-word registers and the CKR-domain DCO enable, which reset
-  on it directly
+- the release of loop_rst_n (rst_n, run_ready and the watchdog's restart, all
+  on FREF) at the DCO-word registers, the band and the CKR-domain DCO enable,
+  which reset on it directly because the DCO must run with every bank on
+  before any CKR edge exists. On the release the enable stays on, and the
+  words keep their reset value or take the idle or preset words on the next
+  CKR edge, so a release in any CKR phase gives the same words within one
+  edge.
 - the release of the CKR-domain reset at the q2 upper counter and at the
-  monitor's MON counter
-- the release of rst_n at the loss-of-lock toggle and the watchdog's CKR
-  toggle, both on CKR
+  monitor's MON counters, whose counts are read only as differences over
+  windows that start tens of cycles later.
+
+While the core is held the DCO enable is forced on and the words to every
+bank on, asynchronously, and the DCO takes them whenever they arrive, so those
+paths to the ports are not timed either. The release of rst_n at the
+loss-of-lock toggle and the watchdog's CKR toggle, both on CKR, stays timed.
+Synchronisers in each domain, in place of these exceptions, are still to
+come.
 
 Note also that status_sync carries multi-bit words (fine gain, T_V, the bank
 words, the monitor count and the bank failures) one bit at a time, so a word

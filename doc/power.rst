@@ -2,9 +2,9 @@ Power
 =====
 
 The specification asks for at most 30 mW at tt at 6.0 GHz, logic included.
-We add two parts: the analog blocks on transistors in ngspice, and the routed
-logic in OpenSTA with switching activity from a gate-level simulation of the
-locked loop. benches/power.py measures both, and ``measure(ctx, table)``
+We add two parts: the analog blocks on transistors in ngspice, and the
+synthesised logic in OpenSTA with switching activity from a gate-level
+simulation of the locked loop. benches/power.py measures both, and ``measure(ctx, table)``
 returns every part in mW for the model bench at tt.
 
 Transistors
@@ -36,14 +36,18 @@ uses trap with a 3 ps maximum step.
 Logic
 -----
 
-The logic's figure comes from the routed netlist and its SPEF of the stock
-flow (flow/run_flow.sh), which benches/power.py runs into its own folder.
-OpenSTA (flow/power.tcl) reads the flow's list of typical-corner NLDM
-Liberty files, the netlist and the SPEF, and sets the clocks at their locked
-rates: FREF and CKR at 4 ns, q2 at 8/6 ns and MON at 16/6 ns.
+The logic's figure comes from the netlist of the stock flow's synthesis
+(``flow/run_flow.sh WORK synth``), which benches/power.py runs into its own
+folder, because benches share no results and the whole flow takes too long to
+run again inside the model bench. The netlist has no clock tree and no
+extracted wires, so the figure counts the cells' internal power and their pin
+loads only, and is low by the clock tree and the wiring. OpenSTA
+(flow/power.tcl) reads the flow's list of typical-corner NLDM Liberty files
+and the netlist, and sets the clocks at their locked rates: FREF and CKR at
+4 ns, q2 at 8/6 ns and MON at 16/6 ns.
 
 Activity comes from a gate-level simulation. The model bench runs in
-Verilator with the routed netlist beside the RTL logic, fed the same inputs,
+Verilator with the synthesised netlist beside the RTL logic, fed the same inputs,
 so the RTL closes the loop and the netlist follows it. The run is a cold start
 at FCW 24 of 2400 reference cycles. The dump opens 512 reference cycles after
 lock and holds every net of the netlist until the end of the run, about 650
