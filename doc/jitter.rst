@@ -91,7 +91,7 @@ Loop and quantisation
 The model bench measures the closed-loop response H of the reference phase
 to the DCO phase, magnitude and phase, at 16 tones from 0.3 to 30 MHz after
 a cold start with calibration. We take the case at FCW 24 and fit the loop
-gain ratio of the Small gear's z-domain model (α_S = 5/64, ρ_S = 2^-11, two
+gain ratio of the Small gear's z-domain model (α_S = 9/128, ρ_S = 2^-11, three
 cycles of latency) to its complex points. The fitted model gives H over the
 whole band. ``jitter_loop_fit_error`` is the largest distance of a measured
 point from the fit, and a fit beyond 0.2 is refused. The tones themselves
