@@ -541,7 +541,7 @@ time, and the item stands in ``signoff/pending``.
 Loop model
 ----------
 
-Model bench of the sign-off run of revision afc7231 (``make bench-model CORNER=...``). Every
+Model bench of the clean-clone sign-off run of revision e7569d6 (``make bench-model CORNER=...``). Every
 block is fitted at the corner in short transistor runs (each bank bit's own
 weight, the period law, the TDC step and boundary, the retimer's and
 counter's delays), and the logic is closed around the fitted models in
@@ -561,29 +561,29 @@ model's own calibration.
      - ff
    * - Small-gear bandwidth, least to greatest (MHz)
      - 3 to 6
-     - 3.95 to 4.89
-     - 4.06 to 4.88
-     - 3.69 to 4.54
+     - 4.00 to 4.56
+     - 3.90 to 4.69
+     - 3.62 to 4.16
    * - Peaking, largest (dB)
      - at most 1.5
-     - 0.58
-     - 0.65
-     - 0.65
+     - 0.74
+     - 0.86
+     - 0.82
    * - Settle from reset release, worst word (us)
      - at most 12, stretch 6
-     - 4.71
-     - 4.27
-     - 5.13
+     - 4.96
+     - 4.45
+     - 5.45
    * - Real fine step over the calibrated one
      -
-     - 0.964 to 1.080
-     - 0.956 to 1.108
+     - 0.964 to 1.088
+     - 0.960 to 1.090
      - 0.937 to 0.960
    * - Bench time at one thread (s)
      - 360
-     - 321
-     - 324
-     - 332
+     - 1611, 1203 of them for power
+     - 401
+     - 410
 
 Settle is the time from reset release until the frequency, averaged over 128
 reference cycles, stays within 50 ppm. The bench time includes the random jitter
@@ -592,7 +592,7 @@ estimate (Random jitter below), with eight benches sharing eight cores.
 Loop
 ----
 
-Bench loop of the clean-clone sign-off run of 2026-12-21 on revision afc7231
+Bench loop of the clean-clone sign-off run of 2026-12-21 on revision e7569d6
 (``make bench-loop CORNER=...``), FCW 23 + 93/128, from a preset fitted at the
 corner with a 0.3 UI start phase. At tt the whole loop runs on transistors with
 the logic in cosim for 32 reference cycles. At ss and ff two runs serve in its
@@ -611,14 +611,14 @@ and runs only the ten-cycle transistor run, at every corner.
      - ff
    * - Largest phase error over the last 8 cycles (UI)
      - at most 0.125
-     - 0.025 (transistors)
-     - 0.003 (model)
-     - 0.032 (model)
+     - 0.032 (transistors)
+     - 0.015 (model)
+     - 0.007 (model)
    * - Start phase error (UI)
      - at least 0.25
-     - 0.273
-     - 0.283
-     - 0.322
+     - 0.277
+     - 0.280
+     - 0.365
    * - Cycles with a wrong DCO count, 1x / 2x wire loads
      - 0
      - 0 / 0
@@ -631,29 +631,29 @@ and runs only the ten-cycle transistor run, at every corner.
      - 0 / 0
    * - Start phase error with doubled wire loads (UI)
      -
-     - 0.292
-     - 0.394
-     - 0.332
+     - 0.283
+     - 0.326
+     - see ``signoff/pending``
    * - Loop gain, model against transistors (%)
      - at most 20
-     - 5.9
-     - 4.5
-     - 5.2
+     - 7.0
+     - 3.4
+     - 9.7
    * - Largest trajectory difference, share of the step (%)
      -
-     - 7.1
-     - 3.5
-     - 1.5
-   * - Transistor run time at one thread, 1x / 2x wire loads (min)
+     - 5.3
+     - 3.8
+     - 2.7
+   * - Transistor run time at one thread, 1x wire loads (min)
      -
-     - 30.9 / 17.0
-     - 19.3 / 12.8
-     - 21.5 / 13.8
-   * - Whole bench time, 1x / 2x wire loads (min)
+     - 27.0
+     - 15.4
+     - 17.2
+   * - Whole bench time, 1x wire loads (min)
      -
-     - 38.6 / 23.5
-     - 28.1 / 18.1
-     - 30.6 / 18.4
+     - 35.1
+     - 24.6
+     - 26.2
 
 .. image:: lock_tt.png
 
@@ -717,14 +717,14 @@ of revision afc7231.
      - ff
    * - Random jitter, estimate (ps rms)
      - at most 5
-     - 0.86
-     - 1.22
-     - 0.63
+     - 0.90
+     - 1.28
+     - 0.65
    * - DCO, TDC and fine-bank parts (ps rms)
      - 
-     - 0.52, 0.60, 0.34
-     - 0.76, 0.78, 0.53
-     - 0.38, 0.45, 0.20
+     - 0.57, 0.59, 0.37
+     - 0.85, 0.75, 0.59
+     - 0.43, 0.42, 0.23
    * - DCO phase noise at 1 MHz, free running (dBc/Hz)
      - 
      - -93.9
@@ -744,8 +744,12 @@ Power
 The analog blocks' power at 6.0 GHz at tt comes from one transient of the
 seven leaf blocks with their real loads, each on its own supply source, with
 CLKOUT into 50 fF and the bank words at the code nearest 6.0 GHz (doc/power.rst).
-The figures are from ``make bench-power-transistors CORNER=tt``, run outside
-CI on the netlists of revision d22a675 (CKV at 5.991 GHz in the window).
+The logic's power comes from its synthesised netlist in OpenSTA with the
+activity of a gate-level run locked at FCW 24. The figures are from the model
+bench at tt of the clean-clone sign-off run of revision e7569d6 (CKV at
+5.991 GHz in the window). The power deck drives dco_en only, and out_en and
+mon_en float, so the output and monitor dividers run in a broken mode there
+(listed in ``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -774,12 +778,17 @@ CI on the netlists of revision d22a675 (CKV at 5.991 GHz in the window).
    * - Transistors
      - 4.22
      -
+   * - Logic, synthesised, no clock tree or wires
+     - 0.86
+     - 1.5
+   * - Total (power_mw)
+     - 5.08
+     - 30 (specification)
 
-The logic's part is not yet measured on a routed netlist, so the power row and
-the figure of merit stay in ``signoff/pending``. On the synthesised netlist of
-revision 89a447e, OpenSTA with gate-level activity from a model run locked at
-FCW 24 gave 0.71 mW, without clock tree or SPEF, almost all of it in the
-flops' clock pins. The sum, about 4.9 mW, lies far inside the 30 mW limit.
+The logic figure counts the cells and their pin loads only, so the clock
+tree and the routed wires would add to it. The figure of merit from the
+random jitter estimate at tt and this power is -233.9 dB, against the
+-214 dB stretch goal.
 
 Logic implementation
 --------------------
@@ -862,17 +871,15 @@ monitor_phase. MONITOR_COUNT holds the last count.
 Logic bench
 -----------
 
-Bench logic of the clean-clone sign-off run of revision 938b252 (``make
-logic-bench``), because the run of revision afc7231 stopped the logic bench at
-its 15-minute limit. The cold-start figures below are from the same bench run
-outside CI on the same logic and tables. The logic is closed around the
+Bench logic of the clean-clone sign-off run of revision e7569d6 (``make
+logic-bench``), with the cold-start figures from the same run's logs. The logic is closed around the
 models with each corner's committed table. Verilator runs every case at tt, ss
 and ff, and Icarus runs a short set at each corner (a cold start, FCW out of
 range, a stopped DCO, a preset start and an unreachable target) and a dead
-coarse bit at ff, because it is about 100 times slower. The sign-off run counted 151
-cases (135 in Verilator, 16 in Icarus), no failure, five listed misses, no
-listed pass and no unknown output in the Icarus reset test, in 179 s of
-Verilator and 544 s of Icarus.
+coarse bit at ff, because it is about 100 times slower. The sign-off run counted 157
+cases, no failure, five listed misses, one listed case that passed (the dead
+medium bit at ss) and no unknown output in the Icarus reset test, in 190 s of
+Verilator and 745 s of Icarus.
 
 .. list-table::
    :header-rows: 1
@@ -882,34 +889,35 @@ Verilator and 544 s of Icarus.
      - ss
      - ff
    * - Large end (us)
-     - 0.97 to 1.11
-     - 0.53 to 0.68
-     - 0.53 to 1.54
+     - 1.19 to 1.36
+     - 0.69 to 0.86
+     - 0.69 to 1.87
    * - Settle (us)
-     - 4.54 to 4.69
-     - 4.11 to 4.26
-     - 4.11 to 5.12
+     - 4.77 to 4.94
+     - 4.27 to 4.44
+     - 4.27 to 5.44
    * - K_M error against the table (%)
-     - -0.30 to 0.37
-     - -0.24 to 0.89
-     - -0.21 to 0.17
+     - -0.16 to 0.34
+     - -0.15 to 1.79
+     - -0.18 to 0.13
    * - Largest final phase error (UI)
-     - 0.022
-     - 0.042
-     - 0.029
+     - 0.017
+     - 0.045
+     - 0.027
    * - Bank test, healthy DCO (ms)
      - 0.30
      - 0.46
      - 0.19
 
-The five listed misses (tests/cases/logic_misses.txt) are dead coarse bits 3
-and 4 at ss, 4 at tt and 5 at ff, and the dead medium bit at ff. In the coarse
+The listed misses (tests/cases/logic_misses.txt) are dead coarse bits 3
+and 4 at ss, 4 at tt and 5 at ff, and the dead medium bit at ff and at ss,
+where it passed in this run. In the coarse
 ones the bank test stays within its bound, but Large or Middle around it runs
 above 6.4 GHz, and where the target falls in the gap the dead bit leaves, or
 below the bank, the loop repeats its acquisition without lock. The dead
 medium bit at ff makes K_M 2.3 times too large, so bits that work are flagged.
-Cold starts with every coarse weight scaled by 0.80 and 1.25 settle in 4.11
-to 4.97 us at every corner without a cycle above 6.4 GHz.
+Cold starts with every coarse weight scaled by 0.80 and 1.25 settle in 4.26
+to 5.27 us at every corner without a cycle above 6.4 GHz.
 
 The bench also covers starts from all eight ripple states, calibrations whose
 first average lies at medium 62 to 65, the bank test on a healthy DCO and

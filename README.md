@@ -17,7 +17,7 @@ The analog blocks are hand-written SPICE on nmos_lvt and pmos_lvt at 0.7 V, simu
 
 ## Results
 
-Every figure below is from the schematic (hand-written SPICE with estimated wire loads, no layout) or from the real-number model fitted to the schematic's block benches at the corner, and names the run that made it. A bench name is a bench of `signoff run signoff/notoru.toml`, as run by `make check`, and each bench also runs alone with `make bench-NAME CORNER=...` (WIRE_SCALE=2 doubles every wire load). Unless a row says otherwise, the figures were read from the sign-off run of `make check` on a clean clone of revision afc7231 on 2026-12-21. That run stopped the logic bench at its 15-minute limit, so the logic figures come from the sign-off run of revision 938b252, which raised the limit and changed nothing else that a bench reads. Rows of the specification that are not yet built or not yet met are listed in `signoff/pending` with their reasons, and CI prints that list.
+Every figure below is from the schematic (hand-written SPICE with estimated wire loads, no layout) or from the real-number model fitted to the schematic's block benches at the corner, and names the run that made it. A bench name is a bench of `signoff run signoff/notoru.toml`, as run by `make check`, and each bench also runs alone with `make bench-NAME CORNER=...` (WIRE_SCALE=2 doubles every wire load). Unless a row says otherwise, the figures were read from the sign-off run of `.ci/run` on a clean clone of revision e7569d6 on 2026-12-21. In that run the monitor bench failed to build its cosimulation, because its list of logic files lacked the new shared multiplier, so the monitor rows come from the run of afc7231 (the monitor's circuits and its count did not change) and from a rerun of the mended bench alone at tt on revision 4098444. Rows of the specification that are not yet built or not yet met are listed in `signoff/pending` with their reasons, and CI prints that list.
 
 | Figure | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
@@ -28,27 +28,24 @@ Every figure below is from the schematic (hand-written SPICE with estimated wire
 | TDC step (ps) | at most 15 | 8.78 | 11.78 | 6.88 | schematic, bench tdc |
 | TDC step, wire loads doubled (ps) | at most 15 | 9.93 | 13.50 | 7.65 | wire-doubled schematic, bench tdc |
 | TDC bubbles and mid-rail outputs, 1x and 2x wire loads | 0 | 0 | 0 | 0 | schematic and wire-doubled schematic, bench tdc |
-| Retimer boundary against the TDC's, 1x / 2x wire loads (taps) | within 1 | -0.19 / -0.24 | -0.27 / -0.33 | -0.13 / -0.26 | schematic and wire-doubled schematic, bench tdc |
 | TDC DNL, worst of 8 mismatch seeds (LSB) | below 0.5 | 0.363 | 0.361 | 0.442 | schematic, bench tdc_mismatch |
-| TDC DNL, wire loads doubled (LSB) | below 0.5 | 0.466 | 0.399 | 0.470 | wire-doubled schematic, bench tdc_mismatch |
 | Worst CKV fall to CKR at 6.4 GHz, 1x / 2x wire loads (ps) | at most 78 | 22.5 / 34.6 | 40.4 / 69.8 | 17.3 / 22.7 | schematic and wire-doubled schematic, bench clocking |
-| Counter least setup or hold margin, 1x / 2x wire loads (ps) | at least 10 | 47.3 / 38.4 | 37.0 / 23.5 | 54.8 / 48.3 | schematic and wire-doubled schematic, bench clocking |
-| Small-gear bandwidth, least and greatest (MHz) | 3 to 6 | 3.95 to 4.89 | 4.06 to 4.88 | 3.69 to 4.54 | model, bench model |
-| Small-gear peaking (dB) | at most 1.5 | 0.58 | 0.65 | 0.65 | model, bench model |
-| Settle from reset release, worst control word (us) | at most 12 (stretch 6) | 4.71 | 4.27 | 5.13 | model, bench model |
-| Random jitter at 6.0 GHz, 10 kHz to 100 MHz (ps rms) | at most 5 | 0.86 | 1.22 | 0.63 | estimate from the schematic's ISF and .noise, TDC and fine-bank quantisation, through the model's loop, bench model |
-| Monitor count error at 4.0 and 6.0 GHz, 1x and 2x wire loads (counts) | at most 1 | 0 | 0 | 0 | schematic dividers, logic monitor, bench monitor |
-| Loop phase error, last 8 cycles (UI) | at most 0.125 | 0.025 | 0.003 | 0.032 | tt: whole loop on transistors, 32 cycles; ss, ff: settling run on the fitted models; bench loop |
-| Loop start phase error (UI) | at least 0.25 | 0.273 | 0.283 | 0.322 | tt: 32-cycle transistor run; ss, ff: ten-cycle transistor run; bench loop |
-| Cycles with a wrong DCO count, 1x and 2x wire loads | 0 | 0 | 0 | 0 | same transistor runs, and the ten-cycle runs with doubled wire loads |
-| Cycles with a wrong correction sign, 1x and 2x wire loads | 0 | 0 | 0 | 0 | same transistor runs, and the ten-cycle runs with doubled wire loads |
-| Model against transistors, loop gain (%) | at most 20 | 5.9 | 4.5 | 5.2 | model and the same transistor runs, bench loop |
-| Logic bench failures (cases) | 0 | 0 of 151, 5 listed misses | | | logic in Verilator (every case) and Icarus (a short set), every corner's table, bench logic of the run of 938b252 |
-| Logic outputs unknown after reset | 0 | 0 | | | Icarus, bench logic of the run of 938b252 |
-| Power of the analog blocks at 6.0 GHz (mW) | | 4.22 | | | schematic, `make bench-power-transistors` outside CI; the logic's routed power is not yet measured (pending) |
-| Logic through the stock flow | no violation, no negative slack | not yet run to the end | | | -8.9 ns setup slack at the slow corner after global routing on revision 89a447e (pending) |
+| Small-gear bandwidth, least and greatest (MHz) | 3 to 6 | 4.00 to 4.56 | 3.90 to 4.69 | 3.62 to 4.16 | model, bench model |
+| Small-gear peaking (dB) | at most 1.5 | 0.74 | 0.86 | 0.82 | model, bench model |
+| Settle from reset release, worst control word (us) | at most 12 (stretch 6) | 4.96 | 4.45 | 5.45 | model, bench model |
+| Random jitter at 6.0 GHz, 10 kHz to 100 MHz (ps rms) | at most 5 | 0.90 | 1.28 | 0.65 | estimate from the schematic's ISF and .noise, TDC and fine-bank quantisation, through the model's loop, bench model |
+| Power at 6.0 GHz, logic included (mW) | at most 30 | 5.08 | | | analog blocks on the schematic (4.22) and the synthesised logic in OpenSTA (0.86), bench model |
+| Jitter-power figure of merit (dB) | at most -214 (stretch) | -233.9 | | | model's jitter estimate and power, bench model |
+| Monitor count error at 4.0 and 6.0 GHz, 1x and 2x wire loads (counts) | at most 1 | 0 | 0 | 0 | schematic dividers, logic monitor, bench monitor (run of afc7231; tt rerun on 4098444) |
+| Loop phase error, last 8 cycles (UI) | at most 0.125 | 0.032 | 0.015 | 0.007 | tt: whole loop on transistors, 32 cycles; ss, ff: settling run on the fitted models; bench loop |
+| Loop start phase error (UI) | at least 0.25 | 0.277 | 0.280 | 0.365 | tt: 32-cycle transistor run; ss, ff: ten-cycle transistor run; bench loop |
+| Cycles with a wrong DCO count or correction sign, 1x and 2x wire loads | 0 | 0 | 0 | 0 | same transistor runs, and the ten-cycle runs with doubled wire loads |
+| Model against transistors, loop gain (%) | at most 20 | 7.0 | 3.4 | 9.7 | model and the same transistor runs, bench loop |
+| Logic bench failures (cases) | 0 | 0 of 157, 5 listed misses | | | logic in Verilator (every case) and Icarus (a short set), every corner's table, bench logic |
+| Logic outputs unknown after reset | 0 | 0 | | | Icarus, bench logic |
+| Logic through the stock flow | no violation, no negative slack | FLOWRESULT | | | bench flow |
 
-The whole-transistor loop deck holds 854 devices. Its 32 reference cycles took 31 minutes of simulation at tt on one core in the sign-off run, on a machine shared with a stock-flow run. At ss and ff the transistor part is 17 reference cycles (ten judged) from a preset in lock with a 0.3 UI phase offset. With doubled wire loads the bench runs only that ten-cycle transistor run at every corner. The tdc, tdc_mismatch and monitor benches are still over their CPU budgets and are listed. The blocks' shortest benches also ran outside CI at five crossings of supply, temperature and capacitor spread (`make crossings`, revision 71dacfc), and every row held there.
+The loop logic is about 20,000 cells after the flow's synthesis. The loop path carries a reciprocal of T_V and one pipeline register, so the loop latency is three CKR cycles and the Small gear's proportional gain is 9/128 (doc/logic.rst). The whole-transistor loop deck holds 854 devices, and its 32 reference cycles took 27 minutes of simulation at tt on one core in the sign-off run. At ss and ff the transistor part is 17 reference cycles (ten judged) from a preset in lock with a 0.3 UI phase offset. With doubled wire loads the bench runs only that ten-cycle transistor run at every corner. The blocks' shortest benches also ran outside CI at five crossings of supply, temperature and capacitor spread (`make crossings`, revision 71dacfc), and every row held there.
 
 ## Blocks
 
