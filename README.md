@@ -17,7 +17,7 @@ The analog blocks are hand-written SPICE on nmos_lvt and pmos_lvt at 0.7 V, simu
 
 ## Results
 
-Every figure below is from the schematic (hand-written SPICE with estimated wire loads, no layout) or from the real-number model fitted to the schematic's block benches at the corner, and names the run that made it. A bench name is a bench of `signoff run signoff/notoru.toml`, as run by `make check`, and each bench also runs alone with `make bench-NAME CORNER=...` (WIRE_SCALE=2 doubles every wire load). Unless a row says otherwise, the figures were read from the sign-off run of `.ci/run` on a clean clone of revision e7569d6 on 2026-12-21. In that run the monitor bench failed to build its cosimulation, because its list of logic files lacked the new shared multiplier, so the monitor rows come from the run of afc7231 (the monitor's circuits and its count did not change) and from a rerun of the mended bench alone at tt on revision 4098444. Rows of the specification that are not yet built or not yet met are listed in `signoff/pending` with their reasons, and CI prints that list.
+Every figure below is from the schematic (hand-written SPICE with estimated wire loads, no layout) or from the real-number model fitted to the schematic's block benches at the corner, and names the run that made it. A bench name is a bench of `signoff run signoff/notoru.toml`, as run by `make check`, and each bench also runs alone with `make bench-NAME CORNER=...` (WIRE_SCALE=2 doubles every wire load). Unless a row says otherwise, the figures were read from the sign-off run of `.ci/run` on a clean clone of revision e7569d6 on 2026-12-21. In that run the monitor bench failed to build its cosimulation, because its list of logic files lacked the new shared multiplier, so the monitor figures with single wire loads come from the mended bench run alone at tt, ss and ff on revision 4098444, and those with doubled wire loads from the sign-off run of afc7231 (the dividers and the Gray count did not change since). Rows of the specification that are not yet built or not yet met are listed in `signoff/pending` with their reasons, and CI prints that list.
 
 | Figure | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
@@ -36,7 +36,7 @@ Every figure below is from the schematic (hand-written SPICE with estimated wire
 | Random jitter at 6.0 GHz, 10 kHz to 100 MHz (ps rms) | at most 5 | 0.90 | 1.28 | 0.65 | estimate from the schematic's ISF and .noise, TDC and fine-bank quantisation, through the model's loop, bench model |
 | Power at 6.0 GHz, logic included (mW) | at most 30 | 5.08 | | | analog blocks on the schematic (4.22) and the synthesised logic in OpenSTA (0.86), bench model |
 | Jitter-power figure of merit (dB) | at most -214 (stretch) | -233.9 | | | model's jitter estimate and power, bench model |
-| Monitor count error at 4.0 and 6.0 GHz, 1x and 2x wire loads (counts) | at most 1 | 0 | 0 | 0 | schematic dividers, logic monitor, bench monitor (run of afc7231; tt rerun on 4098444) |
+| Monitor count error at 4.0 and 6.0 GHz, 1x and 2x wire loads (counts) | at most 1 | 0 | 0 | 0 | schematic dividers, logic monitor, bench monitor (1x: runs alone on 4098444; 2x: run of afc7231) |
 | Loop phase error, last 8 cycles (UI) | at most 0.125 | 0.032 | 0.015 | 0.007 | tt: whole loop on transistors, 32 cycles; ss, ff: settling run on the fitted models; bench loop |
 | Loop start phase error (UI) | at least 0.25 | 0.277 | 0.280 | 0.365 | tt: 32-cycle transistor run; ss, ff: ten-cycle transistor run; bench loop |
 | Cycles with a wrong DCO count or correction sign, 1x and 2x wire loads | 0 | 0 | 0 | 0 | same transistor runs, and the ten-cycle runs with doubled wire loads |
