@@ -131,7 +131,8 @@ def main():
     for corner, (corner_setup, corner_hold) in slacks.items():
         figures[f"setup_slack_{corner}_ns"] = corner_setup
         figures[f"hold_slack_{corner}_ns"] = corner_hold
-    figures.update(cells=cells, area_um2=area, **gate, flow_seconds=flow_seconds, gate_seconds=gate_seconds)
+    figures.update(cells=cells, area_um2=area, **gate, flow_seconds=flow_seconds, gate_seconds=gate_seconds,
+                   sim_seconds=flow_seconds + gate_seconds)
     for name, value in figures.items():
         if not math.isfinite(value):
             raise FlowError(f"{name} is not finite")
