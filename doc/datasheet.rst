@@ -796,13 +796,12 @@ Logic implementation
 flow/run_flow.sh takes notoru_ctrl through the kit's stock OpenROAD flow with
 the slow and fast corners, a 5 % derate and CKR timed at 3.2 ns with 1.2 ns
 phases (doc/flow.rst gives the constraints, the arrival times of s and t and
-every crossing's exception). It has not yet run to the end, and the flow bench
-is not yet in the sign-off run. On the logic of revision 89a447e, synthesis
-gave about 35,000 cells, and after global routing the worst setup slack was
--8.9 ns at the slow corner and -2.65 ns at the fast one, on the path from T_V
-through the combinational division in the phase detector, the phase error and
-the Small-gear product to the fine word. Hold slack was 24.6 ps and 20.1 ps.
-The three flow rows stay in ``signoff/pending``. No LVS is claimed, because the flow's
+every crossing's exception), and the flow bench runs it inside the sign-off
+run. On the revised logic, synthesis gives 19,570 cells. In the clean-clone
+sign-off run of revision e7569d6, the worst setup slack after global routing
+and the flow's repair was -0.288 ns at the slow corner, on the sequencer's
+saturated phase_error register, and hold was repaired to +20 ps. The flow
+rows stay in ``signoff/pending``. No LVS is claimed, because the flow's
 ``make lvs`` fails as installed.
 
 Integration notes

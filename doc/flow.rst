@@ -263,42 +263,40 @@ or more than one, stops the run.
 Results
 -------
 
-The flow has not yet run to the end on the current RTL. The figures below
-come from one run on the RTL of revision 89a447e (before the register read
-strobe), carried through the clock tree, the repair and global routing with
-the constraints above. Timing was read after global
-routing with placement parasitics and one corner loaded. Detailed routing,
-extraction, the sign-off timing on the SPEF and the gate-level runs of the
-routed netlist were not reached.
+The figures below come from the flow bench of the clean-clone sign-off run of
+revision e7569d6, the first whole run on the revised logic, read from the
+flow's logs at each stage. Synthesis gave 19,570 cells (2,547 um^2) in 7.7
+minutes, most of it in ABC. Placement took about 6 minutes, the clock tree
+with its repair 5.3 minutes and global routing with the stock incremental
+repair 13.5 minutes at NUM_CORES = 2, on a machine that ran the other benches
+at the same time.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Slow corner
-     - Fast corner
-   * - Worst setup slack
-     - -8.918 ns
-     - -2.650 ns
-   * - Worst hold slack
-     - 24.6 ps
-     - 20.1 ps
-   * - q2 copy into its sampling flop, against 180 ps
-     - 96.1 ps
-     - 166.1 ps
-   * - Worst t or s setup, against the 1.2 ns high phase
-     - 1.058 ns
-     - 1.041 ns
+   * - Stage, slow corner, 5 % derate
+     - Worst setup slack
+     - Failing endpoints
+     - Worst hold slack
+   * - After placement, ideal clocks, before repair
+     - -0.892 ns (Large decision, since moved off the live count)
+     -
+     -
+   * - After the clock tree and its repair
+     - -0.159 ns
+     - 37
+     - +20.1 ps
+   * - After global routing and the stock repair
+     - -0.288 ns
+     - 73
+     - +20.1 ps
 
-The design holds 34,874 cells after synthesis (3,894 um^2), 4,238 um^2 after
-the repairs, at 44 % utilisation. Stage times at NUM_CORES = 2 on a loaded
-machine were 10.2 minutes for synthesis, 1.0 for the floorplan, 8.9 for
-placement, 13.6 for the clock tree with its repair and 10.6 for global
-routing. The worst setup path runs from T_V through the phase detector's
-division, the phase error and the Small gear's product to the fine word. It
-is recorded under design failures.
+The worst endpoint after routing is the sequencer's saturated phase_error
+register, fed by the normaliser, the phase error, the unwrap and the
+saturation in one cycle. After it come the TDC decode into the first stage in
+the 1.2 ns CKR low phase (stage_rise_half), the Middle step filter into the
+phase pipeline register, and the Large decision's coarse word. The stock
+flow's detailed routing, extraction and the sign-off timing with one corner
+loaded at a time follow in the same run, and the flow bench prints their
+figures. flow_setup is not met, and ``signoff/pending`` carries the flow rows.
 
-The gate-level runs were made on the synthesised netlist of the same RTL
-(``tb/run_gate.sh`` on 1_2_yosys.v): the reset test ended with no unknown
-output, and the cold start passed (locked, K_M error -0.11 %, T_V error
--0.44 %, monitor count error 0.38). The two took 26.5 minutes.
