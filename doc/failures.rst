@@ -898,3 +898,19 @@ cycle above 6.4 GHz at 1.5 ns.
   core's reset is low, as the cosimulation wrapper already did for the loop
   deck.
 
+
+Logic: setup still short after routing
+--------------------------------------
+
+The first whole flow run on the revised logic (clean-clone sign-off run of
+revision e7569d6) closed hold but left 73 endpoints short of setup at the
+slow corner after global routing and the stock repair, the worst by 0.288 ns.
+
+- Cause: the sequencer's debug phase_error register saturates the phase in
+  the same cycle as the normaliser, the phase error and the unwrap; the TDC
+  decode fills the 1.2 ns CKR low phase; the Middle step filter sits in front
+  of the phase pipeline register.
+- Fix: not yet made. The phase_error register can hold the unsaturated phase
+  and saturate at the port, the step filter can test the raw step without its
+  magnitude, and the decode can move part of its priority search behind the
+  first stage. The flow rows stay in ``signoff/pending``.
