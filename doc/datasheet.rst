@@ -633,7 +633,7 @@ and runs only the ten-cycle transistor run, at every corner.
      -
      - 0.283
      - 0.326
-     - see ``signoff/pending``
+     - 0.361
    * - Loop gain, model against transistors (%)
      - at most 20
      - 7.0
