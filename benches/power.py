@@ -261,7 +261,7 @@ def build_shadow(work, netlist_text, rtl=None):
     # told. At -O1 the build and the run together took about two thirds of the time
     # at Verilator's default -Os, whose build alone took 14 minutes.
     proc = subprocess.run(["verilator", "--binary", "--timing", "--trace", "--trace-underscore",
-                           "-j", "1", "-MAKEFLAGS", "OPT_FAST=-O1 OPT_SLOW=-O0 OPT_GLOBAL=-O1",
+                           "-j", "4", "-MAKEFLAGS", "OPT_FAST=-O1 OPT_SLOW=-O0 OPT_GLOBAL=-O1",
                            "--timescale", "1ps/1fs", "-Wno-fatal", "-Wno-lint", "-Wno-style",
                            "--top-module", "power_top", "-I" + str(ROOT / "tb"),
                            "--Mdir", str(build), "-o", "power_top"] + sources,

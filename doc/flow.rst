@@ -269,7 +269,8 @@ flow's logs at each stage. Synthesis gave 19,570 cells (2,547 um^2) in 7.7
 minutes, most of it in ABC. Placement took about 6 minutes, the clock tree
 with its repair 5.3 minutes and global routing with the stock incremental
 repair 13.5 minutes at NUM_CORES = 2, on a machine that ran the other benches
-at the same time.
+at the same time. The flow has since moved to NUM_CORES = 4, because in the
+sign-off run it outlasts every other bench.
 
 .. list-table::
    :header-rows: 1

@@ -15,7 +15,7 @@ results="$work/results/asap7/notoru_ctrl/base"
 
 export NOTORU_ROOT="$root"
 export TMPDIR=/tmp
-orfs=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" NUM_CORES=2)
+orfs=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" NUM_CORES=4)
 
 # LIBERTY LISTS
 for corner in SLOW FAST TC_NLDM; do
