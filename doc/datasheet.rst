@@ -796,12 +796,14 @@ Logic implementation
 flow/run_flow.sh takes notoru_ctrl through the kit's stock OpenROAD flow with
 the slow and fast corners, a 5 % derate and CKR timed at 3.2 ns with 1.2 ns
 phases (doc/flow.rst gives the constraints, the arrival times of s and t and
-every crossing's exception), and the flow bench runs it inside the sign-off
-run. On the revised logic, synthesis gives 19,570 cells. In the clean-clone
+every crossing's exception), and ``make bench-flow`` runs it with the
+gate-level runs. On the revised logic, synthesis gives 19,570 cells. In the clean-clone
 sign-off run of revision e7569d6, the worst setup slack after global routing
 and the flow's repair was -0.288 ns at the slow corner, on the sequencer's
-saturated phase_error register, and hold was repaired to +20 ps. The flow
-rows stay in ``signoff/pending``. No LVS is claimed, because the flow's
+saturated phase_error register, and hold was repaired to +20 ps. Detailed
+routing then left 4,787 violations after its first iteration and had not
+converged when that run was read, so the flow bench is not in the sign-off
+run and the flow rows stay in ``signoff/pending``. No LVS is claimed, because the flow's
 ``make lvs`` fails as installed.
 
 Integration notes

@@ -914,3 +914,18 @@ slow corner after global routing and the stock repair, the worst by 0.288 ns.
   and saturate at the port, the step filter can test the raw step without its
   magnitude, and the decode can move part of its priority search behind the
   first stage. The flow rows stay in ``signoff/pending``.
+
+Logic: detailed routing does not converge in the sign-off run
+--------------------------------------------------------------
+
+In the same run the stock detailed router left 4,787 violations after its
+first iteration and over 3,000 in the second, each iteration taking about ten
+minutes at NUM_CORES = 2, and the flow bench would have held the whole CI past
+its time.
+
+- Cause: not yet found. The placement density (CORE_UTILIZATION 40,
+  PLACE_DENSITY 0.60) was set for the earlier, larger logic and was not
+  revisited.
+- Fix: none yet. The flow bench left the sign-off run and runs as
+  ``make bench-flow``, and the flow rows stay in ``signoff/pending``.
+

@@ -269,8 +269,11 @@ flow's logs at each stage. Synthesis gave 19,570 cells (2,547 um^2) in 7.7
 minutes, most of it in ABC. Placement took about 6 minutes, the clock tree
 with its repair 5.3 minutes and global routing with the stock incremental
 repair 13.5 minutes at NUM_CORES = 2, on a machine that ran the other benches
-at the same time. The flow has since moved to NUM_CORES = 4, because in the
-sign-off run it outlasts every other bench.
+at the same time. Detailed routing left 4,787 violations after its first
+iteration and over 3,000 in the second, and had not ended when the run was
+read. The flow bench has since left the sign-off run, because the whole CI
+could not finish within its time with it, and runs as ``make bench-flow``, at
+NUM_CORES = 4.
 
 .. list-table::
    :header-rows: 1
@@ -296,8 +299,6 @@ The worst endpoint after routing is the sequencer's saturated phase_error
 register, fed by the normaliser, the phase error, the unwrap and the
 saturation in one cycle. After it come the TDC decode into the first stage in
 the 1.2 ns CKR low phase (stage_rise_half), the Middle step filter into the
-phase pipeline register, and the Large decision's coarse word. The stock
-flow's detailed routing, extraction and the sign-off timing with one corner
-loaded at a time follow in the same run, and the flow bench prints their
-figures. flow_setup is not met, and ``signoff/pending`` carries the flow rows.
+phase pipeline register, and the Large decision's coarse word. flow_setup is not met, detailed routing has not converged, and
+``signoff/pending`` carries the flow rows.
 
