@@ -166,12 +166,12 @@ module notoru_phase_detector #(
     // MIDDLE STEP FILTER
     // A one-cycle jump of about 1 UI is the retimer and TDC disagreeing on an edge
     // next to FREF. The previous value is used for that cycle only.
-    logic        step_held;
-    logic        step_is_glitch;
-    logic [14:0] raw_step_magnitude;
+    // The range is tested on the signed step on each side, so no magnitude is formed.
+    logic step_held;
+    logic step_is_glitch;
 
-    assign raw_step_magnitude = raw_step[14] ? 15'(-raw_step) : 15'(raw_step);
-    assign step_is_glitch     = !step_held && raw_step_magnitude >= 15'd64 && raw_step_magnitude <= 15'd192;
+    assign step_is_glitch = !step_held && (raw_step >= 15'sd64 && raw_step <= 15'sd192 ||
+                                           raw_step <= -15'sd64 && raw_step >= -15'sd192);
     assign middle_phase       = step_is_glitch ? raw_previous : raw_phase;
 
     // HISTORY AND ALIGNMENT

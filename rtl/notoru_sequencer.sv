@@ -282,6 +282,10 @@ module notoru_sequencer (
         else                         return value[11:0];
     endfunction
 
+    logic signed [15:0] phase_error_whole;    // UI, SQ8.7, saturated at the port
+
+    assign phase_error = saturate_phase(phase_error_whole);
+
     // SEQUENCE
     always_ff @(posedge ckr or negedge rst_n) begin
         if (!rst_n) begin
@@ -306,7 +310,7 @@ module notoru_sequencer (
             tv_request          <= 1'b0;
             period_sum          <= '0;
             period_samples      <= '0;
-            phase_error         <= '0;
+            phase_error_whole   <= '0;
             monitor_start       <= 1'b0;
             bank_start          <= 1'b0;
             bank_finished       <= 1'b0;
@@ -509,8 +513,10 @@ module notoru_sequencer (
                 endcase
 
                 // DEBUG PHASE OUTPUT
-                if (gear == GEAR_SMALL) phase_error <= saturate_phase(small_phase);
-                else                    phase_error <= saturate_phase(16'(middle_phase));
+                // The register holds the whole phase and the port saturates it, so the
+                // saturation sits after the register rather than at the end of the loop path.
+                if (gear == GEAR_SMALL) phase_error_whole <= small_phase;
+                else                    phase_error_whole <= 16'(middle_phase);
             end
         end
     end

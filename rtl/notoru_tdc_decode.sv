@@ -29,21 +29,44 @@ module notoru_tdc_decode #(
 
     // NEAREST RISE AND FALL
     // Tap i is older than tap i-1, so a rise sits where tap i is high and tap i+1 low.
+    // The nearest edge is the lowest such i. A prefix OR marks every tap with an edge
+    // below it, which leaves the nearest edge one-hot, and an OR of the set tap
+    // numbers encodes it. This is a few gates deep, where a priority chain over the
+    // 47 tap pairs is not, and the decode has the 1.2 ns CKR low phase.
+    logic [TAPS-2:0] rise_at;
+    logic [TAPS-2:0] fall_at;
+    logic [TAPS-2:0] rise_below;
+    logic [TAPS-2:0] fall_below;
+    logic [TAPS-2:0] rise_nearest;
+    logic [TAPS-2:0] fall_nearest;
+    logic [5:0]      rise_tap;
+    logic [5:0]      fall_tap;
+
     always_comb begin
-        rise_found = 1'b0;
-        rise_half  = '0;
-        fall_found = 1'b0;
-        fall_half  = '0;
-        for (int i = TAPS - 2; i >= 0; i--) begin
-            if (level[i] && !level[i+1]) begin
-                rise_found = 1'b1;
-                rise_half  = 7'(2 * i + 1);
-            end
-            if (!level[i] && level[i+1]) begin
-                fall_found = 1'b1;
-                fall_half  = 7'(2 * i + 1);
-            end
+        for (int i = 0; i < TAPS - 1; i++) begin
+            rise_at[i] = level[i] & ~level[i+1];
+            fall_at[i] = ~level[i] & level[i+1];
+        end
+        rise_below = rise_at << 1;
+        fall_below = fall_at << 1;
+        for (int stride = 1; stride < TAPS - 1; stride = stride * 2) begin
+            rise_below = rise_below | (rise_below << stride);
+            fall_below = fall_below | (fall_below << stride);
+        end
+        rise_nearest = rise_at & ~rise_below;
+        fall_nearest = fall_at & ~fall_below;
+        rise_tap = '0;
+        fall_tap = '0;
+        for (int i = 0; i < TAPS - 1; i++) begin
+            if (rise_nearest[i]) rise_tap = rise_tap | 6'(i);
+            if (fall_nearest[i]) fall_tap = fall_tap | 6'(i);
         end
     end
+
+    // The half-tap time of tap pair i is 2i + 1.
+    assign rise_found = |rise_at;
+    assign fall_found = |fall_at;
+    assign rise_half  = rise_found ? {rise_tap, 1'b1} : 7'd0;
+    assign fall_half  = fall_found ? {fall_tap, 1'b1} : 7'd0;
 
 endmodule
