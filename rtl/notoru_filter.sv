@@ -209,22 +209,38 @@ module notoru_filter (
 
     // The first step aims at 3/8 of the way, not 1/2, so a band step up to 2.6 times the
     // design one still lands below the target and well under 6.4 GHz.
+    // The law is registered. The quotient is final four cycles after the decide cycle
+    // and the gain product arrives with large_apply no sooner than six, so the decode
+    // stays off the path from the product to the coarse word.
+    logic [3:0] law_factor_next;
+    logic [2:0] law_shift_next;
+
+    always_ff @(posedge ckr or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            law_factor <= '0;
+            law_shift  <= '0;
+        end else begin
+            law_factor <= law_factor_next;
+            law_shift  <= law_shift_next;
+        end
+    end
+
     always_comb begin
         case ({first_window, law_eighths})
-            {1'b1, 6'd8}:  {law_factor, law_shift} = {4'd3,  3'd3};     // 24
-            {1'b1, 6'd10}: {law_factor, law_shift} = {4'd15, 3'd1};     // 30
-            {1'b1, 6'd12}: {law_factor, law_shift} = {4'd9,  3'd2};     // 36
-            {1'b1, 6'd16}: {law_factor, law_shift} = {4'd3,  3'd4};     // 48
-            {1'b1, 6'd20}: {law_factor, law_shift} = {4'd15, 3'd2};     // 60
-            {1'b1, 6'd24}: {law_factor, law_shift} = {4'd9,  3'd3};     // 72
-            {1'b1, 6'd32}: {law_factor, law_shift} = {4'd3,  3'd5};     // 96
-            {1'b0, 6'd8}:  {law_factor, law_shift} = {4'd1,  3'd5};     // 32
-            {1'b0, 6'd10}: {law_factor, law_shift} = {4'd5,  3'd3};     // 40
-            {1'b0, 6'd12}: {law_factor, law_shift} = {4'd3,  3'd4};     // 48
-            {1'b0, 6'd16}: {law_factor, law_shift} = {4'd1,  3'd6};     // 64
-            {1'b0, 6'd20}: {law_factor, law_shift} = {4'd5,  3'd4};     // 80
-            {1'b0, 6'd24}: {law_factor, law_shift} = {4'd3,  3'd5};     // 96
-            default:       {law_factor, law_shift} = {4'd1,  3'd7};     // 128
+            {1'b1, 6'd8}:  {law_factor_next, law_shift_next} = {4'd3,  3'd3};     // 24
+            {1'b1, 6'd10}: {law_factor_next, law_shift_next} = {4'd15, 3'd1};     // 30
+            {1'b1, 6'd12}: {law_factor_next, law_shift_next} = {4'd9,  3'd2};     // 36
+            {1'b1, 6'd16}: {law_factor_next, law_shift_next} = {4'd3,  3'd4};     // 48
+            {1'b1, 6'd20}: {law_factor_next, law_shift_next} = {4'd15, 3'd2};     // 60
+            {1'b1, 6'd24}: {law_factor_next, law_shift_next} = {4'd9,  3'd3};     // 72
+            {1'b1, 6'd32}: {law_factor_next, law_shift_next} = {4'd3,  3'd5};     // 96
+            {1'b0, 6'd8}:  {law_factor_next, law_shift_next} = {4'd1,  3'd5};     // 32
+            {1'b0, 6'd10}: {law_factor_next, law_shift_next} = {4'd5,  3'd3};     // 40
+            {1'b0, 6'd12}: {law_factor_next, law_shift_next} = {4'd3,  3'd4};     // 48
+            {1'b0, 6'd16}: {law_factor_next, law_shift_next} = {4'd1,  3'd6};     // 64
+            {1'b0, 6'd20}: {law_factor_next, law_shift_next} = {4'd5,  3'd4};     // 80
+            {1'b0, 6'd24}: {law_factor_next, law_shift_next} = {4'd3,  3'd5};     // 96
+            default:       {law_factor_next, law_shift_next} = {4'd1,  3'd7};     // 128
         endcase
     end
 

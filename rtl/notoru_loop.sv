@@ -141,6 +141,8 @@ module notoru_loop #(
     logic               retry;
     logic               out_of_range;
 
+    logic               phase_sample;
+
     notoru_sequencer sequencer (
         .ckr           (ckr),
         .rst_n         (rst_core_n),
@@ -178,7 +180,7 @@ module notoru_loop #(
         .gain_coarse   (gain_coarse),
         .gain_medium   (gain_medium),
         .small_phase   (small_phase),
-        .phase_error   (phase_error),
+        .phase_sample  (phase_sample),
         .advance       (advance),
         .align         (align),
         .align_target  (align_target),
@@ -215,20 +217,41 @@ module notoru_loop #(
     logic               middle_track_held;
     logic               small_track_held;
 
+    localparam logic [1:0] GEAR_SMALL = 2'd3;
+
+    logic               phase_sample_held;
+    logic               small_gear_held;
+    logic signed [15:0] phase_error_whole;     // UI, SQ8.7
+
     always_ff @(posedge ckr or negedge rst_core_n) begin
         if (!rst_core_n) begin
             middle_phase_held <= '0;
             small_phase_held  <= '0;
             middle_track_held <= 1'b0;
             small_track_held  <= 1'b0;
+            phase_sample_held <= 1'b0;
+            small_gear_held   <= 1'b0;
+            phase_error_whole <= '0;
         end else begin
             middle_phase_held <= middle_phase;
             small_phase_held  <= small_phase;
+            phase_sample_held <= phase_sample;
+            small_gear_held   <= gear == GEAR_SMALL;
+            if (phase_sample_held) phase_error_whole <= small_gear_held ? small_phase_held : 16'(middle_phase_held);
             // A re-acquisition cancels the command in flight, so the words that it
             // sets are not overwritten one cycle later.
             middle_track_held <= middle_track && !reacquire;
             small_track_held  <= small_track && !reacquire;
         end
+    end
+
+    // DEBUG PHASE OUTPUT
+    // The debug phase is taken from the pipeline register, a cycle after the loop uses
+    // it, and saturated after its own register, so it adds nothing to the loop path.
+    always_comb begin
+        if (phase_error_whole > 16'sd2047)       phase_error = 12'sd2047;
+        else if (phase_error_whole < -16'sd2048) phase_error = -12'sd2048;
+        else                                     phase_error = phase_error_whole[11:0];
     end
 
     // FILTER

@@ -37,7 +37,7 @@ module notoru_sequencer (
     output logic [15:0]        gain_coarse,        // design gains at this FCW
     output logic [15:0]        gain_medium,
     output logic signed [15:0] small_phase,
-    output logic signed [11:0] phase_error,        // UI, SQ4.7, saturated
+    output logic               phase_sample,       // a phase for the debug output this cycle
 
     // PHASE DETECTOR
     output logic               advance,
@@ -229,6 +229,7 @@ module notoru_sequencer (
     end
 
     // COMMANDS
+    assign phase_sample = running && !reacquire && stage_valid;
     // The Small phase is the start phase on the alignment cycle, then the unwrapped one.
     assign advance      = running && stage_valid && gear != GEAR_INIT;
     assign small_phase  = align_pending ? 16'($signed(align_target)) : unwrapped_next;
@@ -276,16 +277,6 @@ module notoru_sequencer (
     assign cal_sample_tv  = cal_accumulate && !second_pass;
     assign cal_first_done = cal_accumulate && !second_pass && average_end;
 
-    function automatic logic signed [11:0] saturate_phase(input logic signed [15:0] value);
-        if (value > 16'sd2047)       return 12'sd2047;
-        else if (value < -16'sd2048) return -12'sd2048;
-        else                         return value[11:0];
-    endfunction
-
-    logic signed [15:0] phase_error_whole;    // UI, SQ8.7, saturated at the port
-
-    assign phase_error = saturate_phase(phase_error_whole);
-
     // SEQUENCE
     always_ff @(posedge ckr or negedge rst_n) begin
         if (!rst_n) begin
@@ -310,7 +301,6 @@ module notoru_sequencer (
             tv_request          <= 1'b0;
             period_sum          <= '0;
             period_samples      <= '0;
-            phase_error_whole   <= '0;
             monitor_start       <= 1'b0;
             bank_start          <= 1'b0;
             bank_finished       <= 1'b0;
@@ -512,11 +502,6 @@ module notoru_sequencer (
                     default: ;
                 endcase
 
-                // DEBUG PHASE OUTPUT
-                // The register holds the whole phase and the port saturates it, so the
-                // saturation sits after the register rather than at the end of the loop path.
-                if (gear == GEAR_SMALL) phase_error_whole <= small_phase;
-                else                    phase_error_whole <= 16'(middle_phase);
             end
         end
     end

@@ -49,9 +49,9 @@ module notoru_tdc_decode #(
         end
         rise_below = rise_at << 1;
         fall_below = fall_at << 1;
-        for (int stride = 1; stride < TAPS - 1; stride = stride * 2) begin
-            rise_below = rise_below | (rise_below << stride);
-            fall_below = fall_below | (fall_below << stride);
+        for (int level = 0; (1 << level) < TAPS - 1; level++) begin
+            rise_below = rise_below | (rise_below << (1 << level));
+            fall_below = fall_below | (fall_below << (1 << level));
         end
         rise_nearest = rise_at & ~rise_below;
         fall_nearest = fall_at & ~fall_below;
