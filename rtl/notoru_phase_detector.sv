@@ -30,16 +30,24 @@ module notoru_phase_detector #(
     // CAPTURE ON CKR FALL
     // The counter block updates s just after the CKR pin rises, which would race
     // the clock tree of a rising-edge capture, so s and t are taken on the fall.
+    // The majority vote goes ahead of the capture, where t has most of the high
+    // phase, so the edge search after it fits the 1.2 ns low phase.
     logic [2:0]      s_capture;
-    logic [TAPS-1:0] t_capture;
+    logic [TAPS-1:0] level_now;
+    logic [TAPS-1:0] level;
+
+    notoru_tdc_level #(.TAPS(TAPS)) tdc_level (
+        .taps (t),
+        .level(level_now)
+    );
 
     always_ff @(negedge ckr or negedge rst_n) begin
         if (!rst_n) begin
             s_capture <= '0;
-            t_capture <= '0;
+            level     <= '0;
         end else begin
             s_capture <= s;
-            t_capture <= t;
+            level     <= level_now;
         end
     end
 
@@ -55,14 +63,12 @@ module notoru_phase_detector #(
     );
 
     // TDC DECODE
-    logic [TAPS-1:0] level;
     logic            rise_found;
     logic [6:0]      rise_half;
     logic            fall_found;
     logic [6:0]      fall_half;
 
     notoru_tdc_decode #(.TAPS(TAPS)) tdc_decode (
-        .taps      (t_capture),
         .level     (level),
         .rise_found(rise_found),
         .rise_half (rise_half),

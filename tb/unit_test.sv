@@ -15,8 +15,9 @@ module unit_test;
     logic            period_valid;
     logic [6:0]      period;
 
+    notoru_tdc_level #(.TAPS(TAPS)) level_history (.taps(taps), .level(level));
+
     notoru_tdc_decode #(.TAPS(TAPS)) decode (
-        .taps      (taps),
         .level     (level),
         .rise_found(rise_found),
         .rise_half (rise_half),
