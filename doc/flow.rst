@@ -96,12 +96,13 @@ The RTL uses the two CKR edges as follows.
 
 - The rise clocks every register of the loop core, the upper counter's sampled
   copies and the synchronisers on CKR. These paths get one whole cycle, 3.2 ns.
-- The fall captures s and t (s_capture and t_capture in the phase detector),
-  and nothing else. Their D pins come straight from the ports, so the paths
-  into them start at the CKR rise (s, launched by the counter at its CKR pin)
-  or after it (t), and get the high phase.
-- The captured s and t feed the TDC decoder and the upper counter's choice,
-  which end on the next rise. These paths get the low phase.
+- The fall captures s and the TDC level history (s_capture and level in the
+  phase detector), and nothing else. Their D pins come from the ports, s
+  directly and t through the polarity and majority gates, so the paths into
+  them start at the CKR rise (s, launched by the counter at its CKR pin) or
+  after it (t), and get the high phase.
+- The captured s and level feed the TDC edge search and the upper counter's
+  choice, which end on the next rise. These paths get the low phase.
 - No register path runs from a rise to a fall inside the logic.
 
 A single waveform cannot make both phases 1.2 ns long at once, so the SDC puts

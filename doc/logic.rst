@@ -24,8 +24,9 @@ Status comes back the same way.
      - Core top, wires the modules below
    * - notoru_phase_detector
      - CKR
-     - s and t captured on the CKR fall, upper counter, TDC decoder, T_V
-       normaliser, R_r - R_v + epsilon, Middle step filter, unwrap
+     - s and t captured on the CKR fall, upper counter, TDC level and
+       decoder, T_V normaliser, R_r - R_v + epsilon, Middle step filter,
+       unwrap
    * - notoru_sequencer
      - CKR
      - Design gains at the FCW, gear and step sequence, T_V, re-acquisition
@@ -54,7 +55,14 @@ The loop path is kept short so that it closes in one 3.2 ns CKR cycle at the
 slow corner.
 
 - s and t are captured on the CKR fall and decoded into the first stage on the
-  next rise, together with R_r - R_v.
+  next rise, together with R_r - R_v. The TDC's polarity and three-tap
+  majority (notoru_tdc_level) sit ahead of the fall capture, where t has at
+  least the 1.2 ns high phase less its 240 ps arrival, and the edge search
+  (notoru_tdc_decode) after it. The search marks every tap pair with an edge
+  below it by a prefix OR, so the nearest edge is one-hot and an OR of the tap
+  numbers encodes it, a few gates deep instead of a 47-stage priority chain.
+- The Middle step filter tests the signed one-cycle step against 64 to 192 on
+  each side, without forming its magnitude.
 - epsilon needs Δt_r / T_V. No division lies in the path: notoru_reciprocal
   works out 2^22 / T_V two quotient bits a cycle whenever T_V changes, and the
   path multiplies the edge's position in half taps (7 bits) by it. A fall
@@ -62,6 +70,15 @@ slow corner.
 - The phase and the Middle and Small commands pass one pipeline register in
   notoru_loop before the filter's products and the lock detector. A
   re-acquisition cancels the command in flight.
+
+The debug phase output, phase_error, is taken from that pipeline register a
+cycle later and saturated after its own register, so it adds nothing to the
+loop path. It shows the phase that the loop used one CKR cycle earlier.
+
+In the Large decision the period law (the factor and shift picked by the ratio
+quotient) is registered. The quotient is final four cycles after the decide
+cycle and the gain product arrives with large_apply no sooner than six, so only
+the product's own shift-add and the coarse step remain on that path.
 
 The loop latency from the FREF sample to the DCO word is therefore three CKR
 cycles, as in the model. The extra cycle adds about 6 degrees of lag at
