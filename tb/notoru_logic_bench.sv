@@ -147,8 +147,9 @@ module notoru_logic_bench;
         band_after_test       = -1;
     end
 
+    // ratio_first is the register set by a Large decide, so this also runs on the routed netlist.
     always @(posedge ckr)
-        if (bank_end_time > 0.0 && band_after_test < 0 && dut.loop.large_decide) band_after_test = coarse_code;
+        if (bank_end_time > 0.0 && band_after_test < 0 && dut.loop.filter.ratio_first) band_after_test = coarse_code;
 
     always @(posedge dut.loop.bank_done) begin
         bank_end_time        = $realtime;
@@ -647,11 +648,8 @@ module notoru_logic_bench;
     end
 
     always @(posedge ckr)
-        if (trace && dut.loop.large_decide)
-            $display("trace %0t decide band=%0d count=%0d error=%0d bracket=%0d far=%0d end=%0d rail=%0d",
-                     $time, coarse_code, dut.loop.filter.window_scaled, dut.loop.filter.count_error,
-                     dut.loop.filter.bracket_now, dut.loop.filter.far_coarse, dut.loop.filter.large_end,
-                     dut.loop.filter.large_rail);
+        if (trace && dut.loop.filter.ratio_first)
+            $display("trace %0t decide band=%0d bracketed=%0d", $time, coarse_code, dut.loop.filter.bracketed);
 
     // CASES
     // Every flop starts at zero in Verilator without an edge, so the loop reset is
