@@ -62,6 +62,10 @@ Ports
    * - locked
      - out
      - phase error within 1/8 UI for 32 reference cycles
+   * - phase_error[11:0]
+     - out
+     - debug phase error in UI, SQ4.7, saturated at -16 and +16 - 2^-7, on CKR;
+       a reference sample caught at CKR rise k shows after rise k + 2
 
 Registers
 ---------
@@ -797,13 +801,12 @@ flow/run_flow.sh takes notoru_ctrl through the kit's stock OpenROAD flow with
 the slow and fast corners, a 5 % derate and CKR timed at 3.2 ns with 1.2 ns
 phases (doc/flow.rst gives the constraints, the arrival times of s and t and
 every crossing's exception), and ``make bench-flow`` runs it with the
-gate-level runs. On the revised logic, synthesis gives 19,570 cells. In the clean-clone
-sign-off run of revision e7569d6, the worst setup slack after global routing
-and the flow's repair was -0.288 ns at the slow corner, on the sequencer's
-saturated phase_error register, and hold was repaired to +20 ps. Detailed
-routing then left 4,787 violations after its first iteration and had not
-converged when that run was read, so the flow bench is not in the sign-off
-run and the flow rows stay in ``signoff/pending``. No LVS is claimed, because the flow's
+gate-level runs. Synthesis gives 19,530 cells. Run to the end outside CI on
+revision def3c40, the flow routed with no violation, and the worst setup slack
+was +38.0 ps at the slow corner and +97.7 ps at the fast one, and the worst
+hold slack +45.3 ps and +19.6 ps (doc/flow.rst). The whole flow took 90
+minutes, detailed routing 144 CPU minutes of it, so the flow bench is not in
+the sign-off run and the flow rows stay in ``signoff/pending``. No LVS is claimed, because the flow's
 ``make lvs`` fails as installed.
 
 Integration notes

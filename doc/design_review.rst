@@ -692,6 +692,53 @@ gear stable up to a gain ratio of 3.56.
      - The test builds the three-cycle pipeline and judges at it.
      - tests/test_loop_cycles.py and tests/test_loop_model.py.
 
+The loop-path rewrite for the flow (the debug phase from the pipeline
+registers, the signed step filter, the TDC majority ahead of the fall capture
+with a prefix-OR edge search, the registered period law, and the logic bench
+naming only registers) was read by one reviewer who had no part in it. The
+reviewer proved the old decoder equal to the new level and edge search, and
+the old step filter equal to the new one, with Yosys SAT, ran the unit test,
+the Icarus reset test and the Verilator logic bench at tt before and after
+(identical case lines), and instrumented a copy over about 487,000 CKR cycles
+at tt: the registered law always equalled the live decode, the earliest apply
+came six cycles after its decide, and the coarse word never moved in the
+ratio_first cycle. No flow, transistor or ss and ff run was made for the
+review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The debug phase_error came out one CKR cycle later than before, and the
+       transistor loop bench reads it at the old cycle, so its alignment would
+       have landed one sample late and skewed the start phase.
+     - high
+     - The port selects the phase from the pipeline registers in the cycle
+       after a sample and holds it otherwise, which restores the old timing.
+     - tb/cosim/check_cosim.py prints the same lines as on the revision
+       before the rewrite; doc/logic.rst gives the port's timing.
+   * - L2
+     - The period law register leaves no spare cycle before the earliest
+       large_apply, and the comments still promised four or more cycles.
+     - medium
+     - Comments in the filter and the sequencer give six cycles and say that a
+       faster product needs the register removed. No assertion was added.
+     - Reading of the RTL; the reviewer's instrumented run.
+   * - L3
+     - The cosimulation header, the loop index named like the decoder's
+       input, a copied gear encoding and the notes on the changes were out of
+       step with the RTL.
+     - low
+     - Header text fixed, the index renamed, small_gear exported by the
+       sequencer, and the logic, flow, failure and datasheet notes updated.
+     - Reading.
+
 Planted faults
 --------------
 

@@ -910,10 +910,13 @@ slow corner after global routing and the stock repair, the worst by 0.288 ns.
   the same cycle as the normaliser, the phase error and the unwrap; the TDC
   decode fills the 1.2 ns CKR low phase; the Middle step filter sits in front
   of the phase pipeline register.
-- Fix: not yet made. The phase_error register can hold the unsaturated phase
-  and saturate at the port, the step filter can test the raw step without its
-  magnitude, and the decode can move part of its priority search behind the
-  first stage. The flow rows stay in ``signoff/pending``.
+- Fix: the debug phase is selected from the phase pipeline registers and
+  saturated after them, the step filter tests the signed step on each side,
+  the TDC majority moved ahead of the fall capture with a prefix-OR edge
+  search after it, and the Large decision's period law is registered. Each
+  leaves the loop cycle-identical (the Verilator logic bench prints the same
+  case lines at tt, ss and ff). The flow results with them are in the flow
+  notes.
 
 Logic: detailed routing does not converge in the sign-off run
 --------------------------------------------------------------
@@ -923,9 +926,14 @@ first iteration and over 3,000 in the second, each iteration taking about ten
 minutes at NUM_CORES = 2, and the flow bench would have held the whole CI past
 its time.
 
-- Cause: not yet found. The placement density (CORE_UTILIZATION 40,
-  PLACE_DENSITY 0.60) was set for the earlier, larger logic and was not
-  revisited.
-- Fix: none yet. The flow bench left the sign-off run and runs as
-  ``make bench-flow``, and the flow rows stay in ``signoff/pending``.
+- Cause: the router converges, but slowly. Run to the end outside CI on
+  revision def3c40 it needed five iterations (5,115, 420, 270, 27 and 0
+  violations) and 144 CPU minutes, 53 minutes at NUM_CORES = 4 on a busy
+  machine, and the first two iterations cost 54 CPU minutes each. A run at
+  CORE_UTILIZATION 30 and PLACE_DENSITY 0.50 beside it was no faster through
+  its first iteration and was stopped there.
+- Fix: not yet made. The whole flow took 90 minutes, so the flow bench stays
+  out of the sign-off run (``make bench-flow``) and the flow rows stay in
+  ``signoff/pending`` with the figures of that run. The logic must get
+  smaller, or the run cheaper, before the flow fits in CI.
 

@@ -264,42 +264,65 @@ or more than one, stops the run.
 Results
 -------
 
-The figures below come from the flow bench of the clean-clone sign-off run of
-revision e7569d6, the first whole run on the revised logic, read from the
-flow's logs at each stage. Synthesis gave 19,570 cells (2,547 um^2) in 7.7
-minutes, most of it in ABC. Placement took about 6 minutes, the clock tree
-with its repair 5.3 minutes and global routing with the stock incremental
-repair 13.5 minutes at NUM_CORES = 2, on a machine that ran the other benches
-at the same time. Detailed routing left 4,787 violations after its first
-iteration and over 3,000 in the second, and had not ended when the run was
-read. The flow bench has since left the sign-off run, because the whole CI
-could not finish within its time with it, and runs as ``make bench-flow``, at
-NUM_CORES = 4.
+The whole flow closes on the logic with the loop-path rewrite (debug phase
+saturated after its register, signed step filter, prefix-OR TDC edge search).
+The run below is ``flow/run_flow.sh`` on revision def3c40 with the settings of
+``flow/config.mk``, at NUM_CORES = 4, outside CI, on a machine that ran a
+second whole flow and logic simulations at the same time. Both corners are
+timed with the routed SPEF by ``flow/corner_timing.tcl``, one corner loaded at
+a time.
 
 .. list-table::
    :header-rows: 1
 
-   * - Stage, slow corner, 5 % derate
-     - Worst setup slack
-     - Failing endpoints
-     - Worst hold slack
-   * - After placement, ideal clocks, before repair
-     - -0.892 ns (Large decision, since moved off the live count)
-     -
-     -
-   * - After the clock tree and its repair
-     - -0.159 ns
-     - 37
-     - +20.1 ps
-   * - After global routing and the stock repair
-     - -0.288 ns
-     - 73
-     - +20.1 ps
+   * - Figure
+     - Value
+   * - Cells after synthesis
+     - 19,530
+   * - Cells in the routed netlist (physical-only cells removed)
+     - 22,511
+   * - Design area
+     - 2,799 um^2, 44 % of the core
+   * - Route violations after detailed routing
+     - 0
+   * - Worst setup slack, slow / fast corner
+     - +38.0 ps / +97.7 ps
+   * - Worst hold slack, slow / fast corner
+     - +45.3 ps / +19.6 ps
+   * - Slew and capacitance violators
+     - none at either corner
 
-The worst endpoint after routing is the sequencer's saturated phase_error
-register, fed by the normaliser, the phase error, the unwrap and the
-saturation in one cycle. After it come the TDC decode into the first stage in
-the 1.2 ns CKR low phase (stage_rise_half), the Middle step filter into the
-phase pipeline register, and the Large decision's coarse word. flow_setup is not met, detailed routing has not converged, and
-``signoff/pending`` carries the flow rows.
+The worst setup path is the TDC edge search from the CKR-fall capture into the
+first stage, in the 1.2 ns low phase. The majority vote has since moved ahead
+of the capture, which takes three gate levels off that path.
 
+The flow took 90 minutes in that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Minutes
+   * - Synthesis (ABC maps most of it)
+     - 9
+   * - Floorplan and placement
+     - 8
+   * - Clock tree and its repair
+     - 3.5
+   * - Global routing with pin access and the stock repair
+     - 12
+   * - Detailed routing (pin access, then five iterations: 5,115, 420, 270, 27 and 0 violations)
+     - 53
+   * - Fill, final report and extraction
+     - 4
+
+Detailed routing alone used 144 CPU minutes. The first two iterations took 54
+CPU minutes each. That is why the flow bench is not in the sign-off run, since
+with it and the fault reruns that follow every bench CI could not finish
+within its 120 minutes. It runs as ``make bench-flow``, and ``signoff/pending``
+carries the flow rows with these figures.
+
+The first whole run on the revised logic (clean-clone sign-off run of
+revision e7569d6) still had the old loop path. It ended global routing at
+-0.288 ns with 73 endpoints failing, and detailed routing had not converged
+when the run was read.

@@ -60,7 +60,7 @@ slow corner.
   least the 1.2 ns high phase less its 240 ps arrival, and the edge search
   (notoru_tdc_decode) after it. The search marks every tap pair with an edge
   below it by a prefix OR, so the nearest edge is one-hot and an OR of the tap
-  numbers encodes it, a few gates deep instead of a 47-stage priority chain.
+  numbers encodes it, instead of a 47-stage priority chain.
 - The Middle step filter tests the signed one-cycle step against 64 to 192 on
   each side, without forming its magnitude.
 - epsilon needs Δt_r / T_V. No division lies in the path: notoru_reciprocal
@@ -71,21 +71,24 @@ slow corner.
   notoru_loop before the filter's products and the lock detector. A
   re-acquisition cancels the command in flight.
 
-The debug phase output, phase_error, is taken from that pipeline register a
-cycle later and saturated after its own register, so it adds nothing to the
-loop path. It shows the phase that the loop used one CKR cycle earlier.
-
-In the Large decision the period law (the factor and shift picked by the ratio
-quotient) is registered. The quotient is final four cycles after the decide
-cycle and the gain product arrives with large_apply no sooner than six, so only
-the product's own shift-add and the coarse step remain on that path.
-
 The loop latency from the FREF sample to the DCO word is therefore three CKR
 cycles, as in the model. The extra cycle adds about 6 degrees of lag at
 4.3 MHz, so the Small gear's proportional gain is 9/128 instead of 5/64. With
 rho_S = 2^-11 the z-domain loop then gives 4.25 MHz and 0.67 dB at the
 calibrated gain, and stays within 3 to 6 MHz for gain errors of -24 % to
 +27 %.
+
+The debug output phase_error is selected from the pipeline registers and
+saturated after them, so it adds nothing to the loop path. The phase of the
+reference sample caught at CKR rise k shows on it after rise k + 2, and the
+DCO words that follow from it after rise k + 3.
+
+In the Large decision the period law (the factor and shift picked by the ratio
+quotient) is registered. The quotient is final four cycles after the decide
+cycle, the register takes it in the fifth, and the gain product arrives with
+large_apply in the sixth at the earliest, so only the product's own shift-add
+and the coarse step remain on that path. A faster product would need the
+register removed.
 
 The reciprocal unit takes eight cycles, and a preset start aligns its phase
 on its second reference cycle. The reciprocal of the preset T_V is therefore

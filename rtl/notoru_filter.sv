@@ -22,7 +22,7 @@ module notoru_filter (
     input  logic               window_clear,
     input  logic               window_add,
     input  logic               large_decide,
-    input  logic               large_apply,        // the gain product is ready, four or more cycles on
+    input  logic               large_apply,        // the gain product is ready, six or more cycles on
     input  logic [30:0]        large_product,      // gain_coarse times large_magnitude
     input  logic               middle_track,
     input  logic               handover,
@@ -207,11 +207,9 @@ module notoru_filter (
         else                              law_eighths = 6'd8;
     end
 
-    // The first step aims at 3/8 of the way, not 1/2, so a band step up to 2.6 times the
-    // design one still lands below the target and well under 6.4 GHz.
-    // The law is registered. The quotient is final four cycles after the decide cycle
-    // and the gain product arrives with large_apply no sooner than six, so the decode
-    // stays off the path from the product to the coarse word.
+    // The law is registered. The quotient is final four cycles after the decide cycle,
+    // the register takes it in the fifth and the gain product arrives with large_apply
+    // in the sixth at the earliest, so a faster product needs this register removed.
     logic [3:0] law_factor_next;
     logic [2:0] law_shift_next;
 
@@ -225,6 +223,8 @@ module notoru_filter (
         end
     end
 
+    // The first step aims at 3/8 of the way, not 1/2, so a band step up to 2.6 times the
+    // design one still lands below the target and well under 6.4 GHz.
     always_comb begin
         case ({first_window, law_eighths})
             {1'b1, 6'd8}:  {law_factor_next, law_shift_next} = {4'd3,  3'd3};     // 24

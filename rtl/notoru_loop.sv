@@ -142,6 +142,7 @@ module notoru_loop #(
     logic               out_of_range;
 
     logic               phase_sample;
+    logic               small_gear;
 
     notoru_sequencer sequencer (
         .ckr           (ckr),
@@ -181,6 +182,7 @@ module notoru_loop #(
         .gain_medium   (gain_medium),
         .small_phase   (small_phase),
         .phase_sample  (phase_sample),
+        .small_gear    (small_gear),
         .advance       (advance),
         .align         (align),
         .align_target  (align_target),
@@ -217,11 +219,10 @@ module notoru_loop #(
     logic               middle_track_held;
     logic               small_track_held;
 
-    localparam logic [1:0] GEAR_SMALL = 2'd3;
-
     logic               phase_sample_held;
     logic               small_gear_held;
-    logic signed [15:0] phase_error_whole;     // UI, SQ8.7
+    logic signed [15:0] phase_error_kept;      // UI, SQ8.7
+    logic signed [15:0] phase_error_whole;
 
     always_ff @(posedge ckr or negedge rst_core_n) begin
         if (!rst_core_n) begin
@@ -231,13 +232,13 @@ module notoru_loop #(
             small_track_held  <= 1'b0;
             phase_sample_held <= 1'b0;
             small_gear_held   <= 1'b0;
-            phase_error_whole <= '0;
+            phase_error_kept  <= '0;
         end else begin
             middle_phase_held <= middle_phase;
             small_phase_held  <= small_phase;
             phase_sample_held <= phase_sample;
-            small_gear_held   <= gear == GEAR_SMALL;
-            if (phase_sample_held) phase_error_whole <= small_gear_held ? small_phase_held : 16'(middle_phase_held);
+            small_gear_held   <= small_gear;
+            phase_error_kept  <= phase_error_whole;
             // A re-acquisition cancels the command in flight, so the words that it
             // sets are not overwritten one cycle later.
             middle_track_held <= middle_track && !reacquire;
@@ -246,8 +247,12 @@ module notoru_loop #(
     end
 
     // DEBUG PHASE OUTPUT
-    // The debug phase is taken from the pipeline register, a cycle after the loop uses
-    // it, and saturated after its own register, so it adds nothing to the loop path.
+    // The port shows a sample's phase from the CKR rise after it, as the loop benches
+    // expect. It is selected from the pipeline registers and saturated after them, so
+    // nothing is added to the loop path.
+    assign phase_error_whole = !phase_sample_held ? phase_error_kept :
+                               small_gear_held    ? small_phase_held : 16'(middle_phase_held);
+
     always_comb begin
         if (phase_error_whole > 16'sd2047)       phase_error = 12'sd2047;
         else if (phase_error_whole < -16'sd2048) phase_error = -12'sd2048;

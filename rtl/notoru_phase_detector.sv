@@ -172,13 +172,12 @@ module notoru_phase_detector #(
     // MIDDLE STEP FILTER
     // A one-cycle jump of about 1 UI is the retimer and TDC disagreeing on an edge
     // next to FREF. The previous value is used for that cycle only.
-    // The range is tested on the signed step on each side, so no magnitude is formed.
     logic step_held;
     logic step_is_glitch;
 
     assign step_is_glitch = !step_held && (raw_step >= 15'sd64 && raw_step <= 15'sd192 ||
                                            raw_step <= -15'sd64 && raw_step >= -15'sd192);
-    assign middle_phase       = step_is_glitch ? raw_previous : raw_phase;
+    assign middle_phase   = step_is_glitch ? raw_previous : raw_phase;
 
     // HISTORY AND ALIGNMENT
     always_ff @(posedge ckr or negedge rst_n) begin

@@ -38,6 +38,7 @@ module notoru_sequencer (
     output logic [15:0]        gain_medium,
     output logic signed [15:0] small_phase,
     output logic               phase_sample,       // a phase for the debug output this cycle
+    output logic               small_gear,
 
     // PHASE DETECTOR
     output logic               advance,
@@ -148,8 +149,9 @@ module notoru_sequencer (
     // One product at a time: (20 / FCW)^2 and the coarse design gain, then on each Large
     // decision the gain times the count error and the two T_V products, which follow at once
     // because they read the window's sums. The medium design gain fills the first gap.
-    // With five digits a product is ready six cycles after its load, and the filter's ratio
-    // search is done one cycle before that, so a larger DIGIT needs a faster search.
+    // With five digits a product is ready six cycles after its load. The filter's ratio
+    // search is done one cycle before that and its period law registered in that cycle,
+    // so a larger DIGIT needs a faster search and the law register removed.
     product_t    product;               // in the multiplier
     product_t    product_load;          // loaded on this cycle
     logic [16:0] multiplier_a;
@@ -230,6 +232,7 @@ module notoru_sequencer (
 
     // COMMANDS
     assign phase_sample = running && !reacquire && stage_valid;
+    assign small_gear   = gear == GEAR_SMALL;
     // The Small phase is the start phase on the alignment cycle, then the unwrapped one.
     assign advance      = running && stage_valid && gear != GEAR_INIT;
     assign small_phase  = align_pending ? 16'($signed(align_target)) : unwrapped_next;

@@ -11,10 +11,10 @@ module notoru_tdc_decode #(
 
     // NEAREST RISE AND FALL
     // Tap i is older than tap i-1, so a rise sits where tap i is high and tap i+1 low.
-    // The nearest edge is the lowest such i. A prefix OR marks every tap with an edge
-    // below it, which leaves the nearest edge one-hot, and an OR of the set tap
-    // numbers encodes it. This is a few gates deep, where a priority chain over the
-    // 47 tap pairs is not, and the decode has the 1.2 ns CKR low phase.
+    // The nearest edge is the lowest such i. A prefix OR leaves it one-hot, because
+    // the search has only the 1.2 ns CKR low phase.
+    localparam int STRIDES = $clog2(TAPS - 1);
+
     logic [TAPS-2:0] rise_at;
     logic [TAPS-2:0] fall_at;
     logic [TAPS-2:0] rise_below;
@@ -31,9 +31,9 @@ module notoru_tdc_decode #(
         end
         rise_below = rise_at << 1;
         fall_below = fall_at << 1;
-        for (int level = 0; (1 << level) < TAPS - 1; level++) begin
-            rise_below = rise_below | (rise_below << (1 << level));
-            fall_below = fall_below | (fall_below << (1 << level));
+        for (int stride = 0; stride < STRIDES; stride++) begin
+            rise_below = rise_below | (rise_below << (1 << stride));
+            fall_below = fall_below | (fall_below << (1 << stride));
         end
         rise_nearest = rise_at & ~rise_below;
         fall_nearest = fall_at & ~fall_below;

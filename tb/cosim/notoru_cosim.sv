@@ -14,7 +14,8 @@
 // inputs as [rst_n fref ckr q2 mon s2 s1 s0 t47 ... t0] and the 42 outputs as
 // [rv7 ... rv0 phase11 ... fine0], most significant bit first, as if each were
 // one vector. The count of the edge caught at CKR rise k shows on rv after rise
-// k + 1, and the phase error and words that follow from it after rise k + 2.
+// k + 1, the phase error that follows from it after rise k + 2 and the words after
+// rise k + 3.
 `timescale 1ps/1ps
 
 module notoru_cosim (
