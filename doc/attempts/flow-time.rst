@@ -1,0 +1,42 @@
+Flow time
+=========
+
+The specification asks for the logic to go through the kit's stock flow,
+routed with no violation and no negative slack at the slow and fast corners,
+and CI has 120 minutes for the whole sign-off run. The flow bench runs the
+whole flow, times both corners on the routed SPEF and runs the routed netlist
+at gate level, so its own time sits on top of every other bench and of the
+fault reruns that signoff starts once every bench has ended.
+
+1. Revised logic in the sign-off run (clean-clone run of revision e7569d6,
+   CORE_UTILIZATION 40, PLACE_DENSITY 0.60, NUM_CORES 2, 19,570 cells after
+   synthesis). Global routing ended at -0.288 ns of setup slack with 73
+   endpoints failing, and detailed routing had 4,787 violations after its
+   first iteration and over 3,000 after the second, at about ten minutes an
+   iteration, when the run was read. The flow bench then left the sign-off run.
+2. Loop-path rewrite (revision def3c40, NUM_CORES 4, outside CI, two whole
+   flows side by side on a busy machine). At CORE_UTILIZATION 40 and
+   PLACE_DENSITY 0.60 the flow closed: 0 route violations after five
+   iterations, setup +38.0 ps (slow) and +97.7 ps (fast), hold +45.3 ps and
+   +19.6 ps. It took 90 minutes, 53 of them in detailed routing (144 CPU
+   minutes; the first two iterations 54 CPU minutes each). At
+   CORE_UTILIZATION 30 and PLACE_DENSITY 0.50 setup after global routing was
+   worse (-26 ps against -13 ps before the post-route checks) and the first
+   routing iteration no faster, so that run was stopped there.
+3. Cell padding (CELL_PAD_IN_SITES_GLOBAL_PLACEMENT 2,
+   CELL_PAD_IN_SITES_DETAIL_PLACEMENT 1) on revision 7265e72, at
+   CORE_UTILIZATION 40 and PLACE_DENSITY 0.60, to ease pin access on M1 and
+   M2, where most of the first iteration's violations lay (eolKeepOut,
+   recheck and shorts on M2). The first routing iteration left 4,430
+   violations in 51.7 CPU minutes, against 5,115 in 53.6 without padding, and
+   the padded cells spread the loop path, so setup after global routing and
+   the stock repair was -61 ps against -13 ps. The run was stopped after that
+   iteration, because padding saves too little to matter.
+
+The flow's cost follows the size of the logic: 2,528 flip-flops, each an
+asynchronously set and reset cell whose unused set pin is tied off, and about
+17,000 gates, most of them in the filter's two loop products, the monitor and
+the register crossings. Detailed routing must come down to well under half
+its 144 CPU minutes before the flow bench fits beside the other benches, so
+the next step is a smaller logic, not the flow's settings. The flow rows stay
+in ``signoff/pending``, met outside CI by the run of attempt 2.
