@@ -40,3 +40,60 @@ the register crossings. Detailed routing must come down to well under half
 its 144 CPU minutes before the flow bench fits beside the other benches, so
 the next step is a smaller logic, not the flow's settings. The flow rows stay
 in ``signoff/pending``, met outside CI by the run of attempt 2.
+
+Where the logic can shrink
+--------------------------
+
+We synthesised revision d1c0d00 outside the flow (Yosys with read_slang,
+dfflibmap and abc at 3.2 ns on the slow Liberty, one tie cell for each
+flip-flop as after the flow's tie repair) and then modified copies of it, to
+see how far the logic can shrink before the next flow run. The baseline is
+20,962 cells with 2,574 flip-flops and 69,764 instance pins. The filter holds
+5,244 cells (the Small path 1,726, the Middle path 1,144, the Large decision
+about 2,370), the monitor 4,943, the phase detector 3,428, the sequencer 2,974
+and the two crossings 1,578.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cut
+     - Cells
+     - Loop behaviour
+     - How the figure was found
+   * - One product shared by Middle and Small, whose commands never overlap
+     - -1,097
+     - unchanged
+     - synthesised, and 4 million vectors against the two products
+   * - No asynchronous reset on 1,374 datapath bits that are always written
+       before they are read (DFFHQNx1, no tie cell)
+     - -1,374
+     - unchanged, if each register's argument holds
+     - counted from the mapped netlist
+   * - Settings that change only while run is low read directly under a
+       max-delay exception, two-flop chains kept for the 19 bits that change
+       while running
+     - -900
+     - unchanged when settings are written two FREF cycles before run
+     - synthesised
+   * - The monitor's divider shared with the sequencer's
+     - about -650
+     - unchanged
+     - estimated from the two dividers' sizes
+   * - The bank test judged against the bank's own lower bits (review finding
+       K4), without its divisions
+     - about -1,300
+     - bank test results and time change
+     - estimated
+   * - The preset reciprocal worked out by the loop's unit while the core is
+       held
+     - about -500
+     - the start handshake changes
+     - estimated
+
+Narrower arithmetic in the filter saves nothing, because Yosys already trims
+the widths, and neither does a prefix-OR rewrite of the TDC period search.
+The cuts that leave the loop cycle-identical come to about 17 % of the cells
+and 15 % of the pins, and all of them to about 29 % and 27 %. Halving the
+logic also needs the Large decision serialised onto the shared multiplier.
+Detailed-routing time was not measured for any of these, and it need not
+scale with the cell count.
