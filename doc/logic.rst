@@ -68,8 +68,12 @@ slow corner.
   path multiplies the edge's position in half taps (7 bits) by it. A fall
   found without a rise adds half a period, 64/128 UI, after the product.
 - The phase and the Middle and Small commands pass one pipeline register in
-  notoru_loop before the filter's products and the lock detector. A
+  notoru_loop before the filter's product and the lock detector. A
   re-acquisition cancels the command in flight.
+- Middle and Small never track in the same cycle, so the filter forms one
+  product of the gain and the phase for both, choosing the fine gain and the
+  Small phase while Small tracks and the medium gain and the Middle phase
+  otherwise.
 
 The loop latency from the FREF sample to the DCO word is therefore three CKR
 cycles, as in the model. The extra cycle adds about 6 degrees of lag at

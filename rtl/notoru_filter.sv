@@ -298,6 +298,16 @@ module notoru_filter (
     assign large_rail         = coarse_code == 6'd0 && !count_error[22] && count_error != 0 ||
                                 coarse_code == 6'd63 && count_error[22] && window_scaled <= OVERSPEED_COUNT;
 
+    // LOOP PRODUCT
+    // Middle and Small never track in the same cycle, so one product serves both.
+    logic [15:0]        product_gain;
+    logic signed [15:0] product_phase;
+    logic signed [32:0] loop_product;
+
+    assign product_gain  = small_track ? fine_gain : gain_medium;
+    assign product_phase = small_track ? small_phase : 16'(middle_phase);
+    assign loop_product  = $signed({1'b0, product_gain}) * product_phase;
+
     // MEDIUM WORD FROM PHASE
     // A positive phase error means a slow DCO, and a lower code is a faster one.
     logic signed [31:0] medium_product;
@@ -306,7 +316,7 @@ module notoru_filter (
     logic [6:0]         medium_next;
 
     always_comb begin
-        medium_product = $signed({1'b0, gain_medium}) * middle_phase;
+        medium_product = 32'(loop_product);
         medium_offset  = (medium_product + 32'sd8192) >>> 14;
         medium_sum     = 32'sd64 - medium_offset;
         if (medium_sum < 0)         medium_next = 7'd0;
@@ -326,7 +336,7 @@ module notoru_filter (
     logic [6:0]         fine_next;
 
     always_comb begin
-        fine_product   = 42'($signed({1'b0, fine_gain}) * small_phase);
+        fine_product   = 42'(loop_product);
         integrator_sum = 42'(integrator) - fine_product;
         if (integrator_sum < 0)                    integrator_next = '0;
         else if (integrator_sum >= INTEGRATOR_MAX) integrator_next = 34'(INTEGRATOR_MAX - 1);
