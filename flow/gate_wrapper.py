@@ -37,6 +37,9 @@ def flops(module):
     """Register name to {bit: (instance, output pin)}; a scalar register has bit None."""
     table = {}
     for cell, register, bit, body in FLOP.findall(module):
+        # The flow's tie repair names each flop's tie cell after the flop.
+        if ".CLK(" not in body:
+            continue
         pin = OUTPUT_PIN.search(body)
         if not pin:
             raise WrapError(f"flop {register} has no Q or QN connection")

@@ -25,6 +25,7 @@ NETLIST = """module notoru_ctrl(ckr, s, locked);
     .D(_5_),
     .Q(_6_)
   );
+  TIEHIx1_ASAP7_75t_R \\loop.sequencer.gear[1]$_DFFE_PN0P__1  (.H(_7_));
 endmodule
 """
 BENCH = "if (dut.loop.gear == 2'd2) x = 1;\nif (dut.loss_of_lock) y = 1;\nz = dut.locked;\n"
