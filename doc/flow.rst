@@ -265,12 +265,14 @@ Results
 -------
 
 The whole flow closes on the logic with the loop-path rewrite (debug phase
-saturated after its register, signed step filter, prefix-OR TDC edge search).
-The run below is ``flow/run_flow.sh`` on revision def3c40 with the settings of
-``flow/config.mk``, at NUM_CORES = 4, outside CI, on a machine that ran a
-second whole flow and logic simulations at the same time. Both corners are
-timed with the routed SPEF by ``flow/corner_timing.tcl``, one corner loaded at
-a time.
+from the pipeline registers, signed step filter, TDC majority ahead of the
+fall capture with a prefix-OR edge search, registered period law, one product
+for Middle and Small). The run below is ``make bench-flow`` on revision
+c388fce with the settings of ``flow/config.mk``, at NUM_CORES = 4, outside CI.
+For its first 30 minutes the machine also ran the tail of a sign-off run. Both
+corners are timed with the routed SPEF by ``flow/corner_timing.tcl``, one
+corner loaded at a time. The gate-level runs used the wrapper as mended in the
+next revision, because the routed netlist's tie cells carry their flops' names.
 
 .. list-table::
    :header-rows: 1
@@ -278,25 +280,26 @@ a time.
    * - Figure
      - Value
    * - Cells after synthesis
-     - 19,530
+     - 18,867
    * - Cells in the routed netlist (physical-only cells removed)
-     - 22,511
+     - 21,782
    * - Design area
-     - 2,799 um^2, 44 % of the core
+     - 2,729 um^2
    * - Route violations after detailed routing
      - 0
    * - Worst setup slack, slow / fast corner
-     - +38.0 ps / +97.7 ps
+     - +15.1 ps / +98.3 ps
    * - Worst hold slack, slow / fast corner
-     - +45.3 ps / +19.6 ps
+     - +46.1 ps / +18.8 ps
    * - Slew and capacitance violators
      - none at either corner
+   * - Gate-level reset test, unknown outputs
+     - 0
+   * - Gate-level cold start at FCW 23 + 93/128
+     - locked, the same result line as the RTL
 
-The worst setup path is the TDC edge search from the CKR-fall capture into the
-first stage, in the 1.2 ns low phase. The majority vote has since moved ahead
-of the capture, which takes three gate levels off that path.
-
-The flow took 90 minutes in that run.
+The worst setup path is still the TDC edge search from the CKR-fall capture
+into the first stage, in the 1.2 ns low phase.
 
 .. list-table::
    :header-rows: 1
@@ -304,23 +307,30 @@ The flow took 90 minutes in that run.
    * - Stage
      - Minutes
    * - Synthesis (ABC maps most of it)
-     - 9
+     - 7.3
    * - Floorplan and placement
-     - 8
+     - 7
    * - Clock tree and its repair
-     - 3.5
+     - 2.3
    * - Global routing with pin access and the stock repair
-     - 12
-   * - Detailed routing (pin access, then five iterations: 5,115, 420, 270, 27 and 0 violations)
-     - 53
-   * - Fill, final report and extraction
-     - 4
+     - 9.7
+   * - Detailed routing (pin access, then five iterations: 4,606, 480, 250, 5
+       and 0 violations)
+     - 28.7
+   * - Fill, final report, extraction and corner timing
+     - 3
+   * - Gate-level runs
+     - 3.5
 
-Detailed routing alone used 144 CPU minutes. The first two iterations took 54
-CPU minutes each. That is why the flow bench is not in the sign-off run, since
-with it and the fault reruns that follow every bench CI could not finish
-within its 120 minutes. It runs as ``make bench-flow``, and ``signoff/pending``
-carries the flow rows with these figures.
+Detailed routing used 96 CPU minutes. On revision def3c40, before the shared
+product and with a second flow on the same machine, the flow closed too (0
+violations, setup +38.0 ps slow, hold +19.6 ps fast) but took 90 minutes, 144
+CPU minutes of it in detailed routing.
+
+The flow bench is not in the sign-off run. With it beside the other benches,
+and the fault reruns that signoff starts only once every bench has ended, CI
+would come too close to its 120 minutes. It runs as ``make bench-flow``, and
+``signoff/pending`` carries the flow rows with these figures.
 
 The first whole run on the revised logic (clean-clone sign-off run of
 revision e7569d6) still had the old loop path. It ended global routing at

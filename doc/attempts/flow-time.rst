@@ -33,13 +33,21 @@ fault reruns that signoff starts once every bench has ended.
    the stock repair was -61 ps against -13 ps. The run was stopped after that
    iteration, because padding saves too little to matter.
 
+4. One loop product for Middle and Small (revision c388fce, 18,867 cells
+   after synthesis), NUM_CORES 4, outside CI, the first 30 minutes beside the
+   tail of a sign-off run. The flow closed (0 violations, setup +15.1 ps slow,
+   hold +18.8 ps fast) in about 58 minutes, detailed routing in 28.7 minutes
+   and 96 CPU minutes (4,606, 480, 250, 5 and 0 violations), and the
+   gate-level runs took 3.5 minutes more.
+
 The flow's cost follows the size of the logic: 2,528 flip-flops, each an
 asynchronously set and reset cell whose unused set pin is tied off, and about
 17,000 gates, most of them in the filter's two loop products, the monitor and
-the register crossings. Detailed routing must come down to well under half
-its 144 CPU minutes before the flow bench fits beside the other benches, so
-the next step is a smaller logic, not the flow's settings. The flow rows stay
-in ``signoff/pending``, met outside CI by the run of attempt 2.
+the register crossings. Detailed routing took 96 CPU minutes in attempt 4
+against 144 in attempt 2, but attempt 2 shared the machine with a second flow,
+which also inflates CPU time, so only part of that gain is the shared product. The flow rows stay in ``signoff/pending``, met outside CI by the run
+of attempt 4, until the logic is small enough for the flow bench to sit
+beside the other benches within CI's time.
 
 Where the logic can shrink
 --------------------------
