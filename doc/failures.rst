@@ -932,8 +932,27 @@ its time.
   machine, and the first two iterations cost 54 CPU minutes each. A run at
   CORE_UTILIZATION 30 and PLACE_DENSITY 0.50 beside it was no faster through
   its first iteration and was stopped there.
-- Fix: not yet made. The whole flow took 90 minutes, so the flow bench stays
-  out of the sign-off run (``make bench-flow``) and the flow rows stay in
-  ``signoff/pending`` with the figures of that run. The logic must get
-  smaller, or the run cheaper, before the flow fits in CI.
+- Fix: partly made. Middle and Small now share one loop product, and on
+  revision c388fce the whole flow bench closed in about an hour, detailed
+  routing in 96 CPU minutes. That is still too long beside the other benches,
+  so the flow bench stays out of the sign-off run (``make bench-flow``) and
+  the flow rows stay in ``signoff/pending`` with the figures of that run. The
+  logic must get smaller before the flow fits in CI (Flow time attempts).
 
+
+
+Logic: gate-level run stopped on the routed netlist's tie cells
+---------------------------------------------------------------
+
+The gate-level runs of the flow bench stopped before simulating anything on
+the routed netlist of revision c388fce, with "flop loop.calibration.cal_done
+has no Q or QN connection".
+
+- Cause: the flow's tie repair gives every flip-flop its own TIEHI cell,
+  named after the flop, and ``flow/gate_wrapper.py`` took any cell with a
+  flop-like name for a flop. The synthesised netlist has one shared tie cell,
+  so runs on it passed. The logic bench also named combinational signals
+  (large_decide and the Large decision's terms), which no flop holds.
+- Fix: the wrapper takes only cells with a clock pin, and its test netlist
+  carries a tie cell named after a flop. The logic bench names only
+  registers. The routed netlist then passed the reset test and a cold start.
