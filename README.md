@@ -45,7 +45,7 @@ Every figure below is from the schematic (hand-written SPICE with estimated wire
 | Logic outputs unknown after reset | 0 | 0 | | | Icarus, bench logic |
 | Logic through the stock flow | no violation, no negative slack | 0 route violations, setup +15.1 ps slow / +98.3 ps fast, hold +46.1 ps slow / +18.8 ps fast, gate-level reset and cold start pass (met outside CI, listed) | | | make bench-flow on revision c388fce outside CI; the flow takes about an hour, so the flow bench is a make target outside the sign-off run (pending) |
 
-The loop logic is about 20,000 cells after the flow's synthesis. The loop path carries a reciprocal of T_V and one pipeline register, so the loop latency is three CKR cycles and the Small gear's proportional gain is 9/128 (doc/logic.rst). The whole-transistor loop deck holds 854 devices, and its 32 reference cycles took 27 minutes of simulation at tt on one core in the sign-off run. At ss and ff the transistor part is 17 reference cycles (ten judged) from a preset in lock with a 0.3 UI phase offset. With doubled wire loads the bench runs only that ten-cycle transistor run at every corner. The blocks' shortest benches also ran outside CI at five crossings of supply, temperature and capacitor spread (`make crossings`, revision 71dacfc), and every row held there.
+The loop logic is about 19,000 cells after the flow's synthesis. The loop path carries a reciprocal of T_V and one pipeline register, so the loop latency is three CKR cycles and the Small gear's proportional gain is 9/128 (doc/logic.rst). The whole-transistor loop deck holds 854 devices, and its 32 reference cycles took 27 minutes of simulation at tt on one core in the sign-off run. At ss and ff the transistor part is 17 reference cycles (ten judged) from a preset in lock with a 0.3 UI phase offset. With doubled wire loads the bench runs only that ten-cycle transistor run at every corner. The blocks' shortest benches also ran outside CI at five crossings of supply, temperature and capacitor spread (`make crossings`, revision 71dacfc), and every row held there.
 
 ## Blocks
 
