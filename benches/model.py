@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import concurrent.futures
 import math
 import os
 import shutil
@@ -223,7 +224,23 @@ def write_tables(corners):
 def main():
     started = time.time()
     ctx = spicerun.Context("model")
+    # The specification states power at the typical corner, so the other corners skip
+    # the transistor run, the stock flow and the logic's activity run. At tt the logic's
+    # synthesis starts first and the power runs beside the loop and the ISF, each on one
+    # core, since none needs another's result but the fitted table.
+    synthesis = power.start_synthesis(ctx) if ctx.corner == "tt" else None
+    try:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+            measure(ctx, started, pool, synthesis)
+    finally:
+        if synthesis:
+            synthesis.stop()
+
+
+def measure(ctx, started, pool, synthesis):
+    """Every figure of the bench at ctx's corner; the power at tt runs in pool."""
     figure = lambda name, value: spicerun.figure("model", name, value)
+    log = lambda text: print(text, file=sys.stderr)
 
     # BLOCK FITS
     table_path = ctx.dir / "table.txt"
@@ -237,6 +254,12 @@ def main():
         for bit, weight in enumerate(values[key]):
             figure(f"{key[:-3]}{bit}_ps", weight)
     figure("fine_over_medium", sum(values["fine_ps"]) / 127 / (sum(values["medium_ps"][:4]) / 15))
+
+    def timed_power():
+        began = time.time()
+        return power.measure(ctx, table_path, log, synthesis), time.time() - began
+
+    power_future = pool.submit(timed_power) if synthesis else None
 
     # LOOP AROUND THE MODELS
     work = ctx.dir / "loop"
@@ -289,15 +312,12 @@ def main():
           f"model's loop at FCW 24, {jitter.F_LOW / 1e3:g} kHz to {jitter.F_HIGH / 1e6:g} MHz", file=sys.stderr)
 
     # POWER AT 6.0 GHZ
-    # The specification states power at the typical corner, so the other corners skip
-    # the transistor run, the stock flow and the logic's activity run.
-    if ctx.corner == "tt":
-        started_power = time.time()
-        figures = power.measure(ctx, table_path, log=lambda text: print(text, file=sys.stderr))
+    if power_future:
+        figures, power_seconds = power_future.result()
         for name, value in figures.items():
             figure(name, value)
         figure("fom_db", power.fom_db(parts["total"], figures["power_mw"]))
-        figure("power_seconds", time.time() - started_power)
+        figure("power_seconds", power_seconds)
 
     figure("devices", ctx.devices)
     figure("fit_seconds", fit_seconds)

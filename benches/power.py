@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import concurrent.futures
 import math
 import os
 import re
@@ -594,22 +595,42 @@ endmodule
 
 # LOGIC
 
-def synthesised_logic(work, log=print):
-    """Netlist of the logic from the stock flow's synthesis at the slow corner, run into work.
-    Benches share no results, so this bench synthesises its own netlist rather than taking
-    the flow bench's routed one. It has no clock tree and no extracted wires."""
-    began = time.time()
-    proc = subprocess.run(["bash", str(ROOT / "flow" / "run_flow.sh"), str(work), "synth"],
-                          capture_output=True, text=True, timeout=3600)
-    (Path(work) / "run_flow.log").write_text(proc.stdout + proc.stderr)
-    if proc.returncode != 0:
-        raise PowerError(f"synthesis failed, see {Path(work) / 'run_flow.log'}")
-    netlist = Path(work) / FLOW_RESULTS / "1_2_yosys.v"
-    if not netlist.exists() or netlist.stat().st_size == 0:
-        raise PowerError(f"synthesis wrote no {netlist}")
-    seconds = time.time() - began
-    log(f"# synthesis: {seconds:.0f} s")
-    return netlist, seconds
+class Synthesis:
+    """The stock flow's synthesis at the slow corner, started in the background into work so
+    that a bench can measure other things meanwhile. Benches share no results, so the power
+    synthesises its own netlist rather than taking the flow bench's routed one. It has no
+    clock tree and no extracted wires."""
+
+    def __init__(self, work):
+        self.work = Path(work)
+        self.work.mkdir(parents=True, exist_ok=True)
+        self.began = time.time()
+        self.log_path = self.work / "run_flow.log"
+        self.out = open(self.log_path, "w")
+        self.proc = subprocess.Popen(["bash", str(ROOT / "flow" / "run_flow.sh"), str(self.work), "synth"],
+                                     stdout=self.out, stderr=subprocess.STDOUT)
+
+    def netlist(self, log=print):
+        """Waits for the synthesis and returns its netlist and its time in seconds."""
+        try:
+            code = self.proc.wait(timeout=max(1, 3600 - (time.time() - self.began)))
+        finally:
+            self.stop()
+        if code != 0:
+            raise PowerError(f"synthesis failed, see {self.log_path}")
+        netlist = self.work / FLOW_RESULTS / "1_2_yosys.v"
+        if not netlist.exists() or netlist.stat().st_size == 0:
+            raise PowerError(f"synthesis wrote no {netlist}")
+        seconds = time.time() - self.began
+        log(f"# synthesis: {seconds:.0f} s")
+        return netlist, seconds
+
+    def stop(self):
+        """Ends the synthesis if it still runs, and closes its log."""
+        if self.proc.poll() is None:
+            self.proc.kill()
+            self.proc.wait()
+        self.out.close()
 
 
 def locked_activity(work, table_path, netlist_text, log=print, rtl=None):
@@ -652,12 +673,22 @@ def locked_activity(work, table_path, netlist_text, log=print, rtl=None):
     return activity, dict(span=span, build_seconds=build_seconds, run_seconds=run_seconds)
 
 
-def logic_power(ctx, table_path, log=print):
+def logic_work(ctx):
+    return ctx.dir / "logic"
+
+
+def start_synthesis(ctx):
+    """Starts the logic's synthesis for logic_power in the background."""
+    return Synthesis(logic_work(ctx) / "flow")
+
+
+def logic_power(ctx, table_path, log=print, synthesis=None):
     """Power of the synthesised logic at the typical corner, with the locked model's activity,
-    on the cells' pin loads."""
-    work = ctx.dir / "logic"
+    on the cells' pin loads. synthesis is one that start_synthesis began, or None to run it
+    here."""
+    work = logic_work(ctx)
     work.mkdir(parents=True, exist_ok=True)
-    netlist, flow_seconds = synthesised_logic(work / "flow", log)
+    netlist, flow_seconds = (synthesis or start_synthesis(ctx)).netlist(log)
     activity, run = locked_activity(work, table_path, netlist.read_text(), log)
     activity_file = work / "activity.tcl"
     activity_file.write_text(activity_tcl(activity))
@@ -686,15 +717,23 @@ def logic_power(ctx, table_path, log=print):
 
 # BENCH
 
-def measure(ctx, table_path=None, log=print):
+def measure(ctx, table_path=None, log=print, synthesis=None):
     """Every part of the power at 6.0 GHz in mW, and their sum as power_mw. The bank words
-    and the logic's activity come from the table at ctx's corner."""
+    and the logic's activity come from the table at ctx's corner. The transistor run and
+    the logic's synthesis, activity run and OpenSTA are independent, so they run side by
+    side, each on one core."""
     table_path = Path(table_path) if table_path else ROOT / "tb" / "tables" / f"{ctx.corner}.txt"
     codes = codes_from_table(blockfit.read_table(table_path), TARGET_HZ)
     log(f"# words {codes['coarse']}/{codes['medium']}/{codes['fine']}, "
         f"{codes['frequency_hz'] / 1e9:.4f} GHz on the table")
-    transistors = transistor_parts(ctx, codes, log)
-    logic = logic_power(ctx, table_path, log)
+    synthesis = synthesis or start_synthesis(ctx)
+    try:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+            logic_future = pool.submit(logic_power, ctx, table_path, log, synthesis)
+            transistors = transistor_parts(ctx, codes, log)
+            logic = logic_future.result()
+    finally:
+        synthesis.stop()
     figures = {f"power_{part}_mw": value for part, value in transistors["parts"].items()}
     figures["power_logic_mw"] = logic["mw"]
     figures["power_mw"] = sum(transistors["parts"].values()) + logic["mw"]

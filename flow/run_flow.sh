@@ -15,7 +15,11 @@ results="$work/results/asap7/notoru_ctrl/base"
 
 export NOTORU_ROOT="$root"
 export TMPDIR=/tmp
-orfs=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" NUM_CORES=4)
+# The flow takes every core that the process may use, whatever OMP_NUM_THREADS says, since
+# global and detailed routing take most of its time and in the sign-off run they come after
+# most other benches have ended.
+unset OMP_NUM_THREADS OMP_THREAD_LIMIT
+orfs=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" NUM_CORES="$(nproc)")
 
 # LIBERTY LISTS
 for corner in SLOW FAST TC_NLDM; do
