@@ -69,17 +69,48 @@ take_counts() {
     failures=$((failures + run_failures))
 }
 
+# Runs side by side, one core each, read back in the order started
+# Each run's CPU time comes from the shell's times builtin (its second line holds the
+# children's user and system time), since the wall time no longer adds up to it.
+start_run() {
+    local log="$1" title="$2"
+    shift 2
+    rm -f "$log.status" "$log.times"
+    ( set +e; "$@" > "$log" 2>&1; code=$?; times > "$log.times"; echo "$code" > "$log.status" ) &
+    runs+=("$log|$title")
+}
+
+finish_runs() {
+    local simulator="$1" entry log title seconds
+    wait
+    cpu_seconds=0
+    for entry in "${runs[@]}"; do
+        log="${entry%%|*}"
+        title="${entry#*|}"
+        if [ "$(cat "$log.status" 2>/dev/null)" != 0 ]; then
+            tail -20 "$log"
+            echo "$title failed" >&2
+            exit 1
+        fi
+        seconds=$(sed -n 2p "$log.times" | awk '{ total = 0
+            for (i = 1; i <= 2; i++) { split($i, part, "m"); sub("s", "", part[2]); total += part[1] * 60 + part[2] }
+            printf "%.1f", total }')
+        [ -n "$seconds" ] || { echo "$title left no CPU time" >&2; exit 1; }
+        cpu_seconds=$(awk -v a="$cpu_seconds" -v b="$seconds" 'BEGIN { printf "%.1f", a + b }')
+        grep -E "^(PASS|FAIL) " "$log" | sed "s/^/$simulator /"
+        take_counts "$simulator" "$log"
+    done
+}
+
 # VERILATOR
 start=$(date +%s.%N)
 verilator --binary --timing -j 2 --timescale 1ps/1fs -Wno-fatal -Wno-lint -Wno-style -I"$here" \
     --top-module notoru_logic_bench --Mdir "$build/verilator" -o notoru_logic_bench \
     "${sources[@]}" > "$build/verilator/build.log" 2>&1 || { tail -30 "$build/verilator/build.log"; exit 1; }
+runs=()
 for corner in "${corners[@]}"; do
-    log="$build/verilator/$corner.log"
-    "$build/verilator/notoru_logic_bench" +corner="$corner" +table="$tables/$corner.txt" +cases="$case_set" \
-        > "$log" 2>&1 || { tail -20 "$log"; echo "Verilator run at $corner failed" >&2; exit 1; }
-    grep -E "^(PASS|FAIL) " "$log" | sed "s/^/verilator /"
-    take_counts verilator "$log"
+    start_run "$build/verilator/$corner.log" "Verilator run at $corner" \
+        "$build/verilator/notoru_logic_bench" +corner="$corner" +table="$tables/$corner.txt" +cases="$case_set"
 done
 
 # Cold starts with every coarse weight of the corner table scaled, for a band step
@@ -87,14 +118,14 @@ done
 if [ "$case_set" = full ]; then
     for corner in "${corners[@]}"; do
         for scale in 0.80 1.25; do
-            log="$build/verilator/$corner-coarse$scale.log"
-            "$build/verilator/notoru_logic_bench" +corner="$corner" +table="$tables/$corner.txt" +cases=scaled \
-                +coarse_scale="$scale" > "$log" 2>&1 || { tail -20 "$log"; echo "Verilator run at $corner, coarse times $scale failed" >&2; exit 1; }
-            grep -E "^(PASS|FAIL) " "$log" | sed "s/^/verilator /"
-            take_counts verilator "$log"
+            start_run "$build/verilator/$corner-coarse$scale.log" "Verilator run at $corner, coarse times $scale" \
+                "$build/verilator/notoru_logic_bench" +corner="$corner" +table="$tables/$corner.txt" +cases=scaled \
+                +coarse_scale="$scale"
         done
     done
 fi
+finish_runs verilator
+verilator_cpu_seconds=$cpu_seconds
 verilator_seconds=$(awk -v a="$start" -v b="$(date +%s.%N)" 'BEGIN { printf "%.1f", b - a }')
 
 if [ "$case_set" = starts ]; then
@@ -114,18 +145,15 @@ fi
 start=$(date +%s.%N)
 iverilog -g2012 -I"$here" -o "$build/icarus/notoru_logic_bench.vvp" -s notoru_logic_bench "${sources[@]}" \
     > "$build/icarus/build.log" 2>&1 || { cat "$build/icarus/build.log"; exit 1; }
+runs=()
 for corner in "${corners[@]}"; do
-    log="$build/icarus/$corner.log"
-    vvp -n "$build/icarus/notoru_logic_bench.vvp" +short +corner="$corner" +table="$tables/$corner.txt" \
-        > "$log" 2>&1 || { tail -20 "$log"; echo "Icarus run at $corner failed" >&2; exit 1; }
-    grep -E "^(PASS|FAIL) " "$log" | sed "s/^/icarus /"
-    take_counts icarus "$log"
+    start_run "$build/icarus/$corner.log" "Icarus run at $corner" \
+        vvp -n "$build/icarus/notoru_logic_bench.vvp" +short +corner="$corner" +table="$tables/$corner.txt"
 done
-log="$build/icarus/dead_coarse.log"
-vvp -n "$build/icarus/notoru_logic_bench.vvp" +cases=dead_coarse +corner=ff +table="$tables/ff.txt" \
-    > "$log" 2>&1 || { tail -20 "$log"; echo "Icarus dead coarse bit run failed" >&2; exit 1; }
-grep -E "^(PASS|FAIL) " "$log" | sed "s/^/icarus /"
-take_counts icarus "$log"
+start_run "$build/icarus/dead_coarse.log" "Icarus dead coarse bit run" \
+    vvp -n "$build/icarus/notoru_logic_bench.vvp" +cases=dead_coarse +corner=ff +table="$tables/ff.txt"
+finish_runs icarus
+icarus_cpu_seconds=$cpu_seconds
 icarus_seconds=$(awk -v a="$start" -v b="$(date +%s.%N)" 'BEGIN { printf "%.1f", b - a }')
 
 # RESET TEST
@@ -146,3 +174,5 @@ echo "cases = $cases"
 echo "unknown_outputs = $unknown"
 echo "verilator_seconds = $verilator_seconds"
 echo "icarus_seconds = $icarus_seconds"
+echo "verilator_cpu_seconds = $verilator_cpu_seconds"
+echo "icarus_cpu_seconds = $icarus_cpu_seconds"
