@@ -800,15 +800,15 @@ Logic implementation
 flow/run_flow.sh takes notoru_ctrl through the kit's stock OpenROAD flow with
 the slow and fast corners, a 5 % derate and CKR timed at 3.2 ns with 1.2 ns
 phases (doc/flow.rst gives the constraints, the arrival times of s and t and
-every crossing's exception), and ``make bench-flow`` runs it with the
-gate-level runs. Synthesis gives 18,867 cells. Run outside CI on revision
-c388fce, the flow routed with no violation, and the worst setup slack was
-+15.1 ps at the slow corner and +98.3 ps at the fast one, and the worst hold
-slack +46.1 ps and +18.8 ps (doc/flow.rst). The routed netlist passed the
-reset test with no unknown output and locked in one cold start at gate level.
-The flow took about an hour, so the flow bench is not in the sign-off run and
-the flow rows stay in ``signoff/pending``. No LVS is claimed, because the flow's
-``make lvs`` fails as installed.
+every crossing's exception). The flow bench of the sign-off run calls it and
+runs the routed netlist at gate level. Synthesis gives 18,867 cells and the
+routed design 21,782 cells in 2,729 um^2. In ``signoff sim signoff/notoru.toml
+flow --corner tt`` on the tree of revision f9abe25, outside CI, the flow routed
+with no violation, and the worst setup slack was +15.1 ps at the slow corner
+and +98.3 ps at the fast one, and the worst hold slack +46.1 ps and +18.8 ps
+(doc/flow.rst). The routed netlist passed the reset test with no unknown
+output and locked in one cold start at gate level. The bench took 50 minutes
+on 8 cores. No LVS is claimed, because the flow's ``make lvs`` fails as installed.
 
 Integration notes
 -----------------

@@ -375,7 +375,8 @@ plan, working cases by hand and with small difference equations.
        phase at ss start-up, so a flow timed to 4 ns passes failing paths.
      - medium
      - Time the logic with CKR at 3.2 ns and 1.2 ns phases.
-     - Not built. The flow rows stand in ``signoff/pending``.
+     - flow_setup and flow_hold (bench flow, slow and fast corners on the
+       routed SPEF, ckr and ckr_high in flow/notoru_ctrl.sdc).
    * - V4
      - A wire_scale 2 twin of lock_count would rerun the 38-minute tt loop.
      - medium

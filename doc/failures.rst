@@ -932,12 +932,11 @@ its time.
   machine, and the first two iterations cost 54 CPU minutes each. A run at
   CORE_UTILIZATION 30 and PLACE_DENSITY 0.50 beside it was no faster through
   its first iteration and was stopped there.
-- Fix: partly made. Middle and Small now share one loop product, and on
-  revision c388fce the whole flow bench closed in about an hour, detailed
-  routing in 96 CPU minutes. That is still too long beside the other benches,
-  so the flow bench stays out of the sign-off run (``make bench-flow``) and
-  the flow rows stay in ``signoff/pending`` with the figures of that run. The
-  logic must get smaller before the flow fits in CI (Flow time attempts).
+- Fix: Middle and Small now share one loop product, and on revision c388fce
+  the whole flow bench closed in about an hour at NUM_CORES = 4, detailed
+  routing in 96 CPU minutes. With every core given to the flow it closed in
+  50 minutes, so the flow bench is back in the sign-off run (Flow time
+  attempts).
 
 
 
@@ -956,3 +955,15 @@ has no Q or QN connection".
 - Fix: the wrapper takes only cells with a clock pin, and its test netlist
   carries a tie cell named after a flop. The logic bench names only
   registers. The routed netlist then passed the reset test and a cold start.
+
+
+Flow: one thread under signoff
+-------------------------------
+
+Run by ``signoff sim``, the flow bench started the stock flow with
+NUM_CORES = 1, so detailed routing would have taken about 100 minutes alone.
+
+- Cause: signoff sets OMP_NUM_THREADS to 1 for every command, and nproc
+  follows that variable. ``flow/run_flow.sh`` took NUM_CORES from nproc.
+- Fix: the script clears OMP_NUM_THREADS and OMP_THREAD_LIMIT before it asks
+  nproc, so the flow gets every core that the process may use.

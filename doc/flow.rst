@@ -264,15 +264,15 @@ or more than one, stops the run.
 Results
 -------
 
-The whole flow closes on the logic with the loop-path rewrite (debug phase
-from the pipeline registers, signed step filter, TDC majority ahead of the
-fall capture with a prefix-OR edge search, registered period law, one product
-for Middle and Small). The run below is ``make bench-flow`` on revision
-c388fce with the settings of ``flow/config.mk``, at NUM_CORES = 4, outside CI.
-For its first 30 minutes the machine also ran the tail of a sign-off run. Both
-corners are timed with the routed SPEF by ``flow/corner_timing.tcl``, one
-corner loaded at a time. The gate-level runs used the wrapper as mended in the
-next revision, because the routed netlist's tie cells carry their flops' names.
+The flow bench is part of the sign-off run, and its rows are flow_violations,
+flow_setup and flow_hold, with gate_reset_unknowns and gate_cold_start for the
+gate-level runs. The run below is ``signoff sim signoff/notoru.toml flow
+--corner tt`` on the tree of revision f9abe25, outside CI. The flow took every
+core of the machine (NUM_CORES = 8), which at the same time ran a model bench,
+a logic bench, three Icarus runs and a helper's builds. Both corners are timed
+with the routed SPEF by ``flow/corner_timing.tcl``, one corner loaded at a
+time. The logic is that of revision c388fce, and the figures are equal to
+those of ``make bench-flow`` on c388fce at NUM_CORES = 4.
 
 .. list-table::
    :header-rows: 1
@@ -306,33 +306,32 @@ into the first stage, in the 1.2 ns low phase.
 
    * - Stage
      - Minutes
+     - CPU minutes
    * - Synthesis (ABC maps most of it)
+     - 7.4
      - 7.3
    * - Floorplan and placement
-     - 7
+     - 7.9
+     - 13.9
    * - Clock tree and its repair
-     - 2.3
+     - 2.2
+     - 2.8
    * - Global routing with pin access and the stock repair
-     - 9.7
-   * - Detailed routing (pin access, then five iterations: 4,606, 480, 250, 5
-       and 0 violations)
-     - 28.7
+     - 7.4
+     - 21.2
+   * - Detailed routing (five iterations: 4,606, 480, 250, 5 and 0
+       violations)
+     - 17.9
+     - 103.4
    * - Fill, final report, extraction and corner timing
-     - 3
+     - 4.0
+     - 3.4 (without the corner timing, which logs no time)
    * - Gate-level runs
-     - 3.5
+     - 3.6
+     - 3.6
 
-Detailed routing used 96 CPU minutes. On revision def3c40, before the shared
-product and with a second flow on the same machine, the flow closed too (0
-violations, setup +38.0 ps slow, hold +19.6 ps fast) but took 90 minutes, 144
-CPU minutes of it in detailed routing.
-
-The flow bench is not in the sign-off run. With it beside the other benches,
-and the fault reruns that signoff starts only once every bench has ended, CI
-would come too close to its 120 minutes. It runs as ``make bench-flow``, and
-``signoff/pending`` carries the flow rows with these figures.
-
-The first whole run on the revised logic (clean-clone sign-off run of
-revision e7569d6) still had the old loop path. It ended global routing at
--0.288 ns with 73 endpoints failing, and detailed routing had not converged
-when the run was read.
+The bench took 50.4 minutes and 157 CPU minutes. In the sign-off run signoff
+starts it after the benches of the other locked rows, and detailed routing
+falls after most of them have ended, so it then finds idle cores. At
+NUM_CORES = 4 the same flow took 62 minutes, and on revision def3c40, with a
+second flow on the same machine, 90 minutes.

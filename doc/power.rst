@@ -41,7 +41,10 @@ The logic's figure comes from the netlist of the stock flow's synthesis
 folder, because benches share no results and the whole flow takes too long to
 run again inside the model bench. The netlist has no clock tree and no
 extracted wires, so the figure counts the cells' internal power and their pin
-loads only, and is low by the clock tree and the wiring. OpenSTA
+loads only, and is low by the clock tree and the wiring. The model bench at tt
+starts this synthesis before its block fits, and runs the transistor run and
+the logic's activity run beside the loop cases and the ISF, one core each,
+since none of them needs another's result but the fitted table. OpenSTA
 (flow/power.tcl) reads the flow's list of typical-corner NLDM Liberty files
 and the netlist, and sets the clocks at their locked rates: FREF and CKR at
 4 ns, q2 at 8/6 ns and MON at 16/6 ns.

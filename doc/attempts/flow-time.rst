@@ -40,14 +40,26 @@ fault reruns that signoff starts once every bench has ended.
    and 96 CPU minutes (4,606, 480, 250, 5 and 0 violations), and the
    gate-level runs took 3.5 minutes more.
 
+5. Every core for the flow and the benches' own time cut, with the logic of
+   attempt 4. Under signoff the flow had run at one thread, because signoff
+   sets OMP_NUM_THREADS to 1 and nproc follows it, so ``flow/run_flow.sh`` now
+   clears it and gives the flow every core (NUM_CORES 8 here). The model bench
+   at tt starts the power's synthesis first and runs the power beside the
+   loop and the ISF, and the logic bench runs its Verilator and Icarus runs
+   side by side, which shortens the fault reruns that follow the flow bench.
+   ``signoff sim signoff/notoru.toml flow --corner tt`` on the tree of
+   revision f9abe25, beside a model bench, a logic bench and three Icarus
+   runs, closed with the same figures in 50.4 minutes and 157 CPU minutes,
+   detailed routing in 17.9 minutes. The model bench at tt took 820 s
+   (2,020 s before, in the clean-clone run of d1c0d00) and the logic bench
+   about 9 minutes (22 before). The flow bench is now in the sign-off run.
+
 The flow's cost follows the size of the logic: 2,528 flip-flops, each an
 asynchronously set and reset cell whose unused set pin is tied off, and about
 17,000 gates, most of them in the filter's two loop products, the monitor and
 the register crossings. Detailed routing took 96 CPU minutes in attempt 4
 against 144 in attempt 2, but attempt 2 shared the machine with a second flow,
-which also inflates CPU time, so only part of that gain is the shared product. The flow rows stay in ``signoff/pending``, met outside CI by the run
-of attempt 4, until the logic is small enough for the flow bench to sit
-beside the other benches within CI's time.
+which also inflates CPU time, so only part of that gain is the shared product.
 
 Where the logic can shrink
 --------------------------
