@@ -29,6 +29,8 @@ module notoru_filter (
     input  logic [6:0]         handover_medium,
     input  logic               small_track,
     input  logic               reacquire,
+    input  logic               locked,
+    input  logic               recentre_enable,
     input  logic               override,           // words from the bank test, loop open
     input  logic [5:0]         override_coarse,
     input  logic [6:0]         override_medium,
@@ -348,6 +350,44 @@ module notoru_filter (
         else                         fine_next = fine_rounded[6:0];
     end
 
+    // DRIFT RECENTRING
+    // While locked, an integrator that stays outside 32 to 96 for 64 cycles hands one
+    // medium LSB to the medium word and takes eight fine LSBs from the integrator and the
+    // fine word on the same edge. Eight is the designed capacitance ratio, which calibration
+    // already takes as K_M / K_F, so the ratio needs no division.
+    localparam logic [6:0] RECENTRE_LOW    = 7'd32;
+    localparam logic [6:0] RECENTRE_HIGH   = 7'd96;
+    localparam logic [5:0] RECENTRE_CYCLES = 6'd63;       // one less than the cycles away
+    localparam logic [6:0] FINE_PER_MEDIUM = 7'd8;
+    localparam logic signed [33:0] RECENTRE_MOVE = 34'sd8 <<< FRACTION;
+
+    logic [6:0] integrator_whole;
+    logic       fine_high;          // the DCO wants more medium capacitance
+    logic       fine_low;
+    logic [5:0] recentre_count;
+    logic       recentre_step;
+    logic [6:0] fine_recentred;
+
+    assign integrator_whole = integrator[FRACTION+6:FRACTION];
+    assign fine_high        = integrator_whole > RECENTRE_HIGH;
+    assign fine_low         = integrator_whole < RECENTRE_LOW;
+    assign recentre_step    = recentre_enable && locked && small_track && recentre_count == RECENTRE_CYCLES &&
+                              (fine_high && medium_code != 7'd127 || fine_low && medium_code != 7'd0);
+
+    always_comb begin
+        if (fine_high) fine_recentred = (fine_code < FINE_PER_MEDIUM) ? 7'd0 : fine_code - FINE_PER_MEDIUM;
+        else           fine_recentred = (fine_code > 7'd127 - FINE_PER_MEDIUM) ? 7'd127 : fine_code + FINE_PER_MEDIUM;
+    end
+
+    always_ff @(posedge ckr or negedge rst_sync_n) begin
+        if (!rst_sync_n)
+            recentre_count <= '0;
+        else if (!recentre_enable || !locked || !(fine_high || fine_low))
+            recentre_count <= '0;
+        else if (small_track)
+            recentre_count <= recentre_count + 6'd1;
+    end
+
     // SEARCH AND INTEGRATOR STATE
     always_ff @(posedge ckr or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
@@ -391,7 +431,8 @@ module notoru_filter (
             if (middle_track && (medium_next == 7'd0 || medium_next == 7'd127)) medium_railed <= 1'b1;
             if (handover || reacquire || large_decide) medium_railed <= 1'b0;
             if (handover) integrator <= 34'sd64 <<< FRACTION;
-            if (small_track) integrator <= integrator_next;
+            if (recentre_step)    integrator <= fine_high ? integrator - RECENTRE_MOVE : integrator + RECENTRE_MOVE;
+            else if (small_track) integrator <= integrator_next;
         end
     end
 
@@ -442,6 +483,9 @@ module notoru_filter (
             // the other rail, above 6.4 GHz on a high band, so a railed word stays put.
             end else if (middle_track && !medium_railed) begin
                 medium_code <= medium_next;
+            end else if (recentre_step) begin
+                medium_code <= fine_high ? medium_code + 7'd1 : medium_code - 7'd1;
+                fine_code   <= fine_recentred;
             end else if (small_track) begin
                 fine_code <= fine_next;
             end

@@ -26,6 +26,7 @@ module notoru_regs (
     output logic [15:0] medium_gain,
     output logic [15:0] monitor_window,
     output logic [11:0] monitor_bound,
+    output logic        recentre_enable,
 
     // STATUS
     output logic        fcw_refused,      // the last FCW write was out of range
@@ -53,6 +54,7 @@ module notoru_regs (
     localparam logic [4:0] ADDRESS_MEDIUM_GAIN       = 5'h0a;
     localparam logic [4:0] ADDRESS_MONITOR_WINDOW    = 5'h0b;
     localparam logic [4:0] ADDRESS_MONITOR_BOUND     = 5'h0c;
+    localparam logic [4:0] ADDRESS_OPTIONS           = 5'h0d;
     localparam logic [4:0] ADDRESS_STATUS            = 5'h10;
     localparam logic [4:0] ADDRESS_FINE_GAIN         = 5'h11;
     localparam logic [4:0] ADDRESS_TV                = 5'h12;
@@ -85,6 +87,7 @@ module notoru_regs (
             medium_gain       <= 16'd1573;      // 98.3
             monitor_window    <= 16'd256;
             monitor_bound     <= 12'd64;        // 0.5 UI
+            recentre_enable   <= 1'b1;
         end else if (write) begin
             case (address)
                 ADDRESS_CONTROL: begin
@@ -114,6 +117,7 @@ module notoru_regs (
                 ADDRESS_MEDIUM_GAIN:       medium_gain       <= write_data;
                 ADDRESS_MONITOR_WINDOW:    monitor_window    <= write_data;
                 ADDRESS_MONITOR_BOUND:     monitor_bound     <= write_data[11:0];
+                ADDRESS_OPTIONS:           recentre_enable   <= write_data[0];
                 default: ;
             endcase
         end
@@ -150,6 +154,7 @@ module notoru_regs (
             ADDRESS_MEDIUM_GAIN:       read_data = medium_gain;
             ADDRESS_MONITOR_WINDOW:    read_data = monitor_window;
             ADDRESS_MONITOR_BOUND:     read_data = {4'd0, monitor_bound};
+            ADDRESS_OPTIONS:           read_data = {15'd0, recentre_enable};
             ADDRESS_STATUS:            read_data = {1'b0, status};
             ADDRESS_FINE_GAIN:         read_data = fine_gain;
             ADDRESS_TV:                read_data = {5'd0, tv};

@@ -5,7 +5,7 @@ module notoru_logic_bench;
     localparam real REF_PERIOD_PS    = 4000.0;
     localparam real F_REF_MHZ        = 250.0;
     localparam int  TAPS             = 48;
-    localparam int  MAX_CYCLES       = 8192;
+    localparam int  MAX_CYCLES       = 32768;
     localparam int  FREQUENCY_WINDOW = 128;      // reference cycles
     localparam int  PHASE_WINDOW     = 64;
     localparam real SETTLE_LIMIT     = 50.0e-6;
@@ -22,7 +22,7 @@ module notoru_logic_bench;
     string corner = "tt";
     string table_path;
     bit    trace  = 1'b0;
-    string case_set = "full";                   // full, short (+short), starts, dead_coarse or scaled (+cases=NAME)
+    string case_set = "full";                   // full, short (+short), starts, dead_coarse, scaled or recentre (+cases=NAME)
     real   coarse_scale = 1.0;                  // every coarse weight of the table times this (+coarse_scale=X)
 
     logic               rst_n      = 1'b1;
@@ -184,8 +184,9 @@ module notoru_logic_bench;
         tdc.bubble_errors    = 0;
     endtask
 
-    // Reset, then the control word and the control bits
-    task automatic start_loop(input int fcw_code, input int ripple_start, input logic [15:0] control);
+    // Reset, then the control word, any options away from their reset, and the control bits
+    task automatic start_loop(input int fcw_code, input int ripple_start, input logic [15:0] control,
+                              input logic [15:0] options = OPTIONS_RESET);
         rst_n     = 1'b0;
         recording = 1'b0;
         counter.load(ripple_start);
@@ -196,6 +197,7 @@ module notoru_logic_bench;
         large_end_time   = -1.0;
         recording        = 1'b1;
         write_register(ADDRESS_FCW, 16'(fcw_code));
+        if (options != OPTIONS_RESET) write_register(ADDRESS_OPTIONS, options);
         write_register(ADDRESS_CONTROL, control);
     endtask
 
@@ -616,6 +618,96 @@ module notoru_logic_bench;
                                band_before, band_after, coarse_code, medium_code, fine_code));
     endtask
 
+    // SLOW DRIFT WHILE LOCKED
+    // The period drifts so that the words must move by RECENTRE_MEDIUM medium LSBs, toward
+    // the farther medium rail, twice the fine bank's reach from mid-code. With recentring
+    // the medium word absorbs it and lock holds. Without it the fine word rails and lock
+    // is lost. The phase is taken from CKV edges against its mean before the ramp.
+    localparam int RECENTRE_MEDIUM = 16;
+    localparam int RECENTRE_RAMP   = 24000;    // reference cycles
+    localparam int RECENTRE_AFTER  = 1000;
+    localparam int RECENTRE_BEFORE = 64;
+
+    int recentre_steps    = 0;
+    bit recentre_counting = 1'b0;
+
+    always @(posedge ckr) if (recentre_counting && dut.loop.filter.recentre_step) recentre_steps = recentre_steps + 1;
+
+    task automatic run_recentre(input string name, input int fcw_code, input bit enable);
+        logic [15:0] status;
+        real         fcw;
+        real         drift;
+        real         mean;
+        real         phase_peak;
+        int          medium_start;
+        int          medium_target;
+        int          fine_min;
+        int          fine_max;
+        int          lock_wait;
+        int          unlocked_cycles;
+        bit          lost;
+        bit          locked_at_ramp;
+        bit          pass;
+
+        fcw = real'(fcw_code) / 128.0;
+        clear_hooks();
+        start_loop(fcw_code, 3, RUN | MONITOR, enable ? OPTIONS_RESET : OPTIONS_RESET & ~RECENTRE);
+        lock_wait = 0;
+        while (lock_wait < 6000 && !locked) begin
+            @(posedge fref);
+            lock_wait = lock_wait + 1;
+        end
+        // past the monitor's window, and loss_of_lock cleared
+        repeat (1000) @(posedge fref);
+        read_register(ADDRESS_STATUS, status);
+        locked_at_ramp = locked;
+
+        // The drift puts the locked period at the medium target with the fine word at 64.
+        medium_start  = medium_code;
+        medium_target = (medium_start >= 64) ? medium_start - RECENTRE_MEDIUM : medium_start + RECENTRE_MEDIUM;
+        drift = probe.period_at(coarse_code, 7'(medium_start), fine_code) /
+                probe.period_at(coarse_code, 7'(medium_target), 7'd64);
+
+        cycle = 0;
+        repeat (RECENTRE_BEFORE) @(posedge fref);
+        recentre_steps    = 0;
+        recentre_counting = 1'b1;
+        fine_min          = fine_code;
+        fine_max          = fine_code;
+        unlocked_cycles   = 0;
+        lost              = 1'b0;
+        for (int k = 1; k <= RECENTRE_RAMP + RECENTRE_AFTER; k++) begin
+            @(posedge fref);
+            if (k <= RECENTRE_RAMP) dco.drift = 1.0 + (drift - 1.0) * real'(k) / real'(RECENTRE_RAMP);
+            if (fine_code < fine_min) fine_min = fine_code;
+            if (fine_code > fine_max) fine_max = fine_code;
+            if (!locked) unlocked_cycles = unlocked_cycles + 1;
+            if (dut.loss_of_lock) lost = 1'b1;
+        end
+        recentre_counting = 1'b0;
+        recording         = 1'b0;
+
+        mean = 0.0;
+        for (int k = 0; k < cycle; k++) deviation[k] = phase[k] - fcw * real'(k);
+        for (int k = 0; k < RECENTRE_BEFORE; k++) mean += deviation[k];
+        mean       = mean / real'(RECENTRE_BEFORE);
+        phase_peak = 0.0;
+        for (int k = RECENTRE_BEFORE; k < cycle; k++) begin
+            if (deviation[k] - mean > phase_peak) phase_peak = deviation[k] - mean;
+            if (mean - deviation[k] > phase_peak) phase_peak = mean - deviation[k];
+        end
+
+        if (enable)
+            pass = locked_at_ramp && !lost && unlocked_cycles == 0 && recentre_steps > 0 && fine_min >= 16 &&
+                   fine_max <= 111 && phase_peak < PHASE_LIMIT && dco.overspeed_cycles == 0;
+        else
+            pass = locked_at_ramp && lost && recentre_steps == 0 && (fine_min == 0 || fine_max == 127);
+        report(pass, $sformatf("%s fcw=%0.4f drift=%0.5f medium=%0d/%0d fine_min=%0d fine_max=%0d steps=%0d phase_ui=%0.3f loss=%0d unlocked_cycles=%0d words=%0d/%0d/%0d",
+                               name, fcw, drift, medium_start, medium_code, fine_min, fine_max, recentre_steps,
+                               phase_peak, lost, unlocked_cycles, coarse_code, medium_code, fine_code));
+        clear_hooks();
+    endtask
+
     // LOSS OF LOCK CLEARED BY A READ OF STATUS
     // Follows the drift case, whose loss must still show after the relock. The drift stays
     // applied until the next case resets the loop, since removing it would step the locked
@@ -668,7 +760,7 @@ module notoru_logic_bench;
         if ($test$plusargs("short")) case_set = "short";
         void'($value$plusargs("cases=%s", case_set));
         if (case_set != "full" && case_set != "short" && case_set != "starts" && case_set != "dead_coarse" &&
-            case_set != "scaled")
+            case_set != "scaled" && case_set != "recentre")
             $fatal(1, "unknown case set %s", case_set);
         void'($value$plusargs("coarse_scale=%f", coarse_scale));
         if (coarse_scale < 0.5 || coarse_scale > 2.0) $fatal(1, "coarse scale %0.3f out of range", coarse_scale);
@@ -709,6 +801,9 @@ module notoru_logic_bench;
             name = "bank_dead_coarse";
             if (dead_bit != 3) name = $sformatf("bank_dead_coarse%0d", dead_bit);
             run_bank(name, 6'(1 << dead_bit), 7'd0, 1.0, untested_for(dead_bit));
+        end else if (case_set == "recentre") begin
+            run_recentre("recentre_off", 20 * 128 + 64, 1'b0);
+            run_recentre("recentre", 20 * 128 + 64, 1'b1);
         end else if (case_set == "scaled") begin
             // A start below the fastest word of the slowest band cannot lock and is left out.
             for (int k = 0; k < 7; k++) begin
@@ -745,6 +840,8 @@ module notoru_logic_bench;
             // At ff the dead bit lies inside the calibration's span and makes the calibrated
             // K_M about 2.3 times too large, so every medium bit reads under half its step.
             run_bank("bank_dead_medium", 6'd0, 7'b0000100, 1.0, '0);
+            run_recentre("recentre_off", 20 * 128 + 64, 1'b0);
+            run_recentre("recentre", 20 * 128 + 64, 1'b1);
         end
 
         $display("bench.cases = %0d", cases);
