@@ -126,6 +126,10 @@ loop open, and the loop then enters Small.
      - MONITOR_BOUND
      - 11:0, UI, unsigned 4.7
      - 0.5
+   * - 0x0D
+     - OPTIONS
+     - 0 recentre (drift recentring in Small while locked)
+     - 0x0001
    * - 0x10
      - STATUS (read)
      - 0 locked, 1 loss_of_lock, 2 cal_done, 3 cal_fail, 4 monitor_done,
@@ -840,8 +844,10 @@ ten reference cycles before CONTROL the words reach the DCO within three CKR
 edges of the write, and otherwise within twelve. PRESET_PHASE sets the phase error that the loop starts from,
 which the transistor benches use, and is 0 in normal use. The saved words
 belong to the temperature and supply at which they were read. Small corrects
-a small drift, and a drift that rails the fine word ends in a loss of lock
-and a re-acquisition from Large.
+a small drift, and with recentring on (OPTIONS bit 0, the reset value) the
+medium word takes over a drift that moves the fine word away from mid-code.
+A drift beyond the medium range rails the fine word and ends in a loss of
+lock and a re-acquisition from Large.
 
 Loss of lock
 ~~~~~~~~~~~~
@@ -930,3 +936,12 @@ with a dead coarse or medium bit, FCW written outside 16 to 24, a DCO stopped
 while locked and restarted, a drift that rails the medium and fine words and
 relocks in 3.4 to 3.7 us, a read of STATUS that clears loss_of_lock, and a
 preset start. doc/logic.rst lists each case.
+
+With drift recentring, a slow drift of the model's period (1.2 % at tt over
+96 us, locked at FCW 20.5) that rails the fine word and loses lock without it
+is taken by 12 medium steps with lock held and the fine word within 30 to 100
+at every corner. The largest phase error during the ramp is 0.057 UI at tt,
+0.130 UI at ss and 0.044 UI at ff (Verilator logic bench on revision 53aef8f,
+outside the sign-off run). At ss one step lands on a medium code whose step
+is 5.3 fine LSBs against the 8 moved, which puts the phase above the case's
+1/8 UI bound (a listed miss).

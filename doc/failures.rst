@@ -956,3 +956,23 @@ has no Q or QN connection".
 - Fix: the wrapper takes only cells with a clock pin, and its test netlist
   carries a tie cell named after a flop. The logic bench names only
   registers. The routed netlist then passed the reset test and a cold start.
+
+Drift recentring: phase lag of a fast ramp
+------------------------------------------
+
+The first recentring case ramped the period by 1.2 % over 7,000 reference
+cycles and read 0.141 UI at tt. Most of it was the Small gear's own tracking
+lag, because a type-II loop follows a ramp of r hertz a reference cycle with
+a constant phase error of 2^11 r / F_ref UI, 0.07 UI there.
+The ramp now takes 24,000 cycles, which is still far faster than a thermal
+drift, and the lag is about 0.02 UI.
+
+Drift recentring: medium steps that differ from 8 fine LSBs
+-----------------------------------------------------------
+
+Each recentring step moves the integrator by the designed 8 fine LSBs, while
+the medium bank's step at that code is 4.6 to 8.9 fine LSBs on the model's
+tables. At ss the step from medium 55 to 56 (5.3 fine LSBs) leaves a frequency
+step that the proportional path answers with 0.130 UI of phase error, above
+the case's 1/8 UI bound. Lock holds. No fix is kept, because the logic knows
+only the bank's mean step, and the ss case is a listed miss.

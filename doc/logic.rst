@@ -200,6 +200,93 @@ Every such read clears it, a status poll included, so software that polls
 STATUS must check the bit in every read. A loss in the same cycle as that read
 keeps it set.
 
+Drift recentring
+----------------
+
+While locked, the Small gear hands a slow drift from the fine word to the
+medium word, so that the fine word stays near mid-code and the medium bank's
+whole range is kept for drift. The decision is taken on the integrator's
+integer part (the fine word without its proportional part), and a step is
+taken as follows.
+
+- The integer part must lie below 32 or above 96 for 64 Small-gear cycles in
+  a row. Any cycle inside 32 to 96, or without lock, clears the count.
+- On the 64th cycle the medium word moves one LSB toward the side that brings
+  the fine word back (up when the fine word is high, because a higher code is
+  a slower DCO), and the integrator and the fine word move by 8 fine LSBs the
+  other way, on the same CKR edge.
+- No step is taken past a medium rail, so a drift beyond the medium range
+  still rails the fine word and ends in a loss of lock and a re-acquisition.
+
+The move of 8 is the designed fine-to-medium capacitance ratio. Calibration
+measures K_M only and sets K_F = K_M / 8, so the ratio of the calibrated gains
+is exactly 8 and needs no division. MEDIUM_GAIN is the design gain scaled to
+the FCW, not a calibrated one, so its ratio to the fine gain would carry the
+gain error rather than the bank ratio. The DCO bench holds the bank's own
+ratio within 10 % of the design.
+
+The step uses registered values only: the integrator, the count, the medium
+and fine words and lock. It is taken on a cycle when the Small command would
+otherwise update the integrator and the fine word, as a separate branch of
+their register muxes (the integrator and the fine word move by 8 from their
+registered values, the fine word saturated at its rails). The loop path from
+the held phase through the fine product to the fine word is unchanged, and
+that cycle's phase sample is not integrated.
+
+Recentring is enabled by bit 0 of OPTIONS (0x0D), which is set at reset.
+
+A step changes the frequency by the medium bank's step at that code less 8
+fine LSBs. The proportional path answers a frequency step of one fine LSB with
+a phase error of about K_F / (0.07 F_ref) UI, 0.034 UI at ss, until the
+integrator takes the step over. The model's tables have medium steps of 4.6 to
+8.9 fine LSBs, the short ones where bits 2 to 4 carry, so a step at such a
+code can move the phase by 0.1 UI or more at ss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Drift (period multiplier) over 24,000 cycles
+     - 1.01200
+     - 0.98227
+     - 0.99310
+   * - Medium word, start / end
+     - 82 / 70
+     - 48 / 60
+     - 59 / 71
+   * - Recentring steps
+     - 12
+     - 12
+     - 12
+   * - Fine word, minimum / maximum
+     - 30 / 67
+     - 67 / 99
+     - 63 / 100
+   * - Largest phase error during the ramp (UI)
+     - 0.057
+     - 0.130 (listed miss)
+     - 0.044
+   * - Without recentring, fine word reached
+     - 0, lock lost
+     - 127, lock lost
+     - 127, lock lost
+
+The figures are from the cases recentre and recentre_off of the Verilator
+logic bench on revision 53aef8f (``tb/run_logic.sh`` builds it, and
+the binary was run with ``+corner=C +table=tb/tables/C.txt +cases=full`` at
+each corner, outside CI). The case starts at FCW 20.5 and locks, then ramps
+the DCO model's period multiplier linearly over 24,000 reference cycles
+(96 us) to the value that puts the locked period 16 medium LSBs away, toward
+the farther medium rail, and holds it for 1,000 cycles more. The phase error
+is taken from CKV edge times against its mean over the 64 cycles before the
+ramp. LOCKED stayed high at every reference cycle of the ramp at every corner.
+At ss the step from medium 55 to 56, 5.3 fine LSBs on that table, raised the
+phase error to 0.130 UI, above the case's 1/8 UI bound, so the case is listed
+in tests/cases/logic_misses.txt.
+
 Watchdog
 --------
 
@@ -330,6 +417,10 @@ printed and counted as a listed pass, so that the list can be cut.
   STATUS and be clear in the one after.
 - A preset start must take its words within three CKR edges and pull a 0.3 UI
   start phase to lock.
+- A slow drift while locked at FCW 20.5, which needs 16 medium LSBs, must be
+  absorbed by recentring with lock held at every cycle, the fine word within
+  16 to 111 and the phase error under 1/8 UI. With recentring off the same
+  drift must rail the fine word and lose lock.
 
 Results of ``make logic-bench`` on the tables of revision 002a230
 (build/h_fix/logic, outside CI): 151 cases (135 in Verilator, 16 in
