@@ -4,7 +4,7 @@ export CORNER
 
 .PHONY: all loop-model test check signoff pending bench-dco bench-tdc bench-tdc-mismatch \
         bench-tdc-mismatch-30 bench-clocking bench-monitor bench-loop bench-loop-wire2 bench-model tables logic-bench logic-reset \
-        bench-times crossings wire-table plots coarse-settle bench-isf bench-power bench-power-transistors bench-flow logic-bench-icarus clean
+        bench-times crossings wire-table plots coarse-settle bench-isf bench-power bench-power-transistors bench-flow logic-bench-icarus spur-plot clean
 
 all: loop-model
 
@@ -17,6 +17,11 @@ logic-bench:
 
 logic-bench-icarus:
 	bash tb/run_logic_icarus.sh
+
+# Fractional spur with and without dither, records and plot (doc/dither_spur.png)
+spur-plot:
+	bash tb/run_logic.sh --spur build/spur
+	$(PYTHON) doc/spur_plot.py build/spur
 
 logic-reset:
 	bash tb/run_reset_test.sh

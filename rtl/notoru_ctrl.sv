@@ -46,6 +46,7 @@ module notoru_ctrl #(
     logic [15:0] monitor_window;
     logic [11:0] monitor_bound;
     logic        recentre_enable;
+    logic        dither_enable;
 
     logic [14:0] status_fref;
     logic [15:0] fine_gain_fref;
@@ -84,6 +85,7 @@ module notoru_ctrl #(
         .monitor_window   (monitor_window),
         .monitor_bound    (monitor_bound),
         .recentre_enable  (recentre_enable),
+        .dither_enable    (dither_enable),
         .status           (status_fref),
         .fine_gain        (fine_gain_fref),
         .tv               (tv_fref),
@@ -118,12 +120,12 @@ module notoru_ctrl #(
 
     // SETTINGS INTO CKR
     // Settings change only while run is low, so each bit is synchronised on its own.
-    localparam int SETTING_BITS = 1 + 1 + 3 + 15 + 6 + 7 + 7 + 15 + 11 + 16 + 16 + 12 + 16 + 16 + 16 + 12;
+    localparam int SETTING_BITS = 2 + 1 + 3 + 15 + 6 + 7 + 7 + 15 + 11 + 16 + 16 + 12 + 16 + 16 + 16 + 12;
 
     logic [SETTING_BITS-1:0] settings_fref;
     logic [SETTING_BITS-1:0] settings_ckr;
 
-    assign settings_fref = {recentre_enable, bank_test, preset_start, monitor_enable, sleep, fcw, preset_coarse, preset_medium,
+    assign settings_fref = {dither_enable, recentre_enable, bank_test, preset_start, monitor_enable, sleep, fcw, preset_coarse, preset_medium,
                             preset_fine, preset_integrator, preset_tv, preset_reciprocal, preset_fine_gain,
                             preset_phase, coarse_gain, medium_gain, monitor_window, monitor_bound};
 
@@ -134,6 +136,7 @@ module notoru_ctrl #(
         .q    (settings_ckr)
     );
 
+    logic        dither_enable_ckr;
     logic        recentre_enable_ckr;
     logic        bank_test_ckr;
     logic        preset_start_ckr;
@@ -153,7 +156,7 @@ module notoru_ctrl #(
     logic [15:0] monitor_window_ckr;
     logic [11:0] monitor_bound_ckr;
 
-    assign {recentre_enable_ckr, bank_test_ckr, preset_start_ckr, monitor_enable_ckr, sleep_ckr, fcw_ckr, preset_coarse_ckr,
+    assign {dither_enable_ckr, recentre_enable_ckr, bank_test_ckr, preset_start_ckr, monitor_enable_ckr, sleep_ckr, fcw_ckr, preset_coarse_ckr,
             preset_medium_ckr, preset_fine_ckr, preset_integrator_ckr, preset_tv_ckr, preset_reciprocal_ckr,
             preset_fine_gain_ckr, preset_phase_ckr, coarse_gain_ckr, medium_gain_ckr, monitor_window_ckr,
             monitor_bound_ckr} = settings_ckr;
@@ -199,6 +202,7 @@ module notoru_ctrl #(
         .sleep            (sleep_ckr),
         .bank_test        (bank_test_ckr),
         .recentre_enable  (recentre_enable_ckr),
+        .dither_enable    (dither_enable_ckr),
         .preset_coarse    (preset_coarse_ckr),
         .preset_medium    (preset_medium_ckr),
         .preset_fine      (preset_fine_ckr),

@@ -31,6 +31,7 @@ module notoru_filter (
     input  logic               reacquire,
     input  logic               locked,
     input  logic               recentre_enable,
+    input  logic               dither_enable,
     input  logic               override,           // words from the bank test, loop open
     input  logic [5:0]         override_coarse,
     input  logic [6:0]         override_medium,
@@ -334,8 +335,23 @@ module notoru_filter (
     logic signed [41:0] integrator_sum;
     logic signed [33:0] integrator_next;
     logic signed [41:0] fine_sum;
+    logic signed [41:0] fine_biased;
     logic signed [41:0] fine_rounded;
     logic [6:0]         fine_next;
+
+    // DITHER
+    // First-order error feedback on the fine word's fraction. The last residue replaces
+    // the rounding half, so the rounding adder is the quantiser, and it is added to the
+    // registered integrator beside the fine product, off the loop path.
+    localparam int DITHER_BITS = 8;
+
+    logic [DITHER_BITS-1:0] dither_residue;
+    logic signed [41:0]     dither_offset;
+    logic signed [41:0]     fine_base;
+
+    assign dither_offset = dither_enable ? $signed({20'd0, dither_residue, 14'd0}) - (42'sd1 <<< (FRACTION - 1))
+                                         : '0;
+    assign fine_base     = 42'(integrator) + dither_offset;
 
     always_comb begin
         fine_product   = 42'(loop_product);
@@ -343,8 +359,9 @@ module notoru_filter (
         if (integrator_sum < 0)                    integrator_next = '0;
         else if (integrator_sum >= INTEGRATOR_MAX) integrator_next = 34'(INTEGRATOR_MAX - 1);
         else                                       integrator_next = integrator_sum[33:0];
-        fine_sum     = 42'(integrator) - 9 * (fine_product <<< 4);
-        fine_rounded = (fine_sum + (42'sd1 <<< (FRACTION - 1))) >>> FRACTION;
+        fine_sum     = fine_base - 9 * (fine_product <<< 4);
+        fine_biased  = fine_sum + (42'sd1 <<< (FRACTION - 1));
+        fine_rounded = fine_biased >>> FRACTION;
         if (fine_rounded < 0)        fine_next = 7'd0;
         else if (fine_rounded > 127) fine_next = 7'd127;
         else                         fine_next = fine_rounded[6:0];
@@ -386,6 +403,14 @@ module notoru_filter (
             recentre_count <= '0;
         else if (small_track)
             recentre_count <= recentre_count + 6'd1;
+    end
+
+    // The residue follows the fine word, so it holds on a recentring step.
+    always_ff @(posedge ckr or negedge rst_sync_n) begin
+        if (!rst_sync_n)
+            dither_residue <= '0;
+        else if (dither_enable && small_track && !recentre_step)
+            dither_residue <= fine_biased[FRACTION-1 -: DITHER_BITS];
     end
 
     // SEARCH AND INTEGRATOR STATE

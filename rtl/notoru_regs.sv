@@ -27,6 +27,7 @@ module notoru_regs (
     output logic [15:0] monitor_window,
     output logic [11:0] monitor_bound,
     output logic        recentre_enable,
+    output logic        dither_enable,
 
     // STATUS
     output logic        fcw_refused,      // the last FCW write was out of range
@@ -88,6 +89,7 @@ module notoru_regs (
             monitor_window    <= 16'd256;
             monitor_bound     <= 12'd64;        // 0.5 UI
             recentre_enable   <= 1'b1;
+            dither_enable     <= 1'b0;
         end else if (write) begin
             case (address)
                 ADDRESS_CONTROL: begin
@@ -117,7 +119,10 @@ module notoru_regs (
                 ADDRESS_MEDIUM_GAIN:       medium_gain       <= write_data;
                 ADDRESS_MONITOR_WINDOW:    monitor_window    <= write_data;
                 ADDRESS_MONITOR_BOUND:     monitor_bound     <= write_data[11:0];
-                ADDRESS_OPTIONS:           recentre_enable   <= write_data[0];
+                ADDRESS_OPTIONS: begin
+                    recentre_enable <= write_data[0];
+                    dither_enable   <= write_data[1];
+                end
                 default: ;
             endcase
         end
@@ -154,7 +159,7 @@ module notoru_regs (
             ADDRESS_MEDIUM_GAIN:       read_data = medium_gain;
             ADDRESS_MONITOR_WINDOW:    read_data = monitor_window;
             ADDRESS_MONITOR_BOUND:     read_data = {4'd0, monitor_bound};
-            ADDRESS_OPTIONS:           read_data = {15'd0, recentre_enable};
+            ADDRESS_OPTIONS:           read_data = {14'd0, dither_enable, recentre_enable};
             ADDRESS_STATUS:            read_data = {1'b0, status};
             ADDRESS_FINE_GAIN:         read_data = fine_gain;
             ADDRESS_TV:                read_data = {5'd0, tv};

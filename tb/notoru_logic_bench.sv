@@ -22,7 +22,7 @@ module notoru_logic_bench;
     string corner = "tt";
     string table_path;
     bit    trace  = 1'b0;
-    string case_set = "full";                   // full, short (+short), starts, dead_coarse, scaled or recentre (+cases=NAME)
+    string case_set = "full";                   // full, short (+short), starts, dead_coarse, scaled, recentre or spur (+cases=NAME)
     real   coarse_scale = 1.0;                  // every coarse weight of the table times this (+coarse_scale=X)
 
     logic               rst_n      = 1'b1;
@@ -708,6 +708,86 @@ module notoru_logic_bench;
         clear_hooks();
     endtask
 
+    // FRACTIONAL SPUR WITH AND WITHOUT DITHER
+    // A cold start at the word, then SPUR_SAMPLES cycles of the DCO phase against the
+    // reference in lock, a whole number of fractional periods. The line at the fractional
+    // offset, folded below F_ref / 2, and the largest line are given as DCO sidebands.
+    // +spur_dump=PREFIX writes each record to PREFIX_CORNER_FCW_DITHER.txt.
+    localparam int SPUR_SAMPLES = 4096;
+
+    task automatic run_spur(input int fcw_code, input bit dither);
+        logic [15:0] status;
+        string       dump;
+        real         fcw;
+        real         fraction_amplitude;
+        real         largest;
+        real         phase_peak;
+        int          fraction_bin;
+        int          largest_bin;
+        int          fine_min;
+        int          fine_max;
+        int          fine_changes;
+        int          fine_previous;
+        int          lock_wait;
+        int          unlocked_cycles;
+        int          file;
+        bit          pass;
+
+        fcw = real'(fcw_code) / 128.0;
+        clear_hooks();
+        start_loop(fcw_code, 3, RUN | MONITOR, dither ? OPTIONS_RESET | DITHER : OPTIONS_RESET);
+        lock_wait = 0;
+        while (lock_wait < 6000 && !locked) begin
+            @(posedge fref);
+            lock_wait = lock_wait + 1;
+        end
+        repeat (1000) @(posedge fref);
+        read_register(ADDRESS_STATUS, status);
+
+        cycle           = 0;
+        fine_min        = fine_code;
+        fine_max        = fine_code;
+        fine_previous   = fine_code;
+        fine_changes    = 0;
+        unlocked_cycles = 0;
+        while (cycle < SPUR_SAMPLES) begin
+            @(posedge fref);
+            if (fine_code < fine_min) fine_min = fine_code;
+            if (fine_code > fine_max) fine_max = fine_code;
+            if (fine_code != fine_previous) fine_changes = fine_changes + 1;
+            fine_previous = fine_code;
+            if (!locked) unlocked_cycles = unlocked_cycles + 1;
+        end
+        recording = 1'b0;
+        read_register(ADDRESS_STATUS, status);
+
+        for (int k = 0; k < SPUR_SAMPLES; k++) deviation[k] = phase[k] - fcw * real'(k);
+        fraction_bin = (fcw_code % 128) * (SPUR_SAMPLES / 128);
+        if (2 * fraction_bin > SPUR_SAMPLES) fraction_bin = SPUR_SAMPLES - fraction_bin;
+        fraction_amplitude = line_amplitude(deviation, 0, SPUR_SAMPLES, fraction_bin);
+        largest            = largest_line(deviation, 0, SPUR_SAMPLES, largest_bin);
+        phase_peak         = peak_deviation(deviation, 0, SPUR_SAMPLES);
+
+        if ($value$plusargs("spur_dump=%s", dump)) begin
+            file = $fopen($sformatf("%s_%s_%0d_%0d.txt", dump, corner, fcw_code, dither), "w");
+            if (file == 0) $fatal(1, "cannot write the spur record %s", dump);
+            $fwrite(file, "# fcw_code %0d dither %0d corner %s, phase against the reference (UI) at each FREF rise\n",
+                    fcw_code, dither, corner);
+            for (int k = 0; k < SPUR_SAMPLES; k++) $fwrite(file, "%0.9f\n", deviation[k]);
+            $fclose(file);
+        end
+
+        pass = status[LOCKED] && !status[LOSS] && unlocked_cycles == 0 && phase_peak >= 0.0 &&
+               phase_peak < PHASE_LIMIT && fraction_amplitude >= 0.0 && largest >= 0.0 &&
+               dco.overspeed_cycles == 0;
+        if (dither) pass = pass && fine_changes > 0;
+        report(pass, $sformatf("spur fcw=%0.4f dither=%0d fraction_mhz=%0.3f fraction_dbc=%0.1f largest_mhz=%0.3f largest_dbc=%0.1f phase_ui=%0.3f fine=%0d/%0d fine_changes=%0d locked=%0d",
+                               fcw, dither, real'(fraction_bin) * F_REF_MHZ / real'(SPUR_SAMPLES),
+                               sideband_dbc(fraction_amplitude), real'(largest_bin) * F_REF_MHZ / real'(SPUR_SAMPLES),
+                               sideband_dbc(largest), phase_peak, fine_min, fine_max, fine_changes, status[LOCKED]));
+        clear_hooks();
+    endtask
+
     // LOSS OF LOCK CLEARED BY A READ OF STATUS
     // Follows the drift case, whose loss must still show after the relock. The drift stays
     // applied until the next case resets the loop, since removing it would step the locked
@@ -746,6 +826,7 @@ module notoru_logic_bench;
     // CASES
     // Every flop starts at zero in Verilator without an edge, so the loop reset is
     // raised through run first and then dropped to give the asynchronous reset its edge.
+    int spur_codes [2] = '{23 * 128 + 93, 20 * 128 + 1};
     int fcw_codes [7] = '{16 * 128, 16 * 128 + 12, 20 * 128 + 64, 23 * 128 + 77, 23 * 128 + 93,
                           23 * 128 + 109, 24 * 128};
 
@@ -760,7 +841,7 @@ module notoru_logic_bench;
         if ($test$plusargs("short")) case_set = "short";
         void'($value$plusargs("cases=%s", case_set));
         if (case_set != "full" && case_set != "short" && case_set != "starts" && case_set != "dead_coarse" &&
-            case_set != "scaled" && case_set != "recentre")
+            case_set != "scaled" && case_set != "recentre" && case_set != "spur")
             $fatal(1, "unknown case set %s", case_set);
         void'($value$plusargs("coarse_scale=%f", coarse_scale));
         if (coarse_scale < 0.5 || coarse_scale > 2.0) $fatal(1, "coarse scale %0.3f out of range", coarse_scale);
@@ -804,6 +885,8 @@ module notoru_logic_bench;
         end else if (case_set == "recentre") begin
             run_recentre("recentre_off", 20 * 128 + 64, 1'b0);
             run_recentre("recentre", 20 * 128 + 64, 1'b1);
+        end else if (case_set == "spur") begin
+            foreach (spur_codes[k]) for (int dither = 0; dither < 2; dither++) run_spur(spur_codes[k], dither[0]);
         end else if (case_set == "scaled") begin
             // A start below the fastest word of the slowest band cannot lock and is left out.
             for (int k = 0; k < 7; k++) begin
@@ -842,6 +925,7 @@ module notoru_logic_bench;
             run_bank("bank_dead_medium", 6'd0, 7'b0000100, 1.0, '0);
             run_recentre("recentre_off", 20 * 128 + 64, 1'b0);
             run_recentre("recentre", 20 * 128 + 64, 1'b1);
+            foreach (spur_codes[k]) for (int dither = 0; dither < 2; dither++) run_spur(spur_codes[k], dither[0]);
         end
 
         $display("bench.cases = %0d", cases);

@@ -40,4 +40,72 @@ package notoru_measure_pkg;
         return peak;
     endfunction
 
+    // Peak amplitude of the line at bin cycles over values[first +: count], mean removed,
+    // -1 for a bin outside 1 to count / 2 - 1 or a range outside the values
+    function automatic real line_amplitude(input real values[], input int first, input int count, input int bin);
+        real mean = 0.0;
+        real in_phase = 0.0;
+        real quadrature = 0.0;
+        real angle;
+        if (count <= 0 || first < 0 || first + count > values.size() || bin <= 0 || 2 * bin >= count) return -1.0;
+        for (int k = first; k < first + count; k++) mean += values[k];
+        mean /= real'(count);
+        for (int k = 0; k < count; k++) begin
+            angle = 2.0 * 3.141592653589793 * real'((longint'(bin) * k) % count) / real'(count);
+            in_phase   += (values[first + k] - mean) * $cos(angle);
+            quadrature += (values[first + k] - mean) * $sin(angle);
+        end
+        return 2.0 * $sqrt(in_phase * in_phase + quadrature * quadrature) / real'(count);
+    endfunction
+
+    // Largest line over bins 1 to count / 2 - 1 and its bin, -1 for a range outside the values
+    function automatic real largest_line(input real values[], input int first, input int count, output int bin);
+        real cosines [];
+        real sines [];
+        real centred [];
+        real mean = 0.0;
+        real largest = -1.0;
+        real in_phase;
+        real quadrature;
+        real amplitude;
+        int  index;
+        bin = -1;
+        if (count < 4 || first < 0 || first + count > values.size()) return -1.0;
+        cosines = new[count];
+        sines   = new[count];
+        centred = new[count];
+        for (int k = 0; k < count; k++) begin
+            cosines[k] = $cos(2.0 * 3.141592653589793 * real'(k) / real'(count));
+            sines[k]   = $sin(2.0 * 3.141592653589793 * real'(k) / real'(count));
+            mean += values[first + k];
+        end
+        mean /= real'(count);
+        for (int k = 0; k < count; k++) centred[k] = values[first + k] - mean;
+        for (int m = 1; 2 * m < count; m++) begin
+            in_phase   = 0.0;
+            quadrature = 0.0;
+            index      = 0;
+            for (int k = 0; k < count; k++) begin
+                in_phase   += centred[k] * cosines[index];
+                quadrature += centred[k] * sines[index];
+                index = index + m;
+                if (index >= count) index = index - count;
+            end
+            amplitude = 2.0 * $sqrt(in_phase * in_phase + quadrature * quadrature) / real'(count);
+            if (amplitude > largest) begin
+                largest = amplitude;
+                bin     = m;
+            end
+        end
+        return largest;
+    endfunction
+
+    // Sideband of a phase line of peak amplitude UI against the carrier, 20 log10(pi A) dBc;
+    // 999 for a negative (failed) amplitude
+    function automatic real sideband_dbc(input real amplitude_ui);
+        if (amplitude_ui < 0.0) return 999.0;
+        if (amplitude_ui == 0.0) return -999.0;
+        return 20.0 * $log10(3.141592653589793 * amplitude_ui);
+    endfunction
+
 endpackage

@@ -23,6 +23,7 @@ localparam logic [15:0] PRESET    = 16'h0002;
 localparam logic [15:0] MONITOR   = 16'h0004;
 localparam logic [15:0] BANK_TEST = 16'h0010;
 localparam logic [15:0] RECENTRE      = 16'h0001;
+localparam logic [15:0] DITHER        = 16'h0002;
 localparam logic [15:0] OPTIONS_RESET = RECENTRE;
 localparam int LOCKED       = 0;
 localparam int LOSS         = 1;

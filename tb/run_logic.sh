@@ -9,12 +9,17 @@ corners=(tt ss ff)
 case_set=full
 export TMPDIR="${TMPDIR:-/tmp}"
 
-# Cold starts on the typical table only, in Verilator (make loop-model)
-if [ "${1:-}" = "--starts" ]; then
+# Cold starts on the typical table only, in Verilator (make loop-model), or the
+# fractional-spur records with and without dither at every corner (make spur-plot)
+spur_records=""
+if [ "${1:-}" = "--starts" ] && [ $# -eq 1 ]; then
     corners=(tt)
     case_set=starts
+elif [ "${1:-}" = "--spur" ] && [ $# -eq 2 ]; then
+    case_set=spur
+    spur_records="$(mkdir -p "$2" && cd "$2" && pwd)"
 elif [ $# -gt 0 ]; then
-    echo "usage: run_logic.sh [--starts]" >&2
+    echo "usage: run_logic.sh [--starts | --spur RECORDS]" >&2
     exit 2
 fi
 
@@ -74,10 +79,12 @@ start=$(date +%s.%N)
 verilator --binary --timing -j 2 --timescale 1ps/1fs -Wno-fatal -Wno-lint -Wno-style -I"$here" \
     --top-module notoru_logic_bench --Mdir "$build/verilator" -o notoru_logic_bench \
     "${sources[@]}" > "$build/verilator/build.log" 2>&1 || { tail -30 "$build/verilator/build.log"; exit 1; }
+dump=()
+[ -n "$spur_records" ] && dump=(+spur_dump="$spur_records/record")
 for corner in "${corners[@]}"; do
     log="$build/verilator/$corner.log"
     "$build/verilator/notoru_logic_bench" +corner="$corner" +table="$tables/$corner.txt" +cases="$case_set" \
-        > "$log" 2>&1 || { tail -20 "$log"; echo "Verilator run at $corner failed" >&2; exit 1; }
+        "${dump[@]}" > "$log" 2>&1 || { tail -20 "$log"; echo "Verilator run at $corner failed" >&2; exit 1; }
     grep -E "^(PASS|FAIL) " "$log" | sed "s/^/verilator /"
     take_counts verilator "$log"
 done
@@ -97,7 +104,7 @@ if [ "$case_set" = full ]; then
 fi
 verilator_seconds=$(awk -v a="$start" -v b="$(date +%s.%N)" 'BEGIN { printf "%.1f", b - a }')
 
-if [ "$case_set" = starts ]; then
+if [ "$case_set" = starts ] || [ "$case_set" = spur ]; then
     echo "failures = $failures"
     echo "listed_misses = $listed_misses"
     echo "listed_passes = $listed_passes"

@@ -97,6 +97,7 @@ module notoru_cosim (
         .sleep            (1'b0),
         .bank_test        (1'b0),
         .recentre_enable  (1'b1),
+        .dither_enable    (1'b0),
         .preset_coarse    (6'(PRESET_COARSE)),
         .preset_medium    (7'(PRESET_MEDIUM)),
         .preset_fine      (7'(PRESET_FINE)),
