@@ -16,8 +16,8 @@ SAMPLES = 4096
 WORDS = ((23 * 128 + 93, "FCW 23 + 93/128"), (20 * 128 + 1, "FCW 20 + 1/128"))
 
 
-def read_record(folder, corner, code, dither):
-    path = Path(folder) / f"record_{corner}_{code}_{dither}.txt"
+def read_record(folder, corner, code, dither, ripple):
+    path = Path(folder) / f"record_{corner}_{code}_{dither}_{ripple}.txt"
     if not path.is_file():
         sys.exit(f"spur_plot: no record {path}")
     try:
@@ -42,22 +42,25 @@ def fraction_mhz(code):
     return min(fraction, 128 - fraction) * F_REF_MHZ / 128.0
 
 
-def main(folder, corner="tt"):
-    figure, axes = plt.subplots(1, 2, figsize=(8.0, 3.4), dpi=110, sharey=True)
-    for axis, (code, title) in zip(axes, WORDS):
-        for dither, colour, label in ((0, "C0", "dither off"), (1, "C3", "dither on")):
-            offset, level = sidebands(read_record(folder, corner, code, dither))
-            axis.vlines(offset, -120.0, level, colors=colour, linewidth=0.6, alpha=0.8, label=label)
-        axis.axvline(fraction_mhz(code), color="grey", linestyle=":", linewidth=0.8, label="fractional offset")
-        axis.set_xscale("log")
-        axis.set_xlim(0.05, F_REF_MHZ / 2)
-        axis.set_ylim(-110.0, -30.0)
-        axis.set_xlabel("offset (MHz)")
-        axis.set_title(f"{title}, {corner}", fontsize=9)
-        axis.grid(True, which="major", linewidth=0.3)
-    axes[0].set_ylabel("DCO sideband (dBc)")
-    axes[1].legend(fontsize=7, loc="upper right")
-    figure.suptitle("Phase lines in lock, model with the logic (logic bench, 4096 cycles)", fontsize=9)
+def main(folder, corner="tt", ripple=0):
+    figure, axes = plt.subplots(2, 2, figsize=(8.0, 5.0), dpi=110, sharex=True, sharey=True)
+    for column, (code, title) in enumerate(WORDS):
+        for row, (dither, colour) in enumerate(((0, "C0"), (1, "C3"))):
+            axis = axes[row][column]
+            offset, level = sidebands(read_record(folder, corner, code, dither, ripple))
+            axis.vlines(offset, -120.0, level, colors=colour, linewidth=0.5)
+            axis.axvline(fraction_mhz(code), color="black", linestyle=":", linewidth=0.8)
+            axis.set_xscale("log")
+            axis.set_xlim(0.05, F_REF_MHZ / 2)
+            axis.set_ylim(-110.0, -30.0)
+            axis.grid(True, which="major", linewidth=0.3)
+            axis.set_title(f"{title}, {corner}, dither {'on' if dither else 'off'}, "
+                           f"largest {level.max():.1f} dBc", fontsize=8)
+        axes[1][column].set_xlabel("offset (MHz), dotted at the fractional offset")
+    for row in range(2):
+        axes[row][0].set_ylabel("DCO sideband (dBc)")
+    figure.suptitle(f"Phase lines in lock, model with the logic (logic bench, 4096 cycles, ripple start {ripple})",
+                    fontsize=9)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "dither_spur.png")
 

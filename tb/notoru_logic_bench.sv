@@ -712,10 +712,12 @@ module notoru_logic_bench;
     // A cold start at the word, then SPUR_SAMPLES cycles of the DCO phase against the
     // reference in lock, a whole number of fractional periods. The line at the fractional
     // offset, folded below F_ref / 2, and the largest line are given as DCO sidebands.
-    // +spur_dump=PREFIX writes each record to PREFIX_CORNER_FCW_DITHER.txt.
+    // Both depend on where in a TDC step the loop settles, which moves from start to start.
+    // +spur_dump=PREFIX writes each record to PREFIX_CORNER_FCW_DITHER_RIPPLE.txt.
     localparam int SPUR_SAMPLES = 4096;
 
-    task automatic run_spur(input int fcw_code, input bit dither);
+    task automatic run_spur(input int fcw_code, input bit dither, input int ripple_start, output real fraction_dbc,
+                            output real largest_dbc);
         logic [15:0] status;
         string       dump;
         real         fcw;
@@ -735,7 +737,7 @@ module notoru_logic_bench;
 
         fcw = real'(fcw_code) / 128.0;
         clear_hooks();
-        start_loop(fcw_code, 3, RUN | MONITOR, dither ? OPTIONS_RESET | DITHER : OPTIONS_RESET);
+        start_loop(fcw_code, ripple_start, RUN | MONITOR, dither ? OPTIONS_RESET | DITHER : OPTIONS_RESET);
         lock_wait = 0;
         while (lock_wait < 6000 && !locked) begin
             @(posedge fref);
@@ -769,10 +771,10 @@ module notoru_logic_bench;
         phase_peak         = peak_deviation(deviation, 0, SPUR_SAMPLES);
 
         if ($value$plusargs("spur_dump=%s", dump)) begin
-            file = $fopen($sformatf("%s_%s_%0d_%0d.txt", dump, corner, fcw_code, dither), "w");
+            file = $fopen($sformatf("%s_%s_%0d_%0d_%0d.txt", dump, corner, fcw_code, dither, ripple_start), "w");
             if (file == 0) $fatal(1, "cannot write the spur record %s", dump);
-            $fwrite(file, "# fcw_code %0d dither %0d corner %s, phase against the reference (UI) at each FREF rise\n",
-                    fcw_code, dither, corner);
+            $fwrite(file, "# fcw_code %0d dither %0d ripple %0d corner %s, phase against the reference (UI) at each FREF rise\n",
+                    fcw_code, dither, ripple_start, corner);
             for (int k = 0; k < SPUR_SAMPLES; k++) $fwrite(file, "%0.9f\n", deviation[k]);
             $fclose(file);
         end
@@ -781,10 +783,12 @@ module notoru_logic_bench;
                phase_peak < PHASE_LIMIT && fraction_amplitude >= 0.0 && largest >= 0.0 &&
                dco.overspeed_cycles == 0;
         if (dither) pass = pass && fine_changes > 0;
-        report(pass, $sformatf("spur fcw=%0.4f dither=%0d fraction_mhz=%0.3f fraction_dbc=%0.1f largest_mhz=%0.3f largest_dbc=%0.1f phase_ui=%0.3f fine=%0d/%0d fine_changes=%0d locked=%0d",
-                               fcw, dither, real'(fraction_bin) * F_REF_MHZ / real'(SPUR_SAMPLES),
-                               sideband_dbc(fraction_amplitude), real'(largest_bin) * F_REF_MHZ / real'(SPUR_SAMPLES),
-                               sideband_dbc(largest), phase_peak, fine_min, fine_max, fine_changes, status[LOCKED]));
+        fraction_dbc = sideband_dbc(fraction_amplitude);
+        largest_dbc  = sideband_dbc(largest);
+        report(pass, $sformatf("spur fcw=%0.4f dither=%0d ripple=%0d fraction_mhz=%0.3f fraction_dbc=%0.1f largest_mhz=%0.3f largest_dbc=%0.1f phase_ui=%0.3f fine=%0d/%0d fine_changes=%0d locked=%0d",
+                               fcw, dither, ripple_start, real'(fraction_bin) * F_REF_MHZ / real'(SPUR_SAMPLES),
+                               fraction_dbc, real'(largest_bin) * F_REF_MHZ / real'(SPUR_SAMPLES), largest_dbc,
+                               phase_peak, fine_min, fine_max, fine_changes, status[LOCKED]));
         clear_hooks();
     endtask
 
@@ -826,6 +830,7 @@ module notoru_logic_bench;
     // CASES
     // Every flop starts at zero in Verilator without an edge, so the loop reset is
     // raised through run first and then dropped to give the asynchronous reset its edge.
+    localparam int SPUR_STARTS = 8;
     int spur_codes [2] = '{23 * 128 + 93, 20 * 128 + 1};
     int fcw_codes [7] = '{16 * 128, 16 * 128 + 12, 20 * 128 + 64, 23 * 128 + 77, 23 * 128 + 93,
                           23 * 128 + 109, 24 * 128};
@@ -886,7 +891,31 @@ module notoru_logic_bench;
             run_recentre("recentre_off", 20 * 128 + 64, 1'b0);
             run_recentre("recentre", 20 * 128 + 64, 1'b1);
         end else if (case_set == "spur") begin
-            foreach (spur_codes[k]) for (int dither = 0; dither < 2; dither++) run_spur(spur_codes[k], dither[0]);
+            // every word and dither setting from SPUR_STARTS ripple states, with the spread printed
+            foreach (spur_codes[k]) begin
+                for (int dither = 0; dither < 2; dither++) begin
+                    real fraction_dbc;
+                    real largest_dbc;
+                    real fraction_low;
+                    real fraction_high;
+                    real largest_low;
+                    real largest_high;
+                    fraction_low  = 999.0;
+                    fraction_high = -999.0;
+                    largest_low   = 999.0;
+                    largest_high  = -999.0;
+                    for (int ripple = 0; ripple < SPUR_STARTS; ripple++) begin
+                        run_spur(spur_codes[k], dither[0], ripple, fraction_dbc, largest_dbc);
+                        if (fraction_dbc < fraction_low)  fraction_low  = fraction_dbc;
+                        if (fraction_dbc > fraction_high) fraction_high = fraction_dbc;
+                        if (largest_dbc < largest_low)    largest_low   = largest_dbc;
+                        if (largest_dbc > largest_high)   largest_high  = largest_dbc;
+                    end
+                    $display("spur_spread fcw=%0.4f dither=%0d starts=%0d fraction_dbc=%0.1f..%0.1f largest_dbc=%0.1f..%0.1f corner=%s",
+                             real'(spur_codes[k]) / 128.0, dither, SPUR_STARTS, fraction_low, fraction_high,
+                             largest_low, largest_high, corner);
+                end
+            end
         end else if (case_set == "scaled") begin
             // A start below the fastest word of the slowest band cannot lock and is left out.
             for (int k = 0; k < 7; k++) begin
@@ -925,7 +954,13 @@ module notoru_logic_bench;
             run_bank("bank_dead_medium", 6'd0, 7'b0000100, 1.0, '0);
             run_recentre("recentre_off", 20 * 128 + 64, 1'b0);
             run_recentre("recentre", 20 * 128 + 64, 1'b1);
-            foreach (spur_codes[k]) for (int dither = 0; dither < 2; dither++) run_spur(spur_codes[k], dither[0]);
+            foreach (spur_codes[k]) begin
+                for (int dither = 0; dither < 2; dither++) begin
+                    real fraction_dbc;
+                    real largest_dbc;
+                    run_spur(spur_codes[k], dither[0], 3, fraction_dbc, largest_dbc);
+                end
+            end
         end
 
         $display("bench.cases = %0d", cases);

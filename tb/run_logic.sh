@@ -85,7 +85,7 @@ for corner in "${corners[@]}"; do
     log="$build/verilator/$corner.log"
     "$build/verilator/notoru_logic_bench" +corner="$corner" +table="$tables/$corner.txt" +cases="$case_set" \
         "${dump[@]}" > "$log" 2>&1 || { tail -20 "$log"; echo "Verilator run at $corner failed" >&2; exit 1; }
-    grep -E "^(PASS|FAIL) " "$log" | sed "s/^/verilator /"
+    grep -E "^(PASS|FAIL|spur_spread) " "$log" | sed "s/^/verilator /"
     take_counts verilator "$log"
 done
 
