@@ -128,7 +128,8 @@ loop open, and the loop then enters Small.
      - 0.5
    * - 0x0D
      - OPTIONS
-     - 0 recentre (drift recentring in Small while locked)
+     - 0 recentre (drift recentring in Small while locked), 1 dither
+       (first-order dither of the fine word)
      - 0x0001
    * - 0x10
      - STATUS (read)
@@ -945,3 +946,10 @@ at every corner. The largest phase error during the ramp is 0.057 UI at tt,
 outside the sign-off run). At ss one step lands on a medium code whose step
 is 5.3 fine LSBs against the 8 moved, which puts the phase above the case's
 1/8 UI bound (a listed miss).
+
+Fine-word dither (OPTIONS bit 1, off at reset) lowers the highest phase line
+in lock over eight starts, as a DCO sideband, from -46.4 to -50.9 dBc at FCW
+23 + 93/128 and from -42.5 to -48.8 dBc at FCW 20 + 1/128 at tt, and by 2.0
+to 7.4 dB at ss and ff (``make spur-plot`` on revision 7d15259, model). The
+line at the 68.36 MHz fractional offset of 23 + 93/128 stays within 1.3 dB.
+doc/logic.rst gives every figure.

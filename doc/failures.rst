@@ -976,3 +976,14 @@ tables. At ss the step from medium 55 to 56 (5.3 fine LSBs) leaves a frequency
 step that the proportional path answers with 0.130 UI of phase error, above
 the case's 1/8 UI bound. Lock holds. No fix is kept, because the logic knows
 only the bank's mean step, and the ss case is a listed miss.
+
+Fine-word dither: spur figures from one start
+---------------------------------------------
+
+The first spur case ran each word and dither setting from one start, and the
+same case gave lines up to 6 dB apart in the spur set and in the full set,
+where the cases before it leave the models in another state. The loop settles
+at a different point within a TDC step after each start, and the TDC's
+quantisation pattern, which sets most of each line, moves with it. The spur
+set now runs every word and setting from eight starts and prints the spread,
+and the figures quote the highest line of the eight.

@@ -32,7 +32,8 @@ Status comes back the same way.
      - Design gains at the FCW, gear and step sequence, T_V, re-acquisition
    * - notoru_filter
      - CKR
-     - Large search, Middle and Small words, integrator, DCO words
+     - Large search, Middle and Small words, integrator, drift recentring,
+       fine-word dither, DCO words
    * - notoru_calibration
      - CKR
      - Medium averages, K_M and the fine gain, cal_fail, whole-period T_V
@@ -287,6 +288,84 @@ At ss the step from medium 55 to 56, 5.3 fine LSBs on that table, raised the
 phase error to 0.130 UI, above the case's 1/8 UI bound, so the case is listed
 in tests/cases/logic_misses.txt.
 
+Fine-word dither
+----------------
+
+With dither on, the fine word toggles between neighbouring codes so that its
+average follows the fraction below the rounding point that the integrator and
+the proportional path already compute. The modulator is a first-order error
+feedback on CKR.
+
+- The residue holds the top 8 fraction bits of the last fine sum, in
+  1/256 fine LSB.
+- Each Small-gear cycle the fine word is the floor of the fine sum plus the
+  last residue, and the new residue is the fraction of that sum. The fine
+  word's average then equals the fine sum's, and its error is shaped by
+  1 - z^-1.
+- The residue holds on a recentring step and stays at zero with dither off,
+  so that with dither off every word is exactly as before.
+
+The residue less one half is added to the registered integrator, beside the
+fine product and off the loop path, so the rounding adder that was already
+ahead of the fine_code register becomes the quantiser. No adder is placed in
+the path from small_phase through the fine product to fine_code, and the
+residue register is loaded from the same sum as fine_code.
+
+Dither is enabled by bit 1 of OPTIONS (0x0D), which is clear at reset. Like
+the other settings it should be written while run is low.
+
+The spur case locks the model at a fractional word, waits 1,000 cycles and
+records the DCO phase against the reference at 4,096 FREF rises, 32 whole
+periods of a word with 7 fraction bits. Each line of the phase (peak A UI) is
+given as the DCO sideband 20 log10(pi A) dBc. The fractional offset is folded
+below F_ref / 2, so 23 + 93/128 puts it at 68.36 MHz and 20 + 1/128 at
+1.953 MHz, inside the loop bandwidth. The lines depend on where within a TDC
+step the loop settles, which moves from start to start, so the spur set runs
+each word and setting from eight ripple starts and the table gives the
+highest line of the eight.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Highest of eight starts, dither off / on (dBc)
+     - tt
+     - ss
+     - ff
+   * - 23 + 93/128, line at 68.36 MHz
+     - -71.8 / -70.7
+     - -63.0 / -64.3
+     - -72.3 / -72.4
+   * - 23 + 93/128, largest line
+     - -46.4 / -50.9
+     - -37.6 / -44.7
+     - -43.6 / -45.6
+   * - 20 + 1/128, line at 1.953 MHz
+     - -42.5 / -48.8
+     - -45.7 / -49.1
+     - -50.7 / -55.9
+   * - 20 + 1/128, largest line
+     - -42.5 / -48.8
+     - -43.6 / -45.7
+     - -46.9 / -54.3
+
+Dither lowers the largest line by 2.0 to 7.4 dB and the in-band line at
+1.953 MHz by 3.4 to 6.3 dB. It leaves the line at 68.36 MHz within 1.3 dB,
+because first-order shaping gives no attenuation that far out (1 - z^-1 has a
+gain of 3.6 dB there). The fine word's quantisation is not the
+only source. The TDC step (8.8 ps at tt, 0.04 UI at 5 GHz) drives the
+proportional path with a pattern of the same period, and dither does not
+touch that part. The largest line of 23 + 93/128 lies at 1.953 or 3.906 MHz,
+low harmonics of the 128-cycle pattern. The phase stayed within 0.013 UI of
+its mean in every record, and lock held.
+
+The figures are from ``make spur-plot`` on revision 7d15259 (outside CI),
+which runs the spur set (``+cases=spur``) in Verilator at tt, ss and ff and
+writes the records under build/spur. The full set of ``make logic-bench``
+runs each word and setting from one start. doc/spur_plot.py draws the tt
+records of ripple start 0 below, and needs numpy and matplotlib.
+
+.. image:: dither_spur.png
+
 Watchdog
 --------
 
@@ -417,6 +496,10 @@ printed and counted as a listed pass, so that the list can be cut.
   STATUS and be clear in the one after.
 - A preset start must take its words within three CKR edges and pull a 0.3 UI
   start phase to lock.
+- Locked at FCW 23 + 93/128 and 20 + 1/128, with dither off and on, the
+  phase must stay within 1/8 UI of its mean for 4,096 cycles with lock held,
+  and with dither on the fine word must change. The case prints the line at
+  the fractional offset and the largest line.
 - A slow drift while locked at FCW 20.5, which needs 16 medium LSBs, must be
   absorbed by recentring with lock held at every cycle, the fine word within
   16 to 111 and the phase error under 1/8 UI. With recentring off the same
