@@ -767,7 +767,7 @@ module notoru_logic_bench;
         fraction_bin = (fcw_code % 128) * (SPUR_SAMPLES / 128);
         if (2 * fraction_bin > SPUR_SAMPLES) fraction_bin = SPUR_SAMPLES - fraction_bin;
         fraction_amplitude = line_amplitude(deviation, 0, SPUR_SAMPLES, fraction_bin);
-        largest            = largest_line(deviation, 0, SPUR_SAMPLES, largest_bin);
+        largest_line(deviation, 0, SPUR_SAMPLES, largest, largest_bin);
         phase_peak         = peak_deviation(deviation, 0, SPUR_SAMPLES);
 
         if ($value$plusargs("spur_dump=%s", dump)) begin

@@ -58,19 +58,20 @@ package notoru_measure_pkg;
         return 2.0 * $sqrt(in_phase * in_phase + quadrature * quadrature) / real'(count);
     endfunction
 
-    // Largest line over bins 1 to count / 2 - 1 and its bin, -1 for a range outside the values
-    function automatic real largest_line(input real values[], input int first, input int count, output int bin);
+    // Largest line over bins 1 to count / 2 - 1 and its bin, both -1 for a range outside the values
+    task automatic largest_line(input real values[], input int first, input int count, output real largest,
+                                output int bin);
         real cosines [];
         real sines [];
         real centred [];
         real mean = 0.0;
-        real largest = -1.0;
         real in_phase;
         real quadrature;
         real amplitude;
         int  index;
-        bin = -1;
-        if (count < 4 || first < 0 || first + count > values.size()) return -1.0;
+        largest = -1.0;
+        bin     = -1;
+        if (count < 4 || first < 0 || first + count > values.size()) return;
         cosines = new[count];
         sines   = new[count];
         centred = new[count];
@@ -97,8 +98,7 @@ package notoru_measure_pkg;
                 bin     = m;
             end
         end
-        return largest;
-    endfunction
+    endtask
 
     // Sideband of a phase line of peak amplitude UI against the carrier, 20 log10(pi A) dBc;
     // 999 for a negative (failed) amplitude

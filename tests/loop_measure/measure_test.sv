@@ -13,6 +13,7 @@ module measure_test;
     real errors [8];
     real values [8];
     real wave [];
+    real largest;
     int  bin;
 
     initial begin
@@ -57,17 +58,20 @@ module measure_test;
         check("sine line", line_amplitude(wave, 2, 64, 3), 0.30, 1e-9);
         check("cosine line", line_amplitude(wave, 2, 64, 11), 0.10, 1e-9);
         check("empty bin", line_amplitude(wave, 2, 64, 5), 0.0, 1e-9);
-        check("largest line, larger first", largest_line(wave, 2, 64, bin), 0.30, 1e-9);
+        largest_line(wave, 2, 64, largest, bin);
+        check("largest line, larger first", largest, 0.30, 1e-9);
         check("its bin", real'(bin), 3.0, 0.0);
         for (int k = 0; k < 70; k++)
             wave[k] = 0.10 * $sin(2.0 * 3.141592653589793 * 3.0 * real'(k - 2) / 64.0) +
                       0.30 * $cos(2.0 * 3.141592653589793 * 11.0 * real'(k - 2) / 64.0);
-        check("largest line, larger second", largest_line(wave, 2, 64, bin), 0.30, 1e-9);
+        largest_line(wave, 2, 64, largest, bin);
+        check("largest line, larger second", largest, 0.30, 1e-9);
         check("its bin", real'(bin), 11.0, 0.0);
         check("line at Nyquist", line_amplitude(wave, 2, 64, 32), -1.0, 0.0);
         check("line at zero", line_amplitude(wave, 2, 64, 0), -1.0, 0.0);
         check("line past the end", line_amplitude(wave, 8, 64, 3), -1.0, 0.0);
-        check("largest line past the end", largest_line(wave, 8, 64, bin), -1.0, 0.0);
+        largest_line(wave, 8, 64, largest, bin);
+        check("largest line past the end", largest, -1.0, 0.0);
         check("largest line, no bin", real'(bin), -1.0, 0.0);
 
         // sideband of a phase line: 0.01 UI is 2 pi 0.01 rad, a sideband at pi 0.01
