@@ -234,7 +234,10 @@ registered values, the fine word saturated at its rails). The loop path from
 the held phase through the fine product to the fine word is unchanged, and
 that cycle's phase sample is not integrated.
 
-Recentring is enabled by bit 0 of OPTIONS (0x0D), which is set at reset.
+Recentring is enabled by bit 0 of OPTIONS (0x0D), which is set at reset. In
+Yosys's generic synthesis of notoru_ctrl (``read_slang rtl/*.sv --top
+notoru_ctrl --keep-hierarchy; synth -top notoru_ctrl; stat``) notoru_filter
+grows from 6,030 cells on revision def3c40 to 6,253 on 53aef8f.
 
 A step changes the frequency by the medium bank's step at that code less 8
 fine LSBs. The proportional path answers a frequency step of one fine LSB with
@@ -312,7 +315,9 @@ the path from small_phase through the fine product to fine_code, and the
 residue register is loaded from the same sum as fine_code.
 
 Dither is enabled by bit 1 of OPTIONS (0x0D), which is clear at reset. Like
-the other settings it should be written while run is low.
+the other settings it should be written while run is low. The same synthesis
+counts notoru_filter at 6,435 cells on revision 8bc8395, 182 more than with
+recentring alone.
 
 The spur case locks the model at a fractional word, waits 1,000 cycles and
 records the DCO phase against the reference at 4,096 FREF rises, 32 whole
