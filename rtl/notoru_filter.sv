@@ -382,34 +382,48 @@ module notoru_filter (
     logic       fine_high;          // the DCO wants more medium capacitance
     logic       fine_low;
     logic [5:0] recentre_count;
+    logic       recentre_due;
     logic       recentre_step;
+    logic       recentre_up;        // the step raises the medium word
+    logic       recentre_apply;
     logic [6:0] fine_recentred;
 
     assign integrator_whole = integrator[FRACTION+6:FRACTION];
     assign fine_high        = integrator_whole > RECENTRE_HIGH;
     assign fine_low         = integrator_whole < RECENTRE_LOW;
-    assign recentre_step    = recentre_enable && locked && small_track && recentre_count == RECENTRE_CYCLES &&
+    assign recentre_due     = recentre_enable && locked && small_track && recentre_count == RECENTRE_CYCLES &&
                               (fine_high && medium_code != 7'd127 || fine_low && medium_code != 7'd0);
 
+    // The decision is registered and the step takes the next Small update's place, so
+    // its select comes straight from a flop. A step whose next cycle has no Small update
+    // is dropped, and the count starts again.
+    assign recentre_apply = recentre_step && small_track;
+
     always_comb begin
-        if (fine_high) fine_recentred = (fine_code < FINE_PER_MEDIUM) ? 7'd0 : fine_code - FINE_PER_MEDIUM;
-        else           fine_recentred = (fine_code > 7'd127 - FINE_PER_MEDIUM) ? 7'd127 : fine_code + FINE_PER_MEDIUM;
+        if (recentre_up) fine_recentred = (fine_code < FINE_PER_MEDIUM) ? 7'd0 : fine_code - FINE_PER_MEDIUM;
+        else             fine_recentred = (fine_code > 7'd127 - FINE_PER_MEDIUM) ? 7'd127 : fine_code + FINE_PER_MEDIUM;
     end
 
     always_ff @(posedge ckr or negedge rst_sync_n) begin
-        if (!rst_sync_n)
+        if (!rst_sync_n) begin
             recentre_count <= '0;
-        else if (!recentre_enable || !locked || !(fine_high || fine_low))
-            recentre_count <= '0;
-        else if (small_track)
-            recentre_count <= recentre_count + 6'd1;
+            recentre_step  <= 1'b0;
+            recentre_up    <= 1'b0;
+        end else begin
+            recentre_step <= recentre_due;
+            if (recentre_due) recentre_up <= fine_high;
+            if (!recentre_enable || !locked || !(fine_high || fine_low))
+                recentre_count <= '0;
+            else if (small_track)
+                recentre_count <= recentre_count + 6'd1;
+        end
     end
 
     // The residue follows the fine word, so it holds on a recentring step.
     always_ff @(posedge ckr or negedge rst_sync_n) begin
         if (!rst_sync_n)
             dither_residue <= '0;
-        else if (dither_enable && small_track && !recentre_step)
+        else if (dither_enable && small_track && !recentre_apply)
             dither_residue <= fine_biased[FRACTION-1 -: DITHER_BITS];
     end
 
@@ -456,7 +470,7 @@ module notoru_filter (
             if (middle_track && (medium_next == 7'd0 || medium_next == 7'd127)) medium_railed <= 1'b1;
             if (handover || reacquire || large_decide) medium_railed <= 1'b0;
             if (handover) integrator <= 34'sd64 <<< FRACTION;
-            if (recentre_step)    integrator <= fine_high ? integrator - RECENTRE_MOVE : integrator + RECENTRE_MOVE;
+            if (recentre_apply)   integrator <= recentre_up ? integrator - RECENTRE_MOVE : integrator + RECENTRE_MOVE;
             else if (small_track) integrator <= integrator_next;
         end
     end
@@ -508,8 +522,8 @@ module notoru_filter (
             // the other rail, above 6.4 GHz on a high band, so a railed word stays put.
             end else if (middle_track && !medium_railed) begin
                 medium_code <= medium_next;
-            end else if (recentre_step) begin
-                medium_code <= fine_high ? medium_code + 7'd1 : medium_code - 7'd1;
+            end else if (recentre_apply) begin
+                medium_code <= recentre_up ? medium_code + 7'd1 : medium_code - 7'd1;
                 fine_code   <= fine_recentred;
             end else if (small_track) begin
                 fine_code <= fine_next;

@@ -631,7 +631,10 @@ module notoru_logic_bench;
     int recentre_steps    = 0;
     bit recentre_counting = 1'b0;
 
-    always @(posedge ckr) if (recentre_counting && dut.loop.filter.recentre_step) recentre_steps = recentre_steps + 1;
+    // A step is taken when its registered decision meets the next Small update.
+    always @(posedge ckr)
+        if (recentre_counting && dut.loop.filter.recentre_step && dut.loop.small_track_held)
+            recentre_steps = recentre_steps + 1;
 
     task automatic run_recentre(input string name, input int fcw_code, input bit enable);
         logic [15:0] status;
