@@ -342,7 +342,7 @@ module notoru_filter (
     // DITHER
     // First-order error feedback on the fine word's fraction. The last residue replaces
     // the rounding half, so the rounding adder is the quantiser. The residue less one half
-    // is added to the registered integrator beside the fine product, off the loop path,
+    // is added to the registered integrator beside the loop product, off the loop path,
     // and only the integrator's bits from 14 up take part.
     localparam int DITHER_BITS = 8;
 
@@ -352,7 +352,7 @@ module notoru_filter (
     logic signed [41:0]     fine_base;
 
     assign dither_offset = dither_enable ? {!dither_residue[7], dither_residue[6:0]} : '0;
-    assign base_high     = $signed({1'b0, integrator[33:14]}) + dither_offset;
+    assign base_high     = $signed({1'b0, integrator[33:14]}) + 21'(dither_offset);
     assign fine_base     = {{7{base_high[20]}}, base_high, integrator[13:0]};
 
     always_comb begin
