@@ -935,21 +935,31 @@ The bench also covers starts from all eight ripple states, calibrations whose
 first average lies at medium 62 to 65, the bank test on a healthy DCO and
 with a dead coarse or medium bit, FCW written outside 16 to 24, a DCO stopped
 while locked and restarted, a drift that rails the medium and fine words and
-relocks in 3.4 to 3.7 us, a read of STATUS that clears loss_of_lock, and a
-preset start. doc/logic.rst lists each case.
+relocks in 3.4 to 3.7 us, a read of STATUS that clears loss_of_lock, a
+preset start, a slow drift with and without recentring, and fractional spurs
+with and without dither. Loop logic, Logic bench, lists each case.
+
+With those last two groups, ``tb/run_logic.sh`` as the sign-off run calls it,
+on revision 7105b28 outside CI, counted 175 cases (159 in Verilator, 16 in
+Icarus), no failure, six listed misses, one listed case that passed (the dead
+medium bit at ss) and no unknown output in the Icarus reset test, in 222 s of
+Verilator and 624 s of Icarus. The recentring case at ss is the new listed
+miss. Every Verilator case line that revision ef17590 also prints came out the
+same.
 
 With drift recentring, a slow drift of the model's period (1.2 % at tt over
 96 us, locked at FCW 20.5) that rails the fine word and loses lock without it
 is taken by 12 medium steps with lock held and the fine word within 30 to 100
-at every corner. The largest phase error during the ramp is 0.057 UI at tt,
-0.130 UI at ss and 0.044 UI at ff (Verilator logic bench on revision 53aef8f,
+at every corner. The largest phase error during the ramp is 0.058 UI at tt,
+0.130 UI at ss and 0.045 UI at ff (Verilator logic bench on revision 7105b28,
 outside the sign-off run). At ss one step lands on a medium code whose step
 is 5.3 fine LSBs against the 8 moved, which puts the phase above the case's
-1/8 UI bound (a listed miss).
+1/8 UI bound (a listed miss). Loop logic, Drift recentring, gives the case and
+its figures.
 
 Fine-word dither (OPTIONS bit 1, off at reset) lowers the highest phase line
 in lock over eight starts, as a DCO sideband, from -46.4 to -50.9 dBc at FCW
 23 + 93/128 and from -42.5 to -48.8 dBc at FCW 20 + 1/128 at tt, and by 2.0
-to 7.4 dB at ss and ff (``make spur-plot`` on revision 7d15259, model). The
-line at the 68.36 MHz fractional offset of 23 + 93/128 stays within 1.3 dB.
-doc/logic.rst gives every figure.
+to 7.4 dB at ss and ff (the spur set of ``make spur-plot`` on revision
+7105b28, model). The line at the 68.36 MHz fractional offset of 23 + 93/128
+stays within 1.3 dB. Loop logic, Fine-word dither, gives every figure.

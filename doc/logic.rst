@@ -212,10 +212,11 @@ taken as follows.
 
 - The integer part must lie below 32 or above 96 for 64 Small-gear cycles in
   a row. Any cycle inside 32 to 96, or without lock, clears the count.
-- On the 64th cycle the medium word moves one LSB toward the side that brings
-  the fine word back (up when the fine word is high, because a higher code is
-  a slower DCO), and the integrator and the fine word move by 8 fine LSBs the
-  other way, on the same CKR edge.
+- The 64th cycle registers the decision and its direction, and the step takes
+  the place of the next Small update. The medium word moves one LSB toward
+  the side that brings the fine word back (up when the fine word is high,
+  because a higher code is a slower DCO), and the integrator and the fine
+  word move by 8 fine LSBs the other way, on the same CKR edge.
 - No step is taken past a medium rail, so a drift beyond the medium range
   still rails the fine word and ends in a loss of lock and a re-acquisition.
 
@@ -226,18 +227,22 @@ the FCW, not a calibrated one, so its ratio to the fine gain would carry the
 gain error rather than the bank ratio. The DCO bench holds the bank's own
 ratio within 10 % of the design.
 
-The step uses registered values only: the integrator, the count, the medium
-and fine words and lock. It is taken on a cycle when the Small command would
-otherwise update the integrator and the fine word, as a separate branch of
-their register muxes (the integrator and the fine word move by 8 from their
-registered values, the fine word saturated at its rails). The loop path from
-the held phase through the fine product to the fine word is unchanged, and
-that cycle's phase sample is not integrated.
+The decision is formed from registers (the integrator, the count, the medium
+word and lock) and is itself registered, so the integrator, medium word and
+fine word muxes take their select straight from a flop. The integrator and the
+fine word move by 8 from their registered values, the fine word saturated at
+its rails, and the phase sample of that cycle is not integrated. If the cycle
+after the decision has no Small update, the step is dropped and the count
+starts again. The loop path from the held phase through the shared loop
+product to the fine word is unchanged.
 
 Recentring is enabled by bit 0 of OPTIONS (0x0D), which is set at reset. In
-Yosys's generic synthesis of notoru_ctrl (``read_slang rtl/*.sv --top
-notoru_ctrl --keep-hierarchy; synth -top notoru_ctrl; stat``) notoru_filter
-grows from 6,030 cells on revision def3c40 to 6,253 on 53aef8f.
+Yosys's generic synthesis of the flattened logic (``read_slang rtl/*.sv --top
+notoru_ctrl; synth -flatten -top notoru_ctrl; stat``) notoru_ctrl grows from
+16,699 cells on revision ef17590 to 17,119 on revision 7105b28, which holds
+recentring and dither. A copy of 7105b28 with the dither bit held at zero,
+so that Yosys removes the dither, counts 16,934, and recentring alone
+therefore adds 235 cells.
 
 A step changes the frequency by the medium bank's step at that code less 8
 fine LSBs. The proportional path answers a frequency step of one fine LSB with
@@ -270,26 +275,30 @@ code can move the phase by 0.1 UI or more at ss.
      - 67 / 99
      - 63 / 100
    * - Largest phase error during the ramp (UI)
-     - 0.057
+     - 0.058
      - 0.130 (listed miss)
-     - 0.044
+     - 0.045
    * - Without recentring, fine word reached
      - 0, lock lost
      - 127, lock lost
      - 127, lock lost
 
-The figures are from the cases recentre and recentre_off of the Verilator
-logic bench on revision 53aef8f (``tb/run_logic.sh`` builds it, and
-the binary was run with ``+corner=C +table=tb/tables/C.txt +cases=full`` at
-each corner, outside CI). The case starts at FCW 20.5 and locks, then ramps
-the DCO model's period multiplier linearly over 24,000 reference cycles
-(96 us) to the value that puts the locked period 16 medium LSBs away, toward
-the farther medium rail, and holds it for 1,000 cycles more. The phase error
-is taken from CKV edge times against its mean over the 64 cycles before the
-ramp. LOCKED stayed high at every reference cycle of the ramp at every corner.
-At ss the step from medium 55 to 56, 5.3 fine LSBs on that table, raised the
-phase error to 0.130 UI, above the case's 1/8 UI bound, so the case is listed
-in tests/cases/logic_misses.txt.
+The figures are from the cases recentre and recentre_off in the Verilator
+part of ``tb/run_logic.sh`` on revision 7105b28, outside CI, which runs
+``+cases=full`` on each corner's table. The case starts at FCW 20.5 and locks, then ramps the DCO model's
+period multiplier linearly over 24,000 reference cycles (96 us) to the value
+that puts the locked period 16 medium LSBs away, toward the farther medium
+rail, and holds it for 1,000 cycles more. The phase error is taken from CKV
+edge times against its mean over the 64 cycles before the ramp. LOCKED stayed
+high at every reference cycle of the ramp at every corner. At ss the step
+from medium 55 to 56, 5.3 fine LSBs on that table, raised the phase error to
+0.130 UI, above the case's 1/8 UI bound, so the case is a listed miss.
+
+Recentring is on by default, but no other case of the bench holds the
+integrator outside 32 to 96 for even 32 locked cycles, so none of them takes
+a step. Their case lines in that run match those of revision ef17590, which
+has no recentring, at tt, ss and ff, the cold starts with scaled coarse
+weights included.
 
 Fine-word dither
 ----------------
@@ -308,16 +317,19 @@ feedback on CKR.
 - The residue holds on a recentring step and stays at zero with dither off,
   so that with dither off every word is exactly as before.
 
-The residue less one half is added to the registered integrator, beside the
-fine product and off the loop path, so the rounding adder that was already
-ahead of the fine_code register becomes the quantiser. No adder is placed in
-the path from small_phase through the fine product to fine_code, and the
-residue register is loaded from the same sum as fine_code.
+The residue less one half, an 8-bit signed value, is added to the registered
+integrator's bits from 14 up, beside the shared loop product and off the loop
+path, so the rounding adder that was already ahead of the fine_code register
+becomes the quantiser. No adder is placed in the path from small_phase through
+the loop product to fine_code, and the residue register is loaded from the
+same sum as fine_code.
 
 Dither is enabled by bit 1 of OPTIONS (0x0D), which is clear at reset. Like
-the other settings it should be written while run is low. The same synthesis
-counts notoru_filter at 6,435 cells on revision 8bc8395, 182 more than with
-recentring alone.
+the other settings it should be written while run is low. With the
+recentring bit held at zero instead, the same synthesis counts 16,959 cells,
+so dither alone adds 260 cells to revision ef17590. The two features alone
+add more than the 420 cells of both together, because ABC's mapping of the
+rest of the logic moves by some tens of cells from one netlist to the next.
 
 The spur case locks the model at a fractional word, waits 1,000 cycles and
 records the DCO phase against the reference at 4,096 FREF rises, 32 whole
@@ -359,15 +371,18 @@ because first-order shaping gives no attenuation that far out (1 - z^-1 has a
 gain of 3.6 dB there). The fine word's quantisation is not the
 only source. The TDC step (8.8 ps at tt, 0.04 UI at 5 GHz) drives the
 proportional path with a pattern of the same period, and dither does not
-touch that part. The largest line of 23 + 93/128 lies at 1.953 or 3.906 MHz,
-low harmonics of the 128-cycle pattern. The phase stayed within 0.013 UI of
-its mean in every record, and lock held.
+touch that part. With dither off, the largest line of 23 + 93/128 lies at
+1.953 or 3.906 MHz, low harmonics of the 128-cycle pattern, in 21 of the 24
+records. With dither on at tt it moves to 48.8 MHz, where the shaping raises
+the fine word's own error. The phase stayed within 0.013 UI of its mean in
+every record, and lock held.
 
-The figures are from ``make spur-plot`` on revision 7d15259 (outside CI),
-which runs the spur set (``+cases=spur``) in Verilator at tt, ss and ff and
-writes the records under build/spur. The full set of ``make logic-bench``
-runs each word and setting from one start. doc/spur_plot.py draws the tt
-records of ripple start 0 below, and needs numpy and matplotlib.
+The figures are from the spur set (``+cases=spur``) of the Verilator logic
+bench at tt, ss and ff on revision 7105b28, run outside CI as ``make
+spur-plot`` runs it (``tb/run_logic.sh --spur RECORDS``). The full set of
+``make logic-bench`` runs each word and setting from one start. The plot
+below, of the tt records from ripple start 0, was drawn from that run by the
+second step of ``make spur-plot`` and needs numpy and matplotlib.
 
 .. image:: dither_spur.png
 

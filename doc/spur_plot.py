@@ -1,6 +1,3 @@
-# Draws doc/dither_spur.png from the logic bench's spur records at tt, dither off and on.
-# Needs numpy and matplotlib. Run with: make spur-plot
-# (tb/run_logic.sh --spur build/spur writes the records, then: python3 doc/spur_plot.py build/spur)
 import sys
 from pathlib import Path
 

@@ -41,8 +41,8 @@ Every figure below is from the schematic (hand-written SPICE with estimated wire
 | Loop start phase error (UI) | at least 0.25 | 0.277 | 0.280 | 0.365 | tt: 32-cycle transistor run; ss, ff: ten-cycle transistor run; bench loop |
 | Cycles with a wrong DCO count or correction sign, 1x and 2x wire loads | 0 | 0 | 0 | 0 | same transistor runs, and the ten-cycle runs with doubled wire loads |
 | Model against transistors, loop gain (%) | at most 20 | 7.0 | 3.4 | 9.7 | model and the same transistor runs, bench loop |
-| Logic bench failures (cases) | 0 | 0 of 157, 5 listed misses | | | logic in Verilator (every case) and Icarus (a short set), every corner's table, bench logic |
-| Logic outputs unknown after reset | 0 | 0 | | | Icarus, bench logic |
+| Logic bench failures (cases) | 0 | 0 of 175, 6 listed misses | | | logic in Verilator (every case) and Icarus (a short set), every corner's table, `tb/run_logic.sh` (bench logic's command) on revision 7105b28 outside CI |
+| Logic outputs unknown after reset | 0 | 0 | | | Icarus, `tb/run_logic.sh` on revision 7105b28 outside CI |
 | Logic through the stock flow | no violation, no negative slack | 0 route violations, setup +15.1 ps slow / +98.3 ps fast, hold +46.1 ps slow / +18.8 ps fast, gate-level reset and cold start pass (met outside CI, listed) | | | make bench-flow on revision c388fce outside CI; the flow takes about an hour, so the flow bench is a make target outside the sign-off run (pending) |
 
 The loop logic is about 19,000 cells after the flow's synthesis. The loop path carries a reciprocal of T_V and one pipeline register, so the loop latency is three CKR cycles and the Small gear's proportional gain is 9/128 (doc/logic.rst). The whole-transistor loop deck holds 854 devices, and its 32 reference cycles took 27 minutes of simulation at tt on one core in the sign-off run. At ss and ff the transistor part is 17 reference cycles (ten judged) from a preset in lock with a 0.3 UI phase offset. With doubled wire loads the bench runs only that ten-cycle transistor run at every corner. The blocks' shortest benches also ran outside CI at five crossings of supply, temperature and capacitor spread (`make crossings`, revision 71dacfc), and every row held there.
@@ -86,7 +86,7 @@ The project needs ngspice 45 with the BSIM-CMG OSDI model of the kit, Verilator 
 
 - doc/datasheet.rst: ports, registers and measured figures
 - doc/dco.rst: the DCO's banks and its testbench
-- doc/logic.rst: the loop logic, its sequence, watchdog, bank test and logic bench
+- doc/logic.rst: the loop logic, its sequence, drift recentring, fine-word dither, watchdog, bank test and logic bench
 - doc/model.rst: the real-number models, the corner fits and the model bench
 - doc/jitter.rst: the random jitter estimate from the ISF and .noise
 - doc/power.rst: the power run of the analog blocks and the logic
