@@ -32,7 +32,8 @@ Status comes back the same way.
      - Design gains at the FCW, gear and step sequence, T_V, re-acquisition
    * - notoru_filter
      - CKR
-     - Large search, Middle and Small words, integrator, DCO words
+     - Large search, Middle and Small words, integrator, drift recentring,
+       fine-word dither, DCO words
    * - notoru_calibration
      - CKR
      - Medium averages, K_M and the fine gain, cal_fail, whole-period T_V
@@ -200,6 +201,191 @@ Every such read clears it, a status poll included, so software that polls
 STATUS must check the bit in every read. A loss in the same cycle as that read
 keeps it set.
 
+Drift recentring
+----------------
+
+While locked, the Small gear hands a slow drift from the fine word to the
+medium word, so that the fine word stays near mid-code and the medium bank's
+whole range is kept for drift. The decision is taken on the integrator's
+integer part (the fine word without its proportional part), and a step is
+taken as follows.
+
+- The integer part must lie below 32 or above 96 for 64 Small-gear cycles in
+  a row. Any cycle inside 32 to 96, or without lock, clears the count.
+- The 64th cycle registers the decision and its direction, and the step takes
+  the place of the next Small update. The medium word moves one LSB toward
+  the side that brings the fine word back (up when the fine word is high,
+  because a higher code is a slower DCO), and the integrator and the fine
+  word move by 8 fine LSBs the other way, on the same CKR edge.
+- No step is taken past a medium rail, so a drift beyond the medium range
+  still rails the fine word and ends in a loss of lock and a re-acquisition.
+
+The move of 8 is the designed fine-to-medium capacitance ratio. Calibration
+measures K_M only and sets K_F = K_M / 8, so the ratio of the calibrated gains
+is exactly 8 and needs no division. MEDIUM_GAIN is the design gain scaled to
+the FCW, not a calibrated one, so its ratio to the fine gain would carry the
+gain error rather than the bank ratio. The DCO bench holds the bank's own
+ratio within 10 % of the design.
+
+The decision is formed from registers (the integrator, the count, the medium
+word and lock) and is itself registered, so the integrator, medium word and
+fine word muxes take their select straight from a flop. The integrator and the
+fine word move by 8 from their registered values, the fine word saturated at
+its rails, and the phase sample of that cycle is not integrated. If the cycle
+after the decision has no Small update, the step is dropped and the count
+starts again. The loop path from the held phase through the shared loop
+product to the fine word is unchanged.
+
+Recentring is enabled by bit 0 of OPTIONS (0x0D), which is set at reset. In
+Yosys's generic synthesis of the flattened logic (``read_slang rtl/*.sv --top
+notoru_ctrl; synth -flatten -top notoru_ctrl; stat``) notoru_ctrl grows from
+16,699 cells on revision ef17590 to 17,119 on revision 7105b28, which holds
+recentring and dither. A copy of 7105b28 with the dither bit held at zero,
+so that Yosys removes the dither, counts 16,934, and recentring alone
+therefore adds 235 cells.
+
+A step changes the frequency by the medium bank's step at that code less 8
+fine LSBs. The proportional path answers a frequency step of one fine LSB with
+a phase error of about K_F / (0.07 F_ref) UI, 0.034 UI at ss, until the
+integrator takes the step over. The model's tables have medium steps of 4.6 to
+8.9 fine LSBs, the short ones where bits 2 to 4 carry, so a step at such a
+code can move the phase by 0.1 UI or more at ss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Drift (period multiplier) over 24,000 cycles
+     - 1.01200
+     - 0.98227
+     - 0.99310
+   * - Medium word, start / end
+     - 82 / 70
+     - 48 / 60
+     - 59 / 71
+   * - Recentring steps
+     - 12
+     - 12
+     - 12
+   * - Fine word, minimum / maximum
+     - 30 / 67
+     - 67 / 99
+     - 63 / 100
+   * - Largest phase error during the ramp (UI)
+     - 0.058
+     - 0.130 (listed miss)
+     - 0.045
+   * - Without recentring, fine word reached
+     - 0, lock lost
+     - 127, lock lost
+     - 127, lock lost
+
+The figures are from the cases recentre and recentre_off in the Verilator
+part of ``tb/run_logic.sh`` on revision 7105b28, outside CI, which runs
+``+cases=full`` on each corner's table. The case starts at FCW 20.5 and locks, then ramps the DCO model's
+period multiplier linearly over 24,000 reference cycles (96 us) to the value
+that puts the locked period 16 medium LSBs away, toward the farther medium
+rail, and holds it for 1,000 cycles more. The phase error is taken from CKV
+edge times against its mean over the 64 cycles before the ramp. LOCKED stayed
+high at every reference cycle of the ramp at every corner. At ss the step
+from medium 55 to 56, 5.3 fine LSBs on that table, raised the phase error to
+0.130 UI, above the case's 1/8 UI bound, so the case is a listed miss.
+
+Recentring is on by default, but no other case of the bench holds the
+integrator outside 32 to 96 for even 32 locked cycles, so none of them takes
+a step. Their case lines in that run match those of revision ef17590, which
+has no recentring, at tt, ss and ff, the cold starts with scaled coarse
+weights included.
+
+Fine-word dither
+----------------
+
+With dither on, the fine word toggles between neighbouring codes so that its
+average follows the fraction below the rounding point that the integrator and
+the proportional path already compute. The modulator is a first-order error
+feedback on CKR.
+
+- The residue holds the top 8 fraction bits of the last fine sum, in
+  1/256 fine LSB.
+- Each Small-gear cycle the fine word is the floor of the fine sum plus the
+  last residue, and the new residue is the fraction of that sum. The fine
+  word's average then equals the fine sum's, and its error is shaped by
+  1 - z^-1.
+- The residue holds on a recentring step and stays at zero with dither off,
+  so that with dither off every word is exactly as before.
+
+The residue less one half, an 8-bit signed value, is added to the registered
+integrator's bits from 14 up, beside the shared loop product and off the loop
+path, so the rounding adder that was already ahead of the fine_code register
+becomes the quantiser. No adder is placed in the path from small_phase through
+the loop product to fine_code, and the residue register is loaded from the
+same sum as fine_code.
+
+Dither is enabled by bit 1 of OPTIONS (0x0D), which is clear at reset. Like
+the other settings it should be written while run is low. With the
+recentring bit held at zero instead, the same synthesis counts 16,959 cells,
+so dither alone adds 260 cells to revision ef17590. The two features alone
+add more than the 420 cells of both together, because ABC's mapping of the
+rest of the logic moves by some tens of cells from one netlist to the next.
+
+The spur case locks the model at a fractional word, waits 1,000 cycles and
+records the DCO phase against the reference at 4,096 FREF rises, 32 whole
+periods of a word with 7 fraction bits. Each line of the phase (peak A UI) is
+given as the DCO sideband 20 log10(pi A) dBc. The fractional offset is folded
+below F_ref / 2, so 23 + 93/128 puts it at 68.36 MHz and 20 + 1/128 at
+1.953 MHz, inside the loop bandwidth. The lines depend on where within a TDC
+step the loop settles, which moves from start to start, so the spur set runs
+each word and setting from eight ripple starts and the table gives the
+highest line of the eight.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Highest of eight starts, dither off / on (dBc)
+     - tt
+     - ss
+     - ff
+   * - 23 + 93/128, line at 68.36 MHz
+     - -71.8 / -70.7
+     - -63.0 / -64.3
+     - -72.3 / -72.4
+   * - 23 + 93/128, largest line
+     - -46.4 / -50.9
+     - -37.6 / -44.7
+     - -43.6 / -45.6
+   * - 20 + 1/128, line at 1.953 MHz
+     - -42.5 / -48.8
+     - -45.7 / -49.1
+     - -50.7 / -55.9
+   * - 20 + 1/128, largest line
+     - -42.5 / -48.8
+     - -43.6 / -45.7
+     - -46.9 / -54.3
+
+Dither lowers the largest line by 2.0 to 7.4 dB and the in-band line at
+1.953 MHz by 3.4 to 6.3 dB. It leaves the line at 68.36 MHz within 1.3 dB,
+because first-order shaping gives no attenuation that far out (1 - z^-1 has a
+gain of 3.6 dB there). The fine word's quantisation is not the
+only source. The TDC step (8.8 ps at tt, 0.04 UI at 5 GHz) drives the
+proportional path with a pattern of the same period, and dither does not
+touch that part. With dither off, the largest line of 23 + 93/128 lies at
+1.953 or 3.906 MHz, low harmonics of the 128-cycle pattern, in 21 of the 24
+records. With dither on at tt it moves to 48.8 MHz, where the shaping raises
+the fine word's own error. The phase stayed within 0.013 UI of its mean in
+every record, and lock held.
+
+The figures are from the spur set (``+cases=spur``) of the Verilator logic
+bench at tt, ss and ff on revision 7105b28, run outside CI as ``make
+spur-plot`` runs it (``tb/run_logic.sh --spur RECORDS``). The full set of
+``make logic-bench`` runs each word and setting from one start. The plot
+below, of the tt records from ripple start 0, was drawn from that run by the
+second step of ``make spur-plot`` and needs numpy and matplotlib.
+
+.. image:: dither_spur.png
+
 Watchdog
 --------
 
@@ -330,6 +516,14 @@ printed and counted as a listed pass, so that the list can be cut.
   STATUS and be clear in the one after.
 - A preset start must take its words within three CKR edges and pull a 0.3 UI
   start phase to lock.
+- Locked at FCW 23 + 93/128 and 20 + 1/128, with dither off and on, the
+  phase must stay within 1/8 UI of its mean for 4,096 cycles with lock held,
+  and with dither on the fine word must change. The case prints the line at
+  the fractional offset and the largest line.
+- A slow drift while locked at FCW 20.5, which needs 16 medium LSBs, must be
+  absorbed by recentring with lock held at every cycle, the fine word within
+  16 to 111 and the phase error under 1/8 UI. With recentring off the same
+  drift must rail the fine word and lose lock.
 
 Results of ``make logic-bench`` on the tables of revision 002a230
 (build/h_fix/logic, outside CI): 151 cases (135 in Verilator, 16 in

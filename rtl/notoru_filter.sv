@@ -29,6 +29,9 @@ module notoru_filter (
     input  logic [6:0]         handover_medium,
     input  logic               small_track,
     input  logic               reacquire,
+    input  logic               locked,
+    input  logic               recentre_enable,
+    input  logic               dither_enable,
     input  logic               override,           // words from the bank test, loop open
     input  logic [5:0]         override_coarse,
     input  logic [6:0]         override_medium,
@@ -332,8 +335,25 @@ module notoru_filter (
     logic signed [41:0] integrator_sum;
     logic signed [33:0] integrator_next;
     logic signed [41:0] fine_sum;
+    logic signed [41:0] fine_biased;
     logic signed [41:0] fine_rounded;
     logic [6:0]         fine_next;
+
+    // DITHER
+    // First-order error feedback on the fine word's fraction. The last residue replaces
+    // the rounding half, so the rounding adder is the quantiser. The residue less one half
+    // is added to the registered integrator beside the loop product, off the loop path,
+    // and only the integrator's bits from 14 up take part.
+    localparam int DITHER_BITS = 8;
+
+    logic [DITHER_BITS-1:0] dither_residue;
+    logic signed [7:0]      dither_offset;
+    logic signed [20:0]     base_high;
+    logic signed [41:0]     fine_base;
+
+    assign dither_offset = dither_enable ? {!dither_residue[7], dither_residue[6:0]} : '0;
+    assign base_high     = $signed({1'b0, integrator[33:14]}) + 21'(dither_offset);
+    assign fine_base     = {{7{base_high[20]}}, base_high, integrator[13:0]};
 
     always_comb begin
         fine_product   = 42'(loop_product);
@@ -341,11 +361,72 @@ module notoru_filter (
         if (integrator_sum < 0)                    integrator_next = '0;
         else if (integrator_sum >= INTEGRATOR_MAX) integrator_next = 34'(INTEGRATOR_MAX - 1);
         else                                       integrator_next = integrator_sum[33:0];
-        fine_sum     = 42'(integrator) - 9 * (fine_product <<< 4);
-        fine_rounded = (fine_sum + (42'sd1 <<< (FRACTION - 1))) >>> FRACTION;
+        fine_sum     = fine_base - 9 * (fine_product <<< 4);
+        fine_biased  = fine_sum + (42'sd1 <<< (FRACTION - 1));
+        fine_rounded = fine_biased >>> FRACTION;
         if (fine_rounded < 0)        fine_next = 7'd0;
         else if (fine_rounded > 127) fine_next = 7'd127;
         else                         fine_next = fine_rounded[6:0];
+    end
+
+    // DRIFT RECENTRING
+    // While locked, an integrator that stays outside 32 to 96 for 64 cycles hands one
+    // medium LSB to the medium word and takes eight fine LSBs from the integrator and the
+    // fine word on the same edge. Eight is the designed capacitance ratio, which calibration
+    // already takes as K_M / K_F, so the ratio needs no division.
+    localparam logic [6:0] RECENTRE_LOW    = 7'd32;
+    localparam logic [6:0] RECENTRE_HIGH   = 7'd96;
+    localparam logic [5:0] RECENTRE_CYCLES = 6'd63;       // one less than the cycles away
+    localparam logic [6:0] FINE_PER_MEDIUM = 7'd8;
+    localparam logic signed [33:0] RECENTRE_MOVE = 34'sd8 <<< FRACTION;
+
+    logic [6:0] integrator_whole;
+    logic       fine_high;          // the DCO wants more medium capacitance
+    logic       fine_low;
+    logic [5:0] recentre_count;
+    logic       recentre_due;
+    logic       recentre_step;
+    logic       recentre_up;        // the step raises the medium word
+    logic       recentre_apply;
+    logic [6:0] fine_recentred;
+
+    assign integrator_whole = integrator[FRACTION+6:FRACTION];
+    assign fine_high        = integrator_whole > RECENTRE_HIGH;
+    assign fine_low         = integrator_whole < RECENTRE_LOW;
+    assign recentre_due     = recentre_enable && locked && small_track && recentre_count == RECENTRE_CYCLES &&
+                              (fine_high && medium_code != 7'd127 || fine_low && medium_code != 7'd0);
+
+    // The decision is registered and the step takes the next Small update's place, so
+    // its select comes straight from a flop. A step whose next cycle has no Small update
+    // is dropped, and the count starts again.
+    assign recentre_apply = recentre_step && small_track;
+
+    always_comb begin
+        if (recentre_up) fine_recentred = (fine_code < FINE_PER_MEDIUM) ? 7'd0 : fine_code - FINE_PER_MEDIUM;
+        else             fine_recentred = (fine_code > 7'd127 - FINE_PER_MEDIUM) ? 7'd127 : fine_code + FINE_PER_MEDIUM;
+    end
+
+    always_ff @(posedge ckr or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            recentre_count <= '0;
+            recentre_step  <= 1'b0;
+            recentre_up    <= 1'b0;
+        end else begin
+            recentre_step <= recentre_due;
+            if (recentre_due) recentre_up <= fine_high;
+            if (!recentre_enable || !locked || !(fine_high || fine_low))
+                recentre_count <= '0;
+            else if (small_track)
+                recentre_count <= recentre_count + 6'd1;
+        end
+    end
+
+    // The residue follows the fine word, so it holds on a recentring step.
+    always_ff @(posedge ckr or negedge rst_sync_n) begin
+        if (!rst_sync_n)
+            dither_residue <= '0;
+        else if (dither_enable && small_track && !recentre_apply)
+            dither_residue <= fine_biased[FRACTION-1 -: DITHER_BITS];
     end
 
     // SEARCH AND INTEGRATOR STATE
@@ -391,7 +472,8 @@ module notoru_filter (
             if (middle_track && (medium_next == 7'd0 || medium_next == 7'd127)) medium_railed <= 1'b1;
             if (handover || reacquire || large_decide) medium_railed <= 1'b0;
             if (handover) integrator <= 34'sd64 <<< FRACTION;
-            if (small_track) integrator <= integrator_next;
+            if (recentre_apply)   integrator <= recentre_up ? integrator - RECENTRE_MOVE : integrator + RECENTRE_MOVE;
+            else if (small_track) integrator <= integrator_next;
         end
     end
 
@@ -442,6 +524,9 @@ module notoru_filter (
             // the other rail, above 6.4 GHz on a high band, so a railed word stays put.
             end else if (middle_track && !medium_railed) begin
                 medium_code <= medium_next;
+            end else if (recentre_apply) begin
+                medium_code <= recentre_up ? medium_code + 7'd1 : medium_code - 7'd1;
+                fine_code   <= fine_recentred;
             end else if (small_track) begin
                 fine_code <= fine_next;
             end

@@ -5,7 +5,7 @@ module notoru_logic_bench;
     localparam real REF_PERIOD_PS    = 4000.0;
     localparam real F_REF_MHZ        = 250.0;
     localparam int  TAPS             = 48;
-    localparam int  MAX_CYCLES       = 8192;
+    localparam int  MAX_CYCLES       = 32768;
     localparam int  FREQUENCY_WINDOW = 128;      // reference cycles
     localparam int  PHASE_WINDOW     = 64;
     localparam real SETTLE_LIMIT     = 50.0e-6;
@@ -22,7 +22,7 @@ module notoru_logic_bench;
     string corner = "tt";
     string table_path;
     bit    trace  = 1'b0;
-    string case_set = "full";                   // full, short (+short), starts, dead_coarse or scaled (+cases=NAME)
+    string case_set = "full";                   // full, short (+short), starts, dead_coarse, scaled, recentre or spur (+cases=NAME)
     real   coarse_scale = 1.0;                  // every coarse weight of the table times this (+coarse_scale=X)
 
     logic               rst_n      = 1'b1;
@@ -184,8 +184,9 @@ module notoru_logic_bench;
         tdc.bubble_errors    = 0;
     endtask
 
-    // Reset, then the control word and the control bits
-    task automatic start_loop(input int fcw_code, input int ripple_start, input logic [15:0] control);
+    // Reset, then the control word, any options away from their reset, and the control bits
+    task automatic start_loop(input int fcw_code, input int ripple_start, input logic [15:0] control,
+                              input logic [15:0] options = OPTIONS_RESET);
         rst_n     = 1'b0;
         recording = 1'b0;
         counter.load(ripple_start);
@@ -196,6 +197,7 @@ module notoru_logic_bench;
         large_end_time   = -1.0;
         recording        = 1'b1;
         write_register(ADDRESS_FCW, 16'(fcw_code));
+        if (options != OPTIONS_RESET) write_register(ADDRESS_OPTIONS, options);
         write_register(ADDRESS_CONTROL, control);
     endtask
 
@@ -616,6 +618,183 @@ module notoru_logic_bench;
                                band_before, band_after, coarse_code, medium_code, fine_code));
     endtask
 
+    // SLOW DRIFT WHILE LOCKED
+    // The period drifts so that the words must move by RECENTRE_MEDIUM medium LSBs, toward
+    // the farther medium rail, twice the fine bank's reach from mid-code. With recentring
+    // the medium word absorbs it and lock holds. Without it the fine word rails and lock
+    // is lost. The phase is taken from CKV edges against its mean before the ramp.
+    localparam int RECENTRE_MEDIUM = 16;
+    localparam int RECENTRE_RAMP   = 24000;    // reference cycles
+    localparam int RECENTRE_AFTER  = 1000;
+    localparam int RECENTRE_BEFORE = 64;
+
+    int recentre_steps    = 0;
+    bit recentre_counting = 1'b0;
+
+    // A step is taken when its registered decision meets the next Small update.
+    always @(posedge ckr)
+        if (recentre_counting && dut.loop.filter.recentre_step && dut.loop.small_track_held)
+            recentre_steps = recentre_steps + 1;
+
+    task automatic run_recentre(input string name, input int fcw_code, input bit enable);
+        logic [15:0] status;
+        real         fcw;
+        real         drift;
+        real         mean;
+        real         phase_peak;
+        int          medium_start;
+        int          medium_target;
+        int          fine_min;
+        int          fine_max;
+        int          lock_wait;
+        int          unlocked_cycles;
+        bit          lost;
+        bit          locked_at_ramp;
+        bit          pass;
+
+        fcw = real'(fcw_code) / 128.0;
+        clear_hooks();
+        start_loop(fcw_code, 3, RUN | MONITOR, enable ? OPTIONS_RESET : OPTIONS_RESET & ~RECENTRE);
+        lock_wait = 0;
+        while (lock_wait < 6000 && !locked) begin
+            @(posedge fref);
+            lock_wait = lock_wait + 1;
+        end
+        // past the monitor's window, and loss_of_lock cleared
+        repeat (1000) @(posedge fref);
+        read_register(ADDRESS_STATUS, status);
+        locked_at_ramp = locked;
+
+        // The drift puts the locked period at the medium target with the fine word at 64.
+        medium_start  = medium_code;
+        medium_target = (medium_start >= 64) ? medium_start - RECENTRE_MEDIUM : medium_start + RECENTRE_MEDIUM;
+        drift = probe.period_at(coarse_code, 7'(medium_start), fine_code) /
+                probe.period_at(coarse_code, 7'(medium_target), 7'd64);
+
+        cycle = 0;
+        repeat (RECENTRE_BEFORE) @(posedge fref);
+        recentre_steps    = 0;
+        recentre_counting = 1'b1;
+        fine_min          = fine_code;
+        fine_max          = fine_code;
+        unlocked_cycles   = 0;
+        lost              = 1'b0;
+        for (int k = 1; k <= RECENTRE_RAMP + RECENTRE_AFTER; k++) begin
+            @(posedge fref);
+            if (k <= RECENTRE_RAMP) dco.drift = 1.0 + (drift - 1.0) * real'(k) / real'(RECENTRE_RAMP);
+            if (fine_code < fine_min) fine_min = fine_code;
+            if (fine_code > fine_max) fine_max = fine_code;
+            if (!locked) unlocked_cycles = unlocked_cycles + 1;
+            if (dut.loss_of_lock) lost = 1'b1;
+        end
+        recentre_counting = 1'b0;
+        recording         = 1'b0;
+
+        mean = 0.0;
+        for (int k = 0; k < cycle; k++) deviation[k] = phase[k] - fcw * real'(k);
+        for (int k = 0; k < RECENTRE_BEFORE; k++) mean += deviation[k];
+        mean       = mean / real'(RECENTRE_BEFORE);
+        phase_peak = 0.0;
+        for (int k = RECENTRE_BEFORE; k < cycle; k++) begin
+            if (deviation[k] - mean > phase_peak) phase_peak = deviation[k] - mean;
+            if (mean - deviation[k] > phase_peak) phase_peak = mean - deviation[k];
+        end
+
+        if (enable)
+            pass = locked_at_ramp && !lost && unlocked_cycles == 0 && recentre_steps > 0 && fine_min >= 16 &&
+                   fine_max <= 111 && phase_peak < PHASE_LIMIT && dco.overspeed_cycles == 0;
+        else
+            pass = locked_at_ramp && lost && recentre_steps == 0 && (fine_min == 0 || fine_max == 127);
+        report(pass, $sformatf("%s fcw=%0.4f drift=%0.5f medium=%0d/%0d fine_min=%0d fine_max=%0d steps=%0d phase_ui=%0.3f loss=%0d unlocked_cycles=%0d words=%0d/%0d/%0d",
+                               name, fcw, drift, medium_start, medium_code, fine_min, fine_max, recentre_steps,
+                               phase_peak, lost, unlocked_cycles, coarse_code, medium_code, fine_code));
+        clear_hooks();
+    endtask
+
+    // FRACTIONAL SPUR WITH AND WITHOUT DITHER
+    // A cold start at the word, then SPUR_SAMPLES cycles of the DCO phase against the
+    // reference in lock, a whole number of fractional periods. The line at the fractional
+    // offset, folded below F_ref / 2, and the largest line are given as DCO sidebands.
+    // Both depend on where in a TDC step the loop settles, which moves from start to start.
+    // +spur_dump=PREFIX writes each record to PREFIX_CORNER_FCW_DITHER_RIPPLE.txt.
+    localparam int SPUR_SAMPLES = 4096;
+
+    task automatic run_spur(input int fcw_code, input bit dither, input int ripple_start, output real fraction_dbc,
+                            output real largest_dbc);
+        logic [15:0] status;
+        string       dump;
+        real         fcw;
+        real         fraction_amplitude;
+        real         largest;
+        real         phase_peak;
+        int          fraction_bin;
+        int          largest_bin;
+        int          fine_min;
+        int          fine_max;
+        int          fine_changes;
+        int          fine_previous;
+        int          lock_wait;
+        int          unlocked_cycles;
+        int          file;
+        bit          pass;
+
+        fcw = real'(fcw_code) / 128.0;
+        clear_hooks();
+        start_loop(fcw_code, ripple_start, RUN | MONITOR, dither ? OPTIONS_RESET | DITHER : OPTIONS_RESET);
+        lock_wait = 0;
+        while (lock_wait < 6000 && !locked) begin
+            @(posedge fref);
+            lock_wait = lock_wait + 1;
+        end
+        repeat (1000) @(posedge fref);
+        read_register(ADDRESS_STATUS, status);
+
+        cycle           = 0;
+        fine_min        = fine_code;
+        fine_max        = fine_code;
+        fine_previous   = fine_code;
+        fine_changes    = 0;
+        unlocked_cycles = 0;
+        while (cycle < SPUR_SAMPLES) begin
+            @(posedge fref);
+            if (fine_code < fine_min) fine_min = fine_code;
+            if (fine_code > fine_max) fine_max = fine_code;
+            if (fine_code != fine_previous) fine_changes = fine_changes + 1;
+            fine_previous = fine_code;
+            if (!locked) unlocked_cycles = unlocked_cycles + 1;
+        end
+        recording = 1'b0;
+        read_register(ADDRESS_STATUS, status);
+
+        for (int k = 0; k < SPUR_SAMPLES; k++) deviation[k] = phase[k] - fcw * real'(k);
+        fraction_bin = (fcw_code % 128) * (SPUR_SAMPLES / 128);
+        if (2 * fraction_bin > SPUR_SAMPLES) fraction_bin = SPUR_SAMPLES - fraction_bin;
+        fraction_amplitude = line_amplitude(deviation, 0, SPUR_SAMPLES, fraction_bin);
+        largest_line(deviation, 0, SPUR_SAMPLES, largest, largest_bin);
+        phase_peak         = peak_deviation(deviation, 0, SPUR_SAMPLES);
+
+        if ($value$plusargs("spur_dump=%s", dump)) begin
+            file = $fopen($sformatf("%s_%s_%0d_%0d_%0d.txt", dump, corner, fcw_code, dither, ripple_start), "w");
+            if (file == 0) $fatal(1, "cannot write the spur record %s", dump);
+            $fwrite(file, "# fcw_code %0d dither %0d ripple %0d corner %s, phase against the reference (UI) at each FREF rise\n",
+                    fcw_code, dither, ripple_start, corner);
+            for (int k = 0; k < SPUR_SAMPLES; k++) $fwrite(file, "%0.9f\n", deviation[k]);
+            $fclose(file);
+        end
+
+        pass = status[LOCKED] && !status[LOSS] && unlocked_cycles == 0 && phase_peak >= 0.0 &&
+               phase_peak < PHASE_LIMIT && fraction_amplitude >= 0.0 && largest >= 0.0 &&
+               dco.overspeed_cycles == 0;
+        if (dither) pass = pass && fine_changes > 0;
+        fraction_dbc = sideband_dbc(fraction_amplitude);
+        largest_dbc  = sideband_dbc(largest);
+        report(pass, $sformatf("spur fcw=%0.4f dither=%0d ripple=%0d fraction_mhz=%0.3f fraction_dbc=%0.1f largest_mhz=%0.3f largest_dbc=%0.1f phase_ui=%0.3f fine=%0d/%0d fine_changes=%0d locked=%0d",
+                               fcw, dither, ripple_start, real'(fraction_bin) * F_REF_MHZ / real'(SPUR_SAMPLES),
+                               fraction_dbc, real'(largest_bin) * F_REF_MHZ / real'(SPUR_SAMPLES), largest_dbc,
+                               phase_peak, fine_min, fine_max, fine_changes, status[LOCKED]));
+        clear_hooks();
+    endtask
+
     // LOSS OF LOCK CLEARED BY A READ OF STATUS
     // Follows the drift case, whose loss must still show after the relock. The drift stays
     // applied until the next case resets the loop, since removing it would step the locked
@@ -654,6 +833,8 @@ module notoru_logic_bench;
     // CASES
     // Every flop starts at zero in Verilator without an edge, so the loop reset is
     // raised through run first and then dropped to give the asynchronous reset its edge.
+    localparam int SPUR_STARTS = 8;
+    int spur_codes [2] = '{23 * 128 + 93, 20 * 128 + 1};
     int fcw_codes [7] = '{16 * 128, 16 * 128 + 12, 20 * 128 + 64, 23 * 128 + 77, 23 * 128 + 93,
                           23 * 128 + 109, 24 * 128};
 
@@ -668,7 +849,7 @@ module notoru_logic_bench;
         if ($test$plusargs("short")) case_set = "short";
         void'($value$plusargs("cases=%s", case_set));
         if (case_set != "full" && case_set != "short" && case_set != "starts" && case_set != "dead_coarse" &&
-            case_set != "scaled")
+            case_set != "scaled" && case_set != "recentre" && case_set != "spur")
             $fatal(1, "unknown case set %s", case_set);
         void'($value$plusargs("coarse_scale=%f", coarse_scale));
         if (coarse_scale < 0.5 || coarse_scale > 2.0) $fatal(1, "coarse scale %0.3f out of range", coarse_scale);
@@ -709,6 +890,35 @@ module notoru_logic_bench;
             name = "bank_dead_coarse";
             if (dead_bit != 3) name = $sformatf("bank_dead_coarse%0d", dead_bit);
             run_bank(name, 6'(1 << dead_bit), 7'd0, 1.0, untested_for(dead_bit));
+        end else if (case_set == "recentre") begin
+            run_recentre("recentre_off", 20 * 128 + 64, 1'b0);
+            run_recentre("recentre", 20 * 128 + 64, 1'b1);
+        end else if (case_set == "spur") begin
+            // every word and dither setting from SPUR_STARTS ripple states, with the spread printed
+            foreach (spur_codes[k]) begin
+                for (int dither = 0; dither < 2; dither++) begin
+                    real fraction_dbc;
+                    real largest_dbc;
+                    real fraction_low;
+                    real fraction_high;
+                    real largest_low;
+                    real largest_high;
+                    fraction_low  = 999.0;
+                    fraction_high = -999.0;
+                    largest_low   = 999.0;
+                    largest_high  = -999.0;
+                    for (int ripple = 0; ripple < SPUR_STARTS; ripple++) begin
+                        run_spur(spur_codes[k], dither[0], ripple, fraction_dbc, largest_dbc);
+                        if (fraction_dbc < fraction_low)  fraction_low  = fraction_dbc;
+                        if (fraction_dbc > fraction_high) fraction_high = fraction_dbc;
+                        if (largest_dbc < largest_low)    largest_low   = largest_dbc;
+                        if (largest_dbc > largest_high)   largest_high  = largest_dbc;
+                    end
+                    $display("spur_spread fcw=%0.4f dither=%0d starts=%0d fraction_dbc=%0.1f..%0.1f largest_dbc=%0.1f..%0.1f corner=%s",
+                             real'(spur_codes[k]) / 128.0, dither, SPUR_STARTS, fraction_low, fraction_high,
+                             largest_low, largest_high, corner);
+                end
+            end
         end else if (case_set == "scaled") begin
             // A start below the fastest word of the slowest band cannot lock and is left out.
             for (int k = 0; k < 7; k++) begin
@@ -745,6 +955,15 @@ module notoru_logic_bench;
             // At ff the dead bit lies inside the calibration's span and makes the calibrated
             // K_M about 2.3 times too large, so every medium bit reads under half its step.
             run_bank("bank_dead_medium", 6'd0, 7'b0000100, 1.0, '0);
+            run_recentre("recentre_off", 20 * 128 + 64, 1'b0);
+            run_recentre("recentre", 20 * 128 + 64, 1'b1);
+            foreach (spur_codes[k]) begin
+                for (int dither = 0; dither < 2; dither++) begin
+                    real fraction_dbc;
+                    real largest_dbc;
+                    run_spur(spur_codes[k], dither[0], 3, fraction_dbc, largest_dbc);
+                end
+            end
         end
 
         $display("bench.cases = %0d", cases);
