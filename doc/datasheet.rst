@@ -806,11 +806,11 @@ flow/run_flow.sh takes notoru_ctrl through the kit's stock OpenROAD flow with
 the slow and fast corners, a 5 % derate and CKR timed at 3.2 ns with 1.2 ns
 phases (doc/flow.rst gives the constraints, the arrival times of s and t and
 every crossing's exception). The flow bench of the sign-off run calls it and
-runs the routed netlist at gate level. Synthesis gives 18,867 cells and the
-routed design 21,782 cells in 2,729 um^2. In ``signoff sim signoff/notoru.toml
-flow --corner tt`` on the tree of revision f9abe25, outside CI, the flow routed
-with no violation, and the worst setup slack was +15.1 ps at the slow corner
-and +98.3 ps at the fast one, and the worst hold slack +46.1 ps and +18.8 ps
+runs the routed netlist at gate level. Synthesis gives 19,093 cells and the
+routed design 22,111 cells in 2,763 um^2. In ``signoff sim signoff/notoru.toml
+flow --corner tt`` on revision 4aca19a, outside CI, the flow routed with no
+violation, and the worst setup slack was +79.8 ps at the slow corner and
++99.9 ps at the fast one, and the worst hold slack +45.9 ps and +19.1 ps
 (doc/flow.rst). The routed netlist passed the reset test with no unknown
 output and locked in one cold start at gate level. The bench took 50 minutes
 on 8 cores. No LVS is claimed, because the flow's ``make lvs`` fails as installed.

@@ -267,12 +267,11 @@ Results
 The flow bench is part of the sign-off run, and its rows are flow_violations,
 flow_setup and flow_hold, with gate_reset_unknowns and gate_cold_start for the
 gate-level runs. The run below is ``signoff sim signoff/notoru.toml flow
---corner tt`` on the tree of revision f9abe25, outside CI. The flow took every
-core of the machine (NUM_CORES = 8), which at the same time ran a model bench,
-a logic bench, three Icarus runs and a helper's builds. Both corners are timed
-with the routed SPEF by ``flow/corner_timing.tcl``, one corner loaded at a
-time. The logic is that of revision c388fce, and the figures are equal to
-those of ``make bench-flow`` on c388fce at NUM_CORES = 4.
+--corner tt`` on revision 4aca19a (the logic with drift recentring and
+fine-word dither), outside CI. The flow took every core of the machine
+(NUM_CORES = 8), which at the same time ran two reviewers' scratch benches and
+three Icarus runs. Both corners are timed with the routed SPEF by
+``flow/corner_timing.tcl``, one corner loaded at a time.
 
 .. list-table::
    :header-rows: 1
@@ -280,26 +279,23 @@ those of ``make bench-flow`` on c388fce at NUM_CORES = 4.
    * - Figure
      - Value
    * - Cells after synthesis
-     - 18,867
+     - 19,093
    * - Cells in the routed netlist (physical-only cells removed)
-     - 21,782
+     - 22,111
    * - Design area
-     - 2,729 um^2
+     - 2,763 um^2
    * - Route violations after detailed routing
      - 0
    * - Worst setup slack, slow / fast corner
-     - +15.1 ps / +98.3 ps
+     - +79.8 ps / +99.9 ps
    * - Worst hold slack, slow / fast corner
-     - +46.1 ps / +18.8 ps
+     - +45.9 ps / +19.1 ps
    * - Slew and capacitance violators
      - none at either corner
    * - Gate-level reset test, unknown outputs
      - 0
    * - Gate-level cold start at FCW 23 + 93/128
      - locked, the same result line as the RTL
-
-The worst setup path is still the TDC edge search from the CKR-fall capture
-into the first stage, in the 1.2 ns low phase.
 
 .. list-table::
    :header-rows: 1
@@ -308,30 +304,35 @@ into the first stage, in the 1.2 ns low phase.
      - Minutes
      - CPU minutes
    * - Synthesis (ABC maps most of it)
-     - 7.4
-     - 7.3
+     - 5.8
+     - 5.9
    * - Floorplan and placement
-     - 7.9
-     - 13.9
+     - 7.5
+     - 14.2
    * - Clock tree and its repair
-     - 2.2
-     - 2.8
+     - 1.8
+     - 3.3
    * - Global routing with pin access and the stock repair
-     - 7.4
-     - 21.2
-   * - Detailed routing (five iterations: 4,606, 480, 250, 5 and 0
+     - 7.2
+     - 25.6
+   * - Detailed routing (six iterations: 4,740, 470, 309, 10, 4 and 0
        violations)
-     - 17.9
-     - 103.4
+     - 21.1
+     - 126.2
    * - Fill, final report, extraction and corner timing
-     - 4.0
-     - 3.4 (without the corner timing, which logs no time)
+     - 3.5
+     - 3.3 (without the corner timing, which logs no time)
    * - Gate-level runs
      - 3.6
      - 3.6
 
-The bench took 50.4 minutes and 157 CPU minutes. In the sign-off run signoff
+The bench took 50.5 minutes and 178 CPU minutes. In the sign-off run signoff
 starts it after the benches of the other locked rows, and detailed routing
-falls after most of them have ended, so it then finds idle cores. At
-NUM_CORES = 4 the same flow took 62 minutes, and on revision def3c40, with a
+falls after most of them have ended, so it then finds idle cores. On the logic
+before recentring and dither (the tree of revision f9abe25, logic of c388fce,
+18,867 cells after synthesis) the same bench closed with setup +15.1 ps slow
+and +98.3 ps fast and hold +46.1 ps slow and +18.8 ps fast in 50.4 minutes and
+157 CPU minutes. There the worst setup path was the TDC edge search from the
+CKR-fall capture into the first stage, in the 1.2 ns low phase. At
+NUM_CORES = 4 that flow took 62 minutes, and on revision def3c40, with a
 second flow on the same machine, 90 minutes.

@@ -52,7 +52,10 @@ fault reruns that signoff starts once every bench has ended.
    runs, closed with the same figures in 50.4 minutes and 157 CPU minutes,
    detailed routing in 17.9 minutes. The model bench at tt took 820 s
    (2,020 s before, in the clean-clone run of d1c0d00) and the logic bench
-   about 9 minutes (22 before). The flow bench is now in the sign-off run.
+   about 9 minutes (22 before). With drift recentring and dither added
+   (revision 4aca19a, 19,093 cells after synthesis) the flow bench closed in
+   50.5 minutes and 178 CPU minutes, detailed routing in 21.1 minutes over six
+   iterations. The flow bench is now in the sign-off run.
 
 The flow's cost follows the size of the logic: 2,528 flip-flops, each an
 asynchronously set and reset cell whose unused set pin is tied off, and about
