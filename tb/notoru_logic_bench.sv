@@ -623,6 +623,8 @@ module notoru_logic_bench;
     // the farther medium rail, twice the fine bank's reach from mid-code. With recentring
     // the medium word absorbs it and lock holds. Without it the fine word rails and lock
     // is lost. The phase is taken from CKV edges against its mean before the ramp.
+    // The downward case takes the medium word down whatever its start, which on every
+    // corner's table crosses one of the short medium steps where the lower bits carry.
     localparam int RECENTRE_MEDIUM = 16;
     localparam int RECENTRE_RAMP   = 24000;    // reference cycles
     localparam int RECENTRE_AFTER  = 1000;
@@ -636,7 +638,7 @@ module notoru_logic_bench;
         if (recentre_counting && dut.loop.filter.recentre_step && dut.loop.small_track_held)
             recentre_steps = recentre_steps + 1;
 
-    task automatic run_recentre(input string name, input int fcw_code, input bit enable);
+    task automatic run_recentre(input string name, input int fcw_code, input bit enable, input bit downward = 1'b0);
         logic [15:0] status;
         real         fcw;
         real         drift;
@@ -667,7 +669,8 @@ module notoru_logic_bench;
 
         // The drift puts the locked period at the medium target with the fine word at 64.
         medium_start  = medium_code;
-        medium_target = (medium_start >= 64) ? medium_start - RECENTRE_MEDIUM : medium_start + RECENTRE_MEDIUM;
+        medium_target = (medium_start >= 64 || downward) ? medium_start - RECENTRE_MEDIUM :
+                                                           medium_start + RECENTRE_MEDIUM;
         drift = probe.period_at(coarse_code, 7'(medium_start), fine_code) /
                 probe.period_at(coarse_code, 7'(medium_target), 7'd64);
 
@@ -815,6 +818,29 @@ module notoru_logic_bench;
                                kept, first[LOSS], second[LOSS], second[LOCKED]));
     endtask
 
+    // OPTIONS AFTER RESET, WRITTEN AND READ BACK
+    task automatic run_options();
+        logic [15:0] after_reset;
+        logic [15:0] dither_only;
+        logic [15:0] every_bit;
+        bit          pass;
+
+        clear_hooks();
+        recording = 1'b0;
+        rst_n     = 1'b0;
+        repeat (4) @(posedge fref);
+        @(negedge fref);
+        rst_n = 1'b1;
+        read_register(ADDRESS_OPTIONS, after_reset);
+        write_register(ADDRESS_OPTIONS, DITHER);
+        read_register(ADDRESS_OPTIONS, dither_only);
+        write_register(ADDRESS_OPTIONS, 16'hffff);
+        read_register(ADDRESS_OPTIONS, every_bit);
+        pass = after_reset == OPTIONS_RESET && dither_only == DITHER && every_bit == (RECENTRE | DITHER);
+        report(pass, $sformatf("options after_reset=%04h written=%04h read=%04h written=ffff read=%04h",
+                               after_reset, DITHER, dither_only, every_bit));
+    endtask
+
     // TRACE
     int trace_count = 0;
 
@@ -893,6 +919,7 @@ module notoru_logic_bench;
         end else if (case_set == "recentre") begin
             run_recentre("recentre_off", 20 * 128 + 64, 1'b0);
             run_recentre("recentre", 20 * 128 + 64, 1'b1);
+            run_recentre("recentre_down", 20 * 128 + 64, 1'b1, 1'b1);
         end else if (case_set == "spur") begin
             // every word and dither setting from SPUR_STARTS ripple states, with the spread printed
             foreach (spur_codes[k]) begin
@@ -964,6 +991,10 @@ module notoru_logic_bench;
                     run_spur(spur_codes[k], dither[0], 3, fraction_dbc, largest_dbc);
                 end
             end
+            // These run last, because a case's figures depend on the simulated state it starts
+            // from, and the cases above keep theirs.
+            run_recentre("recentre_down", 20 * 128 + 64, 1'b1, 1'b1);
+            run_options();
         end
 
         $display("bench.cases = %0d", cases);

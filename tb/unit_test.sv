@@ -169,6 +169,171 @@ module unit_test;
         end
     endtask
 
+    // FILTER
+    // The phase into the filter is held at zero, so the integrator keeps its preset value.
+    logic        filter_clock      = 1'b0;
+    logic        filter_reset_n    = 1'b1;
+    logic        hold              = 1'b0;
+    logic        preset_start      = 1'b0;
+    logic [6:0]  preset_medium     = 7'd64;
+    logic [6:0]  preset_fine       = 7'd64;
+    logic [14:0] preset_integrator = 15'd16384;
+    logic        small_track       = 1'b0;
+    logic        locked            = 1'b0;
+    logic        recentre_enable   = 1'b1;
+    logic        dither_enable     = 1'b0;
+    logic [6:0]  medium_code;
+    logic [6:0]  fine_code;
+
+    notoru_filter filter (
+        .ckr              (filter_clock),
+        .rst_n            (filter_reset_n),
+        .rst_sync_n       (filter_reset_n),
+        .hold             (hold),
+        .preset_start     (preset_start),
+        .preset_coarse    (6'd20),
+        .preset_medium    (preset_medium),
+        .preset_fine      (preset_fine),
+        .preset_integrator(preset_integrator),
+        .fcw              (15'd2624),
+        .gain_medium      (16'd1573),
+        .fine_gain        (16'd12582),
+        .stage_rv         (8'd0),
+        .middle_phase     (15'sd0),
+        .small_phase      (16'sd0),
+        .advance          (1'b0),
+        .large_start      (1'b0),
+        .window_clear     (1'b0),
+        .window_add       (1'b0),
+        .large_decide     (1'b0),
+        .large_apply      (1'b0),
+        .large_product    (31'd0),
+        .middle_track     (1'b0),
+        .handover         (1'b0),
+        .handover_medium  (7'd64),
+        .small_track      (small_track),
+        .reacquire        (1'b0),
+        .locked           (locked),
+        .recentre_enable  (recentre_enable),
+        .dither_enable    (dither_enable),
+        .override         (1'b0),
+        .override_coarse  (6'd0),
+        .override_medium  (7'd0),
+        .override_fine    (7'd0),
+        .coarse_code      (),
+        .medium_code      (medium_code),
+        .fine_code        (fine_code),
+        .window_total     (),
+        .window_short     (),
+        .large_magnitude  (),
+        .large_end        (),
+        .large_rail       (),
+        .ckv_fast         ()
+    );
+
+    task automatic filter_cycle();
+        #5;
+        filter_clock = 1'b1;
+        #5;
+        filter_clock = 1'b0;
+    endtask
+
+    // integrator in 1/256 fine LSB, the preset's unit
+    function automatic int integrator_code();
+        return int'(filter.integrator >>> 14);
+    endfunction
+
+    // The preset edge runs without lock, which clears the recentring count.
+    task automatic preset_filter(input int medium_word, input int fine_word, input int integrator);
+        locked            = 1'b0;
+        small_track       = 1'b0;
+        hold              = 1'b1;
+        preset_start      = 1'b1;
+        preset_medium     = 7'(medium_word);
+        preset_fine       = 7'(fine_word);
+        preset_integrator = 15'(integrator);
+        filter_cycle();
+        hold         = 1'b0;
+        preset_start = 1'b0;
+        small_track  = 1'b1;
+    endtask
+
+    // Mean of the fine word over 256 Small cycles against the integrator, both in 1/256 LSB
+    task automatic check_mean(input int integrator, input bit dither);
+        int sum;
+        int expected;
+        int lowest;
+        int highest;
+        bit pass;
+
+        dither_enable = dither;
+        preset_filter(64, 64, integrator);
+        for (int k = 0; k < 16; k++) filter_cycle();
+        sum     = 0;
+        lowest  = 127;
+        highest = 0;
+        for (int k = 0; k < 256; k++) begin
+            filter_cycle();
+            sum = sum + int'(fine_code);
+            if (int'(fine_code) < lowest)  lowest  = fine_code;
+            if (int'(fine_code) > highest) highest = fine_code;
+        end
+        if (dither) begin
+            expected = integrator;
+            pass     = sum - expected <= 1 && expected - sum <= 1 && highest - lowest <= 1;
+        end else begin
+            expected = 256 * ((integrator + 128) / 256);
+            pass     = sum == expected && highest == lowest;
+        end
+        pass = pass && integrator_code() == integrator;
+        $display("%s filter mean dither %0d integrator %0.4f: fine %0d to %0d, mean %0.4f, expected %0.4f",
+                 pass ? "PASS" : "FAIL", dither, real'(integrator) / 256.0, lowest, highest, real'(sum) / 256.0,
+                 real'(expected) / 256.0);
+        if (!pass) failures++;
+        dither_enable = 1'b0;
+    endtask
+
+    // One recentring step from an integer integrator outside 32 to 96, and no second one
+    task automatic check_recentre(input int fine, input int medium_step);
+        int medium_before;
+        int fine_before;
+        int integrator_before;
+        int changed_edges;
+        int step_cycle;
+        bit step_right;
+        bit pass;
+        string direction;
+
+        direction = (medium_step > 0) ? "up" : "down";
+        preset_filter(60, fine, fine * 256);
+        locked        = 1'b1;
+        changed_edges = 0;
+        step_cycle    = -1;
+        step_right    = 1'b0;
+        for (int k = 1; k <= 200; k++) begin
+            medium_before     = medium_code;
+            fine_before       = fine_code;
+            integrator_before = integrator_code();
+            filter_cycle();
+            if (int'(medium_code) != medium_before || int'(fine_code) != fine_before ||
+                integrator_code() != integrator_before) begin
+                changed_edges++;
+                step_cycle = k;
+                step_right = int'(medium_code) == medium_before + medium_step &&
+                             int'(fine_code) == fine_before - 8 * medium_step &&
+                             integrator_code() == integrator_before - 8 * 256 * medium_step;
+            end
+        end
+        pass = changed_edges == 1 && step_right && step_cycle == 65;
+        $display("%s filter recentring %s from fine %0d: edges with a change %0d, step at cycle %0d, medium 60 to %0d, fine %0d, integrator %0.4f",
+                 pass ? "PASS" : "FAIL", direction, fine, changed_edges, step_cycle,
+                 medium_code, fine_code, real'(integrator_code()) / 256.0);
+        if (!pass) failures++;
+        locked = 1'b0;
+    endtask
+
+    int mean_points [6] = '{64 * 256 + 77, 64 * 256 + 128, 64 * 256 + 1, 90, 100 * 256 + 192, 126 * 256 + 255};
+
     initial begin
         // rise 10.3 taps ago, 21-tap period: rise between taps 10 and 11, so 21 half taps
         check_decode(10.3, 21.0, -1, 21, 21);
@@ -220,6 +385,16 @@ module unit_test;
         check_product(65535, 2097151, 137436790785);
         check_product(40503, 1234567, 50003667201);
         check_product(3, 5, 15);
+
+        filter_reset_n = 1'b0;
+        #10;
+        filter_reset_n = 1'b1;
+        for (int k = 0; k < 6; k++) begin
+            check_mean(mean_points[k], 1'b1);
+            check_mean(mean_points[k], 1'b0);
+        end
+        check_recentre(100, 1);
+        check_recentre(30, -1);
 
         $display("unit.failures = %0d", failures);
         $finish;
