@@ -850,6 +850,16 @@ medium word takes over a drift that moves the fine word away from mid-code.
 A drift beyond the medium range rails the fine word and ends in a loss of
 lock and a re-acquisition from Large.
 
+Reading WORDS
+~~~~~~~~~~~~~
+
+WORDS holds the coarse and medium words. Each of its bits crosses from CKR
+into FREF through its own two-flop synchroniser, with no handshake, so a read
+in the FREF cycle in which a recentring step moves the medium word can return
+some bits of the new word and some of the old. Across a carry, such as medium
+79 to 80, that value can lie far from both. Software should read WORDS twice
+and keep a pair of equal reads, reading again until two agree.
+
 Loss of lock
 ~~~~~~~~~~~~
 
@@ -947,6 +957,16 @@ Verilator and 624 s of Icarus. The recentring case at ss is the new listed
 miss. Every Verilator case line that revision ef17590 also prints came out the
 same.
 
+Two cases now close the full set. recentre_down is the recentring drift
+described below with the medium word always taken down, and options reads
+OPTIONS after reset, writes it and reads it back. ``tb/run_logic.sh`` as the
+sign-off run calls it, on revision 4a29d81 outside CI, counted 181 cases (165
+in Verilator, 16 in Icarus), no failure, seven listed misses, one listed case
+that passed (the dead medium bit at ss) and no unknown output in the Icarus
+reset test, in 161 s of Verilator and 423 s of Icarus. recentre_down at ss
+is the new listed miss. Every case line that revision f555b7b also prints
+came out the same.
+
 With drift recentring, a slow drift of the model's period (1.2 % at tt over
 96 us, locked at FCW 20.5) that rails the fine word and loses lock without it
 is taken by 12 medium steps with lock held and the fine word within 30 to 100
@@ -954,8 +974,12 @@ at every corner. The largest phase error during the ramp is 0.058 UI at tt,
 0.130 UI at ss and 0.045 UI at ff (Verilator logic bench on revision 7105b28,
 outside the sign-off run). At ss one step lands on a medium code whose step
 is 5.3 fine LSBs against the 8 moved, which puts the phase above the case's
-1/8 UI bound (a listed miss). Loop logic, Drift recentring, gives the case and
-its figures.
+1/8 UI bound (a listed miss). With the medium word taken down instead, the
+largest phase error is 0.058 UI at tt, where the two drifts are the same, 0.155 UI
+at ss and 0.034 UI at ff, with lock held (revision 4a29d81, outside CI). At ss
+the steps from medium 48 to 47 and from 40 to 39 are 4.6 and 5.3 fine LSBs,
+and this case is a listed miss too. Loop logic, Drift recentring, gives the
+cases and their figures.
 
 Fine-word dither (OPTIONS bit 1, off at reset) lowers the highest phase line
 in lock over eight starts, as a DCO sideband, from -46.4 to -50.9 dBc at FCW

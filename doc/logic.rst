@@ -282,6 +282,18 @@ code can move the phase by 0.1 UI or more at ss.
      - 0, lock lost
      - 127, lock lost
      - 127, lock lost
+   * - Downward drift, medium word start / end
+     - 82 / 70
+     - 48 / 36
+     - 59 / 47
+   * - Downward drift, fine word minimum / maximum
+     - 30 / 67
+     - 30 / 68
+     - 29 / 68
+   * - Downward drift, largest phase error (UI)
+     - 0.058
+     - 0.155 (listed miss)
+     - 0.034
 
 The figures are from the cases recentre and recentre_off in the Verilator
 part of ``tb/run_logic.sh`` on revision 7105b28, outside CI, which runs
@@ -293,6 +305,16 @@ edge times against its mean over the 64 cycles before the ramp. LOCKED stayed
 high at every reference cycle of the ramp at every corner. At ss the step
 from medium 55 to 56, 5.3 fine LSBs on that table, raised the phase error to
 0.130 UI, above the case's 1/8 UI bound, so the case is a listed miss.
+
+The case recentre_down runs the same ramp with the medium word always taken
+down by 16 LSBs, so that at every corner it crosses short steps where the
+lower medium bits carry. At tt the farther rail already lies below, so there
+it repeats the recentre case. At ss the ramp takes the medium word from 48 to
+36, and its steps from 48 to 47 and from 40 to 39 are 4.6 and 5.3 fine LSBs
+on the table. The phase error reached 0.155 UI with lock held at every cycle,
+so the case is a listed miss. At ff it reached 0.034 UI. These rows are from
+``tb/run_logic.sh`` on revision 4a29d81, outside CI, where the case runs
+after the spur cases.
 
 Recentring is on by default, but no other case of the bench holds the
 integrator outside 32 to 96 for even 32 locked cycles, so none of them takes
@@ -366,9 +388,15 @@ highest line of the eight.
      - -46.9 / -54.3
 
 Dither lowers the largest line by 2.0 to 7.4 dB and the in-band line at
-1.953 MHz by 3.4 to 6.3 dB. It leaves the line at 68.36 MHz within 1.3 dB,
-because first-order shaping gives no attenuation that far out (1 - z^-1 has a
-gain of 3.6 dB there). The fine word's quantisation is not the
+1.953 MHz by 3.4 to 6.3 dB. Each figure compares the highest line of the
+eight starts with dither off against the same with dither on. Across the
+eight starts of one word and setting, the largest line spreads by up to
+5.9 dB and the line at the fractional offset by 2.4 to 16.9 dB, so one start
+alone does not show what dither does. The spreads are from the spur set on
+revision 4a29d81, outside CI, which gave the same highest lines as the table.
+Dither leaves the line at 68.36 MHz within 1.3 dB, because first-order
+shaping gives no attenuation that far out (1 - z^-1 has a gain of 3.6 dB
+there). The fine word's quantisation is not the
 only source. The TDC step (8.8 ps at tt, 0.04 UI at 5 GHz) drives the
 proportional path with a pattern of the same period, and dither does not
 touch that part. With dither off, the largest line of 23 + 93/128 lies at
@@ -523,7 +551,21 @@ printed and counted as a listed pass, so that the list can be cut.
 - A slow drift while locked at FCW 20.5, which needs 16 medium LSBs, must be
   absorbed by recentring with lock held at every cycle, the fine word within
   16 to 111 and the phase error under 1/8 UI. With recentring off the same
-  drift must rail the fine word and lose lock.
+  drift must rail the fine word and lose lock. The same drift with the medium
+  word taken down (recentre_down) has the same bounds.
+- OPTIONS must read 0x0001 after reset (recentring on, dither off), and read
+  back 0x0002 after a write of 0x0002 and 0x0003 after a write of 0xFFFF.
+
+The unit test (tb/run_unit_test.sh, in ``make test``) checks notoru_filter
+alone in Icarus, with the phase held at zero.
+
+- Over 256 Small cycles the fine word's mean equals the integrator within
+  1/256 LSB with dither on, at six integrator values from 0.35 to 126.996,
+  and equals the rounded integrator with dither off.
+- One recentring step up from fine 100 and one down from fine 30 each move
+  the medium word by one LSB, and the fine word and the integrator by 8 fine
+  LSBs the other way, on the same CKR edge. The step comes on the 65th locked
+  Small cycle and no other edge moves any of the three.
 
 Results of ``make logic-bench`` on the tables of revision 002a230
 (build/h_fix/logic, outside CI): 151 cases (135 in Verilator, 16 in
@@ -586,6 +628,38 @@ than its neighbours runs one Large window above 6.4 GHz. Where the target lies
 in the gap the dead bit leaves, or below the bank as with bit 5 dead at ff,
 Large and Middle then repeat without lock.
 tests/cases/logic_misses.txt gives each case's figures.
+
+``tb/run_logic.sh``, run as the sign-off run calls it on revision 4a29d81
+outside CI, counted 181 cases (165 in Verilator, 16 in Icarus), no failure,
+seven listed misses, one listed pass and no unknown output in the reset test,
+in 161 s of Verilator with its build and 423 s of Icarus. The listed misses
+are the five above and the recentring cases recentre and recentre_down at ss.
+The dead medium bit at ss is listed too and passed. Every case line that
+revision f555b7b also prints came out the same, in Verilator and in Icarus.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run on revision 4a29d81
+     - tt
+     - ss
+     - ff
+   * - Verilator cases (full set and scaled coarse)
+     - 61
+     - 53
+     - 51
+   * - Listed misses
+     - 1
+     - 4
+     - 2
+   * - recentre_down, largest phase error (UI)
+     - 0.058
+     - 0.155 (listed miss)
+     - 0.034
+   * - options, read after reset / after 0x0002 / after 0xFFFF
+     - 0x0001 / 0x0002 / 0x0003
+     - 0x0001 / 0x0002 / 0x0003
+     - 0x0001 / 0x0002 / 0x0003
 
 Large still ends later than the 1.0 us of the lock-time budget at tt for FCW
 16 + 12/128 and 20.5, and at ff above FCW 20 (Large gear time). The bank test

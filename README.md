@@ -41,8 +41,8 @@ Every figure below is from the schematic (hand-written SPICE with estimated wire
 | Loop start phase error (UI) | at least 0.25 | 0.277 | 0.280 | 0.365 | tt: 32-cycle transistor run; ss, ff: ten-cycle transistor run; bench loop |
 | Cycles with a wrong DCO count or correction sign, 1x and 2x wire loads | 0 | 0 | 0 | 0 | same transistor runs, and the ten-cycle runs with doubled wire loads |
 | Model against transistors, loop gain (%) | at most 20 | 7.0 | 3.4 | 9.7 | model and the same transistor runs, bench loop |
-| Logic bench failures (cases) | 0 | 0 of 175, 6 listed misses | | | logic in Verilator (every case) and Icarus (a short set), every corner's table, `tb/run_logic.sh` (bench logic's command) on revision 7105b28 outside CI |
-| Logic outputs unknown after reset | 0 | 0 | | | Icarus, `tb/run_logic.sh` on revision 7105b28 outside CI |
+| Logic bench failures (cases) | 0 | 0 of 181, 7 listed misses | | | logic in Verilator (every case) and Icarus (a short set), every corner's table, `tb/run_logic.sh` (bench logic's command) on revision 4a29d81 outside CI |
+| Logic outputs unknown after reset | 0 | 0 | | | Icarus, `tb/run_logic.sh` on revision 4a29d81 outside CI |
 | Logic through the stock flow | no violation, no negative slack | 0 route violations, setup +79.8 ps slow / +99.9 ps fast, hold +45.9 ps slow / +19.1 ps fast, gate-level reset and cold start pass | | | stock OpenROAD flow at its slow and fast corners, bench flow (signoff sim on revision 4aca19a, outside CI) |
 
 The loop logic is 19,093 cells after the flow's synthesis. The loop path carries a reciprocal of T_V and one pipeline register, so the loop latency is three CKR cycles and the Small gear's proportional gain is 9/128 (doc/logic.rst). The whole-transistor loop deck holds 854 devices, and its 32 reference cycles took 27 minutes of simulation at tt on one core in the sign-off run. At ss and ff the transistor part is 17 reference cycles (ten judged) from a preset in lock with a 0.3 UI phase offset. With doubled wire loads the bench runs only that ten-cycle transistor run at every corner. The blocks' shortest benches also ran outside CI at five crossings of supply, temperature and capacitor spread (`make crossings`, revision 71dacfc), and every row held there.
