@@ -740,6 +740,90 @@ review.
        sequencer, and the logic, flow, failure and datasheet notes updated.
      - Reading.
 
+Drift recentring and fine-word dither were read by one reviewer who had no
+part in them, against the revision before them. The reviewer ran the
+recentring cases at tt, ss and ff in Verilator and at tt in Icarus, the
+whole Verilator set at tt before and after (identical lines for every case
+that both hold), the spur set at tt and ss (every figure of the logic notes
+reproduced), a random lockstep bench of the old filter against the new one
+over 3 million cycles with dither off (no mismatch, with recentring off and
+with it on but lock low), a directed filter bench in Verilator and Icarus,
+and the flow's synthesis with OpenROAD timing on the slow Liberty before
+repair. No transistor run, no whole flow and no ff spur run was made for the
+review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - After synthesis and before any repair, the path into fine_code is
+       about 110 ps slower with the dither logic in the netlist (-88 ps of
+       setup slack at the slow corner against +23 ps before), although
+       dither is off by default.
+     - high
+     - The stock repairs close it. The flow on revision 4aca19a routed with
+       +79.8 ps of setup slack at the slow corner and +19.1 ps of hold
+       slack at the fast one.
+     - flow_setup and flow_hold (bench flow); doc/flow.rst, Results.
+   * - T2
+     - The recentring case crosses no short medium step at ss. The shortest
+       steps sit where three or more bits carry (codes 15, 47, 79 and 111 to
+       the next code, 4.6 fine LSBs at ss, 5.4 at tt, 6.5 at ff), and a
+       reversed drift at ss reads about 0.180 UI. A gain ratio from the
+       calibration would not help, since the calibration makes it exactly 8.
+     - medium
+     - The step stays at the bank's mean of 8 fine LSBs. A reversed-drift
+       case runs at every corner, and each miss is listed with its figure.
+     - Logic bench cases recentre and recentre_down (0.130 and 0.155 UI at
+       ss, listed misses); tests/cases/logic_misses.txt.
+   * - T3
+     - With a dead medium bit, a recentring step across that bit's carry
+       loses lock (tt, bit 2 dead, 1,841 unlocked cycles). The same drift
+       loses lock later without recentring.
+     - low
+     - Hold recentring while the bank test flags a medium bit. Not yet
+       built; the logic notes give the limitation.
+     - signoff/pending (logic-bench-recentre).
+   * - T4
+     - The spur case passes on any change of the fine word, so a
+       disconnected dither would pass.
+     - low
+     - The unit test checks the fine word's mean against the integrator over
+       256 cycles with dither on and off, and one recentring step each way.
+     - tb/unit_test.sv (make test).
+   * - T5
+     - The dither's 2.0 to 7.4 dB gain is of the size of the lines' spread
+       over eight starts, and at ss the ranges overlap (at 20 + 1/128 the
+       largest line is -45.7 to -43.6 dBc with dither off and -45.9 to
+       -45.7 dBc with it on).
+     - low
+     - The logic notes say that the figure compares the highest line of
+       eight starts with dither off against the same with it on, and give the
+       spread of the lines over the eight starts.
+     - Reading of the logic notes.
+   * - T6
+     - The logic notes still gave the case count of an older revision, and no
+       case read OPTIONS back.
+     - low
+     - Counts brought to the run that made them, and a register case reads
+       OPTIONS after reset and after two writes.
+     - Logic bench case options at every corner; reading.
+   * - T7
+     - Each bit of WORDS crosses into FREF on its own, so a read during a
+       recentring step can mix old and new medium bits, far from both across
+       a carry such as 79 to 80.
+     - low
+     - The datasheet's integration notes ask software to read WORDS twice
+       and keep a pair of equal reads. Multi-bit crossings by handshake or
+       Gray code are still to come.
+     - signoff/pending (flow-synchronisers).
+
 Planted faults
 --------------
 

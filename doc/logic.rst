@@ -251,6 +251,13 @@ integrator takes the step over. The model's tables have medium steps of 4.6 to
 8.9 fine LSBs, the short ones where bits 2 to 4 carry, so a step at such a
 code can move the phase by 0.1 UI or more at ss.
 
+Recentring still runs when the bank test has flagged a medium bit. A step
+across a dead bit's carry then moves the frequency by far more than the
+integrator's 8 LSBs, and in a scratch run at tt with medium bit 2 dead the
+step from 84 to 83 lost lock. The same drift loses lock later with
+recentring off, because the fine word rails. Holding recentring while
+BANK_FAILURES names a medium bit would avoid it and is not yet built.
+
 .. list-table::
    :header-rows: 1
 
