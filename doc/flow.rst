@@ -328,7 +328,10 @@ three Icarus runs. Both corners are timed with the routed SPEF by
 
 The bench took 50.5 minutes and 178 CPU minutes. In the sign-off run signoff
 starts it after the benches of the other locked rows, and detailed routing
-falls after most of them have ended, so it then finds idle cores. On the logic
+falls after most of them have ended, so it then finds idle cores. In the
+clean-clone sign-off run of revision f555b7b (the same logic) the flow bench
+gave the same figures, started 21 minutes into the run and took 74.5 minutes,
+and the whole run took 110 minutes. On the logic
 before recentring and dither (the tree of revision f9abe25, logic of c388fce,
 18,867 cells after synthesis) the same bench closed with setup +15.1 ps slow
 and +98.3 ps fast and hold +46.1 ps slow and +18.8 ps fast in 50.4 minutes and

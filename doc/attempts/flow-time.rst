@@ -55,7 +55,10 @@ fault reruns that signoff starts once every bench has ended.
    about 9 minutes (22 before). With drift recentring and dither added
    (revision 4aca19a, 19,093 cells after synthesis) the flow bench closed in
    50.5 minutes and 178 CPU minutes, detailed routing in 21.1 minutes over six
-   iterations. The flow bench is now in the sign-off run.
+   iterations. The flow bench is now in the sign-off run. In the clean-clone
+   sign-off run of revision f555b7b it met its rows in 74.5 minutes, and the
+   whole run took 110 minutes against CI's 120, with other runs on the same
+   machine for about its first 50 minutes.
 
 The flow's cost follows the size of the logic: 2,528 flip-flops, each an
 asynchronously set and reset cell whose unused set pin is tied off, and about
