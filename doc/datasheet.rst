@@ -755,8 +755,8 @@ seven leaf blocks with their real loads, each on its own supply source, with
 CLKOUT into 50 fF and the bank words at the code nearest 6.0 GHz (doc/power.rst).
 The logic's power comes from its synthesised netlist in OpenSTA with the
 activity of a gate-level run locked at FCW 24. The figures are from the model
-bench at tt of the clean-clone sign-off run of revision e7569d6 (CKV at
-5.991 GHz in the window). The power deck drives dco_en only, and out_en and
+bench at tt of the clean-clone sign-off run of revision f555b7b, whose logic
+holds drift recentring and dither (CKV at 5.991 GHz in the window). The power deck drives dco_en only, and out_en and
 mon_en float, so the output and monitor dividers run in a broken mode there
 (listed in ``signoff/pending``).
 
@@ -788,10 +788,10 @@ mon_en float, so the output and monitor dividers run in a broken mode there
      - 4.22
      -
    * - Logic, synthesised, no clock tree or wires
-     - 0.86
+     - 0.88
      - 1.5
    * - Total (power_mw)
-     - 5.08
+     - 5.09
      - 30 (specification)
 
 The logic figure counts the cells and their pin loads only, so the clock

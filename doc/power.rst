@@ -105,24 +105,24 @@ Results at tt
    * - logic
      - power_logic_mw
      - 1.5
-     - 0.71 (synthesised, not routed)
+     - 0.876 (synthesised, not routed)
    * - total
      - power_mw
      - 30 (specification)
-     - 4.93
+     - 5.093
 
-The transistor parts come from one transistor run at tt with single wire
-loads, at words 18/47/63 on the tt table (CKV 5.991 GHz in the window), 854
-devices and 171 s of ngspice on one thread. Runs at 2 ps and 1 ps maximum
-step gave the same total within 0.03 %.
+Every figure is from the model bench at tt of the clean-clone sign-off run of
+revision f555b7b. The transistor parts come from one transistor run at tt with
+single wire loads, at words 18/47/63 on the tt table (CKV 5.991 GHz in the
+window), 854 devices and 338 s of ngspice on one thread. Runs at 2 ps and 1 ps
+maximum step gave the same total within 0.03 % on an earlier revision.
 
-The logic figure is not yet from the routed netlist. It comes from the
-synthesised netlist of the flow for the RTL of revision 89a447e (35 k cells,
-2060 flops, no clock tree and no SPEF), with every one of its 40963 nets annotated from the gate-level run, in
-which the netlist matched the RTL in all 2407 reference cycles. The flops'
-clock pins take 0.67 mW of the 0.71 mW. The clock tree and the routed wire
-load will add to it. The whole bench, with the flow run into its own folder,
-has not run yet, so power_mw is not yet a sign-off figure.
+The logic figure comes from the synthesised netlist of the stock flow, not the
+routed one, so it has no clock tree and no SPEF. Every one of its 20,929 nets
+and 79 ports was annotated from the gate-level run, in which the netlist
+matched the RTL in all 2,411 reference cycles. The flops take 0.842 mW of the
+0.876 mW, almost all of it internal power at their clock pins. The clock tree
+and the routed wire load will add to it.
 
 Figure of merit
 ---------------
