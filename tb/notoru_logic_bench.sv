@@ -184,6 +184,16 @@ module notoru_logic_bench;
         tdc.bubble_errors    = 0;
     endtask
 
+    task automatic wait_for_lock(input int limit);
+        int waited;
+
+        waited = 0;
+        while (waited < limit && !locked) begin
+            @(posedge fref);
+            waited = waited + 1;
+        end
+    endtask
+
     // Reset, then the control word, any options away from their reset, and the control bits
     task automatic start_loop(input int fcw_code, input int ripple_start, input logic [15:0] control,
                               input logic [15:0] options = OPTIONS_RESET);
@@ -446,7 +456,6 @@ module notoru_logic_bench;
         logic [15:0] bank_untested;
         logic [12:0] expected;
         int          waited;
-        int          lock_wait;
         int          test_overspeed;
         int          case_overspeed;
         real         start_time;
@@ -471,11 +480,7 @@ module notoru_logic_bench;
             waited = waited + 1000;
             read_register(ADDRESS_STATUS, status);
         end
-        lock_wait = 0;
-        while (lock_wait < 5000 && !locked) begin
-            @(posedge fref);
-            lock_wait = lock_wait + 1;
-        end
+        wait_for_lock(5000);
         repeat (10) @(posedge fref);
         read_register(ADDRESS_STATUS, status);
         read_register(ADDRESS_BANK_FAILURES, bank_failures);
@@ -648,7 +653,6 @@ module notoru_logic_bench;
         int          medium_target;
         int          fine_min;
         int          fine_max;
-        int          lock_wait;
         int          unlocked_cycles;
         bit          lost;
         bit          locked_at_ramp;
@@ -657,11 +661,7 @@ module notoru_logic_bench;
         fcw = real'(fcw_code) / 128.0;
         clear_hooks();
         start_loop(fcw_code, 3, RUN | MONITOR, enable ? OPTIONS_RESET : OPTIONS_RESET & ~RECENTRE);
-        lock_wait = 0;
-        while (lock_wait < 6000 && !locked) begin
-            @(posedge fref);
-            lock_wait = lock_wait + 1;
-        end
+        wait_for_lock(6000);
         // past the monitor's window, and loss_of_lock cleared
         repeat (1000) @(posedge fref);
         read_register(ADDRESS_STATUS, status);
@@ -736,7 +736,6 @@ module notoru_logic_bench;
         int          fine_max;
         int          fine_changes;
         int          fine_previous;
-        int          lock_wait;
         int          unlocked_cycles;
         int          file;
         bit          pass;
@@ -744,11 +743,7 @@ module notoru_logic_bench;
         fcw = real'(fcw_code) / 128.0;
         clear_hooks();
         start_loop(fcw_code, ripple_start, RUN | MONITOR, dither ? OPTIONS_RESET | DITHER : OPTIONS_RESET);
-        lock_wait = 0;
-        while (lock_wait < 6000 && !locked) begin
-            @(posedge fref);
-            lock_wait = lock_wait + 1;
-        end
+        wait_for_lock(6000);
         repeat (1000) @(posedge fref);
         read_register(ADDRESS_STATUS, status);
 
