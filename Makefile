@@ -4,7 +4,7 @@ export CORNER
 
 .PHONY: all loop-model test check signoff pending bench-dco bench-tdc bench-tdc-mismatch \
         bench-tdc-mismatch-30 bench-clocking bench-monitor bench-loop bench-loop-wire2 bench-model tables logic-bench logic-reset \
-        bench-times crossings wire-table plots coarse-settle bench-isf bench-power bench-power-transistors bench-flow logic-bench-icarus spur-plot clean
+        bench-times crossings wire-table plots coarse-settle bench-isf bench-power bench-power-transistors bench-flow logic-bench-icarus spur-plot lockstep clean
 
 all: loop-model
 
@@ -17,6 +17,12 @@ logic-bench:
 
 logic-bench-icarus:
 	bash tb/run_logic_icarus.sh
+
+# Old against new modules on random inputs, a million cycles each
+LOCKSTEP_CYCLES ?= 1000000
+lockstep:
+	for module in filter phase_detector sequencer; do \
+	  bash tb/run_lockstep.sh $$module $(LOCKSTEP_CYCLES) 1 || exit 1; done
 
 # Fractional spur with and without dither, records and plot (doc/dither_spur.png)
 spur-plot:
