@@ -4,7 +4,7 @@ export CORNER
 
 .PHONY: all loop-model test check signoff pending bench-dco bench-tdc bench-tdc-mismatch \
         bench-tdc-mismatch-30 bench-clocking bench-monitor bench-loop bench-loop-wire2 bench-model tables logic-bench logic-reset \
-        bench-times crossings wire-table plots coarse-settle bench-isf bench-power bench-power-transistors bench-flow logic-bench-icarus spur-plot lockstep clean
+        bench-times crossings wire-table plots coarse-settle bench-isf bench-power bench-power-transistors bench-flow logic-bench-icarus spur-plot lockstep cells clean
 
 all: loop-model
 
@@ -65,6 +65,10 @@ bench-model:
 
 bench-flow:
 	$(PYTHON) benches/flow.py
+
+# Mapped cells and flip-flops of each module, hierarchy kept
+cells:
+	bash flow/module_cells.sh
 
 bench-power:
 	$(PYTHON) benches/power.py
