@@ -55,9 +55,11 @@ module notoru_filter (
     localparam logic [9:0]  OVERSPEED_PAIR  = 10'd53;
     localparam logic [9:0]  OVERSPEED_FOUR  = 10'd104;
     localparam int          FRACTION        = 22;
-    localparam logic signed [41:0] INTEGRATOR_MAX = 42'sd128 <<< FRACTION;
+    localparam logic signed [32:0] INTEGRATOR_MAX = 33'sd128 <<< FRACTION;
 
     // LARGE: COUNT OVER A WINDOW
+    // Count errors are 32 FCW less the count, in quarter counts. They are kept as a sign
+    // and a magnitude, since every later step reads the magnitude.
     logic [7:0]         rv_previous;
     logic [7:0]         rv_step;
     logic [7:0]         rv_step_last;
@@ -65,12 +67,14 @@ module notoru_filter (
     logic [7:0]         rv_step_third;
     logic [10:0]        window_count;
     logic [10:0]        window_scaled;      // as if counted over 32 cycles
-    logic signed [22:0] count_error;        // counts, 7 fraction bits
-    logic signed [22:0] decide_error;       // count error of the window being decided
+    logic signed [15:0] count_error;
+    logic               count_negative;
+    logic [14:0]        count_size;
+    logic               decide_negative;    // the window being decided
+    logic [14:0]        decide_size;
     logic               decide_fast;        // that window counted above 6.4 GHz
-    logic signed [22:0] decision_error;
-    logic signed [22:0] previous_error;
-    logic [22:0]        count_magnitude;
+    logic               previous_negative;
+    logic [14:0]        previous_size;
     logic [5:0]         law_eighths;        // f_target / f_count, floored, in eighths
     logic [3:0]         law_factor;         // law_eighths times 3 or 4 is law_factor << law_shift
     logic [2:0]         law_shift;
@@ -80,6 +84,7 @@ module notoru_filter (
     logic [27:0]        factor_sum;
     logic [33:0]        coarse_product;     // |coarse step| in 2^-17 bands
     logic               product_overflow;
+    logic               product_sticky;     // coarse_product[15:0] is not zero
     logic [6:0]         step_magnitude;     // saturated at 127
     logic               step_up;            // the coarse word rises
     logic [7:0]         coarse_raised;
@@ -90,13 +95,13 @@ module notoru_filter (
     logic               sign_change;
     logic               bracketed;          // a sign change has been seen in this search
     logic [5:0]         other_coarse;       // the band on the far side of the target
-    logic signed [22:0] other_error;
+    logic [14:0]        other_size;
     logic               bracket_now;
     logic [5:0]         far_coarse;
-    logic signed [22:0] far_error;
-    logic [22:0]        far_magnitude;
+    logic [14:0]        far_size;
+    logic               far_above;
     logic [5:0]         span;
-    logic [15:0]        error_sum;          // counts, 2 fraction bits
+    logic [15:0]        error_sum;
     logic [3:0]         sixteenths;
     logic [9:0]         move_product;
     logic [5:0]         move;
@@ -104,7 +109,7 @@ module notoru_filter (
     logic [5:0]         coarse_choice;
     logic               medium_railed;      // the medium word reached a rail in this Middle gear
 
-    assign rv_step      = stage_rv - rv_previous;
+    assign rv_step       = stage_rv - rv_previous;
     assign window_total  = window_count + {3'd0, rv_step};
     assign window_short  = first_window;
     assign window_scaled = !first_window        ? window_total :
@@ -113,43 +118,41 @@ module notoru_filter (
                            10'(rv_step) + 10'(rv_step_last) + 10'(rv_step_second) + 10'(rv_step_third) >=
                            OVERSPEED_FOUR;
 
-    assign count_error = $signed({3'd0, fcw, 5'd0}) - $signed({5'd0, window_scaled, 7'd0});
+    assign count_error    = $signed({1'b0, fcw}) - $signed({3'd0, window_scaled, 2'd0});
+    assign count_negative = count_error[15];
+    assign count_size     = count_negative ? 15'(-count_error) : count_error[14:0];
 
     // The decision takes six cycles or more. The decide cycle only holds its window's
     // error and hands its magnitude to the sequencer's gain product. The ratio search
     // runs on the held error in the four cycles after it, so the live count never
     // reaches the search in the same cycle, and the product is ready after it.
-    logic [22:0] decide_magnitude;
-
-    assign decision_error   = decide_error;
-    assign count_magnitude  = decision_error[22] ? 23'(-decision_error) : 23'(decision_error);
-    assign decide_magnitude = count_error[22] ? 23'(-count_error) : 23'(count_error);
-    assign large_magnitude  = large_decide ? decide_magnitude[19:5] : count_magnitude[19:5];
-    assign sign_change      = !first_window && (decision_error[22] != previous_error[22]) && decision_error != 0;
+    assign large_magnitude = large_decide ? count_size : decide_size;
+    assign sign_change     = !first_window && decide_negative != previous_negative && decide_size != 0;
 
     // BRACKET
     // Once the target lies between two bands, the next band is interpolated between them on
     // the two counts, because a band step larger than the design one can put the first
     // crossing many bands past the target. The search ends when the two bands are neighbours.
-    assign bracket_now   = bracketed || sign_change;
-    assign far_coarse    = sign_change ? previous_coarse : other_coarse;
-    assign far_error     = sign_change ? previous_error : other_error;
-    assign far_magnitude = far_error[22] ? 23'(-far_error) : 23'(far_error);
-    assign span          = (far_coarse > coarse_code) ? far_coarse - coarse_code : coarse_code - far_coarse;
-    assign error_sum     = 16'(count_magnitude[19:5]) + 16'(far_magnitude[19:5]);
+    assign bracket_now = bracketed || sign_change;
+    assign far_coarse  = sign_change ? previous_coarse : other_coarse;
+    assign far_size    = sign_change ? previous_size : other_size;
+    assign far_above   = far_coarse > coarse_code;
+    assign span        = far_above ? far_coarse - coarse_code : coarse_code - far_coarse;
+    assign error_sum   = 16'(decide_size) + 16'(far_size);
 
     // RATIO SEARCH
-    // One restoring division with four quotient bits serves both branches, a step a cycle.
-    // On the period law it gives floor(error / count), saturated at 15. In the bracket it
-    // gives the error over the sum of the two errors in sixteenths, rounded, which is
-    // floor((32 |error| + sum) / (2 sum)), also saturated at 15.
+    // One restoring division with four quotient bits serves both branches, a step a cycle,
+    // and gives min(15, floor(numerator / divisor)). On the period law that is the error
+    // over the count. In the bracket it is the error over the sum of the two errors in
+    // sixteenths, rounded, which is floor((32 |error| + sum) / (2 sum)). The first step
+    // compares against eight divisors, so the remainder drops its three low bits there.
     logic [20:0] ratio_start;
-    logic [19:0] ratio_start_divisor;
+    logic [16:0] ratio_start_divisor;
     logic [21:0] ratio_remainder;
-    logic [19:0] ratio_divisor;
+    logic [16:0] ratio_divisor;
     logic [21:0] ratio_operand;
-    logic [19:0] ratio_operand_divisor;
-    logic [22:0] ratio_difference;
+    logic [16:0] ratio_operand_divisor;
+    logic [19:0] ratio_difference;
     logic        ratio_bit;
     logic [3:0]  ratio_quotient;
     logic        ratio_first;           // the cycle after the decide cycle
@@ -157,42 +160,47 @@ module notoru_filter (
 
     always_comb begin
         if (bracket_now) begin
-            ratio_start         = {count_magnitude[19:5], 5'd0} + 21'(error_sum);
-            ratio_start_divisor = {error_sum, 4'd0};
+            ratio_start         = {decide_size, 5'd0} + 21'(error_sum);
+            ratio_start_divisor = {error_sum, 1'b0};
         end else begin
-            ratio_start         = decision_error[22] ? '0 : 21'(decision_error[19:5]);
-            ratio_start_divisor = 20'({window_scaled, 3'd0});
+            ratio_start         = decide_negative ? '0 : 21'(decide_size);
+            ratio_start_divisor = 17'(window_scaled);
         end
     end
 
     assign ratio_operand         = ratio_first ? 22'(ratio_start) : ratio_remainder;
     assign ratio_operand_divisor = ratio_first ? ratio_start_divisor : ratio_divisor;
-    assign ratio_difference      = {1'b0, ratio_operand} - {3'd0, ratio_operand_divisor};
-    assign ratio_bit             = !ratio_difference[22];
+    assign ratio_difference      = {1'b0, ratio_operand[21:3]} - {3'd0, ratio_operand_divisor};
+    assign ratio_bit             = !ratio_difference[19];
     assign sixteenths            = ratio_quotient;
 
+    // The remainder, divisor and quotient are written on the first step before anything
+    // reads them, and the quotient is read only by an apply, six cycles or more after the
+    // decide cycle, or by large_end while first_window still masks it.
+    always_ff @(posedge ckr) begin
+        if (ratio_first || ratio_steps != 0) begin
+            ratio_remainder <= (ratio_bit ? {ratio_difference[18:0], ratio_operand[2:0]} : ratio_operand) << 1;
+            ratio_divisor   <= ratio_operand_divisor;
+            ratio_quotient  <= {ratio_quotient[2:0], ratio_bit};
+        end
+        if (large_decide) decide_fast <= window_scaled > OVERSPEED_COUNT;
+    end
+
+    // large_magnitude shows the held error on every cycle, so it keeps its reset.
     always_ff @(posedge ckr or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
-            decide_error    <= '0;
-            decide_fast     <= 1'b0;
-            ratio_remainder <= '0;
-            ratio_divisor   <= '0;
-            ratio_quotient  <= '0;
+            decide_negative <= 1'b0;
+            decide_size     <= '0;
             ratio_first     <= 1'b0;
             ratio_steps     <= '0;
         end else begin
             ratio_first <= large_decide;
             if (large_decide) begin
-                decide_error <= count_error;
-                decide_fast  <= window_scaled > OVERSPEED_COUNT;
+                decide_negative <= count_negative;
+                decide_size     <= count_size;
             end
             if (ratio_first)            ratio_steps <= 2'd3;
             else if (ratio_steps != 0)  ratio_steps <= ratio_steps - 2'd1;
-            if (ratio_first || ratio_steps != 0) begin
-                ratio_remainder <= (ratio_bit ? ratio_difference[21:0] : ratio_operand) << 1;
-                ratio_divisor   <= ratio_operand_divisor;
-                ratio_quotient  <= {ratio_quotient[2:0], ratio_bit};
-            end
         end
     end
 
@@ -213,17 +221,13 @@ module notoru_filter (
     // The law is registered. The quotient is final four cycles after the decide cycle,
     // the register takes it in the fifth and the gain product arrives with large_apply
     // in the sixth at the earliest, so a faster product needs this register removed.
+    // It is rewritten on every cycle and read only by an apply or a masked large_end.
     logic [3:0] law_factor_next;
     logic [2:0] law_shift_next;
 
-    always_ff @(posedge ckr or negedge rst_sync_n) begin
-        if (!rst_sync_n) begin
-            law_factor <= '0;
-            law_shift  <= '0;
-        end else begin
-            law_factor <= law_factor_next;
-            law_shift  <= law_shift_next;
-        end
+    always_ff @(posedge ckr) begin
+        law_factor <= law_factor_next;
+        law_shift  <= law_shift_next;
     end
 
     // The first step aims at 3/8 of the way, not 1/2, so a band step up to 2.6 times the
@@ -250,7 +254,8 @@ module notoru_filter (
     // COARSE STEP
     // large_product is gain_coarse times |count error| / 32, so the product below is the
     // linear step times law_eighths, times 3 or 4, in units of 2^-17 bands. A gain product
-    // past 2^23 is beyond any band, so the step saturates.
+    // past 2^23 is beyond any band, so the step saturates. Every factor is odd, so the
+    // product's bits below the rounding bit are zero only where large_product's are.
     always_comb begin
         factor_subtract = law_factor == 4'd15;
         factor_base     = factor_subtract ? 27'(large_product[22:0]) << 4 : 27'(large_product[22:0]);
@@ -264,16 +269,17 @@ module notoru_filter (
         factor_sum       = {factor_base, factor_subtract} + {factor_addend, factor_subtract};
         coarse_product   = 34'(factor_sum[27:1]) << law_shift;
         product_overflow = |large_product[30:23] || |coarse_product[33:24];
+        product_sticky   = |(large_product[15:0] & (16'hffff >> law_shift));
 
         // Rounded half up on the signed step, so a negative step rounds its magnitude down
         // at exactly one half.
         step_magnitude = product_overflow ? 7'd127 : coarse_product[23:17];
-        if (coarse_product[16] && (!decision_error[22] || |coarse_product[15:0]) && step_magnitude != 7'd127)
+        if (coarse_product[16] && (!decide_negative || product_sticky) && step_magnitude != 7'd127)
             step_magnitude = step_magnitude + 7'd1;
         // Keep stepping while the error is above a quarter band, so a DCO with a smaller
         // band than the design one still ends within a band of the target.
         if (step_magnitude == 0 && |coarse_product[16:15]) step_magnitude = 7'd1;
-        step_up = decision_error[22];
+        step_up = decide_negative;
         if (decide_fast && (step_magnitude == 0 || !step_up)) begin
             step_magnitude = 7'd1;
             step_up        = 1'b1;
@@ -290,38 +296,37 @@ module notoru_filter (
         move         = 6'(move_product >> 4);
         if (move == 0)           move = 6'd1;
         if (move >= span)        move = span - 6'd1;
-        bracket_next  = (far_coarse > coarse_code) ? coarse_code + move : coarse_code - move;
+        bracket_next  = far_above ? coarse_code + move : coarse_code - move;
         coarse_choice = bracket_now ? bracket_next : coarse_next;
     end
 
     // The short first window only aims the search and never ends it, since its count
     // resolves 31 MHz.
-    assign large_end          = !first_window && (decision_error == 0 ||
-                                                  (bracket_now ? span <= 6'd1 : coarse_next == coarse_code));
-    assign large_rail         = coarse_code == 6'd0 && !count_error[22] && count_error != 0 ||
-                                coarse_code == 6'd63 && count_error[22] && window_scaled <= OVERSPEED_COUNT;
+    assign large_end  = !first_window && (decide_size == 0 ||
+                                          (bracket_now ? span <= 6'd1 : coarse_next == coarse_code));
+    assign large_rail = coarse_code == 6'd0 && !count_negative && count_error != 0 ||
+                        coarse_code == 6'd63 && count_negative && window_scaled <= OVERSPEED_COUNT;
 
     // LOOP PRODUCT
     // Middle and Small never track in the same cycle, so one product serves both.
     logic [15:0]        product_gain;
     logic signed [15:0] product_phase;
-    logic signed [32:0] loop_product;
+    logic signed [31:0] loop_product;
 
     assign product_gain  = small_track ? fine_gain : gain_medium;
     assign product_phase = small_track ? small_phase : 16'(middle_phase);
-    assign loop_product  = $signed({1'b0, product_gain}) * product_phase;
+    assign loop_product  = 32'($signed({1'b0, product_gain}) * product_phase);
 
     // MEDIUM WORD FROM PHASE
-    // A positive phase error means a slow DCO, and a lower code is a faster one.
-    logic signed [31:0] medium_product;
-    logic signed [31:0] medium_offset;
-    logic signed [31:0] medium_sum;
+    // A positive phase error means a slow DCO, and a lower code is a faster one. The word
+    // is 64 less the product rounded at 2^14, taken as one sum on the inverted product.
+    logic signed [32:0] medium_offset;
+    logic signed [18:0] medium_sum;
     logic [6:0]         medium_next;
 
     always_comb begin
-        medium_product = 32'(loop_product);
-        medium_offset  = (medium_product + 32'sd8192) >>> 14;
-        medium_sum     = 32'sd64 - medium_offset;
+        medium_offset = ~33'(loop_product) + 33'sd1056768;    // 2^20 + 2^13
+        medium_sum    = medium_offset[32:14];
         if (medium_sum < 0)         medium_next = 7'd0;
         else if (medium_sum > 127)  medium_next = 7'd127;
         else                        medium_next = medium_sum[6:0];
@@ -329,44 +334,40 @@ module notoru_filter (
 
     // FINE WORD FROM PHASE
     // Proportional 9/128 and integral 2^-11 on the phase, scaled by the calibrated
-    // fine gain, hold 4.3 MHz with the three-cycle latency.
-    logic signed [33:0] integrator;
-    logic signed [41:0] fine_product;
-    logic signed [41:0] integrator_sum;
-    logic signed [33:0] integrator_next;
-    logic signed [41:0] fine_sum;
-    logic signed [41:0] fine_biased;
-    logic signed [41:0] fine_rounded;
+    // fine gain, hold 4.3 MHz with the three-cycle latency. The integrator saturates at
+    // 0 and 128, and a recentring step can leave it up to 8 past either, so 31 bits hold it.
+    logic signed [30:0] integrator;
+    logic signed [32:0] integrator_sum;
+    logic signed [30:0] integrator_next;
+    logic signed [39:0] fine_biased;
     logic [6:0]         fine_next;
 
     // DITHER
     // First-order error feedback on the fine word's fraction. The last residue replaces
-    // the rounding half, so the rounding adder is the quantiser. The residue less one half
-    // is added to the registered integrator beside the loop product, off the loop path,
-    // and only the integrator's bits from 14 up take part.
+    // the rounding half, so the rounding adder is the quantiser. The residue is added to
+    // the registered integrator beside the loop product, off the loop path, and only the
+    // integrator's bits from 14 up take part. That sum wraps at 21 bits as a signed value
+    // less one half, which only a recentred integrator below zero can reach.
     localparam int DITHER_BITS = 8;
 
     logic [DITHER_BITS-1:0] dither_residue;
-    logic signed [7:0]      dither_offset;
-    logic signed [20:0]     base_high;
-    logic signed [41:0]     fine_base;
+    logic [20:0]            base_sum;
+    logic signed [21:0]     base_high;      // with the rounding half
 
-    assign dither_offset = dither_enable ? {!dither_residue[7], dither_residue[6:0]} : '0;
-    assign base_high     = $signed({1'b0, integrator[33:14]}) + 21'(dither_offset);
-    assign fine_base     = {{7{base_high[20]}}, base_high, integrator[13:0]};
+    assign base_sum  = {1'b0, {3{integrator[30]}}, integrator[30:14]} +
+                       (dither_enable ? 21'(dither_residue) : 21'd128);
+    assign base_high = {base_sum[20] & base_sum[7], base_sum};
 
     always_comb begin
-        fine_product   = 42'(loop_product);
-        integrator_sum = 42'(integrator) - fine_product;
+        integrator_sum = 33'(integrator) - 33'(loop_product);
         if (integrator_sum < 0)                    integrator_next = '0;
-        else if (integrator_sum >= INTEGRATOR_MAX) integrator_next = 34'(INTEGRATOR_MAX - 1);
-        else                                       integrator_next = integrator_sum[33:0];
-        fine_sum     = fine_base - 9 * (fine_product <<< 4);
-        fine_biased  = fine_sum + (42'sd1 <<< (FRACTION - 1));
-        fine_rounded = fine_biased >>> FRACTION;
-        if (fine_rounded < 0)        fine_next = 7'd0;
-        else if (fine_rounded > 127) fine_next = 7'd127;
-        else                         fine_next = fine_rounded[6:0];
+        else if (integrator_sum >= INTEGRATOR_MAX) integrator_next = 31'(INTEGRATOR_MAX - 1);
+        else                                       integrator_next = integrator_sum[30:0];
+        fine_biased = {{4{base_high[21]}}, base_high, integrator[13:0]} - (40'(loop_product) <<< 7) -
+                      (40'(loop_product) <<< 4);
+        if (fine_biased < 0)              fine_next = 7'd0;
+        else if (|fine_biased[38:29])     fine_next = 7'd127;
+        else                              fine_next = fine_biased[28:22];
     end
 
     // DRIFT RECENTRING
@@ -378,7 +379,7 @@ module notoru_filter (
     localparam logic [6:0] RECENTRE_HIGH   = 7'd96;
     localparam logic [5:0] RECENTRE_CYCLES = 6'd63;       // one less than the cycles away
     localparam logic [6:0] FINE_PER_MEDIUM = 7'd8;
-    localparam logic signed [33:0] RECENTRE_MOVE = 34'sd8 <<< FRACTION;
+    localparam logic signed [30:0] RECENTRE_MOVE = 31'sd8 <<< FRACTION;
 
     logic [6:0] integrator_whole;
     logic       fine_high;          // the DCO wants more medium capacitance
@@ -410,10 +411,8 @@ module notoru_filter (
         if (!rst_sync_n) begin
             recentre_count <= '0;
             recentre_step  <= 1'b0;
-            recentre_up    <= 1'b0;
         end else begin
             recentre_step <= recentre_due;
-            if (recentre_due) recentre_up <= fine_high;
             if (!recentre_enable || !locked || !(fine_high || fine_low))
                 recentre_count <= '0;
             else if (small_track)
@@ -421,7 +420,13 @@ module notoru_filter (
         end
     end
 
-    // The residue follows the fine word, so it holds on a recentring step.
+    // The direction is written with the step that reads it.
+    always_ff @(posedge ckr) begin
+        if (recentre_due) recentre_up <= fine_high;
+    end
+
+    // The residue follows the fine word, so it holds on a recentring step. Its reset is
+    // the first dithered update's rounding half.
     always_ff @(posedge ckr or negedge rst_sync_n) begin
         if (!rst_sync_n)
             dither_residue <= '0;
@@ -437,16 +442,10 @@ module notoru_filter (
             rv_step_second  <= '0;
             rv_step_third   <= '0;
             window_count    <= '0;
-            previous_error  <= '0;
-            previous_coarse <= '0;
             bracketed       <= 1'b0;
-            other_coarse    <= '0;
-            other_error     <= '0;
             first_window    <= 1'b1;
             medium_railed   <= 1'b0;
-            integrator      <= '0;
         end else begin
-            if (hold && preset_start) integrator <= 34'($unsigned(preset_integrator)) <<< (FRACTION - 8);
             if (advance) begin
                 rv_previous    <= stage_rv;
                 rv_step_last   <= rv_step;
@@ -460,21 +459,31 @@ module notoru_filter (
             if (window_clear) window_count <= '0;
             if (window_add) window_count <= window_total;
             if (large_apply) begin
-                previous_error  <= decide_error;
-                previous_coarse <= coarse_code;
-                first_window    <= 1'b0;
-                if (sign_change) begin
-                    bracketed    <= 1'b1;
-                    other_coarse <= previous_coarse;
-                    other_error  <= previous_error;
-                end
+                first_window <= 1'b0;
+                if (sign_change) bracketed <= 1'b1;
             end
             if (middle_track && (medium_next == 7'd0 || medium_next == 7'd127)) medium_railed <= 1'b1;
             if (handover || reacquire || large_decide) medium_railed <= 1'b0;
-            if (handover) integrator <= 34'sd64 <<< FRACTION;
-            if (recentre_apply)   integrator <= recentre_up ? integrator - RECENTRE_MOVE : integrator + RECENTRE_MOVE;
-            else if (small_track) integrator <= integrator_next;
         end
+    end
+
+    // The previous window is read only behind !first_window, which the apply that writes it
+    // clears, and the far side only once bracketed or sign_change selects it. The integrator
+    // is written by the preset or the handover before the first Small update reads it.
+    always_ff @(posedge ckr) begin
+        if (large_apply) begin
+            previous_negative <= decide_negative;
+            previous_size     <= decide_size;
+            previous_coarse   <= coarse_code;
+            if (sign_change) begin
+                other_coarse <= previous_coarse;
+                other_size   <= previous_size;
+            end
+        end
+        if (hold && preset_start) integrator <= 31'($unsigned(preset_integrator)) <<< (FRACTION - 8);
+        if (handover) integrator <= 31'sd64 <<< FRACTION;
+        if (recentre_apply)   integrator <= recentre_up ? integrator - RECENTRE_MOVE : integrator + RECENTRE_MOVE;
+        else if (small_track) integrator <= integrator_next;
     end
 
     // DCO WORDS
@@ -508,7 +517,7 @@ module notoru_filter (
                 fine_code   <= 7'd64;
             end else if (large_apply) begin
                 if (large_end) begin
-                    if (bracket_now && count_magnitude > far_magnitude) begin
+                    if (bracket_now && decide_size > far_size) begin
                         coarse_code <= far_coarse;
                         band        <= far_coarse;
                     end
