@@ -102,8 +102,7 @@ module notoru_filter (
     logic               far_above;
     logic [5:0]         span;
     logic [15:0]        error_sum;
-    logic [3:0]         sixteenths;
-    logic [9:0]         move_product;
+    logic [9:0]         move_product;       // span times the quotient bits so far
     logic [5:0]         move;
     logic [5:0]         bracket_next;
     logic [5:0]         coarse_choice;
@@ -149,7 +148,7 @@ module notoru_filter (
     logic [20:0] ratio_start;
     logic [16:0] ratio_start_divisor;
     logic [21:0] ratio_remainder;
-    logic [16:0] ratio_divisor;
+    logic [10:0] ratio_count;           // the count held for the period law
     logic [21:0] ratio_operand;
     logic [16:0] ratio_operand_divisor;
     logic [19:0] ratio_difference;
@@ -164,24 +163,28 @@ module notoru_filter (
             ratio_start_divisor = {error_sum, 1'b0};
         end else begin
             ratio_start         = decide_negative ? '0 : 21'(decide_size);
-            ratio_start_divisor = 17'(window_scaled);
+            ratio_start_divisor = 17'(ratio_first ? window_scaled : ratio_count);
         end
     end
 
     assign ratio_operand         = ratio_first ? 22'(ratio_start) : ratio_remainder;
-    assign ratio_operand_divisor = ratio_first ? ratio_start_divisor : ratio_divisor;
+    assign ratio_operand_divisor = ratio_start_divisor;
     assign ratio_difference      = {1'b0, ratio_operand[21:3]} - {3'd0, ratio_operand_divisor};
     assign ratio_bit             = !ratio_difference[19];
-    assign sixteenths            = ratio_quotient;
 
-    // The remainder, divisor and quotient are written on the first step before anything
-    // reads them, and the quotient is read only by an apply, six cycles or more after the
-    // decide cycle, or by large_end while first_window still masks it.
+    // The bracket's divisor is formed again on every step from registers that hold still
+    // until the apply, and the product of the span and the quotient is built a bit a step,
+    // since the span holds still too. A restart between them leaves first_window set,
+    // which masks the result until the next search writes it again.
+    // The remainder, count, quotient and move product are written on the first step before
+    // anything reads them, and are read only by an apply, six cycles or more after the
+    // decide cycle, or by large_end while first_window masks them.
     always_ff @(posedge ckr) begin
+        if (ratio_first) ratio_count <= window_scaled;
         if (ratio_first || ratio_steps != 0) begin
             ratio_remainder <= (ratio_bit ? {ratio_difference[18:0], ratio_operand[2:0]} : ratio_operand) << 1;
-            ratio_divisor   <= ratio_operand_divisor;
             ratio_quotient  <= {ratio_quotient[2:0], ratio_bit};
+            move_product    <= (ratio_first ? 10'd0 : move_product << 1) + (ratio_bit ? 10'(span) : 10'd0);
         end
         if (large_decide) decide_fast <= window_scaled > OVERSPEED_COUNT;
     end
@@ -292,8 +295,7 @@ module notoru_filter (
     end
 
     always_comb begin
-        move_product = 10'(span) * 10'(sixteenths) + 10'd8;
-        move         = 6'(move_product >> 4);
+        move         = 6'((move_product + 10'd8) >> 4);
         if (move == 0)           move = 6'd1;
         if (move >= span)        move = span - 6'd1;
         bracket_next  = far_above ? coarse_code + move : coarse_code - move;
@@ -308,14 +310,53 @@ module notoru_filter (
                         coarse_code == 6'd63 && count_negative && window_scaled <= OVERSPEED_COUNT;
 
     // LOOP PRODUCT
-    // Middle and Small never track in the same cycle, so one product serves both.
+    // Middle and Small never track in the same cycle, so one product serves both. It is
+    // radix-4 Booth on the phase with a carry-save tree, written out because synthesis
+    // would otherwise sum the partial products with a chain of carry adders. Each row
+    // holds its sign inverted, and BOOTH_BIAS takes the inversions back out.
+    localparam logic [31:0] BOOTH_BIAS = 32'h5556_0000;    // -(2^17 + 2^19 + ... + 2^31)
+
     logic [15:0]        product_gain;
-    logic signed [15:0] product_phase;
+    logic [15:0]        product_phase;
+    logic [7:0]         booth_one;
+    logic [7:0]         booth_two;
+    logic [7:0]         booth_negative;
+    logic [16:0]        booth_multiple[8];
+    logic [31:0]        booth_row[9];
+    logic [31:0]        booth_sum[7];
+    logic [31:0]        booth_carry[7];
     logic signed [31:0] loop_product;
 
     assign product_gain  = small_track ? fine_gain : gain_medium;
     assign product_phase = small_track ? small_phase : 16'(middle_phase);
-    assign loop_product  = 32'($signed({1'b0, product_gain}) * product_phase);
+
+    always_comb begin
+        logic [2:0] digit;
+        for (int i = 0; i < 8; i++) begin
+            digit             = {product_phase[2*i+1], product_phase[2*i], i == 0 ? 1'b0 : product_phase[2*i-1]};
+            booth_one[i]      = digit[1] ^ digit[0];
+            booth_two[i]      = digit == 3'b100 || digit == 3'b011;
+            booth_negative[i] = digit[2] && digit[1:0] != 2'b11;
+            booth_multiple[i] = ({17{booth_one[i]}} & {1'b0, product_gain}) |
+                                ({17{booth_two[i]}} & {product_gain, 1'b0});
+            booth_row[i]      = 32'({!booth_negative[i], booth_multiple[i] ^ {17{booth_negative[i]}}}) << (2 * i);
+            if (i > 0) booth_row[i][2*i-2] = booth_negative[i-1];
+        end
+        booth_row[8] = BOOTH_BIAS | (32'(booth_negative[7]) << 14);
+    end
+
+    function automatic logic [63:0] compress(input logic [31:0] a, input logic [31:0] b, input logic [31:0] c);
+        return {(a & b | a & c | b & c) << 1, a ^ b ^ c};
+    endfunction
+
+    assign {booth_carry[0], booth_sum[0]} = compress(booth_row[0], booth_row[1], booth_row[2]);
+    assign {booth_carry[1], booth_sum[1]} = compress(booth_row[3], booth_row[4], booth_row[5]);
+    assign {booth_carry[2], booth_sum[2]} = compress(booth_row[6], booth_row[7], booth_row[8]);
+    assign {booth_carry[3], booth_sum[3]} = compress(booth_sum[0], booth_carry[0], booth_sum[1]);
+    assign {booth_carry[4], booth_sum[4]} = compress(booth_carry[1], booth_sum[2], booth_carry[2]);
+    assign {booth_carry[5], booth_sum[5]} = compress(booth_sum[3], booth_carry[3], booth_sum[4]);
+    assign {booth_carry[6], booth_sum[6]} = compress(booth_sum[5], booth_carry[5], booth_carry[4]);
+    assign loop_product = booth_sum[6] + booth_carry[6];
 
     // MEDIUM WORD FROM PHASE
     // A positive phase error means a slow DCO, and a lower code is a faster one. The word
