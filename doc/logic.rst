@@ -74,7 +74,11 @@ slow corner.
 - Middle and Small never track in the same cycle, so the filter forms one
   product of the gain and the phase for both, choosing the fine gain and the
   Small phase while Small tracks and the medium gain and the Middle phase
-  otherwise.
+  otherwise. The product is radix-4 Booth on the phase, and its eight rows
+  and a bias row are summed by a carry-save tree of four levels ahead of one
+  carry adder. The medium word is formed from it by one sum on the inverted
+  product, and the fine word by one carry-save sum of the dither sum, 128
+  times and 16 times the product.
 
 The loop latency from the FREF sample to the DCO word is therefore three CKR
 cycles, as in the model. The extra cycle adds about 6 degrees of lag at
@@ -94,6 +98,18 @@ cycle, the register takes it in the fifth, and the gain product arrives with
 large_apply in the sixth at the earliest, so only the product's own shift-add
 and the coarse step remain on that path. A faster product would need the
 register removed.
+
+The count errors are held as a sign and a 15-bit magnitude in quarter counts,
+which is all that 32 FCW less a count of at most 2,047 can reach, so no
+magnitude is formed after the decide cycle. The ratio search forms the
+bracket's divisor again on each step from the held errors, since they hold
+still until the apply, and builds the product of the bracket span and the
+quotient a quotient bit a step, so the apply adds only the rounding and the
+move. These working registers (remainder, held count, quotient, move product,
+law, the previous and far windows) and the integrator have no reset, because
+each is written before anything reads it. first_window masks the search's
+results after a reset or a restart, and the integrator is loaded by the
+preset or the handover before the first Small update.
 
 The reciprocal unit takes eight cycles, and a preset start aligns its phase
 on its second reference cycle. The reciprocal of the preset T_V is therefore
@@ -346,12 +362,14 @@ feedback on CKR.
 - The residue holds on a recentring step and stays at zero with dither off,
   so that with dither off every word is exactly as before.
 
-The residue less one half, an 8-bit signed value, is added to the registered
+The residue, or one half with dither off, is added to the registered
 integrator's bits from 14 up, beside the shared loop product and off the loop
-path, so the rounding adder that was already ahead of the fine_code register
-becomes the quantiser. No adder is placed in the path from small_phase through
-the loop product to fine_code, and the residue register is loaded from the
-same sum as fine_code.
+path, so it takes the place of the rounding half and the fine sum needs no
+rounding adder. No adder is placed in the path from small_phase through the
+loop product to fine_code, and the residue register is loaded from the same
+sum as fine_code. That sum wraps as a 21-bit signed value less one half, as
+it always has, which only an integrator left below zero by a recentring step
+can reach.
 
 Dither is enabled by bit 1 of OPTIONS (0x0D), which is clear at reset. Like
 the other settings it should be written while run is low. With the

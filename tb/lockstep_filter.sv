@@ -103,7 +103,7 @@ module lockstep_filter;
             MODE_LARGE:  begin large_step = LARGE_GAP; mode_cycles = pick(0, 4); end
             MODE_MIDDLE: mode_cycles = pick(0, 160);
             MODE_BANK:   mode_cycles = pick(1, 40);
-            default:     mode_cycles = chance(200000) ? pick(1, 200) : pick(200, 40000);
+            default:     mode_cycles = chance(400000) ? pick(1, 300) : chance(700000) ? pick(300, 4000) : pick(4000, 40000);
         endcase
         if (next == MODE_SMALL) begin
             locked          = 1'b0;
@@ -228,7 +228,7 @@ module lockstep_filter;
                     result_wait++;
                     if (advance && result_wait >= mode_cycles) begin
                         large_apply = 1'b1;
-                        if (large_end[1] || chance(30000)) enter(MODE_MIDDLE);
+                        if (large_end[1] && chance(300000) || chance(10000)) enter(MODE_MIDDLE);
                         else begin
                             large_step  = LARGE_GAP;
                             mode_cycles = pick(0, 4);
