@@ -100,6 +100,7 @@ module notoru_filter (
     logic [5:0]         far_coarse;
     logic [14:0]        far_size;
     logic               far_above;
+    logic [6:0]         far_difference;
     logic [5:0]         span;
     logic [15:0]        error_sum;
     logic [9:0]         move_product;       // span times the quotient bits so far
@@ -135,8 +136,9 @@ module notoru_filter (
     assign bracket_now = bracketed || sign_change;
     assign far_coarse  = sign_change ? previous_coarse : other_coarse;
     assign far_size    = sign_change ? previous_size : other_size;
-    assign far_above   = far_coarse > coarse_code;
-    assign span        = far_above ? far_coarse - coarse_code : coarse_code - far_coarse;
+    assign far_difference = {1'b0, far_coarse} - {1'b0, coarse_code};
+    assign far_above      = !far_difference[6] && far_difference != 0;
+    assign span           = far_difference[6] ? 6'(-far_difference) : far_difference[5:0];
     assign error_sum   = 16'(decide_size) + 16'(far_size);
 
     // RATIO SEARCH

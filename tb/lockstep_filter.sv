@@ -139,6 +139,8 @@ module lockstep_filter;
         phase = 16'(int'(small_phase) + phase_drift + pick(-phase_spread, phase_spread));
         if (chance(2000)) phase = 16'($urandom);
         if (chance(1000)) phase = '0;
+        // A jump on the cycle a recentring step is decided can carry the integrator past its rails.
+        if (reference.recentre_count == 6'd63 && chance(300000)) phase = 16'($urandom);
         small_phase = phase;
         if (chance(1000)) fine_gain = chance(300000) ? 16'($urandom) : 16'(pick(8000, 20000));
         if (chance(1000)) gain_medium = chance(300000) ? 16'($urandom) : 16'(pick(800, 3000));
@@ -279,7 +281,7 @@ module lockstep_filter;
     int unsigned seed = 1;
     int unsigned cycle = 0;
     int unsigned mismatches = 0;
-    int unsigned covers[8] = '{default: 0};    // applies, ends, bracketed applies, recentring steps, rails, saturated steps, fine rails, resets
+    int unsigned covers[9] = '{default: 0};    // applies, ends, bracketed applies, recentring steps, rails, saturated steps, fine rails, resets, integrator below zero
 
     function automatic bit differs(input int index);
         return coarse_code[0] != coarse_code[1] || medium_code[0] != medium_code[1] ||
@@ -306,6 +308,7 @@ module lockstep_filter;
             if (large_apply && reference.product_overflow) covers[5]++;
             if (small_track && (reference.fine_next == 0 || reference.fine_next == 127)) covers[6]++;
             if (!rst_n) covers[7]++;
+            if (reference.integrator < 0 && small_track) covers[8]++;
             if (differs(0)) begin
                 mismatches++;
                 if (mismatches <= 8)
@@ -316,8 +319,8 @@ module lockstep_filter;
                              large_end[0], large_end[1], large_rail[0], large_rail[1], ckv_fast[0], ckv_fast[1]);
             end
         end
-        $display("lockstep.covers = applies %0d ends %0d bracketed %0d recentring %0d rails %0d saturated %0d fine_rails %0d reset_cycles %0d",
-                 covers[0], covers[1], covers[2], covers[3], covers[4], covers[5], covers[6], covers[7]);
+        $display("lockstep.covers = applies %0d ends %0d bracketed %0d recentring %0d rails %0d saturated %0d fine_rails %0d reset_cycles %0d integrator_below_zero %0d",
+                 covers[0], covers[1], covers[2], covers[3], covers[4], covers[5], covers[6], covers[7], covers[8]);
         $display("lockstep.seed = %0d", seed);
         $display("lockstep.cycles = %0d", cycles);
         $display("lockstep.mismatches = %0d", mismatches);
