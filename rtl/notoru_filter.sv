@@ -133,20 +133,20 @@ module notoru_filter (
     // Once the target lies between two bands, the next band is interpolated between them on
     // the two counts, because a band step larger than the design one can put the first
     // crossing many bands past the target. The search ends when the two bands are neighbours.
-    assign bracket_now = bracketed || sign_change;
-    assign far_coarse  = sign_change ? previous_coarse : other_coarse;
-    assign far_size    = sign_change ? previous_size : other_size;
+    assign bracket_now    = bracketed || sign_change;
+    assign far_coarse     = sign_change ? previous_coarse : other_coarse;
+    assign far_size       = sign_change ? previous_size : other_size;
     assign far_difference = {1'b0, far_coarse} - {1'b0, coarse_code};
     assign far_above      = !far_difference[6] && far_difference != 0;
     assign span           = far_difference[6] ? 6'(-far_difference) : far_difference[5:0];
-    assign error_sum   = 16'(decide_size) + 16'(far_size);
+    assign error_sum      = 16'(decide_size) + 16'(far_size);
 
     // RATIO SEARCH
     // One restoring division with four quotient bits serves both branches, a step a cycle,
     // and gives min(15, floor(numerator / divisor)). On the period law that is the error
     // over the count. In the bracket it is the error over the sum of the two errors in
-    // sixteenths, rounded, which is floor((32 |error| + sum) / (2 sum)). The first step
-    // compares against eight divisors, so the remainder drops its three low bits there.
+    // sixteenths, rounded, which is floor((32 |error| + sum) / (2 sum)). Each step compares
+    // the remainder with eight divisors, so the subtraction leaves out its three low bits.
     logic [20:0] ratio_start;
     logic [16:0] ratio_start_divisor;
     logic [21:0] ratio_remainder;
@@ -176,11 +176,11 @@ module notoru_filter (
 
     // The bracket's divisor is formed again on every step from registers that hold still
     // until the apply, and the product of the span and the quotient is built a bit a step,
-    // since the span holds still too. A restart between them leaves first_window set,
-    // which masks the result until the next search writes it again.
-    // The remainder, count, quotient and move product are written on the first step before
-    // anything reads them, and are read only by an apply, six cycles or more after the
-    // decide cycle, or by large_end while first_window masks them.
+    // since the span holds still too. A restart in between sets first_window, which masks
+    // the result until the next search writes it again. No reset: the remainder, count,
+    // quotient and move product are written on the first step, and decide_fast on the
+    // decide cycle, and they are read only by an apply six cycles or more after the
+    // decide cycle, or by a masked large_end.
     always_ff @(posedge ckr) begin
         if (ratio_first) ratio_count <= window_scaled;
         if (ratio_first || ratio_steps != 0) begin
@@ -325,8 +325,14 @@ module notoru_filter (
     logic [7:0]         booth_negative;
     logic [16:0]        booth_multiple[8];
     logic [31:0]        booth_row[9];
-    logic [31:0]        booth_sum[7];
-    logic [31:0]        booth_carry[7];
+    logic [31:0]        level1_sum[3];      // carry-save tree, three rows into two
+    logic [31:0]        level1_carry[3];
+    logic [31:0]        level2_sum[2];
+    logic [31:0]        level2_carry[2];
+    logic [31:0]        level3_sum;
+    logic [31:0]        level3_carry;
+    logic [31:0]        level4_sum;
+    logic [31:0]        level4_carry;
     logic signed [31:0] loop_product;
 
     assign product_gain  = small_track ? fine_gain : gain_medium;
@@ -351,14 +357,14 @@ module notoru_filter (
         return {(a & b | a & c | b & c) << 1, a ^ b ^ c};
     endfunction
 
-    assign {booth_carry[0], booth_sum[0]} = compress(booth_row[0], booth_row[1], booth_row[2]);
-    assign {booth_carry[1], booth_sum[1]} = compress(booth_row[3], booth_row[4], booth_row[5]);
-    assign {booth_carry[2], booth_sum[2]} = compress(booth_row[6], booth_row[7], booth_row[8]);
-    assign {booth_carry[3], booth_sum[3]} = compress(booth_sum[0], booth_carry[0], booth_sum[1]);
-    assign {booth_carry[4], booth_sum[4]} = compress(booth_carry[1], booth_sum[2], booth_carry[2]);
-    assign {booth_carry[5], booth_sum[5]} = compress(booth_sum[3], booth_carry[3], booth_sum[4]);
-    assign {booth_carry[6], booth_sum[6]} = compress(booth_sum[5], booth_carry[5], booth_carry[4]);
-    assign loop_product = booth_sum[6] + booth_carry[6];
+    assign {level1_carry[0], level1_sum[0]} = compress(booth_row[0], booth_row[1], booth_row[2]);
+    assign {level1_carry[1], level1_sum[1]} = compress(booth_row[3], booth_row[4], booth_row[5]);
+    assign {level1_carry[2], level1_sum[2]} = compress(booth_row[6], booth_row[7], booth_row[8]);
+    assign {level2_carry[0], level2_sum[0]} = compress(level1_sum[0], level1_carry[0], level1_sum[1]);
+    assign {level2_carry[1], level2_sum[1]} = compress(level1_carry[1], level1_sum[2], level1_carry[2]);
+    assign {level3_carry, level3_sum}       = compress(level2_sum[0], level2_carry[0], level2_sum[1]);
+    assign {level4_carry, level4_sum}       = compress(level3_sum, level3_carry, level2_carry[1]);
+    assign loop_product = level4_sum + level4_carry;
 
     // MEDIUM WORD FROM PHASE
     // A positive phase error means a slow DCO, and a lower code is a faster one. The word
@@ -512,7 +518,8 @@ module notoru_filter (
 
     // The previous window is read only behind !first_window, which the apply that writes it
     // clears, and the far side only once bracketed or sign_change selects it. The integrator
-    // is written by the preset or the handover before the first Small update reads it.
+    // is written by the preset or the handover before the first Small update reads it, and
+    // lock stays low until then, so the recentring count never counts on it either.
     always_ff @(posedge ckr) begin
         if (large_apply) begin
             previous_negative <= decide_negative;
