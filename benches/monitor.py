@@ -21,7 +21,7 @@ RESET_RELEASE = 2.53e-9
 MAX_STEP = "3p"
 COUNT_BITS = 16
 WRAPPER = spicerun.ROOT / "tb" / "cosim" / "notoru_monitor_cosim.sv"
-RTL = [spicerun.ROOT / "rtl" / f"{name}.sv" for name in ("notoru_monitor", "notoru_divider", "notoru_multiplier")]
+RTL = [spicerun.ROOT / "rtl" / "notoru_monitor.sv"]
 OUTPUTS = ["done", "fail"] + [f"count{bit}" for bit in reversed(range(COUNT_BITS))]
 
 

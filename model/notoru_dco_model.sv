@@ -41,6 +41,7 @@ module notoru_dco_model #(
     real      drift            = 1.0;     // period multiplier
     bit [5:0] dead_coarse      = '0;      // bits that switch nothing in
     bit [6:0] dead_medium      = '0;
+    bit [6:0] swapped_medium   = '0;      // two bits set: each switches the other's capacitor
     bit       overspeed_fatal  = 1'b0;
     int       overspeed_cycles = 0;
     int       unknown_words    = 0;
@@ -75,12 +76,19 @@ module notoru_dco_model #(
         end
     endfunction
 
+    // The capacitor that medium bit i switches, with a swapped pair crossed over
+    function automatic int medium_cell(input int i);
+        if (!swapped_medium[i] || $countones(swapped_medium) != 2) return i;
+        for (int j = 0; j < 7; j++) if (swapped_medium[j] && j != i) return j;
+        return i;
+    endfunction
+
     // Bits at 1 switch capacitance in, so a larger code is a lower frequency.
     function automatic real period_at(input logic [5:0] c, input logic [6:0] m, input logic [6:0] f);
         real load = 0.0;
         for (int i = 0; i < 6; i++) if (c[i] && !dead_coarse[i]) load += coarse_load[i];
         for (int i = 0; i < 7; i++) begin
-            if (m[i] && !dead_medium[i]) load += medium_load[i];
+            if (m[i] && !dead_medium[i]) load += medium_load[medium_cell(i)];
             if (f[i]) load += fine_load[i];
         end
         return drift * law_period(load);

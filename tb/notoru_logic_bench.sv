@@ -22,7 +22,7 @@ module notoru_logic_bench;
     string corner = "tt";
     string table_path;
     bit    trace  = 1'b0;
-    string case_set = "full";                   // full, short (+short), starts, dead_coarse, scaled, recentre or spur (+cases=NAME)
+    string case_set = "full";                   // full, short (+short), starts, dead_coarse, bank, scaled, recentre or spur (+cases=NAME)
     real   coarse_scale = 1.0;                  // every coarse weight of the table times this (+coarse_scale=X)
 
     logic               rst_n      = 1'b1;
@@ -179,6 +179,7 @@ module notoru_logic_bench;
         dco.drift            = 1.0;
         dco.dead_coarse      = '0;
         dco.dead_medium      = '0;
+        dco.swapped_medium   = '0;
         dco.overspeed_cycles = 0;
         dco.unknown_words    = 0;
         tdc.bubble_errors    = 0;
@@ -449,8 +450,13 @@ module notoru_logic_bench;
     // flagged or aborted coarse bit read untested, and with every bank on above 6 GHz every
     // bit does. After a test that ends in re-acquisition, Large starts from the band found
     // before the test.
+    // A swapped pair counts as flagged. A bit in optional may be flagged or not, for a step
+    // that lies on the bound by design, and cal_expected is 0 or 1 when calibration must
+    // pass or fail (-1 for either).
     task automatic run_bank(input string name, input logic [5:0] dead_coarse, input logic [6:0] dead_medium,
-                            input real drift, input logic [12:0] untested_expected);
+                            input real drift, input logic [12:0] untested_expected,
+                            input int fcw_code = 20 * 128 + 64, input logic [6:0] swapped_medium = '0,
+                            input logic [12:0] optional = '0, input int cal_expected = -1);
         logic [15:0] status;
         logic [15:0] bank_failures;
         logic [15:0] bank_untested;
@@ -464,12 +470,13 @@ module notoru_logic_bench;
 
         clear_hooks();
         dco.dead_coarse = dead_coarse;
-        dco.dead_medium = dead_medium;
-        dco.drift       = drift;
-        expected        = {dead_medium, dead_coarse} & ~untested_expected;
-        bank_start_time = -1.0;
-        bank_end_time   = -1.0;
-        start_loop(20 * 128 + 64, 6, RUN | MONITOR | BANK_TEST);
+        dco.dead_medium    = dead_medium;
+        dco.swapped_medium = swapped_medium;
+        dco.drift          = drift;
+        expected           = {dead_medium | swapped_medium, dead_coarse} & ~untested_expected;
+        bank_start_time    = -1.0;
+        bank_end_time      = -1.0;
+        start_loop(fcw_code, 6, RUN | MONITOR | BANK_TEST);
         recording  = 1'b0;
         start_time = $realtime;
 
@@ -489,17 +496,19 @@ module notoru_logic_bench;
         test_overspeed = overspeed_after_test - overspeed_before_test;
         case_overspeed = dco.overspeed_cycles - test_overspeed;
         band_kept      = band_after_test < 0 || band_after_test == band_before_test;
-        pass = status[BANK_DONE] && (status[BANK_FAIL] == (expected != 0)) && bank_failures[12:0] == expected &&
+        pass = status[BANK_DONE] && (status[BANK_FAIL] == (expected != 0)) &&
+               (bank_failures[12:0] & ~optional) == (expected & ~optional) && (bank_failures[12:0] & ~expected) == 0 &&
                bank_untested[12:0] == untested_expected && band_kept &&
                test_overspeed <= ABORT_OVERSPEED && case_overspeed == 0 && dco.unknown_words == 0 &&
                bank_start_time > start_time && bank_end_time > bank_start_time;
         if (untested_expected[5:0] == 0) pass = pass && test_overspeed == 0;
         if (expected == 0 && untested_expected == 0) pass = pass && status[LOCKED] && !status[LOCK_TIMEOUT];
-        report(pass, $sformatf("%s drift=%0.3f bank_us=%0.1f case_us=%0.1f bank_done=%0d bank_fail=%0d failures=%04h expected=%04h untested=%04h untested_expected=%04h band_before=%0d first_band_after=%0d locked=%0d overspeed_test=%0d overspeed_case=%0d",
-                               name, drift, (bank_end_time - bank_start_time) * 1.0e-6, ($realtime - start_time) * 1.0e-6,
+        if (cal_expected >= 0) pass = pass && status[CAL_FAIL] == cal_expected[0];
+        report(pass, $sformatf("%s fcw=%0.4f drift=%0.3f bank_us=%0.1f case_us=%0.1f bank_done=%0d bank_fail=%0d failures=%04h expected=%04h untested=%04h untested_expected=%04h band_before=%0d first_band_after=%0d locked=%0d cal_fail=%0d overspeed_test=%0d overspeed_case=%0d",
+                               name, real'(fcw_code) / 128.0, drift, (bank_end_time - bank_start_time) * 1.0e-6, ($realtime - start_time) * 1.0e-6,
                                status[BANK_DONE], status[BANK_FAIL], bank_failures, expected, bank_untested,
                                untested_expected, band_before_test, band_after_test, status[LOCKED],
-                               test_overspeed, case_overspeed));
+                               status[CAL_FAIL], test_overspeed, case_overspeed));
         clear_hooks();
     endtask
 
@@ -523,6 +532,42 @@ module notoru_logic_bench;
         probe.dead_coarse = '0;
         return base_mhz / 6600.0;
     endfunction
+
+    // A word and a medium bit that stays still while the calibration averages it at the
+    // corner (bit 5 at medium 64 to 83 at tt and ss, bit 4 at ff, where FCW 20 stays clear of
+    // the carry at 64), so the dead bit lies outside the span.
+    function automatic int outside_fcw();
+        if (corner == "ss") return 16 * 128;
+        if (corner == "ff") return 20 * 128;
+        return 20 * 128 + 64;
+    endfunction
+
+    function automatic logic [6:0] outside_bit();
+        if (corner == "ff") return 7'b0010000;
+        return 7'b0100000;
+    endfunction
+
+    // With a flagged medium bit, the base of coarse bit 5 is not run where the base of coarse
+    // bit 4 lies above 4 GHz.
+    function automatic logic [12:0] untested_top();
+        return (frequency_mhz(6'h2f, 127, 127) > 4000.0) ? 13'h20 : 13'h0;
+    endfunction
+
+    task automatic run_bank_cases();
+        run_bank("bank_healthy", 6'd0, 7'd0, 1.0, '0, 20 * 128 + 64, 7'd0, '0, 0);
+        run_bank("bank_dead_coarse", 6'b001000, 7'd0, 1.0, untested_for(3));
+        run_bank("bank_dead_coarse4", 6'b010000, 7'd0, 1.0, untested_for(4));
+        run_bank("bank_dead_coarse5", 6'b100000, 7'd0, 1.0, untested_for(5));
+        run_bank("bank_abort", 6'b010000, 7'd0, abort_drift(), 13'h38);
+        // Medium bit 2 moves during the calibration averages at every corner, so its wrong
+        // step fails calibration once the bank test has named it.
+        run_bank("bank_dead_medium", 6'd0, 7'b0000100, 1.0, untested_top(), 20 * 128 + 64, 7'd0, '0, 1);
+        run_bank("bank_dead_medium_outside", 6'd0, outside_bit(), 1.0, untested_top(), outside_fcw(), 7'd0, '0, 0);
+        // With bits 4 and 5 swapped, bit 4 steps by the weight of bit 5, which is twice its
+        // nominal within a few per cent, and once bit 4 is named bit 5 reads half of its own,
+        // so the test must name one of the two or both, and nothing else.
+        run_bank("bank_swapped_medium", 6'd0, 7'd0, 1.0, untested_top(), 20 * 128 + 64, 7'b0110000, 13'h0c00);
+    endtask
 
     // FCW OUT OF RANGE: refused while locked, and the loop keeps its word
     task automatic run_range(input int fcw_code, input int refused_code);
@@ -869,7 +914,7 @@ module notoru_logic_bench;
         trace            = $test$plusargs("trace");
         if ($test$plusargs("short")) case_set = "short";
         void'($value$plusargs("cases=%s", case_set));
-        if (case_set != "full" && case_set != "short" && case_set != "starts" && case_set != "dead_coarse" &&
+        if (case_set != "full" && case_set != "short" && case_set != "starts" && case_set != "dead_coarse" && case_set != "bank" &&
             case_set != "scaled" && case_set != "recentre" && case_set != "spur")
             $fatal(1, "unknown case set %s", case_set);
         void'($value$plusargs("coarse_scale=%f", coarse_scale));
@@ -911,6 +956,8 @@ module notoru_logic_bench;
             name = "bank_dead_coarse";
             if (dead_bit != 3) name = $sformatf("bank_dead_coarse%0d", dead_bit);
             run_bank(name, 6'(1 << dead_bit), 7'd0, 1.0, untested_for(dead_bit));
+        end else if (case_set == "bank") begin
+            run_bank_cases();
         end else if (case_set == "recentre") begin
             run_recentre("recentre_off", 20 * 128 + 64, 1'b0);
             run_recentre("recentre", 20 * 128 + 64, 1'b1);
@@ -969,14 +1016,7 @@ module notoru_logic_bench;
             run_preset(6, "preset_late_tv", 580, 1'b1);
             run_unlockable("unreachable", 24 * 128, 4.0, 7'd0);
             run_unlockable("calibration_impossible", 20 * 128 + 64, 1.0, 7'h7f);
-            run_bank("bank_healthy", 6'd0, 7'd0, 1.0, '0);
-            run_bank("bank_dead_coarse", 6'b001000, 7'd0, 1.0, untested_for(3));
-            run_bank("bank_dead_coarse4", 6'b010000, 7'd0, 1.0, untested_for(4));
-            run_bank("bank_dead_coarse5", 6'b100000, 7'd0, 1.0, untested_for(5));
-            run_bank("bank_abort", 6'b010000, 7'd0, abort_drift(), 13'h38);
-            // At ff the dead bit lies inside the calibration's span and makes the calibrated
-            // K_M about 2.3 times too large, so every medium bit reads under half its step.
-            run_bank("bank_dead_medium", 6'd0, 7'b0000100, 1.0, '0);
+            run_bank_cases();
             run_recentre("recentre_off", 20 * 128 + 64, 1'b0);
             run_recentre("recentre", 20 * 128 + 64, 1'b1);
             foreach (spur_codes[k]) begin

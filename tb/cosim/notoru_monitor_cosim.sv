@@ -50,7 +50,6 @@ module notoru_monitor_cosim #(
         .phase_error  (16'sd0),
         .phase_bound  (12'hfff),
         .bank_start   (1'b0),
-        .fine_gain    (16'd0),
         .ckv_fast     (1'b0),
         .done         (done),
         .fail         (fail),
