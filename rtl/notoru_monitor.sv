@@ -58,38 +58,42 @@ module notoru_monitor (
     // The frequency check and the bank test never run together: a bank test that starts
     // drops a check in progress, and a check is not started while the test runs. Each
     // register below is written before it is read, so none carries a reset. first is
-    // taken at the opening of every window. cycles is cleared at the opening of every
-    // window and settling wait. In held, the check's sum is cleared at check_start, the
-    // test's reference is written by its first window and its nominal by its second.
+    // taken at the opening of every window. cycles is loaded at the opening of every
+    // window and settling wait. In held, the check's residue is cleared at check_start,
+    // the test's reference is written by its first window and its nominal by its second.
     logic [15:0] first;
-    logic [16:0] cycles;
+    logic [17:0] cycles;
     logic [33:0] held;
-    logic [16:0] cycles_next;
+    logic [17:0] cycles_next;
     logic [15:0] elapsed;
-    logic [16:0] cycle_weight;
+    logic [17:0] cycle_weight;
+    logic        count_up;
+    logic        cycles_out;         // a window or wait counting down ends on this cycle
 
-    assign cycles_next = cycles + cycle_weight;
+    assign cycles_next = cycles + (cycle_weight ^ {18{!count_up}}) + 18'(!count_up);
+    assign cycles_out  = cycles_next[15:0] == '0;
     assign elapsed     = edges - first;
 
     // FREQUENCY CHECK AFTER LOCK
-    // The expected count W FCW / 16, in units of 1/2048 count, is summed one FCW a cycle
-    // over the window. With E = 2048 expected_whole + rest, |2048 count - E| <= 2048 holds
-    // exactly when count - expected_whole is 0 or 1, or -1 with no rest.
+    // The count must lie within one of W FCW / 16. The residue, in units of 1/2048 count,
+    // gains FCW a cycle and loses 2048 a MON rise, so it ends at W FCW - 2048 count, and
+    // the check passes when that lies within +-2048. The rises of a cycle are 0 to 2, so
+    // the two low bits of the count give them. A residue that leaves +-2^16 fails at once.
     logic        check_start;
     logic        active;
     logic        ending;             // the window closed on the last cycle
-    logic [30:0] expected;
-    logic [19:0] expected_whole;
-    logic        expected_rest;
-    logic [17:0] count_difference;
+    logic        far;                // cleared at check_start
+    logic [1:0]  edges_previous;     // written on every cycle
+    logic [1:0]  rises;
+    logic [17:0] residue;
+    logic [17:0] residue_next;
     logic [14:0] phase_magnitude;    // |phase_error|, less one when negative
 
-    assign check_start      = start && !active && !bank_busy && !bank_start;
-    assign expected         = held[30:0];
-    assign expected_whole   = expected[30:11];
-    assign expected_rest    = expected[10:0] != '0;
-    assign count_difference = 18'(count) - 18'(expected_whole[16:0]);
-    assign phase_magnitude  = phase_error[14:0] ^ {15{phase_error[15]}};
+    assign check_start     = start && !active && !bank_busy && !bank_start;
+    assign residue         = held[17:0];
+    assign rises           = edges[1:0] - edges_previous;
+    assign residue_next    = residue + 18'(fcw) - {5'd0, rises, 11'd0};
+    assign phase_magnitude = phase_error[14:0] ^ {15{phase_error[15]}};
 
     always_ff @(posedge ckr or negedge rst_n) begin
         if (!rst_n) begin
@@ -110,29 +114,31 @@ module notoru_monitor (
                 phase_flag <= 1'b0;
             end else if (active) begin
                 if ({phase_magnitude, phase_error[15]} > {3'd0, phase_bound, 1'b0}) phase_flag <= 1'b1;
-                if (cycles_next[15:0] == window) begin
+                if (cycles_out) begin
                     active <= 1'b0;
                     ending <= 1'b1;
                     count  <= elapsed;
                 end
             end else if (ending) begin
                 done <= 1'b1;
-                fail <= expected_whole[19:17] != '0 ||
-                        !(count_difference[17:1] == '0 || count_difference == '1 && !expected_rest);
+                fail <= far || (residue[17] ? residue[16:11] != '1 : residue[16:11] != '0 && residue != 18'd2048);
             end
         end
     end
 
     // BANK TEST
     // Every window counts 2^(15 - scale) MON rises and times them in CKR cycles, so a step
-    // reads as a period change, linear in the capacitance switched. The cycle counter adds
-    // 2^scale a cycle, so every time is in units of the longest window, and the reference
-    // window at every bank on, timed once, serves every base.
+    // reads as a period change, linear in the capacitance switched. The reference window
+    // at every bank on counts up once. Every base window starts from the reference and
+    // counts down by 2^scale a cycle, so it ends on the step, the reference time less the
+    // base time in units of the longest window. Each base is every bank on less one bit,
+    // which keeps the DCO below 6.4 GHz.
     localparam int           SETTLE_CYCLES = 8;
     localparam logic [16:0]  FAST_CYCLES   = 17'd21846;  // 2^15 rises above 6 GHz
+    localparam logic [16:0]  TOP_CYCLES    = 17'd43691;  // 2^15 rises above 3 GHz
 
     typedef enum logic [2:0] {
-        BANK_IDLE, BANK_SETTLE, BANK_COUNT, BANK_ABORT, BANK_NEXT
+        BANK_IDLE, BANK_SETTLE, BANK_COUNT, BANK_JUDGE, BANK_ABORT, BANK_NEXT
     } bank_state_t;
 
     // Items in order: the reference, the whole medium bank off, medium bits 0 to 6 and
@@ -146,6 +152,7 @@ module notoru_monitor (
     bank_state_t bank_state;
     logic [3:0]  item;
     logic        aborted;
+    logic        bad;                // written in BANK_JUDGE, read in BANK_NEXT
     logic [16:0] reference;
     logic [16:0] nominal;
 
@@ -153,8 +160,9 @@ module notoru_monitor (
     logic        coarse_item;
     logic [2:0]  bit_index;
     logic [3:0]  scale;
+    logic [15:0] window_mask;
     logic        window_end;
-    logic        timeout;
+    logic        base_fast;
 
     assign reference    = held[33:17];
     assign nominal      = held[16:0];
@@ -162,57 +170,64 @@ module notoru_monitor (
     assign coarse_item  = item >= ITEM_COARSE;
     assign bit_index    = coarse_item ? 3'(item - ITEM_COARSE) : 3'(item - ITEM_MEDIUM);
     assign scale        = (item == ITEM_SPAN) ? 4'd4 : coarse_item ? 4'(bit_index) + 4'd3 : medium_item ? 4'(bit_index) : 4'd0;
-    assign cycle_weight = (bank_state == BANK_COUNT) ? 17'd1 << scale : 17'd1;
-    assign window_end   = (elapsed >> (4'd15 - scale)) != '0;
-    assign timeout      = &cycles;
+    assign cycle_weight = (bank_state == BANK_COUNT) ? 18'd1 << scale : 18'd1;
+    assign count_up     = bank_state == BANK_COUNT && item == ITEM_REFERENCE;
+    assign window_mask  = ~(16'hffff >> (scale + 4'd1));
+    assign window_end   = (elapsed & window_mask) != '0;
+    assign base_fast    = (bank_state == BANK_SETTLE || bank_state == BANK_COUNT) && item != ITEM_REFERENCE && ckv_fast;
 
     // STEP AND JUDGEMENT
-    // step is the reference time less the base time. Medium bit k is judged against the
-    // sum of the steps of bits 0 to k-1 plus one LSB, with its nominal standing in for a
-    // flagged bit. The first nominal is the whole bank's step over 128, 127/128 of an LSB.
-    // Coarse bit k weighs 40 2^k medium LSBs by design, 5/16 of the medium sum after bit 6
-    // for bit 0, doubling at every bit.
+    // Medium bit k is judged against the sum of the steps of bits
+    // 0 to k-1 plus one LSB, with its nominal standing in for a flagged bit. The first
+    // nominal is the whole bank's step over 128, 127/128 of an LSB. Coarse bit k weighs
+    // 40 2^k medium LSBs by design, 5/16 of the medium sum after bit 6 for bit 0, doubling
+    // at every bit.
     logic [17:0] step;
     logic        step_low;
     logic        step_high;
-    logic        step_bad;
     logic [16:0] addend;
     logic [17:0] nominal_sum;
 
-    assign step        = {1'b0, reference} - {1'b0, cycles_next};
+    assign step        = cycles;
     assign step_low    = step[17] || {step[16:0], 1'b0} < {1'b0, nominal};
     assign step_high   = !step[17] && {1'b0, step[16:0]} > {nominal, 1'b0};
-    assign step_bad    = step_low || step_high;
-    assign addend      = (bank_state == BANK_NEXT) ? nominal << 2 : step_bad ? nominal : step[16:0];
+    assign addend      = (bank_state == BANK_SETTLE) ? nominal << 2 : bad ? nominal : step[16:0];
     assign nominal_sum = {1'b0, nominal} + {1'b0, addend};
 
     always_ff @(posedge ckr) begin
         if (check_start) begin
-            held[30:0] <= '0;
+            held[17:0] <= '0;
         end else if (active) begin
-            held[30:0] <= expected + 31'(fcw);
-        end else if (bank_state == BANK_COUNT && window_end) begin
-            if (item == ITEM_REFERENCE) held[33:17] <= cycles_next;
-            if (item == ITEM_SPAN)      held[16:0]  <= step[17] ? '0 : 17'(step[16:7]);
-            if (medium_item)            held[16:0]  <= nominal_sum[16:0];
+            held[17:0] <= residue_next;
+        end else if (bank_state == BANK_JUDGE) begin
+            if (item == ITEM_REFERENCE) held[33:17] <= cycles[16:0];
+        end else if (bank_state == BANK_SETTLE) begin
+            if (item == ITEM_COARSE && cycles[3:0] == 4'(SETTLE_CYCLES)) held[16:0] <= 17'(nominal_sum >> 4);
         end else if (bank_state == BANK_NEXT) begin
-            if (item == ITEM_COARSE - 1) held[16:0] <= 17'(nominal_sum >> 4);
-            else if (coarse_item)        held[16:0] <= nominal << 1;
+            if (item == ITEM_SPAN)   held[16:0] <= step[17] ? '0 : 17'(step[16:7]);
+            if (medium_item)         held[16:0] <= nominal_sum[16:0];
+            else if (coarse_item)    held[16:0] <= nominal << 1;
         end
+    end
+
+    always_ff @(posedge ckr) begin
+        if (bank_state == BANK_JUDGE) bad <= step_low || step_high;
+    end
+
+    always_ff @(posedge ckr) begin
+        edges_previous <= edges[1:0];
+        if (check_start)                                 far <= 1'b0;
+        else if (active && residue_next[17] != residue_next[16]) far <= 1'b1;
     end
 
     // TOP COARSE BASE
     // The base of coarse bit 5 runs near 6.4 GHz at the fast corner with a healthy bank,
     // and a medium bit that switches too little takes it above, by less than ckv_fast can
-    // see. With a flagged medium bit the base is not run when the coarse bit 4 base ran
-    // above 4 GHz (2^8 rises in under 2^15 units), where bit 5, about twice the step of
-    // bit 4 further, can reach 6.4 GHz.
-    logic top_fast;                  // written at the end of the coarse bit 4 window, read after it
+    // see. The base lies about 1.7 times above every bank on at every corner, so with a
+    // flagged medium bit it is not run when every bank on lies above 3 GHz.
+    logic top_skip;
 
-    always_ff @(posedge ckr) begin
-        if (bank_state == BANK_COUNT && window_end && item == ITEM_COARSE + 4'd4)
-            top_fast <= cycles_next[16:15] == '0;
-    end
+    assign top_skip = item == ITEM_COARSE + 4'd4 && reference < TOP_CYCLES && bank_failures[12:6] != '0;
 
     // WORDS
     // A bit at 1 switches its capacitor in, so a base switches one bit off.
@@ -230,11 +245,9 @@ module notoru_monitor (
         else if (next_item >= ITEM_MEDIUM) next_medium[3'(next_item - ITEM_MEDIUM)] = 1'b0;
     end
 
+    assign bank_fine = '1;
+
     // CONTROL
-    logic top_skip;
-
-    assign top_skip = item == ITEM_COARSE + 4'd4 && top_fast && bank_failures[12:6] != '0;
-
     always_ff @(posedge ckr or negedge rst_n) begin
         if (!rst_n) begin
             bank_state    <= BANK_IDLE;
@@ -245,7 +258,6 @@ module notoru_monitor (
             bank_untested <= '0;
             bank_coarse   <= '1;
             bank_medium   <= '1;
-            bank_fine     <= '1;
             item          <= ITEM_REFERENCE;
             aborted       <= 1'b0;
         end else begin
@@ -259,7 +271,6 @@ module notoru_monitor (
                         bank_untested <= '0;
                         bank_coarse   <= '1;
                         bank_medium   <= '1;
-                        bank_fine     <= '1;
                         item          <= ITEM_REFERENCE;
                         aborted       <= 1'b0;
                         bank_state    <= BANK_SETTLE;
@@ -268,49 +279,53 @@ module notoru_monitor (
 
                 // A base that runs CKV above 6.4 GHz is dropped at once for every bank on.
                 BANK_SETTLE, BANK_COUNT: begin
-                    if (item != ITEM_REFERENCE && ckv_fast) begin
+                    if (base_fast) begin
                         bank_coarse <= '1;
                         bank_medium <= '1;
                         aborted     <= 1'b1;
                         bank_state  <= BANK_ABORT;
                     end else if (bank_state == BANK_SETTLE) begin
-                        if (cycles_next == 17'(SETTLE_CYCLES)) bank_state <= BANK_COUNT;
-                    end else if (item == ITEM_REFERENCE && timeout) begin
+                        if (cycles_out) bank_state <= BANK_COUNT;
+                    end else if (item == ITEM_REFERENCE && &cycles[16:0]) begin
                         bank_untested <= '1;
                         bank_state    <= BANK_NEXT;
                     end else if (window_end) begin
-                        // With every bank on above 6 GHz a base would reach 6.4 GHz, so no
-                        // base is switched and every bit is untested.
-                        if (item == ITEM_REFERENCE && cycles_next < FAST_CYCLES) bank_untested <= '1;
-                        if ((medium_item || coarse_item) && step_bad) begin
-                            bank_failures[coarse_item ? 4'(bit_index) : 4'(bit_index) + 4'd6] <= 1'b1;
-                            bank_fail <= 1'b1;
-                        end
-                        bank_state <= BANK_NEXT;
+                        bank_state <= BANK_JUDGE;
                     end
+                end
+
+                // With every bank on above 6 GHz a base would reach 6.4 GHz, so no base is
+                // switched and every bit is untested.
+                BANK_JUDGE: begin
+                    if (item == ITEM_REFERENCE && cycles[16:0] < FAST_CYCLES) bank_untested <= '1;
+                    if ((medium_item || coarse_item) && (step_low || step_high)) begin
+                        bank_failures[coarse_item ? 4'(bit_index) : 4'(bit_index) + 4'd6] <= 1'b1;
+                        bank_fail <= 1'b1;
+                    end
+                    bank_state <= BANK_NEXT;
                 end
 
                 // The words settle at every bank on before the next base.
                 BANK_ABORT: begin
-                    if (cycles_next == 17'(SETTLE_CYCLES)) bank_state <= BANK_NEXT;
+                    if (cycles_out) bank_state <= BANK_NEXT;
                 end
 
                 // Next base. A flagged or aborted coarse bit ends the test, since with a bit
-                // missing the bases of the bits above it can run the DCO above 6.4 GHz; those
-                // bits read untested. An aborted span leaves nothing to judge against.
+                // missing the bases of the bits above it can run the DCO above 6.4 GHz, and
+                // those bits read untested. An aborted span leaves nothing to judge against.
                 default: begin
                     aborted <= 1'b0;
                     if (aborted && item == ITEM_SPAN)
                         bank_untested <= '1;
                     else if (aborted && medium_item)
                         bank_untested[4'(bit_index) + 4'd6] <= 1'b1;
-                    else if (coarse_item && (aborted || bank_failures[4'(bit_index)]))
+                    else if (coarse_item && (aborted || bad))
                         bank_untested[5:0] <= bank_untested[5:0] | (6'h3e << bit_index) | (6'(aborted) << bit_index);
                     else if (top_skip)
                         bank_untested[5] <= 1'b1;
 
                     if (item == ITEM_LAST || bank_untested == '1 || aborted && item == ITEM_SPAN ||
-                        coarse_item && (aborted || bank_failures[4'(bit_index)]) || top_skip) begin
+                        coarse_item && (aborted || bad) || top_skip) begin
                         bank_coarse <= '1;
                         bank_medium <= '1;
                         bank_busy   <= 1'b0;
@@ -327,13 +342,18 @@ module notoru_monitor (
         end
     end
 
-    // One counter serves the check's window and every settling wait and window of the test.
+    // CYCLE COUNTER
+    // One counter times the check's window and every settling wait and window of the test,
+    // and holds the step while it is judged. The base windows of the test open at the
+    // reference time, a settling wait at its length, and the check's window at its own.
     always_ff @(posedge ckr) begin
-        if (check_start || bank_start && bank_state == BANK_IDLE || bank_state == BANK_NEXT ||
-            bank_state == BANK_SETTLE && cycles_next == 17'(SETTLE_CYCLES) ||
-            (bank_state == BANK_SETTLE || bank_state == BANK_COUNT) && item != ITEM_REFERENCE && ckv_fast)
-            cycles <= '0;
-        else
+        if (check_start)
+            cycles <= 18'(window);
+        else if (bank_start && bank_state == BANK_IDLE || bank_state == BANK_NEXT || base_fast)
+            cycles <= 18'(SETTLE_CYCLES);
+        else if (bank_state == BANK_SETTLE && cycles_out)
+            cycles <= (item == ITEM_REFERENCE) ? '0 : {1'b0, reference};
+        else if (bank_state != BANK_JUDGE)
             cycles <= cycles_next;
     end
 

@@ -168,6 +168,18 @@ module notoru_logic_bench;
     int  last_tv;
     int  last_fcw;
 
+    // MEDIUM BITS MOVED DURING THE CALIBRATION AVERAGES
+    // Sampled on the CKR fall, where the words are steady, from the start of a case up to
+    // its bank test.
+    logic [6:0] averaged_span     = '0;
+    logic [6:0] averaged_previous = '0;
+
+    always @(negedge ckr) begin
+        if (dut.loop.cal_accumulate && bank_start_time < 0.0)
+            averaged_span = averaged_span | (medium_code ^ averaged_previous);
+        if (dut.loop.cal_clear || dut.loop.cal_accumulate) averaged_previous = medium_code;
+    end
+
     task automatic report(input bit pass, input string line);
         cases = cases + 1;
         if (!pass) failures = failures + 1;
@@ -451,8 +463,8 @@ module notoru_logic_bench;
     // bit does. After a test that ends in re-acquisition, Large starts from the band found
     // before the test.
     // A swapped pair counts as flagged. A bit in optional may be flagged or not, for a step
-    // that lies on the bound by design, and cal_expected is 0 or 1 when calibration must
-    // pass or fail (-1 for either).
+    // that lies on the bound by design. With cal_expected 0 calibration must pass, and with
+    // 2 it must fail exactly when a flagged medium bit moved during its averages.
     task automatic run_bank(input string name, input logic [5:0] dead_coarse, input logic [6:0] dead_medium,
                             input real drift, input logic [12:0] untested_expected,
                             input int fcw_code = 20 * 128 + 64, input logic [6:0] swapped_medium = '0,
@@ -476,6 +488,7 @@ module notoru_logic_bench;
         expected           = {dead_medium | swapped_medium, dead_coarse} & ~untested_expected;
         bank_start_time    = -1.0;
         bank_end_time      = -1.0;
+        averaged_span      = '0;
         start_loop(fcw_code, 6, RUN | MONITOR | BANK_TEST);
         recording  = 1'b0;
         start_time = $realtime;
@@ -503,12 +516,13 @@ module notoru_logic_bench;
                bank_start_time > start_time && bank_end_time > bank_start_time;
         if (untested_expected[5:0] == 0) pass = pass && test_overspeed == 0;
         if (expected == 0 && untested_expected == 0) pass = pass && status[LOCKED] && !status[LOCK_TIMEOUT];
-        if (cal_expected >= 0) pass = pass && status[CAL_FAIL] == cal_expected[0];
-        report(pass, $sformatf("%s fcw=%0.4f drift=%0.3f bank_us=%0.1f case_us=%0.1f bank_done=%0d bank_fail=%0d failures=%04h expected=%04h untested=%04h untested_expected=%04h band_before=%0d first_band_after=%0d locked=%0d cal_fail=%0d overspeed_test=%0d overspeed_case=%0d",
+        if (cal_expected == 0) pass = pass && !status[CAL_FAIL];
+        if (cal_expected == 2) pass = pass && status[CAL_FAIL] == ((averaged_span & bank_failures[12:6]) != 0);
+        report(pass, $sformatf("%s fcw=%0.4f drift=%0.3f bank_us=%0.1f case_us=%0.1f bank_done=%0d bank_fail=%0d failures=%04h expected=%04h untested=%04h untested_expected=%04h band_before=%0d first_band_after=%0d locked=%0d cal_fail=%0d span=%02h overspeed_test=%0d overspeed_case=%0d",
                                name, real'(fcw_code) / 128.0, drift, (bank_end_time - bank_start_time) * 1.0e-6, ($realtime - start_time) * 1.0e-6,
                                status[BANK_DONE], status[BANK_FAIL], bank_failures, expected, bank_untested,
                                untested_expected, band_before_test, band_after_test, status[LOCKED],
-                               status[CAL_FAIL], test_overspeed, case_overspeed));
+                               status[CAL_FAIL], averaged_span, test_overspeed, case_overspeed));
         clear_hooks();
     endtask
 
@@ -547,10 +561,10 @@ module notoru_logic_bench;
         return 7'b0100000;
     endfunction
 
-    // With a flagged medium bit, the base of coarse bit 5 is not run where the base of coarse
-    // bit 4 lies above 4 GHz.
+    // With a flagged medium bit, the base of coarse bit 5 is not run where every bank on
+    // lies above 3 GHz.
     function automatic logic [12:0] untested_top();
-        return (frequency_mhz(6'h2f, 127, 127) > 4000.0) ? 13'h20 : 13'h0;
+        return (frequency_mhz(63, 127, 127) > 3000.0) ? 13'h20 : 13'h0;
     endfunction
 
     task automatic run_bank_cases();
@@ -559,14 +573,14 @@ module notoru_logic_bench;
         run_bank("bank_dead_coarse4", 6'b010000, 7'd0, 1.0, untested_for(4));
         run_bank("bank_dead_coarse5", 6'b100000, 7'd0, 1.0, untested_for(5));
         run_bank("bank_abort", 6'b010000, 7'd0, abort_drift(), 13'h38);
-        // Medium bit 2 moves during the calibration averages at every corner, so its wrong
-        // step fails calibration once the bank test has named it.
-        run_bank("bank_dead_medium", 6'd0, 7'b0000100, 1.0, untested_top(), 20 * 128 + 64, 7'd0, '0, 1);
-        run_bank("bank_dead_medium_outside", 6'd0, outside_bit(), 1.0, untested_top(), outside_fcw(), 7'd0, '0, 0);
+        // Medium bit 2 usually moves during the calibration averages, and a flagged bit that
+        // moved fails calibration.
+        run_bank("bank_dead_medium", 6'd0, 7'b0000100, 1.0, untested_top(), 20 * 128 + 64, 7'd0, '0, 2);
+        run_bank("bank_dead_medium_outside", 6'd0, outside_bit(), 1.0, untested_top(), outside_fcw(), 7'd0, '0, 2);
         // With bits 4 and 5 swapped, bit 4 steps by the weight of bit 5, which is twice its
         // nominal within a few per cent, and once bit 4 is named bit 5 reads half of its own,
         // so the test must name one of the two or both, and nothing else.
-        run_bank("bank_swapped_medium", 6'd0, 7'd0, 1.0, untested_top(), 20 * 128 + 64, 7'b0110000, 13'h0c00);
+        run_bank("bank_swapped_medium", 6'd0, 7'd0, 1.0, untested_top(), 20 * 128 + 64, 7'b0110000, 13'h0c00, 2);
     endtask
 
     // FCW OUT OF RANGE: refused while locked, and the loop keeps its word
