@@ -52,7 +52,11 @@ module notoru_monitor (
         gray_sync <= gray_meta;
     end
 
-    always_comb for (int i = 0; i < 16; i++) edges[i] = ^(gray_sync >> i);
+    // Gray to binary, one XOR a bit from the top
+    assign edges[15] = gray_sync[15];
+    for (genvar i = 0; i < 15; i++) begin : gray_to_binary
+        assign edges[i] = edges[i + 1] ^ gray_sync[i];
+    end
 
     // SHARED WINDOW REGISTERS
     // The frequency check and the bank test never run together: a bank test that starts
