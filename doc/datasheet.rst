@@ -872,14 +872,20 @@ poll included. A loss in the same cycle as the read wins.
 Bank test
 ~~~~~~~~~
 
-With bank_test set together with run, the monitor steps every coarse and
-medium bit once after the first calibration, with the loop open, and then the
-loop enters Small. The test takes 0.19 to 0.46 ms on the model, so it is meant
-for production test or a first start, not for every start. BANK_FAILURES names
-each flagged bit and bank_fail is set in STATUS. A base whose CKV count shows
-more than 6.4 GHz is dropped within a few CKR cycles and its bit marked in
-BANK_UNTESTED. A flagged coarse bit ends the coarse steps, so the bits above it
-are marked untested too.
+With bank_test set together with run, the monitor steps every medium and
+coarse bit once after the first calibration, with the loop open, and then the
+loop enters Small. The test takes 0.46 to 1.25 ms on the model, so it is meant
+for production test or a first start, not for every start. A step below half
+its nominal, above twice it, or of the wrong sign is flagged. A medium bit is
+judged against the bank's lower bits and a coarse bit against the medium bank,
+both measured in the same test. BANK_FAILURES names each flagged bit and
+bank_fail is set in STATUS. A base whose CKV count shows more than 6.4 GHz is
+dropped within a few CKR cycles and its bit marked in BANK_UNTESTED. A flagged
+coarse bit ends the test, so the coarse bits above it are marked untested too,
+and with a flagged medium bit coarse bit 5 is left untested when every bank on
+runs above 3 GHz. A flagged medium bit that moved during the calibration
+averages sets cal_fail, and the loop then keeps the design gain and does not
+declare lock.
 
 Monitor
 ~~~~~~~

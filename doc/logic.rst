@@ -442,43 +442,79 @@ Bank test
 ---------
 
 With bank_test set at run, the monitor takes the DCO words after the first
-calibration, with the loop open. It runs after a failed calibration too, with
-the design gain, because a dead bit can leave the target out of reach, and
-the loop re-acquires after it. Each coarse and medium bit is switched on from a base
-where it is off and every other bit of the banks is on, so the DCO stays below
-6.4 GHz. The monitor counts MON over each window and flags a bit whose count
-moves the wrong way or by less than half its nominal step.
+calibration, with the loop open. It runs after a failed calibration too,
+because a dead bit can leave the target out of reach, and the loop
+re-acquires after it. Each coarse and medium bit is switched off from every
+bank on, so each base is every bank on less one bit and the DCO stays below
+6.4 GHz.
 
-- The nominal linear step is K_M times the bit's designed weight times
-  (f_base / f_cal)^2, with f_base from the monitor's own count and f_cal the
-  FCW. The coarse LSB is a 16 fF plain cell and the medium LSB a 0.4 fF
-  divider step, so a coarse bit k weighs 40 * 2^k medium LSBs.
-- A large coarse step is taken on the period law, d c / (c + d) counts for a
-  linear step d at base count c, because the count falls as 1 / period.
-- The test counts both edges of MON, with a second Gray counter on the
-  falling edge.
-- A first count of 256 cycles at every-bank-on gives the need, the window in
-  which half the nominal step of one medium LSB is 4 counts. The every-bank-on
-  count is taken once over the need rounded up to a multiple of 1024 cycles.
-  A bit of 2^k medium LSBs (coarse bit k counted as 2^(k+5)) is counted over
-  that window divided by 2^k, never under 256 cycles, and the every-bank-on
-  count is scaled to it by the same shift.
-- A flagged coarse bit ends the coarse steps, and the medium bits follow.
-  With a coarse bit missing, the bases of the bits above it can run the DCO
-  above 6.4 GHz (7.7 GHz for bit 5 with bit 3 dead at ff).
+The test times windows rather than counting them. A window at scale s lasts
+2^(15-s) MON rises and is timed in CKR cycles, so a step reads as a change of
+period, linear in the capacitance switched, and needs no product or quotient.
+One 16-bit Gray counter on the MON rise, its two-flop synchroniser, one cycle
+counter and one comparison serve the test and the frequency check.
+
+- The reference window, at every bank on and scale 0, counts up from zero.
+  Every later window starts the counter at the reference time and counts down
+  by 2^s a cycle, so it ends on the step, the reference time less the base
+  time, in units of the scale-0 window.
+- The first base switches the whole medium bank off, at scale 4. Its step
+  over 128, 127/128 of a medium LSB, is the nominal of medium bit 0.
+- Medium bit k is timed at scale k and judged against the bank's own lower
+  bits from the same test: a binary bit k moves the period by the sum of the
+  steps of bits 0 to k-1 plus one LSB. The nominal of bit k+1 is the nominal
+  of bit k plus the step of bit k, or plus its nominal again when bit k is
+  flagged, so a dead bit does not spoil the bits above it.
+- Coarse bit k weighs 40 * 2^k medium LSBs by design (a 16 fF plain cell
+  against a 0.4 fF divider step). It is timed at scale k + 3, and its nominal
+  is 5/16 of the medium sum after bit 6, doubled for every bit. The fitted
+  tables' bit weights lie 2 to 30 % above the design ratio at every corner.
+- A step is flagged when it is below half its nominal, above twice it, or of
+  the wrong sign.
+- Each window follows 8 cycles of settling. The step and its judgement take
+  one cycle each after the window.
+
+The scale-0 window lasts about 35,000 CKR cycles at ff and 95,000 at ss, and
+holds about 10 cycles of step for one medium LSB at every corner, because a
+bit's share of the period grows as f while the window's length shrinks as
+1 / f. A window's end is known to within one MON period, 1 to 3 cycles.
+
+A flagged or aborted coarse bit ends the test, and the coarse bits above it
+are marked untested, because with a coarse bit missing the bases above it can
+run the DCO above 6.4 GHz (7.7 GHz for bit 5 with bit 3 dead at ff). The base
+of coarse bit 5 lies about 1.7 times above every bank on at every corner,
+6.39 GHz at ff with a healthy bank, so a medium bit that switches too little
+can take it just above 6.4 GHz, where ckv_fast cannot see it. With a flagged
+medium bit, bit 5 is therefore not switched when every bank on runs above
+3 GHz, and it reads untested.
+
 - A base is dropped as soon as the CKV count of the phase detector reaches
   53 cycles over two CKR cycles or 104 over four. A base below 6.39 GHz never
   reaches either, and one above 6.56 GHz always does within four cycles. The
   words go back to every bank on for 8 cycles and the bit is marked untested.
-  An aborted coarse bit ends the coarse steps as a flagged one does.
-- When the every-bank-on count shows more than 6 GHz, no base is switched and
+  An aborted whole-bank base leaves every bit untested.
+- When the reference window shows more than 6 GHz, no base is switched and
   every bit is marked untested, because the larger medium bases would then
   reach 6.4 GHz by a margin too small to see in two cycles.
 
-The healthy test takes 0.30 ms at tt, 0.46 ms at ss and 0.19 ms at ff on the
+Calibration learns of a wrong step from the test. The calibration averages
+follow the medium word over the codes it visits, so a medium bit that moves
+during them and steps by the wrong amount makes the change of the averages,
+and K_M, wrong by up to that step. The design range of K_M over the corners
+(2.2 to 6.2 MHz per LSB at FCW 20.5) is wider than that error (a dead bit 2
+made K_M 2.3 times too large at ff), so the averages alone cannot show it.
+Calibration therefore records the medium bits that moved during its two
+averages, and a flagged medium bit among them raises cal_fail and puts the
+design gain in place of the measured one. Lock is not declared while
+cal_fail is set, and every later calibration fails the same way while the
+test's result stands.
+
+The healthy test takes 0.77 ms at tt, 1.25 ms at ss and 0.46 ms at ff on the
 model. BANK_FAILURES names every flagged bit, and BANK_UNTESTED every bit
 that was not measured, so that a bit above a flagged or aborted one does not
-read as healthy.
+read as healthy. With medium bits 4 and 5 swapped, bit 4 reads about twice
+its nominal, on the bound, and once it is named bit 5 reads about half of its
+own, so the test names one of the two, or both.
 
 .. list-table::
    :header-rows: 1
