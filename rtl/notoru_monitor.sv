@@ -71,11 +71,10 @@ module notoru_monitor (
     logic [17:0] cycles_next;
     logic [15:0] elapsed;
     logic [17:0] cycle_weight;
-    logic        count_up;
-    logic        cycles_out;         // a window or wait counting down ends on this cycle
+    logic        cycles_out;         // a window or wait loaded with its length less one, inverted, ends
 
-    assign cycles_next = cycles + (cycle_weight ^ {18{!count_up}}) + 18'(!count_up);
-    assign cycles_out  = cycles_next[15:0] == '0;
+    assign cycles_next = cycles + cycle_weight;
+    assign cycles_out  = &cycles_next[15:0];
     assign elapsed     = edges - first;
 
     // FREQUENCY CHECK AFTER LOCK
@@ -133,9 +132,10 @@ module notoru_monitor (
     // BANK TEST
     // Every window counts 2^(15 - scale) MON rises and times them in CKR cycles, so a step
     // reads as a period change, linear in the capacitance switched. The reference window
-    // at every bank on counts up once. Every base window starts from the reference and
-    // counts down by 2^scale a cycle, so it ends on the step, the reference time less the
-    // base time in units of the longest window. Each base is every bank on less one bit,
+    // at every bank on counts from zero, and its time is kept inverted, -1 less the time.
+    // Every base window starts from that and adds 2^scale a cycle, so it ends on the step
+    // inverted, the step being the reference time less the base time in units of the
+    // longest window. Each base is every bank on less one bit,
     // which keeps the DCO below 6.4 GHz.
     localparam int           SETTLE_CYCLES = 8;
     localparam logic [16:0]  FAST_CYCLES   = 17'd21846;  // 2^15 rises above 6 GHz
@@ -168,14 +168,13 @@ module notoru_monitor (
     logic        window_end;
     logic        base_fast;
 
-    assign reference    = held[33:17];
+    assign reference    = ~held[33:17];
     assign nominal      = held[16:0];
     assign medium_item  = item >= ITEM_MEDIUM && item < ITEM_COARSE;
     assign coarse_item  = item >= ITEM_COARSE;
     assign bit_index    = coarse_item ? 3'(item - ITEM_COARSE) : 3'(item - ITEM_MEDIUM);
     assign scale        = (item == ITEM_SPAN) ? 4'd4 : coarse_item ? 4'(bit_index) + 4'd3 : medium_item ? 4'(bit_index) : 4'd0;
     assign cycle_weight = (bank_state == BANK_COUNT) ? 18'd1 << scale : 18'd1;
-    assign count_up     = bank_state == BANK_COUNT && item == ITEM_REFERENCE;
     assign window_mask  = ~(16'hffff >> (scale + 4'd1));
     assign window_end   = (elapsed & window_mask) != '0;
     assign base_fast    = (bank_state == BANK_SETTLE || bank_state == BANK_COUNT) && item != ITEM_REFERENCE && ckv_fast;
@@ -192,7 +191,7 @@ module notoru_monitor (
     logic [16:0] addend;
     logic [17:0] nominal_sum;
 
-    assign step        = cycles;
+    assign step        = ~cycles;
     assign step_low    = step[17] || {step[16:0], 1'b0} < {1'b0, nominal};
     assign step_high   = !step[17] && {1'b0, step[16:0]} > {nominal, 1'b0};
     assign addend      = (bank_state == BANK_SETTLE) ? nominal << 2 : bad ? nominal : step[16:0];
@@ -204,9 +203,9 @@ module notoru_monitor (
         end else if (active) begin
             held[17:0] <= residue_next;
         end else if (bank_state == BANK_JUDGE) begin
-            if (item == ITEM_REFERENCE) held[33:17] <= cycles[16:0];
+            if (item == ITEM_REFERENCE) held[33:17] <= ~cycles[16:0];
         end else if (bank_state == BANK_SETTLE) begin
-            if (item == ITEM_COARSE && cycles[3:0] == 4'(SETTLE_CYCLES)) held[16:0] <= 17'(nominal_sum >> 4);
+            if (item == ITEM_COARSE && cycles[3:0] == ~4'(SETTLE_CYCLES)) held[16:0] <= 17'(nominal_sum >> 4);
         end else if (bank_state == BANK_NEXT) begin
             if (item == ITEM_SPAN)   held[16:0] <= step[17] ? '0 : 17'(step[16:7]);
             if (medium_item)         held[16:0] <= nominal_sum[16:0];
@@ -349,14 +348,15 @@ module notoru_monitor (
     // CYCLE COUNTER
     // One counter times the check's window and every settling wait and window of the test,
     // and holds the step while it is judged. The base windows of the test open at the
-    // reference time, a settling wait at its length, and the check's window at its own.
+    // inverted reference time, a settling wait and the check's window at their lengths
+    // inverted, so that each ends on all ones.
     always_ff @(posedge ckr) begin
         if (check_start)
-            cycles <= 18'(window);
+            cycles <= ~18'(window);
         else if (bank_start && bank_state == BANK_IDLE || bank_state == BANK_NEXT || base_fast)
-            cycles <= 18'(SETTLE_CYCLES);
+            cycles <= ~18'(SETTLE_CYCLES);
         else if (bank_state == BANK_SETTLE && cycles_out)
-            cycles <= (item == ITEM_REFERENCE) ? '0 : {1'b0, reference};
+            cycles <= (item == ITEM_REFERENCE) ? '0 : {1'b1, held[33:17]};
         else if (bank_state != BANK_JUDGE)
             cycles <= cycles_next;
     end
