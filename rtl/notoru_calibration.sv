@@ -32,11 +32,11 @@ module notoru_calibration #(
 );
 
     logic [15:0] medium_total;       // cleared by clear ahead of every average
-    logic [15:0] first_total;
+    logic [15:0] first_total;        // written at the end of the first average, read after it
     logic [16:0] total_difference;
     logic [16:0] medium_change;
     logic [6:0]  previous_code;      // written on every settling cycle, ahead of any average
-    logic [6:0]  span;               // medium bits that moved during the averages
+    logic [6:0]  span;               // medium bits that moved during the averages, cleared ahead of them
     logic        second_average;
     logic        span_bad;
     logic        fail_now;
@@ -70,7 +70,12 @@ module notoru_calibration #(
             tv_samples   <= '0;
         end
         if (accumulate) medium_total <= average_total;
+        if (first_done) first_total <= average_total;
         if (clear || accumulate) previous_code <= medium_code;
+
+        // The span covers both averages, each code against the one before it.
+        if (preset || restart || clear && !second_average) span <= '0;
+        else if (accumulate)                                span <= span | (medium_code ^ previous_code);
 
         // T_V refinement takes whole periods only, since a half period carries the duty error
         if (sample_tv && period_full) begin
@@ -81,9 +86,7 @@ module notoru_calibration #(
 
     always_ff @(posedge ckr or negedge rst_n) begin
         if (!rst_n) begin
-            first_total    <= '0;
             out_of_range   <= 1'b0;
-            span           <= '0;
             second_average <= 1'b0;
             fine_gain      <= '0;
             cal_done       <= 1'b0;
@@ -92,28 +95,18 @@ module notoru_calibration #(
             if (preset) begin
                 fine_gain <= preset_fine_gain;
                 cal_done  <= 1'b1;
-                span      <= '0;
             end
 
             if (restart) begin
                 out_of_range   <= 1'b0;
-                span           <= '0;
                 second_average <= 1'b0;
             end
 
-            // The span covers both averages, each code against the one before it.
-            if (clear && !second_average) span <= '0;
-            if (accumulate) begin
-                span <= span | (medium_code ^ previous_code);
-                if (medium_code == 7'd0 || medium_code == 7'd127) out_of_range <= 1'b1;
-            end
+            if (accumulate && (medium_code == 7'd0 || medium_code == 7'd127)) out_of_range <= 1'b1;
 
             if (rail) out_of_range <= 1'b1;
 
-            if (first_done) begin
-                first_total    <= average_total;
-                second_average <= 1'b1;
-            end
+            if (first_done) second_average <= 1'b1;
 
             // K_F = K_M / 8, so F_ref / K_F is 128 |dOTW_M|, 16 |delta total| / 256 in UQ12.4
             if (finish) begin
