@@ -451,13 +451,15 @@ bank on, so each base is every bank on less one bit and the DCO stays below
 The test times windows rather than counting them. A window at scale s lasts
 2^(15-s) MON rises and is timed in CKR cycles, so a step reads as a change of
 period, linear in the capacitance switched, and needs no product or quotient.
-One 16-bit Gray counter on the MON rise, its two-flop synchroniser, one cycle
-counter and one comparison serve the test and the frequency check.
+One 16-bit Gray counter on the MON rise, its two-flop synchroniser and one
+cycle counter serve the test and the frequency check, and one adder keeps the
+nominal.
 
-- The reference window, at every bank on and scale 0, counts up from zero.
-  Every later window starts the counter at the reference time and counts down
-  by 2^s a cycle, so it ends on the step, the reference time less the base
-  time, in units of the scale-0 window.
+- The reference window, at every bank on and scale 0, is timed from zero.
+  Every later window starts from the reference time and takes 2^s off it
+  each cycle, so it ends on the step, the reference time less the base time,
+  in units of the scale-0 window. The counter only counts up, so it holds
+  these values inverted.
 - The first base switches the whole medium bank off, at scale 4. Its step
   over 128, 127/128 of a medium LSB, is the nominal of medium bit 0.
 - Medium bit k is timed at scale k and judged against the bank's own lower
