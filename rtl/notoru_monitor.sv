@@ -132,11 +132,11 @@ module notoru_monitor (
     // BANK TEST
     // Every window counts 2^(15 - scale) MON rises and times them in CKR cycles, so a step
     // reads as a period change, linear in the capacitance switched. The reference window
-    // at every bank on counts from zero, and its time is kept inverted, -1 less the time.
+    // at every bank on counts from zero, and its time is kept inverted (-1 less the time).
     // Every base window starts from that and adds 2^scale a cycle, so it ends on the step
     // inverted, the step being the reference time less the base time in units of the
-    // longest window. Each base is every bank on less one bit,
-    // which keeps the DCO below 6.4 GHz.
+    // longest window. Each base is every bank on less one bit, which keeps the DCO below
+    // 6.4 GHz.
     localparam int           SETTLE_CYCLES = 8;
     localparam logic [16:0]  FAST_CYCLES   = 17'd21846;  // 2^15 rises above 6 GHz
     localparam logic [16:0]  TOP_CYCLES    = 17'd43691;  // 2^15 rises above 3 GHz
@@ -180,11 +180,10 @@ module notoru_monitor (
     assign base_fast    = (bank_state == BANK_SETTLE || bank_state == BANK_COUNT) && item != ITEM_REFERENCE && ckv_fast;
 
     // STEP AND JUDGEMENT
-    // Medium bit k is judged against the sum of the steps of bits
-    // 0 to k-1 plus one LSB, with its nominal standing in for a flagged bit. The first
-    // nominal is the whole bank's step over 128, 127/128 of an LSB. Coarse bit k weighs
-    // 40 2^k medium LSBs by design, 5/16 of the medium sum after bit 6 for bit 0, doubling
-    // at every bit.
+    // Medium bit k is judged against the sum of the steps of bits 0 to k-1 plus one LSB,
+    // with its nominal standing in for a flagged bit. The first nominal is the whole
+    // bank's step over 128, 127/128 of an LSB. Coarse bit k weighs 40 2^k medium LSBs by
+    // design, so bit 0 takes 5/16 of the medium sum after bit 6, doubled at every bit.
     logic [17:0] step;
     logic        step_low;
     logic        step_high;
