@@ -32,23 +32,18 @@ module notoru_phase_detector #(
     // the clock tree of a rising-edge capture, so s and t are taken on the fall.
     // The majority vote goes ahead of the capture, where t has most of the high
     // phase, so the edge search after it fits the 1.2 ns low phase.
-    logic [2:0]      s_capture;
+    logic [2:0]      s_capture;        // no reset, written on every CKR fall
     logic [TAPS-1:0] level_now;
-    logic [TAPS-1:0] level;
+    logic [TAPS-1:0] level;            // no reset, written on every CKR fall
 
     notoru_tdc_level #(.TAPS(TAPS)) tdc_level (
         .taps (t),
         .level(level_now)
     );
 
-    always_ff @(negedge ckr or negedge rst_n) begin
-        if (!rst_n) begin
-            s_capture <= '0;
-            level     <= '0;
-        end else begin
-            s_capture <= s;
-            level     <= level_now;
-        end
+    always_ff @(negedge ckr) begin
+        s_capture <= s;
+        level     <= level_now;
     end
 
     // VARIABLE PHASE
@@ -67,53 +62,57 @@ module notoru_phase_detector #(
     logic [6:0]      rise_half;
     logic            fall_found;
     logic [6:0]      fall_half;
+    logic [TAPS-2:0] beyond;
 
     notoru_tdc_decode #(.TAPS(TAPS)) tdc_decode (
         .level     (level),
         .rise_found(rise_found),
         .rise_half (rise_half),
         .fall_found(fall_found),
-        .fall_half (fall_half)
+        .fall_half (fall_half),
+        .beyond    (beyond)
     );
 
     // STAGE 1
+    // The stage registers other than stage_valid have no reset. They are written on
+    // every CKR rise, and stage_valid is low until they hold a sample of the run.
     logic            stage_rise_found;
-    logic [6:0]      stage_rise_half;
+    logic [5:0]      stage_rise_tap;
     logic            stage_fall_found;
-    logic [6:0]      stage_fall_half;
-    logic [TAPS-1:0] stage_level;
+    logic [5:0]      stage_fall_tap;
+    logic [TAPS-2:0] stage_beyond;
     logic [14:0]     stage_base;       // R_r - R_v, UI, UQ8.7
     logic [14:0]     rr;
 
     always_ff @(posedge ckr or negedge rst_n) begin
         if (!rst_n) begin
-            stage_valid      <= 1'b0;
-            stage_rv         <= '0;
-            stage_base       <= '0;
-            stage_rise_found <= 1'b0;
-            stage_rise_half  <= '0;
-            stage_fall_found <= 1'b0;
-            stage_fall_half  <= '0;
-            stage_level      <= '0;
-            rr               <= '0;
+            stage_valid <= 1'b0;
+            rr          <= '0;
         end else begin
-            stage_valid      <= running;
-            stage_rv         <= {upper, s_capture};
-            stage_base       <= rr - {upper, s_capture, 7'd0};
-            stage_rise_found <= rise_found;
-            stage_rise_half  <= rise_half;
-            stage_fall_found <= fall_found;
-            stage_fall_half  <= fall_half;
-            stage_level      <= level;
-            rr               <= rr + fcw;
+            stage_valid <= running;
+            rr          <= rr + fcw;
         end
     end
 
+    always_ff @(posedge ckr) begin
+        stage_rv         <= {upper, s_capture};
+        stage_base       <= rr - {upper, s_capture, 7'd0};
+        stage_rise_found <= rise_found;
+        stage_rise_tap   <= rise_half[6:1];
+        stage_fall_found <= fall_found;
+        stage_fall_tap   <= fall_half[6:1];
+        stage_beyond     <= beyond;
+    end
+
     notoru_tdc_period #(.TAPS(TAPS)) tdc_period (
-        .level (stage_level),
-        .valid (period_valid),
-        .full  (period_full),
-        .period(period_sample)
+        .rise_found(stage_rise_found),
+        .rise_tap  (stage_rise_tap),
+        .fall_found(stage_fall_found),
+        .fall_tap  (stage_fall_tap),
+        .beyond    (stage_beyond),
+        .valid     (period_valid),
+        .full      (period_full),
+        .period    (period_sample)
     );
 
     // RECIPROCAL OF T_V
@@ -141,7 +140,7 @@ module notoru_phase_detector #(
     logic [8:0]        ratio;
     logic signed [9:0] epsilon;           // UI, SQ2.7
 
-    assign edge_half    = stage_rise_found ? stage_rise_half : stage_fall_half;
+    assign edge_half    = {stage_rise_found ? stage_rise_tap : stage_fall_tap, 1'b1};
     assign edge_product = 23'(edge_half) * 23'(tv_reciprocal);
 
     always_comb begin

@@ -16,68 +16,59 @@ module notoru_reciprocal (
     // 2^22 leaves 2^(22 - STEP * STEPS) = 64 ahead of the first quotient bit.
     localparam logic [10:0] REMAINDER_START = 11'd64;
 
-    logic [10:0]             tv_taken;
-    logic [10:0]             divisor;
-    logic [10:0]             remainder;
-    logic [STEP*STEPS-1:0]   quotient;
-    logic [2:0]              remaining;
-    logic                    busy;
-    logic                    start;
-    logic                    loaded;            // a loaded value still to be replaced
+    logic [10:0]           tv_taken;
+    logic [10:0]           remainder;         // no reset, set by every start
+    logic [STEP*STEPS-1:0] quotient;          // no reset, shifted full by every division
+    logic [2:0]            remaining;         // iterations left after this one, zero when idle
+    logic                  start;
+    logic                  loaded;            // a loaded value still to be replaced
 
     // ONE ITERATION
-    // A new T_V starts its first iteration in the cycle that it appears.
-    logic [10:0]     divisor_now;
+    // A new T_V starts its first iteration in the cycle that it appears. Between
+    // starts tv equals tv_taken, so the divisor is taken from tv directly.
+    logic [10:0]     divisor;
     logic [10:0]     remainder_now;
     logic [10:0]     partial [STEP+1];
     logic [STEP-1:0] digit;
     logic [11:0]     doubled;
 
     assign start         = tv != tv_taken || loaded;
-    assign divisor_now   = start ? ((tv < TV_LEAST) ? TV_LEAST : tv) : divisor;
+    assign divisor       = (tv < TV_LEAST) ? TV_LEAST : tv;
     assign remainder_now = start ? REMAINDER_START : remainder;
 
     always_comb begin
         partial[0] = remainder_now;
         for (int i = 0; i < STEP; i++) begin
             doubled = {partial[i], 1'b0};
-            if (doubled >= {1'b0, divisor_now}) begin
-                partial[i+1]       = 11'(doubled - {1'b0, divisor_now});
-                digit[STEP-1-i]    = 1'b1;
+            if (doubled >= {1'b0, divisor}) begin
+                partial[i+1]    = 11'(doubled - {1'b0, divisor});
+                digit[STEP-1-i] = 1'b1;
             end else begin
-                partial[i+1]       = doubled[10:0];
-                digit[STEP-1-i]    = 1'b0;
+                partial[i+1]    = doubled[10:0];
+                digit[STEP-1-i] = 1'b0;
             end
         end
+    end
+
+    always_ff @(posedge clk) begin
+        remainder <= partial[STEP];
+        quotient  <= {quotient[STEP*(STEPS-1)-1:0], digit};
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             tv_taken   <= TV_RESET;
-            divisor    <= TV_RESET;
-            remainder  <= '0;
-            quotient   <= '0;
             remaining  <= '0;
-            busy       <= 1'b0;
             loaded     <= 1'b0;
             reciprocal <= 16'd13107;
         end else begin
-            if (start) loaded <= 1'b0;
-            if (start || busy) begin
-                tv_taken  <= tv;
-                divisor   <= divisor_now;
-                remainder <= partial[STEP];
-                quotient  <= {quotient[STEP*(STEPS-1)-1:0], digit};
-                if (start) begin
-                    remaining <= 3'(STEPS - 1);
-                    busy      <= 1'b1;
-                end else begin
-                    remaining <= remaining - 3'd1;
-                    if (remaining == 3'd1) begin
-                        busy       <= 1'b0;
-                        reciprocal <= 16'({quotient[STEP*(STEPS-1)-1:0], digit});
-                    end
-                end
+            tv_taken <= tv;
+            if (start) begin
+                loaded    <= 1'b0;
+                remaining <= 3'(STEPS - 1);
+            end else if (remaining != 3'd0) begin
+                remaining <= remaining - 3'd1;
+                if (remaining == 3'd1) reciprocal <= 16'({quotient[STEP*(STEPS-1)-1:0], digit});
             end
             if (load) begin
                 reciprocal <= preset;
@@ -86,6 +77,6 @@ module notoru_reciprocal (
         end
     end
 
-    assign ready = !start && !busy;
+    assign ready = !start && remaining == 3'd0;
 
 endmodule

@@ -6,7 +6,8 @@ module notoru_tdc_decode #(
     output logic            rise_found,
     output logic [6:0]      rise_half,    // time from the last CKV rise to FREF, half taps
     output logic            fall_found,
-    output logic [6:0]      fall_half
+    output logic [6:0]      fall_half,
+    output logic [TAPS-2:0] beyond        // edges with a rise and a fall nearer FREF
 );
 
     // NEAREST RISE AND FALL
@@ -45,10 +46,14 @@ module notoru_tdc_decode #(
         end
     end
 
-    // The half-tap time of tap pair i is 2i + 1.
+    // Edges alternate in sign, so an edge with a rise and a fall below it is the
+    // third edge or a later one. The period search takes the nearest of them.
+    assign beyond = (rise_at | fall_at) & rise_below & fall_below;
+
+    // The half-tap time of tap pair i is 2i + 1, and the tap is zero without an edge.
     assign rise_found = |rise_at;
     assign fall_found = |fall_at;
-    assign rise_half  = rise_found ? {rise_tap, 1'b1} : 7'd0;
-    assign fall_half  = fall_found ? {fall_tap, 1'b1} : 7'd0;
+    assign rise_half  = {rise_tap, rise_found};
+    assign fall_half  = {fall_tap, fall_found};
 
 endmodule

@@ -12,6 +12,7 @@ module unit_test;
     logic [6:0]      rise_half;
     logic            fall_found;
     logic [6:0]      fall_half;
+    logic [TAPS-2:0] beyond;
     logic            period_valid;
     logic [6:0]      period;
 
@@ -22,10 +23,20 @@ module unit_test;
         .rise_found(rise_found),
         .rise_half (rise_half),
         .fall_found(fall_found),
-        .fall_half (fall_half)
+        .fall_half (fall_half),
+        .beyond    (beyond)
     );
 
-    notoru_tdc_period #(.TAPS(TAPS)) period_sample (.level(level), .valid(period_valid), .period(period));
+    notoru_tdc_period #(.TAPS(TAPS)) period_sample (
+        .rise_found(rise_found),
+        .rise_tap  (rise_half[6:1]),
+        .fall_found(fall_found),
+        .fall_tap  (fall_half[6:1]),
+        .beyond    (beyond),
+        .valid     (period_valid),
+        .full      (),
+        .period    (period)
+    );
 
     // CKV high for the first half of each period after a rise; tap i is i taps before FREF
     function automatic logic [TAPS-1:0] chain(input real rise_ago, input real period_taps, input int bubble);
