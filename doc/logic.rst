@@ -59,9 +59,18 @@ slow corner.
   next rise, together with R_r - R_v. The TDC's polarity and three-tap
   majority (notoru_tdc_level) sit ahead of the fall capture, where t has at
   least the 1.2 ns high phase less its 240 ps arrival, and the edge search
-  (notoru_tdc_decode) after it. The search marks every tap pair with an edge
-  below it by a prefix OR, so the nearest edge is one-hot and an OR of the tap
-  numbers encodes it, instead of a 47-stage priority chain.
+  (notoru_tdc_decode) after it. The search marks every tap pair at or above
+  the nearest edge by a prefix OR, and the edge's tap number is read from that
+  thermometer directly, instead of from a 47-stage priority chain.
+- Edges alternate in sign, so the nearest rise and fall are the first two
+  edges of the period sample. The decoder also marks the edges that have a
+  rise and a fall below them, and the period logic (notoru_tdc_period) finds
+  the nearest of those, the third edge, in the next cycle. The stage keeps
+  these 47 marks instead of the level history.
+- The TDC captures, the stage registers other than stage_valid, the ripple
+  samples and the reciprocal unit's remainder and quotient have no reset. Each
+  is written in every cycle, and stage_valid or the unit's iteration count
+  keeps them from being read before that.
 - The Middle step filter tests the signed one-cycle step against 64 to 192 on
   each side, without forming its magnitude.
 - epsilon needs Δt_r / T_V. No division lies in the path: notoru_reciprocal

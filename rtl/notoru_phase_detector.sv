@@ -81,13 +81,13 @@ module notoru_phase_detector #(
     logic            stage_fall_found;
     logic [5:0]      stage_fall_tap;
     logic [TAPS-2:0] stage_beyond;
-    logic [14:0]     stage_base;       // R_r - R_v, UI, UQ8.7
-    logic [14:0]     rr;
+    logic [14:0]     stage_base;       // R_r - R_v + 1, UI, UQ8.7
+    logic [14:0]     rr;               // R_r + 1, so that epsilon needs no constant
 
     always_ff @(posedge ckr or negedge rst_n) begin
         if (!rst_n) begin
             stage_valid <= 1'b0;
-            rr          <= '0;
+            rr          <= 15'd128;
         end else begin
             stage_valid <= running;
             rr          <= rr + fcw;
@@ -133,12 +133,13 @@ module notoru_phase_detector #(
 
     // NORMALISED FRACTION
     // epsilon = 1 - dt_r / T_V. Without a rise in the chain the last fall stands in,
-    // half a period later, and without either edge dt_r is half a period.
-    logic [6:0]        edge_half;         // half taps
-    logic [22:0]       edge_product;
-    logic [11:0]       ratio_wide;        // UI, UQ5.7
-    logic [8:0]        ratio;
-    logic signed [9:0] epsilon;           // UI, SQ2.7
+    // half a period later, and without either edge dt_r is half a period. The 1
+    // is carried in stage_base.
+    logic [6:0]  edge_half;               // half taps
+    logic [22:0] edge_product;
+    logic [11:0] ratio_wide;              // UI, UQ5.7
+    logic [7:0]  ratio;                   // saturated at 255
+    logic [14:0] base_epsilon;            // R_r - R_v + epsilon, UI, UQ8.7
 
     assign edge_half    = {stage_rise_found ? stage_rise_tap : stage_fall_tap, 1'b1};
     assign edge_product = 23'(edge_half) * 23'(tv_reciprocal);
@@ -147,25 +148,30 @@ module notoru_phase_detector #(
         if (stage_rise_found)      ratio_wide = 12'(edge_product >> 12);
         else if (stage_fall_found) ratio_wide = 12'(edge_product >> 12) + 12'd64;
         else                       ratio_wide = 12'd64;
-        ratio   = (ratio_wide > 12'd255) ? 9'd255 : ratio_wide[8:0];
-        epsilon = 10'sd128 - $signed({1'b0, ratio});
+        ratio = (ratio_wide > 12'd255) ? 8'd255 : ratio_wide[7:0];
     end
+
+    assign base_epsilon = stage_base - 15'(ratio);
 
     // PHASE ERROR
     logic [14:0]        phase_offset;
     logic signed [14:0] raw_phase;        // UI, SQ7.7, wraps at 128 UI
     logic signed [14:0] raw_previous;
     logic signed [14:0] raw_step;
-    logic signed [16:0] unwrapped_sum;
+    logic [15:0]        unwrapped_sum;
+    logic               step_negative;
 
-    assign raw_phase = $signed(stage_base + 15'($signed(epsilon)) + phase_offset);
+    assign raw_phase = $signed(base_epsilon + phase_offset);
     assign raw_step  = raw_phase - raw_previous;
 
+    // The step added is 7 bits, so the sum can pass a rail only by overflow.
+    assign step_negative = raw_step[6];
+    assign unwrapped_sum = unwrapped + 16'($signed(raw_step[6:0]));
+
     always_comb begin
-        unwrapped_sum = 17'(unwrapped) + 17'($signed(raw_step[6:0]));
-        if (unwrapped_sum > 17'sd32767)       unwrapped_next = 16'sh7fff;
-        else if (unwrapped_sum < -17'sd32768) unwrapped_next = 16'sh8000;
-        else                                  unwrapped_next = unwrapped_sum[15:0];
+        if (!unwrapped[15] && !step_negative && unwrapped_sum[15])     unwrapped_next = 16'sh7fff;
+        else if (unwrapped[15] && step_negative && !unwrapped_sum[15]) unwrapped_next = 16'sh8000;
+        else                                                           unwrapped_next = $signed(unwrapped_sum);
     end
 
     // MIDDLE STEP FILTER
@@ -187,7 +193,7 @@ module notoru_phase_detector #(
             unwrapped    <= '0;
         end else if (advance) begin
             if (align) begin
-                phase_offset <= phase_offset + align_target - raw_phase;
+                phase_offset <= align_target - base_epsilon;
                 raw_previous <= $signed(align_target);
                 step_held    <= 1'b0;
             end else begin

@@ -30,23 +30,21 @@ module notoru_reciprocal (
     logic [10:0]     remainder_now;
     logic [10:0]     partial [STEP+1];
     logic [STEP-1:0] digit;
-    logic [11:0]     doubled;
+    logic [12:0]     doubled;
+    logic [12:0]     difference;
 
     assign start         = tv != tv_taken || loaded;
     assign divisor       = (tv < TV_LEAST) ? TV_LEAST : tv;
     assign remainder_now = start ? REMAINDER_START : remainder;
 
+    // The borrow of the trial subtraction is the quotient digit.
     always_comb begin
         partial[0] = remainder_now;
         for (int i = 0; i < STEP; i++) begin
-            doubled = {partial[i], 1'b0};
-            if (doubled >= {1'b0, divisor}) begin
-                partial[i+1]    = 11'(doubled - {1'b0, divisor});
-                digit[STEP-1-i] = 1'b1;
-            end else begin
-                partial[i+1]    = doubled[10:0];
-                digit[STEP-1-i] = 1'b0;
-            end
+            doubled         = {1'b0, partial[i], 1'b0};
+            difference      = doubled - {2'b0, divisor};
+            digit[STEP-1-i] = !difference[12];
+            partial[i+1]    = difference[12] ? doubled[10:0] : difference[10:0];
         end
     end
 

@@ -15,18 +15,20 @@ module notoru_tdc_period #(
     localparam int STRIDES = $clog2(TAPS - 1);
 
     // THIRD EDGE
-    logic [TAPS-2:0] beyond_below;
-    logic [TAPS-2:0] third_nearest;
+    // As in the decoder, the position is read from the prefix OR as a thermometer.
+    logic [TAPS-2:0] beyond_upto;
     logic [5:0]      third_tap;
 
     always_comb begin
-        beyond_below = beyond << 1;
+        beyond_upto = beyond;
         for (int stride = 0; stride < STRIDES; stride++)
-            beyond_below = beyond_below | (beyond_below << (1 << stride));
-        third_nearest = beyond & ~beyond_below;
-        third_tap = '0;
-        for (int i = 0; i < TAPS - 1; i++)
-            if (third_nearest[i]) third_tap = third_tap | 6'(i);
+            beyond_upto = beyond_upto | (beyond_upto << (1 << stride));
+        for (int j = 0; j < 6; j++) begin
+            third_tap[j] = 1'b0;
+            for (int low = 1 << j; low < TAPS; low += 2 << j)
+                third_tap[j] = third_tap[j] | ~beyond_upto[low-1] &
+                               (low + (1 << j) < TAPS ? beyond_upto[low+(1<<j)-1] : 1'b1);
+        end
     end
 
     // FULL PERIOD, ELSE TWICE THE HALF PERIOD
@@ -41,7 +43,7 @@ module notoru_tdc_period #(
     assign first_tap  = rise_first ? rise_tap : fall_tap;
     assign second_tap = rise_first ? fall_tap : rise_tap;
     assign valid      = rise_found && fall_found;
-    assign full       = |beyond;
+    assign full       = beyond_upto[TAPS-2];
 
     always_comb begin
         if (full)       period = 7'(third_tap - first_tap);
