@@ -63,10 +63,9 @@ slow corner.
   the nearest edge by a prefix OR, and the edge's tap number is read from that
   thermometer directly, instead of from a 47-stage priority chain.
 - Edges alternate in sign, so the nearest rise and fall are the first two
-  edges of the period sample. The decoder also marks the edges that have a
-  rise and a fall below them, and the period logic (notoru_tdc_period) finds
-  the nearest of those, the third edge, in the next cycle. The stage keeps
-  these 47 marks instead of the level history.
+  edges of the period sample. The period logic (notoru_tdc_period) takes them
+  from the decoder through the stage and searches the staged level history
+  only for the third edge, the nearest one above the second, in the next cycle.
 - The TDC captures, the stage registers other than stage_valid, the ripple
   samples and the reciprocal unit's remainder and quotient have no reset. Each
   is written in every cycle, and stage_valid or the unit's iteration count

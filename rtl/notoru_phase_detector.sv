@@ -62,15 +62,13 @@ module notoru_phase_detector #(
     logic [6:0]      rise_half;
     logic            fall_found;
     logic [6:0]      fall_half;
-    logic [TAPS-2:0] beyond;
 
     notoru_tdc_decode #(.TAPS(TAPS)) tdc_decode (
         .level     (level),
         .rise_found(rise_found),
         .rise_half (rise_half),
         .fall_found(fall_found),
-        .fall_half (fall_half),
-        .beyond    (beyond)
+        .fall_half (fall_half)
     );
 
     // STAGE 1
@@ -80,7 +78,7 @@ module notoru_phase_detector #(
     logic [5:0]      stage_rise_tap;
     logic            stage_fall_found;
     logic [5:0]      stage_fall_tap;
-    logic [TAPS-2:0] stage_beyond;
+    logic [TAPS-1:0] stage_level;
     logic [14:0]     stage_base;       // R_r - R_v + 1, UI, UQ8.7
     logic [14:0]     rr;               // R_r + 1, so that epsilon needs no constant
 
@@ -101,15 +99,15 @@ module notoru_phase_detector #(
         stage_rise_tap   <= rise_half[6:1];
         stage_fall_found <= fall_found;
         stage_fall_tap   <= fall_half[6:1];
-        stage_beyond     <= beyond;
+        stage_level      <= level;
     end
 
     notoru_tdc_period #(.TAPS(TAPS)) tdc_period (
+        .level     (stage_level),
         .rise_found(stage_rise_found),
         .rise_tap  (stage_rise_tap),
         .fall_found(stage_fall_found),
         .fall_tap  (stage_fall_tap),
-        .beyond    (stage_beyond),
         .valid     (period_valid),
         .full      (period_full),
         .period    (period_sample)

@@ -6,8 +6,7 @@ module notoru_tdc_decode #(
     output logic            rise_found,
     output logic [6:0]      rise_half,    // time from the last CKV rise to FREF, half taps, with rise_found
     output logic            fall_found,
-    output logic [6:0]      fall_half,
-    output logic [TAPS-2:0] beyond        // edges with a rise and a fall nearer FREF
+    output logic [6:0]      fall_half
 );
 
     // NEAREST RISE AND FALL
@@ -21,8 +20,6 @@ module notoru_tdc_decode #(
     logic [TAPS-2:0] fall_at;
     logic [TAPS-2:0] rise_upto;
     logic [TAPS-2:0] fall_upto;
-    logic [TAPS-2:0] rise_below;
-    logic [TAPS-2:0] fall_below;
 
     function automatic logic [5:0] first_marked(input logic [TAPS-2:0] upto);
         logic [5:0] position;
@@ -46,13 +43,6 @@ module notoru_tdc_decode #(
             fall_upto = fall_upto | (fall_upto << (1 << stride));
         end
     end
-
-    assign rise_below = rise_upto << 1;
-    assign fall_below = fall_upto << 1;
-
-    // Edges alternate in sign, so an edge with a rise and a fall below it is the
-    // third edge or a later one. The period search takes the nearest of them.
-    assign beyond = (rise_at | fall_at) & rise_below & fall_below;
 
     // The half-tap time of tap pair i is 2i + 1. Without an edge the tap is 47.
     assign rise_found = rise_upto[TAPS-2];

@@ -1,12 +1,12 @@
-// One CKV period sample from the decoded TDC edges, in taps.
+// One CKV period sample from the decoded TDC edges and the level history, in taps.
 module notoru_tdc_period #(
     parameter int TAPS = 48
 ) (
+    input  logic [TAPS-1:0] level,
     input  logic            rise_found,
     input  logic [5:0]      rise_tap,
     input  logic            fall_found,
     input  logic [5:0]      fall_tap,
-    input  logic [TAPS-2:0] beyond,       // edges past the nearest rise and fall
     output logic            valid,
     output logic            full,         // three edges, so no half-period fallback
     output logic [6:0]      period
@@ -14,12 +14,26 @@ module notoru_tdc_period #(
 
     localparam int STRIDES = $clog2(TAPS - 1);
 
+    // FIRST TWO EDGES
+    // Edges alternate in sign, so the first two are the nearest rise and fall.
+    logic       rise_first;
+    logic [5:0] first_tap;
+    logic [5:0] second_tap;
+
+    assign rise_first = rise_tap < fall_tap;
+    assign first_tap  = rise_first ? rise_tap : fall_tap;
+    assign second_tap = rise_first ? fall_tap : rise_tap;
+
     // THIRD EDGE
-    // As in the decoder, the position is read from the prefix OR as a thermometer.
+    // The nearest edge above the second is found as in the decoder, by a prefix OR
+    // read as a thermometer.
+    logic [TAPS-2:0] beyond;
     logic [TAPS-2:0] beyond_upto;
     logic [5:0]      third_tap;
 
     always_comb begin
+        for (int i = 0; i < TAPS - 1; i++)
+            beyond[i] = (level[i] ^ level[i+1]) && 6'(i) > second_tap;
         beyond_upto = beyond;
         for (int stride = 0; stride < STRIDES; stride++)
             beyond_upto = beyond_upto | (beyond_upto << (1 << stride));
@@ -32,18 +46,10 @@ module notoru_tdc_period #(
     end
 
     // FULL PERIOD, ELSE TWICE THE HALF PERIOD
-    // Edges alternate in sign, so the first two are the nearest rise and fall. The
-    // half-period fallback alternates between high and low time as FREF sweeps the
-    // CKV phase, so its average does not depend on the duty cycle.
-    logic       rise_first;
-    logic [5:0] first_tap;
-    logic [5:0] second_tap;
-
-    assign rise_first = rise_tap < fall_tap;
-    assign first_tap  = rise_first ? rise_tap : fall_tap;
-    assign second_tap = rise_first ? fall_tap : rise_tap;
+    // The half-period fallback alternates between high and low time as FREF sweeps
+    // the CKV phase, so its average does not depend on the duty cycle.
     assign valid      = rise_found && fall_found;
-    assign full       = beyond_upto[TAPS-2];
+    assign full       = valid && beyond_upto[TAPS-2];
 
     always_comb begin
         if (full)       period = 7'(third_tap - first_tap);

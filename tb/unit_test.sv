@@ -12,7 +12,6 @@ module unit_test;
     logic [6:0]      rise_half;
     logic            fall_found;
     logic [6:0]      fall_half;
-    logic [TAPS-2:0] beyond;
     logic            period_valid;
     logic [6:0]      period;
 
@@ -23,16 +22,15 @@ module unit_test;
         .rise_found(rise_found),
         .rise_half (rise_half),
         .fall_found(fall_found),
-        .fall_half (fall_half),
-        .beyond    (beyond)
+        .fall_half (fall_half)
     );
 
     notoru_tdc_period #(.TAPS(TAPS)) period_sample (
+        .level     (level),
         .rise_found(rise_found),
         .rise_tap  (rise_half[6:1]),
         .fall_found(fall_found),
         .fall_tap  (fall_half[6:1]),
-        .beyond    (beyond),
         .valid     (period_valid),
         .full      (),
         .period    (period)
