@@ -12,8 +12,6 @@ module notoru_tdc_period #(
     output logic [6:0]      period
 );
 
-    localparam int STRIDES = $clog2(TAPS - 1);
-
     // FIRST TWO EDGES
     // Edges alternate in sign, so the first two are the nearest rise and fall.
     logic       rise_first;
@@ -25,8 +23,8 @@ module notoru_tdc_period #(
     assign second_tap = rise_first ? fall_tap : rise_tap;
 
     // THIRD EDGE
-    // The nearest edge above the second is found as in the decoder, by a prefix OR
-    // read as a thermometer.
+    // The nearest edge above the second is marked by an OR chain and read as a
+    // thermometer. The search has the whole CKR cycle, unlike the decoder's.
     logic [TAPS-2:0] beyond;
     logic [TAPS-2:0] beyond_upto;
     logic [5:0]      third_tap;
@@ -34,9 +32,9 @@ module notoru_tdc_period #(
     always_comb begin
         for (int i = 0; i < TAPS - 1; i++)
             beyond[i] = (level[i] ^ level[i+1]) && 6'(i) > second_tap;
-        beyond_upto = beyond;
-        for (int stride = 0; stride < STRIDES; stride++)
-            beyond_upto = beyond_upto | (beyond_upto << (1 << stride));
+        beyond_upto[0] = beyond[0];
+        for (int i = 1; i < TAPS - 1; i++)
+            beyond_upto[i] = beyond_upto[i-1] | beyond[i];
         for (int j = 0; j < 6; j++) begin
             third_tap[j] = 1'b0;
             for (int low = 1 << j; low < TAPS; low += 2 << j)
