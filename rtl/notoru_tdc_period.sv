@@ -13,12 +13,13 @@ module notoru_tdc_period #(
 );
 
     // FIRST TWO EDGES
-    // Edges alternate in sign, so the first two are the nearest rise and fall.
+    // Edges alternate in sign, so the first two are the nearest rise and fall, and
+    // the rise comes first when CKV is high at FREF.
     logic       rise_first;
     logic [5:0] first_tap;
     logic [5:0] second_tap;
 
-    assign rise_first = rise_tap < fall_tap;
+    assign rise_first = level[0];
     assign first_tap  = rise_first ? rise_tap : fall_tap;
     assign second_tap = rise_first ? fall_tap : rise_tap;
 
