@@ -25,7 +25,16 @@ module unit_test;
         .fall_half (fall_half)
     );
 
-    notoru_tdc_period #(.TAPS(TAPS)) period_sample (.level(level), .valid(period_valid), .period(period));
+    notoru_tdc_period #(.TAPS(TAPS)) period_sample (
+        .level     (level),
+        .rise_found(rise_found),
+        .rise_tap  (rise_half[6:1]),
+        .fall_found(fall_found),
+        .fall_tap  (fall_half[6:1]),
+        .valid     (period_valid),
+        .full      (),
+        .period    (period)
+    );
 
     // CKV high for the first half of each period after a rise; tap i is i taps before FREF
     function automatic logic [TAPS-1:0] chain(input real rise_ago, input real period_taps, input int bubble);
