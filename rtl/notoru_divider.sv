@@ -1,7 +1,9 @@
 // Sequential unsigned divider, one quotient bit a cycle.
 module notoru_divider #(
     parameter int WIDTH         = 32,
-    parameter int QUOTIENT_BITS = WIDTH   // the caller keeps the quotient below 2^QUOTIENT_BITS
+    parameter int QUOTIENT_BITS = WIDTH,  // the caller keeps the quotient below 2^QUOTIENT_BITS
+    parameter int DIVISOR_BITS  = WIDTH,  // the caller keeps the denominator below 2^DIVISOR_BITS
+    parameter bit HOLD_INPUTS   = 1'b1    // clear: denominator held by the caller while busy, quotient valid with done only
 ) (
     input  logic             clk,
     input  logic             rst_n,
@@ -13,46 +15,69 @@ module notoru_divider #(
     output logic [WIDTH-1:0] quotient
 );
 
-    localparam int COUNT_BITS = $clog2(WIDTH + 1);
+    localparam int COUNT_BITS = $clog2(QUOTIENT_BITS + 1);
 
-    logic [WIDTH-1:0]      remainder;
-    logic [WIDTH-1:0]      dividend;
-    logic [WIDTH-1:0]      divisor;
-    logic [COUNT_BITS-1:0] remaining;
-    logic [WIDTH:0]        trial;
+    logic [DIVISOR_BITS-1:0]  remainder;   // loaded on start
+    logic [QUOTIENT_BITS-1:0] dividend;    // loaded on start, numerator bits out and quotient bits in
+    logic [DIVISOR_BITS-1:0]  divisor;
+    logic [COUNT_BITS-1:0]    remaining;
+    logic [DIVISOR_BITS:0]    trial;
+    logic [QUOTIENT_BITS-1:0] quotient_next;
 
-    assign trial = {remainder, dividend[WIDTH-1]} - {1'b0, divisor};
+    assign trial         = {remainder, dividend[QUOTIENT_BITS-1]} - {1'b0, divisor};
+    assign quotient_next = QUOTIENT_BITS'({dividend, ~trial[DIVISOR_BITS]});
 
+    // CONTROL
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            remainder <= '0;
-            dividend  <= '0;
-            divisor   <= '0;
             remaining <= '0;
             busy      <= 1'b0;
             done      <= 1'b0;
-            quotient  <= '0;
         end else begin
             done <= 1'b0;
-            // The leading quotient bits are known to be zero, so their steps are skipped.
             if (start && !busy) begin
-                remainder <= WIDTH'({{WIDTH{1'b0}}, numerator} >> QUOTIENT_BITS);
-                dividend  <= numerator << (WIDTH - QUOTIENT_BITS);
-                divisor   <= denominator;
                 remaining <= COUNT_BITS'(QUOTIENT_BITS);
                 busy      <= 1'b1;
             end else if (busy) begin
-                if (!trial[WIDTH]) remainder <= trial[WIDTH-1:0];
-                else               remainder <= {remainder[WIDTH-2:0], dividend[WIDTH-1]};
-                dividend  <= {dividend[WIDTH-2:0], ~trial[WIDTH]};
                 remaining <= remaining - 1'b1;
                 if (remaining == 1) begin
-                    busy     <= 1'b0;
-                    done     <= 1'b1;
-                    quotient <= {dividend[WIDTH-2:0], ~trial[WIDTH]};
+                    busy <= 1'b0;
+                    done <= 1'b1;
                 end
             end
         end
+    end
+
+    // DATAPATH
+    // The leading quotient bits are known to be zero, so their steps are skipped and the
+    // remainder starts from the numerator bits above them.
+    always_ff @(posedge clk) begin
+        if (start && !busy) begin
+            remainder <= DIVISOR_BITS'({{WIDTH{1'b0}}, numerator} >> QUOTIENT_BITS);
+            dividend  <= numerator[QUOTIENT_BITS-1:0];
+        end else if (busy) begin
+            if (!trial[DIVISOR_BITS]) remainder <= trial[DIVISOR_BITS-1:0];
+            else                      remainder <= DIVISOR_BITS'({remainder, dividend[QUOTIENT_BITS-1]});
+            dividend <= quotient_next;
+        end
+    end
+
+    if (HOLD_INPUTS) begin : held
+        logic [QUOTIENT_BITS-1:0] quotient_held;
+
+        always_ff @(posedge clk) begin
+            if (start && !busy) divisor <= denominator[DIVISOR_BITS-1:0];
+        end
+
+        always_ff @(posedge clk or negedge rst_n) begin
+            if (!rst_n)                       quotient_held <= '0;
+            else if (busy && remaining == 1)  quotient_held <= quotient_next;
+        end
+
+        assign quotient = WIDTH'(quotient_held);
+    end else begin : direct
+        assign divisor  = denominator[DIVISOR_BITS-1:0];
+        assign quotient = WIDTH'(dividend);
     end
 
 endmodule

@@ -101,12 +101,13 @@ module notoru_sequencer (
     } division_t;
 
     step_t       step;
-    logic [8:0]  step_count;
+    logic [7:0]  step_count;
     logic        second_pass;
-    logic [17:0] hold;                  // (20 / FCW)^2 or the T_V sum
-    logic [12:0] decide_total;          // window count of the decision, scaled to 32 cycles
-    logic [11:0] period_sum;
-    logic [5:0]  period_samples;
+    logic [16:0] hold;                  // (20 / FCW)^2 or the T_V sum, written before each product and division that reads it
+    logic [12:0] decide_total;          // window count of the decision, written on the decision
+    logic [11:0] period_sum;            // cleared on the last gap cycle
+    logic [5:0]  period_samples;        // cleared on the last gap cycle
+    logic [11:0] align_phase;
     logic        align_pending;
     logic        align_skip;
     logic        bank_finished;         // the bank test runs once a start
@@ -125,16 +126,18 @@ module notoru_sequencer (
     // 20 / FCW at start, then T_V at the end of each Large window and of the first Middle
     // average. No quotient reaches 2^17 (T_V is at most about 2^14 before saturation). No
     // numerator reaches 2^29, because a window holds at most 31 period samples of 7 bits,
-    // and the short one at most 7.
+    // and the short one at most 7. No denominator reaches 2^17, because FCW is at most 24
+    // and a window holds at most 31 samples. The divider reads the denominator register
+    // on every step, and nothing writes it while a division runs.
     division_t   division;
     logic        divider_start;
     logic [28:0] divider_numerator;
-    logic [20:0] divider_denominator;
+    logic [16:0] divider_denominator;   // written on start before the first division
     logic        divider_busy;
     logic        divider_done;
     logic [28:0] divider_quotient;
 
-    notoru_divider #(.WIDTH(29), .QUOTIENT_BITS(17)) divider (
+    notoru_divider #(.WIDTH(29), .QUOTIENT_BITS(17), .DIVISOR_BITS(17), .HOLD_INPUTS(1'b0)) divider (
         .clk        (ckr),
         .rst_n      (rst_n),
         .start      (divider_start),
@@ -151,16 +154,19 @@ module notoru_sequencer (
     // because they read the window's sums. The medium design gain fills the first gap.
     // With five digits a product is ready six cycles after its load. The filter's ratio
     // search is done one cycle before that and its period law registered in that cycle,
-    // so a larger DIGIT needs a faster search and the law register removed.
+    // so a larger DIGIT needs a faster search and the law register removed. No operand
+    // reaches 2^17, because FCW is at least 16. The product stays in the multiplier until
+    // the next load, which is as long as any reader needs it, and large_product is read
+    // only with large_apply.
     product_t    product;               // in the multiplier
     product_t    product_load;          // loaded on this cycle
     logic [16:0] multiplier_a;
-    logic [17:0] multiplier_b;
+    logic [16:0] multiplier_b;
     logic        multiplier_busy;
     logic        multiplier_done;
-    logic [34:0] multiplier_product;
+    logic [33:0] multiplier_product;
 
-    notoru_multiplier #(.A_BITS(17), .B_BITS(18), .DIGIT(4)) shared_multiplier (
+    notoru_multiplier #(.A_BITS(17), .B_BITS(17), .DIGIT(4), .HOLD_PRODUCT(1'b0)) shared_multiplier (
         .clk    (ckr),
         .rst_n  (rst_n),
         .start  (product_load != PRODUCT_NONE),
@@ -193,11 +199,11 @@ module notoru_sequencer (
         case (product_load)
             PRODUCT_SQUARE: begin
                 multiplier_a = divider_quotient[16:0];
-                multiplier_b = 18'(divider_quotient[16:0]);
+                multiplier_b = divider_quotient[16:0];
             end
             PRODUCT_COARSE: begin
                 multiplier_a = 17'(coarse_gain);
-                multiplier_b = multiplier_product[33:16];
+                multiplier_b = multiplier_product[32:16];
             end
             PRODUCT_MEDIUM: begin
                 multiplier_a = 17'(medium_gain);
@@ -205,15 +211,15 @@ module notoru_sequencer (
             end
             PRODUCT_ERROR: begin
                 multiplier_a = 17'(gain_coarse);
-                multiplier_b = 18'(large_magnitude);
+                multiplier_b = 17'(large_magnitude);
             end
             PRODUCT_SAMPLES: begin
                 multiplier_a = 17'(fcw_active);
-                multiplier_b = 18'(period_samples);
+                multiplier_b = 17'(period_samples);
             end
             default: begin
                 multiplier_a = 17'(period_sum);
-                multiplier_b = 18'(decide_total);
+                multiplier_b = 17'(decide_total);
             end
         endcase
     end
@@ -236,7 +242,8 @@ module notoru_sequencer (
     // The Small phase is the start phase on the alignment cycle, then the unwrapped one.
     assign advance      = running && stage_valid && gear != GEAR_INIT;
     assign small_phase  = align_pending ? 16'($signed(align_target)) : unwrapped_next;
-    assign average_end  = step_count == 9'(MIDDLE_AVERAGE - 1);
+    assign average_end  = step_count == 8'(MIDDLE_AVERAGE - 1);
+    assign align_target = 15'($signed(align_phase));
     assign bank_pending = bank_test && !bank_finished;
 
     // A calibration that ended on a rail still runs a requested bank test first, since a
@@ -280,6 +287,32 @@ module notoru_sequencer (
     assign cal_sample_tv  = cal_accumulate && !second_pass;
     assign cal_first_done = cal_accumulate && !second_pass && average_end;
 
+    // WINDOW SUMS AND OPERANDS
+    always_ff @(posedge ckr) begin
+        if (multiplier_done && product == PRODUCT_SQUARE)  hold <= multiplier_product[32:16];
+        if (multiplier_done && product == PRODUCT_SAMPLES) divider_denominator <= multiplier_product[16:0];
+
+        if (!running) begin
+            divider_denominator <= 17'(fcw);
+        end else if (!reacquire && stage_valid) begin
+            if (gear == GEAR_LARGE && step == STEP_GAP && step_count == 8'(LARGE_GAP - 1)) begin
+                period_sum     <= '0;
+                period_samples <= '0;
+            end
+            if (gear == GEAR_LARGE && step == STEP_COUNT && period_valid) begin
+                period_sum     <= period_sum + {5'd0, period_sample};
+                period_samples <= period_samples + 6'd1;
+            end
+            if (large_decide)
+                decide_total <= 13'(window_total) << (window_short ? 2 : 0);
+            if (gear == GEAR_MIDDLE && step == STEP_AVERAGE && average_end && !second_pass &&
+                tv_samples >= 9'd32 && !divider_busy) begin
+                divider_denominator <= 17'(tv_samples);
+                hold                <= 17'(tv_sum);
+            end
+        end
+    end
+
     // SEQUENCE
     always_ff @(posedge ckr or negedge rst_n) begin
         if (!rst_n) begin
@@ -291,19 +324,14 @@ module notoru_sequencer (
             fcw_active          <= '0;
             align_pending       <= 1'b0;
             align_skip          <= 1'b0;
-            align_target        <= '0;
+            align_phase         <= '0;
             tv                  <= 11'd320;
             gain_coarse         <= '0;
             gain_medium         <= '0;
-            hold                <= '0;
-            decide_total        <= '0;
             division            <= DIVISION_RATIO;
             divider_start       <= 1'b0;
-            divider_denominator <= '0;
             product             <= PRODUCT_NONE;
             tv_request          <= 1'b0;
-            period_sum          <= '0;
-            period_samples      <= '0;
             monitor_start       <= 1'b0;
             bank_start          <= 1'b0;
             bank_finished       <= 1'b0;
@@ -325,7 +353,7 @@ module notoru_sequencer (
 
             // T_V FROM THE DIVIDER
             if (divider_done && division != DIVISION_RATIO)
-                tv <= (divider_quotient[16:0] > 17'd2047) ? 11'd2047 : divider_quotient[10:0];
+                tv <= (|divider_quotient[16:11]) ? 11'd2047 : divider_quotient[10:0];
 
             // PRODUCTS
             if (divider_done && division == DIVISION_RATIO) ratio_age <= 2'd1;
@@ -335,7 +363,6 @@ module notoru_sequencer (
             if (multiplier_done || product_load != PRODUCT_NONE) product <= product_load;
             if (multiplier_done) begin
                 case (product)
-                    PRODUCT_SQUARE:  hold        <= multiplier_product[33:16];
                     PRODUCT_COARSE: begin
                         gain_coarse  <= multiplier_product[31:16];
                         coarse_ready <= 1'b1;
@@ -344,7 +371,6 @@ module notoru_sequencer (
                         gain_medium  <= multiplier_product[31:16];
                         medium_ready <= 1'b1;
                     end
-                    PRODUCT_SAMPLES: divider_denominator <= multiplier_product[20:0];
                     PRODUCT_COUNT: begin
                         divider_start <= 1'b1;
                         division      <= DIVISION_COUNT;
@@ -357,7 +383,6 @@ module notoru_sequencer (
             if (!running) begin
                 fcw_active          <= fcw;
                 divider_start       <= 1'b1;
-                divider_denominator <= 21'(fcw);
                 division            <= DIVISION_RATIO;
                 if (preset_start) begin
                     gear          <= GEAR_SMALL;
@@ -365,7 +390,7 @@ module notoru_sequencer (
                     tv            <= preset_tv;
                     align_pending <= 1'b1;
                     align_skip    <= 1'b1;
-                    align_target  <= 15'($signed(preset_phase));
+                    align_phase   <= preset_phase;
                 end else begin
                     gear       <= GEAR_LARGE;
                     step       <= STEP_GAP;
@@ -396,21 +421,15 @@ module notoru_sequencer (
                             // The sums clear on the last gap cycle rather than the first, because
                             // the second T_V product loads them on that cycle.
                             STEP_GAP: begin
-                                step_count <= step_count + 9'd1;
-                                if (step_count == 9'(LARGE_GAP - 1)) begin
+                                step_count <= step_count + 8'd1;
+                                if (step_count == 8'(LARGE_GAP - 1)) begin
                                     step           <= STEP_COUNT;
                                     step_count     <= '0;
-                                    period_sum     <= '0;
-                                    period_samples <= '0;
                                 end
                             end
                             STEP_COUNT: begin
-                                step_count <= step_count + 9'd1;
-                                if (period_valid) begin
-                                    period_sum     <= period_sum + {5'd0, period_sample};
-                                    period_samples <= period_samples + 6'd1;
-                                end
-                                if (step_count == 9'((window_short ? SHORT_WINDOW : LARGE_WINDOW) - 2))
+                                step_count <= step_count + 8'd1;
+                                if (step_count == 8'((window_short ? SHORT_WINDOW : LARGE_WINDOW) - 2))
                                     step <= STEP_DECIDE;
                             end
                             // The short window launches a division too, with its count scaled to
@@ -421,7 +440,6 @@ module notoru_sequencer (
                                     step         <= STEP_RESULT;
                                     tv_request   <= !divider_busy &&
                                                     period_samples >= (window_short ? 6'd4 : 6'd8);
-                                    decide_total <= 13'(window_total) << (window_short ? 2 : 0);
                                 end
                             end
                             STEP_RESULT: begin
@@ -444,14 +462,14 @@ module notoru_sequencer (
                     GEAR_MIDDLE: begin
                         case (step)
                             STEP_SETTLE: begin
-                                step_count <= step_count + 9'd1;
-                                if (step_count == 9'(MIDDLE_SETTLE - 1)) begin
+                                step_count <= step_count + 8'd1;
+                                if (step_count == 8'(MIDDLE_SETTLE - 1)) begin
                                     step       <= STEP_AVERAGE;
                                     step_count <= '0;
                                 end
                             end
                             STEP_AVERAGE: begin
-                                step_count <= step_count + 9'd1;
+                                step_count <= step_count + 8'd1;
                                 if (average_end) begin
                                     step_count <= '0;
                                     if (!second_pass) begin
@@ -462,8 +480,6 @@ module notoru_sequencer (
                                         // T_V stays at the Large estimate without enough whole periods
                                         if (tv_samples >= 9'd32 && !divider_busy) begin
                                             divider_start       <= 1'b1;
-                                            divider_denominator <= 21'(tv_samples);
-                                            hold                <= 18'(tv_sum);
                                             division            <= DIVISION_AVERAGE;
                                         end
                                     end else begin
@@ -488,7 +504,7 @@ module notoru_sequencer (
                                     step          <= STEP_TRACK;
                                     align_pending <= 1'b1;
                                     align_skip    <= 1'b1;
-                                    align_target  <= '0;
+                                    align_phase   <= '0;
                                 end
                             end
                         endcase
