@@ -216,31 +216,32 @@ module notoru_loop #(
     // Middle and Small products and the lock detector, so the TDC normaliser never
     // shares a CKR cycle with them. The loop latency is three CKR cycles from the
     // FREF sample to the DCO word.
-    logic signed [14:0] middle_phase_held;
-    logic signed [15:0] small_phase_held;
+    logic signed [14:0] middle_phase_held;     // read with middle_track_held or phase_sample_held, written on every edge
+    logic signed [15:0] small_phase_held;      // read with small_track_held or phase_sample_held, written on every edge
     logic               middle_track_held;
     logic               small_track_held;
 
     logic               phase_sample_held;
     logic               small_gear_held;
-    logic signed [15:0] phase_error_kept;      // UI, SQ8.7
-    logic signed [15:0] phase_error_whole;
+    logic signed [11:0] phase_error_kept;      // UI, SQ4.7, saturated
+    logic signed [15:0] phase_error_sample;    // UI, SQ8.7
+
+    always_ff @(posedge ckr) begin
+        middle_phase_held <= middle_phase;
+        small_phase_held  <= small_phase;
+    end
 
     always_ff @(posedge ckr or negedge rst_core_n) begin
         if (!rst_core_n) begin
-            middle_phase_held <= '0;
-            small_phase_held  <= '0;
             middle_track_held <= 1'b0;
             small_track_held  <= 1'b0;
             phase_sample_held <= 1'b0;
             small_gear_held   <= 1'b0;
             phase_error_kept  <= '0;
         end else begin
-            middle_phase_held <= middle_phase;
-            small_phase_held  <= small_phase;
             phase_sample_held <= phase_sample;
             small_gear_held   <= small_gear;
-            phase_error_kept  <= phase_error_whole;
+            phase_error_kept  <= phase_error;
             // A re-acquisition cancels the command in flight, so the words that it
             // sets are not overwritten one cycle later.
             middle_track_held <= middle_track && !reacquire;
@@ -252,13 +253,13 @@ module notoru_loop #(
     // The port shows a sample's phase from the CKR rise after it, as the loop benches
     // expect. It is selected from the pipeline registers and saturated after them, so
     // nothing is added to the loop path.
-    assign phase_error_whole = !phase_sample_held ? phase_error_kept :
-                               small_gear_held    ? small_phase_held : 16'(middle_phase_held);
+    assign phase_error_sample = small_gear_held ? small_phase_held : 16'(middle_phase_held);
 
     always_comb begin
-        if (phase_error_whole > 16'sd2047)       phase_error = 12'sd2047;
-        else if (phase_error_whole < -16'sd2048) phase_error = -12'sd2048;
-        else                                     phase_error = phase_error_whole[11:0];
+        if (!phase_sample_held)                   phase_error = phase_error_kept;
+        else if (phase_error_sample > 16'sd2047)  phase_error = 12'sd2047;
+        else if (phase_error_sample < -16'sd2048) phase_error = -12'sd2048;
+        else                                      phase_error = phase_error_sample[11:0];
     end
 
     // FILTER

@@ -3,6 +3,7 @@ module notoru_multiplier #(
     parameter int A_BITS       = 16,
     parameter int B_BITS       = 24,
     parameter int DIGIT        = 8,
+    parameter bit LOAD_DIGIT   = 1'b0,  // set: the first digit is taken from the inputs on the load cycle
     parameter bit HOLD_PRODUCT = 1'b1   // clear: product valid from done until the next start
 ) (
     input  logic                     clk,
@@ -17,18 +18,30 @@ module notoru_multiplier #(
 
     localparam int DIGITS     = (B_BITS + DIGIT - 1) / DIGIT;
     localparam int B_PADDED   = DIGITS * DIGIT;
-    localparam int COUNT_BITS = $clog2(DIGITS + 1);
+    localparam int STEPS      = LOAD_DIGIT ? DIGITS - 1 : DIGITS;
+    localparam int COUNT_BITS = $clog2(STEPS + 1);
 
-    logic [A_BITS-1:0]       multiplicand;   // loaded on start
-    logic [A_BITS-1:0]       upper;          // cleared on start
-    logic [B_PADDED-1:0]     lower;          // loaded on start, multiplier digits out and product digits in
-    logic [COUNT_BITS-1:0]   remaining;
-    logic [A_BITS+DIGIT-1:0] sum;
+    logic                     load;
+    logic [A_BITS-1:0]        multiplicand;   // loaded on start
+    logic [A_BITS-1:0]        upper;          // loaded on start
+    logic [B_PADDED-1:0]      lower;          // loaded on start, multiplier digits out and product digits in
+    logic [B_PADDED-1:0]      b_padded;
+    logic [COUNT_BITS-1:0]    remaining;
+    logic [A_BITS-1:0]        factor;
+    logic [DIGIT-1:0]         digit;
+    logic [A_BITS-1:0]        addend;
+    logic [A_BITS+DIGIT-1:0]  sum;
     logic [A_BITS+B_BITS-1:0] total;
 
-    // Least significant digit first, so the adder spans the multiplicand and one digit.
-    assign sum   = (A_BITS+DIGIT)'(upper) + (A_BITS+DIGIT)'(multiplicand * lower[DIGIT-1:0]);
-    assign total = (A_BITS+B_BITS)'({sum, lower[B_PADDED-1:DIGIT]});
+    assign load     = start && !busy;
+    assign b_padded = B_PADDED'(b);
+
+    // Least significant digit first, so the adder spans the multiplicand and one digit
+    assign factor = (LOAD_DIGIT && load) ? a : multiplicand;
+    assign digit  = (LOAD_DIGIT && load) ? b_padded[DIGIT-1:0] : lower[DIGIT-1:0];
+    assign addend = (LOAD_DIGIT && load) ? '0 : upper;
+    assign sum    = (A_BITS+DIGIT)'(addend) + (A_BITS+DIGIT)'(factor * digit);
+    assign total  = (A_BITS+B_BITS)'({sum, lower[B_PADDED-1:DIGIT]});
 
     // CONTROL
     always_ff @(posedge clk or negedge rst_n) begin
@@ -38,8 +51,8 @@ module notoru_multiplier #(
             done      <= 1'b0;
         end else begin
             done <= 1'b0;
-            if (start && !busy) begin
-                remaining <= COUNT_BITS'(DIGITS);
+            if (load) begin
+                remaining <= COUNT_BITS'(STEPS);
                 busy      <= 1'b1;
             end else if (busy) begin
                 remaining <= remaining - 1'b1;
@@ -53,10 +66,15 @@ module notoru_multiplier #(
 
     // DATAPATH
     always_ff @(posedge clk) begin
-        if (start && !busy) begin
+        if (load) begin
             multiplicand <= a;
-            upper        <= '0;
-            lower        <= B_PADDED'(b);
+            if (LOAD_DIGIT) begin
+                upper <= sum[A_BITS+DIGIT-1:DIGIT];
+                lower <= {sum[DIGIT-1:0], b_padded[B_PADDED-1:DIGIT]};
+            end else begin
+                upper <= '0;
+                lower <= b_padded;
+            end
         end else if (busy) begin
             upper <= sum[A_BITS+DIGIT-1:DIGIT];
             lower <= {sum[DIGIT-1:0], lower[B_PADDED-1:DIGIT]};

@@ -166,7 +166,7 @@ module notoru_sequencer (
     logic        multiplier_done;
     logic [33:0] multiplier_product;
 
-    notoru_multiplier #(.A_BITS(17), .B_BITS(17), .DIGIT(4), .HOLD_PRODUCT(1'b0)) shared_multiplier (
+    notoru_multiplier #(.A_BITS(17), .B_BITS(17), .DIGIT(3), .LOAD_DIGIT(1'b1), .HOLD_PRODUCT(1'b0)) shared_multiplier (
         .clk    (ckr),
         .rst_n  (rst_n),
         .start  (product_load != PRODUCT_NONE),
@@ -195,33 +195,20 @@ module notoru_sequencer (
         end
     end
 
+    // One select a product, so each operand bit is a plain AND-OR
     always_comb begin
-        case (product_load)
-            PRODUCT_SQUARE: begin
-                multiplier_a = divider_quotient[16:0];
-                multiplier_b = divider_quotient[16:0];
-            end
-            PRODUCT_COARSE: begin
-                multiplier_a = 17'(coarse_gain);
-                multiplier_b = multiplier_product[32:16];
-            end
-            PRODUCT_MEDIUM: begin
-                multiplier_a = 17'(medium_gain);
-                multiplier_b = hold;
-            end
-            PRODUCT_ERROR: begin
-                multiplier_a = 17'(gain_coarse);
-                multiplier_b = 17'(large_magnitude);
-            end
-            PRODUCT_SAMPLES: begin
-                multiplier_a = 17'(fcw_active);
-                multiplier_b = 17'(period_samples);
-            end
-            default: begin
-                multiplier_a = 17'(period_sum);
-                multiplier_b = 17'(decide_total);
-            end
-        endcase
+        multiplier_a = ({17{product_load == PRODUCT_SQUARE}}  & divider_quotient[16:0]) |
+                       ({17{product_load == PRODUCT_COARSE}}  & 17'(coarse_gain)) |
+                       ({17{product_load == PRODUCT_MEDIUM}}  & 17'(medium_gain)) |
+                       ({17{product_load == PRODUCT_ERROR}}   & 17'(gain_coarse)) |
+                       ({17{product_load == PRODUCT_SAMPLES}} & 17'(fcw_active)) |
+                       ({17{product_load == PRODUCT_COUNT}}   & 17'(period_sum));
+        multiplier_b = ({17{product_load == PRODUCT_SQUARE}}  & divider_quotient[16:0]) |
+                       ({17{product_load == PRODUCT_COARSE}}  & multiplier_product[32:16]) |
+                       ({17{product_load == PRODUCT_MEDIUM}}  & hold) |
+                       ({17{product_load == PRODUCT_ERROR}}   & 17'(large_magnitude)) |
+                       ({17{product_load == PRODUCT_SAMPLES}} & 17'(period_samples)) |
+                       ({17{product_load == PRODUCT_COUNT}}   & 17'(decide_total));
     end
 
     assign large_product = multiplier_product[30:0];
@@ -475,8 +462,8 @@ module notoru_sequencer (
                                     if (!second_pass) begin
                                         second_pass <= 1'b1;
                                         step        <= STEP_SETTLE;
-                                        fcw_active  <= (average_total >= 16'(64 * MIDDLE_AVERAGE))
-                                                       ? fcw + CAL_STEP : fcw - CAL_STEP;
+                                        fcw_active  <= fcw + ((average_total >= 16'(64 * MIDDLE_AVERAGE))
+                                                              ? CAL_STEP : -CAL_STEP);
                                         // T_V stays at the Large estimate without enough whole periods
                                         if (tv_samples >= 9'd32 && !divider_busy) begin
                                             divider_start       <= 1'b1;

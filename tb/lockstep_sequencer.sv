@@ -95,7 +95,9 @@ module lockstep_sequencer;
     int unsigned mismatches;
     int unsigned reset_left;
     int unsigned bank_left;
-    int unsigned visits[4][10];
+    int unsigned visits[4][10];   // cycles in each gear and step
+    int unsigned entries[4][10];  // times each was entered
+    int          state_before;
     logic        check;           // the lock detector's Small-gear cycle, one register behind
     int unsigned mode;            // input style of the current run
 
@@ -117,12 +119,13 @@ module lockstep_sequencer;
         fcw            = legal_fcw();
         preset_start   = chance(150);
         monitor_enable = chance(500);
-        bank_test      = chance(400);
+        bank_test      = chance(600);
         preset_tv      = 11'($urandom);
         preset_phase   = 12'($urandom);
         coarse_gain    = chance(100) ? 16'hffff : 16'($urandom);
         medium_gain    = chance(100) ? 16'hffff : 16'($urandom);
-        mode           = $urandom % 4;
+        mode           = $urandom % 5;
+        if (mode == 4) bank_test = 1'b1;
     endtask
 
     // The states that the sequence can reach, by gear and step
@@ -162,7 +165,14 @@ module lockstep_sequencer;
                              cycle, outputs_new, outputs_reference, product_new, product_reference);
             end
 
-            if (rst_n && running) visits[int'(reference.gear)][int'(reference.step)]++;
+            if (rst_n && running) begin
+                visits[int'(reference.gear)][int'(reference.step)]++;
+                if (int'(reference.gear) * 16 + int'(reference.step) != state_before)
+                    entries[int'(reference.gear)][int'(reference.step)]++;
+                state_before = int'(reference.gear) * 16 + int'(reference.step);
+            end else begin
+                state_before = -1;
+            end
 
             // RESET
             // The settings change only while the core is held, and FCW now and then while it runs
@@ -170,7 +180,8 @@ module lockstep_sequencer;
                 reset_left--;
                 rst_n = 1'b0;
                 if (reset_left == 0) new_settings();
-            end else if (chance(mode == 0 ? 2 : 0) || $urandom % 20000 == 0) begin
+            end else if (chance(mode == 0 ? 2 : 0) || mode == 4 && gear_out == 2'd3 && chance(5) ||
+                         $urandom % 20000 == 0) begin
                 reset_left = 1 + $urandom % 4;
                 rst_n = 1'b0;
             end else begin
@@ -183,7 +194,8 @@ module lockstep_sequencer;
         for (int g = 0; g < 4; g++)
             for (int s = 0; s < 10; s++)
                 if (visits[g][s] != 0 || state_name(g, s) != "")
-                    $display("lockstep.visits %s = %0d", state_name(g, s), visits[g][s]);
+                    $display("lockstep.visits %s = %0d cycles, %0d entries", state_name(g, s),
+                             visits[g][s], entries[g][s]);
         $display("lockstep.cycles = %0d", cycle);
         $display("lockstep.mismatches = %0d", mismatches);
         $finish;
@@ -203,7 +215,7 @@ module lockstep_sequencer;
         window_total    <= chance(50) ? 11'd2047 : 11'($urandom);
         large_magnitude <= 15'($urandom);
         large_rail      <= chance(50);
-        large_end       <= !window_short && chance(mode == 2 ? 50 : 400);
+        large_end       <= !window_short && chance(mode == 2 ? 50 : mode == 4 ? 900 : 400);
 
         // Calibration
         average_total <= chance(500) ? 16'(16384 + $urandom % 100) : 16'($urandom % 16384);
@@ -236,7 +248,7 @@ module lockstep_sequencer;
             // Bank test in the monitor
             if (bank_start_out) begin
                 bank_busy <= 1'b1;
-                bank_left <= 1 + $urandom % 300;
+                bank_left <= 1 + $urandom % (mode == 4 ? 20 : 300);
             end else if (bank_left > 0) begin
                 bank_left <= bank_left - 1;
                 if (bank_left == 1) bank_busy <= 1'b0;
