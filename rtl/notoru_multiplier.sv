@@ -4,6 +4,7 @@ module notoru_multiplier #(
     parameter int B_BITS       = 24,
     parameter int DIGIT        = 8,
     parameter bit LOAD_DIGIT   = 1'b0,  // set: the first digit is taken from the inputs on the load cycle
+    parameter bit HOLD_A       = 1'b1,  // clear: a held by the caller until done
     parameter bit HOLD_PRODUCT = 1'b1   // clear: product valid from done until the next start
 ) (
     input  logic                     clk,
@@ -37,7 +38,7 @@ module notoru_multiplier #(
     assign b_padded = B_PADDED'(b);
 
     // Least significant digit first, so the adder spans the multiplicand and one digit
-    assign factor = (LOAD_DIGIT && load) ? a : multiplicand;
+    assign factor = (!HOLD_A || LOAD_DIGIT && load) ? a : multiplicand;
     assign digit  = (LOAD_DIGIT && load) ? b_padded[DIGIT-1:0] : lower[DIGIT-1:0];
     assign addend = (LOAD_DIGIT && load) ? '0 : upper;
     assign sum    = (A_BITS+DIGIT)'(addend) + (A_BITS+DIGIT)'(factor * digit);
@@ -67,7 +68,6 @@ module notoru_multiplier #(
     // DATAPATH
     always_ff @(posedge clk) begin
         if (load) begin
-            multiplicand <= a;
             if (LOAD_DIGIT) begin
                 upper <= sum[A_BITS+DIGIT-1:DIGIT];
                 lower <= {sum[DIGIT-1:0], b_padded[B_PADDED-1:DIGIT]};
@@ -79,6 +79,14 @@ module notoru_multiplier #(
             upper <= sum[A_BITS+DIGIT-1:DIGIT];
             lower <= {sum[DIGIT-1:0], lower[B_PADDED-1:DIGIT]};
         end
+    end
+
+    if (HOLD_A) begin : held_a
+        always_ff @(posedge clk) begin
+            if (load) multiplicand <= a;
+        end
+    end else begin : direct_a
+        assign multiplicand = a;
     end
 
     if (HOLD_PRODUCT) begin : held

@@ -96,6 +96,12 @@ module notoru_sequencer (
         PRODUCT_ERROR, PRODUCT_SAMPLES, PRODUCT_COUNT
     } product_t;
 
+    // FCW and the preset phase are settings, which change only while the core is held, so
+    // the active FCW and the alignment target are kept as a choice rather than a copy.
+    typedef enum logic [1:0] {
+        FCW_NONE, FCW_SET, FCW_UP, FCW_DOWN
+    } fcw_step_t;
+
     typedef enum logic [1:0] {
         DIVISION_RATIO, DIVISION_COUNT, DIVISION_AVERAGE
     } division_t;
@@ -107,7 +113,8 @@ module notoru_sequencer (
     logic [12:0] decide_total;          // window count of the decision, written on the decision
     logic [11:0] period_sum;            // cleared on the last gap cycle
     logic [5:0]  period_samples;        // cleared on the last gap cycle
-    logic [11:0] align_phase;
+    logic        align_preset;          // Small aligns to the preset phase, not to zero
+    fcw_step_t   fcw_step;
     logic        align_pending;
     logic        align_skip;
     logic        bank_finished;         // the bank test runs once a start
@@ -160,13 +167,15 @@ module notoru_sequencer (
     // only with large_apply.
     product_t    product;               // in the multiplier
     product_t    product_load;          // loaded on this cycle
+    product_t    operand_select;
     logic [16:0] multiplier_a;
     logic [16:0] multiplier_b;
     logic        multiplier_busy;
     logic        multiplier_done;
     logic [33:0] multiplier_product;
 
-    notoru_multiplier #(.A_BITS(17), .B_BITS(17), .DIGIT(3), .LOAD_DIGIT(1'b1), .HOLD_PRODUCT(1'b0)) shared_multiplier (
+    notoru_multiplier #(.A_BITS(17), .B_BITS(17), .DIGIT(3), .LOAD_DIGIT(1'b1), .HOLD_A(1'b0),
+                        .HOLD_PRODUCT(1'b0)) shared_multiplier (
         .clk    (ckr),
         .rst_n  (rst_n),
         .start  (product_load != PRODUCT_NONE),
@@ -195,20 +204,24 @@ module notoru_sequencer (
         end
     end
 
-    // One select a product, so each operand bit is a plain AND-OR
+    // One select a product, so each operand bit is a plain AND-OR. The first operand is
+    // read on every step, so it is selected by the product in flight after its load, and
+    // every source of it holds until the product is done (the design gains are settings,
+    // which change only while the core is held).
     always_comb begin
-        multiplier_a = ({17{product_load == PRODUCT_SQUARE}}  & divider_quotient[16:0]) |
-                       ({17{product_load == PRODUCT_COARSE}}  & 17'(coarse_gain)) |
-                       ({17{product_load == PRODUCT_MEDIUM}}  & 17'(medium_gain)) |
-                       ({17{product_load == PRODUCT_ERROR}}   & 17'(gain_coarse)) |
-                       ({17{product_load == PRODUCT_SAMPLES}} & 17'(fcw_active)) |
-                       ({17{product_load == PRODUCT_COUNT}}   & 17'(period_sum));
+        operand_select = multiplier_busy ? product : product_load;
+        multiplier_a = ({17{operand_select == PRODUCT_SQUARE}}  & divider_quotient[16:0]) |
+                       ({17{operand_select == PRODUCT_COARSE}}  & 17'(coarse_gain)) |
+                       ({17{operand_select == PRODUCT_MEDIUM}}  & 17'(medium_gain)) |
+                       ({17{operand_select == PRODUCT_ERROR}}   & 17'(gain_coarse)) |
+                       ({17{operand_select == PRODUCT_SAMPLES}} & 17'(fcw_active)) |
+                       ({17{operand_select == PRODUCT_COUNT}}   & 17'(decide_total));
         multiplier_b = ({17{product_load == PRODUCT_SQUARE}}  & divider_quotient[16:0]) |
                        ({17{product_load == PRODUCT_COARSE}}  & multiplier_product[32:16]) |
                        ({17{product_load == PRODUCT_MEDIUM}}  & hold) |
                        ({17{product_load == PRODUCT_ERROR}}   & 17'(large_magnitude)) |
                        ({17{product_load == PRODUCT_SAMPLES}} & 17'(period_samples)) |
-                       ({17{product_load == PRODUCT_COUNT}}   & 17'(decide_total));
+                       ({17{product_load == PRODUCT_COUNT}}   & 17'(period_sum));
     end
 
     assign large_product = multiplier_product[30:0];
@@ -230,7 +243,16 @@ module notoru_sequencer (
     assign advance      = running && stage_valid && gear != GEAR_INIT;
     assign small_phase  = align_pending ? 16'($signed(align_target)) : unwrapped_next;
     assign average_end  = step_count == 8'(MIDDLE_AVERAGE - 1);
-    assign align_target = 15'($signed(align_phase));
+    assign align_target = align_preset ? 15'($signed(preset_phase)) : '0;
+
+    always_comb begin
+        case (fcw_step)
+            FCW_SET:  fcw_active = fcw;
+            FCW_UP:   fcw_active = fcw + CAL_STEP;
+            FCW_DOWN: fcw_active = fcw - CAL_STEP;
+            default:  fcw_active = '0;
+        endcase
+    end
     assign bank_pending = bank_test && !bank_finished;
 
     // A calibration that ended on a rail still runs a requested bank test first, since a
@@ -308,10 +330,10 @@ module notoru_sequencer (
             step                <= STEP_GAP;
             step_count          <= '0;
             second_pass         <= 1'b0;
-            fcw_active          <= '0;
+            fcw_step            <= FCW_NONE;
             align_pending       <= 1'b0;
             align_skip          <= 1'b0;
-            align_phase         <= '0;
+            align_preset        <= 1'b0;
             tv                  <= 11'd320;
             gain_coarse         <= '0;
             gain_medium         <= '0;
@@ -368,7 +390,7 @@ module notoru_sequencer (
 
             // START
             if (!running) begin
-                fcw_active          <= fcw;
+                fcw_step            <= FCW_SET;
                 divider_start       <= 1'b1;
                 division            <= DIVISION_RATIO;
                 if (preset_start) begin
@@ -377,7 +399,7 @@ module notoru_sequencer (
                     tv            <= preset_tv;
                     align_pending <= 1'b1;
                     align_skip    <= 1'b1;
-                    align_phase   <= preset_phase;
+                    align_preset  <= 1'b1;
                 end else begin
                     gear       <= GEAR_LARGE;
                     step       <= STEP_GAP;
@@ -390,7 +412,7 @@ module notoru_sequencer (
             // word on its rail: back to Large from the current band, then a new
             // calibration, because a drift that rails the medium word needs a coarse step.
             else if (reacquire) begin
-                fcw_active    <= fcw;
+                fcw_step      <= FCW_SET;
                 gear          <= GEAR_LARGE;
                 step          <= STEP_GAP;
                 step_count    <= '0;
@@ -462,8 +484,7 @@ module notoru_sequencer (
                                     if (!second_pass) begin
                                         second_pass <= 1'b1;
                                         step        <= STEP_SETTLE;
-                                        fcw_active  <= fcw + ((average_total >= 16'(64 * MIDDLE_AVERAGE))
-                                                              ? CAL_STEP : -CAL_STEP);
+                                        fcw_step    <= (average_total >= 16'(64 * MIDDLE_AVERAGE)) ? FCW_UP : FCW_DOWN;
                                         // T_V stays at the Large estimate without enough whole periods
                                         if (tv_samples >= 9'd32 && !divider_busy) begin
                                             divider_start       <= 1'b1;
@@ -481,7 +502,7 @@ module notoru_sequencer (
                                 if (!bank_start && !bank_busy) step <= STEP_RESUME;
                             end
                             default: begin
-                                fcw_active <= fcw;
+                                fcw_step <= FCW_SET;
                                 if (step == STEP_HANDOVER && bank_pending) begin
                                     step          <= STEP_BANK;
                                     bank_start    <= 1'b1;
@@ -491,7 +512,7 @@ module notoru_sequencer (
                                     step          <= STEP_TRACK;
                                     align_pending <= 1'b1;
                                     align_skip    <= 1'b1;
-                                    align_phase   <= '0;
+                                    align_preset  <= 1'b0;
                                 end
                             end
                         endcase

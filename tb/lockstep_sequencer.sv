@@ -175,7 +175,7 @@ module lockstep_sequencer;
             end
 
             // RESET
-            // The settings change only while the core is held, and FCW now and then while it runs
+            // The settings change only while the core is held
             if (reset_left > 0) begin
                 reset_left--;
                 rst_n = 1'b0;
@@ -187,7 +187,6 @@ module lockstep_sequencer;
             end else begin
                 rst_n = 1'b1;
             end
-            if (rst_n && chance(1)) fcw = legal_fcw();
         end
 
         $display("lockstep.seed = %0d", seed);
