@@ -34,7 +34,7 @@ module notoru_sequencer (
     output logic [1:0]         gear,
     output logic [14:0]        fcw_active,
     output logic [10:0]        tv,
-    output logic [15:0]        gain_coarse,        // design gains at this FCW
+    output logic [15:0]        gain_coarse,        // design gains at this FCW, valid a few cycles after start
     output logic [15:0]        gain_medium,
     output logic signed [15:0] small_phase,
     output logic               phase_sample,       // a phase for the debug output this cycle
@@ -297,7 +297,11 @@ module notoru_sequencer (
     assign cal_first_done = cal_accumulate && !second_pass && average_end;
 
     // WINDOW SUMS AND OPERANDS
+    // The design gains are read after their ready flags, and by the filter and calibration
+    // only in Middle, which starts well after the medium gain product.
     always_ff @(posedge ckr) begin
+        if (multiplier_done && product == PRODUCT_COARSE) gain_coarse <= multiplier_product[31:16];
+        if (multiplier_done && product == PRODUCT_MEDIUM) gain_medium <= multiplier_product[31:16];
         if (multiplier_done && product == PRODUCT_SQUARE)  hold <= multiplier_product[32:16];
         if (multiplier_done && product == PRODUCT_SAMPLES) divider_denominator <= multiplier_product[16:0];
 
@@ -335,8 +339,6 @@ module notoru_sequencer (
             align_skip          <= 1'b0;
             align_preset        <= 1'b0;
             tv                  <= 11'd320;
-            gain_coarse         <= '0;
-            gain_medium         <= '0;
             division            <= DIVISION_RATIO;
             divider_start       <= 1'b0;
             product             <= PRODUCT_NONE;
@@ -373,11 +375,9 @@ module notoru_sequencer (
             if (multiplier_done) begin
                 case (product)
                     PRODUCT_COARSE: begin
-                        gain_coarse  <= multiplier_product[31:16];
                         coarse_ready <= 1'b1;
                     end
                     PRODUCT_MEDIUM: begin
-                        gain_medium  <= multiplier_product[31:16];
                         medium_ready <= 1'b1;
                     end
                     PRODUCT_COUNT: begin

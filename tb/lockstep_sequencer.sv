@@ -39,6 +39,7 @@ module lockstep_sequencer;
 
     logic [OUTPUT_BITS-1:0] outputs_new;
     logic [OUTPUT_BITS-1:0] outputs_reference;
+    logic [OUTPUT_BITS-1:0] output_mask;
     logic [30:0]            product_new;
     logic [30:0]            product_reference;
 
@@ -71,6 +72,14 @@ module lockstep_sequencer;
 
     notoru_sequencer sequencer (`SEQUENCER_PORTS(new));
     notoru_sequencer_reference reference (`SEQUENCER_PORTS(reference));
+
+    // The gain product and the design gains are compared where they are read: the product
+    // with large_apply, and each gain once the reference has worked it out since the start.
+    always_comb begin
+        output_mask = '1;
+        if (!reference.coarse_ready) output_mask[44:29] = '0;
+        if (!reference.medium_ready) output_mask[60:45] = '0;
+    end
 
     // Reference outputs by name, for the input models
     logic running, advance_out, small_track_out, reacquire_out, large_start_out, large_apply_out;
@@ -157,7 +166,7 @@ module lockstep_sequencer;
             @(negedge ckr);
 
             // COMPARE
-            if (outputs_new !== outputs_reference ||
+            if ((outputs_new & output_mask) !== (outputs_reference & output_mask) ||
                 outputs_reference[101] && product_new !== product_reference) begin
                 mismatches++;
                 if (mismatches <= 10)
