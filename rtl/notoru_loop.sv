@@ -215,20 +215,18 @@ module notoru_loop #(
     // The phase and the gear commands that use it pass one register ahead of the
     // Middle and Small products and the lock detector, so the TDC normaliser never
     // shares a CKR cycle with them. The loop latency is three CKR cycles from the
-    // FREF sample to the DCO word.
-    logic signed [14:0] middle_phase_held;     // read with middle_track_held or phase_sample_held, written on every edge
-    logic signed [15:0] small_phase_held;      // read with small_track_held or phase_sample_held, written on every edge
+    // FREF sample to the DCO word. One register holds the phase of the gear, since
+    // each reader takes the Middle phase only after a Middle cycle and the Small
+    // phase only after a Small one.
+    logic signed [15:0] phase_held;            // read after a Middle or Small cycle, written on every edge
     logic               middle_track_held;
     logic               small_track_held;
 
     logic               phase_sample_held;
-    logic               small_gear_held;
     logic signed [11:0] phase_error_kept;      // UI, SQ4.7, saturated
-    logic signed [15:0] phase_error_sample;    // UI, SQ8.7
 
     always_ff @(posedge ckr) begin
-        middle_phase_held <= middle_phase;
-        small_phase_held  <= small_phase;
+        phase_held <= small_gear ? small_phase : 16'(middle_phase);
     end
 
     always_ff @(posedge ckr or negedge rst_core_n) begin
@@ -236,11 +234,9 @@ module notoru_loop #(
             middle_track_held <= 1'b0;
             small_track_held  <= 1'b0;
             phase_sample_held <= 1'b0;
-            small_gear_held   <= 1'b0;
             phase_error_kept  <= '0;
         end else begin
             phase_sample_held <= phase_sample;
-            small_gear_held   <= small_gear;
             phase_error_kept  <= phase_error;
             // A re-acquisition cancels the command in flight, so the words that it
             // sets are not overwritten one cycle later.
@@ -251,15 +247,13 @@ module notoru_loop #(
 
     // DEBUG PHASE OUTPUT
     // The port shows a sample's phase from the CKR rise after it, as the loop benches
-    // expect. It is selected from the pipeline registers and saturated after them, so
-    // nothing is added to the loop path.
-    assign phase_error_sample = small_gear_held ? small_phase_held : 16'(middle_phase_held);
-
+    // expect. It is saturated after the pipeline register, so nothing is added to the
+    // loop path.
     always_comb begin
-        if (!phase_sample_held)                   phase_error = phase_error_kept;
-        else if (phase_error_sample > 16'sd2047)  phase_error = 12'sd2047;
-        else if (phase_error_sample < -16'sd2048) phase_error = -12'sd2048;
-        else                                      phase_error = phase_error_sample[11:0];
+        if (!phase_sample_held)           phase_error = phase_error_kept;
+        else if (phase_held > 16'sd2047)  phase_error = 12'sd2047;
+        else if (phase_held < -16'sd2048) phase_error = -12'sd2048;
+        else                              phase_error = phase_held[11:0];
     end
 
     // FILTER
@@ -284,8 +278,8 @@ module notoru_loop #(
         .gain_medium      (gain_medium),
         .fine_gain        (fine_gain),
         .stage_rv         (stage_rv),
-        .middle_phase     (middle_phase_held),
-        .small_phase      (small_phase_held),
+        .middle_phase     (phase_held[14:0]),
+        .small_phase      (phase_held),
         .advance          (advance),
         .large_start      (large_start),
         .window_clear     (window_clear),
@@ -348,7 +342,7 @@ module notoru_loop #(
         .ckr         (ckr),
         .rst_n       (rst_core_n),
         .check       (small_track_held),
-        .phase       (small_phase_held),
+        .phase       (phase_held),
         .fine_code   (fine_word),
         .cal_fail    (cal_fail),
         .locked      (locked),

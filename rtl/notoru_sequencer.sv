@@ -83,7 +83,6 @@ module notoru_sequencer (
     localparam int          SHORT_WINDOW   = 8;       // the first window of a search
     localparam int          MIDDLE_SETTLE  = 128;
     localparam int          MIDDLE_AVERAGE = 256;
-    localparam logic [14:0] CAL_STEP       = 15'd8;      // 8/128
 
     typedef enum logic [3:0] {
         STEP_GAP, STEP_COUNT, STEP_DECIDE, STEP_HANDOVER,
@@ -209,7 +208,8 @@ module notoru_sequencer (
     // every source of it holds until the product is done (the design gains are settings,
     // which change only while the core is held).
     always_comb begin
-        operand_select = multiplier_busy ? product : product_load;
+        if (multiplier_busy) operand_select = product;
+        else                 operand_select = product_load;
         multiplier_a = ({17{operand_select == PRODUCT_SQUARE}}  & divider_quotient[16:0]) |
                        ({17{operand_select == PRODUCT_COARSE}}  & 17'(coarse_gain)) |
                        ({17{operand_select == PRODUCT_MEDIUM}}  & 17'(medium_gain)) |
@@ -245,14 +245,9 @@ module notoru_sequencer (
     assign average_end  = step_count == 8'(MIDDLE_AVERAGE - 1);
     assign align_target = align_preset ? 15'($signed(preset_phase)) : '0;
 
-    always_comb begin
-        case (fcw_step)
-            FCW_SET:  fcw_active = fcw;
-            FCW_UP:   fcw_active = fcw + CAL_STEP;
-            FCW_DOWN: fcw_active = fcw - CAL_STEP;
-            default:  fcw_active = '0;
-        endcase
-    end
+    // One adder for FCW and FCW +- 8/128
+    assign fcw_active = {15{fcw_step != FCW_NONE}} &
+                        {fcw[14:3] + {{11{fcw_step == FCW_DOWN}}, fcw_step != FCW_SET}, fcw[2:0]};
     assign bank_pending = bank_test && !bank_finished;
 
     // A calibration that ended on a rail still runs a requested bank test first, since a
@@ -484,7 +479,8 @@ module notoru_sequencer (
                                     if (!second_pass) begin
                                         second_pass <= 1'b1;
                                         step        <= STEP_SETTLE;
-                                        fcw_step    <= (average_total >= 16'(64 * MIDDLE_AVERAGE)) ? FCW_UP : FCW_DOWN;
+                                        if (average_total >= 16'(64 * MIDDLE_AVERAGE)) fcw_step <= FCW_UP;
+                                        else                                            fcw_step <= FCW_DOWN;
                                         // T_V stays at the Large estimate without enough whole periods
                                         if (tv_samples >= 9'd32 && !divider_busy) begin
                                             divider_start       <= 1'b1;
