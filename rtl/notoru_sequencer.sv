@@ -237,10 +237,12 @@ module notoru_sequencer (
     end
 
     // COMMANDS
+    // The first edge after reset leaves the initial gear for good
+    assign running      = gear != GEAR_INIT;
     assign phase_sample = running && !reacquire && stage_valid;
     assign small_gear   = gear == GEAR_SMALL;
     // The Small phase is the start phase on the alignment cycle, then the unwrapped one.
-    assign advance      = running && stage_valid && gear != GEAR_INIT;
+    assign advance      = running && stage_valid;
     assign small_phase  = align_pending ? 16'($signed(align_target)) : unwrapped_next;
     assign average_end  = step_count == 8'(MIDDLE_AVERAGE - 1);
     assign align_target = align_preset ? 15'($signed(preset_phase)) : '0;
@@ -324,7 +326,6 @@ module notoru_sequencer (
     // SEQUENCE
     always_ff @(posedge ckr or negedge rst_n) begin
         if (!rst_n) begin
-            running             <= 1'b0;
             gear                <= GEAR_INIT;
             step                <= STEP_GAP;
             step_count          <= '0;
@@ -348,7 +349,6 @@ module notoru_sequencer (
             coarse_ready        <= 1'b0;
             medium_ready        <= 1'b0;
         end else begin
-            running           <= 1'b1;
             divider_start     <= 1'b0;
             monitor_start     <= 1'b0;
             bank_start        <= 1'b0;
