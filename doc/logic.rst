@@ -142,7 +142,9 @@ Sequence
 
 After release the sequencer runs the gears in turn. The design gains, scaled by
 (20 / FCW)^2 with the shared divider, are worked out during the first Large
-window.
+window. The sequencer reads FCW, the design gains and the preset phase
+straight from the settings rather than keeping copies, because settings hold
+while run is high.
 
 - Large counts CKV cycles over 32-cycle windows and steps the coarse word once
   a window. The first window of a search is 8 cycles, with its count scaled

@@ -158,12 +158,12 @@ module notoru_sequencer (
     // One product at a time: (20 / FCW)^2 and the coarse design gain, then on each Large
     // decision the gain times the count error and the two T_V products, which follow at once
     // because they read the window's sums. The medium design gain fills the first gap.
-    // With five digits a product is ready six cycles after its load. The filter's ratio
-    // search is done one cycle before that and its period law registered in that cycle,
-    // so a larger DIGIT needs a faster search and the law register removed. No operand
-    // reaches 2^17, because FCW is at least 16. The product stays in the multiplier until
-    // the next load, which is as long as any reader needs it, and large_product is read
-    // only with large_apply.
+    // Six 3-bit digits, the first taken on the load cycle, make a product ready six cycles
+    // after its load. The filter's ratio search is done one cycle before that and its period
+    // law registered in that cycle, so a faster product needs a faster search and the law
+    // register removed. No operand reaches 2^17, because FCW is at least 16. The product
+    // stays in the multiplier until the next load, which is as long as any reader needs it,
+    // and large_product is read only with large_apply.
     product_t    product;               // in the multiplier
     product_t    product_load;          // loaded on this cycle
     product_t    operand_select;
@@ -204,9 +204,10 @@ module notoru_sequencer (
     end
 
     // One select a product, so each operand bit is a plain AND-OR. The first operand is
-    // read on every step, so it is selected by the product in flight after its load, and
-    // every source of it holds until the product is done (the design gains are settings,
-    // which change only while the core is held).
+    // read on every step, so it is selected by the product in flight after its load. Each
+    // of its sources holds until that product is done: the quotient and the decision's
+    // count until the next division and decision, the coarse gain until the next start,
+    // FCW within Large, and the design gains, which are settings.
     always_comb begin
         if (multiplier_busy) operand_select = product;
         else                 operand_select = product_load;
