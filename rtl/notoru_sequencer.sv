@@ -34,7 +34,7 @@ module notoru_sequencer (
     output logic [1:0]         gear,
     output logic [14:0]        fcw_active,
     output logic [10:0]        tv,
-    output logic [15:0]        gain_coarse,        // design gains at this FCW
+    output logic [15:0]        gain_coarse,        // design gains at this FCW, valid a few cycles after start
     output logic [15:0]        gain_medium,
     output logic signed [15:0] small_phase,
     output logic               phase_sample,       // a phase for the debug output this cycle
@@ -83,7 +83,6 @@ module notoru_sequencer (
     localparam int          SHORT_WINDOW   = 8;       // the first window of a search
     localparam int          MIDDLE_SETTLE  = 128;
     localparam int          MIDDLE_AVERAGE = 256;
-    localparam logic [14:0] CAL_STEP       = 15'd8;      // 8/128
 
     typedef enum logic [3:0] {
         STEP_GAP, STEP_COUNT, STEP_DECIDE, STEP_HANDOVER,
@@ -96,17 +95,25 @@ module notoru_sequencer (
         PRODUCT_ERROR, PRODUCT_SAMPLES, PRODUCT_COUNT
     } product_t;
 
+    // FCW and the preset phase are settings, which change only while the core is held, so
+    // the active FCW and the alignment target are kept as a choice rather than a copy.
+    typedef enum logic [1:0] {
+        FCW_NONE, FCW_SET, FCW_UP, FCW_DOWN
+    } fcw_step_t;
+
     typedef enum logic [1:0] {
         DIVISION_RATIO, DIVISION_COUNT, DIVISION_AVERAGE
     } division_t;
 
     step_t       step;
-    logic [8:0]  step_count;
+    logic [7:0]  step_count;
     logic        second_pass;
-    logic [17:0] hold;                  // (20 / FCW)^2 or the T_V sum
-    logic [12:0] decide_total;          // window count of the decision, scaled to 32 cycles
-    logic [11:0] period_sum;
-    logic [5:0]  period_samples;
+    logic [16:0] hold;                  // (20 / FCW)^2 or the T_V sum, written before each product and division that reads it
+    logic [12:0] decide_total;          // window count of the decision, written on the decision
+    logic [11:0] period_sum;            // cleared on the last gap cycle
+    logic [5:0]  period_samples;        // cleared on the last gap cycle
+    logic        align_preset;          // Small aligns to the preset phase, not to zero
+    fcw_step_t   fcw_step;
     logic        align_pending;
     logic        align_skip;
     logic        bank_finished;         // the bank test runs once a start
@@ -125,16 +132,18 @@ module notoru_sequencer (
     // 20 / FCW at start, then T_V at the end of each Large window and of the first Middle
     // average. No quotient reaches 2^17 (T_V is at most about 2^14 before saturation). No
     // numerator reaches 2^29, because a window holds at most 31 period samples of 7 bits,
-    // and the short one at most 7.
+    // and the short one at most 7. No denominator reaches 2^17, because FCW is at most 24
+    // and a window holds at most 31 samples. The divider reads the denominator register
+    // on every step, and nothing writes it while a division runs.
     division_t   division;
     logic        divider_start;
     logic [28:0] divider_numerator;
-    logic [20:0] divider_denominator;
+    logic [16:0] divider_denominator;   // written on start before the first division
     logic        divider_busy;
     logic        divider_done;
     logic [28:0] divider_quotient;
 
-    notoru_divider #(.WIDTH(29), .QUOTIENT_BITS(17)) divider (
+    notoru_divider #(.WIDTH(29), .QUOTIENT_BITS(17), .DIVISOR_BITS(17), .HOLD_INPUTS(1'b0)) divider (
         .clk        (ckr),
         .rst_n      (rst_n),
         .start      (divider_start),
@@ -149,18 +158,23 @@ module notoru_sequencer (
     // One product at a time: (20 / FCW)^2 and the coarse design gain, then on each Large
     // decision the gain times the count error and the two T_V products, which follow at once
     // because they read the window's sums. The medium design gain fills the first gap.
-    // With five digits a product is ready six cycles after its load. The filter's ratio
-    // search is done one cycle before that and its period law registered in that cycle,
-    // so a larger DIGIT needs a faster search and the law register removed.
+    // Six 3-bit digits, the first taken on the load cycle, make a product ready six cycles
+    // after its load. The filter's ratio search is done one cycle before that and its period
+    // law registered in that cycle, so a faster product needs a faster search and the law
+    // register removed. No operand reaches 2^17, because FCW is at least 16. The product
+    // stays in the multiplier until the next load, which is as long as any reader needs it,
+    // and large_product is read only with large_apply.
     product_t    product;               // in the multiplier
     product_t    product_load;          // loaded on this cycle
+    product_t    operand_select;
     logic [16:0] multiplier_a;
-    logic [17:0] multiplier_b;
+    logic [16:0] multiplier_b;
     logic        multiplier_busy;
     logic        multiplier_done;
-    logic [34:0] multiplier_product;
+    logic [33:0] multiplier_product;
 
-    notoru_multiplier #(.A_BITS(17), .B_BITS(18), .DIGIT(4)) shared_multiplier (
+    notoru_multiplier #(.A_BITS(17), .B_BITS(17), .DIGIT(3), .LOAD_DIGIT(1'b1), .HOLD_A(1'b0),
+                        .HOLD_PRODUCT(1'b0)) shared_multiplier (
         .clk    (ckr),
         .rst_n  (rst_n),
         .start  (product_load != PRODUCT_NONE),
@@ -189,33 +203,26 @@ module notoru_sequencer (
         end
     end
 
+    // One select a product, so each operand bit is a plain AND-OR. The first operand is
+    // read on every step, so it is selected by the product in flight after its load. Each
+    // of its sources holds until that product is done: the quotient and the decision's
+    // count until the next division and decision, the coarse gain until the next start,
+    // FCW within Large, and the design gains, which are settings.
     always_comb begin
-        case (product_load)
-            PRODUCT_SQUARE: begin
-                multiplier_a = divider_quotient[16:0];
-                multiplier_b = 18'(divider_quotient[16:0]);
-            end
-            PRODUCT_COARSE: begin
-                multiplier_a = 17'(coarse_gain);
-                multiplier_b = multiplier_product[33:16];
-            end
-            PRODUCT_MEDIUM: begin
-                multiplier_a = 17'(medium_gain);
-                multiplier_b = hold;
-            end
-            PRODUCT_ERROR: begin
-                multiplier_a = 17'(gain_coarse);
-                multiplier_b = 18'(large_magnitude);
-            end
-            PRODUCT_SAMPLES: begin
-                multiplier_a = 17'(fcw_active);
-                multiplier_b = 18'(period_samples);
-            end
-            default: begin
-                multiplier_a = 17'(period_sum);
-                multiplier_b = 18'(decide_total);
-            end
-        endcase
+        if (multiplier_busy) operand_select = product;
+        else                 operand_select = product_load;
+        multiplier_a = ({17{operand_select == PRODUCT_SQUARE}}  & divider_quotient[16:0]) |
+                       ({17{operand_select == PRODUCT_COARSE}}  & 17'(coarse_gain)) |
+                       ({17{operand_select == PRODUCT_MEDIUM}}  & 17'(medium_gain)) |
+                       ({17{operand_select == PRODUCT_ERROR}}   & 17'(gain_coarse)) |
+                       ({17{operand_select == PRODUCT_SAMPLES}} & 17'(fcw_active)) |
+                       ({17{operand_select == PRODUCT_COUNT}}   & 17'(decide_total));
+        multiplier_b = ({17{product_load == PRODUCT_SQUARE}}  & divider_quotient[16:0]) |
+                       ({17{product_load == PRODUCT_COARSE}}  & multiplier_product[32:16]) |
+                       ({17{product_load == PRODUCT_MEDIUM}}  & hold) |
+                       ({17{product_load == PRODUCT_ERROR}}   & 17'(large_magnitude)) |
+                       ({17{product_load == PRODUCT_SAMPLES}} & 17'(period_samples)) |
+                       ({17{product_load == PRODUCT_COUNT}}   & 17'(period_sum));
     end
 
     assign large_product = multiplier_product[30:0];
@@ -231,12 +238,19 @@ module notoru_sequencer (
     end
 
     // COMMANDS
+    // The first edge after reset leaves the initial gear for good
+    assign running      = gear != GEAR_INIT;
     assign phase_sample = running && !reacquire && stage_valid;
     assign small_gear   = gear == GEAR_SMALL;
     // The Small phase is the start phase on the alignment cycle, then the unwrapped one.
-    assign advance      = running && stage_valid && gear != GEAR_INIT;
+    assign advance      = running && stage_valid;
     assign small_phase  = align_pending ? 16'($signed(align_target)) : unwrapped_next;
-    assign average_end  = step_count == 9'(MIDDLE_AVERAGE - 1);
+    assign average_end  = step_count == 8'(MIDDLE_AVERAGE - 1);
+    assign align_target = align_preset ? 15'($signed(preset_phase)) : '0;
+
+    // One adder for FCW and FCW +- 8/128
+    assign fcw_active = {15{fcw_step != FCW_NONE}} &
+                        {fcw[14:3] + {{11{fcw_step == FCW_DOWN}}, fcw_step != FCW_SET}, fcw[2:0]};
     assign bank_pending = bank_test && !bank_finished;
 
     // A calibration that ended on a rail still runs a requested bank test first, since a
@@ -280,30 +294,52 @@ module notoru_sequencer (
     assign cal_sample_tv  = cal_accumulate && !second_pass;
     assign cal_first_done = cal_accumulate && !second_pass && average_end;
 
+    // WINDOW SUMS AND OPERANDS
+    // The design gains are read after their ready flags, and by the filter and calibration
+    // only in Middle, which starts well after the medium gain product.
+    always_ff @(posedge ckr) begin
+        if (multiplier_done && product == PRODUCT_COARSE) gain_coarse <= multiplier_product[31:16];
+        if (multiplier_done && product == PRODUCT_MEDIUM) gain_medium <= multiplier_product[31:16];
+        if (multiplier_done && product == PRODUCT_SQUARE)  hold <= multiplier_product[32:16];
+        if (multiplier_done && product == PRODUCT_SAMPLES) divider_denominator <= multiplier_product[16:0];
+
+        if (!running) begin
+            divider_denominator <= 17'(fcw);
+        end else if (!reacquire && stage_valid) begin
+            if (gear == GEAR_LARGE && step == STEP_GAP && step_count == 8'(LARGE_GAP - 1)) begin
+                period_sum     <= '0;
+                period_samples <= '0;
+            end
+            if (gear == GEAR_LARGE && step == STEP_COUNT && period_valid) begin
+                period_sum     <= period_sum + {5'd0, period_sample};
+                period_samples <= period_samples + 6'd1;
+            end
+            if (large_decide)
+                decide_total <= 13'(window_total) << (window_short ? 2 : 0);
+            if (gear == GEAR_MIDDLE && step == STEP_AVERAGE && average_end && !second_pass &&
+                tv_samples >= 9'd32 && !divider_busy) begin
+                divider_denominator <= 17'(tv_samples);
+                hold                <= 17'(tv_sum);
+            end
+        end
+    end
+
     // SEQUENCE
     always_ff @(posedge ckr or negedge rst_n) begin
         if (!rst_n) begin
-            running             <= 1'b0;
             gear                <= GEAR_INIT;
             step                <= STEP_GAP;
             step_count          <= '0;
             second_pass         <= 1'b0;
-            fcw_active          <= '0;
+            fcw_step            <= FCW_NONE;
             align_pending       <= 1'b0;
             align_skip          <= 1'b0;
-            align_target        <= '0;
+            align_preset        <= 1'b0;
             tv                  <= 11'd320;
-            gain_coarse         <= '0;
-            gain_medium         <= '0;
-            hold                <= '0;
-            decide_total        <= '0;
             division            <= DIVISION_RATIO;
             divider_start       <= 1'b0;
-            divider_denominator <= '0;
             product             <= PRODUCT_NONE;
             tv_request          <= 1'b0;
-            period_sum          <= '0;
-            period_samples      <= '0;
             monitor_start       <= 1'b0;
             bank_start          <= 1'b0;
             bank_finished       <= 1'b0;
@@ -314,7 +350,6 @@ module notoru_sequencer (
             coarse_ready        <= 1'b0;
             medium_ready        <= 1'b0;
         end else begin
-            running           <= 1'b1;
             divider_start     <= 1'b0;
             monitor_start     <= 1'b0;
             bank_start        <= 1'b0;
@@ -325,7 +360,7 @@ module notoru_sequencer (
 
             // T_V FROM THE DIVIDER
             if (divider_done && division != DIVISION_RATIO)
-                tv <= (divider_quotient[16:0] > 17'd2047) ? 11'd2047 : divider_quotient[10:0];
+                tv <= (|divider_quotient[16:11]) ? 11'd2047 : divider_quotient[10:0];
 
             // PRODUCTS
             if (divider_done && division == DIVISION_RATIO) ratio_age <= 2'd1;
@@ -335,16 +370,12 @@ module notoru_sequencer (
             if (multiplier_done || product_load != PRODUCT_NONE) product <= product_load;
             if (multiplier_done) begin
                 case (product)
-                    PRODUCT_SQUARE:  hold        <= multiplier_product[33:16];
                     PRODUCT_COARSE: begin
-                        gain_coarse  <= multiplier_product[31:16];
                         coarse_ready <= 1'b1;
                     end
                     PRODUCT_MEDIUM: begin
-                        gain_medium  <= multiplier_product[31:16];
                         medium_ready <= 1'b1;
                     end
-                    PRODUCT_SAMPLES: divider_denominator <= multiplier_product[20:0];
                     PRODUCT_COUNT: begin
                         divider_start <= 1'b1;
                         division      <= DIVISION_COUNT;
@@ -355,9 +386,8 @@ module notoru_sequencer (
 
             // START
             if (!running) begin
-                fcw_active          <= fcw;
+                fcw_step            <= FCW_SET;
                 divider_start       <= 1'b1;
-                divider_denominator <= 21'(fcw);
                 division            <= DIVISION_RATIO;
                 if (preset_start) begin
                     gear          <= GEAR_SMALL;
@@ -365,7 +395,7 @@ module notoru_sequencer (
                     tv            <= preset_tv;
                     align_pending <= 1'b1;
                     align_skip    <= 1'b1;
-                    align_target  <= 15'($signed(preset_phase));
+                    align_preset  <= 1'b1;
                 end else begin
                     gear       <= GEAR_LARGE;
                     step       <= STEP_GAP;
@@ -378,7 +408,7 @@ module notoru_sequencer (
             // word on its rail: back to Large from the current band, then a new
             // calibration, because a drift that rails the medium word needs a coarse step.
             else if (reacquire) begin
-                fcw_active    <= fcw;
+                fcw_step      <= FCW_SET;
                 gear          <= GEAR_LARGE;
                 step          <= STEP_GAP;
                 step_count    <= '0;
@@ -396,21 +426,15 @@ module notoru_sequencer (
                             // The sums clear on the last gap cycle rather than the first, because
                             // the second T_V product loads them on that cycle.
                             STEP_GAP: begin
-                                step_count <= step_count + 9'd1;
-                                if (step_count == 9'(LARGE_GAP - 1)) begin
+                                step_count <= step_count + 8'd1;
+                                if (step_count == 8'(LARGE_GAP - 1)) begin
                                     step           <= STEP_COUNT;
                                     step_count     <= '0;
-                                    period_sum     <= '0;
-                                    period_samples <= '0;
                                 end
                             end
                             STEP_COUNT: begin
-                                step_count <= step_count + 9'd1;
-                                if (period_valid) begin
-                                    period_sum     <= period_sum + {5'd0, period_sample};
-                                    period_samples <= period_samples + 6'd1;
-                                end
-                                if (step_count == 9'((window_short ? SHORT_WINDOW : LARGE_WINDOW) - 2))
+                                step_count <= step_count + 8'd1;
+                                if (step_count == 8'((window_short ? SHORT_WINDOW : LARGE_WINDOW) - 2))
                                     step <= STEP_DECIDE;
                             end
                             // The short window launches a division too, with its count scaled to
@@ -421,7 +445,6 @@ module notoru_sequencer (
                                     step         <= STEP_RESULT;
                                     tv_request   <= !divider_busy &&
                                                     period_samples >= (window_short ? 6'd4 : 6'd8);
-                                    decide_total <= 13'(window_total) << (window_short ? 2 : 0);
                                 end
                             end
                             STEP_RESULT: begin
@@ -444,26 +467,24 @@ module notoru_sequencer (
                     GEAR_MIDDLE: begin
                         case (step)
                             STEP_SETTLE: begin
-                                step_count <= step_count + 9'd1;
-                                if (step_count == 9'(MIDDLE_SETTLE - 1)) begin
+                                step_count <= step_count + 8'd1;
+                                if (step_count == 8'(MIDDLE_SETTLE - 1)) begin
                                     step       <= STEP_AVERAGE;
                                     step_count <= '0;
                                 end
                             end
                             STEP_AVERAGE: begin
-                                step_count <= step_count + 9'd1;
+                                step_count <= step_count + 8'd1;
                                 if (average_end) begin
                                     step_count <= '0;
                                     if (!second_pass) begin
                                         second_pass <= 1'b1;
                                         step        <= STEP_SETTLE;
-                                        fcw_active  <= (average_total >= 16'(64 * MIDDLE_AVERAGE))
-                                                       ? fcw + CAL_STEP : fcw - CAL_STEP;
+                                        if (average_total >= 16'(64 * MIDDLE_AVERAGE)) fcw_step <= FCW_UP;
+                                        else                                            fcw_step <= FCW_DOWN;
                                         // T_V stays at the Large estimate without enough whole periods
                                         if (tv_samples >= 9'd32 && !divider_busy) begin
                                             divider_start       <= 1'b1;
-                                            divider_denominator <= 21'(tv_samples);
-                                            hold                <= 18'(tv_sum);
                                             division            <= DIVISION_AVERAGE;
                                         end
                                     end else begin
@@ -478,7 +499,7 @@ module notoru_sequencer (
                                 if (!bank_start && !bank_busy) step <= STEP_RESUME;
                             end
                             default: begin
-                                fcw_active <= fcw;
+                                fcw_step <= FCW_SET;
                                 if (step == STEP_HANDOVER && bank_pending) begin
                                     step          <= STEP_BANK;
                                     bank_start    <= 1'b1;
@@ -488,7 +509,7 @@ module notoru_sequencer (
                                     step          <= STEP_TRACK;
                                     align_pending <= 1'b1;
                                     align_skip    <= 1'b1;
-                                    align_target  <= '0;
+                                    align_preset  <= 1'b0;
                                 end
                             end
                         endcase
