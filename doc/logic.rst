@@ -103,13 +103,33 @@ The count errors are held as a sign and a 15-bit magnitude in quarter counts,
 which is all that 32 FCW less a count of at most 2,047 can reach, so no
 magnitude is formed after the decide cycle. The ratio search forms the
 bracket's divisor again on each step from the held errors, since they hold
-still until the apply, and builds the product of the bracket span and the
-quotient a quotient bit a step, so the apply adds only the rounding and the
-move. These working registers (remainder, held count, quotient, move product,
-law, the previous and far windows) and the integrator have no reset, because
-each is written before anything reads it. first_window masks the search's
-results after a reset or a restart, and the integrator is loaded by the
-preset or the handover before the first Small update.
+still until the apply. In the bracket it runs five steps on 32 times the held
+error, without the half-sum adder of a rounded quotient, and rounds the
+quotient by halving it plus one. The product of the bracket span and the
+rounded quotient is built a bit a step. The first step also tells whether the
+held error is the larger of the two, which the end of the search needs. The
+fifth step is taken on the edge before the earliest large_apply.
+
+At the apply one adder moves the coarse word for both branches. The rounding
+bit of the linear step goes in as its carry, so the step needs no
+incrementer. These working registers (remainder, held count, quotient,
+move product, the larger-error flag, law, the previous and far windows) and
+the integrator have no reset, because each is written before anything reads
+it. first_window masks the search's results after a reset or a restart, and
+the integrator is loaded by the preset or the handover before the first Small
+update.
+
+The sequencer reads the filter's Large outputs on a few cycles only, and the
+filter is held to them on those cycles alone:
+
+- window_total and large_rail on large_decide,
+- large_magnitude from large_decide until large_apply, where the gain product
+  may be loaded,
+- large_end on large_apply, since it is formed from the gain product.
+
+The DCO words, window_short and ckv_fast are read on every cycle. The
+lockstep bench of the filter (tb/lockstep_filter.sv) compares each output on
+the same cycles.
 
 The reciprocal unit takes eight cycles, and a preset start aligns its phase
 on its second reference cycle. The reciprocal of the preset T_V is therefore

@@ -85,10 +85,14 @@ module notoru_filter (
     logic [33:0]        coarse_product;     // |coarse step| in 2^-17 bands
     logic               product_overflow;
     logic               product_sticky;     // coarse_product[15:0] is not zero
-    logic [6:0]         step_magnitude;     // saturated at 127
+    logic [6:0]         step_magnitude;     // saturated at 127, before rounding
+    logic               step_round;
+    logic               step_none;
     logic               step_up;            // the coarse word rises
-    logic [7:0]         coarse_raised;
-    logic [5:0]         coarse_next;
+    logic               coarse_up;
+    logic               coarse_carry;
+    logic [6:0]         coarse_offset;
+    logic [7:0]         coarse_moved;
     logic [5:0]         previous_coarse;
     logic [5:0]         band;               // coarse word kept through the bank test
     logic               first_window;
@@ -103,9 +107,8 @@ module notoru_filter (
     logic [6:0]         far_difference;
     logic [5:0]         span;
     logic [15:0]        error_sum;
-    logic [9:0]         move_product;       // span times the quotient bits so far
+    logic [10:0]        move_product;       // span times the quotient bits so far
     logic [5:0]         move;
-    logic [5:0]         bracket_next;
     logic [5:0]         coarse_choice;
     logic               medium_railed;      // the medium word reached a rail in this Middle gear
 
@@ -142,11 +145,12 @@ module notoru_filter (
     assign error_sum      = 16'(decide_size) + 16'(far_size);
 
     // RATIO SEARCH
-    // One restoring division with four quotient bits serves both branches, a step a cycle,
-    // and gives min(15, floor(numerator / divisor)). On the period law that is the error
-    // over the count. In the bracket it is the error over the sum of the two errors in
-    // sixteenths, rounded, which is floor((32 |error| + sum) / (2 sum)). Each step compares
-    // the remainder with eight divisors, so the subtraction leaves out its three low bits.
+    // One restoring division serves both branches, a step a cycle. On the period law it
+    // takes four steps to min(15, floor(|error| / count)). In the bracket the error over the
+    // sum of the two errors is wanted in sixteenths, rounded, which is half of
+    // floor(32 |error| / sum) plus one. Five steps give that quotient, so the numerator needs
+    // no adder. Each step compares the remainder with eight divisors, so the subtraction
+    // leaves out its three low bits.
     logic [20:0] ratio_start;
     logic [16:0] ratio_start_divisor;
     logic [21:0] ratio_remainder;
@@ -157,11 +161,13 @@ module notoru_filter (
     logic        ratio_bit;
     logic [3:0]  ratio_quotient;
     logic        ratio_first;           // the cycle after the decide cycle
-    logic [1:0]  ratio_steps;           // steps left after the first
+    logic [2:0]  ratio_steps;           // steps left after the first
+    logic        ratio_last;            // the fifth step of a bracket
+    logic        far_nearer;            // the held error is the larger, in the bracket
 
     always_comb begin
         if (bracket_now) begin
-            ratio_start         = {decide_size, 5'd0} + 21'(error_sum);
+            ratio_start         = {1'b0, decide_size, 5'd0};
             ratio_start_divisor = {error_sum, 1'b0};
         end else begin
             ratio_start         = decide_negative ? '0 : 21'(decide_size);
@@ -169,29 +175,34 @@ module notoru_filter (
         end
     end
 
+    assign ratio_last            = bracket_now && ratio_steps == 3'd1;
     assign ratio_operand         = ratio_first ? 22'(ratio_start) : ratio_remainder;
     assign ratio_operand_divisor = ratio_start_divisor;
     assign ratio_difference      = {1'b0, ratio_operand[21:3]} - {3'd0, ratio_operand_divisor};
     assign ratio_bit             = !ratio_difference[19];
 
     // The bracket's divisor is formed again on every step from registers that hold still
-    // until the apply, and the product of the span and the quotient is built a bit a step,
-    // since the span holds still too. A restart in between sets first_window, which masks
-    // the result until the next search writes it again. No reset: the remainder, count,
-    // quotient and move product are written on the first step, and decide_fast on the
-    // decide cycle, and they are read only by an apply six cycles or more after the
-    // decide cycle, or by a masked large_end.
+    // until the apply, and twice the span times the rounded quotient is built a bit a step,
+    // since the span holds still too. The fifth step adds twice the span for the rounding,
+    // or nothing where the quotient saturates at 15. A restart in between sets first_window,
+    // which masks the result until the next search writes it again. No reset: the remainder,
+    // count, quotient, move product and far_nearer are written on the first step, and
+    // decide_fast on the decide cycle, and they are read only by an apply six cycles or more
+    // after the decide cycle, or by a masked large_end.
     always_ff @(posedge ckr) begin
         if (ratio_first) ratio_count <= window_scaled;
         if (ratio_first || ratio_steps != 0) begin
             ratio_remainder <= (ratio_bit ? {ratio_difference[18:0], ratio_operand[2:0]} : ratio_operand) << 1;
             ratio_quotient  <= {ratio_quotient[2:0], ratio_bit};
-            move_product    <= (ratio_first ? 10'd0 : move_product << 1) + (ratio_bit ? 10'(span) : 10'd0);
+            move_product    <= (ratio_first ? 11'd0 : move_product << 1) +
+                               (!ratio_bit ? 11'd0 : !ratio_last ? 11'(span) :
+                                ratio_quotient == 4'hf ? 11'd0 : 11'(span) << 1);
         end
         if (large_decide) decide_fast <= window_scaled > OVERSPEED_COUNT;
+        if (ratio_first) far_nearer <= ratio_bit && ratio_difference != 0;
     end
 
-    // large_magnitude shows the held error on every cycle, so it keeps its reset.
+    // held error and step count
     always_ff @(posedge ckr or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
             decide_negative <= 1'b0;
@@ -204,8 +215,8 @@ module notoru_filter (
                 decide_negative <= count_negative;
                 decide_size     <= count_size;
             end
-            if (ratio_first)            ratio_steps <= 2'd3;
-            else if (ratio_steps != 0)  ratio_steps <= ratio_steps - 2'd1;
+            if (ratio_first)            ratio_steps <= bracket_now ? 3'd4 : 3'd3;
+            else if (ratio_steps != 0)  ratio_steps <= ratio_steps - 3'd1;
         end
     end
 
@@ -225,7 +236,8 @@ module notoru_filter (
 
     // The law is registered. The quotient is final four cycles after the decide cycle,
     // the register takes it in the fifth and the gain product arrives with large_apply
-    // in the sixth at the earliest, so a faster product needs this register removed.
+    // in the sixth at the earliest, so a faster product needs this register removed. The
+    // bracket's fifth step ends on that same sixth cycle.
     // It is rewritten on every cycle and read only by an apply or a masked large_end.
     logic [3:0] law_factor_next;
     logic [2:0] law_shift_next;
@@ -277,37 +289,42 @@ module notoru_filter (
         product_sticky   = |(large_product[15:0] & (16'hffff >> law_shift));
 
         // Rounded half up on the signed step, so a negative step rounds its magnitude down
-        // at exactly one half.
+        // at exactly one half. The rounding bit is the carry of the coarse adder below. Under
+        // one band the step stays at one while the error is above a quarter band, so a DCO
+        // with a smaller band than the design one still ends within a band of the target.
         step_magnitude = product_overflow ? 7'd127 : coarse_product[23:17];
-        if (coarse_product[16] && (!decide_negative || product_sticky) && step_magnitude != 7'd127)
-            step_magnitude = step_magnitude + 7'd1;
-        // Keep stepping while the error is above a quarter band, so a DCO with a smaller
-        // band than the design one still ends within a band of the target.
-        if (step_magnitude == 0 && |coarse_product[16:15]) step_magnitude = 7'd1;
-        step_up = decide_negative;
-        if (decide_fast && (step_magnitude == 0 || !step_up)) begin
-            step_magnitude = 7'd1;
+        step_round     = step_magnitude == 0 ? |coarse_product[16:15] :
+                         coarse_product[16] && (!decide_negative || product_sticky) && step_magnitude != 7'd127;
+        step_up        = decide_negative;
+        if (decide_fast && (step_magnitude == 0 && !step_round || !step_up)) begin
+            step_magnitude = 7'd0;
+            step_round     = 1'b1;
             step_up        = 1'b1;
         end
-
-        coarse_raised = 8'(coarse_code) + 8'(step_magnitude);
-        if (step_up)                               coarse_next = (coarse_raised > 8'd63) ? 6'd63 : coarse_raised[5:0];
-        else if (step_magnitude > 7'(coarse_code)) coarse_next = 6'd0;
-        else                                       coarse_next = coarse_code - step_magnitude[5:0];
+        step_none = step_magnitude == 0 && !step_round;
     end
 
+    // One adder moves the coarse word for both branches. A bracketed step lands between
+    // the two bands, so only the linear step reaches the clamps.
     always_comb begin
-        move         = 6'((move_product + 10'd8) >> 4);
-        if (move == 0)           move = 6'd1;
-        if (move >= span)        move = span - 6'd1;
-        bracket_next  = far_above ? coarse_code + move : coarse_code - move;
-        coarse_choice = bracket_now ? bracket_next : coarse_next;
+        move         = 6'((move_product + 11'd16) >> 5);
+        if (move == 0)    move = 6'd1;
+        if (move >= span) move = span - 6'd1;
+        coarse_up     = bracket_now ? far_above : step_up;
+        coarse_offset = bracket_now ? {1'b0, move} : step_magnitude;
+        coarse_carry  = !bracket_now && step_round;
+        coarse_moved  = 8'(coarse_code) + (coarse_up ? 8'(coarse_offset) : ~8'(coarse_offset)) +
+                        8'(coarse_carry ^ !coarse_up);
+        if (coarse_moved[7])      coarse_choice = coarse_up ? 6'd63 : 6'd0;
+        else if (coarse_moved[6]) coarse_choice = 6'd63;
+        else                      coarse_choice = coarse_moved[5:0];
     end
 
     // The short first window only aims the search and never ends it, since its count
-    // resolves 31 MHz.
+    // resolves 31 MHz. large_end is read on large_apply only.
     assign large_end  = !first_window && (decide_size == 0 ||
-                                          (bracket_now ? span <= 6'd1 : coarse_next == coarse_code));
+                                          (bracket_now ? span <= 6'd1 :
+                                           step_none || (step_up ? coarse_code == 6'd63 : coarse_code == 6'd0)));
     assign large_rail = coarse_code == 6'd0 && !count_negative && count_error != 0 ||
                         coarse_code == 6'd63 && count_negative && window_scaled <= OVERSPEED_COUNT;
 
@@ -567,7 +584,7 @@ module notoru_filter (
                 fine_code   <= 7'd64;
             end else if (large_apply) begin
                 if (large_end) begin
-                    if (bracket_now && decide_size > far_size) begin
+                    if (bracket_now && far_nearer) begin
                         coarse_code <= far_coarse;
                         band        <= far_coarse;
                     end

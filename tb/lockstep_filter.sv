@@ -1,4 +1,4 @@
-// Random cycles on the filter and its earlier revision side by side, every output compared on every cycle.
+// Random cycles on the filter and its earlier revision side by side, each output compared where the sequencer reads it.
 module lockstep_filter;
 
     typedef enum logic [2:0] {MODE_HOLD, MODE_LARGE, MODE_MIDDLE, MODE_BANK, MODE_SMALL} mode_t;
@@ -135,6 +135,8 @@ module lockstep_filter;
         // free inputs
         stage_rv      = chance(20000) ? 8'($urandom) : stage_rv + 8'(pick(0, chance(50000) ? 255 : 40));
         large_product = chance(500000) ? sized(31) : sized(24);
+        // a step of exactly half a band now and then, so the rounding of a negative step is reached
+        if (chance(200000)) large_product[15:0] = 16'(1) << pick(9, 16);
         middle_phase  = chance(100000) ? 15'($urandom) : 15'(pick(-2000, 2000));
         phase = 16'(int'(small_phase) + phase_drift + pick(-phase_spread, phase_spread));
         if (chance(2000)) phase = 16'($urandom);
@@ -283,11 +285,23 @@ module lockstep_filter;
     int unsigned mismatches = 0;
     int unsigned covers[9] = '{default: 0};    // applies, ends, bracketed applies, recentring steps, rails, saturated steps, fine rails, resets, integrator below zero
 
-    function automatic bit differs(input int index);
-        return coarse_code[0] != coarse_code[1] || medium_code[0] != medium_code[1] ||
-               fine_code[0] != fine_code[1] || window_total[0] != window_total[1] ||
-               window_short[0] != window_short[1] || large_magnitude[0] != large_magnitude[1] ||
-               large_end[0] != large_end[1] || large_rail[0] != large_rail[1] || ckv_fast[0] != ckv_fast[1];
+    // The DCO words, ckv_fast and window_short are read on every cycle. The rest are read
+    // by the sequencer only on the cycles named beside them, and may differ elsewhere.
+    function automatic bit differs();
+        bit result;
+        result = coarse_code[0] != coarse_code[1] || medium_code[0] != medium_code[1] ||
+                 fine_code[0] != fine_code[1] || window_short[0] != window_short[1] ||
+                 ckv_fast[0] != ckv_fast[1];
+        // decide_total and the T_V request, on large_decide
+        if (large_decide && window_total[0] != window_total[1]) result = 1'b1;
+        // cal_rail is large_decide and large_rail
+        if (large_decide && large_rail[0] != large_rail[1]) result = 1'b1;
+        // the gain product loads on error_load, which is the decide cycle or a later one before the apply
+        if ((large_decide || mode == MODE_LARGE && large_step == LARGE_RESULT) &&
+            large_magnitude[0] != large_magnitude[1]) result = 1'b1;
+        // the step after STEP_RESULT, on large_apply
+        if (large_apply && large_end[0] != large_end[1]) result = 1'b1;
+        return result;
     endfunction
 
     always #5 ckr = ~ckr;
@@ -309,7 +323,7 @@ module lockstep_filter;
             if (small_track && (reference.fine_next == 0 || reference.fine_next == 127)) covers[6]++;
             if (!rst_n) covers[7]++;
             if (reference.integrator < 0 && small_track) covers[8]++;
-            if (differs(0)) begin
+            if (differs()) begin
                 mismatches++;
                 if (mismatches <= 8)
                     $display("mismatch at cycle %0d mode %s: coarse %0d/%0d medium %0d/%0d fine %0d/%0d total %0d/%0d short %0d/%0d magnitude %0d/%0d end %0d/%0d rail %0d/%0d fast %0d/%0d",
