@@ -237,7 +237,7 @@ module notoru_filter (
     // The law is registered. The quotient is final four cycles after the decide cycle,
     // the register takes it in the fifth and the gain product arrives with large_apply
     // in the sixth at the earliest, so a faster product needs this register removed. The
-    // bracket's fifth step ends on that same sixth cycle.
+    // bracket takes its fifth step in that fifth cycle too.
     // It is rewritten on every cycle and read only by an apply or a masked large_end.
     logic [3:0] law_factor_next;
     logic [2:0] law_shift_next;
