@@ -2,6 +2,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -20,6 +21,9 @@ AREA = re.compile(rf"^Design area {NUMBER} u(?:m)?\^2 ", re.M)
 DRC_ENTRY = re.compile(r"^\s*violation type:", re.M)
 DRC_COUNT = re.compile(r"Number of violations = (\d+)")
 INSTANCE = re.compile(r"^\s*[A-Za-z]\w*_ASAP7_75t_[RLS]L?\s+\S+\s*\(", re.M)
+STAT_MODULE = re.compile(r"^=== (\S+) ===\s*$", re.M)
+STAT_TOTAL = re.compile(r"^\s*(\S+)\s+\S+\s+cells\s*$", re.M)
+STAT_CELL = re.compile(r"^\s*(\S+)\s+\S+\s+([A-Za-z]\w*_ASAP7_75t_[RLS]L?)\s*$", re.M)
 FIGURE = re.compile(rf"^(gate_unknown_outputs|gate_start_failures) = (\d+)\s*$", re.M)
 
 
@@ -81,6 +85,29 @@ def cell_count(netlist):
     return count
 
 
+def synth_figures(stat, netlist):
+    """Cells and flip-flops after synthesis, from the synth stat report. The report's
+    cell lines must add up to its total, and the total must match the netlist."""
+    if STAT_MODULE.findall(stat) != ["notoru_ctrl"]:
+        raise FlowError("the synth stat report holds no single flat notoru_ctrl")
+    totals = STAT_TOTAL.findall(stat)
+    lines = STAT_CELL.findall(stat)
+    if len(totals) != 1 or not lines:
+        raise FlowError("the synth stat report gives no single cell total and cell lines")
+    if not all(value.isdigit() for value in totals + [count for count, _ in lines]):
+        raise FlowError("a count in the synth stat report is no whole number")
+    cells = int(totals[0])
+    if sum(int(count) for count, _ in lines) != cells:
+        raise FlowError(f"the synth stat report's cell lines do not add up to {cells}")
+    flops = sum(int(count) for count, name in lines if name.startswith(("DFF", "SDF")))
+    if flops == 0:
+        raise FlowError("the synth stat report lists no flip-flop")
+    listed = cell_count(netlist)
+    if listed != cells:
+        raise FlowError(f"the synthesis netlist holds {listed} cells, its stat report {cells}")
+    return cells, flops
+
+
 def gate_figures(text):
     found = dict(FIGURE.findall(text))
     if set(found) != {"gate_unknown_outputs", "gate_start_failures"}:
@@ -113,14 +140,19 @@ def main():
     orfs = work / "orfs"
 
     start = time.monotonic()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     run(["bash", ROOT / "flow/run_flow.sh", orfs], work / "run_flow.log")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     flow_seconds = time.monotonic() - start
+    flow_cpu_seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
     reports = {corner: read(orfs / f"timing_{corner}.rpt") for corner in CORNERS}
     setup, hold, slacks = worst_slacks(reports)
     violations = route_violations(read(orfs / REPORTS / "5_route_drc.rpt"), read(orfs / LOGS / "5_2_route.log"))
     area = design_area(reports["slow"])
     cells = cell_count(read(orfs / RESULTS / "6_final.v"))
+    synth_cells, synth_flops = synth_figures(read(orfs / REPORTS / "synth_stat.txt"),
+                                             read(orfs / RESULTS / "1_2_yosys.v"))
 
     start = time.monotonic()
     run(["bash", ROOT / "tb/run_gate.sh", orfs / RESULTS / "6_final.v", work / "gate"], work / "gate.log")
@@ -131,7 +163,8 @@ def main():
     for corner, (corner_setup, corner_hold) in slacks.items():
         figures[f"setup_slack_{corner}_ns"] = corner_setup
         figures[f"hold_slack_{corner}_ns"] = corner_hold
-    figures.update(cells=cells, area_um2=area, **gate, flow_seconds=flow_seconds, gate_seconds=gate_seconds,
+    figures.update(cells=cells, synth_cells=synth_cells, synth_flops=synth_flops, area_um2=area, **gate,
+                   flow_seconds=flow_seconds, flow_cpu_seconds=flow_cpu_seconds, gate_seconds=gate_seconds,
                    sim_seconds=flow_seconds + gate_seconds)
     for name, value in figures.items():
         if not math.isfinite(value):

@@ -110,6 +110,35 @@ def test_area_and_cells():
     must_fail(flow.cell_count, "module notoru_ctrl(a);\nendmodule\n")
 
 
+# SYNTHESIS
+
+def synth_netlist(cells):
+    instances = "".join(f"  INVx1_ASAP7_75t_R _{k}_ (\n    .A(a),\n    .Y(y)\n  );\n" for k in range(cells))
+    return f"module notoru_ctrl(a, y);\n{instances}endmodule\n"
+
+
+def test_synth_figures():
+    stat = (CASES / "synth_stat.txt").read_text()
+    assert flow.synth_figures(stat, synth_netlist(11)) == (11, 5)
+    must_fail(flow.synth_figures, stat, synth_netlist(12))
+    must_fail(flow.synth_figures, stat, "")
+
+
+def test_synth_garbled():
+    stat = (CASES / "synth_stat.txt").read_text()
+    netlist = synth_netlist(11)
+    must_fail(flow.synth_figures, "", netlist)
+    must_fail(flow.synth_figures, stat.replace("       11   2.9854 cells\n", ""), netlist)
+    must_fail(flow.synth_figures, stat.replace("        3    0.262   AND2x2", "        2    0.262   AND2x2"), netlist)
+    must_fail(flow.synth_figures, stat.replace("        3    0.262   AND2x2", "       3x    0.262   AND2x2"), netlist)
+    must_fail(flow.synth_figures, stat.replace("=== notoru_ctrl ===", "=== notoru_regs ==="), netlist)
+    must_fail(flow.synth_figures, stat + "\n=== notoru_loop ===\n", netlist)
+    no_flops = stat.replace("DFFASRHQNx1", "AND4x1").replace("DFFHQNx1", "AND3x1")
+    must_fail(flow.synth_figures, no_flops, netlist)
+    cut = stat.split("        4    1.517")[0]
+    must_fail(flow.synth_figures, cut, netlist)
+
+
 def test_gate_figures():
     text = "PASS start fcw=23.7266\ngate_unknown_outputs = 0\ngate_start_failures = 1\n"
     assert flow.gate_figures(text) == {"gate_unknown_outputs": 0, "gate_start_failures": 1}
