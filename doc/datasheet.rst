@@ -70,11 +70,15 @@ Ports
 Registers
 ---------
 
-The register block runs on FREF, which exists before the DCO starts, and its
-settings reach the CKR domain through two-flop synchronisers. Settings are
-written while run is low, or together with run for a preset start. A write to
-FCW outside 16.0 to 24.0 is refused. It sets fcw_refused and leaves the word in
-use, and the next accepted write clears the flag. The watchdog flags
+The register block runs on FREF, which exists before the DCO starts. The loop
+core reads FCW and the registers from 0x02 to 0x0C on CKR without a
+synchroniser, so they can only be written while run is low. A write to them
+while run is set is dropped. A write to FCW while run is set, or outside 16.0
+to 24.0, is refused. It sets fcw_refused and leaves the word in use, and the
+next accepted write clears the flag. A new FCW therefore takes effect by
+writing run low, then FCW, then run high, which starts the loop again from
+Large. CONTROL and OPTIONS can be written at any time, and their bits reach
+CKR through two-flop synchronisers. The watchdog flags
 dco_stopped and lock_timeout are held until run is written low. With bank_test
 set when run is written, the bank test runs once after calibration, with the
 loop open, and the loop then enters Small.
@@ -134,13 +138,16 @@ loop open, and the loop then enters Small.
    * - 0x10
      - STATUS (read)
      - 0 locked, 1 loss_of_lock, 2 cal_done, 3 cal_fail, 4 monitor_done,
-       5 monitor_fail, 6 monitor_phase, 8:7 gear, 9 fcw_refused,
-       10 dco_stopped, 11 lock_timeout, 12 bank_done, 13 bank_fail,
-       14 bank_busy
+       5 monitor_fail, 6 monitor_phase, 8:7 gear, 9 fcw_refused (the last
+       FCW write came while run was set or was out of range), 10 dco_stopped,
+       11 lock_timeout, 12 bank_done, 13 bank_fail, 14 bank_busy; each bit
+       synchronised on its own, two to three FREF cycles behind the loop
      - 
    * - 0x11 to 0x14
      - FINE_GAIN, TV, WORDS, MONITOR_COUNT (read)
-     - calibrated fine gain, T_V, {coarse, medium}, monitor count
+     - calibrated fine gain, T_V, {coarse, medium}, monitor count; read from
+       a snapshot of 0x11 to 0x16 taken on one CKR cycle and renewed about
+       every six FREF cycles, at most 40 ns old while CKR runs
      - 
    * - 0x15
      - BANK_FAILURES (read)
@@ -850,15 +857,19 @@ medium word takes over a drift that moves the fine word away from mid-code.
 A drift beyond the medium range rails the fine word and ends in a loss of
 lock and a re-acquisition from Large.
 
-Reading WORDS
-~~~~~~~~~~~~~
+Reading the status words
+~~~~~~~~~~~~~~~~~~~~~~~~
 
-WORDS holds the coarse and medium words. Each of its bits crosses from CKR
-into FREF through its own two-flop synchroniser, with no handshake, so a read
-in the FREF cycle in which a recentring step moves the medium word can return
-some bits of the new word and some of the old. Across a carry, such as medium
-79 to 80, that value can lie far from both. Software should read WORDS twice
-and keep a pair of equal reads, reading again until two agree.
+FINE_GAIN, TV, WORDS, MONITOR_COUNT, BANK_FAILURES and BANK_UNTESTED are read
+from a copy on FREF of a snapshot that the loop takes on CKR. The snapshot and
+its copy pass a request and acknowledge handshake, so every word, and the six
+together, come from one CKR cycle and never mix two values. The copy is
+renewed about every six FREF cycles and is at most 40 ns old while CKR runs.
+While the DCO is stopped the words hold their last values, and after rst_n
+they read zero until the first snapshot arrives. The STATUS bits are
+synchronised one by one and run ahead of the words by up to a few FREF
+cycles, so a word read straight after a STATUS bit changes (cal_done or
+bank_done, for example) should be read again after ten FREF cycles.
 
 Loss of lock
 ~~~~~~~~~~~~

@@ -165,9 +165,9 @@ Crossings
 
 Every synchroniser's first stage has meta in its name (notoru_sync,
 notoru_reset_sync, the watchdog's toggle_meta and the monitor's gray_meta).
-Each exception ends there or on a named register, and every other crossing is
-timed as if its clocks were related, so a crossing without a synchroniser
-shows up in the reports.
+Each exception ends there or on a named register, or starts on named
+registers, and every other crossing is timed as if its clocks were related,
+so a crossing without a synchroniser shows up in the reports.
 
 .. list-table::
    :header-rows: 1
@@ -178,11 +178,19 @@ shows up in the reports.
      - Exception
    * - fref
      - ckr, ckr_high
-     - settings_sync
+     - settings_sync (CONTROL and OPTIONS bits), request_sync
      - set_max_delay 3.2 ns -ignore_clock_latency, no hold check
+   * - FCW, preset, gain and monitor registers, preset reciprocal
+     - ckr, ckr_high
+     - read by the core directly
+     - set_max_delay 4.0 ns -ignore_clock_latency, no hold check
    * - ckr, ckr_high
      - fref
-     - status_sync, watchdog toggle
+     - status_sync, acknowledge_sync, watchdog toggle
+     - set_max_delay 4.0 ns -ignore_clock_latency, no hold check
+   * - ckr, ckr_high
+     - fref
+     - status_snapshot into status_held
      - set_max_delay 4.0 ns -ignore_clock_latency, no hold check
    * - mon
      - ckr, ckr_high
@@ -194,7 +202,8 @@ shows up in the reports.
      - set_max_delay 180 ps with clock latencies, no hold check
    * - rst_n, run, watchdog restart
      - ckr
-     - reset_sync, and settings_sync's reset
+     - reset_sync, and the reset of settings_sync, request_sync,
+       acknowledge and acknowledge_sync
      - false path
    * - loop_rst_n
      - ckr
@@ -210,6 +219,20 @@ shows up in the reports.
      - false path
 
 OpenSTA has no -datapath_only, and -ignore_clock_latency is its equivalent.
+
+The registers from FCW to MONITOR_BOUND and the preset reciprocal are read on
+CKR without a synchroniser. The register block drops a write to them while run
+is set, and the core leaves reset at least one FREF cycle and two CKR edges
+after run is set, so their paths need only settle within one FREF period.
+Their exception starts on those registers and ends on any CKR register.
+
+The status words cross through a snapshot with a request and acknowledge
+handshake. status_held takes status_snapshot at least two FREF cycles after
+the snapshot was written, and the snapshot does not move again until the next
+request has passed request_sync, so the one FREF period of its bound leaves a
+period to spare. The reset release at request_sync, the acknowledge and
+acknowledge_sync is not timed, because their inputs hold the reset value for
+at least two edges after it.
 
 The upper counter's copies cross from q2 to CKR with no synchroniser. This is
 by design: the sampled ripple bits choose the copy that was stable for two
@@ -237,9 +260,8 @@ loss-of-lock toggle and the watchdog's CKR toggle, both on CKR, stays timed.
 Synchronisers in each domain, in place of these exceptions, are still to
 come.
 
-Note also that status_sync carries multi-bit words (fine gain, T_V, the bank
-words, the monitor count and the bank failures) one bit at a time, so a word
-read while it changes can mix two values.
+Note also that status_sync carries the two gear bits one at a time, so a read
+of STATUS during a gear change can mix two values.
 
 Gate-level runs
 ---------------

@@ -3,9 +3,8 @@ Loop logic
 
 The logic, notoru_ctrl, has two clock domains. The register block and the
 watchdog run on FREF, which exists before the DCO starts. The loop core,
-notoru_loop, runs on CKR, which exists only while the DCO runs. Settings
-reach CKR through two-flop synchronisers and change only while run is low.
-Status comes back the same way.
+notoru_loop, runs on CKR, which exists only while the DCO runs. The
+crossings between the two are described under Register bus.
 
 .. list-table::
    :header-rows: 1
@@ -136,6 +135,35 @@ loss_of_lock on that FREF rise.
      - 16
      - out
      - contents of the register at address
+
+The settings cross into CKR in two ways.
+
+- FCW and the preset, gain and monitor registers (0x01 to 0x0C) are read by
+  the core without a synchroniser. They can only be written while run is low.
+  A write to them while run is set is dropped, and for FCW it sets
+  fcw_refused. The core leaves reset at least one FREF cycle and two CKR
+  edges after run is set, so these words are still whenever the core takes
+  them. The flow bounds their paths into CKR by one FREF period.
+- CONTROL and OPTIONS can be written while the loop runs (sleep, for
+  example), so each of their bits passes its own two-flop synchroniser on
+  CKR. run itself reaches the core as its reset, through the core's reset
+  synchroniser.
+
+Status comes back into FREF in two ways as well.
+
+- Each STATUS bit and the loss-of-lock toggle pass their own two-flop
+  synchroniser, so a read of STATUS sees a change two to three FREF cycles
+  after it. The two gear bits cross separately, so a read during a gear
+  change can show a mix of the old and new gear.
+- FINE_GAIN, TV, WORDS, MONITOR_COUNT, BANK_FAILURES and BANK_UNTESTED cross
+  whole, through a snapshot with a request and acknowledge handshake. On each
+  request CKR takes a snapshot of the six words and toggles the acknowledge.
+  Once the acknowledge has passed its synchroniser, FREF copies the snapshot
+  and sends the next request, so the copy is renewed about every six FREF
+  cycles. A read returns the copy, in which every word comes from one CKR
+  cycle at most ten FREF cycles (40 ns) before the read while CKR runs. While
+  CKR is stopped the copy keeps the last snapshot, and after rst_n it reads
+  zero until the first one arrives.
 
 Sequence
 --------
@@ -499,8 +527,12 @@ read as healthy.
 FCW range
 ---------
 
-notoru_regs refuses a write to FCW outside 16.0 to 24.0, sets fcw_refused and
-keeps the word in use. The next accepted write clears the flag.
+notoru_regs refuses a write to FCW while run is set or outside 16.0 to 24.0,
+sets fcw_refused and keeps the word in use. The next accepted write clears the
+flag. A new word is therefore taken only with run low, and the loop starts
+again from Large when run is set. Without the refusal a word written while
+running would be read back but not used, and the loop would stay locked on the
+old one.
 
 Logic bench
 -----------

@@ -119,19 +119,38 @@ set_false_path -to [get_pins {loop.monitor.mon_*/RESETN loop.monitor.fall_binary
 
 # CROSSINGS
 # Every synchroniser's first stage has meta in its name, and each crossing below
-# ends there. The bound keeps every bit of a word within one period of the
-# receiving clock, and a hold check has no meaning across unrelated clocks. Any
-# other crossing stays timed as if the clocks were related, so it shows up in
-# the reports.
+# ends there or on a named register. The bound into a first stage keeps every bit
+# of a word within one period of the receiving clock, and a hold check has no
+# meaning across unrelated clocks. Any other crossing stays timed as if the
+# clocks were related, so it shows up in the reports.
 set first_stages [get_pins {*meta*/D}]
 
-# Settings into CKR, quasi-static while run is low
+# CONTROL and OPTIONS bits and the status snapshot request into CKR
 set_max_delay 3200 -ignore_clock_latency -from [get_clocks fref] -to $first_stages
 set_false_path -hold -from [get_clocks fref] -to $first_stages
 
-# Status, the loss-of-lock toggle and the watchdog's CKR toggle into FREF
+# Settings read on CKR without a synchroniser. The register block drops a write to
+# them while run is set, and the core leaves reset at least one FREF cycle and two
+# CKR edges after run is set, so they must settle within one FREF period and do
+# not move while the core runs.
+set quasi_static [get_cells {regs.fcw* regs.preset_coarse* regs.preset_medium* regs.preset_fine*
+                             regs.preset_integrator* regs.preset_tv* regs.preset_phase* regs.coarse_gain*
+                             regs.medium_gain* regs.monitor_window* regs.monitor_bound*
+                             preset_reciprocal_unit.reciprocal*}]
+set_max_delay 4000 -ignore_clock_latency -from $quasi_static -to $ckr_clocks
+set_false_path -hold -from $quasi_static -to $ckr_clocks
+
+# Status bits, the loss-of-lock toggle, the snapshot acknowledge and the watchdog's
+# CKR toggle into FREF
 set_max_delay 4000 -ignore_clock_latency -from $ckr_clocks -to $first_stages
 set_false_path -hold -from $ckr_clocks -to $first_stages
+
+# Status snapshot into its FREF copy. The copy is taken at least two FREF cycles
+# after the snapshot, which then stays still until the next request has passed the
+# CKR synchroniser, so one FREF period is a bound with a period to spare.
+set held_copies [get_pins {status_held*/D}]
+set_max_delay 4000 -ignore_clock_latency -from $ckr_clocks -to $held_copies
+set_false_path -hold -from $ckr_clocks -to $held_copies
 
 # Gray count of MON into CKR. The bound of one MON period at 400 MHz keeps the
 # bits of a count from landing in different CKR cycles.
@@ -149,6 +168,8 @@ set_max_delay 180 -from [get_clocks q2] -to [get_pins {loop.phase_detector.upper
 set_false_path -hold -from [get_clocks q2] -to [get_pins {loop.phase_detector.upper_counter.sampled_*/D}]
 
 # Reset release into the CKR reset synchroniser and the settings synchroniser,
-# whose first stages resolve a release at any CKR phase.
+# whose first stages resolve a release at any CKR phase, and into the snapshot
+# handshake's synchronisers and its acknowledge, whose inputs stay at their reset
+# value for at least two edges after the release.
 set_false_path -to [get_pins {loop.reset_sync.meta*/RESETN loop.reset_sync.rst_sync_n*/RESETN}]
-set_false_path -from [get_ports rst_n] -to [get_pins {settings_sync.*/RESETN}]
+set_false_path -from [get_ports rst_n] -to [get_pins {settings_sync.*/RESETN request_sync.*/RESETN acknowledge*/RESETN}]

@@ -119,29 +119,26 @@ module notoru_ctrl #(
     end
 
     // SETTINGS INTO CKR
-    // Settings change only while run is low, so each bit is synchronised on its own.
-    localparam int SETTING_BITS = 2 + 1 + 3 + 15 + 6 + 7 + 7 + 15 + 11 + 16 + 16 + 12 + 16 + 16 + 16 + 12;
+    // CONTROL and OPTIONS can be written while the loop runs, so their bits are
+    // synchronised one by one.
+    logic dither_enable_ckr;
+    logic recentre_enable_ckr;
+    logic bank_test_ckr;
+    logic preset_start_ckr;
+    logic monitor_enable_ckr;
+    logic sleep_ckr;
 
-    logic [SETTING_BITS-1:0] settings_fref;
-    logic [SETTING_BITS-1:0] settings_ckr;
-
-    assign settings_fref = {dither_enable, recentre_enable, bank_test, preset_start, monitor_enable, sleep, fcw, preset_coarse, preset_medium,
-                            preset_fine, preset_integrator, preset_tv, preset_reciprocal, preset_fine_gain,
-                            preset_phase, coarse_gain, medium_gain, monitor_window, monitor_bound};
-
-    notoru_sync #(.WIDTH(SETTING_BITS)) settings_sync (
+    notoru_sync #(.WIDTH(6)) settings_sync (
         .clk  (ckr),
         .rst_n(rst_n),
-        .d    (settings_fref),
-        .q    (settings_ckr)
+        .d    ({dither_enable, recentre_enable, bank_test, preset_start, monitor_enable, sleep}),
+        .q    ({dither_enable_ckr, recentre_enable_ckr, bank_test_ckr, preset_start_ckr, monitor_enable_ckr, sleep_ckr})
     );
 
-    logic        dither_enable_ckr;
-    logic        recentre_enable_ckr;
-    logic        bank_test_ckr;
-    logic        preset_start_ckr;
-    logic        monitor_enable_ckr;
-    logic        sleep_ckr;
+    // The words are read on CKR without a synchroniser. The register block drops a
+    // write to them while run is set, and the core leaves reset at least one FREF
+    // cycle and two CKR edges after run is set, so they are still at every CKR edge
+    // the core takes them on.
     logic [14:0] fcw_ckr;
     logic [5:0]  preset_coarse_ckr;
     logic [6:0]  preset_medium_ckr;
@@ -156,10 +153,19 @@ module notoru_ctrl #(
     logic [15:0] monitor_window_ckr;
     logic [11:0] monitor_bound_ckr;
 
-    assign {dither_enable_ckr, recentre_enable_ckr, bank_test_ckr, preset_start_ckr, monitor_enable_ckr, sleep_ckr, fcw_ckr, preset_coarse_ckr,
-            preset_medium_ckr, preset_fine_ckr, preset_integrator_ckr, preset_tv_ckr, preset_reciprocal_ckr,
-            preset_fine_gain_ckr, preset_phase_ckr, coarse_gain_ckr, medium_gain_ckr, monitor_window_ckr,
-            monitor_bound_ckr} = settings_ckr;
+    assign fcw_ckr               = fcw;
+    assign preset_coarse_ckr     = preset_coarse;
+    assign preset_medium_ckr     = preset_medium;
+    assign preset_fine_ckr       = preset_fine;
+    assign preset_integrator_ckr = preset_integrator;
+    assign preset_tv_ckr         = preset_tv;
+    assign preset_reciprocal_ckr = preset_reciprocal;
+    assign preset_fine_gain_ckr  = preset_fine_gain;
+    assign preset_phase_ckr      = preset_phase;
+    assign coarse_gain_ckr       = coarse_gain;
+    assign medium_gain_ckr       = medium_gain;
+    assign monitor_window_ckr    = monitor_window;
+    assign monitor_bound_ckr     = monitor_bound;
 
     // LOOP CORE
     logic        loop_rst_n;
@@ -273,14 +279,63 @@ module notoru_ctrl #(
     assign status_fref[9]  = fcw_refused;
     assign status_fref[1]  = loss_of_lock;
 
-    notoru_sync #(.WIDTH(12 + 16 + 11 + 13 + 16 + 13 + 13)) status_sync (
+    notoru_sync #(.WIDTH(12)) status_sync (
         .clk  (fref),
         .rst_n(rst_n),
         .d    ({bank_busy, bank_fail, bank_done, gear, monitor_phase, monitor_fail, monitor_done, cal_fail,
-                cal_done, loss_toggle, loop_locked, fine_gain, tv, coarse_code, medium_code, monitor_count,
-                bank_failures, bank_untested}),
-        .q    ({status_fref[14:12], status_fref[8:2], loss_toggle_fref, status_fref[0], fine_gain_fref, tv_fref,
-                words_fref, monitor_count_fref, bank_failures_fref, bank_untested_fref})
+                cal_done, loss_toggle, loop_locked}),
+        .q    ({status_fref[14:12], status_fref[8:2], loss_toggle_fref, status_fref[0]})
     );
+
+    // STATUS WORDS INTO FREF
+    // The words cross whole. CKR takes a snapshot on each request and returns the
+    // acknowledge, and FREF copies the snapshot once the acknowledge is through its
+    // synchroniser, then requests the next one. The snapshot is still from at least
+    // two FREF cycles before the copy until the request after it reaches CKR.
+    localparam int WORD_BITS = 16 + 11 + 6 + 7 + 16 + 13 + 13;
+
+    logic                 request;
+    logic                 request_ckr;
+    logic                 acknowledge;
+    logic                 acknowledge_fref;
+    logic [WORD_BITS-1:0] status_snapshot;    // no reset, copied only after the acknowledge written with it
+    logic [WORD_BITS-1:0] status_held;
+
+    notoru_sync request_sync (
+        .clk  (ckr),
+        .rst_n(rst_n),
+        .d    (request),
+        .q    (request_ckr)
+    );
+
+    always_ff @(posedge ckr) begin
+        if (request_ckr != acknowledge)
+            status_snapshot <= {fine_gain, tv, coarse_code, medium_code, monitor_count, bank_failures, bank_untested};
+    end
+
+    always_ff @(posedge ckr or negedge rst_n) begin
+        if (!rst_n) acknowledge <= 1'b0;
+        else        acknowledge <= request_ckr;
+    end
+
+    notoru_sync acknowledge_sync (
+        .clk  (fref),
+        .rst_n(rst_n),
+        .d    (acknowledge),
+        .q    (acknowledge_fref)
+    );
+
+    // The request starts high, so the first snapshot is taken straight after reset.
+    always_ff @(posedge fref or negedge rst_n) begin
+        if (!rst_n) begin
+            request     <= 1'b1;
+            status_held <= '0;
+        end else if (acknowledge_fref == request) begin
+            request     <= !request;
+            status_held <= status_snapshot;
+        end
+    end
+
+    assign {fine_gain_fref, tv_fref, words_fref, monitor_count_fref, bank_failures_fref, bank_untested_fref} = status_held;
 
 endmodule

@@ -30,7 +30,7 @@ module notoru_regs (
     output logic        dither_enable,
 
     // STATUS
-    output logic        fcw_refused,      // the last FCW write was out of range
+    output logic        fcw_refused,      // the last FCW write came while running or out of range
     input  logic        loss_toggle,      // flips on every loss of lock, already on FREF
     output logic        loss_of_lock,     // held until STATUS is read
     input  logic [14:0] status,           // already on FREF
@@ -68,6 +68,9 @@ module notoru_regs (
     localparam logic [15:0] FCW_MAX = 16'd3072;     // 24.0
 
     // WRITE
+    // The settings from FCW to MONITOR_BOUND are read by the loop core without a
+    // synchroniser, so a write to them while run is set is dropped. FCW flags it, as
+    // it does a word outside 16.0 to 24.0, and the loop keeps the word it has.
     always_ff @(posedge fref or negedge rst_n) begin
         if (!rst_n) begin
             run               <= 1'b0;
@@ -90,24 +93,24 @@ module notoru_regs (
             monitor_bound     <= 12'd64;        // 0.5 UI
             recentre_enable   <= 1'b1;
             dither_enable     <= 1'b0;
-        end else if (write) begin
+        end else if (write && address == ADDRESS_CONTROL) begin
+            run            <= write_data[0];
+            preset_start   <= write_data[1];
+            monitor_enable <= write_data[2];
+            sleep          <= write_data[3];
+            bank_test      <= write_data[4];
+        end else if (write && address == ADDRESS_OPTIONS) begin
+            recentre_enable <= write_data[0];
+            dither_enable   <= write_data[1];
+        end else if (write && address == ADDRESS_FCW) begin
+            if (!run && write_data >= FCW_MIN && write_data <= FCW_MAX) begin
+                fcw         <= write_data[14:0];
+                fcw_refused <= 1'b0;
+            end else begin
+                fcw_refused <= 1'b1;
+            end
+        end else if (write && !run) begin
             case (address)
-                ADDRESS_CONTROL: begin
-                    run            <= write_data[0];
-                    preset_start   <= write_data[1];
-                    monitor_enable <= write_data[2];
-                    sleep          <= write_data[3];
-                    bank_test      <= write_data[4];
-                end
-                // A word outside 16.0 to 24.0 is refused, and the loop keeps the one it has.
-                ADDRESS_FCW: begin
-                    if (write_data >= FCW_MIN && write_data <= FCW_MAX) begin
-                        fcw         <= write_data[14:0];
-                        fcw_refused <= 1'b0;
-                    end else begin
-                        fcw_refused <= 1'b1;
-                    end
-                end
                 ADDRESS_PRESET_COARSE:     preset_coarse     <= write_data[5:0];
                 ADDRESS_PRESET_MEDIUM:     preset_medium     <= write_data[6:0];
                 ADDRESS_PRESET_FINE:       preset_fine       <= write_data[6:0];
@@ -119,10 +122,6 @@ module notoru_regs (
                 ADDRESS_MEDIUM_GAIN:       medium_gain       <= write_data;
                 ADDRESS_MONITOR_WINDOW:    monitor_window    <= write_data;
                 ADDRESS_MONITOR_BOUND:     monitor_bound     <= write_data[11:0];
-                ADDRESS_OPTIONS: begin
-                    recentre_enable <= write_data[0];
-                    dither_enable   <= write_data[1];
-                end
                 default: ;
             endcase
         end

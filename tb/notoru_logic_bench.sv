@@ -545,6 +545,54 @@ module notoru_logic_bench;
                                status[LOCKED]));
     endtask
 
+    // FCW WRITTEN WHILE RUNNING: refused and the loop stays locked on its word, then
+    // taken with run low and locked on after run is set again
+    task automatic run_fcw_running(input int fcw_code, input int new_code);
+        logic [15:0] status_running;
+        logic [15:0] fcw_running;
+        logic [15:0] status_stopped;
+        logic [15:0] fcw_stopped;
+        logic [15:0] status_new;
+        logic [15:0] fcw_new;
+        real         error_kept;
+        real         error_new;
+        bit          pass;
+
+        clear_hooks();
+        start_loop(fcw_code, 3, RUN | MONITOR);
+        repeat (5000) @(posedge fref);
+        write_register(ADDRESS_FCW, 16'(new_code));
+        repeat (FREQUENCY_WINDOW + 200) @(posedge fref);
+        read_register(ADDRESS_STATUS, status_running);
+        read_register(ADDRESS_FCW, fcw_running);
+        error_kept = frequency_error(phase[cycle - 1], phase[cycle - 1 - FREQUENCY_WINDOW], FREQUENCY_WINDOW,
+                                     real'(fcw_code) / 128.0);
+
+        write_register(ADDRESS_CONTROL, MONITOR);
+        write_register(ADDRESS_FCW, 16'(new_code));
+        read_register(ADDRESS_STATUS, status_stopped);
+        read_register(ADDRESS_FCW, fcw_stopped);
+        write_register(ADDRESS_CONTROL, RUN | MONITOR);
+        repeat (5000) @(posedge fref);
+        read_register(ADDRESS_STATUS, status_new);
+        read_register(ADDRESS_FCW, fcw_new);
+        error_new = frequency_error(phase[cycle - 1], phase[cycle - 1 - FREQUENCY_WINDOW], FREQUENCY_WINDOW,
+                                    real'(new_code) / 128.0);
+        recording = 1'b0;
+
+        pass = status_running[FCW_REFUSED] && fcw_running == 16'(fcw_code) && status_running[LOCKED] &&
+               error_kept <= SETTLE_LIMIT && error_kept >= -SETTLE_LIMIT &&
+               !status_stopped[FCW_REFUSED] && fcw_stopped == 16'(new_code) &&
+               status_new[LOCKED] && !status_new[FCW_REFUSED] && fcw_new == 16'(new_code) &&
+               error_new <= SETTLE_LIMIT && error_new >= -SETTLE_LIMIT &&
+               dco.overspeed_cycles == 0 && dco.unknown_words == 0;
+        report(pass, $sformatf("fcw_running fcw=%0.4f written=%0.4f refused=%0d fcw_read=%0.4f locked=%0d error_ppm=%0.1f stopped_refused=%0d stopped_read=%0.4f new_locked=%0d new_error_ppm=%0.1f",
+                               real'(fcw_code) / 128.0, real'(new_code) / 128.0, status_running[FCW_REFUSED],
+                               real'(fcw_running) / 128.0, status_running[LOCKED], 1.0e6 * error_kept,
+                               status_stopped[FCW_REFUSED], real'(fcw_stopped) / 128.0, status_new[LOCKED],
+                               1.0e6 * error_new));
+    endtask
+
     // A DCO THAT STOPS WHILE LOCKED, THEN RUNS AGAIN
     task automatic run_stop();
         logic [15:0] status_stopped;
@@ -990,6 +1038,7 @@ module notoru_logic_bench;
             // from, and the cases above keep theirs.
             run_recentre("recentre_down", 20 * 128 + 64, 1'b1, 1'b1);
             run_options();
+            run_fcw_running(18 * 128, 22 * 128 + 64);
         end
 
         $display("bench.cases = %0d", cases);
