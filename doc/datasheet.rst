@@ -145,9 +145,9 @@ loop open, and the loop then enters Small.
      - 
    * - 0x11 to 0x14
      - FINE_GAIN, TV, WORDS, MONITOR_COUNT (read)
-     - calibrated fine gain, T_V, {coarse, medium}, monitor count; read from
-       a snapshot of 0x11 to 0x16 taken on one CKR cycle and renewed about
-       every six FREF cycles, at most 40 ns old while CKR runs
+     - calibrated fine gain, T_V, {coarse, medium}, monitor count; each
+       word copied whole from one CKR cycle, at most 168 ns old while CKR
+       runs (see Reading the status words)
      - 
    * - 0x15
      - BANK_FAILURES (read)
@@ -861,15 +861,16 @@ Reading the status words
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 FINE_GAIN, TV, WORDS, MONITOR_COUNT, BANK_FAILURES and BANK_UNTESTED are read
-from a copy on FREF of a snapshot that the loop takes on CKR. The snapshot and
-its copy pass a request and acknowledge handshake, so every word, and the six
-together, come from one CKR cycle and never mix two values. The copy is
-renewed about every six FREF cycles and is at most 40 ns old while CKR runs.
-While the DCO is stopped the words hold their last values, and after rst_n
-they read zero until the first snapshot arrives. The STATUS bits are
-synchronised one by one and run ahead of the words by up to a few FREF
-cycles, so a word read straight after a STATUS bit changes (cal_done or
-bank_done, for example) should be read again after ten FREF cycles.
+from copies on FREF, which a request and acknowledge handshake renews one word
+at a time in turn. Every bit of a word comes from one CKR cycle, so a word
+never mixes two values (WORDS across a medium carry, for example). Each word
+is renewed every 30 to 36 FREF cycles and is at most 42 FREF cycles (168 ns)
+old while CKR runs, and two different words can come from different CKR
+cycles. While the DCO is stopped the words hold their last values, and after
+rst_n they read zero until their first turn. The STATUS bits are synchronised
+one by one and run ahead of the words, so a word that belongs to a STATUS
+bit just seen (BANK_FAILURES with bank_done, or FINE_GAIN with cal_done)
+should be read at least 45 FREF cycles after the bit was seen.
 
 Loss of lock
 ~~~~~~~~~~~~

@@ -190,7 +190,7 @@ so a crossing without a synchroniser shows up in the reports.
      - set_max_delay 4.0 ns -ignore_clock_latency, no hold check
    * - ckr, ckr_high
      - fref
-     - status_snapshot into status_held
+     - word_staged into the held_ copies
      - set_max_delay 4.0 ns -ignore_clock_latency, no hold check
    * - mon
      - ckr, ckr_high
@@ -203,7 +203,7 @@ so a crossing without a synchroniser shows up in the reports.
    * - rst_n, run, watchdog restart
      - ckr
      - reset_sync, and the reset of settings_sync, request_sync,
-       acknowledge and acknowledge_sync
+       acknowledge, word_ckr and acknowledge_sync
      - false path
    * - loop_rst_n
      - ckr
@@ -226,13 +226,13 @@ is set, and the core leaves reset at least one FREF cycle and two CKR edges
 after run is set, so their paths need only settle within one FREF period.
 Their exception starts on those registers and ends on any CKR register.
 
-The status words cross through a snapshot with a request and acknowledge
-handshake. status_held takes status_snapshot at least two FREF cycles after
-the snapshot was written, and the snapshot does not move again until the next
-request has passed request_sync, so the one FREF period of its bound leaves a
-period to spare. The reset release at request_sync, the acknowledge and
-acknowledge_sync is not timed, because their inputs hold the reset value for
-at least two edges after it.
+The status words cross one at a time through a staging register and a
+request and acknowledge handshake. A held_ copy takes word_staged at least two
+FREF cycles after it was written, and word_staged does not move again until
+the next request has passed request_sync, so the one FREF period of its bound
+leaves a period to spare. The reset release at request_sync, the acknowledge,
+word_ckr and acknowledge_sync is not timed, because their inputs hold the
+reset value for at least two edges after it.
 
 The upper counter's copies cross from q2 to CKR with no synchroniser. This is
 by design: the sampled ripple bits choose the copy that was stable for two

@@ -156,14 +156,16 @@ Status comes back into FREF in two ways as well.
   after it. The two gear bits cross separately, so a read during a gear
   change can show a mix of the old and new gear.
 - FINE_GAIN, TV, WORDS, MONITOR_COUNT, BANK_FAILURES and BANK_UNTESTED cross
-  whole, through a snapshot with a request and acknowledge handshake. On each
-  request CKR takes a snapshot of the six words and toggles the acknowledge.
-  Once the acknowledge has passed its synchroniser, FREF copies the snapshot
-  and sends the next request, so the copy is renewed about every six FREF
-  cycles. A read returns the copy, in which every word comes from one CKR
-  cycle at most ten FREF cycles (40 ns) before the read while CKR runs. While
-  CKR is stopped the copy keeps the last snapshot, and after rst_n it reads
-  zero until the first one arrives.
+  whole, one word at a time in turn, through a request and acknowledge
+  handshake. On each request CKR takes the next word into a 16-bit staging
+  register and toggles the acknowledge. Once the acknowledge has passed its
+  synchroniser, FREF copies the staging register into its copy of that word
+  and sends the next request. A round trip takes five to six FREF cycles, so
+  each word is renewed every 30 to 36 FREF cycles. A read returns the copy,
+  in which every bit of a word comes from one CKR cycle at most 42 FREF
+  cycles (168 ns) before the read while CKR runs. Different words can come
+  from different CKR cycles. While CKR is stopped the copies keep their last
+  values, and after rst_n they read zero until their first turn.
 
 Sequence
 --------

@@ -125,7 +125,7 @@ set_false_path -to [get_pins {loop.monitor.mon_*/RESETN loop.monitor.fall_binary
 # clocks were related, so it shows up in the reports.
 set first_stages [get_pins {*meta*/D}]
 
-# CONTROL and OPTIONS bits and the status snapshot request into CKR
+# CONTROL and OPTIONS bits and the status word request into CKR
 set_max_delay 3200 -ignore_clock_latency -from [get_clocks fref] -to $first_stages
 set_false_path -hold -from [get_clocks fref] -to $first_stages
 
@@ -140,15 +140,16 @@ set quasi_static [get_cells {regs.fcw* regs.preset_coarse* regs.preset_medium* r
 set_max_delay 4000 -ignore_clock_latency -from $quasi_static -to $ckr_clocks
 set_false_path -hold -from $quasi_static -to $ckr_clocks
 
-# Status bits, the loss-of-lock toggle, the snapshot acknowledge and the watchdog's
+# Status bits, the loss-of-lock toggle, the status word acknowledge and the watchdog's
 # CKR toggle into FREF
 set_max_delay 4000 -ignore_clock_latency -from $ckr_clocks -to $first_stages
 set_false_path -hold -from $ckr_clocks -to $first_stages
 
-# Status snapshot into its FREF copy. The copy is taken at least two FREF cycles
-# after the snapshot, which then stays still until the next request has passed the
-# CKR synchroniser, so one FREF period is a bound with a period to spare.
-set held_copies [get_pins {status_held*/D}]
+# Staged status word into its FREF copy. The copy is taken at least two FREF
+# cycles after the staging register is written, which then stays still until the
+# next request has passed the CKR synchroniser, so one FREF period is a bound with
+# a period to spare.
+set held_copies [get_pins {held_*/D}]
 set_max_delay 4000 -ignore_clock_latency -from $ckr_clocks -to $held_copies
 set_false_path -hold -from $ckr_clocks -to $held_copies
 
@@ -168,8 +169,9 @@ set_max_delay 180 -from [get_clocks q2] -to [get_pins {loop.phase_detector.upper
 set_false_path -hold -from [get_clocks q2] -to [get_pins {loop.phase_detector.upper_counter.sampled_*/D}]
 
 # Reset release into the CKR reset synchroniser and the settings synchroniser,
-# whose first stages resolve a release at any CKR phase, and into the snapshot
-# handshake's synchronisers and its acknowledge, whose inputs stay at their reset
-# value for at least two edges after the release.
+# whose first stages resolve a release at any CKR phase, and into the status word
+# handshake's synchronisers, its acknowledge and its CKR word count, whose inputs
+# stay at their reset value for at least two edges after the release.
 set_false_path -to [get_pins {loop.reset_sync.meta*/RESETN loop.reset_sync.rst_sync_n*/RESETN}]
-set_false_path -from [get_ports rst_n] -to [get_pins {settings_sync.*/RESETN request_sync.*/RESETN acknowledge*/RESETN}]
+set_false_path -from [get_ports rst_n] -to [get_pins {settings_sync.*/RESETN request_sync.*/RESETN acknowledge*/RESETN
+                                                       word_ckr*/RESETN}]

@@ -288,18 +288,27 @@ module notoru_ctrl #(
     );
 
     // STATUS WORDS INTO FREF
-    // The words cross whole. CKR takes a snapshot on each request and returns the
-    // acknowledge, and FREF copies the snapshot once the acknowledge is through its
-    // synchroniser, then requests the next one. The snapshot is still from at least
-    // two FREF cycles before the copy until the request after it reaches CKR.
-    localparam int WORD_BITS = 16 + 11 + 6 + 7 + 16 + 13 + 13;
+    // The words cross whole, one at a time in turn. On each request CKR takes the next
+    // word into a staging register and returns the acknowledge, and FREF copies the
+    // staging register into that word once the acknowledge is through its synchroniser,
+    // then requests the next. The staging register is still from at least two FREF
+    // cycles before the copy until the request after it reaches CKR.
+    localparam logic [2:0] LAST_WORD = 3'd5;
 
-    logic                 request;
-    logic                 request_ckr;
-    logic                 acknowledge;
-    logic                 acknowledge_fref;
-    logic [WORD_BITS-1:0] status_snapshot;    // no reset, copied only after the acknowledge written with it
-    logic [WORD_BITS-1:0] status_held;
+    logic        request;
+    logic        request_ckr;
+    logic        acknowledge;
+    logic        acknowledge_fref;
+    logic [2:0]  word_ckr;            // word that the next request takes
+    logic [2:0]  word_fref;           // word that the next acknowledge brings
+    logic [15:0] word_now;
+    logic [15:0] word_staged;         // no reset, copied only after the acknowledge written with it
+    logic [15:0] held_fine_gain;
+    logic [10:0] held_tv;
+    logic [12:0] held_words;
+    logic [15:0] held_monitor_count;
+    logic [12:0] held_bank_failures;
+    logic [12:0] held_bank_untested;
 
     notoru_sync request_sync (
         .clk  (ckr),
@@ -308,14 +317,29 @@ module notoru_ctrl #(
         .q    (request_ckr)
     );
 
+    always_comb begin
+        case (word_ckr)
+            3'd0:    word_now = fine_gain;
+            3'd1:    word_now = {5'd0, tv};
+            3'd2:    word_now = {3'd0, coarse_code, medium_code};
+            3'd3:    word_now = monitor_count;
+            3'd4:    word_now = {3'd0, bank_failures};
+            default: word_now = {3'd0, bank_untested};
+        endcase
+    end
+
     always_ff @(posedge ckr) begin
-        if (request_ckr != acknowledge)
-            status_snapshot <= {fine_gain, tv, coarse_code, medium_code, monitor_count, bank_failures, bank_untested};
+        if (request_ckr != acknowledge) word_staged <= word_now;
     end
 
     always_ff @(posedge ckr or negedge rst_n) begin
-        if (!rst_n) acknowledge <= 1'b0;
-        else        acknowledge <= request_ckr;
+        if (!rst_n) begin
+            acknowledge <= 1'b0;
+            word_ckr    <= '0;
+        end else if (request_ckr != acknowledge) begin
+            acknowledge <= request_ckr;
+            word_ckr    <= (word_ckr == LAST_WORD) ? 3'd0 : word_ckr + 3'd1;
+        end
     end
 
     notoru_sync acknowledge_sync (
@@ -325,17 +349,36 @@ module notoru_ctrl #(
         .q    (acknowledge_fref)
     );
 
-    // The request starts high, so the first snapshot is taken straight after reset.
+    // The request starts high, so the first word is taken straight after reset.
     always_ff @(posedge fref or negedge rst_n) begin
         if (!rst_n) begin
-            request     <= 1'b1;
-            status_held <= '0;
+            request            <= 1'b1;
+            word_fref          <= '0;
+            held_fine_gain     <= '0;
+            held_tv            <= '0;
+            held_words         <= '0;
+            held_monitor_count <= '0;
+            held_bank_failures <= '0;
+            held_bank_untested <= '0;
         end else if (acknowledge_fref == request) begin
-            request     <= !request;
-            status_held <= status_snapshot;
+            request   <= !request;
+            word_fref <= (word_fref == LAST_WORD) ? 3'd0 : word_fref + 3'd1;
+            case (word_fref)
+                3'd0:    held_fine_gain     <= word_staged;
+                3'd1:    held_tv            <= word_staged[10:0];
+                3'd2:    held_words         <= word_staged[12:0];
+                3'd3:    held_monitor_count <= word_staged;
+                3'd4:    held_bank_failures <= word_staged[12:0];
+                default: held_bank_untested <= word_staged[12:0];
+            endcase
         end
     end
 
-    assign {fine_gain_fref, tv_fref, words_fref, monitor_count_fref, bank_failures_fref, bank_untested_fref} = status_held;
+    assign fine_gain_fref     = held_fine_gain;
+    assign tv_fref            = held_tv;
+    assign words_fref         = held_words;
+    assign monitor_count_fref = held_monitor_count;
+    assign bank_failures_fref = held_bank_failures;
+    assign bank_untested_fref = held_bank_untested;
 
 endmodule
