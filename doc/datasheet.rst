@@ -140,8 +140,9 @@ loop open, and the loop then enters Small.
      - 0 locked, 1 loss_of_lock, 2 cal_done, 3 cal_fail, 4 monitor_done,
        5 monitor_fail, 6 monitor_phase, 8:7 gear, 9 fcw_refused (the last
        FCW write came while run was set or was out of range), 10 dco_stopped,
-       11 lock_timeout, 12 bank_done, 13 bank_fail, 14 bank_busy; each bit
-       synchronised on its own, two to three FREF cycles behind the loop
+       11 lock_timeout, 12 bank_done, 13 bank_fail, 14 bank_busy; the bits
+       from the loop are synchronised one by one, two to three FREF cycles
+       behind it
      - 
    * - 0x11 to 0x14
      - FINE_GAIN, TV, WORDS, MONITOR_COUNT (read)
@@ -867,7 +868,9 @@ never mixes two values (WORDS across a medium carry, for example). Each word
 is renewed every 30 to 36 FREF cycles and is at most 42 FREF cycles (168 ns)
 old while CKR runs, and two different words can come from different CKR
 cycles. While the DCO is stopped the words hold their last values, and after
-rst_n they read zero until their first turn. The STATUS bits are synchronised
+rst_n they read zero until their first turn. When run is written low, or
+the watchdog restarts the DCO, WORDS can show one value that mixes the last
+words with every bank on (0x1FFF), until its next turn. The STATUS bits are synchronised
 one by one and run ahead of the words, so a word that belongs to a STATUS
 bit just seen (BANK_FAILURES with bank_done, or FINE_GAIN with cal_done)
 should be read at least 45 FREF cycles after the bit was seen.

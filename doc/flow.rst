@@ -6,7 +6,10 @@ OpenROAD-flow-scripts flow on asap7 by one script, ``flow/run_flow.sh WORK``.
 The script runs the flow from the RTL to the routed and extracted design under
 WORK, then times the result with one corner loaded at a time. The command bench
 ``benches/flow.py`` calls it, reads its reports and runs the routed netlist at
-gate level with ``tb/run_gate.sh``.
+gate level with ``tb/run_gate.sh``. It also prints the cells and flip-flops
+after synthesis (synth_cells and synth_flops, from the synthesis stat report,
+whose total must match the synthesis netlist) and the flow's CPU time
+(flow_cpu_seconds).
 
 - ``flow/config.mk`` holds the flow settings. The RTL is read by Yosys's
   built-in slang frontend (SYNTH_HDL_FRONTEND = slang).
@@ -205,6 +208,10 @@ so a crossing without a synchroniser shows up in the reports.
      - reset_sync, and the reset of settings_sync, request_sync,
        acknowledge, word_ckr and acknowledge_sync
      - false path
+   * - rst_n, run_ready, watchdog restart
+     - ckr
+     - word_staged, through the DCO word ports
+     - false path
    * - loop_rst_n
      - ckr
      - set of the DCO words, the band and the CKR-domain DCO enable
@@ -232,7 +239,15 @@ FREF cycles after it was written, and word_staged does not move again until
 the next request has passed request_sync, so the one FREF period of its bound
 leaves a period to spare. The reset release at request_sync, the acknowledge,
 word_ckr and acknowledge_sync is not timed, because their inputs hold the
-reset value for at least two edges after it.
+reset value for at least two edges after it. The sources of the core's reset
+(rst_n, run_ready and the watchdog's restart count) also reach word_staged
+through the DCO word ports, which the reset forces to every bank on. Those
+paths are not timed either. After a release of rst_n, word_staged takes a word
+only once the request has passed request_sync, and an assertion of rst_n
+resets the handshake before a staged word can be copied. A core reset while
+rst_n is high (run written low, or a watchdog restart) can stage WORDS as a
+mix of the old words and every bank on, and the next turn of WORDS replaces
+it.
 
 The upper counter's copies cross from q2 to CKR with no synchroniser. This is
 by design: the sampled ripple bits choose the copy that was stable for two

@@ -151,9 +151,10 @@ The settings cross into CKR in two ways.
 
 Status comes back into FREF in two ways as well.
 
-- Each STATUS bit and the loss-of-lock toggle pass their own two-flop
-  synchroniser, so a read of STATUS sees a change two to three FREF cycles
-  after it. The two gear bits cross separately, so a read during a gear
+- Each STATUS bit from the core and the loss-of-lock toggle pass their own
+  two-flop synchroniser, so a read of STATUS sees a change in the core two to
+  three FREF cycles after it. loss_of_lock, fcw_refused, dco_stopped and
+  lock_timeout are kept on FREF. The two gear bits cross separately, so a read during a gear
   change can show a mix of the old and new gear.
 - FINE_GAIN, TV, WORDS, MONITOR_COUNT, BANK_FAILURES and BANK_UNTESTED cross
   whole, one word at a time in turn, through a request and acknowledge

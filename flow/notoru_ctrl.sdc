@@ -153,6 +153,15 @@ set held_copies [get_pins {held_*/D}]
 set_max_delay 4000 -ignore_clock_latency -from $ckr_clocks -to $held_copies
 set_false_path -hold -from $ckr_clocks -to $held_copies
 
+# The core's reset forces the DCO word ports, so rst_n, run_ready and the watchdog's
+# restart count reach the staging register through them. After a release of rst_n
+# the staging register takes a word only once the request has passed request_sync,
+# and an assertion resets the handshake before a staged word can be copied. A core
+# reset while rst_n is high can stage WORDS as a mix of the old words and every
+# bank on, which the word's next turn replaces.
+set_false_path -from [get_ports rst_n] -to [get_pins {word_staged*/D}]
+set_false_path -from [get_cells {run_ready* watchdog.off_cycles*}] -to [get_pins {word_staged*/D}]
+
 # Gray count of MON into CKR. The bound of one MON period at 400 MHz keeps the
 # bits of a count from landing in different CKR cycles.
 set_max_delay 2500 -ignore_clock_latency -from [get_clocks mon] -to $first_stages

@@ -49,12 +49,12 @@ module notoru_ctrl #(
     logic        dither_enable;
 
     logic [14:0] status_fref;
-    logic [15:0] fine_gain_fref;
-    logic [10:0] tv_fref;
-    logic [12:0] words_fref;
-    logic [15:0] monitor_count_fref;
-    logic [12:0] bank_failures_fref;
-    logic [12:0] bank_untested_fref;
+    logic [15:0] held_fine_gain;
+    logic [10:0] held_tv;
+    logic [12:0] held_words;
+    logic [15:0] held_monitor_count;
+    logic [12:0] held_bank_failures;
+    logic [12:0] held_bank_untested;
 
     notoru_regs regs (
         .fref             (fref),
@@ -87,12 +87,12 @@ module notoru_ctrl #(
         .recentre_enable  (recentre_enable),
         .dither_enable    (dither_enable),
         .status           (status_fref),
-        .fine_gain        (fine_gain_fref),
-        .tv               (tv_fref),
-        .words            (words_fref),
-        .monitor_count    (monitor_count_fref),
-        .bank_failures    (bank_failures_fref),
-        .bank_untested    (bank_untested_fref)
+        .fine_gain        (held_fine_gain),
+        .tv               (held_tv),
+        .words            (held_words),
+        .monitor_count    (held_monitor_count),
+        .bank_failures    (held_bank_failures),
+        .bank_untested    (held_bank_untested)
     );
 
     // PRESET RECIPROCAL
@@ -303,12 +303,6 @@ module notoru_ctrl #(
     logic [2:0]  word_fref;           // word that the next acknowledge brings
     logic [15:0] word_now;
     logic [15:0] word_staged;         // no reset, copied only after the acknowledge written with it
-    logic [15:0] held_fine_gain;
-    logic [10:0] held_tv;
-    logic [12:0] held_words;
-    logic [15:0] held_monitor_count;
-    logic [12:0] held_bank_failures;
-    logic [12:0] held_bank_untested;
 
     notoru_sync request_sync (
         .clk  (ckr),
@@ -373,12 +367,5 @@ module notoru_ctrl #(
             endcase
         end
     end
-
-    assign fine_gain_fref     = held_fine_gain;
-    assign tv_fref            = held_tv;
-    assign words_fref         = held_words;
-    assign monitor_count_fref = held_monitor_count;
-    assign bank_failures_fref = held_bank_failures;
-    assign bank_untested_fref = held_bank_untested;
 
 endmodule
