@@ -863,17 +863,19 @@ Reading the status words
 
 FINE_GAIN, TV, WORDS, MONITOR_COUNT, BANK_FAILURES and BANK_UNTESTED are read
 from copies on FREF, which a request and acknowledge handshake renews one word
-at a time in turn. Every bit of a word comes from one CKR cycle, so a word
-never mixes two values (WORDS across a medium carry, for example). Each word
-is renewed every 30 to 36 FREF cycles and is at most 42 FREF cycles (168 ns)
-old while CKR runs, and two different words can come from different CKR
-cycles. While the DCO is stopped the words hold their last values, and after
-rst_n they read zero until their first turn. When run is written low, or
-the watchdog restarts the DCO, WORDS can show one value that mixes the last
-words with every bank on (0x1FFF), until its next turn. The STATUS bits are synchronised
-one by one and run ahead of the words, so a word that belongs to a STATUS
-bit just seen (BANK_FAILURES with bank_done, or FINE_GAIN with cal_done)
-should be read at least 45 FREF cycles after the bit was seen.
+at a time in turn. Every bit of a word comes from one CKR cycle, so while the
+loop runs a word does not mix two values (WORDS across a medium carry, for
+example). Each word is renewed every 30 to 36 FREF cycles and is at most 42
+FREF cycles (168 ns) old while CKR runs. Two different words can come from
+different CKR cycles.
+
+While the DCO is stopped the words hold their last values, and after rst_n
+they read zero until their first turn. When run is written low, or the
+watchdog restarts the DCO, WORDS can show one value that mixes the last words
+with every bank on (0x1FFF) until its next turn. The STATUS bits are
+synchronised one by one and run ahead of the words, so a word that belongs to
+a STATUS bit just seen (BANK_FAILURES with bank_done, or FINE_GAIN with
+cal_done) should be read at least 45 FREF cycles after the bit was seen.
 
 Loss of lock
 ~~~~~~~~~~~~
