@@ -562,8 +562,8 @@ The stock-flow runs on the logic found the following, not yet fixed (doc/flow.rs
 - F4: the logic is about 35,000 cells, and its synthesis and routing take over
   an hour, beyond what one sign-off run can hold.
 
-F1 and F4 are fixed by the logic revision below (K1). F2 and F3 are not yet
-fixed.
+F1 and F4 are fixed by the logic revision below (K1), and F3 by the status
+words' staging handshake (T7 below). F2 is not yet fixed.
 
 Review of the loop at every corner
 ----------------------------------
@@ -594,7 +594,9 @@ built yet. Each one that is not stands in ``signoff/pending``.
        third cycle of latency), the monitor and the start-up scaling on
        sequential multipliers, ABC mapped at 3.2 ns, the stock repairs kept.
      - flow_violations, flow_setup, flow_hold (bench flow, which prints its
-       cell count and time); the model rows for the latency.
+       cell and flip-flop counts after synthesis, its wall time and its CPU
+       time); the model rows for the latency. The logic is not yet under the
+       10,000 cells of the plan (signoff/pending, logic-cells).
    * - K2
      - The retimer's resolution time constant of 3.0 to 3.5 ps leaves a runt
        CKR every 2 s at ss with doubled wire loads.
@@ -611,13 +613,21 @@ built yet. Each one that is not stands in ``signoff/pending``.
      - A dead medium bit inside the calibration span spoils the bank test's
        nominal.
      - high
-     - Judge each medium bit against the lower bits. Not yet built.
-     - signoff/pending (logic-bench-dead-bits).
+     - Each medium bit is judged against the steps of the bank's own lower
+       bits measured in the same test, with a bit already flagged counted at
+       its nominal. Calibration fails, and publishes the design gain instead
+       of K_M, when a flagged medium bit moved during its averages.
+     - Logic bench cases bank_dead_medium (bit 2, inside the calibration
+       span) and bank_dead_medium_outside at every corner's table, each
+       naming its bit and checking cal_fail.
    * - K5
      - Two swapped medium bits are not flagged.
      - medium
-     - Flag a step above twice its nominal. Not yet built.
-     - signoff/pending (bank-test-judgement).
+     - A step above twice its nominal is flagged, as is one below half or
+       of the wrong sign.
+     - Logic bench case bank_swapped_medium (bits 4 and 5) at every corner's
+       table, which passes when one or both of the pair are named and no
+       other bit is.
    * - K6
      - A dead coarse bit runs the DCO above 6.4 GHz for thousands of cycles.
      - high
@@ -819,10 +829,70 @@ review.
        recentring step can mix old and new medium bits, far from both across
        a carry such as 79 to 80.
      - low
-     - The datasheet's integration notes ask software to read WORDS twice
-       and keep a pair of equal reads. Multi-bit crossings by handshake or
-       Gray code are still to come.
-     - signoff/pending (flow-synchronisers).
+     - The status words (FINE_GAIN, TV, WORDS, MONITOR_COUNT,
+       BANK_FAILURES, BANK_UNTESTED) cross whole, one at a time, through a
+       staging register with a request and acknowledge handshake.
+     - Datasheet, Reading the status words; flow/notoru_ctrl.sdc.
+
+Review of the signed-off loop with recentring and dither
+--------------------------------------------------------
+
+The loop as signed off on revision 4a6f361 was run and read at review: a
+clean-clone run of ``.ci/run`` on a quiet 8-core machine (106 minutes,
+SIGNOFF PASS), its bench times and the flow's logs, the new logic by one
+reviewer who had no part in it, held-out cases of the logic bench on the
+fitted corner tables, and a supply-pushing run of the DCO bench's decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The sign-off run took 106 of CI's 120 minutes, the flow bench 70 of
+       them on every core with 19,093 cells after synthesis.
+     - high
+     - The logic cut to 11,556 cells in the per-module count (Loop logic,
+       Size). The 10,000 cells of the plan, the cut of the other benches and
+       a run within 75 minutes are not yet reached.
+     - Bench flow's synth_cells and flow_cpu_seconds; .ci/run's printed wall
+       and CPU minutes; signoff/pending (logic-cells, bench-time).
+   * - M2
+     - T_V is not tracked in Small, so a drift that recentring holds leaves
+       epsilon normalised by a stale period.
+     - medium
+     - Not yet built.
+     - signoff/pending (tv-tracking).
+   * - M3
+     - The spur records are too short and unwindowed to support the
+       dither's gain, and the spur cases assert no bound.
+     - medium
+     - Not yet built.
+     - signoff/pending (spur-bounds).
+   * - M4
+     - A write of FCW while running was read back but not used, so the loop
+       stayed locked on the old word with LOCKED high.
+     - high
+     - The register block refuses a write of FCW while run is high, sets
+       fcw_refused and keeps the word. The frequency-change mode is not yet
+       built.
+     - Logic bench case fcw_running at every corner's table;
+       signoff/pending (frequency-change).
+   * - M5
+     - A listed miss waives every failure of its case.
+     - low
+     - Not yet built.
+     - signoff/pending (listed-miss-matching).
+   * - M6
+     - The ring runs straight off the supply at about 12 MHz a mV, and no
+       bench puts noise on the supply.
+     - high
+     - Not yet built.
+     - signoff/pending (dco-supply).
 
 Planted faults
 --------------

@@ -997,3 +997,44 @@ NUM_CORES = 1, so detailed routing would have taken about 100 minutes alone.
   follows that variable. ``flow/run_flow.sh`` took NUM_CORES from nproc.
 - Fix: the script clears OMP_NUM_THREADS and OMP_THREAD_LIMIT before it asks
   nproc, so the flow gets every core that the process may use.
+
+Bank test: over 6.4 GHz with a dead medium bit at ff
+----------------------------------------------------
+
+With the bank test rebuilt on timed windows, the ff table's base for coarse
+bit 5 (every other bit on) runs at 6.39 GHz with a healthy bank. A dead medium
+bit raised it just above 6.4 GHz for about 65,000 cycles of the test, too
+little for ckv_fast, which looks for 6.44 GHz and more, to see.
+
+- Cause: the base sits within 0.2 % of the bound at ff, and a missing medium
+  capacitance moves it by more than that.
+- Fix: when a medium bit has been flagged and every bank on runs above 3 GHz,
+  coarse bit 5 is not switched and reads untested.
+
+TDC period: third-edge search on the half cycle
+-----------------------------------------------
+
+A version of the phase detector that marked the third-edge candidates inside
+the decoder, between the CKR fall capture and the next rise, came to -268 ps
+of slack on that path at the slow corner in OpenSTA on the mapped netlist.
+
+- Cause: the marks added a level of logic to a path that has only the CKR
+  high phase.
+- Fix: the third-edge search runs in the following full cycle on the staged
+  level history, and the half-cycle path keeps only the edge search.
+
+Sequencer: enumeration in a conditional
+---------------------------------------
+
+Two intermediate revisions of the sequencer built in Verilator and Yosys but
+not in Icarus, which rejected an enumerated value chosen by a conditional
+operator. The logic bench's Icarus part and the reset test would have
+failed. The selects were rewritten as if statements before the merge.
+
+Logic size over its budget
+--------------------------
+
+The cuts that leave the loop cycle for cycle as it was took the flow's
+synthesis from 19,093 to 12,524 cells, against the plan's 10,000. Most of what
+is left is arithmetic that the loop needs on the cycle it needs it (Logic
+size). The row stands in ``signoff/pending`` (logic-cells).

@@ -48,6 +48,119 @@ The DCO words and the CKR-domain DCO enable reset asynchronously on rst_n to
 "running, every bank on". The rest of the core is released by a two-flop
 synchroniser on CKR.
 
+Size
+----
+
+The flow's synthesis maps the whole logic flattened, so its report gives one
+total. ``make cells`` (flow/module_cells.sh) maps each module on its own with
+the same slow Liberty and ABC period and prints a table by instance, which
+comes out a few per cent under the flow's total because the flow also buffers
+high fanout. The table gives its counts for revision 4a6f361 and for the
+revision that merged the cuts below, with each module's submodules added in
+(the phase detector holds the TDC level, decoder, period search, upper counter
+and reciprocal, the sequencer its multiplier and divider, and the monitor of
+4a6f361 its own multiplier and divider).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Module
+     - Cells before
+     - Flip-flops before
+     - Cells after
+     - Flip-flops after (with asynchronous reset)
+   * - notoru_filter
+     - 4,307
+     - 245
+     - 3,500
+     - 238 (107)
+   * - notoru_monitor
+     - 4,192
+     - 717
+     - 1,392
+     - 209 (105)
+   * - notoru_phase_detector
+     - 3,137
+     - 289
+     - 2,285
+     - 275 (104)
+   * - notoru_sequencer
+     - 2,551
+     - 417
+     - 1,611
+     - 232 (66)
+   * - Crossings (notoru_sync and the status staging in notoru_ctrl)
+     - 1,069
+     - 532
+     - 546
+     - 148 (132)
+   * - notoru_regs
+     - 851
+     - 159
+     - 878
+     - 159 (159)
+   * - notoru_calibration
+     - 579
+     - 75
+     - 620
+     - 90 (20)
+   * - Preset reciprocal (notoru_reciprocal on FREF)
+     - 421
+     - 68
+     - 323
+     - 56 (31)
+   * - notoru_loop, with its reset synchroniser
+     - 214
+     - 54
+     - 152
+     - 34 (18)
+   * - notoru_watchdog
+     - 150
+     - 30
+     - 160
+     - 30 (30)
+   * - notoru_lock_detector
+     - 116
+     - 15
+     - 89
+     - 13 (13)
+   * - Total
+     - 17,587
+     - 2,601
+     - 11,556
+     - 1,484 (785)
+
+Every flip-flop of revision 4a6f361 carried an asynchronous set and reset.
+The cuts were these:
+
+- Registers that are always written before they are read have no reset, and
+  the argument stands beside each in the RTL. The DCO words keep theirs on
+  rst_n, and so does every register whose value is read before the loop
+  writes it.
+- Settings are read directly on CKR, because the register block refuses
+  their writes while run is high. Only the CONTROL and OPTIONS bits keep
+  two-flop chains (Register bus).
+- The monitor has no multiplier or divider and counts one edge of MON. Its
+  bank test times a fixed number of MON edges and judges each medium bit
+  against the bank's own lower bits (Bank test).
+- The sequencer's divider and multiplier are cut to their operands' reach and
+  read their operands in place, with the same latency. The filter holds its
+  count errors as sign and magnitude, forms the ratio, the bracket quotient
+  and the move product a bit a cycle during the Large decision, and uses a
+  radix-4 Booth loop product. The phase detector searches only the third TDC
+  edge, since the first two are the nearest rise and fall.
+
+The cuts other than the bank test leave the loop cycle for cycle as it was.
+Each of the filter, the phase detector and the sequencer runs beside its
+module of revision 4a6f361 in a random lockstep bench (``make lockstep``,
+tb/run_lockstep.sh), which compares the outputs on the cycles where the rest
+of the logic reads them. Each bench gave no mismatch in 1,000,000 cycles
+from seed 1 on the merged revision, and the filter also from seeds 2 and 3.
+The logic bench printed the same case lines at tt, ss and ff as on revision
+4a6f361, apart from the bank-test cases, whose test changed on purpose, the
+cases that start from the state they leave, and the new FCW case (Logic
+bench).
+
 Loop path
 ---------
 

@@ -85,3 +85,21 @@ instead of the every-bank-on code, where (f_base / f_cal)^2 is near 1 and the
 medium windows are about four times shorter, but that base is not the one the
 architecture gives (every other coarse bit on), and its margin below 6.4 GHz
 at ff would need its own check.
+
+3. Timed windows without divisions, with the bank test judged against the
+   bank's own lower bits. To take the monitor's multiplier, divider and
+   falling-edge counter out of the logic (about 2,800 cells), each base now
+   times a fixed number of MON rises, 2^(15-s), in CKR cycles, so that a
+   step is a change of period, linear in the switched capacitance, and no
+   product or quotient is needed. One CKR cycle is the resolution, so a
+   medium LSB needs about 32,000 cycles of window. The healthy test then
+   took 767, 1255 and 461 us at tt, ss and ff in the logic bench's
+   bank_healthy case (Verilator, the corner tables of the merged revision
+   that holds the cut, run outside CI), against 299, 459 and 190 us after
+   attempt 2.
+
+The third attempt traded time for size and is longer than the plan at
+every corner. The test runs only on request, with the loop open, and the
+architecture gives it no row of its own. The same timed windows over a
+base where (f_base / f_cal)^2 is near 1, or a count of both MON edges into
+the one cycle counter, would shorten it, and neither was tried.
