@@ -28,14 +28,16 @@ module notoru_tdc_period #(
     // thermometer. The search has the whole CKR cycle, unlike the decoder's.
     logic [TAPS-2:0] beyond;
     logic [TAPS-2:0] beyond_upto;
+    logic            seen;
     logic [5:0]      third_tap;
 
     always_comb begin
-        for (int i = 0; i < TAPS - 1; i++)
-            beyond[i] = (level[i] ^ level[i+1]) && 6'(i) > second_tap;
-        beyond_upto[0] = beyond[0];
-        for (int i = 1; i < TAPS - 1; i++)
-            beyond_upto[i] = beyond_upto[i-1] | beyond[i];
+        seen = 1'b0;
+        for (int i = 0; i < TAPS - 1; i++) begin
+            beyond[i]      = (level[i] ^ level[i+1]) && 6'(i) > second_tap;
+            seen           = seen | beyond[i];
+            beyond_upto[i] = seen;
+        end
         for (int j = 0; j < 6; j++) begin
             third_tap[j] = 1'b0;
             for (int low = 1 << j; low < TAPS; low += 2 << j)

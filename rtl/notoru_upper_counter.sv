@@ -26,11 +26,16 @@ module notoru_upper_counter (
     // SAMPLE AT CKR RISE
     // Both copies are sampled without a synchroniser. The choice below only ever
     // uses a copy that has been stable for two CKV periods around the caught edge.
-    // The samples have no reset, since they are taken on every CKR rise and read
-    // only into a stage that is marked valid one rise later.
-    always_ff @(posedge ckr) begin
-        sampled_wrap <= count_wrap;
-        sampled_half <= count_half;
+    // The samples keep their reset, because the loop bench's wrapper reads R_v from the
+    // stage register in every cycle, valid or not.
+    always_ff @(posedge ckr or negedge rst_n) begin
+        if (!rst_n) begin
+            sampled_wrap <= '0;
+            sampled_half <= '0;
+        end else begin
+            sampled_wrap <= count_wrap;
+            sampled_half <= count_half;
+        end
     end
 
     // CHOOSE THE STABLE COPY

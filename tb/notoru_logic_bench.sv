@@ -170,14 +170,25 @@ module notoru_logic_bench;
 
     // MEDIUM BITS MOVED DURING THE CALIBRATION AVERAGES
     // Sampled on the CKR fall, where the words are steady, from the start of a case up to
-    // its bank test.
+    // its bank test. The Middle gear's settle and average steps are read from the
+    // sequencer's registers, so this also runs on the routed netlist; the medium word moves
+    // only on a reference sample there, so the cycles without one change nothing.
+    localparam logic [1:0] BENCH_GEAR_MIDDLE  = 2'd2;
+    localparam logic [3:0] BENCH_STEP_SETTLE  = 4'd4;
+    localparam logic [3:0] BENCH_STEP_AVERAGE = 4'd5;
+
     logic [6:0] averaged_span     = '0;
     logic [6:0] averaged_previous = '0;
+    logic       averaging;
+    logic       settling;
+
+    assign averaging = dut.loop.sequencer.gear == BENCH_GEAR_MIDDLE && dut.loop.sequencer.step == BENCH_STEP_AVERAGE;
+    assign settling  = dut.loop.sequencer.gear == BENCH_GEAR_MIDDLE && dut.loop.sequencer.step == BENCH_STEP_SETTLE;
 
     always @(negedge ckr) begin
-        if (dut.loop.cal_accumulate && bank_start_time < 0.0)
+        if (averaging && bank_start_time < 0.0)
             averaged_span = averaged_span | (medium_code ^ averaged_previous);
-        if (dut.loop.cal_clear || dut.loop.cal_accumulate) averaged_previous = medium_code;
+        if (settling || averaging) averaged_previous = medium_code;
     end
 
     task automatic report(input bit pass, input string line);
