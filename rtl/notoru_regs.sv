@@ -143,31 +143,44 @@ module notoru_regs (
     end
 
     // READ
+    // The settings and the status words are selected apart on the low address bits,
+    // which is smaller than one decode of all five.
+    logic [15:0] setting_data;
+    logic [15:0] status_data;
+
     always_comb begin
-        case (address)
-            ADDRESS_CONTROL:           read_data = {11'd0, bank_test, sleep, monitor_enable, preset_start, run};
-            ADDRESS_FCW:               read_data = {1'b0, fcw};
-            ADDRESS_PRESET_COARSE:     read_data = {10'd0, preset_coarse};
-            ADDRESS_PRESET_MEDIUM:     read_data = {9'd0, preset_medium};
-            ADDRESS_PRESET_FINE:       read_data = {9'd0, preset_fine};
-            ADDRESS_PRESET_INTEGRATOR: read_data = {1'b0, preset_integrator};
-            ADDRESS_PRESET_TV:         read_data = {5'd0, preset_tv};
-            ADDRESS_PRESET_FINE_GAIN:  read_data = preset_fine_gain;
-            ADDRESS_PRESET_PHASE:      read_data = {4'd0, preset_phase};
-            ADDRESS_COARSE_GAIN:       read_data = coarse_gain;
-            ADDRESS_MEDIUM_GAIN:       read_data = medium_gain;
-            ADDRESS_MONITOR_WINDOW:    read_data = monitor_window;
-            ADDRESS_MONITOR_BOUND:     read_data = {4'd0, monitor_bound};
-            ADDRESS_OPTIONS:           read_data = {14'd0, dither_enable, recentre_enable};
-            ADDRESS_STATUS:            read_data = {1'b0, status};
-            ADDRESS_FINE_GAIN:         read_data = fine_gain;
-            ADDRESS_TV:                read_data = {5'd0, tv};
-            ADDRESS_WORDS:             read_data = {3'd0, words};
-            ADDRESS_MONITOR_COUNT:     read_data = monitor_count;
-            ADDRESS_BANK_FAILURES:     read_data = {3'd0, bank_failures};
-            ADDRESS_BANK_UNTESTED:     read_data = {3'd0, bank_untested};
-            default:                   read_data = '0;
+        case (address[3:0])
+            ADDRESS_CONTROL[3:0]:           setting_data = {11'd0, bank_test, sleep, monitor_enable, preset_start, run};
+            ADDRESS_FCW[3:0]:               setting_data = {1'b0, fcw};
+            ADDRESS_PRESET_COARSE[3:0]:     setting_data = {10'd0, preset_coarse};
+            ADDRESS_PRESET_MEDIUM[3:0]:     setting_data = {9'd0, preset_medium};
+            ADDRESS_PRESET_FINE[3:0]:       setting_data = {9'd0, preset_fine};
+            ADDRESS_PRESET_INTEGRATOR[3:0]: setting_data = {1'b0, preset_integrator};
+            ADDRESS_PRESET_TV[3:0]:         setting_data = {5'd0, preset_tv};
+            ADDRESS_PRESET_FINE_GAIN[3:0]:  setting_data = preset_fine_gain;
+            ADDRESS_PRESET_PHASE[3:0]:      setting_data = {4'd0, preset_phase};
+            ADDRESS_COARSE_GAIN[3:0]:       setting_data = coarse_gain;
+            ADDRESS_MEDIUM_GAIN[3:0]:       setting_data = medium_gain;
+            ADDRESS_MONITOR_WINDOW[3:0]:    setting_data = monitor_window;
+            ADDRESS_MONITOR_BOUND[3:0]:     setting_data = {4'd0, monitor_bound};
+            ADDRESS_OPTIONS[3:0]:           setting_data = {14'd0, dither_enable, recentre_enable};
+            default:                        setting_data = '0;
         endcase
+
+        case (address[2:0])
+            ADDRESS_STATUS[2:0]:        status_data = {1'b0, status};
+            ADDRESS_FINE_GAIN[2:0]:     status_data = fine_gain;
+            ADDRESS_TV[2:0]:            status_data = {5'd0, tv};
+            ADDRESS_WORDS[2:0]:         status_data = {3'd0, words};
+            ADDRESS_MONITOR_COUNT[2:0]: status_data = monitor_count;
+            ADDRESS_BANK_FAILURES[2:0]: status_data = {3'd0, bank_failures};
+            ADDRESS_BANK_UNTESTED[2:0]: status_data = {3'd0, bank_untested};
+            default:                    status_data = '0;
+        endcase
+
+        if (!address[4])      read_data = setting_data;
+        else if (!address[3]) read_data = status_data;
+        else                  read_data = '0;
     end
 
 endmodule

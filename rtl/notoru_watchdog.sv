@@ -13,8 +13,8 @@ module notoru_watchdog (
     output logic lock_timeout
 );
 
-    localparam logic [6:0]  STOP_CYCLES  = 7'd8;
-    localparam logic [6:0]  START_CYCLES = 7'd64;      // first CKR after an enable
+    localparam int          STOP_CYCLES  = 8;
+    localparam int          START_CYCLES = 64;         // first CKR after an enable
     localparam logic [2:0]  OFF_CYCLES   = 3'd4;
     localparam logic [11:0] LOCK_CYCLES  = 12'd4000;   // 16 us
 
@@ -56,7 +56,9 @@ module notoru_watchdog (
 
     assign active   = run && !sleep;
     assign restart  = off_cycles != '0;
-    assign stop_now = active && !restart && idle_cycles == (seen ? STOP_CYCLES : START_CYCLES);
+    // The idle count rises from zero after every change of seen, so the one bit of
+    // each limit is enough to find it.
+    assign stop_now = active && !restart && (seen ? idle_cycles[$clog2(STOP_CYCLES)] : idle_cycles[$clog2(START_CYCLES)]);
 
     always_ff @(posedge fref or negedge rst_n) begin
         if (!rst_n) begin
@@ -88,18 +90,22 @@ module notoru_watchdog (
             end else if (restart) begin
                 off_cycles <= off_cycles - 3'd1;
             end else begin
+                // Neither count saturates. The idle count is stopped by stop_now at its
+                // limit, and once lock_timeout is set the lock count is not looked at
+                // until run is cleared. The lock count rises from zero, so it meets the
+                // one bits of LOCK_CYCLES - 1 first at that value.
                 if (ckr_moved) begin
                     seen        <= 1'b1;
                     idle_cycles <= '0;
-                end else if (idle_cycles != START_CYCLES) begin
+                end else begin
                     idle_cycles <= idle_cycles + 7'd1;
                 end
 
                 if (locked || testing) begin
                     lock_cycles <= '0;
-                end else if (lock_cycles != LOCK_CYCLES) begin
+                end else begin
                     lock_cycles <= lock_cycles + 12'd1;
-                    if (lock_cycles == LOCK_CYCLES - 12'd1) lock_timeout <= 1'b1;
+                    if (&(lock_cycles | ~(LOCK_CYCLES - 12'd1))) lock_timeout <= 1'b1;
                 end
             end
         end
