@@ -136,7 +136,7 @@ set_false_path -hold -from [get_clocks fref] -to $first_stages
 set quasi_static [get_cells {regs.fcw* regs.preset_coarse* regs.preset_medium* regs.preset_fine*
                              regs.preset_integrator* regs.preset_tv* regs.preset_phase* regs.coarse_gain*
                              regs.medium_gain* regs.monitor_window* regs.monitor_bound*
-                             preset_reciprocal_unit.reciprocal*}]
+                             preset_reciprocal*}]
 set_max_delay 4000 -ignore_clock_latency -from $quasi_static -to $ckr_clocks
 set_false_path -hold -from $quasi_static -to $ckr_clocks
 

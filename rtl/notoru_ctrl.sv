@@ -39,6 +39,7 @@ module notoru_ctrl #(
     logic [6:0]  preset_fine;
     logic [14:0] preset_integrator;
     logic [10:0] preset_tv;
+    logic        preset_tv_changed;
     logic [15:0] preset_fine_gain;
     logic [11:0] preset_phase;
     logic [15:0] coarse_gain;
@@ -78,6 +79,7 @@ module notoru_ctrl #(
         .preset_fine      (preset_fine),
         .preset_integrator(preset_integrator),
         .preset_tv        (preset_tv),
+        .preset_tv_changed(preset_tv_changed),
         .preset_fine_gain (preset_fine_gain),
         .preset_phase     (preset_phase),
         .coarse_gain      (coarse_gain),
@@ -97,21 +99,58 @@ module notoru_ctrl #(
 
     // PRESET RECIPROCAL
     // The reciprocal of the preset T_V is worked out on FREF, eight reference cycles
-    // after PRESET_TV is written. run reaches the loop only once it is ready, so a
-    // preset start has it from its first cycle and no setting moves after the start.
-    logic [15:0] preset_reciprocal;
+    // after PRESET_TV is written, with the division of notoru_reciprocal. run reaches
+    // the loop only once it is ready, so a preset start has it from its first cycle
+    // and no setting moves after the start. The quotient stops shifting at the end
+    // and is the reciprocal itself. It has no reset, because the division that the
+    // reset starts ends before run can reach the loop.
+    localparam logic [10:0] TV_LEAST        = 11'd65;
+    localparam logic [10:0] REMAINDER_START = 11'd64;     // 2^22 / 2^16
+
+    logic [15:0] preset_reciprocal;     // 2^22 / preset T_V, no reset
+    logic [10:0] preset_remainder;      // no reset
+    logic        preset_start_division; // preset T_V moved in the last cycle
+    logic [2:0]  preset_remaining;      // iterations left after this one
     logic        preset_reciprocal_ready;
     logic        run_ready;
 
-    notoru_reciprocal preset_reciprocal_unit (
-        .clk       (fref),
-        .rst_n     (rst_n),
-        .tv        (preset_tv),
-        .load      (1'b0),
-        .preset    (16'd0),
-        .ready     (preset_reciprocal_ready),
-        .reciprocal(preset_reciprocal)
-    );
+    logic [10:0] preset_divisor;
+    logic [10:0] preset_partial [3];
+    logic [1:0]  preset_digit;
+    logic [12:0] preset_doubled;
+    logic [12:0] preset_difference;
+
+    assign preset_divisor = (preset_tv < TV_LEAST) ? TV_LEAST : preset_tv;
+
+    // The borrow of the trial subtraction is the quotient digit.
+    always_comb begin
+        preset_partial[0] = preset_start_division ? REMAINDER_START : preset_remainder;
+        for (int i = 0; i < 2; i++) begin
+            preset_doubled      = {1'b0, preset_partial[i], 1'b0};
+            preset_difference   = preset_doubled - {2'b0, preset_divisor};
+            preset_digit[1 - i] = !preset_difference[12];
+            preset_partial[i + 1] = preset_difference[12] ? preset_doubled[10:0] : preset_difference[10:0];
+        end
+    end
+
+    always_ff @(posedge fref) begin
+        preset_remainder <= preset_partial[2];
+        if (!preset_reciprocal_ready) preset_reciprocal <= {preset_reciprocal[13:0], preset_digit};
+    end
+
+    // Reset starts a division, as the reset value of PRESET_TV is never the one taken.
+    always_ff @(posedge fref or negedge rst_n) begin
+        if (!rst_n) begin
+            preset_start_division <= 1'b1;
+            preset_remaining      <= '0;
+        end else begin
+            preset_start_division <= preset_tv_changed;
+            if (preset_start_division)        preset_remaining <= 3'd7;
+            else if (preset_remaining != '0) preset_remaining <= preset_remaining - 3'd1;
+        end
+    end
+
+    assign preset_reciprocal_ready = !preset_start_division && preset_remaining == '0;
 
     always_ff @(posedge fref or negedge rst_n) begin
         if (!rst_n) run_ready <= 1'b0;

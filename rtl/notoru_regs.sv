@@ -20,6 +20,7 @@ module notoru_regs (
     output logic [6:0]  preset_fine,
     output logic [14:0] preset_integrator,
     output logic [10:0] preset_tv,
+    output logic        preset_tv_changed,  // a write of PRESET_TV that moves it
     output logic [15:0] preset_fine_gain,
     output logic [11:0] preset_phase,
     output logic [15:0] coarse_gain,
@@ -126,6 +127,8 @@ module notoru_regs (
             endcase
         end
     end
+
+    assign preset_tv_changed = write && !run && address == ADDRESS_PRESET_TV && write_data[10:0] != preset_tv;
 
     // LOSS OF LOCK
     // A loss in the same cycle as the read of STATUS keeps the flag set, so it is not missed.
