@@ -115,7 +115,7 @@ set_false_path -from [get_cells {run_ready* watchdog.off_cycles*}] -to $held_out
 # that start tens of cycles later. These releases are not timed; synchronisers in
 # each domain are still to come.
 set_false_path -to [get_pins {loop.filter.coarse_code*/SETN loop.filter.medium_code*/SETN loop.filter.fine_code*/SETN loop.filter.band*/SETN loop.dco_enable_held*/SETN}]
-set_false_path -to [get_pins {loop.monitor.mon_*/RESETN loop.monitor.fall_binary*/RESETN loop.monitor.fall_gray*/RESETN loop.phase_detector.upper_counter.count_*/RESETN}]
+set_false_path -to [get_pins {loop.monitor.mon_*/RESETN loop.phase_detector.upper_counter.count_*/RESETN}]
 
 # CROSSINGS
 # Every synchroniser's first stage has meta in its name, and each crossing below

@@ -383,19 +383,24 @@ module notoru_ctrl #(
     );
 
     // The request starts high, so the first word is taken straight after reset.
+    logic word_arrived;
+
+    assign word_arrived = acknowledge_fref == request;
+
     always_ff @(posedge fref or negedge rst_n) begin
         if (!rst_n) begin
-            request            <= 1'b1;
-            word_fref          <= '0;
-            held_fine_gain     <= '0;
-            held_tv            <= '0;
-            held_words         <= '0;
-            held_monitor_count <= '0;
-            held_bank_failures <= '0;
-            held_bank_untested <= '0;
-        end else if (acknowledge_fref == request) begin
+            request   <= 1'b1;
+            word_fref <= '0;
+        end else if (word_arrived) begin
             request   <= !request;
             word_fref <= (word_fref == LAST_WORD) ? 3'd0 : word_fref + 3'd1;
+        end
+    end
+
+    // The copies have no reset, and the datasheet gives them no reset value. The
+    // first turn fills the last of them 40.5 FREF cycles after the reset release.
+    always_ff @(posedge fref) begin
+        if (word_arrived) begin
             case (word_fref)
                 3'd0:    held_fine_gain     <= word_staged;
                 3'd1:    held_tv            <= word_staged[10:0];
