@@ -231,7 +231,10 @@ The registers from FCW to MONITOR_BOUND and the preset reciprocal are read on
 CKR without a synchroniser. The register block drops a write to them while run
 is set, and the core leaves reset at least one FREF cycle and two CKR edges
 after run is set, so their paths need only settle within one FREF period.
-Their exception starts on those registers and ends on any CKR register.
+The preset reciprocal is the quotient register of the FREF division, which
+shifts only during reset and in the eight FREF cycles after a reset or a
+write of PRESET_TV, and run reaches the core only after them. Their exception starts on those registers
+and ends on any CKR register.
 
 The status words cross one at a time through a staging register and a
 request and acknowledge handshake. A held_ copy takes word_staged at least two

@@ -132,7 +132,9 @@ set_false_path -hold -from [get_clocks fref] -to $first_stages
 # Settings read on CKR without a synchroniser. The register block drops a write to
 # them while run is set, and the core leaves reset at least one FREF cycle and two
 # CKR edges after run is set, so they must settle within one FREF period and do
-# not move while the core runs.
+# not move while the core runs. The preset reciprocal is the quotient of the FREF
+# division, which shifts only during reset and in the eight cycles after a reset or
+# a PRESET_TV write, and run reaches the core only after them.
 set quasi_static [get_cells {regs.fcw* regs.preset_coarse* regs.preset_medium* regs.preset_fine*
                              regs.preset_integrator* regs.preset_tv* regs.preset_phase* regs.coarse_gain*
                              regs.medium_gain* regs.monitor_window* regs.monitor_bound*
