@@ -115,7 +115,7 @@ set_false_path -from [get_cells {run_ready* watchdog.off_cycles*}] -to $held_out
 # that start tens of cycles later. These releases are not timed; synchronisers in
 # each domain are still to come.
 set_false_path -to [get_pins {loop.filter.coarse_code*/SETN loop.filter.medium_code*/SETN loop.filter.fine_code*/SETN loop.filter.band*/SETN loop.dco_enable_held*/SETN}]
-set_false_path -to [get_pins {loop.monitor.mon_*/RESETN loop.monitor.fall_binary*/RESETN loop.monitor.fall_gray*/RESETN loop.phase_detector.upper_counter.count_*/RESETN}]
+set_false_path -to [get_pins {loop.monitor.mon_*/RESETN loop.phase_detector.upper_counter.count_*/RESETN}]
 
 # CROSSINGS
 # Every synchroniser's first stage has meta in its name, and each crossing below
@@ -132,11 +132,13 @@ set_false_path -hold -from [get_clocks fref] -to $first_stages
 # Settings read on CKR without a synchroniser. The register block drops a write to
 # them while run is set, and the core leaves reset at least one FREF cycle and two
 # CKR edges after run is set, so they must settle within one FREF period and do
-# not move while the core runs.
+# not move while the core runs. The preset reciprocal is the quotient of the FREF
+# division, which shifts only during reset and in the eight cycles after a reset or
+# a PRESET_TV write, and run reaches the core only after them.
 set quasi_static [get_cells {regs.fcw* regs.preset_coarse* regs.preset_medium* regs.preset_fine*
                              regs.preset_integrator* regs.preset_tv* regs.preset_phase* regs.coarse_gain*
                              regs.medium_gain* regs.monitor_window* regs.monitor_bound*
-                             preset_reciprocal_unit.reciprocal*}]
+                             preset_reciprocal*}]
 set_max_delay 4000 -ignore_clock_latency -from $quasi_static -to $ckr_clocks
 set_false_path -hold -from $quasi_static -to $ckr_clocks
 
