@@ -869,9 +869,9 @@ example). Each word is renewed every 30 to 36 FREF cycles and is at most 42
 FREF cycles (168 ns) old while CKR runs. Two different words can come from
 different CKR cycles.
 
-While the DCO is stopped the words hold their last values. After rst_n a word
-is undefined until its first turn, and the first turn of the last word ends
-40.5 FREF cycles (162 ns) after the release. When run is written low, or the
+While the DCO is stopped the words hold their last values, and after rst_n
+they read zero until their first turn, which for the last word ends 40.5 FREF
+cycles (162 ns) after the release. When run is written low, or the
 watchdog restarts the DCO, WORDS can show one value that mixes the last words
 with every bank on (0x1FFF) until its next turn. The STATUS bits are
 synchronised one by one and run ahead of the words, so a word that belongs to

@@ -323,9 +323,8 @@ Status comes back into FREF in two ways as well.
   in which every bit of a word comes from one CKR cycle at most 42 FREF
   cycles (168 ns) before the read while CKR runs. Different words can come
   from different CKR cycles. While CKR is stopped the copies keep their last
-  values. The copies have no reset, so after rst_n a word is undefined until
-  its first turn, which for the last word ends 40.5 FREF cycles after the
-  release.
+  values, and after rst_n they read zero until their first turn, which for
+  the last word ends 40.5 FREF cycles after the release.
 
 Sequence
 --------

@@ -397,10 +397,17 @@ module notoru_ctrl #(
         end
     end
 
-    // The copies have no reset, and the datasheet gives them no reset value. The
-    // first turn fills the last of them 40.5 FREF cycles after the reset release.
-    always_ff @(posedge fref) begin
-        if (word_arrived) begin
+    // The copies read zero after reset until their first turn, which for the last
+    // of them ends 40.5 FREF cycles after the release.
+    always_ff @(posedge fref or negedge rst_n) begin
+        if (!rst_n) begin
+            held_fine_gain     <= '0;
+            held_tv            <= '0;
+            held_words         <= '0;
+            held_monitor_count <= '0;
+            held_bank_failures <= '0;
+            held_bank_untested <= '0;
+        end else if (word_arrived) begin
             case (word_fref)
                 3'd0:    held_fine_gain     <= word_staged;
                 3'd1:    held_tv            <= word_staged[10:0];
