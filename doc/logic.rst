@@ -643,9 +643,12 @@ bank on, so each base is every bank on less one bit and the DCO stays below
 The test times windows rather than counting them. A window at scale s lasts
 2^(15-s) MON rises and is timed in CKR cycles, so a step reads as a change of
 period, linear in the capacitance switched, and needs no product or quotient.
-One 16-bit Gray counter on the MON rise, its two-flop synchroniser and one
-cycle counter serve the test and the frequency check, and one adder keeps the
-nominal.
+A two-bit Gray counter on the MON rise and its two-flop synchroniser give the
+rises of each CKR cycle, which are never more than two, and a rise counter on
+CKR sums them. The rise counter, one cycle counter and one adder serve the
+test and the frequency check, the adder keeping the nominal in the test and
+the residue in the check. The words of a base are decoded from the bit under
+test rather than stored.
 
 - The reference window, at every bank on and scale 0, is timed from zero.
   Every later window starts from the reference time and takes 2^s off it

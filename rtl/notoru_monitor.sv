@@ -27,47 +27,46 @@ module notoru_monitor (
 );
 
     // GRAY COUNTER ON MON
-    logic [15:0] mon_binary;
-    logic [15:0] mon_gray;
+    // A CKR cycle holds at most two MON rises, so two Gray bits give the rises of every
+    // cycle exactly, and the window counts are summed on CKR.
+    logic [1:0] mon_gray;
 
     always_ff @(posedge mon or negedge rst_n) begin
-        if (!rst_n) begin
-            mon_binary <= '0;
-            mon_gray   <= '0;
-        end else begin
-            mon_binary <= mon_binary + 1'b1;
-            mon_gray   <= (mon_binary + 1'b1) ^ ((mon_binary + 1'b1) >> 1);
-        end
+        if (!rst_n) mon_gray <= '0;
+        else        mon_gray <= {mon_gray[0], ~mon_gray[1]};
     end
 
     // SYNCHRONISER
     // Written on every CKR edge, reset or not, and read only inside a window, which opens
     // many cycles after reset, so the two stages carry no reset.
-    logic [15:0] gray_meta;
-    logic [15:0] gray_sync;
-    logic [15:0] edges;
+    logic [1:0] gray_meta;
+    logic [1:0] gray_sync;
+    logic [1:0] edges;               // MON rises modulo 4
 
     always_ff @(posedge ckr) begin
         gray_meta <= mon_gray;
         gray_sync <= gray_meta;
     end
 
-    // Gray to binary, one XOR a bit from the top
-    assign edges[15] = gray_sync[15];
-    for (genvar i = 0; i < 15; i++) begin : gray_to_binary
-        assign edges[i] = edges[i + 1] ^ gray_sync[i];
-    end
+    logic [1:0] edges_previous;      // written on every cycle
+    logic [1:0] rises;
+
+    assign edges = {gray_sync[1], gray_sync[1] ^ gray_sync[0]};
+    assign rises = edges - edges_previous;
+
+    always_ff @(posedge ckr) edges_previous <= edges;
 
     // SHARED WINDOW REGISTERS
     // The frequency check and the bank test never run together: a bank test that starts
     // drops a check in progress, and a check is not started while the test runs. Each
-    // register below is written before it is read, so none carries a reset. first is
-    // taken at the opening of every window. cycles is loaded at the opening of every
+    // register below is written before it is read, so none carries a reset. counted is
+    // cleared at the opening of every window. cycles is loaded at the opening of every
     // window and settling wait. In held, the check's residue is cleared at check_start,
     // the test's reference is written by its first window and its nominal by its second.
-    logic [15:0] first;
+    logic [15:0] counted;            // rises before this cycle, cleared at every window opening
     logic [17:0] cycles;
     logic [33:0] held;
+    logic [17:0] held_sum;
     logic [17:0] cycles_next;
     logic [15:0] elapsed;
     logic [17:0] cycle_weight;
@@ -75,27 +74,23 @@ module notoru_monitor (
 
     assign cycles_next = cycles + cycle_weight;
     assign cycles_out  = &cycles_next[15:0];
-    assign elapsed     = edges - first;
+    assign elapsed     = counted + 16'(rises);
 
     // FREQUENCY CHECK AFTER LOCK
     // The count must lie within one of W FCW / 16. The residue, in units of 1/2048 count,
     // gains FCW a cycle and loses 2048 a MON rise, so it ends at W FCW - 2048 count, and
-    // the check passes when that lies within +-2048. The rises of a cycle are 0 to 2, so
-    // the two low bits of the count give them. A residue that leaves +-2^16 fails at once.
+    // the check passes when that lies within +-2048. A residue that leaves +-2^16 fails at once.
     logic        check_start;
     logic        active;
     logic        ending;             // the window closed on the last cycle
     logic        far;                // cleared at check_start
-    logic [1:0]  edges_previous;     // written on every cycle
-    logic [1:0]  rises;
     logic [17:0] residue;
     logic [17:0] residue_next;
     logic [14:0] phase_magnitude;    // |phase_error|, less one when negative
 
     assign check_start     = start && !active && !bank_busy && !bank_start;
     assign residue         = held[17:0];
-    assign rises           = edges[1:0] - edges_previous;
-    assign residue_next    = residue + 18'(fcw) - {5'd0, rises, 11'd0};
+    assign residue_next    = held_sum;
     assign phase_magnitude = phase_error[14:0] ^ {15{phase_error[15]}};
 
     always_ff @(posedge ckr or negedge rst_n) begin
@@ -189,12 +184,18 @@ module notoru_monitor (
     logic        step_high;
     logic [16:0] addend;
     logic [17:0] nominal_sum;
+    logic [17:0] held_addend;
 
     assign step        = ~cycles;
     assign step_low    = step[17] || {step[16:0], 1'b0} < {1'b0, nominal};
     assign step_high   = !step[17] && {1'b0, step[16:0]} > {nominal, 1'b0};
     assign addend      = (bank_state == BANK_SETTLE) ? nominal << 2 : bad ? nominal : step[16:0];
-    assign nominal_sum = {1'b0, nominal} + {1'b0, addend};
+    assign nominal_sum = held_sum;
+
+    // One adder on held serves the residue during a check and the nominal in the test.
+    // The residue takes FCW less the rises at bit 11 as one addend.
+    assign held_addend = active ? {7'(fcw[14:11]) - 7'(rises), fcw[10:0]} : {1'b0, addend};
+    assign held_sum    = {active && held[17], held[16:0]} + held_addend;
 
     always_ff @(posedge ckr) begin
         if (check_start) begin
@@ -217,7 +218,6 @@ module notoru_monitor (
     end
 
     always_ff @(posedge ckr) begin
-        edges_previous <= edges[1:0];
         if (check_start)                                 far <= 1'b0;
         else if (active && residue_next[17] != residue_next[16]) far <= 1'b1;
     end
@@ -231,20 +231,38 @@ module notoru_monitor (
 
     assign top_skip = item == ITEM_COARSE + 4'd4 && reference < TOP_CYCLES && bank_failures[12:6] != '0;
 
+    // UNTESTED BITS AFTER A BASE
+    logic [12:0] untested_next;
+
+    always_comb begin
+        untested_next = '0;
+        if (aborted && item == ITEM_SPAN) begin
+            untested_next = '1;
+        end else if (aborted && medium_item) begin
+            untested_next[4'(bit_index) + 4'd6] = 1'b1;
+        end else if (coarse_item && (aborted || bad)) begin
+            for (int j = 0; j < 6; j++)
+                untested_next[j] = 3'(j) > bit_index || aborted && 3'(j) == bit_index;
+        end else if (top_skip) begin
+            untested_next[5] = 1'b1;
+        end
+    end
+
     // WORDS
-    // A bit at 1 switches its capacitor in, so a base switches one bit off.
+    // A bit at 1 switches its capacitor in, so a base switches one bit off. The words
+    // follow the item, and read every bank on outside the test and after an abort.
     logic [3:0] next_item;
-    logic [5:0] next_coarse;
-    logic [6:0] next_medium;
 
     assign next_item = item + 4'd1;
 
     always_comb begin
-        next_coarse = '1;
-        next_medium = '1;
-        if (next_item == ITEM_SPAN)        next_medium = '0;
-        else if (next_item >= ITEM_COARSE) next_coarse[3'(next_item - ITEM_COARSE)] = 1'b0;
-        else if (next_item >= ITEM_MEDIUM) next_medium[3'(next_item - ITEM_MEDIUM)] = 1'b0;
+        bank_coarse = '1;
+        bank_medium = '1;
+        if (bank_busy && !aborted) begin
+            if (item == ITEM_SPAN) bank_medium = '0;
+            else if (coarse_item)  bank_coarse[bit_index] = 1'b0;
+            else if (medium_item)  bank_medium[bit_index] = 1'b0;
+        end
     end
 
     assign bank_fine = '1;
@@ -258,8 +276,6 @@ module notoru_monitor (
             bank_fail     <= 1'b0;
             bank_failures <= '0;
             bank_untested <= '0;
-            bank_coarse   <= '1;
-            bank_medium   <= '1;
             item          <= ITEM_REFERENCE;
             aborted       <= 1'b0;
         end else begin
@@ -271,8 +287,6 @@ module notoru_monitor (
                         bank_fail     <= 1'b0;
                         bank_failures <= '0;
                         bank_untested <= '0;
-                        bank_coarse   <= '1;
-                        bank_medium   <= '1;
                         item          <= ITEM_REFERENCE;
                         aborted       <= 1'b0;
                         bank_state    <= BANK_SETTLE;
@@ -282,10 +296,8 @@ module notoru_monitor (
                 // A base that runs CKV above 6.4 GHz is dropped at once for every bank on.
                 BANK_SETTLE, BANK_COUNT: begin
                     if (base_fast) begin
-                        bank_coarse <= '1;
-                        bank_medium <= '1;
-                        aborted     <= 1'b1;
-                        bank_state  <= BANK_ABORT;
+                        aborted    <= 1'b1;
+                        bank_state <= BANK_ABORT;
                     end else if (bank_state == BANK_SETTLE) begin
                         if (cycles_out) bank_state <= BANK_COUNT;
                     end else if (item == ITEM_REFERENCE && &cycles[16:0]) begin
@@ -316,28 +328,17 @@ module notoru_monitor (
                 // missing the bases of the bits above it can run the DCO above 6.4 GHz, and
                 // those bits read untested. An aborted span leaves nothing to judge against.
                 default: begin
-                    aborted <= 1'b0;
-                    if (aborted && item == ITEM_SPAN)
-                        bank_untested <= '1;
-                    else if (aborted && medium_item)
-                        bank_untested[4'(bit_index) + 4'd6] <= 1'b1;
-                    else if (coarse_item && (aborted || bad))
-                        bank_untested[5:0] <= bank_untested[5:0] | (6'h3e << bit_index) | (6'(aborted) << bit_index);
-                    else if (top_skip)
-                        bank_untested[5] <= 1'b1;
+                    aborted       <= 1'b0;
+                    bank_untested <= bank_untested | untested_next;
 
                     if (item == ITEM_LAST || bank_untested == '1 || aborted && item == ITEM_SPAN ||
                         coarse_item && (aborted || bad) || top_skip) begin
-                        bank_coarse <= '1;
-                        bank_medium <= '1;
-                        bank_busy   <= 1'b0;
-                        bank_done   <= 1'b1;
-                        bank_state  <= BANK_IDLE;
+                        bank_busy  <= 1'b0;
+                        bank_done  <= 1'b1;
+                        bank_state <= BANK_IDLE;
                     end else begin
-                        item        <= next_item;
-                        bank_coarse <= next_coarse;
-                        bank_medium <= next_medium;
-                        bank_state  <= BANK_SETTLE;
+                        item       <= next_item;
+                        bank_state <= BANK_SETTLE;
                     end
                 end
             endcase
@@ -361,7 +362,7 @@ module notoru_monitor (
     end
 
     always_ff @(posedge ckr) begin
-        if (check_start || bank_state == BANK_SETTLE) first <= edges;
+        counted <= (check_start || bank_state == BANK_SETTLE) ? '0 : elapsed;
     end
 
 endmodule
