@@ -103,6 +103,7 @@ module lockstep_monitor;
     int unsigned bank_tests;
     int unsigned bank_fails;
     int unsigned aborts;
+    int unsigned flags[2];        // medium and coarse bits flagged
     int unsigned finishes;
     int unsigned cal_fails;
     int unsigned mode;
@@ -138,13 +139,13 @@ module lockstep_monitor;
         phase_bound      = chance(200) ? 12'($urandom) : 12'($urandom % 256);
         gain_medium      = 16'($urandom);
         preset_fine_gain = 16'($urandom);
-        base_period      = chance(100) ? 2600 + $urandom % 800 : 3400 + $urandom % (mode == 3 ? 1500 : 9000);
+        base_period      = (mode == 3) ? 3400 + $urandom % 1500 : chance(100) ? 2600 + $urandom % 800 : 3400 + $urandom % 9000;
         unit             = base_period / 110;
         locked_rate      = chance(800);
         drift            = chance(500) ? 0 : $signed($urandom % 5) - 2;
-        for (int k = 0; k < 6; k++) coarse_weight[k] = chance(mode == 3 ? 700 : 900) ? (unit << k) : bit_weight(unit << k);
+        for (int k = 0; k < 6; k++) coarse_weight[k] = chance(mode == 3 ? 500 : 900) ? (unit << k) : bit_weight(unit << k);
         for (int k = 0; k < 7; k++)
-            medium_weight[k] = (mode == 1) ? bit_weight((unit << k) / 20) : (unit << k) / 20;
+            medium_weight[k] = (mode == 1) ? bit_weight((unit << k) / 40) : (unit << k) / 40;
     endtask
 
     function automatic int unsigned period_now();
@@ -184,6 +185,7 @@ module lockstep_monitor;
         bank_tests  = 0;
         bank_fails  = 0;
         aborts      = 0;
+        flags       = '{0, 0};
         finishes    = 0;
         cal_fails   = 0;
         new_settings();
@@ -220,7 +222,8 @@ module lockstep_monitor;
 
         $display("lockstep.seed = %0d", seed);
         $display("lockstep.checks = %0d, %0d failed", checks, check_fails);
-        $display("lockstep.bank_tests = %0d, %0d failed, %0d bases dropped", bank_tests, bank_fails, aborts);
+        $display("lockstep.bank_tests = %0d, %0d failed, %0d bases dropped, %0d medium and %0d coarse bits flagged",
+                 bank_tests, bank_fails, aborts, flags[0], flags[1]);
         $display("lockstep.calibrations = %0d, %0d failed", finishes, cal_fails);
         $display("lockstep.cycles = %0d", cycle);
         $display("lockstep.mismatches = %0d", mismatches);
@@ -234,7 +237,7 @@ module lockstep_monitor;
     always @(negedge ckr) begin
         start       <= chance(mode == 2 ? 20 : 2);
         bank_start  <= !bank_busy && !bank_start && $urandom % (mode == 3 ? 300 : 20000) == 0;
-        ckv_fast    <= mon_period < 2500 || chance(mode == 3 ? 1 : 0);
+        ckv_fast    <= mon_period < 2500 || mode == 3 && $urandom % 5000 == 0;
         phase_error <= chance(990) ? 16'($signed($urandom % 257) - 128) : 16'($urandom);
     end
 
@@ -245,6 +248,10 @@ module lockstep_monitor;
             if (monitor_reference[21]) bank_fails++;
         end
         if (rst_n && monitor_ref.base_fast) aborts++;
+        if (rst_n && monitor_ref.bank_state == 3'd3 && (monitor_ref.step_low || monitor_ref.step_high)) begin
+            if (monitor_ref.medium_item) flags[0]++;
+            if (monitor_ref.coarse_item) flags[1]++;
+        end
         if (rst_n && finish) begin
             finishes++;
         end
