@@ -23,6 +23,7 @@ LOCKSTEP_CYCLES ?= 1000000
 lockstep:
 	for module in filter phase_detector sequencer; do \
 	  bash tb/run_lockstep.sh $$module $(LOCKSTEP_CYCLES) 1 || exit 1; done
+	bash tb/run_lockstep.sh monitor $(LOCKSTEP_CYCLES) 1 d6ca439
 
 # Fractional spur with and without dither, records and plot (doc/dither_spur.png)
 spur-plot:
