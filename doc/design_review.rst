@@ -856,9 +856,10 @@ fitted corner tables, and a supply-pushing run of the DCO bench's decks.
      - The sign-off run took 106 of CI's 120 minutes, the flow bench 70 of
        them on every core with 19,093 cells after synthesis.
      - high
-     - The logic cut to 11,556 cells in the per-module count (Loop logic,
-       Size). The 10,000 cells of the plan, the cut of the other benches and
-       a run within 75 minutes are not yet reached.
+     - The logic cut from 19,093 to 12,140 cells after the flow's synthesis
+       with the loop unchanged cycle for cycle (Loop logic, Size). The
+       10,000 cells of the plan, the cut of the other benches and a run
+       within 75 minutes are not yet reached.
      - Bench flow's synth_cells and flow_cpu_seconds; .ci/run's printed wall
        and CPU minutes; signoff/pending (logic-cells, bench-time).
    * - M2

@@ -55,8 +55,8 @@ The flow's synthesis maps the whole logic flattened, so its report gives one
 total. ``make cells`` (flow/module_cells.sh) maps each module on its own with
 the same slow Liberty and ABC period and prints a table by instance, which
 comes out a few per cent under the flow's total because the flow also buffers
-high fanout. The table gives its counts for revision 4a6f361 and for the
-revision that merged the cuts below, with each module's submodules added in
+high fanout. The table gives its counts for revision 4a6f361 and for revision
+5387c75, which holds the cuts below, with each module's submodules added in
 (the phase detector holds the TDC level, decoder, period search, upper counter
 and reciprocal, the sequencer its multiplier and divider, and the monitor of
 4a6f361 its own multiplier and divider).
@@ -72,43 +72,38 @@ and reciprocal, the sequencer its multiplier and divider, and the monitor of
    * - notoru_filter
      - 4,307
      - 245
-     - 3,500
+     - 3,520
      - 238 (107)
-   * - notoru_monitor
-     - 4,192
-     - 717
-     - 1,392
-     - 209 (105)
    * - notoru_phase_detector
      - 3,137
      - 289
-     - 2,285
-     - 275 (104)
+     - 2,314
+     - 275 (114)
    * - notoru_sequencer
      - 2,551
      - 417
-     - 1,611
+     - 1,616
      - 232 (66)
-   * - Crossings (notoru_sync and the status staging in notoru_ctrl)
-     - 1,069
-     - 532
-     - 546
-     - 148 (132)
+   * - notoru_monitor
+     - 4,192
+     - 717
+     - 1,132
+     - 139 (63)
    * - notoru_regs
      - 851
      - 159
-     - 878
+     - 855
      - 159 (159)
+   * - Crossings and the preset reciprocal (notoru_sync, notoru_ctrl)
+     - 1,490
+     - 600
+     - 760
+     - 179 (136)
    * - notoru_calibration
      - 579
      - 75
      - 620
      - 90 (20)
-   * - Preset reciprocal (notoru_reciprocal on FREF)
-     - 421
-     - 68
-     - 323
-     - 56 (31)
    * - notoru_loop, with its reset synchroniser
      - 214
      - 54
@@ -117,7 +112,7 @@ and reciprocal, the sequencer its multiplier and divider, and the monitor of
    * - notoru_watchdog
      - 150
      - 30
-     - 160
+     - 121
      - 30 (30)
    * - notoru_lock_detector
      - 116
@@ -127,8 +122,8 @@ and reciprocal, the sequencer its multiplier and divider, and the monitor of
    * - Total
      - 17,587
      - 2,601
-     - 11,556
-     - 1,484 (785)
+     - 11,179
+     - 1,389 (726)
 
 Every flip-flop of revision 4a6f361 carried an asynchronous set and reset.
 The cuts were these:
@@ -139,9 +134,12 @@ The cuts were these:
   writes it.
 - Settings are read directly on CKR, because the register block refuses
   their writes while run is high. Only the CONTROL and OPTIONS bits keep
-  two-flop chains (Register bus).
-- The monitor has no multiplier or divider and counts one edge of MON. Its
-  bank test times a fixed number of MON edges and judges each medium bit
+  two-flop chains. The status words cross whole, one at a time, through a
+  staging register (Register bus), and the preset reciprocal is divided in
+  place in notoru_ctrl.
+- The monitor has no multiplier or divider. It counts the MON rises of each
+  CKR cycle with a two-bit Gray counter, since a cycle holds at most two,
+  and its bank test times a fixed number of rises and judges each medium bit
   against the bank's own lower bits (Bank test).
 - The sequencer's divider and multiplier are cut to their operands' reach and
   read their operands in place, with the same latency. The filter holds its
@@ -151,15 +149,19 @@ The cuts were these:
   edge, since the first two are the nearest rise and fall.
 
 The cuts other than the bank test leave the loop cycle for cycle as it was.
-Each of the filter, the phase detector and the sequencer runs beside its
-module of revision 4a6f361 in a random lockstep bench (``make lockstep``,
-tb/run_lockstep.sh), which compares the outputs on the cycles where the rest
-of the logic reads them. Each bench gave no mismatch in 1,000,000 cycles
-from seed 1 on the merged revision, and the filter also from seeds 2 and 3.
-The logic bench printed the same case lines at tt, ss and ff as on revision
-4a6f361, apart from the bank-test cases, whose test changed on purpose, the
-cases that start from the state they leave, and the new FCW case (Logic
-bench).
+The filter, the phase detector and the sequencer each run beside their module
+of revision 4a6f361 in a random lockstep bench, and the monitor with the
+calibration beside the rebuilt bank test of revision d6ca439 (``make
+lockstep``, tb/run_lockstep.sh). Each bench compares the outputs on the
+cycles where the rest of the logic reads them, and each gave no mismatch in
+1,000,000 cycles from seed 1 on revision 5387c75. The logic bench printed
+the same case lines at tt, ss and ff as on revision 4a6f361, apart from the
+bank-test cases, whose test changed on purpose, the recentring and spur
+cases, which start from the state that the bank-test cases leave, and the
+new FCW case (Logic bench). Run on their own (``+cases=recentre`` and
+``+cases=spur`` at each corner, outside CI, on revision d5be681, which first
+held the rework), the recentring and spur cases printed the same lines as on
+revision 4a6f361.
 
 Loop path
 ---------

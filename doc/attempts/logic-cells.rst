@@ -30,17 +30,33 @@ synthesis report.
    more and one saved 3, and none was kept. The flow's synthesis of the merged revision counted
    12,524 cells with 1,483 flip-flops (784 with an asynchronous reset).
 
-The flow's ABC area script in place of its speed script gave 12,587 cells on
-the same revision, so the flow's settings do not close the gap either.
+3. A further pass on the two blocks with the most control logic left, each
+   checked against the revision before it with the logic bench's case lines
+   and a lockstep bench of 1,000,000 cycles. The monitor counts the MON rises
+   of each CKR cycle with a two-bit Gray counter in place of a 16-bit one,
+   shares one adder between the check and the bank test, and decodes its base
+   words from the bit under test (1,392 to 1,132 cells). On the register side
+   the preset reciprocal is divided in place with the same timing, the
+   watchdog's counters wrap, and the read multiplexer is split into settings
+   and status (1,907 to about 1,740 cells). Other rewrites, among them an
+   LFSR lock timer, synchronisers of the other polarity and several of the
+   calibration, saved nothing above the few tens of cells by which ABC's
+   mapping moves from one netlist to the next. The
+   flow's synthesis of revision 5387c75 counted 12,140 cells with 1,389
+   flip-flops (726 with an asynchronous reset).
 
-What remains, in the per-module count of 11,556 cells: the filter 3,500 (the
+The flow's ABC area script in place of its speed script gave 12,587 cells on
+the revision of attempt 2, so the flow's settings do not close the gap either.
+
+What remains, in the per-module count of 11,179 cells: the filter 3,520 (the
 loop product about 1,085, the Large decision about 1,300), the phase
-detector with its TDC decoding and reciprocal 2,285 (the 7 by 16 normaliser
-product about 410), the sequencer with its multiplier and divider 1,611, the
-monitor 1,392, the register block 878 with 159 reset flip-flops whose reset
-values are read back, calibration 620, the status crossings 546 and the
-preset reciprocal on FREF 323. Reaching 10,000 needs about 2,500 more cells
-out, which the cycle-identical cuts above no longer give. The candidates
+detector with its TDC decoding and reciprocal 2,314 (the 7 by 16 normaliser
+product about 410), the sequencer with its multiplier and divider 1,616, the
+monitor 1,132, the register block 855 with 159 reset flip-flops whose reset
+values are read back, the crossings with the preset reciprocal 760, and
+calibration 620. Reaching 10,000 in the flow's count needs about 2,100 more
+cells out, which cuts that keep the loop cycle for cycle as it was no longer
+give. The candidates
 change the loop's timing or its register interface and need the model and
 transistor benches rerun: the Large decision serialised onto the sequencer's
 multiplier (it is idle between Large decisions), the reciprocal of T_V
