@@ -814,13 +814,13 @@ flow/run_flow.sh takes notoru_ctrl through the kit's stock OpenROAD flow with
 the slow and fast corners, a 5 % derate and CKR timed at 3.2 ns with 1.2 ns
 phases (doc/flow.rst gives the constraints, the arrival times of s and t and
 every crossing's exception). The flow bench of the sign-off run calls it and
-runs the routed netlist at gate level. Synthesis gives 19,093 cells and the
-routed design 22,111 cells in 2,763 um^2. In ``signoff sim signoff/notoru.toml
-flow --corner tt`` on revision 4aca19a, outside CI, the flow routed with no
-violation, and the worst setup slack was +79.8 ps at the slow corner and
-+99.9 ps at the fast one, and the worst hold slack +45.9 ps and +19.1 ps
+runs the routed netlist at gate level. Synthesis gives 12,140 cells with 1,389
+flip-flops and the routed design 12,954 cells in 1,655 um^2. In
+``benches/flow.py`` on revision 5387c75, outside CI, the flow routed with no
+violation, and the worst setup slack was +99.3 ps at the slow corner and
++94.9 ps at the fast one, and the worst hold slack +48.4 ps and +18.8 ps
 (doc/flow.rst). The routed netlist passed the reset test with no unknown
-output and locked in one cold start at gate level. The bench took 50 minutes
+output and locked in one cold start at gate level. The bench took 17 minutes
 on 8 cores. No LVS is claimed, because the flow's ``make lvs`` fails as installed.
 
 Integration notes
@@ -990,6 +990,19 @@ that passed (the dead medium bit at ss) and no unknown output in the Icarus
 reset test, in 161 s of Verilator and 423 s of Icarus. recentre_down at ss
 is the new listed miss. Every case line that revision f555b7b also prints
 came out the same.
+
+The bank test was then rebuilt without a multiplier or divider, with each
+medium bit judged against the bank's own lower bits (Bank test), and three
+cases joined it at every corner: a dead medium bit outside the calibration
+span, two swapped medium bits and an FCW write while running. On revision
+5387c75, outside CI, ``tb/run_logic.sh`` as the sign-off run calls it counted
+190 cases, no failure, five listed misses (dead coarse bits 3 and 4 at ss, 4
+at tt and 5 at ff, and recentre_down at ss), one listed case that passed
+(recentre at ss, from the state that the bank-test cases leave) and no
+unknown output in the Icarus reset test, in 195 s of Verilator and 578 s of
+Icarus. The dead medium bit inside the calibration span now names its bit and
+fails calibration at every corner, and the healthy bank test takes 0.77 ms at
+tt, 1.25 ms at ss and 0.46 ms at ff (Bank test time).
 
 With drift recentring, a slow drift of the model's period (1.2 % at tt over
 96 us, locked at FCW 20.5) that rails the fine word and loses lock without it

@@ -306,76 +306,103 @@ Results
 
 The flow bench is part of the sign-off run, and its rows are flow_violations,
 flow_setup and flow_hold, with gate_reset_unknowns and gate_cold_start for the
-gate-level runs. The run below is ``signoff sim signoff/notoru.toml flow
---corner tt`` on revision 4aca19a (the logic with drift recentring and
-fine-word dither), outside CI. The flow took every core of the machine
-(NUM_CORES = 8), which at the same time ran two reviewers' scratch benches and
-three Icarus runs. Both corners are timed with the routed SPEF by
-``flow/corner_timing.tcl``, one corner loaded at a time.
+gate-level runs. The bench also prints the cells and flip-flops after the
+flow's synthesis and the flow's CPU time. Both corners are timed with the
+routed SPEF by ``flow/corner_timing.tcl``, one corner loaded at a time.
+
+The runs below are ``benches/flow.py`` outside CI. The first is on revision
+5387c75, which holds the logic's cuts (Loop logic, Size), with NUM_CORES = 8
+on a machine that also ran a logic bench for its first ten minutes. The
+second, for comparison, is ``signoff sim signoff/notoru.toml flow --corner
+tt`` on revision 4aca19a (the logic with drift recentring and dither, before
+the cuts), beside two scratch benches and three Icarus runs.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
+     - 5387c75
+     - 4aca19a
    * - Cells after synthesis
+     - 12,140
      - 19,093
+   * - Flip-flops after synthesis (with asynchronous reset)
+     - 1,389 (726)
+     - 2,564 (2,564)
    * - Cells in the routed netlist (physical-only cells removed)
+     - 12,954
      - 22,111
    * - Design area
+     - 1,655 um^2
      - 2,763 um^2
    * - Route violations after detailed routing
      - 0
+     - 0
    * - Worst setup slack, slow / fast corner
+     - +99.3 ps / +94.9 ps
      - +79.8 ps / +99.9 ps
    * - Worst hold slack, slow / fast corner
+     - +48.4 ps / +18.8 ps
      - +45.9 ps / +19.1 ps
    * - Slew and capacitance violators
      - none at either corner
+     - none at either corner
    * - Gate-level reset test, unknown outputs
      - 0
+     - 0
    * - Gate-level cold start at FCW 23 + 93/128
+     - locked, the same result line as the RTL
      - locked, the same result line as the RTL
 
 .. list-table::
    :header-rows: 1
 
    * - Stage
-     - Minutes
-     - CPU minutes
-   * - Synthesis (ABC maps most of it)
+     - Minutes, 5387c75
+     - CPU minutes, 5387c75
+     - Minutes, 4aca19a
+     - CPU minutes, 4aca19a
+   * - Synthesis
+     - 0.7
+     - 0.7
      - 5.8
      - 5.9
    * - Floorplan and placement
+     - 3.8
+     - 10.4
      - 7.5
      - 14.2
    * - Clock tree and its repair
+     - 0.9
+     - 1.8
      - 1.8
      - 3.3
    * - Global routing with pin access and the stock repair
+     - 2.7
+     - 10.5
      - 7.2
      - 25.6
-   * - Detailed routing (six iterations: 4,740, 470, 309, 10, 4 and 0
-       violations)
+   * - Detailed routing
+     - 5.9
+     - 36.6
      - 21.1
      - 126.2
    * - Fill, final report, extraction and corner timing
+     - 1.7
+     - 1.4 (without the corner timing, which logs no time)
      - 3.5
-     - 3.3 (without the corner timing, which logs no time)
+     - 3.3
    * - Gate-level runs
+     - 1.5
+     - 1.5
      - 3.6
      - 3.6
 
-The bench took 50.5 minutes and 178 CPU minutes. In the sign-off run signoff
-starts it after the benches of the other locked rows, and detailed routing
-falls after most of them have ended, so it then finds idle cores. In the
-clean-clone sign-off run of revision f555b7b (the same logic) the flow bench
-gave the same figures, started 21 minutes into the run and took 74.5 minutes,
-and the whole run took 110 minutes. On the logic
-before recentring and dither (the tree of revision f9abe25, logic of c388fce,
-18,867 cells after synthesis) the same bench closed with setup +15.1 ps slow
-and +98.3 ps fast and hold +46.1 ps slow and +18.8 ps fast in 50.4 minutes and
-157 CPU minutes. There the worst setup path was the TDC edge search from the
-CKR-fall capture into the first stage, in the 1.2 ns low phase. At
-NUM_CORES = 4 that flow took 62 minutes, and on revision def3c40, with a
-second flow on the same machine, 90 minutes.
+Detailed routing took five iterations on revision 5387c75 (2,796, 344, 200, 3
+and 0 violations) and six on 4aca19a (4,740, 470, 309, 10, 4 and 0). The flow
+itself took 15.6 minutes and 62.2 CPU minutes on 5387c75, against the plan's
+aim of 20 minutes and 60 CPU minutes on 8 cores, and the whole bench 17.1
+minutes. On 4aca19a the bench took 50.5 minutes and 178 CPU minutes, and in
+the clean-clone sign-off run of revision f555b7b (the same logic) it started
+21 minutes into the run and took 74.5 minutes. The CPU figures of the flow's
+own stages come from its logs, and the corner timing logs none.

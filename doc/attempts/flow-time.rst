@@ -123,3 +123,22 @@ and 15 % of the pins, and all of them to about 29 % and 27 %. Halving the
 logic also needs the Large decision serialised onto the shared multiplier.
 Detailed-routing time was not measured for any of these, and it need not
 scale with the cell count.
+
+Attempt 6: a smaller logic
+--------------------------
+
+The logic was cut from 19,093 to 12,140 cells after synthesis (1,389
+flip-flops, 726 of them with an asynchronous reset) with the loop unchanged
+cycle for cycle (Logic size). ``benches/flow.py`` on revision 5387c75, outside
+CI with NUM_CORES = 8 and a logic bench beside it for the first ten minutes,
+closed with 0 route violations, setup +99.3 ps slow and +94.9 ps fast and hold
++48.4 ps slow and +18.8 ps fast. The flow took 15.6 minutes and 62.2 CPU
+minutes, against 50.5 minutes and 178 CPU minutes for the same bench on
+revision 4aca19a, and detailed routing 5.9 minutes and 36.6 CPU minutes in
+five iterations, against 21.1 and 126.2 in six. The whole bench, with its
+gate-level runs, took 17.1 minutes.
+
+The plan's aim is 20 minutes and 60 CPU minutes on 8 cores. The wall time is
+met, and the CPU time is 2.2 minutes over it on a machine that was not quiet
+for the whole run. Detailed routing and global placement take most of it, and
+both follow the cell count.

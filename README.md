@@ -41,11 +41,11 @@ Every figure below is from the schematic (hand-written SPICE with estimated wire
 | Loop start phase error (UI) | at least 0.25 | 0.277 | 0.280 | 0.365 | tt: 32-cycle transistor run; ss, ff: ten-cycle transistor run; bench loop |
 | Cycles with a wrong DCO count or correction sign, 1x and 2x wire loads | 0 | 0 | 0 | 0 | same transistor runs, and the ten-cycle runs with doubled wire loads |
 | Model against transistors, loop gain (%) | at most 20 | 7.0 | 3.4 | 9.7 | model and the same transistor runs, bench loop |
-| Logic bench failures (cases) | 0 | 0 of 175, 6 listed misses; 0 of 181, 7 listed misses with the later recentring and register cases | | | logic in Verilator (every case) and Icarus (a short set), every corner's table, bench logic; the later cases from `tb/run_logic.sh` on revision 4a29d81 outside CI |
+| Logic bench failures (cases) | 0 | 0 of 175, 6 listed misses; 0 of 190, 5 listed misses on the smaller logic with the new bank-test and FCW cases | | | logic in Verilator (every case) and Icarus (a short set), every corner's table, bench logic; the later figures from `tb/run_logic.sh` on revision 5387c75 outside CI |
 | Logic outputs unknown after reset | 0 | 0 | | | Icarus, bench logic |
-| Logic through the stock flow | no violation, no negative slack | 0 route violations, setup +79.8 ps slow / +99.9 ps fast, hold +45.9 ps slow / +19.1 ps fast, gate-level reset and cold start pass | | | stock OpenROAD flow at its slow and fast corners, bench flow (the same figures in signoff sim on revision 4aca19a) |
+| Logic through the stock flow | no violation, no negative slack | 0 route violations, setup +99.3 ps slow / +94.9 ps fast, hold +48.4 ps slow / +18.8 ps fast, gate-level reset and cold start pass | | | stock OpenROAD flow at its slow and fast corners, `benches/flow.py` on revision 5387c75 outside CI (bench flow of the sign-off run) |
 
-The loop logic is 19,093 cells after the flow's synthesis. The loop path carries a reciprocal of T_V and one pipeline register, so the loop latency is three CKR cycles and the Small gear's proportional gain is 9/128 (doc/logic.rst). The whole-transistor loop deck holds 854 devices, and its 32 reference cycles took 43 minutes of simulation at tt on one core in the sign-off run of f555b7b. At ss and ff the transistor part is 17 reference cycles (ten judged) from a preset in lock with a 0.3 UI phase offset. With doubled wire loads the bench runs only that ten-cycle transistor run at every corner. The blocks' shortest benches also ran outside CI at five crossings of supply, temperature and capacitor spread (`make crossings`, revision 71dacfc), and every row held there.
+The loop logic is 12,140 cells after the flow's synthesis, with 1,389 flip-flops, down from 19,093 with the loop unchanged cycle for cycle, against the plan's 10,000, which is listed in `signoff/pending`. The flow itself then took 15.6 minutes and 62 CPU minutes on 8 cores (doc/flow.rst). The loop path carries a reciprocal of T_V and one pipeline register, so the loop latency is three CKR cycles and the Small gear's proportional gain is 9/128 (doc/logic.rst). The whole-transistor loop deck holds 854 devices, and its 32 reference cycles took 43 minutes of simulation at tt on one core in the sign-off run of f555b7b. At ss and ff the transistor part is 17 reference cycles (ten judged) from a preset in lock with a 0.3 UI phase offset. With doubled wire loads the bench runs only that ten-cycle transistor run at every corner. The blocks' shortest benches also ran outside CI at five crossings of supply, temperature and capacitor spread (`make crossings`, revision 71dacfc), and every row held there.
 
 ## Blocks
 
