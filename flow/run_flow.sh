@@ -19,6 +19,9 @@ export TMPDIR=/tmp
 # global and detailed routing take most of its time and in the sign-off run they come after
 # most other benches have ended.
 unset OMP_NUM_THREADS OMP_THREAD_LIMIT
+# A variable given on an outer make's command line (make bench-power CORNER=tt) reaches
+# the flow's make through MAKEFLAGS and would override the flow's own CORNER = WC.
+unset MAKEFLAGS MFLAGS MAKELEVEL
 orfs=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" NUM_CORES="$(nproc)")
 
 # LIBERTY LISTS
