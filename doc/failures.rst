@@ -1038,3 +1038,44 @@ The cuts that leave the loop cycle for cycle as it was took the flow's
 synthesis from 19,093 to 12,524 cells, against the plan's 10,000. Most of what
 is left is arithmetic that the loop needs on the cycle it needs it (Logic
 size). The row stands in ``signoff/pending`` (logic-cells).
+
+Gate-level run: a combinational name in the logic bench
+-------------------------------------------------------
+
+The flow bench on the merged logic stopped at its gate-level run, because the
+wrapper found no flop for ``loop.cal_accumulate``. The new bank-test cases
+watched the calibration averages through that command, which is
+combinational and has no name in the routed netlist.
+
+- Fix: the bench reads the Middle gear's settle and average steps from the
+  sequencer's gear and step registers. The gate-level reset test and cold
+  start then passed on the same routed netlist.
+
+Cosimulation: a Verilator warning and an unknown R_v
+----------------------------------------------------
+
+After the cuts, ``tb/cosim/build_cosim.sh`` stopped on Verilator's
+ALWCOMBORDER warning in the TDC period search, whose OR chain read its own
+earlier bits inside one always_comb. With the warning off, the Icarus side
+showed R_v unknown in the first sample after reset, since the upper counter's
+CKR samples had lost their reset and the wrapper reads R_v in every cycle.
+
+- Fix: the OR chain runs through a variable, and the upper counter's samples
+  keep their reset (10 flip-flops). Both sides then agreed in every sample.
+
+Planted watchdog fault on a changed watchdog
+--------------------------------------------
+
+The watchdog's counters were rewritten to wrap, and the planted patch that
+swaps its idle counts no longer applied, so its fault run would have failed.
+The patch now makes the same slip on the new comparison, and the logic bench's
+dco_stop case fails with it at tt and ss.
+
+Power bench: the corner of an outer make
+----------------------------------------
+
+``make bench-power CORNER=tt`` failed in the flow's synthesis with no Liberty
+file, because a variable on make's command line reaches every sub-make through
+MAKEFLAGS and overrode the flow's CORNER = WC. ``flow/run_flow.sh`` now
+clears MAKEFLAGS before it calls the flow. The sign-off run was not affected,
+because it passes the corner in the environment.
