@@ -485,6 +485,18 @@ endmodule
     always @(posedge CLK) QN <= #0.001 ~D;
 endmodule
 """,
+    "DFFHQx4": """module {name} (Q, D, CLK);
+    output reg Q = 1'b0;
+    input D, CLK;
+    always @(posedge CLK) Q <= #0.001 D;
+endmodule
+""",
+    "DFFLQx4": """module {name} (Q, D, CLK);
+    output reg Q = 1'b0;
+    input D, CLK;
+    always @(negedge CLK) Q <= #0.001 D;
+endmodule
+""",
 }
 for _size in ("x2", "x3"):
     FLOP_MODELS["DFFHQN" + _size] = FLOP_MODELS["DFFHQNx1"]
