@@ -1079,3 +1079,12 @@ file, because a variable on make's command line reaches every sub-make through
 MAKEFLAGS and overrode the flow's CORNER = WC. ``flow/run_flow.sh`` now
 clears MAKEFLAGS before it calls the flow. The sign-off run was not affected,
 because it passes the corner in the environment.
+
+Power bench: flops without reset
+--------------------------------
+
+The power bench runs the synthesised netlist at gate level beside the model
+bench, with its own behavioural model of each flop cell. Once registers lost
+their reset they mapped to the kit's plain flops (DFFHQx4, and DFFLQx4 on the
+CKR fall), which had no model there, and the bench stopped. Models for both
+were added, and ``make bench-power`` then ran through.
