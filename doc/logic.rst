@@ -908,9 +908,19 @@ revision f555b7b also prints came out the same, in Verilator and in Icarus.
      - 0x0001 / 0x0002 / 0x0003
      - 0x0001 / 0x0002 / 0x0003
 
+The smaller logic (Size) adds the cases bank_dead_medium_outside,
+bank_swapped_medium and fcw_running at every corner. ``tb/run_logic.sh`` on
+revision 5387c75, outside CI, counted 190 cases, no failure, five listed
+misses (dead coarse bits 3 and 4 at ss, 4 at tt and 5 at ff, and recentre_down
+at ss), one listed pass (recentre at ss, from the state that the bank-test
+cases leave) and no unknown output in the reset test, in 195 s of Verilator
+and 578 s of Icarus. The dead medium bit inside the calibration span is no
+longer a listed miss at ss or ff. Every case line outside the bank-test,
+recentring and spur cases was the same as on revision 4a6f361.
+
 Large still ends later than the 1.0 us of the lock-time budget at tt for FCW
 16 + 12/128 and 20.5, and at ff above FCW 20 (Large gear time). The bank test
-takes longer than the planned 0.3 ms at ss (Bank test time).
+takes longer than the planned 0.3 ms at every corner (Bank test time).
 
 ``make logic-bench-icarus`` ran every case once in Icarus on the logic and
 the tables of revision 71dacfc, outside CI (build/h_logic/icarus_full, one

@@ -76,7 +76,7 @@ The tests and the sign-off run:
 make check
 ```
 
-This builds the logic and the logic bench from source, runs the project's short tests, then `signoff run signoff/notoru.toml` over every bench at every corner, and prints `signoff/pending`. CI runs `bash .ci/run`, which checks that the tools are present, calls `make check`, and prints each bench's time and its own total. Single benches run at one corner with `make bench-dco CORNER=ss` (also bench-tdc, bench-tdc-mismatch, bench-clocking, bench-monitor, bench-model and bench-loop), and WIRE_SCALE=2 doubles every wire load. `make crossings` runs the blocks' shortest benches at the crossings outside CI, `make bench-times` prints each bench's time in the last sign-off run, and `make wire-table RUN=...` writes the datasheet's wire-doubling table from that run. `make logic-bench` runs the self-checking logic bench on every corner's table in Verilator and Icarus (`make logic-bench-icarus` runs every case in Icarus), and `make tables` refits the corner tables from the block benches. `make bench-isf` runs the DCO's ISF and .noise alone, `make bench-power-transistors` the analog blocks' power at 6.0 GHz, `make bench-flow` the logic through the stock OpenROAD flow with its gate-level runs (bench flow of the sign-off run), and `make bench-power` the whole power with the synthesised logic. `make coarse-settle` checks the model fit's coarse settling, and `make plots` redraws the tuning, lock and phase-noise plots from the last sign-off run. `make spur-plot` runs the logic bench's fractional-spur cases with the fine-word dither off and on at every corner and redraws doc/dither_spur.png.
+This builds the logic and the logic bench from source, runs the project's short tests, then `signoff run signoff/notoru.toml` over every bench at every corner, and prints `signoff/pending`. CI runs `bash .ci/run`, which checks that the tools are present, calls `make check`, and prints each bench's time and its own total. Single benches run at one corner with `make bench-dco CORNER=ss` (also bench-tdc, bench-tdc-mismatch, bench-clocking, bench-monitor, bench-model and bench-loop), and WIRE_SCALE=2 doubles every wire load. `make crossings` runs the blocks' shortest benches at the crossings outside CI, `make bench-times` prints each bench's time in the last sign-off run, and `make wire-table RUN=...` writes the datasheet's wire-doubling table from that run. `make logic-bench` runs the self-checking logic bench on every corner's table in Verilator and Icarus (`make logic-bench-icarus` runs every case in Icarus), and `make tables` refits the corner tables from the block benches. `make bench-isf` runs the DCO's ISF and .noise alone, `make bench-power-transistors` the analog blocks' power at 6.0 GHz, `make bench-flow` the logic through the stock OpenROAD flow with its gate-level runs (bench flow of the sign-off run), and `make bench-power` the whole power with the synthesised logic. `make cells` prints the mapped cells and flip-flops of each logic module, `make lockstep` runs the filter, phase detector, sequencer and monitor beside their earlier revisions on a million random cycles each, `make coarse-settle` checks the model fit's coarse settling, and `make plots` redraws the tuning, lock and phase-noise plots from the last sign-off run. `make spur-plot` runs the logic bench's fractional-spur cases with the fine-word dither off and on at every corner and redraws doc/dither_spur.png.
 
 ## Tools
 
