@@ -763,8 +763,8 @@ seven leaf blocks with their real loads, each on its own supply source, with
 CLKOUT into 50 fF and the bank words at the code nearest 6.0 GHz (doc/power.rst).
 The logic's power comes from its synthesised netlist in OpenSTA with the
 activity of a gate-level run locked at FCW 24. The figures are from the model
-bench at tt of the clean-clone sign-off run of revision f555b7b, whose logic
-holds drift recentring and dither (CKV at 5.991 GHz in the window). The power deck drives dco_en only, and out_en and
+bench at tt of the clean-clone sign-off run of revision 6e48e2e, whose logic
+holds the cuts of the loop logic notes (CKV at 5.991 GHz in the window). The power deck drives dco_en only, and out_en and
 mon_en float, so the output and monitor dividers run in a broken mode there
 (listed in ``signoff/pending``).
 
@@ -796,15 +796,15 @@ mon_en float, so the output and monitor dividers run in a broken mode there
      - 4.22
      -
    * - Logic, synthesised, no clock tree or wires
-     - 0.88
+     - 0.51
      - 1.5
    * - Total (power_mw)
-     - 5.09
+     - 4.72
      - 30 (specification)
 
 The logic figure counts the cells and their pin loads only, so the clock
 tree and the routed wires would add to it. The figure of merit from the
-random jitter estimate at tt and this power is -233.9 dB, against the
+random jitter estimate at tt and this power is -234.2 dB, against the
 -214 dB stretch goal.
 
 Logic implementation

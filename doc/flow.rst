@@ -406,3 +406,8 @@ minutes. On 4aca19a the bench took 50.5 minutes and 178 CPU minutes, and in
 the clean-clone sign-off run of revision f555b7b (the same logic) it started
 21 minutes into the run and took 74.5 minutes. The CPU figures of the flow's
 own stages come from its logs, and the corner timing logs none.
+
+In the clean-clone sign-off run of revision 6e48e2e, which holds the same
+logic, the flow bench gave the same figures as the first column. Its flow took
+20.8 minutes and 58.8 CPU minutes beside the other benches, and the whole run
+45 minutes.

@@ -105,24 +105,26 @@ Results at tt
    * - logic
      - power_logic_mw
      - 1.5
-     - 0.876 (synthesised, not routed)
+     - 0.506 (synthesised, not routed)
    * - total
      - power_mw
      - 30 (specification)
-     - 5.093
+     - 4.723
 
 Every figure is from the model bench at tt of the clean-clone sign-off run of
-revision f555b7b. The transistor parts come from one transistor run at tt with
+revision 6e48e2e, whose logic holds the cuts of the logic notes (Size). The transistor parts come from one transistor run at tt with
 single wire loads, at words 18/47/63 on the tt table (CKV 5.991 GHz in the
-window), 854 devices and 338 s of ngspice on one thread. Runs at 2 ps and 1 ps
+window), 854 devices and 135 s of ngspice on one thread. Runs at 2 ps and 1 ps
 maximum step gave the same total within 0.03 % on an earlier revision.
 
 The logic figure comes from the synthesised netlist of the stock flow, not the
-routed one, so it has no clock tree and no SPEF. Every one of its 20,929 nets
+routed one, so it has no clock tree and no SPEF. Every one of its 13,376 nets
 and 79 ports was annotated from the gate-level run, in which the netlist
-matched the RTL in all 2,411 reference cycles. The flops take 0.842 mW of the
-0.876 mW, almost all of it internal power at their clock pins. The clock tree
-and the routed wire load will add to it.
+matched the RTL in all 2,411 reference cycles. On revision f555b7b, with
+2,564 flip-flops, the logic read 0.876 mW, of which the flops took 0.842 mW,
+almost all of it internal power at their clock pins, so most of the drop to
+0.506 mW follows the 1,389 flip-flops left. The clock tree and the routed
+wire load will add to it.
 
 Figure of merit
 ---------------

@@ -138,7 +138,12 @@ revision 4aca19a, and detailed routing 5.9 minutes and 36.6 CPU minutes in
 five iterations, against 21.1 and 126.2 in six. The whole bench, with its
 gate-level runs, took 17.1 minutes.
 
-The plan's aim is 20 minutes and 60 CPU minutes on 8 cores. The wall time is
-met, and the CPU time is 2.2 minutes over it on a machine that was not quiet
-for the whole run. Detailed routing and global placement take most of it, and
+In the clean-clone sign-off run of revision 6e48e2e (the same logic) the flow
+bench met its rows with the same figures. Its flow took 20.8 minutes and 58.8
+CPU minutes beside the other benches, the bench 22.3 minutes, and the whole
+run 45 minutes against 110 for revision f555b7b.
+
+The plan's aim is 20 minutes and 60 CPU minutes on 8 cores. Each run met one
+of the two and missed the other by less than a minute of wall time or 2.2
+minutes of CPU time, on machines that were not quiet for the whole run. Detailed routing and global placement take most of it, and
 both follow the cell count.

@@ -17,7 +17,7 @@ The analog blocks are hand-written SPICE on nmos_lvt and pmos_lvt at 0.7 V, simu
 
 ## Results
 
-Every figure below is from the schematic (hand-written SPICE with estimated wire loads, no layout) or from the real-number model fitted to the schematic's block benches at the corner, and names the run that made it. A bench name is a bench of `signoff run signoff/notoru.toml`, as run by `make check`, and each bench also runs alone with `make bench-NAME CORNER=...` (WIRE_SCALE=2 doubles every wire load). Unless a row says otherwise, the figures were read from the sign-off run of `.ci/run` on a clean clone of revision f555b7b on 2026-12-21, which met every row (spec 46 of 46, faults 3 of 3, SIGNOFF PASS) in 110 minutes on 8 cores shared with other runs. Rows of the specification that are not yet built or not yet met are listed in `signoff/pending` with their reasons, and CI prints that list.
+Every figure below is from the schematic (hand-written SPICE with estimated wire loads, no layout) or from the real-number model fitted to the schematic's block benches at the corner, and names the run that made it. A bench name is a bench of `signoff run signoff/notoru.toml`, as run by `make check`, and each bench also runs alone with `make bench-NAME CORNER=...` (WIRE_SCALE=2 doubles every wire load). Unless a row says otherwise, the figures were read from the sign-off run of `.ci/run` on a clean clone of revision f555b7b on 2026-12-21, which met every row (spec 46 of 46, faults 3 of 3, SIGNOFF PASS) in 110 minutes on 8 cores shared with other runs. The power, figure-of-merit, logic-bench and flow rows are from the clean-clone run of revision 6e48e2e on 2026-12-22, with the smaller logic, which also met every row (spec 46 of 46, faults 3 of 3, SIGNOFF PASS) in 45 minutes on an otherwise quiet 8-core machine, and whose worst figure of every other row was the same as in the run of f555b7b. Its benches' own times, with the fault reruns and the flow counted at its wall time, added to 264 minutes. Rows of the specification that are not yet built or not yet met are listed in `signoff/pending` with their reasons, and CI prints that list.
 
 | Figure | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
@@ -34,18 +34,18 @@ Every figure below is from the schematic (hand-written SPICE with estimated wire
 | Small-gear peaking (dB) | at most 1.5 | 0.74 | 0.86 | 0.82 | model, bench model |
 | Settle from reset release, worst control word (us) | at most 12 (stretch 6) | 4.96 | 4.45 | 5.45 | model, bench model |
 | Random jitter at 6.0 GHz, 10 kHz to 100 MHz (ps rms) | at most 5 | 0.90 | 1.28 | 0.65 | estimate from the schematic's ISF and .noise, TDC and fine-bank quantisation, through the model's loop, bench model |
-| Power at 6.0 GHz, logic included (mW) | at most 30 | 5.09 | | | analog blocks on the schematic (4.22) and the synthesised logic in OpenSTA (0.88), bench model |
-| Jitter-power figure of merit (dB) | at most -214 (stretch) | -233.9 | | | model's jitter estimate and power, bench model |
+| Power at 6.0 GHz, logic included (mW) | at most 30 | 4.72 | | | analog blocks on the schematic (4.22) and the synthesised logic in OpenSTA (0.51), bench model, run of 6e48e2e |
+| Jitter-power figure of merit (dB) | at most -214 (stretch) | -234.2 | | | model's jitter estimate and power, bench model, run of 6e48e2e |
 | Monitor count error at 4.0 and 6.0 GHz, 1x and 2x wire loads (counts) | at most 1 | 0 | 0 | 0 | schematic dividers, logic monitor, bench monitor |
 | Loop phase error, last 8 cycles (UI) | at most 0.125 | 0.032 | 0.015 | 0.007 | tt: whole loop on transistors, 32 cycles; ss, ff: settling run on the fitted models; bench loop |
 | Loop start phase error (UI) | at least 0.25 | 0.277 | 0.280 | 0.365 | tt: 32-cycle transistor run; ss, ff: ten-cycle transistor run; bench loop |
 | Cycles with a wrong DCO count or correction sign, 1x and 2x wire loads | 0 | 0 | 0 | 0 | same transistor runs, and the ten-cycle runs with doubled wire loads |
 | Model against transistors, loop gain (%) | at most 20 | 7.0 | 3.4 | 9.7 | model and the same transistor runs, bench loop |
-| Logic bench failures (cases) | 0 | 0 of 175, 6 listed misses; 0 of 190, 5 listed misses on the smaller logic with the new bank-test and FCW cases | | | logic in Verilator (every case) and Icarus (a short set), every corner's table, bench logic; the later figures from `tb/run_logic.sh` on revision 5387c75 outside CI |
+| Logic bench failures (cases) | 0 | 0 of 190, 5 listed misses | | | logic in Verilator (every case) and Icarus (a short set), every corner's table, bench logic, run of 6e48e2e |
 | Logic outputs unknown after reset | 0 | 0 | | | Icarus, bench logic |
-| Logic through the stock flow | no violation, no negative slack | 0 route violations, setup +99.3 ps slow / +94.9 ps fast, hold +48.4 ps slow / +18.8 ps fast, gate-level reset and cold start pass | | | stock OpenROAD flow at its slow and fast corners, `benches/flow.py` on revision 5387c75 outside CI (bench flow of the sign-off run) |
+| Logic through the stock flow | no violation, no negative slack | 0 route violations, setup +99.3 ps slow / +94.9 ps fast, hold +48.4 ps slow / +18.8 ps fast, gate-level reset and cold start pass | | | stock OpenROAD flow at its slow and fast corners, bench flow, run of 6e48e2e |
 
-The loop logic is 12,140 cells after the flow's synthesis, with 1,389 flip-flops, down from 19,093 with the loop unchanged cycle for cycle, against the plan's 10,000, which is listed in `signoff/pending`. The flow itself then took 15.6 minutes and 62 CPU minutes on 8 cores (doc/flow.rst). The loop path carries a reciprocal of T_V and one pipeline register, so the loop latency is three CKR cycles and the Small gear's proportional gain is 9/128 (doc/logic.rst). The whole-transistor loop deck holds 854 devices, and its 32 reference cycles took 43 minutes of simulation at tt on one core in the sign-off run of f555b7b. At ss and ff the transistor part is 17 reference cycles (ten judged) from a preset in lock with a 0.3 UI phase offset. With doubled wire loads the bench runs only that ten-cycle transistor run at every corner. The blocks' shortest benches also ran outside CI at five crossings of supply, temperature and capacitor spread (`make crossings`, revision 71dacfc), and every row held there.
+The loop logic is 12,140 cells after the flow's synthesis, with 1,389 flip-flops, down from 19,093 with the loop unchanged cycle for cycle, against the plan's 10,000, which is listed in `signoff/pending`. In the sign-off run of 6e48e2e the flow itself took 20.8 minutes and 58.8 CPU minutes beside the other benches, and 15.6 minutes and 62.2 CPU minutes outside CI (doc/flow.rst). The loop path carries a reciprocal of T_V and one pipeline register, so the loop latency is three CKR cycles and the Small gear's proportional gain is 9/128 (doc/logic.rst). The whole-transistor loop deck holds 854 devices, and its 32 reference cycles took 43 minutes of simulation at tt on one core in the sign-off run of f555b7b. At ss and ff the transistor part is 17 reference cycles (ten judged) from a preset in lock with a 0.3 UI phase offset. With doubled wire loads the bench runs only that ten-cycle transistor run at every corner. The blocks' shortest benches also ran outside CI at five crossings of supply, temperature and capacitor spread (`make crossings`, revision 71dacfc), and every row held there.
 
 ## Blocks
 
