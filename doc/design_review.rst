@@ -858,8 +858,10 @@ fitted corner tables, and a supply-pushing run of the DCO bench's decks.
      - high
      - The logic cut from 19,093 to 12,140 cells after the flow's synthesis
        with the loop unchanged cycle for cycle (Loop logic, Size). The
-       10,000 cells of the plan, the cut of the other benches and a run
-       within 75 minutes are not yet reached.
+       clean-clone run of revision 6e48e2e took 45 minutes on 8 cores, its
+       flow bench 22 minutes. The 10,000 cells of the plan, the cut of the
+       other benches toward 200 core-minutes and the run on four cores are
+       not yet done.
      - Bench flow's synth_cells and flow_cpu_seconds; .ci/run's printed wall
        and CPU minutes; signoff/pending (logic-cells, bench-time).
    * - M2

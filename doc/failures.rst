@@ -1088,3 +1088,12 @@ bench, with its own behavioural model of each flop cell. Once registers lost
 their reset they mapped to the kit's plain flops (DFFHQx4, and DFFLQx4 on the
 CKR fall), which had no model there, and the bench stopped. Models for both
 were added, and ``make bench-power`` then ran through.
+
+CI: no CPU time from a subshell
+-------------------------------
+
+The clean-clone run of revision 6e48e2e printed ``ci cpu: 0.0 min`` after 45
+minutes of benches. ``.ci/run`` called the times builtin inside a command
+substitution, whose subshell has no children of its own. It now writes the
+builtin's output to a file from its own shell and reads that, and a missing
+figure fails the run.
