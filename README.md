@@ -17,7 +17,7 @@ The analog blocks are hand-written SPICE on nmos_lvt and pmos_lvt at 0.7 V, simu
 
 ## Results
 
-Every figure below is from the schematic (hand-written SPICE with estimated wire loads, no layout) or from the real-number model fitted to the schematic's block benches at the corner, and names the run that made it. A bench name is a bench of `signoff run signoff/notoru.toml`, as run by `make check`, and each bench also runs alone with `make bench-NAME CORNER=...` (WIRE_SCALE=2 doubles every wire load). Unless a row says otherwise, the figures were read from the sign-off run of `.ci/run` on a clean clone of revision f555b7b on 2026-12-21, which met every row (spec 46 of 46, faults 3 of 3, SIGNOFF PASS) in 110 minutes on 8 cores shared with other runs. The power, figure-of-merit, logic-bench and flow rows are from the clean-clone run of revision 6e48e2e on 2026-12-22, with the smaller logic, which also met every row (spec 46 of 46, faults 3 of 3, SIGNOFF PASS) in 45 minutes on an otherwise quiet 8-core machine, and whose worst figure of every other row was the same as in the run of f555b7b. Its benches' own times, with the fault reruns and the flow counted at its wall time, added to 264 minutes. Rows of the specification that are not yet built or not yet met are listed in `signoff/pending` with their reasons, and CI prints that list.
+Every figure below is from the schematic (hand-written SPICE with estimated wire loads, no layout) or from the real-number model fitted to the schematic's block benches at the corner, and names the run that made it. A bench name is a bench of `signoff run signoff/notoru.toml`, as run by `make check`, and each bench also runs alone with `make bench-NAME CORNER=...` (WIRE_SCALE=2 doubles every wire load). Unless a row says otherwise, the figures were read from the sign-off run of `.ci/run` on a clean clone of revision f555b7b on 2026-12-21, which met every row (spec 46 of 46, faults 3 of 3, SIGNOFF PASS) in 110 minutes on 8 cores shared with other runs. The power, figure-of-merit, logic-bench and flow rows are from the clean-clone run of revision 6e48e2e on 2026-12-22, with the smaller logic, which also met every row (spec 46 of 46, faults 3 of 3, SIGNOFF PASS) in 45 minutes on an otherwise quiet 8-core machine, and whose worst figure of every other row was the same as in the run of f555b7b. Its benches' own times, with the fault reruns and the flow counted at its wall time, added to 264 minutes. A second clean-clone run, of revision 8642e9d, also ended SIGNOFF PASS, in 49 minutes and 298.6 CPU minutes as `.ci/run` printed them. Rows of the specification that are not yet built or not yet met are listed in `signoff/pending` with their reasons, and CI prints that list.
 
 | Figure | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
