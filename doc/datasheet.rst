@@ -66,6 +66,13 @@ Ports
      - out
      - debug phase error in UI, SQ4.7, saturated at -16 and +16 - 2^-7, on CKR;
        a reference sample caught at CKR rise k shows after rise k + 2
+   * - out_en
+     - in
+     - enables the output divider, active high; the loop logic does not drive it
+   * - mon_en
+     - in
+     - enables the monitor divider, active high, and must be high for the
+       monitor's count; the loop logic does not drive it
 
 Registers
 ---------
@@ -565,8 +572,11 @@ counter's delays), and the logic is closed around the fitted models in
 Verilator. Each corner runs cold starts at FCW 16, 16 + 12/128, 20.5,
 23 + 77/128, 23 + 93/128, 23 + 109/128 and 24, and two more whose calibration
 starts on the medium 63/64 carry. The bandwidth and peaking come from a
-reference phase modulated at 16 frequencies from 0.3 to 30 MHz after the
-model's own calibration.
+reference phase modulated at 16 frequencies from 0.3 to 30 MHz, three TDC
+steps in amplitude, after the model's own calibration. At integer control
+words the TDC's quantisation is not dithered, and a reference phase step of a
+few TDC steps, in place of the tones, reads a bandwidth below the
+specification's 3 MHz and peaking above its 1.5 dB.
 
 .. list-table::
    :header-rows: 1

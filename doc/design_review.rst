@@ -897,6 +897,25 @@ fitted corner tables, and a supply-pushing run of the DCO bench's decks.
      - Not yet built.
      - signoff/pending (dco-supply).
 
+Review of the datasheet
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Bandwidth rows omitted the tones' amplitude; integer-word step reads
+       below 3 MHz. Ports omitted out_en, mon_en.
+     - low
+     - Datasheet names both.
+     - Datasheet, Loop model and Ports.
+
 Planted faults
 --------------
 

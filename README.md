@@ -30,8 +30,8 @@ Every figure below is from the schematic (hand-written SPICE with estimated wire
 | TDC bubbles and mid-rail outputs, 1x and 2x wire loads | 0 | 0 | 0 | 0 | schematic and wire-doubled schematic, bench tdc |
 | TDC DNL, worst of 8 mismatch seeds (LSB) | below 0.5 | 0.363 | 0.361 | 0.442 | schematic, bench tdc_mismatch |
 | Worst CKV fall to CKR at 6.4 GHz, 1x / 2x wire loads (ps) | at most 78 | 22.5 / 34.6 | 40.4 / 69.8 | 17.3 / 22.7 | schematic and wire-doubled schematic, bench clocking |
-| Small-gear bandwidth, least and greatest (MHz) | 3 to 6 | 4.00 to 4.56 | 3.90 to 4.69 | 3.62 to 4.16 | model, bench model |
-| Small-gear peaking (dB) | at most 1.5 | 0.74 | 0.86 | 0.82 | model, bench model |
+| Small-gear bandwidth, least and greatest (MHz) | 3 to 6 | 4.00 to 4.56 | 3.90 to 4.69 | 3.62 to 4.16 | model, tones of three TDC steps, bench model |
+| Small-gear peaking (dB) | at most 1.5 | 0.74 | 0.86 | 0.82 | model, tones of three TDC steps, bench model |
 | Settle from reset release, worst control word (us) | at most 12 (stretch 6) | 4.96 | 4.45 | 5.45 | model, bench model |
 | Random jitter at 6.0 GHz, 10 kHz to 100 MHz (ps rms) | at most 5 | 0.90 | 1.28 | 0.65 | estimate from the schematic's ISF and .noise, TDC and fine-bank quantisation, through the model's loop, bench model |
 | Power at 6.0 GHz, logic included (mW) | at most 30 | 4.72 | | | analog blocks on the schematic (4.22) and the synthesised logic in OpenSTA (0.51), bench model, run of 6e48e2e |
